@@ -1,0 +1,27 @@
+* pump transient: start-up from a cold enable, enable toggling, load steps, steady state.
+* EN and the load current follow the PWL lists given by the caller; the operating point
+* before t = 0 is the disabled steady state (EN low for a long time): a cold enable.
+@HEADER@
+.include @NETLIST@
+
+VDD  vdd  0 @VDD@
+* bench supply of the reference current sources (a chip would draw these from VDD too)
+VDDI vddi 0 @VDD@
+VEN  en   0 PWL(@EN_PWL@)
+* test-bench current sources: ideal, with a 30 mV compliance knee below VDD
+BIREF  vddi iref  I = '@IREF@ * tanh(max(v(vddi)-v(iref), 0)/0.03)'
+BITUNE vddi itune I = '@ITUNE@ * tanh(max(v(vddi)-v(itune), 0)/0.03)'
+* output capacitance of the external reference sources (their drains and routing)
+CIREF  iref  0 1p
+CITUNE itune 0 1p
+* load: a current sink following v(ild) in A/V, with a 50 mV compliance knee above VSS
+VILD ild 0 PWL(@LOAD_PWL@)
+BLOAD vout 0 I = 'v(ild) * tanh(max(v(vout), 0)/0.05)'
+XDUT vdd 0 en iref itune vout @CELL@
+
+.control
+tran @TSTEP@ @TSTOP@ 0 @TMAX@
+write @RAW@ all vdd#branch vddi#branch
+echo RESULT done 1
+.endc
+.end

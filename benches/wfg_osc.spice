@@ -1,0 +1,22 @@
+* wfg free-running oscillation: frequency, Vpp, duty cycle, midpoint of VSQ, triangle thresholds
+* Enable rises at TEN; figures are taken by pumpclk.measure over the settled window.
+@HEADER@
+.include @NETLIST@
+
+VDD  vdd  0 @VDD@
+* bench supply of the current sources, kept apart so the block's own current is seen alone
+VDDI vddi 0 @VDD@
+VEN  en   0 PWL(0 0 @TEN@ 0 '@TEN@+2n' @VDD@)
+* test-bench current sources (ideal, with a 30 mV compliance knee below VDD)
+BIB3 vddi ib3 I = '@IB3@ * tanh(max(v(vddi)-v(ib3), 0)/0.03)'
+BIB4 vddi ib4 I = '@IB4@ * tanh(max(v(vddi)-v(ib4), 0)/0.03)'
+CIB3 ib3 0 1p
+CIB4 ib4 0 1p
+XDUT vdd 0 en ib3 ib4 vsq vtri @CELL@
+
+.control
+tran @TSTEP@ @TSTOP@ 0 @TMAX@
+write @RAW@ v(vsq) v(vtri) v(en) v(xdut.vmid) vdd#branch vddi#branch
+echo RESULT done 1
+.endc
+.end

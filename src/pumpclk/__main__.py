@@ -1,0 +1,4 @@
+"""Command-line entry point: python -m pumpclk <command> ...  (see --help)."""
+from .cli import main
+
+raise SystemExit(main())

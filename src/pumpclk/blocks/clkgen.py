@@ -1,0 +1,99 @@
+"""Clock conditioning: the wfg's square wave (VSQ, a few hundred mV about VDD/2) to the
+rail-to-rail two-phase drive P1/P2 of the flying capacitors' bottom plates.
+
+  Comparator  MC1 (VSQ) / MC2 (VTRI): a replica of STG1. VSQ - VTRI is +/- the full
+              square-wave swing except at the instant the Schmitt trigger itself switches,
+              so it needs no VDD/2 of its own and its offset only moves the edge by
+              offset/slope (a few ns). Tail MCT and level-shift load MCL on line NB.
+  MC5         PMOS common source: rail-to-rail square wave `cx` (high while VSQ is low).
+  Phasing     cross-coupled NAND latch with a two-inverter delay in each feedback path:
+              n1 and n2 are never low together, so the bottom plates are never both low
+              (reason in reports/hand-analysis.md: both low lets the PMOS switches discharge
+              VOUT into the flying capacitors; both high only wastes a little flying-cap charge).
+  Drivers     NAND with EN (EN low holds both plates low), then three inverters tapered by
+              `taper` to the final inverter (wn_drv/wp_drv).
+All logic at L = 0.35 um: PMOS at L = 0.15 leaks ~200 nA/um at ff/125 C.
+"""
+import hdl21 as h
+
+from ..devices import nfet, pfet
+from .common import Builder, require
+
+PINS = ["VDD", "VSS", "EN", "NB", "VSQ", "VTRI", "P1", "P2"]
+
+
+@h.paramclass
+class ClkgenParams:
+    nunit_w = h.Param(dtype=float, desc="NB mirror unit width (um), as bias.fast_w", default=1.0)
+    nunit_l = h.Param(dtype=float, desc="NB mirror unit length (um), as bias.fast_l", default=2.0)
+    tail_units = h.Param(dtype=int, desc="Comparator tail current in NB units", default=4)
+    load_units = h.Param(dtype=int, desc="Level-shift load current in NB units", default=4)
+    pair_w = h.Param(dtype=float, desc="Comparator pair width (um)", default=10.0)
+    pair_l = h.Param(dtype=float, desc="Comparator pair length (um)", default=1.0)
+    wn_drv = h.Param(dtype=float, desc="Final driver NMOS width (um)", default=12.0)
+    wp_drv = h.Param(dtype=float, desc="Final driver PMOS width (um)", default=30.0)
+    taper = h.Param(dtype=float, desc="Driver chain taper factor", default=3.5)
+    l_logic = h.Param(dtype=float, desc="Channel length of all logic (um)", default=0.35)
+    name = h.Param(dtype=str, desc="Subckt name", default="clkgen")
+
+
+@h.generator
+def Clkgen(p: ClkgenParams) -> h.Module:
+    require(p.l_logic >= 0.35, f"l_logic {p.l_logic} um: logic below L = 0.35 um leaks beyond the "
+            "disabled-current budget at ff/125 C")
+    require(p.taper >= 2, f"taper {p.taper} must be >= 2")
+    require(p.wp_drv >= p.wn_drv, "the final PMOS should be at least as wide as the NMOS")
+    b = Builder(p.name, PINS)
+    L = p.l_logic
+    nu = lambda k: nfet(k * p.nunit_w, p.nunit_l, nf=k)
+    # comparator (replica of the wfg's STG1)
+    b.add("MCT", nu(p.tail_units), d="ct", g="NB", s="VSS", b="VSS")
+    b.add("MC1", nfet(p.pair_w, p.pair_l, nf=2), d="ca", g="VSQ", s="ct", b="VSS")
+    b.add("MC2", nfet(p.pair_w, p.pair_l, nf=2), d="co", g="VTRI", s="ct", b="VSS")
+    b.add("MC3", pfet(2, 1), d="ca", g="ca", s="VDD", b="VDD")
+    b.add("MC4", pfet(2, 1), d="co", g="ca", s="VDD", b="VDD")
+    # level shift to rail to rail
+    b.add("MC5", pfet(2, L), d="cx", g="co", s="VDD", b="VDD")
+    b.add("MCL", nu(p.load_units), d="cx", g="NB", s="VSS", b="VSS")
+    # cx held at VSS while disabled: at enable NB rises and couples into cx through MCL's
+    # large gate-drain capacitance before MCL conducts; from a floating mid level that kick
+    # drives cx above VDD (clamped only by MC5's drain junction, ~VDD + 0.6 V).
+    b.inv("IEN", "EN", "ENB", wn=0.42, wp=0.84, l=L)
+    b.add("MPDX", nfet(0.42, 0.5), d="cx", g="ENB", s="VSS", b="VSS")
+    # three inverters sharpen cx (the level shifter's edges are slow) before the latch
+    b.inv("IA", "cx", "cxa", wn=0.42, wp=1.0, l=L)
+    b.inv("IAB", "cxa", "cxb", wn=0.42, wp=1.0, l=L)
+    b.inv("IAC", "cxb", "cka", wn=0.84, wp=2.0, l=L)
+    b.inv("IB", "cka", "ckb", wn=0.84, wp=2.0, l=L)
+    # NAND latch: n1/n2 never both low -> plates never both low. A keeper on each NMOS
+    # stack node (see Builder.nand2) keeps it from floating.
+    b.nand2("NL1", "cka", "d2", "n1", wn=0.84, wp=1.0, l=L, a_bar="ckb")
+    b.nand2("NL2", "ckb", "d1", "n2", wn=0.84, wp=1.0, l=L, a_bar="cka")
+    # delay d1/d2: three long inverters (L = 1 um, ~2 ns in all) then a normal one, so that
+    # the latch inputs are driven hard (a weak driver lets the NAND's coupling push its
+    # gate above VDD)
+    for k in (1, 2):
+        chain = [f"n{k}", f"d{k}a", f"d{k}b", f"d{k}c", f"d{k}"]
+        for j in range(4):
+            last = j == 3
+            b.inv(f"ID{k}{'ABCD'[j]}", chain[j], chain[j + 1], wn=0.84 if last else 0.42,
+                  wp=2.0 if last else 1.0, l=L if last else 1.0)
+    # drivers: NAND(EN) + three inverters -> P = n AND EN
+    for k, n in ((1, "n1"), (2, "n2")):
+        # EN at the bottom of the stack: it is static, so the stack node stays at VSS
+        b.nand2(f"NE{k}", n, "EN", f"g{k}a", wn=0.84, wp=1.0, l=L)
+        wn3, wp3 = p.wn_drv, p.wp_drv
+        wn2, wp2 = max(0.42, wn3 / p.taper), max(0.42, wp3 / p.taper)
+        wn1, wp1 = max(0.42, wn2 / p.taper), max(0.42, wp2 / p.taper)
+        b.inv(f"D{k}A", f"g{k}a", f"g{k}b", wn=round(wn1, 2), wp=round(wp1, 2), l=L)
+        b.inv(f"D{k}B", f"g{k}b", f"g{k}c", wn=round(wn2, 2), wp=round(wp2, 2), l=L)
+        nf = max(1, round(wp3 / 5))
+        b.inv(f"D{k}C", f"g{k}c", f"P{k}", wn=wn3, wp=wp3, l=L, nf=nf)
+    return b.m
+
+
+def clkgen(**overrides) -> h.Module:
+    p = ClkgenParams(**overrides)
+    m = Clkgen(p)
+    m.name = p.name
+    return m

@@ -1,0 +1,60 @@
+"""Small helpers shared by the generators."""
+from __future__ import annotations
+
+import hdl21 as h
+
+
+class ParamError(ValueError):
+    """A generator parameter set that cannot be built; the message says why."""
+
+
+def require(cond: bool, msg: str) -> None:
+    if not cond:
+        raise ParamError(msg)
+
+
+class Builder:
+    """Builds an Hdl21 module from named devices and named nets.
+
+    b = Builder("wfg", ["VDD", "VSS", ...]); b.add("M1", nfet(10, 1), d="a1", g="VSQ", s="t1", b="VSS")
+    Nets are created on first use; ports keep the order given (the SPICE pin order).
+    """
+
+    def __init__(self, name: str, ports: list[str]):
+        self.m = h.Module(name=name)
+        for p in ports:
+            setattr(self.m, p, h.Port(name=p))
+
+    def net(self, name: str):
+        sig = self.m.get(name)
+        if sig is None:
+            sig = h.Signal(name=name)
+            setattr(self.m, name, sig)
+        return sig
+
+    def add(self, name: str, dev, **conns):
+        inst = dev(**{k: self.net(v) for k, v in conns.items()})
+        self.m.add(inst, name=name)
+        return inst
+
+    def inv(self, name: str, a: str, y: str, wn: float, wp: float, l: float,
+            vdd: str = "VDD", vss: str = "VSS", nf: int = 1):
+        """CMOS inverter from kit devices (flat, two instances)."""
+        from ..devices import nfet, pfet
+        self.add(f"{name}_n", nfet(wn, l, nf=nf), d=y, g=a, s=vss, b="VSS")
+        self.add(f"{name}_p", pfet(wp, l, nf=nf), d=y, g=a, s=vdd, b=vdd)
+
+    def nand2(self, name: str, a: str, b: str, y: str, wn: float, wp: float, l: float,
+              a_bar: str | None = None):
+        """2-input NAND; `a` drives the top of the NMOS stack. If `a_bar` (the complement of
+        a) is given, a keeper holds the stack node at VSS while a is low, so that it never
+        floats: a floating stack node is kicked below VSS by the gate edges and then holds the
+        top device at more than VDD drain to source for a whole half period."""
+        from ..devices import nfet, pfet
+        mid = f"{name}_x"
+        if a_bar is not None:
+            self.add(f"{name}_nk", nfet(0.42, l), d=mid, g=a_bar, s="VSS", b="VSS")
+        self.add(f"{name}_na", nfet(wn, l), d=y, g=a, s=mid, b="VSS")
+        self.add(f"{name}_nb", nfet(wn, l), d=mid, g=b, s="VSS", b="VSS")
+        self.add(f"{name}_pa", pfet(wp, l), d=y, g=a, s="VDD", b="VDD")
+        self.add(f"{name}_pb", pfet(wp, l), d=y, g=b, s="VDD", b="VDD")

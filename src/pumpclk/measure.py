@@ -1,0 +1,115 @@
+"""Figures from waveforms: crossings, oscillation metrics, settling."""
+from __future__ import annotations
+
+import numpy as np
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+def crossings(t: np.ndarray, y: np.ndarray, level: float, rising: bool | None = None) -> np.ndarray:
+    """Times where y crosses level (linear interpolation); rising=None for both directions."""
+    s = y - level
+    idx = np.nonzero((s[:-1] < 0) != (s[1:] < 0))[0]
+    if rising is not None:
+        idx = idx[(s[idx + 1] > s[idx]) == rising]
+    t0, t1, y0, y1 = t[idx], t[idx + 1], s[idx], s[idx + 1]
+    return t0 - y0 * (t1 - t0) / (y1 - y0)
+
+
+def window(t, y, a, b):
+    k = (t >= a) & (t <= b)
+    return t[k], y[k]
+
+
+def oscillation(t: np.ndarray, sq: np.ndarray, tri: np.ndarray | None, t_from: float, level: float,
+                min_periods: int = 3) -> dict:
+    """Square-wave figures over t >= t_from: f, duty, plateau levels (middle half of each
+    phase, so that switching spikes are excluded), midpoint, Vpp; triangle peaks."""
+    tw, yw = window(t, sq, t_from, t[-1])
+    up = crossings(tw, yw, level, True)
+    dn = crossings(tw, yw, level, False)
+    if len(up) < min_periods + 1:
+        raise MeasureError(f"only {len(up)} rising edges after {t_from:.3g} s: not oscillating")
+    up = up[-(min_periods + 1):] if len(up) > min_periods + 1 else up
+    periods = np.diff(up)
+    period = periods.mean()
+    highs, lows, duty = [], [], []
+    for a, b in zip(up[:-1], up[1:]):
+        d = dn[(dn > a) & (dn < b)]
+        if len(d) != 1:
+            raise MeasureError("square wave has glitches (more than one falling edge per period)")
+        d = d[0]
+        duty.append((d - a) / (b - a))
+        for (s, e, acc) in ((a, d, highs), (d, b, lows)):
+            q = (e - s) / 4
+            _, v = window(t, sq, s + q, e - q)
+            if len(v):
+                acc.append(np.median(v))
+    vmax, vmin = float(np.mean(highs)), float(np.mean(lows))
+    out = {"freq": 1 / period, "period_jitter": float(periods.std() / period), "duty": float(np.mean(duty)),
+           "vmax": vmax, "vmin": vmin, "vpp": vmax - vmin, "mid": (vmax + vmin) / 2}
+    if tri is not None:
+        _, trw = window(t, tri, up[0], up[-1])
+        out["tri_max"] = float(trw.max())
+        out["tri_min"] = float(trw.min())
+    return out
+
+
+STRESS_PAIRS = (("d", "s"), ("g", "s"), ("g", "d"), ("g", "b"))
+
+
+def sustained_max(t: np.ndarray, y: np.ndarray, dwell: float, grid: float = 0.05e-9) -> tuple[float, float]:
+    """Largest level that y stays at or above for at least `dwell` seconds (the max over time
+    of the min of y in a dwell-long window), and the time that window starts."""
+    if dwell <= 0:
+        i = int(y.argmax())
+        return float(y[i]), float(t[i])
+    tg = np.arange(t[0], t[-1], grid)
+    yg = np.interp(tg, t, y)
+    n = max(1, int(round(dwell / grid)))
+    if len(yg) <= n:
+        return float(yg.min()), float(tg[0])
+    win = np.lib.stride_tricks.sliding_window_view(yg, n + 1).min(axis=1)
+    i = int(win.argmax())
+    return float(win[i]), float(tg[i])
+
+
+def stress(devs, w: dict, t_from: float = 0.0, dwell: float = 0.0, limit: float | None = None) -> dict:
+    """Largest voltage across any terminal pair (d-s, g-s, g-d, g-b) of any MOS device.
+    dwell > 0: the largest voltage held for at least `dwell` s (sub-dwell coupling spikes are
+    reported separately by a dwell = 0 call). With `limit`, traces whose instantaneous peak
+    stays below it are not examined further (they cannot set a larger sustained value)."""
+    t = w["time"]
+    k = t >= t_from
+    tk = t[k]
+    zero = np.zeros(int(k.sum()))
+    worst = {"vmax": 0.0, "device": "", "pair": "", "t": 0.0}
+    cands = []
+    for dv in devs:
+        if dv.cell.lower().split("__")[-1][:4] not in ("nfet", "pfet"):
+            continue
+        v = {}
+        for term, net in dv.nets.items():
+            if net == "0":
+                v[term] = zero
+            elif net in w:
+                v[term] = w[net][k]
+            else:
+                raise MeasureError(f"stress: node {net} of {dv.path} not in the waveforms")
+        for a, b in STRESS_PAIRS:
+            d = np.abs(v[a] - v[b])
+            i = int(d.argmax())
+            cands.append((float(d[i]), dv.path, f"{a}{b}", d, float(tk[i])))
+    cands.sort(key=lambda c: -c[0])
+    for peak, path, pair, d, tp in cands:
+        if peak <= worst["vmax"]:
+            break  # sustained <= peak: no later trace can beat the current worst
+        if dwell > 0:
+            val, tv = sustained_max(tk, d, dwell)
+        else:
+            val, tv = peak, tp
+        if val > worst["vmax"]:
+            worst = {"vmax": val, "device": path, "pair": pair, "t": tv}
+    return worst

@@ -1,0 +1,69 @@
+"""Reader for ngspice binary (and ascii) raw files: {vector name: numpy array}."""
+from __future__ import annotations
+
+from pathlib import Path
+
+import numpy as np
+
+
+def read(path: Path) -> dict[str, np.ndarray]:
+    """Read the last plot of a raw file. Names are lower-case, `v(x)` shortened to `x`."""
+    data = Path(path).read_bytes()
+    plots = []
+    pos = 0
+    while pos < len(data):
+        header = {}
+        names = []
+        while True:
+            end = data.index(b"\n", pos)
+            line = data[pos:end].decode("latin-1")
+            pos = end + 1
+            if line.startswith("Variables:"):
+                nvars = int(header["no. variables"])
+                for _ in range(nvars):
+                    end = data.index(b"\n", pos)
+                    parts = data[pos:end].decode("latin-1").split()
+                    pos = end + 1
+                    names.append(parts[1])
+                continue
+            if line.startswith("Binary:") or line.startswith("Values:"):
+                binary = line.startswith("Binary:")
+                break
+            if ":" in line:
+                k, v = line.split(":", 1)
+                header[k.strip().lower()] = v.strip()
+        nvars = len(names)
+        npts = int(header["no. points"])
+        is_complex = "complex" in header.get("flags", "")
+        if binary:
+            width = 16 if is_complex else 8
+            nbytes = npts * nvars * width
+            arr = np.frombuffer(data[pos:pos + nbytes], dtype=np.float64)
+            pos += nbytes
+            if is_complex:
+                arr = arr.view(np.complex128)
+            arr = arr.reshape(npts, nvars)
+        else:
+            vals = []
+            tokens = data[pos:].decode("latin-1").split()
+            # ascii: index then nvars values per point
+            i = 0
+            for _ in range(npts):
+                i += 1
+                row = [float(t.split(",")[0]) for t in tokens[i:i + nvars]]
+                i += nvars
+                vals.append(row)
+            arr = np.array(vals)
+            pos = len(data)
+        out = {}
+        for j, n in enumerate(names):
+            key = n.lower()
+            if key.startswith("v(") and key.endswith(")"):
+                key = key[2:-1]
+            out[key] = np.array(arr[:, j].real if not is_complex else arr[:, j])
+        plots.append(out)
+        while pos < len(data) and data[pos:pos + 1] in (b"\n", b"\r"):
+            pos += 1
+    if not plots:
+        raise ValueError(f"{path}: no plot in raw file")
+    return plots[-1]

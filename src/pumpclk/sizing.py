@@ -1,0 +1,178 @@
+"""Design equations as code.
+
+Everything the generators need is computed here from the brief's targets and a handful of
+design choices, each with its reason. `python -m pumpclk sizing` writes build/sizing.json.
+
+Oscillator (the waveform-generator paper, section II):
+  Vmax/Vmin = VDD/2 +/- IB3*R_eff           (symmetry stage, 2:1 mirror)
+  Vpp       = 2*IB3*R_eff
+  slope     = IB4/CL                        (gm-C integrator, fully switched)
+  f         = 1 / (2*CL*Vpp/IB4 + 4*t_loop) ~ IB4/(2*CL*Vpp)
+R_eff is the resistance between VSQ and an ideal VDD/2: the resistor R plus the Thevenin
+resistance R_div/2 of the on-chip divider that makes VDD/2 (the current IB3 flows into it too).
+
+Doubler (two-phase cross-coupled, ideal output 2*VDD):
+  R_out     = 1/(2*f*Cfly)                  (two half-cycles deliver per period)
+  ripple    ~ I_load/(2*f*(Cout + Cfly))    (one flying cap stays on the output each half)
+"""
+from __future__ import annotations
+
+import json
+import math
+from dataclasses import asdict, dataclass, field
+
+from . import devices
+
+
+class SizingError(ValueError):
+    """A set of targets or choices that no circuit of this topology can meet."""
+
+
+# res_high_po, combined model, tt 27 C: R = slope*l + heads (fit of l = 10 and 100 um)
+RES_FIT = {0.35: (994.9, 964.0), 0.69: (471.0, 525.0), 1.41: (230.0, 281.0)}
+
+
+def res_length(r: float, w: float) -> float:
+    """Body length (um) of a res_high_po of width w giving r ohms (tt, 27 C)."""
+    slope, heads = RES_FIT[w]
+    l = (r - heads) / slope
+    if l < devices.RES_LMIN:
+        raise SizingError(f"res_high_po_{w}: {r:.4g} ohm needs l = {l:.3g} um, below the kit minimum "
+                          f"{devices.RES_LMIN} um")
+    return round(l, 2)
+
+
+def res_value(l: float, w: float) -> float:
+    slope, heads = RES_FIT[w]
+    return slope * l + heads
+
+
+@dataclass(frozen=True)
+class Targets:
+    """The brief's figures (limits in force live in specs/pump.yaml)."""
+    vdd: float = 1.8
+    vdd_min: float = 1.62
+    f_nom: float = 2.0e6
+    f_min: float = 200e3
+    iload: float = 5e-6
+    ripple: float = 0.05
+    vout_min: float = 3.2
+    i_active: float = 150e-6
+    area: float = 0.03e-6  # m2
+
+
+@dataclass(frozen=True)
+class Choices:
+    """Design choices, each with its reason."""
+    # Square-wave amplitude: small enough that both comparator inputs stay above an NMOS
+    # pair's Vgs + tail headroom at VDD = 1.62 V (VDD/2 - Vpp/2 >= 0.66 V), large enough
+    # against comparator offset and delay.
+    vpp: float = 0.30
+    # IB3: the symmetry stage's current; IB3*R sets Vpp. 1 uA keeps the divider current low
+    # (R_th must be small against R) and the mirror devices in strong inversion (matching).
+    ib3: float = 1.0e-6
+    # Integrator drive at the switching threshold: IB3*R across the gm-C pair must switch it
+    # fully (> ~3 n Ut at 125 C); the rest of IB3*R_eff drops on the divider.
+    v_int: float = 0.13
+    # Integrator capacitor: large against the ~0.1 pF of parasitics on VTRI, small enough
+    # that IB4 at 2 MHz stays a few uA.
+    cl: float = 1.8e-12
+    # Comparator loop delay estimate (STG1 + STG2 + STG3 settling), measured by the
+    # free-running bench and used only to centre IB4 for 2 MHz.
+    t_loop: float = 12e-9
+    # Bias ratios inside the wfg, from IB3
+    ib1_ratio: int = 4  # STG1 tail, speed of the comparator
+    ib2_ratio: int = 4  # STG2 load
+    # Doubler: drop budget of the 5 uA load on R_out, and ripple target with margin for the
+    # untrimmed frequency spread (slowest corner ~15 % below nominal)
+    vdrop_rout: float = 0.10
+    ripple_design: float = 0.035
+    mim_unit: float = 28.0  # um, side of one MIM plate (kit max 30)
+    iref: float = 1.0e-6
+
+
+@dataclass
+class Sizing:
+    targets: Targets = field(default_factory=Targets)
+    choices: Choices = field(default_factory=Choices)
+
+    def __post_init__(self):
+        t, c = self.targets, self.choices
+        if c.vpp <= 0 or c.ib3 <= 0 or c.cl <= 0:
+            raise SizingError("vpp, ib3 and cl must be positive")
+        if c.vpp / 2 >= t.vdd_min / 2 - 0.55:
+            raise SizingError(f"Vpp = {c.vpp} V leaves the comparator inputs below VDD/2 - Vpp/2 = "
+                              f"{t.vdd_min / 2 - c.vpp / 2:.2f} V at VDD = {t.vdd_min} V; an NMOS pair "
+                              f"needs >= 0.6 V")
+        if not 0 < c.v_int < c.vpp / 2:
+            raise SizingError("v_int (IB3*R) must be positive and below Vpp/2")
+        # --- oscillator ---
+        self.r_eff = c.vpp / (2 * c.ib3)
+        self.r = c.v_int / c.ib3
+        self.r_th = self.r_eff - self.r
+        self.rdiv = 2 * self.r_th  # each leg of the VDD/2 divider
+        self.idiv = t.vdd / (2 * self.rdiv)
+        # CL from one square MIM plate
+        self.cl_side = round(devices.mim_square_for(c.cl), 2)
+        self.cl = devices.mim_cap(self.cl_side, self.cl_side)
+        self.ib4_2mhz = self.ib4_for(t.f_nom)
+        self.ib4_200khz = self.ib4_for(t.f_min)
+        self.ib1 = c.ib1_ratio * c.ib3
+        self.ib2 = c.ib2_ratio * c.ib3
+        # --- doubler ---
+        cfly_min = t.iload / (2 * t.f_nom * c.vdrop_rout)
+        unit = devices.mim_cap(c.mim_unit, c.mim_unit)
+        self.mim_unit_c = unit
+        self.n_fly = math.ceil(cfly_min / unit)
+        self.cfly = self.n_fly * unit
+        cout_min = t.iload / (2 * t.f_nom * c.ripple_design) - self.cfly
+        self.n_out = max(1, math.ceil(cout_min / unit))
+        self.cout = self.n_out * unit
+        self.rout = 1 / (2 * t.f_nom * self.cfly)
+        self.ripple_est = t.iload / (2 * t.f_nom * (self.cout + self.cfly))
+        # MIM area (plates only, model area incl. dw)
+        self.mim_area_um2 = (2 * self.n_fly + self.n_out) * (c.mim_unit ** 2) + self.cl_side ** 2
+        # --- bias pins ---
+        self.iref = c.iref
+        self.itune_2mhz = self.ib4_2mhz  # IB4 follows ITUNE 1:1
+        self.itune_200khz = self.ib4_200khz
+        # resistor geometries
+        self.r_w = 0.35
+        self.r_segments = 4
+        self.r_seg_l = res_length(self.r / self.r_segments, self.r_w)
+        self.rdiv_w = 0.69
+        self.rdiv_segments = 2
+        self.rdiv_seg_l = res_length(self.rdiv / self.rdiv_segments, self.rdiv_w)
+
+    def ib4_for(self, f: float) -> float:
+        """IB4 (A) for clock frequency f (Hz): f = 1/(2*CL*Vpp/IB4 + 4*t_loop)."""
+        c = self.choices
+        t_half_ramp = 1 / f - 4 * c.t_loop
+        if t_half_ramp <= 0:
+            raise SizingError(f"f = {f:.3g} Hz is beyond the comparator loop delay ({c.t_loop:.2g} s)")
+        return 2 * self.cl * c.vpp / t_half_ramp
+
+    def f_for(self, ib4: float) -> float:
+        """Clock frequency (Hz) from IB4 (A)."""
+        return 1 / (2 * self.cl * self.choices.vpp / ib4 + 4 * self.choices.t_loop)
+
+    def f_ideal(self, ib4: float, vpp: float | None = None) -> float:
+        """The paper's relation without loop delay: IB4/(2*CL*Vpp)."""
+        return ib4 / (2 * self.cl * (vpp if vpp is not None else self.choices.vpp))
+
+    def as_dict(self) -> dict:
+        d = {k: v for k, v in self.__dict__.items() if k not in ("targets", "choices")}
+        d["ib3"] = self.choices.ib3
+        d["vpp"] = self.choices.vpp
+        d["targets"] = asdict(self.targets)
+        d["choices"] = asdict(self.choices)
+        return d
+
+    def write(self, path) -> None:
+        with open(path, "w") as f:
+            json.dump(self.as_dict(), f, indent=2, sort_keys=True)
+            f.write("\n")
+
+
+def default() -> Sizing:
+    return Sizing()
