@@ -20,3 +20,6 @@ sizing: venv
 
 clean:
 	rm -rf build
+
+# layout, DRC, LVS, extraction (mk/layout.mk)
+-include mk/layout.mk
