@@ -150,5 +150,10 @@ def run_many(jobs: list[Job], measure=None, label: str = "") -> list:
 def _run_measure(job: Job, measure):
     res = run_one(job)
     if measure is not None:
-        res.update(measure(job, res))
+        from .measure import MeasureError
+        try:
+            res.update(measure(job, res))
+        except MeasureError as e:  # a figure that cannot be measured is a failed figure
+            print(f"  {job.bench} {job.name} at {job.cond.label()}: {e}", file=sys.stderr)
+            res["error"] = str(e)
     return res

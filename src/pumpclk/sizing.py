@@ -74,12 +74,19 @@ class Choices:
     # Integrator drive at the switching threshold: IB3*R across the gm-C pair must switch it
     # fully (> ~3 n Ut at 125 C); the rest of IB3*R_eff drops on the divider.
     v_int: float = 0.13
-    # Integrator capacitor: large against the ~0.1 pF of parasitics on VTRI, small enough
+    # Integrator capacitor: large against the ~0.2 pF of parasitics on VTRI, small enough
     # that IB4 at 2 MHz stays a few uA.
     cl: float = 1.8e-12
-    # Comparator loop delay estimate (STG1 + STG2 + STG3 settling), measured by the
-    # free-running bench and used only to centre IB4 for 2 MHz.
-    t_loop: float = 12e-9
+    # Parasitic capacitance on VTRI: gates of STG1's M2 and the clock comparator's MC2
+    # (2 x 10 um2 x 8.5 fF/um2), drains of M8/M10, wiring.
+    cl_par: float = 0.2e-12
+    # The integrator pair (W/L = 10/1) is in weak inversion at the 200 kHz setting and
+    # approaches moderate inversion at a few uA: its output current at +/- IB3*R falls
+    # below IB4 as C_eff*(1 + IB4/i_k). Fitted to bench wfg_ib4 (pump context), tt 27 C.
+    i_k: float = 21e-6
+    # Comparator loop delay (STG1 + STG2 + STG3 settling): the triangle overshoots the
+    # thresholds by slope*t_loop at each end. From bench wfg_osc, tt 27 C.
+    t_loop: float = 20e-9
     # Bias ratios inside the wfg, from IB3
     ib1_ratio: int = 4  # STG1 tail, speed of the comparator
     ib2_ratio: int = 4  # STG2 load
@@ -144,20 +151,34 @@ class Sizing:
         self.rdiv_segments = 2
         self.rdiv_seg_l = res_length(self.rdiv / self.rdiv_segments, self.rdiv_w)
 
-    def ib4_for(self, f: float) -> float:
-        """IB4 (A) for clock frequency f (Hz): f = 1/(2*CL*Vpp/IB4 + 4*t_loop)."""
+    def _c_over_k(self, ib4: float) -> float:
         c = self.choices
-        t_half_ramp = 1 / f - 4 * c.t_loop
-        if t_half_ramp <= 0:
-            raise SizingError(f"f = {f:.3g} Hz is beyond the comparator loop delay ({c.t_loop:.2g} s)")
-        return 2 * self.cl * c.vpp / t_half_ramp
+        return (self.cl + c.cl_par) * (1 + ib4 / c.i_k)
 
     def f_for(self, ib4: float) -> float:
-        """Clock frequency (Hz) from IB4 (A)."""
-        return 1 / (2 * self.cl * self.choices.vpp / ib4 + 4 * self.choices.t_loop)
+        """Clock frequency (Hz) from IB4 (A):
+        1/f = 2*Vpp*C_eff*(1 + IB4/i_k)/IB4 + 4*t_loop, C_eff = CL + C_par."""
+        if ib4 <= 0:
+            raise SizingError(f"IB4 must be positive, got {ib4}")
+        c = self.choices
+        return 1 / (2 * c.vpp * self._c_over_k(ib4) / ib4 + 4 * c.t_loop)
+
+    def ib4_for(self, f: float) -> float:
+        """IB4 (A) for clock frequency f (Hz): the inverse of f_for."""
+        c = self.choices
+        t_ramp = 1 / f - 4 * c.t_loop
+        if f <= 0 or t_ramp <= 0:
+            raise SizingError(f"f = {f:.3g} Hz is beyond what the comparator loop delay "
+                              f"({c.t_loop:.2g} s) allows")
+        # t_ramp = 2*Vpp*C*(1/IB4 + 1/i_k)  ->  IB4 = 1/(t_ramp/(2*Vpp*C) - 1/i_k)
+        a = t_ramp / (2 * c.vpp * (self.cl + c.cl_par)) - 1 / c.i_k
+        if a <= 0:
+            raise SizingError(f"f = {f:.3g} Hz needs more integrator current than the pair can switch "
+                              f"(IB4 -> i_k = {c.i_k:.2g} A)")
+        return 1 / a
 
     def f_ideal(self, ib4: float, vpp: float | None = None) -> float:
-        """The paper's relation without loop delay: IB4/(2*CL*Vpp)."""
+        """The paper's relation without parasitics or loop delay: IB4/(2*CL*Vpp)."""
         return ib4 / (2 * self.cl * (vpp if vpp is not None else self.choices.vpp))
 
     def as_dict(self) -> dict:

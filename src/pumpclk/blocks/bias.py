@@ -7,14 +7,17 @@
     MPO3  feeds the NMOS diode MND that sets line NB, the 1-unit gate line for the clock
           conditioning (comparator tail, level-shift load) and the soft-start current, whose
           drains swing rail to rail.
-EN low pulls nref and NB to VSS and pb to VDD: no branch conducts.
+  ITUNE -> MSWT -> MTREF diode, line NT; MTO -> PMOS mirror MTP1/MTP2 -> IB4 (= ITUNE) into
+  the wfg's IB4 pin. NT also sets the soft-start ramp current in clkgen, so the ramp runs a
+  fixed number of clock cycles whatever the ITUNE setting (the clock frequency follows IB4).
+EN low pulls nref, NB and NT to VSS and pb, pt to VDD: no branch conducts.
 """
 import hdl21 as h
 
 from ..devices import nfet, pfet
 from .common import Builder, require
 
-PINS = ["VDD", "VSS", "EN", "IREF", "IB3", "NB"]
+PINS = ["VDD", "VSS", "EN", "IREF", "ITUNE", "IB3", "IB4", "NB", "NT"]
 
 
 @h.paramclass
@@ -25,6 +28,8 @@ class BiasParams:
     punit_l = h.Param(dtype=float, desc="PMOS mirror unit length (um)", default=8.0)
     fast_w = h.Param(dtype=float, desc="NB line unit width (um)", default=1.0)
     fast_l = h.Param(dtype=float, desc="NB line unit length (um)", default=2.0)
+    tune_w = h.Param(dtype=float, desc="ITUNE mirror width (um), NMOS and PMOS", default=4.0)
+    tune_l = h.Param(dtype=float, desc="ITUNE mirror length (um)", default=4.0)
     ib3_ratio = h.Param(dtype=int, desc="IB3 / IREF", default=1)
     name = h.Param(dtype=str, desc="Subckt name", default="bias")
 
@@ -43,9 +48,21 @@ def Bias(p: BiasParams) -> h.Module:
     b.add("MPO1", pu(1), d="pb", g="pb", s="VDD", b="VDD")
     b.add("MPUB", pfet(0.42, 0.5), d="pb", g="EN", s="VDD", b="VDD")
     b.add("MPO2", pu(p.ib3_ratio), d="IB3", g="pb", s="VDD", b="VDD")
+    # IB3/IB4 outputs pulled to VSS while disabled: when EN falls the wfg's pin switches open
+    # while pb/pt rise, and MPO2/MTP2's channel charge would lift the floating outputs above VDD
+    b.add("MPDI3", nfet(0.42, 0.5), d="IB3", g="ENB", s="VSS", b="VSS")
+    b.add("MPDI4", nfet(0.42, 0.5), d="IB4", g="ENB", s="VSS", b="VSS")
     b.add("MPO3", pu(1), d="NB", g="pb", s="VDD", b="VDD")
     b.add("MND", nfet(p.fast_w, p.fast_l), d="NB", g="NB", s="VSS", b="VSS")
     b.add("MPDN", nfet(0.42, 0.5), d="NB", g="ENB", s="VSS", b="VSS")
+    # ITUNE -> IB4
+    b.add("MSWT", nfet(2, 0.5), d="ITUNE", g="EN", s="NT", b="VSS")
+    b.add("MTREF", nfet(p.tune_w, p.tune_l), d="NT", g="NT", s="VSS", b="VSS")
+    b.add("MPDT", nfet(0.42, 0.5), d="NT", g="ENB", s="VSS", b="VSS")
+    b.add("MTO", nfet(p.tune_w, p.tune_l), d="pt", g="NT", s="VSS", b="VSS")
+    b.add("MTP1", pfet(p.tune_w, p.tune_l), d="pt", g="pt", s="VDD", b="VDD")
+    b.add("MPUT", pfet(0.42, 0.5), d="pt", g="EN", s="VDD", b="VDD")
+    b.add("MTP2", pfet(p.tune_w, p.tune_l), d="IB4", g="pt", s="VDD", b="VDD")
     return b.m
 
 

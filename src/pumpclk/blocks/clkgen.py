@@ -16,10 +16,10 @@ All logic at L = 0.35 um: PMOS at L = 0.15 leaks ~200 nA/um at ff/125 C.
 """
 import hdl21 as h
 
-from ..devices import nfet, pfet
+from ..devices import mim, nfet, pfet
 from .common import Builder, require
 
-PINS = ["VDD", "VSS", "EN", "NB", "VSQ", "VTRI", "P1", "P2"]
+PINS = ["VDD", "VSS", "EN", "NB", "NT", "VSQ", "VTRI", "P1", "P2"]
 
 
 @h.paramclass
@@ -33,6 +33,10 @@ class ClkgenParams:
     wn_drv = h.Param(dtype=float, desc="Final driver NMOS width (um)", default=12.0)
     wp_drv = h.Param(dtype=float, desc="Final driver PMOS width (um)", default=30.0)
     taper = h.Param(dtype=float, desc="Driver chain taper factor", default=3.5)
+    ss_w = h.Param(dtype=float, desc="Soft-start header width (um)", default=20.0)
+    ss_cap = h.Param(dtype=float, desc="Side of the soft-start ramp MIM (um)", default=10.0)
+    ss_sink_l = h.Param(dtype=float, desc="Length of the W=0.42 ramp current sink on line NT (ITUNE) (um)",
+                        default=16.0)
     l_logic = h.Param(dtype=float, desc="Channel length of all logic (um)", default=0.35)
     name = h.Param(dtype=str, desc="Subckt name", default="clkgen")
 
@@ -60,6 +64,12 @@ def Clkgen(p: ClkgenParams) -> h.Module:
     # drives cx above VDD (clamped only by MC5's drain junction, ~VDD + 0.6 V).
     b.inv("IEN", "EN", "ENB", wn=0.42, wp=0.84, l=L)
     b.add("MPDX", nfet(0.42, 0.5), d="cx", g="ENB", s="VSS", b="VSS")
+    b.add("MPUO", pfet(0.42, 0.5), d="co", g="EN", s="VDD", b="VDD")  # MC5 fully off
+    # MOS capacitors (~30 fF) on co and cx: at enable these nodes are held only by the
+    # weak pulls above and get kicked by gate-drain coupling while the bias comes up;
+    # ten times their own capacitance keeps the kicks to a few tens of mV.
+    b.add("MCCO", pfet(2, 2), d="VDD", g="co", s="VDD", b="VDD")
+    b.add("MCCX", nfet(2, 2), d="VSS", g="cx", s="VSS", b="VSS")
     # three inverters sharpen cx (the level shifter's edges are slow) before the latch
     b.inv("IA", "cx", "cxa", wn=0.42, wp=1.0, l=L)
     b.inv("IAB", "cxa", "cxb", wn=0.42, wp=1.0, l=L)
@@ -88,7 +98,16 @@ def Clkgen(p: ClkgenParams) -> h.Module:
         b.inv(f"D{k}A", f"g{k}a", f"g{k}b", wn=round(wn1, 2), wp=round(wp1, 2), l=L)
         b.inv(f"D{k}B", f"g{k}b", f"g{k}c", wn=round(wn2, 2), wp=round(wp2, 2), l=L)
         nf = max(1, round(wp3 / 5))
-        b.inv(f"D{k}C", f"g{k}c", f"P{k}", wn=wn3, wp=wp3, l=L, nf=nf)
+        b.inv(f"D{k}C", f"g{k}c", f"P{k}", wn=wn3, wp=wp3, l=L, nf=nf, vdd="VDRV")
+    # soft start: the final drivers' supply VDRV comes through header MSS, whose gate GSS
+    # ramps from VDD to VSS after enable (sink MSSI, a fraction of ITUNE, into CSS, so the ramp
+    # lasts a fixed number of clock cycles at any ITUNE setting); while the header is
+    # weak the plate edges are current limited and VOUT follows the plates, so no device
+    # sees the start-up difference between a boosted plate and a lagging VOUT.
+    b.add("MSS", pfet(p.ss_w, L, nf=max(1, round(p.ss_w / 5))), d="VDRV", g="GSS", s="VDD", b="VDD")
+    b.add("MSSU", pfet(0.42, 0.5), d="GSS", g="EN", s="VDD", b="VDD")
+    b.add("MSSI", nfet(0.42, p.ss_sink_l), d="GSS", g="NT", s="VSS", b="VSS")
+    b.add("CSS", mim(p.ss_cap, p.ss_cap), p="GSS", n="VSS")
     return b.m
 
 

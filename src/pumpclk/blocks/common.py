@@ -42,7 +42,7 @@ class Builder:
         """CMOS inverter from kit devices (flat, two instances)."""
         from ..devices import nfet, pfet
         self.add(f"{name}_n", nfet(wn, l, nf=nf), d=y, g=a, s=vss, b="VSS")
-        self.add(f"{name}_p", pfet(wp, l, nf=nf), d=y, g=a, s=vdd, b=vdd)
+        self.add(f"{name}_p", pfet(wp, l, nf=nf), d=y, g=a, s=vdd, b="VDD")
 
     def nand2(self, name: str, a: str, b: str, y: str, wn: float, wp: float, l: float,
               a_bar: str | None = None):

@@ -25,9 +25,9 @@ class DoublerParams:
     n_fly = h.Param(dtype=int, desc="MIM plates per flying capacitor", default=_S.n_fly)
     n_out = h.Param(dtype=int, desc="MIM plates of the output capacitor", default=_S.n_out)
     mim_unit = h.Param(dtype=float, desc="Side of one MIM plate (um)", default=_S.choices.mim_unit)
-    wn = h.Param(dtype=float, desc="MN1/MN2 width (um)", default=6.0)
+    wn = h.Param(dtype=float, desc="MN1/MN2 width (um)", default=2.0)
     ln = h.Param(dtype=float, desc="MN1/MN2 length (um)", default=0.15)
-    wp = h.Param(dtype=float, desc="MP1/MP2 width (um)", default=12.0)
+    wp = h.Param(dtype=float, desc="MP1/MP2 width (um)", default=6.0)
     lp = h.Param(dtype=float, desc="MP1/MP2 length (um)", default=0.35)
     name = h.Param(dtype=str, desc="Subckt name", default="doubler")
 
@@ -38,8 +38,8 @@ def Doubler(p: DoublerParams) -> h.Module:
     b = Builder(p.name, PINS)
     b.add("MN1", nfet(p.wn, p.ln, nf=2), d="T1", g="T2", s="VDD", b="VDD")
     b.add("MN2", nfet(p.wn, p.ln, nf=2), d="T2", g="T1", s="VDD", b="VDD")
-    b.add("MP1", pfet(p.wp, p.lp, nf=4), d="T1", g="T2", s="VOUT", b="VOUT")
-    b.add("MP2", pfet(p.wp, p.lp, nf=4), d="T2", g="T1", s="VOUT", b="VOUT")
+    b.add("MP1", pfet(p.wp, p.lp, nf=2), d="T1", g="T2", s="VOUT", b="VOUT")
+    b.add("MP2", pfet(p.wp, p.lp, nf=2), d="T2", g="T1", s="VOUT", b="VOUT")
     u = p.mim_unit
     for i in range(p.n_fly):
         b.add(f"CF1_{i}", mim(u, u), p="T1", n="P1")

@@ -134,8 +134,11 @@ def Wfg(p: WfgParams) -> h.Module:
     # STG2
     b.add("M5", pfet(2, L_LOGIC), d="X", g="o1", s="VDD", b="VDD")
     b.add("MB2", fu(p.ib2_ratio), d="X", g="nbd", s="VSS", b="VSS")
-    # X held at VSS while disabled (the same start-up kick through MB2 as in clkgen's MCL)
+    # X held at VSS while disabled (the same start-up kick through MB2 as in clkgen's MCL);
+    # o1 held at VDD so that M5 is fully off and does not fight MPDX (3.8 nA at ff/125 C
+    # when o1 floats one |Vth| below VDD)
     b.add("MPDX", nfet(0.42, 0.5), d="X", g="ENB", s="VSS", b="VSS")
+    b.add("MPUO", pfet(0.42, 0.5), d="o1", g="EN", s="VDD", b="VDD")
 
     # gm-C integrator, IB4 from its pin
     b.add("MSW4", nfet(2, 0.5), d="IB4", g="EN", s="nb4", b="VSS")

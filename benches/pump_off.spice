@@ -1,0 +1,29 @@
+* pump disabled: DC current from VDD and into the IREF and ITUNE pins with EN low.
+* The reference sources stay connected (they are part of the system); the load is not
+* (a disabled rail's own leakage is the block's, not the load's).
+@HEADER@
+.include @NETLIST@
+
+VDD  vdd  0 @VDD@
+VDDI vddi 0 @VDD@
+VEN  en   0 0
+BIREF  vddi irefs  I = '@IREF@ * tanh(max(v(vddi)-v(irefs), 0)/0.03)'
+BITUNE vddi itunes I = '@ITUNE@ * tanh(max(v(vddi)-v(itunes), 0)/0.03)'
+VMIREF  irefs  iref  0
+VMITUNE itunes itune 0
+XDUT vdd 0 en iref itune vout @CELL@
+
+.control
+op
+let i_vdd = -vdd#branch
+let i_iref = vmiref#branch
+let i_itune = vmitune#branch
+let i_off = i_vdd + i_iref + i_itune
+echo RESULT i_vdd $&i_vdd
+echo RESULT i_iref $&i_iref
+echo RESULT i_itune $&i_itune
+echo RESULT i_off $&i_off
+echo RESULT vout_off $&v(vout)
+echo RESULT done 1
+.endc
+.end

@@ -1,0 +1,156 @@
+"""Layout of a netlist subckt (normally `pump`) from build/netlist/pump.spice.
+
+    python -m pumpclk.layout.build [--netlist build/netlist/pump.spice] [--top pump] [--out build/layout]
+
+Writes <out>/<top>.mag (plus the generated device cells) and <out>/<top>.gds. Everything
+is derived from the netlist: a changed size or an added device changes the layout.
+"""
+from __future__ import annotations
+
+import argparse
+import sys
+import time
+from pathlib import Path
+
+from . import devices as D
+from .magic import Mag, run_magic, um
+from .mim import MimArray
+from .route import Block, Channel, Pin, SW, via1
+
+GLOBAL_Y0 = 400        # first track of the global channel
+PORT_MIN_GAP = 200
+
+
+def free_x(taken: list[tuple[int, int]], want: int, lo: int, hi: int, half: int = 60) -> int:
+    """An x near `want` whose [x-half, x+half] avoids every taken interval."""
+    for step in range(0, hi - lo, 20):
+        for x in (want + step, want - step):
+            if lo + half <= x <= hi - half and all(x + half <= a or x - half >= b for a, b in taken):
+                return x
+    raise ValueError("no free x for a pin")
+
+
+# Floorplan choices (names of the pump netlist; other tops fall back to netlist order).
+BLOCK_ORDER = ["dbl", "clk", "bias", "osc"]   # left to right: the doubler and its drivers under
+                                               # the flying caps, the oscillator under COUT (VSS plate)
+RING_NET = "VOUT"          # n-well ring of the doubler's deep n-well (designer's choice)
+WIDE_NETS = {"VDD": 2, "VSS": 2, "VOUT": 2, "p1": 2, "p2": 2, "dbl.t1": 2, "dbl.t2": 2}
+DNW_GAP = 1000             # after a block with deep n-well: DNW to other n-wells >= 4.5 um
+
+
+def _fit(b: Block, x0: int, y0: int, ymax: int, global_nets: set, wmin: int, wmax: int) -> int:
+    """Narrowest width (20 um steps, then 2 um) whose row stack fits below ymax."""
+    def ok(w):
+        try:
+            b.__init__(b.name, b.devs, ring_net=b.ring_net, wide=b.wide)
+            b.build(x0, y0, w, global_nets)
+        except ValueError:
+            return False
+        return b.y1 <= ymax
+    w = wmin
+    while not ok(w):
+        w += um(10)
+        if w > wmax:
+            raise ValueError(f"block {b.name} does not fit in height {(ymax - y0) / 200} um")
+    lo = w - um(10)
+    while w - lo > um(1):
+        mid = (lo + w) // 2 // 10 * 10
+        if ok(mid):
+            w = mid
+        else:
+            lo = mid
+    ok(w)
+    return w
+
+
+def build(netlist: Path, top: str, out: Path, gds: Path | None = None) -> dict:
+    t0 = time.time()
+    out.mkdir(parents=True, exist_ok=True)
+    devs, ports = D.from_netlist(netlist, top)
+    devs = D.prepare(devs, out)
+    caps = [d for d in devs if d.kind == "c"]
+    circ = [d for d in devs if d.kind != "c"]
+    blocks_devs: dict[str, list] = {}
+    for d in circ:
+        blocks_devs.setdefault(d.block, []).append(d)
+    names = [n for n in BLOCK_ORDER if n in blocks_devs] + [n for n in blocks_devs if n not in BLOCK_ORDER]
+    seen: dict[str, set] = {}
+    for d in devs:
+        for t, n in d.nets.items():
+            seen.setdefault(n, set()).add("cap" if d.kind == "c" else d.block)
+    global_nets = {n for n, bs in seen.items() if len(bs) > 1} | set(ports)
+    wide = {n: k for n, k in WIDE_NETS.items()}
+
+    arr = MimArray(caps) if caps else None
+    aw, ah = arr.size() if arr else (0, 0)
+    nglob = sum(wide.get(n, 1) for n in global_nets)
+    by0 = GLOBAL_Y0 + nglob * 84 + 200
+    ymax = ah - 100 if arr else by0 + um(400)
+    blocks = []
+    x = 0
+    for name in names:
+        b = Block(name, blocks_devs[name], ring_net=RING_NET, wide=wide)
+        _fit(b, x, by0, ymax, global_nets, um(20), um(400))
+        blocks.append(b)
+        x = b.x1 + (DNW_GAP if any(r.kind == "niso" for r in b.rows) else 0)
+    xmax = max(x, aw)
+    gch = Channel("global", GLOBAL_Y0, wide)
+    taken = []
+    for b in blocks:
+        xs = list(b.trunks.values())
+        taken.append((min(xs) - 100, max(xs) + 100))
+        for n, tx in b.trunks.items():
+            if n in global_nets:
+                gch.taps.setdefault(n, []).append(tx)
+    m = Mag(top)
+    if arr:
+        for kind, n, xa, xb in arr.draw(m, 0, 0):
+            want = min(gch.taps.get(n, [xa]), key=lambda t: abs(t - (xa + xb) // 2))
+            xw = free_x(taken, min(max(want, xa), xb), xa, xb + (200 if kind == "top" else 0),
+                        half=260 if kind == "top" else 110)
+            px, py = arr.connect(m, kind, n, xw)
+            taken.append((xw - 260, xw + 260) if kind == "top" else (xw - 110, xw + 110))
+            gch.pins.append(Pin(n, px, py, via=False))
+    for i, p in enumerate(ports):
+        xs = gch.taps.get(p, [xmax // 2])
+        x = free_x(taken, xs[0] + 300, 0, xmax)
+        taken.append((x - 100, x + 100))
+        gch.pins.append(Pin(p, x, 0, via=False))
+    gch.assign()
+    for b in blocks:
+        for n in b.trunks:
+            if n in global_nets:
+                b.trunk_y[n].append(gch.tracks[n].yc)
+        b.draw(m)
+    gch.draw(m)
+    for i, p in enumerate(ports):
+        pin = next(q for q in gch.pins if q.net == p and q.y == 0)
+        m.label("metal2", (pin.x - SW // 2, 0, pin.x + SW // 2, 52), p, i + 1)
+    m.write(out / f"{top}.mag")
+    gds = gds or out / f"{top}.gds"
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    tcl = out / "write_gds.tcl"
+    tcl.write_text(f"crashbackups stop\ndrc off\nload {top}\nselect top cell\n"
+                   f"gds write {gds.resolve()}\nquit -noprompt\n")
+    run_magic(tcl, out, out / "write_gds.log")
+    ymax_used = max([b.y1 for b in blocks] + [ah])
+    info = dict(top=top, width_um=xmax / 200, height_um=ymax_used / 200,
+                area_um2=round(xmax * ymax_used / 40000, 1), ndev=len(devs),
+                blocks={b.name: ((b.x0 / 200, b.x1 / 200), (b.y0 / 200, b.y1 / 200)) for b in blocks},
+                t_build=round(time.time() - t0, 2))
+    return info
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--netlist", default="build/netlist/pump.spice", type=Path)
+    ap.add_argument("--top", default="pump")
+    ap.add_argument("--out", default="build/layout", type=Path)
+    ap.add_argument("--gds", default=None, type=Path)
+    a = ap.parse_args(argv)
+    info = build(a.netlist, a.top, a.out, gds=a.gds)
+    print(info)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
