@@ -8,6 +8,8 @@ is derived from the netlist: a changed size or an added device changes the layou
 from __future__ import annotations
 
 import argparse
+import json
+import subprocess
 import sys
 import time
 from pathlib import Path
@@ -17,6 +19,8 @@ from .magic import Mag, run_magic, um
 from .mim import MimArray
 from .route import Block, Channel, Pin, SW, via1
 
+ROOT = Path(__file__).resolve().parents[3]
+AREA_BUDGET_UM2 = 30000
 GLOBAL_Y0 = 400        # first track of the global channel
 PORT_MIN_GAP = 200
 
@@ -147,9 +151,25 @@ def main(argv=None):
     ap.add_argument("--top", default="pump")
     ap.add_argument("--out", default="build/layout", type=Path)
     ap.add_argument("--gds", default=None, type=Path)
+    ap.add_argument("--png", default=None, type=Path, help="small PNG view of the layout (KLayout)")
     a = ap.parse_args(argv)
+    t0 = time.time()
     info = build(a.netlist, a.top, a.out, gds=a.gds)
-    print(info)
+    gds = a.gds or a.out / f"{a.top}.gds"
+    if a.png:
+        a.png.parent.mkdir(parents=True, exist_ok=True)
+        subprocess.run(["klayout", "-zz", "-rd", f"gds={gds}", "-rd", f"png={a.png}", "-rd", "width=900",
+                        "-rd", "height=450", "-r", str(ROOT / "layout/png.py")], check=True)
+    (a.out / f"{a.top}_layout.json").write_text(json.dumps(info, indent=1) + "\n")
+    print(f"layout: {gds}: {info['width_um']:.2f} x {info['height_um']:.2f} um = {info['area_um2']:.0f} um^2 "
+          f"({info['ndev']} device instances)")
+    for n, ((x0, x1), (y0, y1)) in info["blocks"].items():
+        print(f"layout:   block {n:5s} x {x0:7.2f}..{x1:7.2f}  y {y0:7.2f}..{y1:7.2f} um")
+    if info["area_um2"] > AREA_BUDGET_UM2:
+        print(f"layout: WARNING: bounding box {info['area_um2']:.0f} um^2 exceeds the "
+              f"{AREA_BUDGET_UM2} um^2 budget")
+    print(f"layout: done in {time.time() - t0:.1f} s wall")
+    return 0
 
 
 if __name__ == "__main__":

@@ -29,7 +29,7 @@ def rcfile() -> Path:
 
 def run_magic(script: Path, cwd: Path, log: Path | None = None, timeout: int = 1800) -> str:
     """Run a Magic Tcl script in a fresh batch process; returns stdout+stderr."""
-    cmd = ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile()), str(script)]
+    cmd = ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile()), str(Path(script).resolve())]
     t0 = time.time()
     p = subprocess.run(cmd, cwd=cwd, stdin=subprocess.DEVNULL, capture_output=True, text=True,
                        timeout=timeout)
