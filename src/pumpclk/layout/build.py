@@ -37,8 +37,17 @@ def free_x(taken: list[tuple[int, int]], want: int, lo: int, hi: int, half: int 
 # Floorplan choices (names of the pump netlist; other tops fall back to netlist order).
 BLOCK_ORDER = ["dbl", "clk", "bias", "osc"]   # left to right: the doubler and its drivers under
                                                # the flying caps, the oscillator under COUT (VSS plate)
+QUIET = {"bias", "osc"}    # blocks kept under the plates whose bottom is on the substrate net
 RING_NET = "VOUT"          # n-well ring of the doubler's deep n-well (designer's choice)
 WIDE_NETS = {"VDD": 2, "VSS": 2, "VOUT": 2, "p1": 2, "p2": 2, "dbl.t1": 2, "dbl.t2": 2}
+# Matched devices (schematic names, lower case) laid as one common-centroid row each, the first
+# name of a group nearest the centre. Groups whose units differ in size are left alone.
+MATCH = {
+    "osc": [["m14", "m15", "mref3", "mcp"], ["m16", "m17"], ["m1", "m2"], ["m7", "m8"],
+            ["m3", "m4"], ["m9", "m10"], ["mref4", "m11"], ["mnbd", "mb1", "mb2"], ["mpb1", "mpb2"]],
+    "bias": [["mref", "mo1"], ["mpo1", "mpo2"], ["mtref", "mto"], ["mtp1", "mtp2"]],
+    "clk": [["mc1", "mc2"], ["mc3", "mc4"], ["mct", "mcl"]],
+}
 DNW_GAP = 1000             # after a block with deep n-well: DNW to other n-wells >= 4.5 um
 
 
@@ -46,7 +55,7 @@ def _fit(b: Block, x0: int, y0: int, ymax: int, global_nets: set, wmin: int, wma
     """Narrowest width (20 um steps, then 2 um) whose row stack fits below ymax."""
     def ok(w):
         try:
-            b.__init__(b.name, b.devs, ring_net=b.ring_net, wide=b.wide)
+            b.__init__(b.name, b.devs, ring_net=b.ring_net, wide=b.wide, match=b.match)
             b.build(x0, y0, w, global_nets)
         except ValueError:
             return False
@@ -71,7 +80,18 @@ def build(netlist: Path, top: str, out: Path, gds: Path | None = None) -> dict:
     t0 = time.time()
     out.mkdir(parents=True, exist_ok=True)
     devs, ports = D.from_netlist(netlist, top)
-    devs = D.prepare(devs, out)
+    match = {}
+    split = set()
+    for blk, groups in MATCH.items():
+        for grp in groups:
+            units = [d for d in devs if d.block == blk and d.local in grp]
+            sig = {(d.kind, d.cell, d.gen.get("w"), d.gen.get("l"), d.nets.get("b")) for d in units}
+            if len(units) >= 2 and len(sig) == 1:
+                match.setdefault(blk, []).append(grp)
+                split |= {d.name for d in units}
+            elif len(units) >= 2:
+                print(f"layout: note: {blk} {grp}: units differ in size, not matched", file=sys.stderr)
+    devs = D.prepare(devs, out, split)
     caps = [d for d in devs if d.kind == "c"]
     circ = [d for d in devs if d.kind != "c"]
     blocks_devs: dict[str, list] = {}
@@ -92,8 +112,11 @@ def build(netlist: Path, top: str, out: Path, gds: Path | None = None) -> dict:
     ymax = ah - 100 if arr else by0 + um(400)
     blocks = []
     x = 0
+    quiet_x = arr.quiet_x() if arr else 0
     for name in names:
-        b = Block(name, blocks_devs[name], ring_net=RING_NET, wide=wide)
+        if name in QUIET:
+            x = max(x, quiet_x)
+        b = Block(name, blocks_devs[name], ring_net=RING_NET, wide=wide, match=match.get(name))
         _fit(b, x, by0, ymax, global_nets, um(20), um(400))
         blocks.append(b)
         x = b.x1 + (DNW_GAP if any(r.kind == "niso" for r in b.rows) else 0)

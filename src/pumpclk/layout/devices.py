@@ -154,9 +154,14 @@ def footprint(magfile: Path, kind: str) -> Footprint:
     return fp
 
 
-def prepare(devs: list[Dev], workdir: Path) -> list[Dev]:
-    """Generate every device; devices whose generator staggers the gate contacts are redrawn
-    as single fingers. Returns the final list of layout instances (footprints attached)."""
+def prepare(devs: list[Dev], workdir: Path, split: set[str] = frozenset()) -> list[Dev]:
+    """Generate every device; devices named in `split` (units of matched groups) and devices
+    whose generator staggers the gate contacts are drawn as single fingers. Returns the final
+    list of layout instances (footprints attached)."""
+    pre = []
+    for d in devs:
+        pre += split_fingers(d) if d.name in split and d.gen.get("nf", 1) > 1 else [d]
+    devs = pre
     generate(devs, workdir / "pass1")
     out = []
     for d in devs:

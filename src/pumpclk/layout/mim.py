@@ -15,11 +15,12 @@ from dataclasses import dataclass
 from .magic import Mag
 from .route import via2, via3
 
-ROW_GAP = 260      # met3 gap between rows of plates (room for a met4 jumper between strips)
+ROW_GAP = 160      # met3 gap between rows of plates (capm to capm 1.2 um)
+ROW_GAP_J = 260    # a row gap crossed by a met4 jumper between the bottom-contact strips
 COL_GAP = 240      # between sheets of different bottom nets (capm to unrelated met3 >= 1.34 um)
-BUS_H = 140        # met4 bus height
-BUS_Y = 60         # bus bottom above the array origin
-TILE_Y = 420       # lowest plate tile above the array origin (capm 1.34 um above the islands)
+BUS_H = 100        # met4 bus height
+BUS_Y = 20         # bus bottom above the array origin
+TILE_Y = 350       # lowest plate tile above the array origin (capm 1.34 um above the islands)
 
 
 def _u(rs):
@@ -75,6 +76,14 @@ class MimArray:
         self._layout(0, 0)
         return self.w, self.h
 
+    def quiet_x(self, substrate: str = "VSS") -> int:
+        """x of the first column whose bottom plate is on the substrate net (array at x = 0)."""
+        self._layout(0, 0)
+        for (xa, _), c in zip(self.colx, self.cols):
+            if c[0].nets["c1"] == substrate:
+                return xa
+        return 0
+
     def _layout(self, x0: int, y0: int):
         geo = {}
         for c in self.cols:
@@ -93,13 +102,20 @@ class MimArray:
                 x += COL_GAP
             self.colx.append((x, x + colw[i]))
             x += colw[i]
+        jump = set()
+        for c in self.cols:
+            for r in range(1, len(c)):
+                if c[r].nets["c0"] != c[r - 1].nets["c0"]:
+                    jump.add(r)
         self.rowy = []
         y = y0 + TILE_Y
         for r in range(self.nrows):
+            if r > 0:
+                y += ROW_GAP_J if r in jump else ROW_GAP
             self.rowy.append((y, y + rowh[r]))
-            y += rowh[r] + ROW_GAP
+            y += rowh[r]
         self.w = x - x0
-        self.h = y - ROW_GAP - y0
+        self.h = y - y0
         self.plates = []
         self.geo = geo
         for ci, c in enumerate(self.cols):

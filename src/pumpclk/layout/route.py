@@ -28,6 +28,8 @@ SEG_GAP = 100   # gap between two nets' intervals on one track (pad ends include
 DEV_GAP = 180   # min distance between strip centres of neighbouring devices
 GATE_DX = 84    # gate pin left of the first strip
 LANE_GAP = 40
+GUARD_W = 82      # guard ring width (contact 0.17 um, p+ overlap 0.12 um each side)
+GUARD_ROOM = 450  # below the first row of a block with a substrate guard ring
 NISO_BASE = 286   # isolated rows: the DNW ring's bottom side lies under the inner tap strip
 
 
@@ -332,6 +334,35 @@ class Row:
             m.rect("nwell", x0 - 40, yb + 4, x1 + 40, top)
 
 
+# ------------------------------------------------------------------------------ matching
+def centroid_order(priority: list[str], units: list) -> list:
+    """1-D common-centroid sequence of single-finger units. The first device of `priority`
+    with an odd unit count takes the centre; then pairs of units are laid symmetrically from
+    the centre outwards, one pair per device in turn; leftover single units go outermost.
+    E.g. M14 x1, M15 x2, MREF3 x1, MCP x1 -> MREF3 M15 M14 M15 MCP; M16 x2, M17 x2 -> ABBA."""
+    by = {n: [u for u in units if u.local == n] for n in priority}
+    by = {n: us for n, us in by.items() if us}
+    n = sum(len(us) for us in by.values())
+    slots: list = [None] * n
+    c = n // 2
+    left = {k: list(v) for k, v in by.items()}
+    if n % 2:
+        odd = next((k for k in by if len(left[k]) % 2), next(iter(by)))
+        slots[c] = left[odd].pop()
+    pairs = [(c - 1 - i, c + i + (n % 2)) for i in range(n // 2)]
+    pi = 0
+    while any(len(v) >= 2 for v in left.values()):
+        for k in by:
+            if len(left[k]) >= 2 and pi < len(pairs):
+                a, b = pairs[pi]
+                slots[a], slots[b] = left[k].pop(), left[k].pop()
+                pi += 1
+    rest = [u for k in by for u in left[k]]
+    for i, j in enumerate(k for k in range(n) if slots[k] is None):
+        slots[j] = rest[i]
+    return slots
+
+
 # ------------------------------------------------------------------------------ blocks
 ROW_ORDER = ["r", "n", "niso", "pv", "p"]
 
@@ -340,9 +371,10 @@ class Block:
     """A stack of rows with its trunk lanes on the left."""
 
     def __init__(self, name: str, devs: list, substrate: str = "VSS", nwell_net: str = "VDD",
-                 ring_net: str | None = None, wide: dict | None = None):
+                 ring_net: str | None = None, wide: dict | None = None, match: list | None = None):
         self.name = name
         self.devs = devs
+        self.match = match or []
         self.substrate = substrate
         self.ring_net = ring_net
         self.wide = wide or {}
@@ -357,11 +389,30 @@ class Block:
                 k = "p" if body == nwell_net else "pv"
             self.groups.setdefault((k, body if k != "r" else substrate), []).append(d)
         self.rows: list[Row] = []
+        self.guard = False
         self.channels: list[Channel] = []
         self.trunks: dict[str, int] = {}      # net -> x
         self.trunk_w: dict[str, int] = {}
         self.trunk_y: dict[str, list] = {}    # net -> y of connections
         self.x0 = self.y0 = self.x1 = self.y1 = 0
+
+    def clusters(self, devs: list) -> list[list]:
+        """Devices in netlist order, matched groups as one common-centroid cluster each."""
+        seq = {}
+        for grp in self.match:
+            units = [d for name in grp for d in devs if d.local == name]
+            if units:
+                order = centroid_order(grp, units)
+                for d in units:
+                    seq[d.name] = order
+        out, done = [], set()
+        for d in devs:
+            if d.name in done:
+                continue
+            c = seq.get(d.name, [d])
+            done.update(u.name for u in c)
+            out.append(c)
+        return out
 
     def pack(self, inner: int) -> list[Row]:
         rows = []
@@ -371,11 +422,13 @@ class Block:
                     continue
                 cur: list = []
                 probe = Row(k, body, [])
-                for d in devs:
-                    if cur and probe.width_of(cur + [d]) > inner:
+                for c in self.clusters(devs):
+                    if probe.width_of(c) > inner:
+                        raise ValueError(f"{self.name}: a cluster of {len(c)} devices is wider than the row")
+                    if cur and probe.width_of(cur + c) > inner:
                         rows.append(Row(k, body, cur))
                         cur = []
-                    cur.append(d)
+                    cur += c
                 if cur:
                     rows.append(Row(k, body, cur))
         return rows
@@ -402,6 +455,9 @@ class Block:
             tn |= {r.body for r in rows}
             if self.ring_net and any(r.kind == "niso" for r in rows):
                 tn.add(self.ring_net)
+            self.guard = any(r.kind == "niso" for r in rows)
+            if self.guard:
+                tn.add(self.substrate)
             if len(tn) == nlanes:
                 break
             nlanes = len(tn)
@@ -416,7 +472,7 @@ class Block:
             self.trunk_y[n] = []
             x += w + LANE_GAP
         rx0 = x + 200 - LANE_GAP
-        yb = y0
+        yb = y0 + (GUARD_ROOM if self.guard else 0)
         prev = None
         for r in rows:
             if prev is not None:
@@ -445,12 +501,51 @@ class Block:
             self.channels.append(ch)
             prev = r
         self.y1 = self.channels[-1].top + 60 if self.channels else y0
+        if self.guard:
+            self.guard_box = self._guard_box()
+            self.y1 = max(self.y1, self.guard_box[3] + 60)
+            self.trunk_y[self.substrate].append(self.guard_box[1] + 75)
+
+    def _guard_box(self):
+        """Outer edge of the substrate guard ring around the block's wells."""
+        boxes = []
+        for r in self.rows:
+            if r.kind == "niso":
+                d = r.dnw_box()
+                boxes.append((d[0] - 80, d[1] - 80, d[2] + 80, d[3] + 80))
+            elif r.kind in ("p", "pv"):
+                boxes.append((r.x0 - 40, r.yb + 4, r.x1 + 40, r.yd + 200))
+            else:
+                boxes.append((r.x0, r.yb, r.x1, r.yd + 100))
+        x0 = min(b[0] for b in boxes) - 160 - GUARD_W
+        y0 = min(b[1] for b in boxes) - 160 - GUARD_W
+        x1 = max(b[2] for b in boxes) + 160 + GUARD_W
+        y1 = max(b[3] for b in boxes) + 160 + GUARD_W
+        return (x0, y0, x1, y1)
+
+    def _draw_guard(self, m: Mag):
+        """p+ substrate ring (li) around the wells, tied to the substrate net on its bottom side."""
+        x0, y0, x1, y1 = self.guard_box
+        W = GUARD_W
+        sides = ((x0, y0, x1, y0 + W), (x0, y1 - W, x1, y1), (x0, y0, x0 + W, y1), (x1 - W, y0, x1, y1))
+        for (a, b, c, d) in sides:
+            m.rect("psubdiff", a, b, c, d)
+            m.rect("psubdiffcont", a + 24, b + 24, c - 24, d - 24)
+            m.rect("locali", a + 8, b + 8, c - 8, d - 8)
+        # bottom side: li widened upwards to carry the mcon row of the met1 rail
+        m.rect("locali", x0 + 8, y0 + 8, x1 - 8, y0 + 96)
+        m.rect("viali", x0 + 100, y0 + 58, x1 - 100, y0 + 92)
+        tx = self.trunks[self.substrate]
+        m.rect("metal1", min(tx - 32, x0 + 88), y0 + 52, x1 - 88, y0 + 98)
+        via1(m, tx, y0 + 75)
 
     @staticmethod
     def _lanes_width(n: int) -> int:
         return 60 + n * (SW + LANE_GAP) + 2 * (100 - SW) + 200
 
     def draw(self, m: Mag):
+        if self.guard:
+            self._draw_guard(m)
         for i, (r, ch) in enumerate(zip(self.rows, self.channels)):
             r.draw(m, self.trunks)
             ch.draw(m)
