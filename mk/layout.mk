@@ -7,7 +7,7 @@
 GDS ?= build/gds/pump.gds
 LAYOUT_NETLIST ?= build/netlist/pump.spice
 
-.PHONY: layout drc lvs pex signoff
+.PHONY: layout drc lvs pex signoff layout-faults
 
 $(LAYOUT_NETLIST):
 	$(MAKE) netlist
@@ -27,3 +27,8 @@ pex: venv
 
 signoff: layout
 	$(MAKE) --no-print-directory drc lvs pex
+
+# planted layout faults (a flying-cap plate opened, two nets shorted, a met1 spacing cut):
+# fails unless LVS / DRC catch every one
+layout-faults: venv $(LAYOUT_NETLIST)
+	$(PY) -m pumpclk.layout.signoff faults --netlist $(LAYOUT_NETLIST)

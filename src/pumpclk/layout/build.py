@@ -39,7 +39,7 @@ BLOCK_ORDER = ["dbl", "clk", "bias", "osc"]   # left to right: the doubler and i
                                                # the flying caps, the oscillator under COUT (VSS plate)
 QUIET = {"bias", "osc"}    # blocks kept under the plates whose bottom is on the substrate net
 RING_NET = "VOUT"          # n-well ring of the doubler's deep n-well (designer's choice)
-WIDE_NETS = {"VDD": 2, "VSS": 2, "VOUT": 2, "p1": 2, "p2": 2, "dbl.t1": 2, "dbl.t2": 2}
+WIDE_NETS = {"VDD": 2, "VSS": 2, "VOUT": 2, "p1": 2, "p2": 2, "xdbl.t1": 2, "xdbl.t2": 2}
 # Matched devices (schematic names, lower case) laid as one common-centroid row each, the first
 # name of a group nearest the centre. Groups whose units differ in size are left alone.
 MATCH = {
@@ -76,7 +76,33 @@ def _fit(b: Block, x0: int, y0: int, ymax: int, global_nets: set, wmin: int, wma
     return w
 
 
-def build(netlist: Path, top: str, out: Path, gds: Path | None = None) -> dict:
+FAULTS = ("open_cf", "short", "spacing")
+
+
+def plant(m: Mag, fault: str, blocks: list, gch: Channel):
+    """Planted layout faults for the checks to catch (never in a normal build)."""
+    if fault == "short":
+        # join two tracks of different signal nets in the first channel that has them
+        for b in blocks:
+            for ch in b.channels:
+                ts = sorted((t for n, t in ch.tracks.items() if n not in WIDE_NETS), key=lambda t: t.yc)
+                for t1, t2 in zip(ts, ts[1:]):
+                    lo, hi = max(t1.xl, t2.xl), min(t1.xr, t2.xr)
+                    if hi - lo > 200:
+                        x = (lo + hi) // 2
+                        m.rect("metal1", x - 40, t1.yc, x + 40, t2.yc)
+                        print(f"layout: fault: {t1.net} shorted to {t2.net} in {ch.name}")
+                        return
+    if fault == "spacing":
+        t = next(iter(gch.tracks.values()))
+        m.rect("metal1", t.xr + 32 + 20, t.yc - 60, t.xr + 32 + 220, t.yc + 60)
+        print(f"layout: fault: met1 0.1 um from the end of the {t.net} track")
+        return
+    if fault != "open_cf":
+        raise ValueError(f"unknown fault {fault}")
+
+
+def build(netlist: Path, top: str, out: Path, gds: Path | None = None, fault: str | None = None) -> dict:
     t0 = time.time()
     out.mkdir(parents=True, exist_ok=True)
     devs, ports = D.from_netlist(netlist, top)
@@ -131,7 +157,12 @@ def build(netlist: Path, top: str, out: Path, gds: Path | None = None) -> dict:
                 gch.taps.setdefault(n, []).append(tx)
     m = Mag(top)
     if arr:
-        for kind, n, xa, xb in arr.draw(m, 0, 0):
+        opened = None
+        if fault == "open_cf":
+            fly = [p for p in arr.plates if p.dev.nets["c1"] != "VSS"]
+            opened = max(fly, key=lambda p: (p.row, -p.col)).dev.name if fly else None
+            print(f"layout: fault: top plate of {opened} left open")
+        for kind, n, xa, xb in arr.draw(m, 0, 0, open_plate=opened):
             want = min(gch.taps.get(n, [xa]), key=lambda t: abs(t - (xa + xb) // 2))
             xw = free_x(taken, min(max(want, xa), xb), xa, xb + (200 if kind == "top" else 0),
                         half=260 if kind == "top" else 110)
@@ -150,6 +181,8 @@ def build(netlist: Path, top: str, out: Path, gds: Path | None = None) -> dict:
                 b.trunk_y[n].append(gch.tracks[n].yc)
         b.draw(m)
     gch.draw(m)
+    if fault and fault != "open_cf":
+        plant(m, fault, blocks, gch)
     for i, p in enumerate(ports):
         pin = next(q for q in gch.pins if q.net == p and q.y == 0)
         m.label("metal2", (pin.x - SW // 2, 0, pin.x + SW // 2, 52), p, i + 1)
@@ -175,14 +208,15 @@ def main(argv=None):
     ap.add_argument("--out", default="build/layout", type=Path)
     ap.add_argument("--gds", default=None, type=Path)
     ap.add_argument("--png", default=None, type=Path, help="small PNG view of the layout (KLayout)")
+    ap.add_argument("--fault", choices=FAULTS, default=None, help="plant a layout fault (for the checks)")
     a = ap.parse_args(argv)
     t0 = time.time()
-    info = build(a.netlist, a.top, a.out, gds=a.gds)
+    info = build(a.netlist, a.top, a.out, gds=a.gds, fault=a.fault)
     gds = a.gds or a.out / f"{a.top}.gds"
     if a.png:
         a.png.parent.mkdir(parents=True, exist_ok=True)
-        subprocess.run(["klayout", "-zz", "-rd", f"gds={gds}", "-rd", f"png={a.png}", "-rd", "width=900",
-                        "-rd", "height=450", "-r", str(ROOT / "layout/png.py")], check=True)
+        subprocess.run(["klayout", "-zz", "-rd", f"gds={gds}", "-rd", f"png={a.png}", "-rd", "width=800",
+                        "-rd", "height=400", "-r", str(ROOT / "layout/png.py")], check=True)
     (a.out / f"{a.top}_layout.json").write_text(json.dumps(info, indent=1) + "\n")
     print(f"layout: {gds}: {info['width_um']:.2f} x {info['height_um']:.2f} um = {info['area_um2']:.0f} um^2 "
           f"({info['ndev']} device instances)")

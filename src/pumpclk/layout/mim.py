@@ -125,9 +125,10 @@ class MimArray:
                 ty = self.rowy[r][0] - tile[1]
                 self.plates.append(Plate(d, ci, r, tx, ty))
 
-    def draw(self, m: Mag, x0: int, y0: int) -> list[tuple[str, int, int, int]]:
+    def draw(self, m: Mag, x0: int, y0: int, open_plate: str | None = None) -> list[tuple[str, int, int, int]]:
         """Draw at (x0, y0); returns connection windows (net, xlo, xhi, y): a via2 on met2
-        may be placed anywhere in [xlo, xhi] at height y (see connect)."""
+        may be placed anywhere in [xlo, xhi] at height y (see connect). `open_plate` (a planted
+        fault) leaves the top plate of that device unconnected."""
         self._layout(x0, y0)
         at = {(p.col, p.row): p for p in self.plates}
 
@@ -155,6 +156,8 @@ class MimArray:
         for ci, c in enumerate(self.cols):
             for r in range(1, len(c)):
                 p, q = at[(ci, r - 1)], at[(ci, r)]
+                if open_plate in (p.dev.name, q.dev.name):
+                    continue
                 if p.dev.nets["c0"] == q.dev.nets["c0"]:
                     a, b = top_rect(p), top_rect(q)
                     xc = (max(a[0], b[0]) + min(a[2], b[2])) // 2

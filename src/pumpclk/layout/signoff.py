@@ -5,6 +5,7 @@ so a planted fault in a GDS is seen exactly as the tools see it.
     python -m pumpclk.layout.signoff drc --gds build/gds/pump.gds [--top pump]
     python -m pumpclk.layout.signoff lvs --gds build/gds/pump.gds [--netlist build/netlist/pump.spice]
     python -m pumpclk.layout.signoff pex --gds build/gds/pump.gds [--out build/pex/pump.spice]
+    python -m pumpclk.layout.signoff faults     (planted layout faults must fail LVS / DRC)
 Exit status 0 only when the check passes.
 """
 from __future__ import annotations
@@ -48,7 +49,12 @@ def _gds_read(gds: Path, top: str) -> str:
 
 
 def threads() -> int:
-    return max(1, min(os.cpu_count() or 1, 8))
+    """CPUs this process may use (CI runners may have 2), at most 8."""
+    try:
+        n = len(os.sched_getaffinity(0))
+    except AttributeError:
+        n = os.cpu_count() or 1
+    return max(1, min(n, 8))
 
 
 # ---------------------------------------------------------------------------------- DRC
@@ -172,16 +178,42 @@ def lvs(gds: Path, top: str, netlist: Path, work: Path) -> int:
     return 0 if ok else 1
 
 
+# ------------------------------------------------------------------------------- faults
+FAULT_CHECK = {"open_cf": "lvs", "short": "lvs", "spacing": "drc"}
+
+
+def faults(netlist: Path, top: str, work: Path) -> int:
+    """Build each planted layout fault and require the check that should catch it to fail."""
+    import contextlib
+    import io
+    from .build import build
+    t0 = time.time()
+    caught = {}
+    for fault, check in FAULT_CHECK.items():
+        d = work / fault
+        gds = d / f"{top}.gds"
+        with contextlib.redirect_stdout(io.StringIO()):
+            build(netlist, top, d / "layout", gds=gds, fault=fault)
+            rc = lvs(gds, top, netlist, d / "lvs") if check == "lvs" else drc(gds, top, d / "drc")
+        caught[fault] = rc != 0
+        print(f"faults: {fault:8s} -> {check} {'FAILS (caught)' if rc else 'PASSES (NOT caught)'}")
+    ok = all(caught.values())
+    print(f"faults: {'PASS' if ok else 'FAIL'} ({time.time() - t0:.1f} s wall)")
+    return 0 if ok else 1
+
+
 # ---------------------------------------------------------------------------------- PEX
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("what", choices=["drc", "lvs", "pex"])
+    ap.add_argument("what", choices=["drc", "lvs", "pex", "faults"])
     ap.add_argument("--gds", type=Path, default=ROOT / "build/gds/pump.gds")
     ap.add_argument("--top", default="pump")
     ap.add_argument("--netlist", type=Path, default=ROOT / "build/netlist/pump.spice")
     ap.add_argument("--work", type=Path, default=None)
     ap.add_argument("--out", type=Path, default=ROOT / "build/pex/pump.spice")
     a = ap.parse_args(argv)
+    if a.what == "faults":
+        return faults(a.netlist, a.top, a.work or ROOT / "build/faults")
     if not a.gds.exists():
         print(f"{a.what}: no GDS at {a.gds}", file=sys.stderr)
         return 2
