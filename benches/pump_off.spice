@@ -13,6 +13,8 @@ VMIREF  irefs  iref  0
 VMITUNE itunes itune 0
 XDUT vdd 0 en iref itune vout @CELL@
 
+* the currents are pA to nA: converge them to 1 fA, not the default 1 pA
+.option abstol=1e-15 reltol=1e-5
 .control
 op
 let i_vdd = -vdd#branch

@@ -75,8 +75,9 @@ class Choices:
     # fully (> ~3 n Ut at 125 C); the rest of IB3*R_eff drops on the divider.
     v_int: float = 0.13
     # Integrator capacitor: large against the ~0.2 pF of parasitics on VTRI, small enough
-    # that IB4 at 2 MHz stays a few uA.
-    cl: float = 1.8e-12
+    # that IB4 at 2 MHz stays a few uA; one plate of the same size as the doubler's units so
+    # that it takes one slot of the MIM array (area).
+    cl_side: float = 28.0
     # Parasitic capacitance on VTRI: gates of STG1's M2 and the clock comparator's MC2
     # (2 x 10 um2 x 8.5 fF/um2), drains of M8/M10, wiring.
     cl_par: float = 0.2e-12
@@ -105,8 +106,8 @@ class Sizing:
 
     def __post_init__(self):
         t, c = self.targets, self.choices
-        if c.vpp <= 0 or c.ib3 <= 0 or c.cl <= 0:
-            raise SizingError("vpp, ib3 and cl must be positive")
+        if c.vpp <= 0 or c.ib3 <= 0 or c.cl_side <= 0:
+            raise SizingError("vpp, ib3 and cl_side must be positive")
         if c.vpp / 2 >= t.vdd_min / 2 - 0.55:
             raise SizingError(f"Vpp = {c.vpp} V leaves the comparator inputs below VDD/2 - Vpp/2 = "
                               f"{t.vdd_min / 2 - c.vpp / 2:.2f} V at VDD = {t.vdd_min} V; an NMOS pair "
@@ -119,8 +120,8 @@ class Sizing:
         self.r_th = self.r_eff - self.r
         self.rdiv = 2 * self.r_th  # each leg of the VDD/2 divider
         self.idiv = t.vdd / (2 * self.rdiv)
-        # CL from one square MIM plate
-        self.cl_side = round(devices.mim_square_for(c.cl), 2)
+        # CL: one square MIM plate
+        self.cl_side = c.cl_side
         self.cl = devices.mim_cap(self.cl_side, self.cl_side)
         self.ib4_2mhz = self.ib4_for(t.f_nom)
         self.ib4_200khz = self.ib4_for(t.f_min)

@@ -30,6 +30,12 @@ class BiasParams:
     fast_l = h.Param(dtype=float, desc="NB line unit length (um)", default=2.0)
     tune_w = h.Param(dtype=float, desc="ITUNE mirror width (um), NMOS and PMOS", default=4.0)
     tune_l = h.Param(dtype=float, desc="ITUNE mirror length (um)", default=4.0)
+    # MSWR is weak on purpose: at enable it lets the IREF pin's charge (the source sat at VDD
+    # while disabled) into the diode slowly instead of as a spike that drives pb far down
+    swr_w = h.Param(dtype=float, desc="IREF series switch width (um)", default=0.42)
+    swr_l = h.Param(dtype=float, desc="IREF series switch length (um)", default=1.0)
+    swt_w = h.Param(dtype=float, desc="ITUNE series switch width (um)", default=2.0)
+    swt_l = h.Param(dtype=float, desc="ITUNE series switch length (um)", default=0.5)
     ib3_ratio = h.Param(dtype=int, desc="IB3 / IREF", default=1)
     name = h.Param(dtype=str, desc="Subckt name", default="bias")
 
@@ -41,7 +47,7 @@ def Bias(p: BiasParams) -> h.Module:
     nu = lambda k: nfet(k * p.nunit_w, p.nunit_l, nf=k)
     pu = lambda k: pfet(k * p.punit_w, p.punit_l, nf=k)
     b.inv("MEN", a="EN", y="ENB", wn=0.42, wp=0.84, l=0.35)
-    b.add("MSWR", nfet(2, 0.5), d="IREF", g="EN", s="nref", b="VSS")
+    b.add("MSWR", nfet(p.swr_w, p.swr_l), d="IREF", g="EN", s="nref", b="VSS")
     b.add("MREF", nu(1), d="nref", g="nref", s="VSS", b="VSS")
     b.add("MPDR", nfet(0.42, 0.5), d="nref", g="ENB", s="VSS", b="VSS")
     b.add("MO1", nu(1), d="pb", g="nref", s="VSS", b="VSS")
@@ -52,11 +58,14 @@ def Bias(p: BiasParams) -> h.Module:
     # while pb/pt rise, and MPO2/MTP2's channel charge would lift the floating outputs above VDD
     b.add("MPDI3", nfet(0.42, 0.5), d="IB3", g="ENB", s="VSS", b="VSS")
     b.add("MPDI4", nfet(0.42, 0.5), d="IB4", g="ENB", s="VSS", b="VSS")
-    b.add("MPO3", pu(1), d="NB", g="pb", s="VDD", b="VDD")
+    # MPO3 is short (W/L = 0.5/2, about the same W/L as a 2/8 unit): at enable pb swings
+    # down hard while IREF's pin charge settles, and a long device's channel charge would
+    # kick NB ~0.2 V below VSS
+    b.add("MPO3", pfet(0.5, 2), d="NB", g="pb", s="VDD", b="VDD")
     b.add("MND", nfet(p.fast_w, p.fast_l), d="NB", g="NB", s="VSS", b="VSS")
     b.add("MPDN", nfet(0.42, 0.5), d="NB", g="ENB", s="VSS", b="VSS")
     # ITUNE -> IB4
-    b.add("MSWT", nfet(2, 0.5), d="ITUNE", g="EN", s="NT", b="VSS")
+    b.add("MSWT", nfet(p.swt_w, p.swt_l), d="ITUNE", g="EN", s="NT", b="VSS")
     b.add("MTREF", nfet(p.tune_w, p.tune_l), d="NT", g="NT", s="VSS", b="VSS")
     b.add("MPDT", nfet(0.42, 0.5), d="NT", g="ENB", s="VSS", b="VSS")
     b.add("MTO", nfet(p.tune_w, p.tune_l), d="pt", g="NT", s="VSS", b="VSS")

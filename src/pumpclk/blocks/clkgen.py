@@ -16,7 +16,7 @@ All logic at L = 0.35 um: PMOS at L = 0.15 leaks ~200 nA/um at ff/125 C.
 """
 import hdl21 as h
 
-from ..devices import mim, nfet, pfet
+from ..devices import nfet, pfet
 from .common import Builder, require
 
 PINS = ["VDD", "VSS", "EN", "NB", "NT", "VSQ", "VTRI", "P1", "P2"]
@@ -34,9 +34,12 @@ class ClkgenParams:
     wp_drv = h.Param(dtype=float, desc="Final driver PMOS width (um)", default=30.0)
     taper = h.Param(dtype=float, desc="Driver chain taper factor", default=3.5)
     ss_w = h.Param(dtype=float, desc="Soft-start header width (um)", default=20.0)
-    ss_cap = h.Param(dtype=float, desc="Side of the soft-start ramp MIM (um)", default=10.0)
+    ss_cap = h.Param(dtype=float, desc="Side (W = L, um) of the soft-start ramp capacitor, an nfet_01v8 gate "
+                     "(under the MIM array, no area of its own)", default=7.0)
     ss_sink_l = h.Param(dtype=float, desc="Length of the W=0.42 ramp current sink on line NT (ITUNE) (um)",
                         default=16.0)
+    l_delay = h.Param(dtype=float, desc="Length of the latch's delay inverters (um): sets the plate overlap",
+                      default=0.5)
     l_logic = h.Param(dtype=float, desc="Channel length of all logic (um)", default=0.35)
     name = h.Param(dtype=str, desc="Subckt name", default="clkgen")
 
@@ -59,17 +62,13 @@ def Clkgen(p: ClkgenParams) -> h.Module:
     # level shift to rail to rail
     b.add("MC5", pfet(2, L), d="cx", g="co", s="VDD", b="VDD")
     b.add("MCL", nu(p.load_units), d="cx", g="NB", s="VSS", b="VSS")
-    # cx held at VSS while disabled: at enable NB rises and couples into cx through MCL's
-    # large gate-drain capacitance before MCL conducts; from a floating mid level that kick
-    # drives cx above VDD (clamped only by MC5's drain junction, ~VDD + 0.6 V).
-    b.inv("IEN", "EN", "ENB", wn=0.42, wp=0.84, l=L)
-    b.add("MPDX", nfet(0.42, 0.5), d="cx", g="ENB", s="VSS", b="VSS")
-    b.add("MPUO", pfet(0.42, 0.5), d="co", g="EN", s="VDD", b="VDD")  # MC5 fully off
-    # MOS capacitors (~30 fF) on co and cx: at enable these nodes are held only by the
-    # weak pulls above and get kicked by gate-drain coupling while the bias comes up;
-    # ten times their own capacitance keeps the kicks to a few tens of mV.
-    b.add("MCCO", pfet(2, 2), d="VDD", g="co", s="VDD", b="VDD")
-    b.add("MCCX", nfet(2, 2), d="VSS", g="cx", s="VSS", b="VSS")
+    # cx held at VSS and co at VDD while disabled and until the bias has come up (Builder.hold):
+    # at enable NB rises and VSQ/VTRI move while these nodes are held by nothing else, and
+    # gate-drain coupling (MCL, MC1/MC2 through the tail) would kick them beyond the rails.
+    # co at VDD also keeps MC5 fully off when disabled (leakage).
+    hold, holdb = b.hold("H", "EN", "NB", p.nunit_w, p.nunit_l)
+    b.add("MPDX", nfet(0.42, 0.5), d="cx", g=hold, s="VSS", b="VSS")
+    b.add("MPUO", pfet(0.42, 0.5), d="co", g=holdb, s="VDD", b="VDD")
     # three inverters sharpen cx (the level shifter's edges are slow) before the latch
     b.inv("IA", "cx", "cxa", wn=0.42, wp=1.0, l=L)
     b.inv("IAB", "cxa", "cxb", wn=0.42, wp=1.0, l=L)
@@ -87,7 +86,7 @@ def Clkgen(p: ClkgenParams) -> h.Module:
         for j in range(4):
             last = j == 3
             b.inv(f"ID{k}{'ABCD'[j]}", chain[j], chain[j + 1], wn=0.84 if last else 0.42,
-                  wp=2.0 if last else 1.0, l=L if last else 1.0)
+                  wp=2.0 if last else 1.0, l=L if last else p.l_delay)
     # drivers: NAND(EN) + three inverters -> P = n AND EN
     for k, n in ((1, "n1"), (2, "n2")):
         # EN at the bottom of the stack: it is static, so the stack node stays at VSS
@@ -107,7 +106,7 @@ def Clkgen(p: ClkgenParams) -> h.Module:
     b.add("MSS", pfet(p.ss_w, L, nf=max(1, round(p.ss_w / 5))), d="VDRV", g="GSS", s="VDD", b="VDD")
     b.add("MSSU", pfet(0.42, 0.5), d="GSS", g="EN", s="VDD", b="VDD")
     b.add("MSSI", nfet(0.42, p.ss_sink_l), d="GSS", g="NT", s="VSS", b="VSS")
-    b.add("CSS", mim(p.ss_cap, p.ss_cap), p="GSS", n="VSS")
+    b.add("CSS", nfet(p.ss_cap, p.ss_cap), d="VSS", g="GSS", s="VSS", b="VSS")
     return b.m
 
 

@@ -58,3 +58,19 @@ class Builder:
         self.add(f"{name}_nb", nfet(wn, l), d=mid, g=b, s="VSS", b="VSS")
         self.add(f"{name}_pa", pfet(wp, l), d=y, g=a, s="VDD", b="VDD")
         self.add(f"{name}_pb", pfet(wp, l), d=y, g=b, s="VDD", b="VDD")
+
+    def hold(self, prefix: str, en: str, bias_line: str, sink_w: float, sink_l: float) -> tuple[str, str]:
+        """Start-up hold: returns nets (HOLD, HOLDB). HOLD is high while EN is low and for
+        ~0.2 us after the bias line `bias_line` has come up (a unit current discharging a
+        ~0.14 pF MOS capacitor), so that clamps on high-impedance nodes release only once
+        the currents that define those nodes flow. Disabling resets it at once."""
+        from ..devices import nfet, pfet
+        node, hold, holdb = f"{prefix}_hn", f"{prefix}_HOLD", f"{prefix}_HOLDB"
+        self.add(f"{prefix}_HP", pfet(0.42, 0.5), d=node, g=en, s="VDD", b="VDD")
+        self.add(f"{prefix}_HN", nfet(sink_w, sink_l), d=node, g=bias_line, s="VSS", b="VSS")
+        self.add(f"{prefix}_HC", nfet(4, 4), d="VSS", g=node, s="VSS", b="VSS")
+        self.inv(f"{prefix}_HI1", node, f"{prefix}_hnb", wn=0.42, wp=0.84, l=0.35)
+        self.inv(f"{prefix}_HI2", f"{prefix}_hnb", hold, wn=0.42, wp=0.84, l=0.35)
+        self.inv(f"{prefix}_HI3", hold, holdb, wn=0.42, wp=0.84, l=0.35)
+        return hold, holdb
+

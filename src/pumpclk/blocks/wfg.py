@@ -119,7 +119,7 @@ def Wfg(p: WfgParams) -> h.Module:
     # line nb3 of M14/M15 and shift the midpoint.
     b.add("MCP", nu(1), d="pb1", g="nb3", s="VSS", b="VSS")
     b.add("MPB1", pu(1), d="pb1", g="pb1", s="VDD", b="VDD")
-    b.add("MPB2", pu(1), d="nbd", g="pb1", s="VDD", b="VDD")
+    b.add("MPB2", pfet(0.5, 2), d="nbd", g="pb1", s="VDD", b="VDD")  # short: see bias.MPO3
     b.add("MPUB", pfet(0.42, 0.5), d="pb1", g="EN", s="VDD", b="VDD")
     b.add("MNBD", fu(1), d="nbd", g="nbd", s="VSS", b="VSS")
     b.add("MPDD", nfet(0.42, 0.5), d="nbd", g="ENB", s="VSS", b="VSS")
@@ -134,11 +134,13 @@ def Wfg(p: WfgParams) -> h.Module:
     # STG2
     b.add("M5", pfet(2, L_LOGIC), d="X", g="o1", s="VDD", b="VDD")
     b.add("MB2", fu(p.ib2_ratio), d="X", g="nbd", s="VSS", b="VSS")
-    # X held at VSS while disabled (the same start-up kick through MB2 as in clkgen's MCL);
-    # o1 held at VDD so that M5 is fully off and does not fight MPDX (3.8 nA at ff/125 C
-    # when o1 floats one |Vth| below VDD)
-    b.add("MPDX", nfet(0.42, 0.5), d="X", g="ENB", s="VSS", b="VSS")
-    b.add("MPUO", pfet(0.42, 0.5), d="o1", g="EN", s="VDD", b="VDD")
+    # X held at VSS and o1 at VDD while disabled and until the bias is up (Builder.hold): at
+    # enable VSQ rises at once while STG1/STG2 have no current yet, and the tail's coupling
+    # would push o1 above VDD. o1 at VDD also keeps M5 fully off when disabled (leakage:
+    # 3.8 nA at ff/125 C when o1 floats one |Vth| below VDD and M5 fights MPDX).
+    hold, holdb = b.hold("H", "EN", "nbd", p.fast_w, p.fast_l)
+    b.add("MPDX", nfet(0.42, 0.5), d="X", g=hold, s="VSS", b="VSS")
+    b.add("MPUO", pfet(0.42, 0.5), d="o1", g=holdb, s="VDD", b="VDD")
 
     # gm-C integrator, IB4 from its pin
     b.add("MSW4", nfet(2, 0.5), d="IB4", g="EN", s="nb4", b="VSS")

@@ -1,0 +1,72 @@
+"""Runs the bench suites at a named condition set and writes build/results.json.
+
+Condition sets (specs/pump.yaml, `conditions`):
+  ci       short form: typical plus two extremes, short fixed-seed mismatch run
+  signoff  full PVT (5 corners x 3 temperatures x 3 supplies), the R/C corners, longer
+           fixed-seed mismatch run
+"""
+from __future__ import annotations
+
+import json
+import time
+from pathlib import Path
+
+import yaml
+
+from . import benches, netlist
+from .sim import BUILD, Cond
+
+ROOT = Path(__file__).resolve().parents[2]
+SPEC = ROOT / "specs" / "pump.yaml"
+RESULTS = BUILD / "results.json"
+
+
+def load_spec(path: Path = SPEC) -> dict:
+    return yaml.safe_load(Path(path).read_text())
+
+
+def conditions(name: str, spec: dict | None = None) -> tuple[list[Cond], list[Cond], list[Cond]]:
+    """(pump/wfg PVT conditions, wfg-only extra conditions, mismatch conditions)."""
+    spec = spec or load_spec()
+    if name not in spec["conditions"]:
+        raise ValueError(f"unknown condition set {name!r}; one of {', '.join(spec['conditions'])}")
+    cs = spec["conditions"][name]
+    pvt = [Cond(c, float(t), float(v)) for c in cs.get("corners", []) for t in cs.get("temps", [])
+           for v in cs.get("vdds", [])]
+    pvt += [Cond(c, float(t), float(v)) for c, t, v in cs.get("points", [])]
+    extra: list[Cond] = []
+    mc = cs["mc"]
+    seeds = range(mc["first_seed"], mc["first_seed"] + mc["runs"])
+    mcs = [Cond(mc["corner"], float(mc["temp"]), float(mc["vdd"]), seed=s) for s in seeds]
+    return pvt, extra, mcs
+
+
+def write_netlists(out: Path = BUILD / "netlist", wfg_params: dict | None = None) -> benches.Netlists:
+    from .blocks.pump import pump
+    from .blocks.wfg import wfg
+    wp = wfg_params or {}
+    netlist.write(wfg(**wp), out / "wfg.spice")
+    netlist.write(pump(wfg_params=wp), out / "pump.spice")
+    return benches.Netlists(out / "pump.spice", out / "wfg.spice")
+
+
+def run(cset: str, nl: benches.Netlists, label: str = "schematic", results: Path = RESULTS,
+        pump: bool = True, wfg: bool = True) -> dict:
+    """Run the suites at condition set `cset` on netlists `nl`; merge into results[label]."""
+    pvt, extra, mcs = conditions(cset)
+    t0 = time.time()
+    out: dict = {}
+    if wfg and nl.wfg is not None:
+        out.update(benches.wfg_suite(nl, pvt + extra, mcs))
+        print(f"wfg benches: {time.time() - t0:.0f} s")
+    if pump:
+        t1 = time.time()
+        out.update(benches.pump_suite(nl, pvt + extra))
+        print(f"pump benches: {time.time() - t1:.0f} s")
+    data = json.loads(results.read_text()) if results.exists() else {}
+    data[label] = out
+    data.setdefault("meta", {})[label] = {"conditions": cset, "netlist": str(nl.pump),
+                                          "seconds": round(time.time() - t0, 1)}
+    results.parent.mkdir(parents=True, exist_ok=True)
+    results.write_text(json.dumps(data, indent=1, sort_keys=True))
+    return data

@@ -1,0 +1,169 @@
+"""Holds measured figures against the specification table (specs/pump.yaml).
+
+For each row: every figure the row names, at every condition it was measured at, is held
+against the limit in force; the worst margin is reported with its condition. The table shows
+the brief's figure beside the limit, and a post-layout column when results have one.
+Exit status (cli): non-zero if any row fails or has no measurement.
+"""
+from __future__ import annotations
+
+import math
+import re
+from dataclasses import dataclass, field
+
+SAFE = {"min": min, "max": max, "abs": abs}
+
+
+@dataclass
+class Check:
+    row: dict
+    value: float | None = None  # worst value, in the printed unit
+    where: str = ""
+    margin: float | None = None
+    status: str = "MISSING"
+    n: int = 0
+    values: list = field(default_factory=list)
+
+    @property
+    def ok(self) -> bool:
+        return self.status == "PASS"
+
+
+def _vdd_of(label: str) -> float | None:
+    m = re.search(r"/([0-9.]+)V", label)
+    return float(m.group(1)) if m else None
+
+
+def _cond_of(label: str) -> dict:
+    parts = label.split("/")
+    d = {"corner": parts[0]} if parts else {}
+    for p in parts[1:]:
+        if p.endswith("C"):
+            d["temp"] = float(p[:-1])
+        elif p.endswith("V"):
+            d["vdd"] = float(p[:-1])
+    return d
+
+
+def _limit(expr, vdd: float | None):
+    if expr is None:
+        return None
+    if isinstance(expr, (int, float)):
+        return float(expr)
+    if vdd is None:
+        raise ValueError(f"limit {expr!r} needs the supply of the condition")
+    return float(eval(str(expr), {"__builtins__": {}}, dict(SAFE, vdd=vdd)))  # noqa: S307 - spec file
+
+
+def limit_text(lim: dict) -> str:
+    if "absmax" in lim:
+        return f"|x| <= {lim['absmax']}"
+    parts = []
+    if "min" in lim:
+        parts.append(f">= {lim['min']}")
+    if "max" in lim:
+        parts.append(f"<= {lim['max']}")
+    return " and ".join(parts)
+
+
+def _matches(where: dict | None, label: str) -> bool:
+    if not where:
+        return True
+    c = _cond_of(label)
+    for k, v in where.items():
+        if k == "corner":
+            if c.get("corner") != v:
+                return False
+        elif k in c and not math.isclose(c[k], float(v)):
+            return False
+        elif k not in c:
+            return False
+    return True
+
+
+def check_row(row: dict, res: dict) -> Check:
+    ck = Check(row)
+    lim = row["limit"]
+    scale = float(row.get("scale", 1.0))
+    worst = None
+    for src in row["from"]:
+        bench, fig = src.split(".")
+        if bench == "layout":
+            val = res.get("layout", {}).get(fig)
+            items = [("layout", {fig: val})] if val is not None else []
+        else:
+            items = list(res.get(bench, {}).items())
+        for label, figs in items:
+            if not _matches(row.get("where"), label):
+                continue
+            v = figs.get(fig)
+            if v is None or (isinstance(v, float) and math.isnan(v)):
+                # a bench that ran but could not measure this figure is a failure
+                ck.values.append((f"{bench}@{label}", None, None))
+                worst = (-math.inf, None, f"{bench}@{label} (not measured: {figs.get('error', 'no value')})")
+                continue
+            x = float(v) * scale
+            vdd = _vdd_of(label)
+            margins = []
+            if "absmax" in lim:
+                margins.append(_limit(lim["absmax"], vdd) - abs(x))
+            if "min" in lim:
+                margins.append(x - _limit(lim["min"], vdd))
+            if "max" in lim:
+                margins.append(_limit(lim["max"], vdd) - x)
+            m = min(margins)
+            ck.values.append((f"{bench}@{label}", x, m))
+            if worst is None or m < worst[0]:
+                worst = (m, x, f"{bench}@{label}")
+    ck.n = len(ck.values)
+    if worst is None:
+        ck.status = "MISSING"
+        return ck
+    ck.margin, ck.value, ck.where = worst
+    ck.status = "PASS" if worst[0] >= 0 else "FAIL"
+    return ck
+
+
+def check(spec: dict, results: dict, label: str = "schematic", stage: str = "schematic") -> list[Check]:
+    res = dict(results.get(label, {}))
+    if "layout" in results:
+        res["layout"] = results["layout"]
+    out = []
+    for row in spec["rows"]:
+        if row.get("stage") == "layout" and stage == "schematic" and "layout" not in res:
+            c = Check(row, status="N/A")
+            out.append(c)
+            continue
+        out.append(check_row(row, res))
+    return out
+
+
+def _fmt(x, nd=4) -> str:
+    if x is None:
+        return "-"
+    if isinstance(x, float) and (math.isinf(x) or math.isnan(x)):
+        return "n/m"
+    return f"{x:.{nd}g}"
+
+
+def table(checks: list[Check], post: list[Check] | None = None) -> str:
+    """The spec table as Markdown: row, brief figure, limit in force, worst case, margin,
+    condition of the worst case, verdict (post-layout columns beside when given)."""
+    hdr = ["row", "brief", "limit", "unit", "worst", "margin", "worst at", "verdict"]
+    if post:
+        hdr += ["post-layout worst", "post margin", "post worst at", "post verdict"]
+    lines = ["| " + " | ".join(hdr) + " |", "|" + "---|" * len(hdr)]
+    pmap = {c.row["name"]: c for c in post} if post else {}
+    for c in checks:
+        r = c.row
+        cells = [r["name"], r.get("brief", "-"), limit_text(r["limit"]), r.get("unit", ""), _fmt(c.value),
+                 _fmt(c.margin, 3), c.where or "-", c.status]
+        if post:
+            p = pmap.get(r["name"])
+            cells += [_fmt(p.value), _fmt(p.margin, 3), p.where or "-", p.status] if p else ["-"] * 4
+        lines.append("| " + " | ".join(str(x) for x in cells) + " |")
+    return "\n".join(lines)
+
+
+def failed(checks: list[Check], allow: tuple = ("N/A",)) -> list[Check]:
+    return [c for c in checks if c.status not in ("PASS",) + tuple(allow)]
