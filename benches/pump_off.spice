@@ -12,6 +12,9 @@ BITUNE vddi itunes I = '@ITUNE@ * tanh(max(v(vddi)-v(itunes), 0)/0.03)'
 VMIREF  irefs  iref  0
 VMITUNE itunes itune 0
 XDUT vdd 0 en iref itune vout @CELL@
+* the deep n-well under MN1/MN2 (ring on VDD): its junction to the substrate is not in the
+* schematic nor in Magic's extraction, so it is added here from the layout's DNW geometry
+XDNW 0 vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=@DNW_AREA@ perim=@DNW_PERIM@
 
 * the currents are pA to nA: converge them to 1 fA, not the default 1 pA
 .option abstol=1e-15 reltol=1e-5

@@ -1,5 +1,5 @@
 * pump transient: start-up from a cold enable, enable toggling, load steps, steady state.
-* EN and the load current follow the PWL lists given by the caller; the operating point
+* EN, the load current and ITUNE follow the PWL lists given by the caller; the operating point
 * before t = 0 is the disabled steady state (EN low for a long time): a cold enable.
 @HEADER@
 .include @NETLIST@
@@ -10,7 +10,9 @@ VDDI vddi 0 @VDD@
 VEN  en   0 PWL(@EN_PWL@)
 * test-bench current sources: ideal, with a 30 mV compliance knee below VDD
 BIREF  vddi iref  I = '@IREF@ * tanh(max(v(vddi)-v(iref), 0)/0.03)'
-BITUNE vddi itune I = '@ITUNE@ * tanh(max(v(vddi)-v(itune), 0)/0.03)'
+* ITUNE follows v(itn) in A/V (steps of the tuning setting)
+VITN itn 0 PWL(@ITUNE_PWL@)
+BITUNE vddi itune I = 'v(itn) * tanh(max(v(vddi)-v(itune), 0)/0.03)'
 * output capacitance of the external reference sources (their drains and routing)
 CIREF  iref  0 1p
 CITUNE itune 0 1p

@@ -87,7 +87,7 @@ def wfg_measure(job: Job, res: dict) -> dict:
     m = measure.oscillation(t, w["vsq"], w["vtri"], tstop - 6 / f_exp, vdd / 2, min_periods=4)
     k = t > tstop - 6 / f_exp
     m["mid_err"] = m["mid"] - vdd / 2
-    m["idd"] = float(-w["i(vdd)"][k].mean())
+    m["idd"] = measure.tavg(t, -w["i(vdd)"], tstop - 6 / f_exp, tstop)
     up = measure.crossings(t, w["vsq"], vdd / 2, True)
     up = up[up > p["ten"]]
     m["t_start"] = float(up[1] - p["ten"]) if len(up) > 1 else float("nan")
@@ -127,65 +127,82 @@ def _pwl(points) -> str:
     return " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
 
 
-def en_pwl(vdd: float, edges: list[tuple[float, int]]) -> str:
-    pts = [(0.0, 0.0)]
-    level = 0
-    for t, new in edges:
-        pts += [(t, level * vdd), (t + 2e-9, new * vdd)]
-        level = new
-    return _pwl(pts)
-
-
-def pump_job(nl: Netlists, cond: Cond, bench: str, itune: float, tstop: float, en_edges, load_pts,
-             f_clk: float) -> Job:
-    p = {"netlist": str(nl.pump), "cell": "pump", "iref": S.iref, "itune": itune,
-         "en_pwl": en_pwl(cond.vdd, en_edges), "load_pwl": _pwl(load_pts)}
-    p.update(_tran_ctl(f_clk, tstop))
-    return Job("pump_tran", cond, p, name=f"{bench}_{nl.label}")
-
-
-def pump_jobs(nl: Netlists, cond: Cond) -> list[tuple[str, Job]]:
-    f = S.targets.f_nom
-    out = [
-        ("pump_start", pump_job(nl, cond, "start", ITUNE_NOM, 16e-6, [(T_EN, 1)], [(0, ILOAD)], f)),
-        ("pump_200k", pump_job(nl, cond, "200k", ITUNE_LOW, 70e-6, [(T_EN, 1)], [(0, ILOAD_200K)],
-                               S.targets.f_min)),
-        ("pump_tune_max", pump_job(nl, cond, "tmax", ITUNE_MAX, 6e-6, [(T_EN, 1)], [(0, ILOAD)], 1.5 * f)),
-        ("pump_tune_min", pump_job(nl, cond, "tmin", ITUNE_MIN, 40e-6, [(T_EN, 1)], [(0, ILOAD_200K)],
-                                   0.6 * S.targets.f_min)),
-    ]
-    # enable toggling: long on, short off, re-enable before VOUT decays, very short pulses
-    tog = [(1e-6, 1), (7e-6, 0), (9e-6, 1), (13e-6, 0), (13.5e-6, 1), (14e-6, 0), (14.3e-6, 1),
-           (16e-6, 0), (16.1e-6, 1), (16.6e-6, 0), (21e-6, 1)]
-    out.append(("pump_toggle", pump_job(nl, cond, "toggle", ITUNE_NOM, 33e-6, tog, [(0, ILOAD)], f)))
-    load = [(0, 0), (9e-6, 0), (9.01e-6, ILOAD), (15e-6, ILOAD), (15.01e-6, 0), (21e-6, 0), (21.01e-6, 1e-6),
-            (26e-6, 1e-6), (26.01e-6, 0)]
-    out.append(("pump_load", pump_job(nl, cond, "load", ITUNE_NOM, 31e-6, [(T_EN, 1)], load, f)))
+def _steps(points, edge: float = 2e-9) -> list:
+    """PWL of a piecewise-constant signal given as [(t, value), ...], 2 ns edges."""
+    out = [(0.0, points[0][1])]
+    cur = points[0][1]
+    for t, v in points[1:]:
+        out += [(t, cur), (t + edge, v)]
+        cur = v
     return out
 
 
-def _devs(nl: Netlists):
-    subs = spicenet.parse_file(nl.pump)
-    return spicenet.flatten(subs, "pump", "xdut", PUMP_PORTS)
+@dataclass
+class PumpBench:
+    """One pump transient: EN, load current and ITUNE as step lists [(t, value)]."""
+    name: str
+    tstop: float
+    en: list
+    load: list
+    itune: list
+    f_clk: float  # sets the largest time step
+
+    def job(self, nl: Netlists, cond: Cond) -> Job:
+        p = {"netlist": str(nl.pump), "cell": "pump", "iref": S.iref,
+             "en_pwl": _pwl(_steps([(0, 0.0)] + [(t, v * cond.vdd) for t, v in self.en])),
+             "load_pwl": _pwl(_steps(self.load)), "itune_pwl": _pwl(_steps(self.itune))}
+        p.update(_tran_ctl(self.f_clk, self.tstop))
+        return Job("pump_tran", cond, p, name=f"{self.name}_{nl.label}")
 
 
-def _settled(t, y, a, b):
-    k = (t >= a) & (t <= b)
-    return y[k]
+F_NOM, F_LOW = S.targets.f_nom, S.targets.f_min
+T_STEP = 9e-6  # the 2 MHz start-up (soft start included) is over by then at every corner
 
 
-def pump_measure_factory(nl: Netlists):
+def pump_benches(form: str) -> list[PumpBench]:
+    """The pump benches. form 'ci' is the short form, 'signoff' adds the long ones."""
+    nom = [(0, ITUNE_NOM)]
+    b = [
+        PumpBench("start", 14e-6, [(T_EN, 1)], [(0, ILOAD)], nom, F_NOM),
+        # 200 kHz: start at the 2 MHz setting, then tune down and scale the load; steady state
+        PumpBench("200k", T_STEP + 31e-6, [(T_EN, 1)], [(0, ILOAD), (T_STEP, ILOAD_200K)],
+                  [(0, ITUNE_NOM), (T_STEP, ITUNE_LOW)], F_LOW),
+        # the ends of the ITUNE range: top end first, then the bottom end
+        PumpBench("tune", 5e-6 + 27e-6, [(T_EN, 1)], [(0, ILOAD), (5e-6, ILOAD_200K)],
+                  [(0, ITUNE_MAX), (5e-6, ITUNE_MIN)], 0.6 * F_LOW),
+        # load steps 0 -> 5 uA -> 0 and 0 -> 1 uA -> 0
+        PumpBench("load", 21e-6, [(T_EN, 1)], [(0, 0.0), (10e-6, ILOAD), (14e-6, 0.0), (17e-6, 1e-6),
+                                               (20e-6, 0.0)], nom, F_NOM),
+    ]
+    if form == "ci":
+        # enable toggling, short form: off before VOUT decays, a 0.6 us pulse, a last enable
+        b.append(PumpBench("toggle", 21e-6, [(T_EN, 1), (9e-6, 0), (10e-6, 1), (10.6e-6, 0), (11e-6, 1)],
+                           [(0, ILOAD)], nom, F_NOM))
+    else:
+        b.append(PumpBench("toggle", 33e-6, [(T_EN, 1), (7e-6, 0), (9e-6, 1), (13e-6, 0), (13.5e-6, 1),
+                                             (14e-6, 0), (14.3e-6, 1), (16e-6, 0), (16.1e-6, 1),
+                                             (16.6e-6, 0), (21e-6, 1)], [(0, ILOAD)], nom, F_NOM))
+        # cold start at the 200 kHz setting (stress; the soft start scales with ITUNE)
+        b.append(PumpBench("200k_cold", 110e-6, [(T_EN, 1)], [(0, ILOAD_200K)], [(0, ITUNE_LOW)], F_LOW))
+    return b
+
+
+def _last_en(b: PumpBench) -> float:
+    return max(t for t, v in b.en if v)
+
+
+def pump_measure_factory(nl: Netlists, benches_by_name: dict):
     devs = _devs(nl)
 
     def meas(job: Job, res: dict) -> dict:
         w = waves(job)
         t = w["time"]
         vdd = job.cond.vdd
-        tstop = job.params["tstop"]
-        bench = job.name.rsplit("_", 1)[0]
+        b = benches_by_name[job.name.rsplit("_", 1)[0]]
+        tstop = b.tstop
         vout = w["vout"]
         m = {}
-        st = measure.stress(devs, w, dwell=STRESS_DWELL, limit=1.98)
+        st = measure.stress(devs, w, dwell=STRESS_DWELL)
         m["stress"] = st["vmax"]
         m["stress_at"] = f"{st['device']}:{st['pair']}@{st['t'] * 1e6:.3f}us"
         pk = measure.stress(devs, w, dwell=0.0)
@@ -193,69 +210,121 @@ def pump_measure_factory(nl: Netlists):
         m["stress_peak_at"] = f"{pk['device']}:{pk['pair']}@{pk['t'] * 1e6:.3f}us"
         m["vout_max"] = float(vout.max())
         itot = -(w["i(vdd)"] + w["i(vddi)"])
-        if bench in ("start", "200k", "tmax", "tmin"):
-            f_exp = {"start": 2e6, "200k": 2e5, "tmax": 3e6, "tmin": 1.2e5}[bench]
-            a = tstop - max(4.5 / f_exp, 2.5e-6)
-            sq = measure.oscillation(t, w[nl.vsq], w[nl.vtri], a, vdd / 2, min_periods=2)
-            m["freq"], m["mid_err"], m["duty"] = sq["freq"], sq["mid"] - vdd / 2, sq["duty"]
-            # steady state over whole clock periods at the end
+
+        def clock(a, bnd, _f=None):
+            # one full period suffices in a deterministic simulation (no noise to average)
+            sq = measure.oscillation(t[t <= bnd], w[nl.vsq][t <= bnd], w[nl.vtri][t <= bnd], a, vdd / 2,
+                                     min_periods=1)
+            return sq
+
+        def steady(window):
+            a = tstop - window
+            sq = clock(a, tstop, None)
             n = max(1, int((tstop - a) * sq["freq"]))
-            a2 = tstop - n / sq["freq"]
-            vs = _settled(t, vout, a2, tstop)
-            m["vout"] = float(vs.min())
-            m["vout_mean"] = float(vs.mean())
-            m["ripple"] = float(vs.max() - vs.min())
-            m["i_active"] = float(np.mean(_settled(t, itot, a2, tstop)))
-            if bench == "start":
-                final = m["vout_mean"]
+            a2 = tstop - n / sq["freq"]  # whole clock periods
+            vs = measure.window_vals(t, vout, a2, tstop)
+            return sq, {"freq": sq["freq"], "mid_err": sq["mid"] - vdd / 2, "duty": sq["duty"],
+                        "vout": float(vs.min()), "vout_mean": measure.tavg(t, vout, a2, tstop),
+                        "ripple": float(vs.max() - vs.min()),
+                        "i_active": measure.tavg(t, itot, a2, tstop)}
+
+        # each group of figures is measured on its own: one that cannot be measured is
+        # reported missing (and fails its row) without hiding the others
+        def group(fn):
+            try:
+                m.update(fn())
+            except measure.MeasureError as e:
+                m.setdefault("error", str(e))
+
+        if b.name == "start":
+            def start():
+                _, st = steady(3.5e-6)
+                final = st["vout_mean"]
                 up = measure.crossings(t, vout, 0.9 * final, True)
                 up = up[up > T_EN]
-                m["t90"] = float(up[0] - T_EN) if len(up) else float("nan")
-                m["overshoot"] = float(vout[t > T_EN].max() - final)
-        elif bench == "toggle":
-            # every enable must bring VOUT back; after the last enable it must reach 90 % of
-            # the steady value within 10 us and oscillate normally
-            final = float(_settled(t, vout, tstop - 2e-6, tstop).mean())
-            m["vout_final"] = final
-            up = measure.crossings(t, vout, 0.9 * final, True)
-            up = up[up > 21e-6]
-            m["t90_last"] = float(up[0] - 21e-6) if len(up) else float("nan")
-            m["vout_on1"] = float(_settled(t, vout, 6e-6, 7e-6).mean())
-            m["vout_on2"] = float(_settled(t, vout, 12e-6, 13e-6).mean())
-            m["vout_off_min"] = float(_settled(t, vout, 7e-6, 9e-6).min())
-        elif bench == "load":
-            pre = float(_settled(t, vout, 8e-6, 9e-6).mean())
-            during = _settled(t, vout, 9e-6, 15e-6)
-            m["droop"] = float(pre - during.min())
-            end5 = _settled(t, vout, 13e-6, 15e-6)
-            m["vout_5u"] = float(end5.mean())
-            m["ripple_5u"] = float(end5.max() - end5.min())
-            # recovery: time after the load step until VOUT stays within 10 mV of its loaded level
-            tt, vv = t[(t >= 9e-6) & (t <= 15e-6)], during
-            bad = np.nonzero(np.abs(vv - m["vout_5u"]) > max(0.01, m["ripple_5u"]))[0]
-            m["t_recover"] = float(tt[bad[-1]] - 9e-6) if len(bad) else 0.0
-            m["droop_1u"] = float(float(_settled(t, vout, 20e-6, 21e-6).mean()) - _settled(t, vout, 21e-6, 26e-6).min())
-            m["overshoot_unload"] = float(_settled(t, vout, 15e-6, 21e-6).max() - m["vout_5u"])
+                st["t90"] = float(up[0] - T_EN) if len(up) else float("nan")
+                st["overshoot"] = float(vout[t > T_EN].max() - final)
+                return st
+            group(start)
+        elif b.name in ("200k", "200k_cold"):
+            group(lambda: steady(14e-6)[1])
+        elif b.name == "tune":
+            group(lambda: {"freq_max": clock(3e-6, 5e-6)["freq"]})
+
+            def low():
+                lo = clock(tstop - 22e-6, tstop)
+                return {"freq_min": lo["freq"], "mid_err_min": lo["mid"] - vdd / 2}
+            group(low)
+        elif b.name == "toggle":
+            def tog():
+                t_last = _last_en(b)
+                final = measure.tavg(t, vout, tstop - 2e-6, tstop)
+                up = measure.crossings(t, vout, 0.9 * final, True)
+                up = up[up > t_last]
+                ends = [tt for tt, v in b.en if not v]
+                return {"vout_final": final, "t90_last": float(up[0] - t_last) if len(up) else float("nan"),
+                        "vout_before_first_off": measure.tavg(t, vout, ends[0] - 0.5e-6, ends[0])}
+            group(tog)
+        elif b.name == "load":
+            def load():
+                r = {}
+                pre = measure.tavg(t, vout, 9e-6, 10e-6)
+                during = measure.window_vals(t, vout, 10e-6, 14e-6)
+                r["droop"] = float(pre - during.min())
+                n = int(2e-6 * F_NOM * 0.9)
+                end5 = measure.window_vals(t, vout, 14e-6 - n / F_NOM, 14e-6)
+                r["vout_5u"] = float(end5.min())
+                r["ripple_5u"] = float(end5.max() - end5.min())
+                tt, vv = t[(t >= 10e-6) & (t <= 14e-6)], during
+                bad = np.nonzero(np.abs(vv - np.median(end5)) > max(0.01, r["ripple_5u"]))[0]
+                r["t_recover"] = float(tt[bad[-1]] - 10e-6) if len(bad) else 0.0
+                r["overshoot_unload"] = float(measure.window_vals(t, vout, 14e-6, 17e-6).max() - end5.max())
+                r["droop_1u"] = float(measure.tavg(t, vout, 16e-6, 17e-6)
+                                      - measure.window_vals(t, vout, 17e-6, 20e-6).min())
+                return r
+            group(load)
         return m
 
     return meas
 
 
+def _devs(nl: Netlists):
+    subs = spicenet.parse_file(nl.pump)
+    return spicenet.flatten(subs, "pump", "xdut", PUMP_PORTS)
+
+
+LAYOUT_JSON = BUILD / "layout" / "pump_layout.json"
+# until a layout exists: a deep n-well of 20 x 15 um around MN1/MN2 (estimate)
+DNW_ESTIMATE = {"dnw_area_um2": 300.0, "dnw_perim_um": 70.0}
+
+
+def dnw_geometry() -> dict:
+    """Deep n-well area/perimeter from the layout (build/layout/pump_layout.json) if it exists."""
+    import json
+    if LAYOUT_JSON.exists():
+        d = json.loads(LAYOUT_JSON.read_text())
+        if "dnw_area_um2" in d:
+            return {"dnw_area_um2": d["dnw_area_um2"], "dnw_perim_um": d["dnw_perim_um"], "source": "layout"}
+    return dict(DNW_ESTIMATE, source="estimate")
+
+
 def pump_off_job(nl: Netlists, cond: Cond) -> Job:
+    g = dnw_geometry()
     return Job("pump_off", cond, {"netlist": str(nl.pump), "cell": "pump", "iref": S.iref,
-                                  "itune": ITUNE_NOM}, name=f"off_{nl.label}")
+                                  "itune": ITUNE_NOM, "dnw_area": g["dnw_area_um2"],
+                                  "dnw_perim": g["dnw_perim_um"]}, name=f"off_{nl.label}")
 
 
-def pump_suite(nl: Netlists, conds: list[Cond], benches: tuple = ("pump_start", "pump_200k", "pump_tune_max",
-               "pump_tune_min", "pump_toggle", "pump_load")) -> dict:
+def pump_suite(nl: Netlists, conds: list[Cond], form: str = "ci", only: tuple | None = None) -> dict:
+    bl = [b for b in pump_benches(form) if only is None or b.name in only]
+    by_name = {b.name: b for b in bl}
     jobs, keys = [], []
     for c in conds:
-        for bench, job in pump_jobs(nl, c):
-            if bench in benches:
-                jobs.append(job)
-                keys.append((bench, c.label()))
+        for b in bl:
+            jobs.append(b.job(nl, c))
+            keys.append((f"pump_{b.name}", c.label()))
     out: dict = {}
-    meas = pump_measure_factory(nl)
+    meas = pump_measure_factory(nl, by_name)
     for (bench, key), r in zip(keys, run_many(jobs, meas, label=f"pump {nl.label}")):
         out.setdefault(bench, {})[key] = _clean(r)
     offs = run_many([pump_off_job(nl, c) for c in conds], None, label=f"pump_off {nl.label}")

@@ -61,7 +61,7 @@ def run(cset: str, nl: benches.Netlists, label: str = "schematic", results: Path
         print(f"wfg benches: {time.time() - t0:.0f} s")
     if pump:
         t1 = time.time()
-        out.update(benches.pump_suite(nl, pvt + extra))
+        out.update(benches.pump_suite(nl, pvt + extra, form=cset if cset in ("ci", "signoff") else "ci"))
         print(f"pump benches: {time.time() - t1:.0f} s")
     data = json.loads(results.read_text()) if results.exists() else {}
     data[label] = out

@@ -32,7 +32,7 @@ def oscillation(t: np.ndarray, sq: np.ndarray, tri: np.ndarray | None, t_from: f
     dn = crossings(tw, yw, level, False)
     if len(up) < min_periods + 1:
         raise MeasureError(f"only {len(up)} rising edges after {t_from:.3g} s: not oscillating")
-    up = up[-(min_periods + 1):] if len(up) > min_periods + 1 else up
+    # the whole periods in the window
     periods = np.diff(up)
     period = periods.mean()
     highs, lows, duty = [], [], []
@@ -113,3 +113,20 @@ def stress(devs, w: dict, t_from: float = 0.0, dwell: float = 0.0, limit: float 
         if val > worst["vmax"]:
             worst = {"vmax": val, "device": path, "pair": pair, "t": tv}
     return worst
+
+
+def tavg(t: np.ndarray, y: np.ndarray, a: float, b: float) -> float:
+    """Time average of y over [a, b] (trapezoidal, so that the simulator's dense time points
+    around edges do not weigh more than the flat parts)."""
+    k = (t >= a) & (t <= b)
+    tk, yk = t[k], y[k]
+    if len(tk) < 2:
+        raise MeasureError(f"no samples in [{a:.3g}, {b:.3g}] s")
+    return float(np.trapezoid(yk, tk) / (tk[-1] - tk[0]))
+
+
+def window_vals(t: np.ndarray, y: np.ndarray, a: float, b: float) -> np.ndarray:
+    k = (t >= a) & (t <= b)
+    if not k.any():
+        raise MeasureError(f"no samples in [{a:.3g}, {b:.3g}] s")
+    return y[k]

@@ -80,14 +80,14 @@ class Choices:
     cl_side: float = 28.0
     # Parasitic capacitance on VTRI: gates of STG1's M2 and the clock comparator's MC2
     # (2 x 10 um2 x 8.5 fF/um2), drains of M8/M10, wiring.
-    cl_par: float = 0.2e-12
+    cl_par: float = 0.18e-12
     # The integrator pair (W/L = 10/1) is in weak inversion at the 200 kHz setting and
     # approaches moderate inversion at a few uA: its output current at +/- IB3*R falls
     # below IB4 as C_eff*(1 + IB4/i_k). Fitted to bench wfg_ib4 (pump context), tt 27 C.
-    i_k: float = 21e-6
+    i_k: float = 16e-6
     # Comparator loop delay (STG1 + STG2 + STG3 settling): the triangle overshoots the
     # thresholds by slope*t_loop at each end. From bench wfg_osc, tt 27 C.
-    t_loop: float = 20e-9
+    t_loop: float = 16e-9
     # Bias ratios inside the wfg, from IB3
     ib1_ratio: int = 4  # STG1 tail, speed of the comparator
     ib2_ratio: int = 4  # STG2 load

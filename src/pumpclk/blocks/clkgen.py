@@ -89,8 +89,9 @@ def Clkgen(p: ClkgenParams) -> h.Module:
                   wp=2.0 if last else 1.0, l=L if last else p.l_delay)
     # drivers: NAND(EN) + three inverters -> P = n AND EN
     for k, n in ((1, "n1"), (2, "n2")):
-        # EN at the bottom of the stack: it is static, so the stack node stays at VSS
-        b.nand2(f"NE{k}", n, "EN", f"g{k}a", wn=0.84, wp=1.0, l=L)
+        # EN at the bottom of the stack (static while running); the keeper (gate d_a = not n)
+        # holds the stack node when EN falls under a low n
+        b.nand2(f"NE{k}", n, "EN", f"g{k}a", wn=0.84, wp=1.0, l=L, a_bar=f"d{k}a")
         wn3, wp3 = p.wn_drv, p.wp_drv
         wn2, wp2 = max(0.42, wn3 / p.taper), max(0.42, wp3 / p.taper)
         wn1, wp1 = max(0.42, wn2 / p.taper), max(0.42, wp2 / p.taper)

@@ -63,14 +63,16 @@ class Builder:
         """Start-up hold: returns nets (HOLD, HOLDB). HOLD is high while EN is low and for
         ~0.2 us after the bias line `bias_line` has come up (a unit current discharging a
         ~0.14 pF MOS capacitor), so that clamps on high-impedance nodes release only once
-        the currents that define those nodes flow. Disabling resets it at once."""
+        the currents that define those nodes flow. HOLD = NAND(EN, ready): when EN falls it
+        rises one gate delay later, before the bias lines collapse and kick those nodes."""
         from ..devices import nfet, pfet
-        node, hold, holdb = f"{prefix}_hn", f"{prefix}_HOLD", f"{prefix}_HOLDB"
+        node, ready = f"{prefix}_hn", f"{prefix}_ready"
+        hold, holdb, enb = f"{prefix}_HOLD", f"{prefix}_HOLDB", f"{prefix}_enb"
         self.add(f"{prefix}_HP", pfet(0.42, 0.5), d=node, g=en, s="VDD", b="VDD")
         self.add(f"{prefix}_HN", nfet(sink_w, sink_l), d=node, g=bias_line, s="VSS", b="VSS")
         self.add(f"{prefix}_HC", nfet(4, 4), d="VSS", g=node, s="VSS", b="VSS")
-        self.inv(f"{prefix}_HI1", node, f"{prefix}_hnb", wn=0.42, wp=0.84, l=0.35)
-        self.inv(f"{prefix}_HI2", f"{prefix}_hnb", hold, wn=0.42, wp=0.84, l=0.35)
+        self.inv(f"{prefix}_HI1", node, ready, wn=0.42, wp=0.84, l=0.35)
+        self.inv(f"{prefix}_HIE", en, enb, wn=0.42, wp=0.84, l=0.35)
+        self.nand2(f"{prefix}_HNA", en, ready, hold, wn=0.84, wp=0.84, l=0.35, a_bar=enb)
         self.inv(f"{prefix}_HI3", hold, holdb, wn=0.42, wp=0.84, l=0.35)
         return hold, holdb
-

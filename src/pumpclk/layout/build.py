@@ -38,7 +38,9 @@ def free_x(taken: list[tuple[int, int]], want: int, lo: int, hi: int, half: int 
 BLOCK_ORDER = ["dbl", "clk", "bias", "osc"]   # left to right: the doubler and its drivers under
                                                # the flying caps, the oscillator under COUT (VSS plate)
 QUIET = {"bias", "osc"}    # blocks kept under the plates whose bottom is on the substrate net
-RING_NET = "VOUT"          # n-well ring of the doubler's deep n-well (designer's choice)
+RING_NET = "VDD"           # n-well ring of the doubler's deep n-well: on VDD the isolated p-well
+                           # (body VDD) to ring junction is at 0 V always, also at a cold start
+                           # while VOUT < VDD (on VOUT it was forward biased: parasitic PNP)
 WIDE_NETS = {"VDD": 2, "VSS": 2, "VOUT": 2, "p1": 2, "p2": 2, "xdbl.t1": 2, "xdbl.t2": 2}
 # Matched devices (schematic names, lower case) laid as one common-centroid row each, the first
 # name of a group nearest the centre. Groups whose units differ in size are left alone.
@@ -74,6 +76,29 @@ def _fit(b: Block, x0: int, y0: int, ymax: int, global_nets: set, wmin: int, wma
             lo = mid
     ok(w)
     return w
+
+
+def net_label(net: str) -> str:
+    """Layout label of a schematic net: nets of the top cell keep their name (vsq, p1), nets
+    inside a block are <block>_<net> (xdbl.t1 -> dbl_t1, xosc.vmid -> osc_vmid)."""
+    if "." not in net:
+        return net
+    inst, rest = net.split(".", 1)
+    inst = inst[1:] if inst.startswith("x") else inst
+    return f"{inst}_{rest}".replace(".", "_")
+
+
+def label_nets(m: Mag, ports: list, channels: list):
+    """A (non-port) met1 label on one track of every internal net, so that extraction (LVS and
+    PEX) names the net after the schematic instead of after a coordinate."""
+    done = set(ports)
+    for ch in channels:
+        for n, t in ch.tracks.items():
+            if n in done:
+                continue
+            done.add(n)
+            x = (t.xl + t.xr) // 2
+            m.label("metal1", (x, t.yc, x, t.yc), net_label(n))
 
 
 FAULTS = ("open_cf", "short", "spacing")
@@ -186,6 +211,7 @@ def build(netlist: Path, top: str, out: Path, gds: Path | None = None, fault: st
     for i, p in enumerate(ports):
         pin = next(q for q in gch.pins if q.net == p and q.y == 0)
         m.label("metal2", (pin.x - SW // 2, 0, pin.x + SW // 2, 52), p, i + 1)
+    label_nets(m, ports, [gch] + [ch for b in blocks for ch in b.channels])
     m.write(out / f"{top}.mag")
     gds = gds or out / f"{top}.gds"
     gds.parent.mkdir(parents=True, exist_ok=True)
@@ -199,6 +225,16 @@ def build(netlist: Path, top: str, out: Path, gds: Path | None = None, fault: st
                 blocks={b.name: ((b.x0 / 200, b.x1 / 200), (b.y0 / 200, b.y1 / 200)) for b in blocks},
                 t_build=round(time.time() - t0, 2))
     return info
+
+
+def gds_facts(gds: Path, top: str, work: Path) -> dict:
+    """Bounding box and deep n-well / isolated p-well area and perimeter, measured by KLayout on
+    the merged shapes of the written GDS (layout/geom.py)."""
+    out = work / f"{top}_geom.json"
+    out.unlink(missing_ok=True)
+    subprocess.run(["klayout", "-zz", "-rd", f"gds={gds}", "-rd", f"top={top}", "-rd", f"out={out}",
+                    "-r", str(ROOT / "layout/geom.py")], check=True)
+    return json.loads(out.read_text())
 
 
 def main(argv=None):
@@ -217,7 +253,18 @@ def main(argv=None):
         a.png.parent.mkdir(parents=True, exist_ok=True)
         subprocess.run(["klayout", "-zz", "-rd", f"gds={gds}", "-rd", f"png={a.png}", "-rd", "width=800",
                         "-rd", "height=400", "-r", str(ROOT / "layout/png.py")], check=True)
-    (a.out / f"{a.top}_layout.json").write_text(json.dumps(info, indent=1) + "\n")
+    facts = gds_facts(gds, a.top, a.out)
+    w, h = facts["bbox_um"]
+    if abs(w - info["width_um"]) > 0.01 or abs(h - info["height_um"]) > 0.01:
+        print(f"layout: note: GDS bounding box {w} x {h} um differs from the floorplan's "
+              f"{info['width_um']} x {info['height_um']} um; the GDS is reported", file=sys.stderr)
+    info.update(width_um=w, height_um=h, area_um2=round(w * h, 1))
+    # machine-readable facts for the spec check (area) and the benches (deep n-well diodes)
+    spec = dict(top=a.top, gds=str(gds), area_mm2=round(w * h * 1e-6, 6), bbox_um=[w, h],
+                area_um2=round(w * h, 1), dnw_ring_net=RING_NET, **{k: v for k, v in facts.items()
+                                                                      if k != "bbox_um"},
+                ndev=info["ndev"], blocks=info["blocks"], t_build=info["t_build"])
+    (a.out / f"{a.top}_layout.json").write_text(json.dumps(spec, indent=1) + "\n")
     print(f"layout: {gds}: {info['width_um']:.2f} x {info['height_um']:.2f} um = {info['area_um2']:.0f} um^2 "
           f"({info['ndev']} device instances)")
     for n, ((x0, x1), (y0, y1)) in info["blocks"].items():

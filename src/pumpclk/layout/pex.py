@@ -19,16 +19,36 @@ from .signoff import _gds_read, _magic
 
 PIN_ORDER = ["VDD", "VSS", "EN", "IREF", "ITUNE", "VOUT"]
 RES_TOL = 10   # extresist: nets whose resistive delay is below this tolerance keep a lumped node
+# Nets extracted without resistance in the simulation netlist (C only). See layout/README.md for
+# the numbers: the supply meshes are most of the resistors and change nothing measurable.
+NO_R_NETS = ("VDD", "VSS")
 
 
-def pex_tcl(gds: Path, top: str, out: Path) -> str:
-    # .ext/.sim/.res.ext files land in the working directory (a fresh process loads the GDS)
+def flatten_tcl(gds: Path, top: str, flat: str) -> str:
+    """Flatten the GDS top into <flat>.mag (saved in the working directory). Extraction runs in a
+    fresh process that loads the saved cell (FLOW.md: extraction right after `flatten` in the same
+    process dropped devices)."""
     return _gds_read(gds, top) + f"""
+flatten {flat}
+load {flat}
+save {flat}
+"""
+
+
+def rc_tcl(flat: str, out: Path, ignore: tuple = ()) -> str:
+    """R+C of the flattened cell. Flat, because extresist on the hierarchical cell joins the devices
+    (which sit in subcells) to the net's root node only: the resistor mesh then hangs off the net
+    without any device current through it."""
+    ign = "".join(f"extresist ignore {n}\n" for n in ignore)
+    return f"""crashbackups stop
+drc off
+load {flat}
+select top cell
 extract all
 ext2sim labels on
 ext2sim
 extresist tolerance {RES_TOL}
-extresist all
+{ign}extresist all
 ext2spice subcircuit top on
 ext2spice cthresh 0
 ext2spice rthresh 0
@@ -98,8 +118,11 @@ def op_check(net: Path, work: Path) -> tuple[bool, str]:
     return ok, " ".join(f"{k}={v}" for k, v in res.items())
 
 
-def c_only_tcl(gds: Path, top: str, out: Path) -> str:
-    return _gds_read(gds, top) + f"""
+def c_only_tcl(flat: str, out: Path) -> str:
+    return f"""crashbackups stop
+drc off
+load {flat}
+select top cell
 extract all
 ext2spice subcircuit top on
 ext2spice cthresh 0
@@ -107,32 +130,56 @@ ext2spice -o {out.resolve()}
 """
 
 
+def rename_top(text: str, flat: str, top: str) -> str:
+    return re.sub(rf"(?im)^(\.subckt|\.ends)\s+{re.escape(flat)}(?=\s|$)", lambda m: f"{m.group(1)} {top}", text)
+
+
+def variants(out: Path) -> dict:
+    """kind -> (netlist, description, nets without resistance or None for C only)."""
+    return {
+        "rc": (out, f"R+C, no R on {'/'.join(NO_R_NETS)}", NO_R_NETS),
+        "c": (out.with_name(out.stem + "_c.spice"), "C only", None),
+        "rcfull": (out.with_name(out.stem + "_rcfull.spice"), "R+C on every net (reference)", ()),
+    }
+
+
 def pex(gds: Path, top: str, out: Path, work: Path) -> int:
-    """R+C netlist at `out`, C-only netlist beside it (<stem>_c.spice) for long transients."""
+    """Flat extraction of `gds`: R+C at `out` (the simulation netlist), C-only and full R+C beside it."""
     t0 = time.time()
     work.mkdir(parents=True, exist_ok=True)
     out.parent.mkdir(parents=True, exist_ok=True)
-    outs = {"rc": out, "c": out.with_name(out.stem + "_c.spice")}
+    flat = f"{top}_flat"
+    fdir = work / "flat"
+    (fdir / f"{flat}.mag").unlink(missing_ok=True)
+    _magic(flatten_tcl(gds, top, flat), fdir, "flatten")
+    if not (fdir / f"{flat}.mag").exists():
+        print(f"pex: flattening failed, see {fdir / 'flatten.log'}")
+        return 1
+    t_flat = time.time() - t0
+    print(f"pex: {gds} flattened to {flat} ({t_flat:.1f} s)")
 
-    def one(kind, tcl):
+    def one(kind):
+        path, what, no_r = variants(out)[kind]
         t1 = time.time()
         wd = work / kind
         wd.mkdir(exist_ok=True)
+        shutil.copy(fdir / f"{flat}.mag", wd / f"{flat}.mag")
         raw = wd / f"{top}_raw.spice"
         raw.unlink(missing_ok=True)
-        _magic(tcl(gds, top, raw), wd, f"pex_{kind}")
-        text = reorder_pins(clean(raw.read_text()), top, PIN_ORDER)
-        outs[kind].write_text(text)
+        tcl = c_only_tcl(flat, raw) if no_r is None else rc_tcl(flat, raw, no_r)
+        _magic(tcl, wd, f"pex_{kind}")
+        text = reorder_pins(rename_top(clean(raw.read_text()), flat, top), top, PIN_ORDER)
+        path.write_text(f"* {top}: {what}; flat Magic extraction of {gds}\n" + text)
         nr = len(re.findall(r"^R\S*\s", text, re.M))
         nc = len(re.findall(r"^C\S*\s", text, re.M))
         t_ext = time.time() - t1
-        ok, res = op_check(outs[kind], wd)
-        return (f"pex: {outs[kind]}: {nr} resistors, {nc} capacitors (extraction {t_ext:.1f} s); "
+        ok, res = op_check(path, wd)
+        return (f"pex: {path} ({what}): {nr} resistors, {nc} capacitors (extraction {t_ext:.1f} s); "
                 f"ngspice op tt, VDD 1.8 V, EN high, IREF 1 uA, ITUNE 4 uA: {'ok' if ok else 'FAILED'} {res} "
                 f"({time.time() - t1 - t_ext:.1f} s)"), ok
 
-    with ThreadPoolExecutor(2) as ex:
-        results = list(ex.map(lambda kv: one(*kv), (("rc", pex_tcl), ("c", c_only_tcl))))
+    with ThreadPoolExecutor(3) as ex:
+        results = list(ex.map(one, variants(out)))
     for msg, _ in results:
         print(msg)
     ok = all(r[1] for r in results)

@@ -30,6 +30,7 @@ GATE_DX = 84    # gate pin left of the first strip
 LANE_GAP = 40
 GUARD_W = 82      # guard ring width (contact 0.17 um, p+ overlap 0.12 um each side)
 GUARD_ROOM = 450  # below the first row of a block with a substrate guard ring
+DNW_NWELL = 900   # deep n-well to an n-well of another net (nwell.7, 4.5 um)
 NISO_BASE = 286   # isolated rows: the DNW ring's bottom side lies under the inner tap strip
 
 
@@ -482,6 +483,10 @@ class Block:
                     yb = max(yb, prev.yd + 130)
                 if r.kind == "niso" or prev.kind == "niso" or (r.kind == "pv") != (prev.kind == "pv"):
                     yb = max(yb, prev.yd + (900 if prev.kind != "niso" else 150))
+                if prev.kind == "niso" and r.kind in ("p", "pv") and r.body != self.ring_net:
+                    # an n-well on another net than the DNW ring: its own well, >= 4.5 um from
+                    # the deep n-well (nwell.7); the row's well starts at yb + 4
+                    yb = max(yb, prev.dnw_box()[3] + DNW_NWELL + 20)
             r.place(rx0 + (150 if r.kind in ("niso", "pv") else 0),
                     self.x1 - 60 - (400 if r.kind in ("niso", "pv") else 0), yb)
             ch = Channel(f"{self.name}.row{len(self.channels)}", r.channel_y0(), self.wide)
@@ -553,8 +558,8 @@ class Block:
                     and self.rows[i - 1].body == r.body:
                 q = self.rows[i - 1]
                 m.rect("nwell", max(q.x0, r.x0) - 40, q.yd, min(q.x1, r.x1) + 40, r.yb + 10)
-            if r.kind == "pv" and i > 0 and self.rows[i - 1].kind == "niso":
-                # the VOUT well of the PMOS row and the DNW ring are one n-well
+            if r.kind in ("p", "pv") and i > 0 and self.rows[i - 1].kind == "niso" and r.body == self.ring_net:
+                # a PMOS row whose body is the ring's net shares the DNW ring's n-well
                 q = self.rows[i - 1]
                 m.rect("nwell", r.x0 - 40, q.dnw_box()[3] - 100, r.x1 + 40, r.yb + 10)
         for n, x in self.trunks.items():
