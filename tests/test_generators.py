@@ -1,0 +1,54 @@
+"""Generators: contract pins, the planted-fault variant, refusals."""
+import pytest
+
+from pumpclk import netlist, spicenet
+from pumpclk.blocks.common import ParamError
+from pumpclk.blocks.pump import pump
+from pumpclk.blocks.wfg import wfg
+
+
+def _subs(mod):
+    return spicenet.parse(netlist.plain(mod))
+
+
+def test_wfg_pins_in_contract_order():
+    s = _subs(wfg())
+    assert s["wfg"].ports == ["VDD", "VSS", "EN", "IB3", "IB4", "VSQ", "VTRI"]
+
+
+def test_pump_pins_in_contract_order():
+    s = _subs(pump())
+    assert s["pump"].ports == ["VDD", "VSS", "EN", "IREF", "ITUNE", "VOUT"]
+
+
+def test_only_the_four_allowed_devices():
+    s = _subs(pump())
+    devs = spicenet.flatten(s, "pump", "x", {})
+    cells = {d.cell for d in devs}
+    assert cells <= {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__cap_mim_m3_1",
+                     "sky130_fd_pr__res_high_po_0p35", "sky130_fd_pr__res_high_po_0p69"}
+
+
+def test_symmetry_mirror_is_two_to_one_and_the_fault_is_one_to_one():
+    def w_of(mod, dev):
+        inst = [i for i in _subs(mod)[mod.name].insts if i.name == dev][0]
+        return float(inst.params["w"])
+
+    m15_w = lambda m: w_of(m, "xM15")  # noqa: E731
+    m14_w = lambda m: w_of(m, "xM14")  # noqa: E731
+
+    good, bad = wfg(), wfg(sym_ratio=1, name="wfg_fault")
+    assert m15_w(good) == 2 * m14_w(good)
+    assert m15_w(bad) == m14_w(bad)
+
+
+@pytest.mark.parametrize("kw,msg", [
+    ({"sym_ratio": 3}, "sym_ratio must be 2"),
+    ({"pair_l": 6.0}, "comparator pairs"),
+    ({"ib1_ratio": 40}, "ib1_ratio"),
+    ({"cl_side": 45.0}, "outside the kit range"),
+    ({"r_seg_l": 0.1}, "below the kit minimum"),
+])
+def test_impossible_wfg_is_refused(kw, msg):
+    with pytest.raises((ParamError, ValueError), match=msg):
+        wfg(name="wfg_bad", **kw)

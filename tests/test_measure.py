@@ -1,0 +1,57 @@
+"""Waveform measurements on synthetic signals, and the raw-file reader on a real ngspice run."""
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+from pumpclk import measure, rawfile, spicenet
+
+
+def square(f=1e6, vmax=1.05, vmin=0.75, duty=0.5, n=10, pts=2000):
+    t = np.linspace(0, n / f, n * pts)
+    ph = (t * f) % 1
+    return t, np.where(ph < duty, vmax, vmin)
+
+
+def test_oscillation_figures():
+    t, y = square(duty=0.4)
+    m = measure.oscillation(t, y, None, 1e-6, 0.9)
+    assert abs(m["freq"] - 1e6) < 1e3
+    assert abs(m["duty"] - 0.4) < 0.01
+    assert abs(m["mid"] - 0.9) < 1e-9 and abs(m["vpp"] - 0.3) < 1e-9
+
+
+def test_not_oscillating_raises():
+    t = np.linspace(0, 1e-5, 1000)
+    with pytest.raises(measure.MeasureError):
+        measure.oscillation(t, np.full_like(t, 0.9), None, 0, 0.9)
+
+
+def test_time_average_is_not_fooled_by_dense_points():
+    t = np.concatenate([np.linspace(0, 1, 11), np.linspace(1.0001, 1.001, 1000), [2.0]])
+    y = np.where((t > 1) & (t < 1.0005), 100.0, 1.0)
+    assert measure.tavg(t, y, 0, 2) < 1.2  # a 1 ms spike among 2 s
+    assert y.mean() > 50  # the naive sample mean is
+
+
+def test_stress_dwell_filters_spikes_but_not_plateaus():
+    t = np.linspace(0, 100e-9, 10001)
+    d = np.where((t > 10e-9) & (t < 10.2e-9), 2.5, 1.8) + np.where((t > 50e-9) & (t < 60e-9), 0.3, 0)
+    w = {"time": t, "a": d, "b": np.zeros_like(t)}
+    devs = [spicenet.FlatDev("x.m1", "sky130_fd_pr__nfet_01v8", {"d": "a", "g": "b", "s": "b", "b": "b"}, {})]
+    assert abs(measure.stress(devs, w, dwell=0)["vmax"] - 2.5) < 1e-9
+    assert abs(measure.stress(devs, w, dwell=1e-9)["vmax"] - 2.1) < 1e-6
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
+def test_rawfile_reads_an_ngspice_run(tmp_path):
+    (tmp_path / "rc.spice").write_text(
+        "* rc\nv1 a 0 pulse(0 1 0 1n 1n 1u 2u)\nr1 a b 1k\nc1 b 0 1n\n"
+        ".control\ntran 10n 3u\nwrite out.raw v(b) i(v1)\n.endc\n.end\n")
+    subprocess.run(["ngspice", "-b", "rc.spice"], cwd=tmp_path, check=True, capture_output=True)
+    w = rawfile.read(tmp_path / "out.raw")
+    t, vb = w["time"], w["b"]
+    i = np.searchsorted(t, 1e-6)
+    assert abs(vb[i] - (1 - np.exp(-1))) < 0.02  # one time constant
+    assert "i(v1)" in w
