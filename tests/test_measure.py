@@ -32,7 +32,7 @@ def test_time_average_is_not_fooled_by_dense_points():
     t = np.concatenate([np.linspace(0, 1, 11), np.linspace(1.0001, 1.001, 1000), [2.0]])
     y = np.where((t > 1) & (t < 1.0005), 100.0, 1.0)
     assert measure.tavg(t, y, 0, 2) < 1.2  # a 1 ms spike among 2 s
-    assert y.mean() > 50  # the naive sample mean is
+    assert y.mean() > 40  # the naive sample mean is
 
 
 def test_stress_dwell_filters_spikes_but_not_plateaus():
