@@ -34,7 +34,7 @@ PUMP_PORTS = {"VDD": "vdd", "VSS": "0", "EN": "en", "IREF": "iref", "ITUNE": "it
 # the sizing equations, and the ends of the ITUNE range that must bracket them at every corner.
 ITUNE_NOM = S.itune_2mhz
 ITUNE_LOW = S.itune_200khz
-ITUNE_MAX = 1.5 * S.itune_2mhz
+ITUNE_MAX = 2.2 * S.itune_2mhz
 ITUNE_MIN = 0.6 * S.itune_200khz
 ILOAD = 5e-6
 ILOAD_200K = ILOAD * S.targets.f_min / S.targets.f_nom  # charge per cycle is fixed by Cfly

@@ -60,6 +60,12 @@ def cmd_check(a) -> int:
     return 0
 
 
+def cmd_hand(a) -> int:
+    from . import hand
+    print(f"hand analysis: {hand.write()}")
+    return 0
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="pumpclk", description=__doc__)
     sub = ap.add_subparsers(dest="cmd", required=True)
@@ -83,6 +89,8 @@ def main(argv=None) -> int:
     p.add_argument("--stage", choices=("schematic", "layout"), default="schematic")
     p.add_argument("--results", default=str(BUILD / "results.json"))
     p.set_defaults(func=cmd_check)
+    p = sub.add_parser("hand", help="write reports/hand-analysis.md")
+    p.set_defaults(func=cmd_hand)
     a = ap.parse_args(argv)
     try:
         return a.func(a)
