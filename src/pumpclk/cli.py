@@ -60,6 +60,15 @@ def cmd_check(a) -> int:
     return 0
 
 
+def cmd_datasheet(a) -> int:
+    import json
+    from . import datasheet
+    out = datasheet.write(Path(a.results))
+    print(f"datasheet: {out}")
+    print(datasheet.summary_table(json.loads(Path(a.results).read_text())))
+    return 0
+
+
 def cmd_hand(a) -> int:
     from . import hand
     print(f"hand analysis: {hand.write()}")
@@ -89,6 +98,9 @@ def main(argv=None) -> int:
     p.add_argument("--stage", choices=("schematic", "layout"), default="schematic")
     p.add_argument("--results", default=str(BUILD / "results.json"))
     p.set_defaults(func=cmd_check)
+    p = sub.add_parser("datasheet", help="write reports/datasheet.md and plots from build/results.json")
+    p.add_argument("--results", default=str(BUILD / "results.json"))
+    p.set_defaults(func=cmd_datasheet)
     p = sub.add_parser("hand", help="write reports/hand-analysis.md")
     p.set_defaults(func=cmd_hand)
     a = ap.parse_args(argv)
