@@ -9,14 +9,106 @@ from . import netlist, sizing
 from .sim import BUILD
 
 
-def cmd_netlist(a) -> int:
+SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "M": 1e6, "": 1.0}
+
+
+def si(text: str) -> float:
+    """'2.86u' -> 2.86e-6 (SPICE-style suffixes; a trailing unit letter such as A or V is ignored)."""
+    import re
+    m = re.fullmatch(r"\s*([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)\s*(meg|[fpnumkM]?)[a-zA-Z]?\s*", text)
+    if not m:
+        raise ValueError(f"{text!r} is not a number (e.g. 2.86u, 5e-6, 1.8)")
+    return float(m.group(1)) * SI[m.group(2)]
+
+
+def _param_names(block: str) -> set:
+    from .blocks import bias, clkgen, doubler, wfg
+    cls = {"wfg": wfg.WfgParams, "bias": bias.BiasParams, "clkgen": clkgen.ClkgenParams,
+           "doubler": doubler.DoublerParams}[block]
+    return set(cls.__params__) - {"name"}
+
+
+def _params(items: list[str]) -> dict:
+    """--param block.name=value -> {block_params: {name: value}} for blocks.pump.pump()."""
+    blocks = {"wfg": "wfg_params", "bias": "bias_params", "clkgen": "clkgen_params", "doubler": "doubler_params"}
+    out: dict = {}
+    for it in items or []:
+        if "=" not in it or "." not in it.split("=")[0]:
+            raise ValueError(f"--param {it!r}: use block.name=value, block one of {', '.join(blocks)}")
+        key, val = it.split("=", 1)
+        blk, name = key.split(".", 1)
+        if blk not in blocks:
+            raise ValueError(f"--param {it!r}: unknown block {blk!r}; one of {', '.join(blocks)}")
+        known = _param_names(blk)
+        if name not in known:
+            raise ValueError(f"--param {it!r}: {blk} has no parameter {name!r}; it has {', '.join(sorted(known))}")
+        v: object
+        try:
+            v = int(val)
+        except ValueError:
+            try:
+                v = float(val)
+            except ValueError:
+                v = val
+        out.setdefault(blocks[blk], {})[name] = v
+    return out
+
+
+def _build(params: dict):
+    """Generate wfg and pump with overrides; any refusal surfaces before a file is written."""
     from .blocks.pump import pump
     from .blocks.wfg import wfg
+    from .blocks.common import ParamError
+    try:
+        mods = (("wfg", wfg(**params.get("wfg_params", {}))), ("pump", pump(**params)))
+        for _, m in mods:  # elaborate now: size errors raise here, not half-way through writing
+            netlist.plain(m)
+    except TypeError as e:
+        raise ParamError(f"bad parameter: {e}") from None
+    return mods
+
+
+def cmd_netlist(a) -> int:
     out = Path(a.out)
-    wparams = {"sym_ratio": a.sym_ratio} if a.sym_ratio is not None else {}
-    for name, mod in (("wfg", wfg(**wparams)), ("pump", pump(wfg_params=wparams))):
+    params = _params(a.param)
+    if a.sym_ratio is not None:
+        params.setdefault("wfg_params", {})["sym_ratio"] = a.sym_ratio
+    for name, mod in _build(params):
         used = netlist.write(mod, out / f"{name}.spice", writer=a.writer)
         print(f"netlist: {out / f'{name}.spice'} ({used} writer)")
+    return 0
+
+
+def cmd_bench(a) -> int:
+    """One pump bench at a chosen condition and operating point; prints its figures."""
+    from . import benches
+    from .sim import Cond
+    iref, itune, load = si(a.iref), si(a.itune), si(a.load)
+    for name, v, lo, hi in (("IREF", iref, 0.2e-6, 5e-6), ("ITUNE", itune, 0.05e-6, 10e-6),
+                            ("load", load, 0.0, 50e-6)):
+        if not lo <= v <= hi:
+            raise ValueError(f"{name} = {v:.3g} A is outside {lo:.3g}..{hi:.3g} A"
+                             + (" (currents flow into the pin: give a positive value)" if v < 0 else ""))
+    cond = Cond(a.corner, a.temp, a.vdd)
+    params = _params(a.param)
+    out = BUILD / "bench"
+    path = out / "pump.spice"
+    for name, mod in _build(params):
+        if name == "pump":
+            netlist.write(mod, path)
+    nl = benches.Netlists(path, label="cli")
+    f = max(1e5, benches.S.f_for(itune))
+    b = benches.PumpBench(a.bench, a.tstop or {"start": 14e-6, "200k": 40e-6}.get(a.bench, 14e-6),
+                          [(benches.T_EN, 1)], [(0, load)], [(0, itune)], f)
+    job = b.job(nl, cond)
+    job.params["iref"] = iref
+    from .sim import run_many
+    res = run_many([job], benches.pump_measure_factory(nl, {b.name: b}), label="bench")[0]
+    print(f"bench {a.bench} at {cond.label()}, IREF {iref:.3g} A, ITUNE {itune:.3g} A, load {load:.3g} A:")
+    for k, v in sorted(res.items()):
+        if not k.startswith("_") and k != "done":
+            print(f"  {k:14s} {v:.5g}" if isinstance(v, float) else f"  {k:14s} {v}")
+    print(f"  waveforms: {job.dir / 'out.raw'}")
     return 0
 
 
@@ -82,7 +174,20 @@ def main(argv=None) -> int:
     p.add_argument("--out", default=str(BUILD / "netlist"))
     p.add_argument("--writer", choices=("hdl21", "plain"), default="hdl21")
     p.add_argument("--sym-ratio", type=int, default=None, help="M15:M14 (2; 1 is the planted fault)")
+    p.add_argument("--param", action="append", help="generator override block.name=value, e.g. doubler.n_out=14")
     p.set_defaults(func=cmd_netlist)
+    p = sub.add_parser("bench", help="run one pump bench at a chosen corner, temperature, supply and operating point")
+    p.add_argument("--bench", choices=("start", "200k"), default="start",
+                   help="start: cold enable, steady state; 200k: same with the 200 kHz-style window")
+    p.add_argument("--corner", default="tt")
+    p.add_argument("--temp", type=float, default=27.0)
+    p.add_argument("--vdd", type=float, default=1.8)
+    p.add_argument("--iref", default="1u")
+    p.add_argument("--itune", default=f"{sizing.default().itune_2mhz:.4g}")
+    p.add_argument("--load", default="5u")
+    p.add_argument("--tstop", type=float, default=None, help="simulation length (s)")
+    p.add_argument("--param", action="append", help="generator override block.name=value")
+    p.set_defaults(func=cmd_bench)
     p = sub.add_parser("sizing", help="write build/sizing.json")
     p.set_defaults(func=cmd_sizing)
     p = sub.add_parser("sim", help="run the benches at a condition set, results into build/results.json")
@@ -106,6 +211,7 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     try:
         return a.func(a)
-    except (ValueError, KeyError) as e:
-        print(f"pumpclk {a.cmd}: error: {e}", file=sys.stderr)
+    except (ValueError, KeyError, TypeError) as e:
+        msg = str(e).splitlines()[0] if str(e) else type(e).__name__
+        print(f"pumpclk {a.cmd}: error: {msg}", file=sys.stderr)
         return 2
