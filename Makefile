@@ -1,22 +1,85 @@
-# fourphase-pump-clock: two commands on a fresh machine, `make run` and `make test`.
+# fourphase-pump-clock: boosted gate rail for SKY130 (block `pump`, oscillator `wfg`).
+#
+# On a fresh machine, two commands:
+#   make run    set-up, netlists, benches at the CI conditions (schematic and post-layout),
+#               layout with DRC/LVS/extraction, datasheet; prints the datasheet table
+#   make test   everything CI checks (unit tests, the same flow, strict spec check, planted faults)
+# Other targets: netlist sizing hand sim check layout drc lvs pex post datasheet faults signoff clean
 SHELL := /bin/bash
 PY    := .venv/bin/python
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
+SET ?= ci
+PEX ?= build/pex/pump.spice
+RESULTS := build/results.json
+T := scripts/stage
 
-.PHONY: venv netlist sizing clean
+.PHONY: run test venv deps unit netlist sizing hand sim post check datasheet faults signoff clean
 
+run: venv
+	@$(T) netlist   $(MAKE) --no-print-directory netlist sizing hand
+	@$(T) sim       $(MAKE) --no-print-directory sim
+	@$(T) layout    $(MAKE) --no-print-directory layout
+	@$(T) drc       $(MAKE) --no-print-directory drc
+	@$(T) lvs       $(MAKE) --no-print-directory lvs
+	@$(T) pex       $(MAKE) --no-print-directory pex
+	@$(T) post      $(MAKE) --no-print-directory post
+	@$(T) datasheet $(MAKE) --no-print-directory datasheet
+
+test: venv
+	@$(T) unit      $(MAKE) --no-print-directory unit
+	@$(T) run       $(MAKE) --no-print-directory run
+	@$(T) check     $(MAKE) --no-print-directory check
+	@$(T) faults    $(MAKE) --no-print-directory faults
+
+# --- set-up: the project's own venv (pinned versions in pyproject.toml) and the tools
 venv: .venv/.done
 .venv/.done: pyproject.toml
+	@command -v ngspice magic netgen klayout >/dev/null || { echo "missing EDA tools (ngspice, magic, netgen, klayout): see README" >&2; exit 1; }
+	@test -d "$(PDK_ROOT)/sky130A" || { echo "no sky130A kit under PDK_ROOT=$(PDK_ROOT)" >&2; exit 1; }
 	python3 -m venv .venv
 	.venv/bin/pip install -q -e .
 	touch $@
+
+unit: venv
+	$(PY) -m pytest -q tests
 
 netlist: venv
 	$(PY) -m pumpclk netlist
 
 sizing: venv
 	$(PY) -m pumpclk sizing
+
+hand: venv
+	$(PY) -m pumpclk hand
+
+# schematic benches at the condition set $(SET) (ci: short form; signoff: full PVT + mismatch)
+sim: venv
+	$(PY) -m pumpclk sim --set $(SET)
+
+# the same pump benches on the extracted netlist
+post: venv
+	$(PY) -m pumpclk sim --set $(SET) --netlist $(PEX) --label post_layout
+
+# the spec check: every row, schematic and post-layout side by side; non-zero on any FAIL
+check: venv
+	$(PY) -m pumpclk check --stage layout --post post_layout
+
+datasheet: venv
+	$(PY) -m pumpclk datasheet
+
+# planted faults: each must be caught by the check named for it
+faults: venv
+	$(PY) -m pumpclk faults
+
+# full sign-off: PVT x mismatch on schematic and post-layout
+signoff: venv
+	@$(T) netlist   $(MAKE) --no-print-directory netlist sizing
+	@$(T) sim       $(MAKE) --no-print-directory sim SET=signoff
+	@$(T) layout    $(MAKE) --no-print-directory layout drc lvs pex
+	@$(T) post      $(MAKE) --no-print-directory post SET=signoff
+	@$(T) check     $(MAKE) --no-print-directory check
+	@$(T) datasheet $(MAKE) --no-print-directory datasheet
 
 clean:
 	rm -rf build

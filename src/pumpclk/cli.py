@@ -127,7 +127,7 @@ def cmd_sim(a) -> int:
     from . import flow
     from .benches import Netlists
     if a.netlist:
-        nl = Netlists(Path(a.netlist), None, label=a.label)
+        nl = Netlists(Path(a.netlist), None, label=a.label, vsq=a.vsq, vtri=a.vtri)
     else:
         nl = flow.write_netlists(wfg_params={"sym_ratio": a.sym_ratio} if a.sym_ratio else None)
         nl.label = a.label
@@ -138,7 +138,7 @@ def cmd_sim(a) -> int:
 def cmd_check(a) -> int:
     import json
     from . import flow, spec
-    results = json.loads(Path(a.results).read_text())
+    results = flow.load_results(Path(a.results))
     sp = flow.load_spec()
     checks = spec.check(sp, results, a.label, stage=a.stage)
     post = spec.check(sp, results, a.post, stage="layout") if a.post and a.post in results else None
@@ -154,10 +154,10 @@ def cmd_check(a) -> int:
 
 def cmd_datasheet(a) -> int:
     import json
-    from . import datasheet
+    from . import datasheet, flow
     out = datasheet.write(Path(a.results))
     print(f"datasheet: {out}")
-    print(datasheet.summary_table(json.loads(Path(a.results).read_text())))
+    print(datasheet.summary_table(flow.load_results(Path(a.results))))
     return 0
 
 
@@ -194,6 +194,8 @@ def main(argv=None) -> int:
     p.add_argument("--set", default="ci", help="condition set of specs/pump.yaml (ci, signoff)")
     p.add_argument("--label", default="schematic", help="results label (schematic, post_layout, fault_...)")
     p.add_argument("--netlist", default=None, help="pump netlist to simulate instead of the schematic")
+    p.add_argument("--vsq", default="xdut.vsq", help="ngspice name of VSQ inside the pump netlist")
+    p.add_argument("--vtri", default="xdut.vtri", help="ngspice name of VTRI inside the pump netlist")
     p.add_argument("--sym-ratio", type=int, default=None)
     p.add_argument("--results", default=str(BUILD / "results.json"))
     p.set_defaults(func=cmd_sim)

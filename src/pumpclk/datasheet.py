@@ -275,7 +275,7 @@ IB4 DAC does it on chip).
 
 
 def write(results_path: Path = flow.RESULTS) -> Path:
-    results = json.loads(Path(results_path).read_text())
+    results = flow.load_results(Path(results_path))
     REPORTS.mkdir(exist_ok=True)
     out = REPORTS / "datasheet.md"
     out.write_text(render(results))

@@ -70,3 +70,15 @@ def run(cset: str, nl: benches.Netlists, label: str = "schematic", results: Path
     results.parent.mkdir(parents=True, exist_ok=True)
     results.write_text(json.dumps(data, indent=1, sort_keys=True))
     return data
+
+
+LAYOUT_JSON = BUILD / "layout" / "pump_layout.json"
+
+
+def load_results(path: Path = RESULTS) -> dict:
+    """build/results.json with the layout facts (area, DNW) of the last `make layout` merged in."""
+    data = json.loads(Path(path).read_text()) if Path(path).exists() else {}
+    if LAYOUT_JSON.exists():
+        data["layout"] = json.loads(LAYOUT_JSON.read_text())
+    return data
+

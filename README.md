@@ -1,0 +1,67 @@
+# fourphase-pump-clock
+
+A boosted gate rail for the analog switches of a duty-cycled sensor front end, on the SKY130 open
+PDK, from 1.8 V devices only (nfet_01v8, pfet_01v8, cap_mim_m3_1, res_high_po):
+
+* **`wfg`**: the OTA Schmitt-trigger + gm-C integrator relaxation oscillator of the
+  waveform-generator paper (`../shared/refs/000_*`), with its symmetry stage (2:1 mirror) that
+  centres the square wave on VDD/2; sized from Vpp = 2*IB3*R and the slope IB4/CL, in code;
+  frequency tuned through IB4.
+* **`pump`**: bias from IREF, the oscillator, clock conditioning (two rail-to-rail plate drives
+  with a soft start), and a two-phase cross-coupled voltage doubler with MIM flying capacitors
+  (NMOS switches in an isolated p-well in deep n-well). Pins `VDD VSS EN IREF ITUNE VOUT`.
+
+Everything is generated in Python: Hdl21 generators (`src/pumpclk/blocks/`), ngspice benches
+(`benches/`), a netlist-driven Magic layout (`src/pumpclk/layout/`), Magic/KLayout DRC, netgen
+LVS, Magic extraction.
+
+## Two commands on a fresh machine
+
+```
+make run     # set-up, netlists, benches, layout, DRC, LVS, extraction, post-layout benches,
+             # datasheet; ends with the datasheet table on screen
+make test    # everything CI checks: unit tests, the same flow, the strict spec check
+             # (schematic and post-layout), and the planted faults, each of which must be caught
+```
+
+`.ci/run` calls `make test`. Both need, on the machine: `python3` (3.10-3.12), ngspice 45, Magic,
+netgen, KLayout and the sky130A kit at `$PDK_ROOT` (default `/opt/pdk`), as on the project's
+machines (`../shared/FLOW.md`); the Python packages are installed by the Makefile into the
+project's own venv `.venv` (pinned in `pyproject.toml`: hdl21 7.0.0, sky130-hdl21 7.0.0, numpy,
+PyYAML, matplotlib, pytest). Every generated file goes to `build/` (ignored by git); the
+datasheet and its plots are refreshed in `reports/`. Each stage prints its wall time.
+
+## Where things are
+
+| what | where |
+|---|---|
+| the brief's figures, the limits in force, why | `specs/pump.yaml`, `reports/hand-analysis.md` |
+| design equations (Vpp = 2*IB3*R_eff, f(IB4), doubler R_out and ripple) | `src/pumpclk/sizing.py` -> `build/sizing.json` |
+| generators | `src/pumpclk/blocks/{wfg,bias,clkgen,doubler,pump}.py` |
+| netlists | `make netlist` -> `build/netlist/{wfg,pump}.spice` (Hdl21 netlister; `--writer plain` is the project's own fallback writer, tested to give the same circuit) |
+| benches | `benches/*.spice` (ngspice decks), `src/pumpclk/benches.py` (stimuli, figures) |
+| spec check | `python -m pumpclk check` (table: row, brief, limit, worst, margin, where, verdict) |
+| layout, DRC, LVS, PEX | `make layout drc lvs pex [GDS=path]`, `layout/README.md` |
+| results | `build/results.json` |
+| datasheet | `reports/datasheet.md` |
+
+## Conditions
+`make test` and `make run` use the short form (`SET=ci`): tt 27 C 1.8 V, ss 125 C 1.62 V,
+ff -40 C 1.98 V, and an 8-run fixed-seed mismatch run of the oscillator (midpoint, frequency).
+`make signoff` runs the full set: ss/tt/ff/sf/fs x -40/27/125 C x 1.62/1.80/1.98 V, the kit's
+resistor/capacitor corners (hh, ll, hl, lh) and a 50-run mismatch run, on the schematic and on
+the extracted layout. Seeds, corners and step controls are fixed: figures change from machine to
+machine only in run time.
+
+## Using the block
+* Frequency: ITUNE sets IB4 1:1. ~2.86 uA gives 2 MHz, ~0.22 uA gives 200 kHz (typical; see the
+  datasheet's tuning table). Untrimmed, the kit's R and C corners move the clock by -21/+32 %.
+* One bench at any point: `.venv/bin/python -m pumpclk bench --corner ss --temp 125 --vdd 1.62
+  --itune 2.86u --load 5u`; generator overrides: `python -m pumpclk netlist --param doubler.n_out=14`.
+  Bad values get a one-line error and nothing is written.
+
+## Notes
+* Packages: every package the brief names is served by PyPI here (hdl21 7.0.0, sky130-hdl21 7.0.0);
+  none was replaced.
+* The reference documents are in `../shared/refs/` with their index `INDEX.md` (made by
+  `make-index.sh`); they are not copied into this repository.
