@@ -1,13 +1,14 @@
 # Layout, DRC, LVS and parasitic extraction of the top cell `pump` (included by the Makefile).
-#   make layout            build/gds/pump.gds, build/layout/*.mag, reports/pump_layout.png
+#   make layout            build/gds/pump.gds, build/layout/*.mag, build/layout/pump_layout.json, reports/pump_layout.png
 #   make drc [GDS=path]    Magic drc(full) + KLayout sky130A_mr.drc (feol, beol, offgrid); 0 errors or fail
 #   make lvs [GDS=path]    Magic extraction (fresh process) + netgen vs build/netlist/pump.spice
-#   make pex [GDS=path]    build/pex/pump.spice (R+C), checked with an ngspice operating point
-#   make signoff           all of the above, with the wall time of each stage
+#   make pex [GDS=path]    flat extraction: build/pex/pump.spice (R+C, no R on VDD/VSS; the simulation
+#                          netlist), pump_c.spice (C only), pump_rcfull.spice (R on every net); ngspice .op of each
+#   make layout-signoff    layout, then drc lvs pex (the project's `make signoff` is in the Makefile)
 GDS ?= build/gds/pump.gds
 LAYOUT_NETLIST ?= build/netlist/pump.spice
 
-.PHONY: layout drc lvs pex signoff layout-faults
+.PHONY: layout drc lvs pex pex-time layout-signoff layout-faults
 
 $(LAYOUT_NETLIST):
 	$(MAKE) netlist
@@ -25,7 +26,11 @@ lvs: venv $(LAYOUT_NETLIST)
 pex: venv
 	$(PY) -m pumpclk.layout.signoff pex --gds $(GDS) --out build/pex/pump.spice
 
-signoff: layout
+# wall time of a 2 us pump transient (benches/pump_tran.spice) on the extracted netlists
+pex-time: venv
+	$(PY) -m pumpclk.layout.pextime build/pex/pump.spice build/pex/pump_c.spice
+
+layout-signoff: layout
 	$(MAKE) --no-print-directory drc lvs pex
 
 # planted layout faults (a flying-cap plate opened, two nets shorted, a met1 spacing cut):

@@ -1,5 +1,10 @@
-"""Parasitic extraction of a GDS with Magic (R and C: ext2sim + extresist), then an ngspice
-operating point of the extracted netlist with the same model library as the benches.
+"""Parasitic extraction of a GDS with Magic, flat (flatten, then ext2sim + extresist in a fresh
+process), then an ngspice operating point of each extracted netlist with the benches' model library.
+  <out>              R+C without resistance on NO_R_NETS (VDD, VSS): the simulation netlist
+  <out>_c.spice      C only
+  <out>_rcfull.spice R+C on every net (reference; ~20x slower to simulate)
+Coupling capacitance double-counted by extresist is corrected (fix_coupling) and checked against
+the C-only extraction. See layout/README.md for the numbers behind NO_R_NETS.
 
 The top subckt keeps the contract pin order VDD VSS EN IREF ITUNE VOUT whatever order Magic
 writes. Deep n-well junction diodes are not extracted by Magic (see FLOW.md).
@@ -130,6 +135,69 @@ ext2spice -o {out.resolve()}
 """
 
 
+_SUB = re.compile(r"^(.*)\.[nt]\d+$")
+_SI = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9}
+
+
+def _net(node: str) -> str:
+    m = _SUB.match(node)
+    return m.group(1) if m else node
+
+
+def _val(v: str) -> float:
+    return float(v[:-1]) * _SI[v[-1]] if v[-1] in _SI else float(v)
+
+
+def net_caps(text: str, ground: str = "VSS") -> tuple[dict, dict]:
+    """Per net: capacitance to `ground` and coupling capacitance to other nets (F)."""
+    g: dict[str, float] = {}
+    c: dict[str, float] = {}
+    for m in re.finditer(r"^C\S*\s+(\S+)\s+(\S+)\s+(\S+)", text, re.M):
+        a, b, v = _net(m.group(1)), _net(m.group(2)), _val(m.group(3))
+        if a == b:
+            continue
+        for x, y in ((a, b), (b, a)):
+            if y == ground:
+                g[x] = g.get(x, 0.0) + v
+            elif x != ground:
+                c[x] = c.get(x, 0.0) + v
+    return g, c
+
+
+def fix_coupling(text: str, ground: str = "VSS") -> tuple[str, int]:
+    """Undo extresist's double count of coupling capacitance (Magic issue #550): for a net with a
+    resistor network, extresist puts the net's TOTAL capacitance (to ground plus coupling) on its
+    nodes as capacitance to the substrate, and ext2spice still writes the coupling capacitors.
+    The ground capacitors of each such net are scaled by (total - coupling) / total, so that every
+    net keeps its true ground and coupling capacitance (checked against the C-only extraction)."""
+    rnets = {_net(m.group(1)) for m in re.finditer(r"^R\S*\s+(\S+)\s+\S+\s+\S+", text, re.M)}
+    g, c = net_caps(text, ground)
+    k = {n: max(g.get(n, 0.0) - c.get(n, 0.0), 0.0) / g[n] for n in rnets if g.get(n)}
+
+    def sub(m):
+        name, a, b, v = m.group(1), m.group(2), m.group(3), m.group(4)
+        na, nb = _net(a), _net(b)
+        n = na if nb == ground else nb if na == ground else None
+        if n not in k:
+            return m.group(0)
+        return f"{name} {a} {b} {_val(v) * k[n] * 1e15:.6g}f"
+    return re.sub(r"^(C\S*)\s+(\S+)\s+(\S+)\s+(\S+)", sub, text, flags=re.M), len(k)
+
+
+def compare_caps(a: str, b: str, ground: str = "VSS", floor: float = 1e-15) -> tuple[float, str]:
+    """Largest relative difference of per-net total capacitance between two netlists (nets with
+    more than `floor`)."""
+    ga, ca = net_caps(a, ground)
+    gb, cb = net_caps(b, ground)
+    worst, at = 0.0, ""
+    for n in set(ga) | set(ca):
+        ta = ga.get(n, 0) + ca.get(n, 0)
+        tb = gb.get(n, 0) + cb.get(n, 0)
+        if ta > floor and abs(tb - ta) / ta > worst:
+            worst, at = abs(tb - ta) / ta, f"{n} {ta * 1e15:.2f} fF vs {tb * 1e15:.2f} fF"
+    return worst, at
+
+
 def rename_top(text: str, flat: str, top: str) -> str:
     return re.sub(rf"(?im)^(\.subckt|\.ends)\s+{re.escape(flat)}(?=\s|$)", lambda m: f"{m.group(1)} {top}", text)
 
@@ -169,6 +237,8 @@ def pex(gds: Path, top: str, out: Path, work: Path) -> int:
         tcl = c_only_tcl(flat, raw) if no_r is None else rc_tcl(flat, raw, no_r)
         _magic(tcl, wd, f"pex_{kind}")
         text = reorder_pins(rename_top(clean(raw.read_text()), flat, top), top, PIN_ORDER)
+        if no_r is not None:
+            text, nfix = fix_coupling(text)
         path.write_text(f"* {top}: {what}; flat Magic extraction of {gds}\n" + text)
         nr = len(re.findall(r"^R\S*\s", text, re.M))
         nc = len(re.findall(r"^C\S*\s", text, re.M))
@@ -183,5 +253,15 @@ def pex(gds: Path, top: str, out: Path, work: Path) -> int:
     for msg, _ in results:
         print(msg)
     ok = all(r[1] for r in results)
+    # every net must carry the same capacitance in the R+C netlists as in the C-only one
+    ref = variants(out)["c"][0].read_text()
+    for kind, (path, what, no_r) in variants(out).items():
+        if no_r is None:
+            continue
+        worst, at = compare_caps(ref, path.read_text())
+        good = worst < 0.01
+        ok &= good
+        print(f"pex: {path.name}: per-net capacitance vs C-only: worst {100 * worst:.2f} % ({at}) "
+              f"{'ok' if good else 'MISMATCH'}")
     print(f"pex: {'PASS' if ok else 'FAIL'} ({time.time() - t0:.1f} s wall)")
     return 0 if ok else 1
