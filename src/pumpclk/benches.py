@@ -39,6 +39,9 @@ ITUNE_MIN = 0.6 * S.itune_200khz
 ILOAD = 5e-6
 ILOAD_200K = ILOAD * S.targets.f_min / S.targets.f_nom  # charge per cycle is fixed by Cfly
 T_EN = 1e-6
+# names of VSQ and VTRI inside the extracted pump netlist (labels kept by the layout)
+POST_VSQ = "xdut.vsq"
+POST_VTRI = "xdut.vtri"
 STRESS_DWELL = 1e-9
 
 

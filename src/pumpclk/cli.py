@@ -161,6 +161,11 @@ def cmd_datasheet(a) -> int:
     return 0
 
 
+def cmd_faults(a) -> int:
+    from . import faults
+    return faults.main()
+
+
 def cmd_hand(a) -> int:
     from . import hand
     print(f"hand analysis: {hand.write()}")
@@ -208,6 +213,8 @@ def main(argv=None) -> int:
     p = sub.add_parser("datasheet", help="write reports/datasheet.md and plots from build/results.json")
     p.add_argument("--results", default=str(BUILD / "results.json"))
     p.set_defaults(func=cmd_datasheet)
+    p = sub.add_parser("faults", help="plant each fault on a copy and require its check to catch it")
+    p.set_defaults(func=cmd_faults)
     p = sub.add_parser("hand", help="write reports/hand-analysis.md")
     p.set_defaults(func=cmd_hand)
     a = ap.parse_args(argv)

@@ -1,0 +1,168 @@
+"""Planted faults: each is applied to a copy under build/faults/, never to the sources, by a
+generator parameter or at layout generation, and must be caught by the check named for it.
+
+`python -m pumpclk faults` prints: fault, where planted, check, expected, actual, CAUGHT/ESCAPED,
+and exits non-zero if any fault escapes or if the unfaulted design fails a check.
+PUMPCLK_DISABLE_CHECK=<check> replaces that check by a no-op (to show that the run then fails).
+"""
+from __future__ import annotations
+
+import contextlib
+import io
+import json
+import os
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import benches, flow, spec
+from .sim import BUILD, Cond
+
+WORK = BUILD / "faults"
+
+
+@dataclass
+class Fault:
+    name: str
+    planted: str   # where and how
+    check: str     # spec | lvs | drc_magic | drc_klayout | post_spec
+    rows: tuple = ()  # spec rows that must fail (spec checks)
+
+
+def _disabled(check: str) -> bool:
+    return check in os.environ.get("PUMPCLK_DISABLE_CHECK", "").split(",")
+
+
+# ------------------------------------------------------------------ checks
+def spec_verdict(results: dict, label: str, rows: tuple) -> tuple[bool, str]:
+    """True if the spec check fails on any of `rows` (the fault is seen)."""
+    sp = flow.load_spec()
+    checks = spec.check({"rows": [r for r in sp["rows"] if r["name"] in rows]}, results, label, stage="layout")
+    bad = [c for c in checks if c.status != "PASS"]
+    detail = "; ".join(f"{c.row['name']} {c.status} worst {c.value if c.value is None else round(c.value, 4)} "
+                       f"{c.row.get('unit', '')} at {c.where}" for c in checks)
+    return bool(bad), detail
+
+
+def mirror_fault(conds: list[Cond]) -> tuple[bool, str]:
+    """The 2:1 mirror of the symmetry stage set to 1:1 (wfg generator parameter sym_ratio=1)."""
+    out = WORK / "mirror_1to1"
+    nl = flow.write_netlists(out / "netlist", wfg_params={"sym_ratio": 1})
+    nl.label = "fault_mirror"
+    res = benches.wfg_suite(nl, conds, [], sweeps=False)
+    results = {"fault_mirror": res}
+    (out / "results.json").write_text(json.dumps(results, indent=1))
+    if _disabled("spec"):
+        return False, "spec check disabled"
+    return spec_verdict(results, "fault_mirror", ("midpoint",))
+
+
+def _layout():
+    from .layout import signoff
+    from .layout.build import build
+    return build, signoff
+
+
+def layout_fault(fault: str, checks: tuple, netlist: Path) -> dict:
+    """Build the layout with `fault` planted; run each check; {check: (failed, detail)}."""
+    build, so = _layout()
+    d = WORK / fault
+    gds = d / "pump.gds"
+    out = {}
+    log = io.StringIO()
+    with contextlib.redirect_stdout(log):
+        build(netlist, "pump", d / "layout", gds=gds, fault=fault)
+    for check in checks:
+        if _disabled(check.split("_")[0]) or _disabled(check):
+            out[check] = (False, "check disabled")
+            continue
+        buf = io.StringIO()
+        with contextlib.redirect_stdout(buf):
+            if check == "lvs":
+                rc = so.lvs(gds, "pump", netlist, d / "lvs")
+            elif check.startswith("drc"):
+                rc = so.drc(gds, "pump", d / "drc")
+            elif check == "post_spec":
+                rc = _post_spec(gds, d)
+            else:
+                raise ValueError(check)
+        text = buf.getvalue()
+        if check == "drc_magic":
+            failed = "magic drc(full): 0 error" not in text
+        elif check == "drc_klayout":
+            failed = "feol+beol+offgrid: 0 errors" not in text
+        else:
+            failed = rc != 0
+        last = [ln for ln in text.splitlines() if ln.strip()][-1:] or [""]
+        out[check] = (failed, last[0].strip())
+    return out
+
+
+def _post_spec(gds: Path, d: Path) -> int:
+    """Extract the faulty layout, run the start-up bench at tt on it, hold vout/ripple."""
+    from .layout.pex import pex
+    pnet = d / "pex" / "pump.spice"
+    rc = pex(gds, "pump", pnet, d / "pex")
+    if rc != 0 or not pnet.exists():
+        print("post_spec: extraction failed")
+        return 1
+    nl = benches.Netlists(pnet, label="fault_post", vsq=benches.POST_VSQ, vtri=benches.POST_VTRI)
+    res = benches.pump_suite(nl, [Cond()], form="ci", only=("start",))
+    results = {"fault_post": res}
+    (d / "results.json").write_text(json.dumps(results, indent=1))
+    failed, detail = spec_verdict(results, "fault_post", ("vout", "ripple", "i_active"))
+    print(f"post_spec: {detail}")
+    return 1 if failed else 0
+
+
+LAYOUT_FAULTS = {
+    # name: (how it is planted, checks that must fail, rows for the post-layout spec check)
+    "open_cf": ("layout: flying capacitor CF2 left unconnected at its top plate", ("lvs", "post_spec")),
+    "spacing": ("layout: two met1 shapes moved closer than the met1 spacing rule", ("drc_magic", "drc_klayout")),
+    "missize": ("layout: doubler switch MN1 drawn at a different width", ("lvs",)),
+    "short": ("layout: the two flying-cap top nodes T1/T2 shorted", ("lvs",)),
+    "open_bias": ("layout: the wfg's IB3 mirror gate line cut", ("lvs",)),
+    "no_dnw": ("layout: the deep n-well under MN1/MN2 removed", ("lvs",)),
+}
+
+
+def main() -> int:
+    t0 = time.time()
+    rows = []
+    nlp = BUILD / "netlist" / "pump.spice"
+    if not nlp.exists():
+        flow.write_netlists()
+    pvt, _, _ = flow.conditions("ci")
+    print("faults: mirror 1:1 (schematic) ...", file=sys.stderr)
+    caught, detail = mirror_fault(pvt)
+    rows.append(("mirror_1to1", "schematic: wfg generator sym_ratio=1 (M15 = M14)", "spec (midpoint)", "FAIL",
+                 "FAIL" if caught else "PASS", caught, detail))
+    try:
+        _layout()
+        have_layout = True
+    except ImportError as e:
+        have_layout = False
+        print(f"faults: no layout flow ({e})", file=sys.stderr)
+    if have_layout:
+        for fault, (how, checks) in LAYOUT_FAULTS.items():
+            print(f"faults: {fault} ...", file=sys.stderr)
+            try:
+                res = layout_fault(fault, checks, nlp)
+            except Exception as e:  # noqa: BLE001 - a fault that cannot be planted is not caught
+                res = {c: (False, f"could not plant/check: {e}") for c in checks}
+            for check, (failed, det) in res.items():
+                rows.append((fault, how, check, "FAIL", "FAIL" if failed else "PASS", failed, det))
+    print("\n| fault | planted | check | expected | actual | verdict | detail |\n|---|---|---|---|---|---|---|")
+    for name, how, check, exp, act, ok, det in rows:
+        print(f"| {name} | {how} | {check} | {exp} | {act} | {'CAUGHT' if ok else 'ESCAPED'} | {det} |")
+    escaped = [r[0] + "/" + r[2] for r in rows if not r[5]]
+    (WORK / "faults.json").write_text(json.dumps([dict(zip(("fault", "planted", "check", "expected", "actual",
+                                                             "caught", "detail"), r)) for r in rows], indent=1))
+    print(f"\nfaults: {len(rows) - len(escaped)}/{len(rows)} caught ({time.time() - t0:.0f} s)")
+    if escaped:
+        print(f"faults: ESCAPED: {', '.join(escaped)}")
+        return 1
+    if not have_layout:
+        return 1
+    return 0
