@@ -89,8 +89,8 @@ class Choices:
     # thresholds by slope*t_loop at each end. From bench wfg_osc, tt 27 C.
     t_loop: float = 16e-9
     # Bias ratios inside the wfg, from IB3
-    ib1_ratio: int = 4  # STG1 tail, speed of the comparator
-    ib2_ratio: int = 4  # STG2 load
+    ib1_ratio: int = 8  # STG1 tail: speed of the comparator (its output o1 and X carry wiring)
+    ib2_ratio: int = 8  # STG2 load
     # Doubler: drop budget of the 5 uA load on R_out, and ripple target with margin for the
     # untrimmed frequency spread (slowest corner ~15 % below nominal)
     vdrop_rout: float = 0.10

@@ -33,7 +33,7 @@ class BiasParams:
     # MSWR is weak on purpose: at enable it lets the IREF pin's charge (the source sat at VDD
     # while disabled) into the diode slowly instead of as a spike that drives pb far down
     swr_w = h.Param(dtype=float, desc="IREF series switch width (um)", default=0.42)
-    swr_l = h.Param(dtype=float, desc="IREF series switch length (um)", default=1.0)
+    swr_l = h.Param(dtype=float, desc="IREF series switch length (um)", default=4.0)
     swt_w = h.Param(dtype=float, desc="ITUNE series switch width (um)", default=2.0)
     swt_l = h.Param(dtype=float, desc="ITUNE series switch length (um)", default=0.5)
     ib3_ratio = h.Param(dtype=int, desc="IB3 / IREF", default=1)

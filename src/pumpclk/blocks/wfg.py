@@ -49,8 +49,10 @@ class WfgParams:
     fast_w = h.Param(dtype=float, desc="Tail/load mirror unit width (um), line nbd", default=1.0)
     fast_l = h.Param(dtype=float, desc="Tail/load mirror unit length (um): short, so that little channel "
                      "charge kicks their drains when the bias comes up", default=2.0)
-    pair_w = h.Param(dtype=float, desc="Width of M1/M2 and M7/M8 (um)", default=10.0)
-    pair_l = h.Param(dtype=float, desc="Length of M1/M2 and M7/M8 (um)", default=1.0)
+    # small pairs (W/L = 8 in 2 um2): weak inversion like a 10/1 pair, a fifth of the gate
+    # capacitance on VSQ and VTRI, which the loop delay and CL would otherwise carry
+    pair_w = h.Param(dtype=float, desc="Width of M1/M2 and M7/M8 (um)", default=4.0)
+    pair_l = h.Param(dtype=float, desc="Length of M1/M2 and M7/M8 (um)", default=0.5)
     name = h.Param(dtype=str, desc="Subckt name", default="wfg")
 
 
