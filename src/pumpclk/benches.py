@@ -306,6 +306,10 @@ def dnw_geometry() -> dict:
     import json
     if LAYOUT_JSON.exists():
         d = json.loads(LAYOUT_JSON.read_text())
+        # the outer outline (deep n-well plus its n-well ring) bounds the junction to the substrate
+        if "dnw_outer_area_um2" in d:
+            return {"dnw_area_um2": d["dnw_outer_area_um2"], "dnw_perim_um": d["dnw_outer_perim_um"],
+                    "source": "layout"}
         if "dnw_area_um2" in d:
             return {"dnw_area_um2": d["dnw_area_um2"], "dnw_perim_um": d["dnw_perim_um"], "source": "layout"}
     return dict(DNW_ESTIMATE, source="estimate")

@@ -6,8 +6,8 @@ design choices, each with its reason. `python -m pumpclk sizing` writes build/si
 Oscillator (the waveform-generator paper, section II):
   Vmax/Vmin = VDD/2 +/- IB3*R_eff           (symmetry stage, 2:1 mirror)
   Vpp       = 2*IB3*R_eff
-  slope     = IB4/CL                        (gm-C integrator, fully switched)
-  f         = 1 / (2*CL*Vpp/IB4 + 4*t_loop) ~ IB4/(2*CL*Vpp)
+  slope     = k*IB4/C_eff                   (gm-C integrator; k: switched fraction)
+  f         = 1 / (2*Vpp*C_eff*(1 + IB4/i_k)/IB4 + 4*t_loop) -> IB4/(2*CL*Vpp) without parasitics
 R_eff is the resistance between VSQ and an ideal VDD/2: the resistor R plus the Thevenin
 resistance R_div/2 of the on-chip divider that makes VDD/2 (the current IB3 flows into it too).
 
@@ -80,14 +80,20 @@ class Choices:
     cl_side: float = 28.0
     # Parasitic capacitance on VTRI: gates of STG1's M2 and the clock comparator's MC2
     # (2 x 10 um2 x 8.5 fF/um2), drains of M8/M10, wiring.
-    cl_par: float = 0.18e-12
+    cl_par: float = 0.16e-12
     # The integrator pair (W/L = 10/1) is in weak inversion at the 200 kHz setting and
     # approaches moderate inversion at a few uA: its output current at +/- IB3*R falls
     # below IB4 as C_eff*(1 + IB4/i_k). Fitted to bench wfg_ib4 (pump context), tt 27 C.
-    i_k: float = 16e-6
+    i_k: float = 23e-6
     # Comparator loop delay (STG1 + STG2 + STG3 settling): the triangle overshoots the
     # thresholds by slope*t_loop at each end. From bench wfg_osc, tt 27 C.
-    t_loop: float = 16e-9
+    t_loop: float = 8e-9
+    # Layout parasitics (back-annotated from the extraction of the laid-out pump, C-only,
+    # tt): wiring capacitance on VTRI (adds to CL) and the extra loop delay from the wiring on
+    # VSQ and the comparator outputs o1/X. Used for the nominal ITUNE (f_for(..., layout=True));
+    # the schematic benches are held against the equation without them.
+    c_wire: float = 0.0
+    t_wire: float = 0.0
     # Bias ratios inside the wfg, from IB3
     ib1_ratio: int = 8  # STG1 tail: speed of the comparator (its output o1 and X carry wiring)
     ib2_ratio: int = 8  # STG2 load
@@ -123,8 +129,9 @@ class Sizing:
         # CL: one square MIM plate
         self.cl_side = c.cl_side
         self.cl = devices.mim_cap(self.cl_side, self.cl_side)
-        self.ib4_2mhz = self.ib4_for(t.f_nom)
-        self.ib4_200khz = self.ib4_for(t.f_min)
+        # the nominal settings are for the laid-out block (layout parasitics included)
+        self.ib4_2mhz = self.ib4_for(t.f_nom, layout=True)
+        self.ib4_200khz = self.ib4_for(t.f_min, layout=True)
         self.ib1 = c.ib1_ratio * c.ib3
         self.ib2 = c.ib2_ratio * c.ib3
         # --- doubler ---
@@ -152,27 +159,32 @@ class Sizing:
         self.rdiv_segments = 2
         self.rdiv_seg_l = res_length(self.rdiv / self.rdiv_segments, self.rdiv_w)
 
-    def _c_over_k(self, ib4: float) -> float:
+    def _c_over_k(self, ib4: float, layout: bool = False) -> float:
         c = self.choices
-        return (self.cl + c.cl_par) * (1 + ib4 / c.i_k)
+        return (self.cl + c.cl_par + (c.c_wire if layout else 0.0)) * (1 + ib4 / c.i_k)
 
-    def f_for(self, ib4: float) -> float:
+    def _t_loop(self, layout: bool) -> float:
+        c = self.choices
+        return c.t_loop + (c.t_wire if layout else 0.0)
+
+    def f_for(self, ib4: float, layout: bool = False) -> float:
         """Clock frequency (Hz) from IB4 (A):
-        1/f = 2*Vpp*C_eff*(1 + IB4/i_k)/IB4 + 4*t_loop, C_eff = CL + C_par."""
+        1/f = 2*Vpp*C_eff*(1 + IB4/i_k)/IB4 + 4*t_loop, C_eff = CL + C_par (+ C_wire)."""
         if ib4 <= 0:
             raise SizingError(f"IB4 must be positive, got {ib4}")
         c = self.choices
-        return 1 / (2 * c.vpp * self._c_over_k(ib4) / ib4 + 4 * c.t_loop)
+        return 1 / (2 * c.vpp * self._c_over_k(ib4, layout) / ib4 + 4 * self._t_loop(layout))
 
-    def ib4_for(self, f: float) -> float:
+    def ib4_for(self, f: float, layout: bool = False) -> float:
         """IB4 (A) for clock frequency f (Hz): the inverse of f_for."""
         c = self.choices
-        t_ramp = 1 / f - 4 * c.t_loop
+        t_ramp = 1 / f - 4 * self._t_loop(layout) if f > 0 else -1
         if f <= 0 or t_ramp <= 0:
             raise SizingError(f"f = {f:.3g} Hz is beyond what the comparator loop delay "
-                              f"({c.t_loop:.2g} s) allows")
+                              f"({self._t_loop(layout):.2g} s) allows")
         # t_ramp = 2*Vpp*C*(1/IB4 + 1/i_k)  ->  IB4 = 1/(t_ramp/(2*Vpp*C) - 1/i_k)
-        a = t_ramp / (2 * c.vpp * (self.cl + c.cl_par)) - 1 / c.i_k
+        cc = self.cl + c.cl_par + (c.c_wire if layout else 0.0)
+        a = t_ramp / (2 * c.vpp * cc) - 1 / c.i_k
         if a <= 0:
             raise SizingError(f"f = {f:.3g} Hz needs more integrator current than the pair can switch "
                               f"(IB4 -> i_k = {c.i_k:.2g} A)")

@@ -134,7 +134,10 @@ def check(spec: dict, results: dict, label: str = "schematic", stage: str = "sch
             c = Check(row, status="N/A")
             out.append(c)
             continue
-        out.append(check_row(row, res))
+        c = check_row(row, res)
+        if row.get("stage") == "post" and not label.startswith("post"):
+            c.status = "N/A"  # held after extraction only; the schematic value is shown for reference
+        out.append(c)
     return out
 
 
