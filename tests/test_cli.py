@@ -1,0 +1,33 @@
+"""The command line: bad inputs get a one-line error, exit code 2, and nothing half-written."""
+import pytest
+
+from pumpclk import cli
+
+
+@pytest.mark.parametrize("argv,msg", [
+    (["bench", "--itune=-1u"], "give a positive value"),
+    (["bench", "--corner", "xx"], "unknown corner"),
+    (["bench", "--vdd", "3.3"], "outside 1.2..2.2 V"),
+    (["bench", "--iref=abc"], "is not a number"),
+    (["bench", "--load", "7"], "outside"),
+    (["netlist", "--param", "wfg.nunit_w=0.2"], "below the kit minimum"),
+    (["netlist", "--param", "wfg.sym_ratio=5"], "sym_ratio must be 2"),
+    (["netlist", "--param", "doubler.nosuch=3"], "has no parameter"),
+    (["netlist", "--param", "foo.x=1"], "unknown block"),
+    (["sim", "--set", "nosuch"], "unknown condition set"),
+])
+def test_bad_input(argv, msg, capsys, tmp_path):
+    if argv[0] == "netlist":
+        argv = argv + ["--out", str(tmp_path / "nl")]
+    rc = cli.main(argv)
+    err = capsys.readouterr().err.strip().splitlines()
+    assert rc == 2
+    assert len(err) == 1 and msg in err[0], err
+    assert not (tmp_path / "nl").exists()
+
+
+def test_si_suffixes():
+    assert cli.si("2.86u") == pytest.approx(2.86e-6)
+    assert cli.si("5e-6") == pytest.approx(5e-6)
+    assert cli.si("1meg") == pytest.approx(1e6)
+    assert cli.si("3uA") == pytest.approx(3e-6)
