@@ -67,7 +67,7 @@ def _layout():
 def layout_fault(fault: str, checks: tuple, netlist: Path) -> dict:
     """Build the layout with `fault` planted; run each check; {check: (failed, detail)}."""
     build, so = _layout()
-    d = WORK / fault
+    d = WORK / (fault or "none")
     gds = d / "pump.gds"
     out = {}
     log = io.StringIO()
@@ -145,6 +145,14 @@ def main() -> int:
         have_layout = False
         print(f"faults: no layout flow ({e})", file=sys.stderr)
     if have_layout:
+        # the unfaulted design must pass the same checks (else "caught" means nothing)
+        print("faults: unfaulted layout ...", file=sys.stderr)
+        try:
+            base = layout_fault(None, ("lvs", "drc_magic", "drc_klayout"), nlp)
+        except Exception as e:  # noqa: BLE001
+            base = {c: (True, f"could not build/check: {e}") for c in ("lvs", "drc_magic", "drc_klayout")}
+        for check, (failed, det) in base.items():
+            rows.append(("none", "unfaulted layout", check, "PASS", "FAIL" if failed else "PASS", not failed, det))
         for fault, (how, checks) in LAYOUT_FAULTS.items():
             print(f"faults: {fault} ...", file=sys.stderr)
             try:
@@ -155,7 +163,8 @@ def main() -> int:
                 rows.append((fault, how, check, "FAIL", "FAIL" if failed else "PASS", failed, det))
     print("\n| fault | planted | check | expected | actual | verdict | detail |\n|---|---|---|---|---|---|---|")
     for name, how, check, exp, act, ok, det in rows:
-        print(f"| {name} | {how} | {check} | {exp} | {act} | {'CAUGHT' if ok else 'ESCAPED'} | {det} |")
+        verdict = ("CAUGHT" if ok else "ESCAPED") if name != "none" else ("PASS" if ok else "FAIL")
+        print(f"| {name} | {how} | {check} | {exp} | {act} | {verdict} | {det} |")
     escaped = [r[0] + "/" + r[2] for r in rows if not r[5]]
     (WORK / "faults.json").write_text(json.dumps([dict(zip(("fault", "planted", "check", "expected", "actual",
                                                              "caught", "detail"), r)) for r in rows], indent=1))
