@@ -201,7 +201,7 @@ def pump_measure_factory(nl: Netlists, benches_by_name: dict):
         w = waves(job)
         t = w["time"]
         vdd = job.cond.vdd
-        b = benches_by_name[job.name.rsplit("_", 1)[0]]
+        b = benches_by_name[job.name.removesuffix(f"_{nl.label}")]
         tstop = b.tstop
         vout = w["vout"]
         m = {}

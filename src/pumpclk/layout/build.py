@@ -35,9 +35,18 @@ def free_x(taken: list[tuple[int, int]], want: int, lo: int, hi: int, half: int 
 
 
 # Floorplan choices (names of the pump netlist; other tops fall back to netlist order).
-BLOCK_ORDER = ["dbl", "clk", "bias", "osc"]   # left to right: the doubler and its drivers under
-                                               # the flying caps, the oscillator under COUT (VSS plate)
+BLOCK_ORDER = ["dbl", "clk", "osc", "bias"]   # left to right: the doubler and its drivers under
+                                               # the flying caps, the oscillator under CL/COUT (VSS
+                                               # plate) right next to the clock generator
 QUIET = {"bias", "osc"}    # blocks kept under the plates whose bottom is on the substrate net
+MIRROR = {"clk"}           # trunk lanes on the right edge: facing the oscillator's lanes, and the
+                           # block ends where the quiet blocks begin (VSQ/VTRI: a few um apart)
+# Timing nets of the oscillator loop (uA currents: wiring capacitance is loop delay), most important
+# first: innermost trunk lanes, lowest channel slots, placement weight. Weights follow the measured
+# sensitivity of the post-layout period to each net's extracted capacitance (ns per fF, tt: o1 1.35,
+# x 0.64, vsq 0.5, a1 0.33, a4 0.3, vtri 0.28, t1 0.1; s17, vmid, xb ~0).
+TIMING = {"xosc.o1": 14, "xosc.x": 7, "vsq": 5, "vtri": 3, "xosc.a1": 3, "xosc.a4": 3, "xosc.t1": 1.5,
+          "xosc.s17": 1.5, "xosc.vmid": 1.5, "xosc.xb": 1.5}
 RING_NET = "VDD"           # n-well ring of the doubler's deep n-well: on VDD the isolated p-well
                            # (body VDD) to ring junction is at 0 V always, also at a cold start
                            # while VOUT < VDD (on VOUT it was forward biased: parasitic PNP)
@@ -46,18 +55,40 @@ WIDE_NETS = {"VDD": 2, "VSS": 2, "VOUT": 2, "p1": 2, "p2": 2, "xdbl.t1": 2, "xdb
 # name of a group nearest the centre. Groups whose units differ in size are left alone.
 MATCH = {
     "osc": [["m14", "m15", "mref3", "mcp"], ["m16", "m17"], ["m1", "m2"], ["m7", "m8"],
-            ["m3", "m4"], ["m9", "m10"], ["mref4", "m11"], ["mnbd", "mb1", "mb2"], ["mpb1", "mpb2"]],
+            ["m3", "m4"], ["m9", "m10"], ["mref4", "m11"], ["mpb1", "mpb2"]],
+    # (MNBD/MB1/MB2, the fast tail/load mirror, is not interdigitated: MB1 and MB2 each stay one
+    # nf=8 device, so that X and T1 (timing nets) span 4 drains each instead of the whole row)
     "bias": [["mref", "mo1"], ["mpo1", "mpo2"], ["mtref", "mto"], ["mtp1", "mtp2"]],
     "clk": [["mc1", "mc2"], ["mc3", "mc4"], ["mct", "mcl"]],
 }
+# Row kinds bottom to top where not route.ROW_ORDER: the oscillator's transistors sit at the bottom,
+# next to the global channel (VSQ/VTRI trunks short), its resistor ladders on top
+ROW_ORDERS = {"osc": ["n", "niso", "pv", "p", "r"]}
+PLACE_ITERS = 10000        # annealing moves per block (place.py); 0: netlist order
+
+
+def net_weights(nets) -> dict:
+    """Placement weight of each net: timing nets high, supplies nothing, the rest 1."""
+    w = {n: 1.0 for n in nets}
+    w.update({n: 3 * v for n, v in TIMING.items()})
+    for n in ("VDD", "VSS"):
+        w[n] = 0.0
+    return w
+
+
 DNW_GAP = 1000             # after a block with deep n-well: DNW to other n-wells >= 4.5 um
+
+
+def _reinit(b: Block):
+    b.__init__(b.name, b.devs, ring_net=b.ring_net, wide=b.wide, match=b.match, right=b.right,
+               first=b.first, order=b.order, row_order=b.row_order)
 
 
 def _fit(b: Block, x0: int, y0: int, ymax: int, global_nets: set, wmin: int, wmax: int) -> int:
     """Narrowest width (20 um steps, then 2 um) whose row stack fits below ymax."""
     def ok(w):
         try:
-            b.__init__(b.name, b.devs, ring_net=b.ring_net, wide=b.wide, match=b.match)
+            _reinit(b)
             b.build(x0, y0, w, global_nets)
         except ValueError:
             return False
@@ -101,36 +132,116 @@ def label_nets(m: Mag, ports: list, channels: list):
             m.label("metal1", (x, t.yc, x, t.yc), net_label(n))
 
 
-FAULTS = ("open_cf", "short", "spacing")
+FAULTS = ("open_cf", "spacing", "missize", "short", "open_bias", "no_dnw")
+# What each planted fault acts on (names of the pump netlist; each fault is applied to the layout
+# generated from the netlist, so it follows the design as it changes):
+FAULT_CF = ("dbl", "cf2")                      # open_cf: all top plates of this capacitor off their net
+FAULT_MISSIZE = ("dbl", "mn1", 1.5)            # missize: this device's width times this factor
+FAULT_SHORT = ("xdbl.t1", "xdbl.t2")           # short: these two nets joined (met2 strap)
+FAULT_BIAS = ("osc", "mref3", ("m14", "m15"))  # open_bias: the reference's gate line cut on the side
+                                               # of these devices
+FAULT_DNW = ("dbl", "mn1")                     # no_dnw: the deep n-well of this device's row left out
 
 
-def plant(m: Mag, fault: str, blocks: list, gch: Channel):
-    """Planted layout faults for the checks to catch (never in a normal build)."""
+def _missize(devs: list) -> list:
+    blk, local, k = FAULT_MISSIZE
+    out, hit = [], 0
+    for d in devs:
+        if d.block == blk and d.local == local and d.kind in "np":
+            g = dict(d.gen, w=round(d.gen["w"] * k, 3))
+            d = D.Dev(d.name, d.kind, d.cell, g, d.nets, d.block, d.local)
+            hit += 1
+        out.append(d)
+    if not hit:
+        raise ValueError(f"fault missize: no device {blk}/{local}")
+    print(f"layout: fault: {blk}/{local} drawn at {k} x its width")
+    return out
+
+
+def _strap(m: Mag, chans: list, na: str, nb: str, avoid: list) -> bool:
+    """met2 strap with a via1 on each end between the tracks of nets na and nb in the first channel
+    holding both over a common x range, at an x clear of every other met2 there."""
+    for ch in chans:
+        ta, tb = ch.tracks.get(na), ch.tracks.get(nb)
+        if not ta or not tb:
+            continue
+        lo, hi = max(ta.xl, tb.xl) + 60, min(ta.xr, tb.xr) - 60
+        used = [p.x for p in ch.pins] + [x for xs in ch.taps.values() for x in xs] + avoid
+        for x in range(lo, hi, 10):
+            if all(abs(x - u) >= 120 for u in used):
+                via1(m, x, ta.yc)
+                via1(m, x, tb.yc)
+                y0, y1 = sorted((ta.yc, tb.yc))
+                m.rect("metal2", x - SW // 2, y0, x + SW // 2, y1)
+                print(f"layout: fault: {na} shorted to {nb} in {ch.name} at x {x / 200:.2f} um")
+                return True
+    return False
+
+
+def plant_before(fault: str, blocks: list, gch: Channel, m: Mag):
+    """Faults planted in the routing before it is drawn (short, open_bias, no_dnw)."""
     if fault == "short":
-        # join two tracks of different signal nets in the first channel that has them
-        for b in blocks:
-            for ch in b.channels:
-                ts = sorted((t for n, t in ch.tracks.items() if n not in WIDE_NETS), key=lambda t: t.yc)
-                for t1, t2 in zip(ts, ts[1:]):
-                    lo, hi = max(t1.xl, t2.xl), min(t1.xr, t2.xr)
-                    if hi - lo > 200:
-                        x = (lo + hi) // 2
-                        m.rect("metal1", x - 40, t1.yc, x + 40, t2.yc)
-                        print(f"layout: fault: {t1.net} shorted to {t2.net} in {ch.name}")
-                        return
+        avoid = [x for b in blocks for x in b.trunks.values()]
+        chans = [ch for b in blocks for ch in b.channels] + [gch]
+        if not _strap(m, chans, *FAULT_SHORT, avoid):
+            raise ValueError(f"fault short: no channel with both {FAULT_SHORT}")
+    elif fault == "open_bias":
+        blk, ref, others = FAULT_BIAS
+        b = next(b for b in blocks if b.name == blk)
+        for r, ch in zip(b.rows, b.channels):
+            gref = next((p for p in r.pins if p.dev.endswith(":g") and _local(p.dev) == ref), None)
+            if gref is None:
+                continue
+            side = [p for p in r.pins if p.net == gref.net and p.dev.endswith(":g") and _local(p.dev) in others]
+            if not side:
+                continue
+            # cut on the side of the first of `others` (M14): between the reference's gate pin and
+            # the next pin of the line on that side
+            first = [p for p in side if _local(p.dev) == others[0]] or side
+            sgn = 1 if first[0].x > gref.x else -1
+            nxt = min((p for p in r.pins if p.net == gref.net and sgn * (p.x - gref.x) > 0),
+                      key=lambda p: abs(p.x - gref.x))
+            tgt = nxt
+            xc = (nxt.x + gref.x) // 2
+            ch.tracks[gref.net].cut = (xc - 40, xc + 40)
+            print(f"layout: fault: {gref.net} cut between {ref} and {_local(tgt.dev)} at x {xc / 200:.2f} um")
+            return
+        raise ValueError(f"fault open_bias: no gate line of {blk}/{ref} with {others}")
+    elif fault == "no_dnw":
+        blk, local = FAULT_DNW
+        rows = [r for b in blocks if b.name == blk for r in b.rows
+                if r.kind == "niso" and any(d.local == local for d in r.devs)]
+        if not rows:
+            raise ValueError(f"fault no_dnw: no deep n-well row holding {blk}/{local}")
+        for r in rows:
+            r.no_dnw = True
+        print(f"layout: fault: deep n-well under {blk}/{local} left out ({len(rows)} row(s))")
+
+
+def _local(dev: str) -> str:
+    """'xosc.mref3.f0:g' -> 'mref3'."""
+    name = dev.split(":")[0]
+    parts = [q for q in name.split(".") if not (q.startswith("f") and q[1:].isdigit())]
+    q = parts[-1]
+    return q[1:] if q.startswith("x") else q
+
+
+def plant_after(m: Mag, fault: str, gch: Channel):
+    """Faults drawn over the finished routing (spacing)."""
     if fault == "spacing":
         t = next(iter(gch.tracks.values()))
         m.rect("metal1", t.xr + 32 + 20, t.yc - 60, t.xr + 32 + 220, t.yc + 60)
-        print(f"layout: fault: met1 0.1 um from the end of the {t.net} track")
-        return
-    if fault != "open_cf":
-        raise ValueError(f"unknown fault {fault}")
+        print(f"layout: fault: met1 0.1 um from the end of the {t.net} track (met1 spacing 0.14 um)")
 
 
 def build(netlist: Path, top: str, out: Path, gds: Path | None = None, fault: str | None = None) -> dict:
     t0 = time.time()
     out.mkdir(parents=True, exist_ok=True)
+    if fault and fault not in FAULTS:
+        raise ValueError(f"unknown fault {fault}; known: {', '.join(FAULTS)}")
     devs, ports = D.from_netlist(netlist, top)
+    if fault == "missize":
+        devs = _missize(devs)
     match = {}
     split = set()
     for blk, groups in MATCH.items():
@@ -138,6 +249,20 @@ def build(netlist: Path, top: str, out: Path, gds: Path | None = None, fault: st
             units = [d for d in devs if d.block == blk and d.local in grp]
             sig = {(d.kind, d.cell, d.gen.get("w"), d.gen.get("l"), d.nets.get("b")) for d in units}
             if len(units) >= 2 and len(sig) == 1:
+                # Order of the group (route.centroid_order: the first odd-count device takes the
+                # centre, pairs go symmetrically outwards, leftover single units to the ends, the
+                # first of them at the lanes' end). With pairs: the diode-connected reference in the
+                # centre, the device driving the most critical timing net next: a single unit of it
+                # then sits at the end nearest the lanes, pairs of it nearest the centre.
+                # Without pairs: most critical drain first (nearest the lanes).
+                rank = {n: i for i, n in enumerate(TIMING)}   # most important first
+                drain = {d.local: d.nets.get("d") for d in units}
+                diode = {d.local for d in units if d.nets.get("d") == d.nets.get("g")}
+                count = {n: sum(1 for d in units if d.local == n) for n in grp}
+                ucount = {n: (D.split_count(next(d for d in units if d.local == n))) for n in grp if count[n]}
+                pairs = any(c >= 2 for c in ucount.values())
+                grp = sorted(grp, key=lambda n: ((n not in diode) if pairs else 0,
+                                                 rank.get(drain.get(n), len(rank))))
                 match.setdefault(blk, []).append(grp)
                 split |= {d.name for d in units}
             elif len(units) >= 2:
@@ -155,6 +280,7 @@ def build(netlist: Path, top: str, out: Path, gds: Path | None = None, fault: st
             seen.setdefault(n, set()).add("cap" if d.kind == "c" else d.block)
     global_nets = {n for n, bs in seen.items() if len(bs) > 1} | set(ports)
     wide = {n: k for n, k in WIDE_NETS.items()}
+    weights = net_weights(seen)
 
     arr = MimArray(caps) if caps else None
     aw, ah = arr.size() if arr else (0, 0)
@@ -167,16 +293,28 @@ def build(netlist: Path, top: str, out: Path, gds: Path | None = None, fault: st
     for name in names:
         if name in QUIET:
             x = max(x, quiet_x)
-        b = Block(name, blocks_devs[name], ring_net=RING_NET, wide=wide, match=match.get(name))
-        _fit(b, x, by0, ymax, global_nets, um(20), um(400))
+        b = Block(name, blocks_devs[name], ring_net=RING_NET, wide=wide, match=match.get(name),
+                  right=name in MIRROR, first=list(TIMING), row_order=ROW_ORDERS.get(name))
+        w = _fit(b, x, by0, ymax, global_nets, um(20), um(400))
+        if PLACE_ITERS:
+            # device order for short wiring of the weighted nets at this width, then the
+            # narrowest width that still fits with that order
+            b.optimize(w, global_nets, weights, PLACE_ITERS)
+            w = _fit(b, x, by0, ymax, global_nets, w, um(400))
+        nxt = names[names.index(name) + 1] if name != names[-1] else None
+        if name in MIRROR and nxt in QUIET and arr and x + w < quiet_x:
+            # end where the quiet blocks start: the mirrored lanes face the next block's lanes
+            x = quiet_x - w
+            _reinit(b)
+            b.build(x, by0, w, global_nets)
         blocks.append(b)
         x = b.x1 + (DNW_GAP if any(r.kind == "niso" for r in b.rows) else 0)
     xmax = max(x, aw)
     gch = Channel("global", GLOBAL_Y0, wide)
     taken = []
     for b in blocks:
-        xs = list(b.trunks.values())
-        taken.append((min(xs) - 100, max(xs) + 100))
+        # every trunk reaches down into the global channel: no other met2 stub near its x
+        taken += [(tx - 100, tx + 100) for tx in b.trunks.values()]
         for n, tx in b.trunks.items():
             if n in global_nets:
                 gch.taps.setdefault(n, []).append(tx)
@@ -184,10 +322,17 @@ def build(netlist: Path, top: str, out: Path, gds: Path | None = None, fault: st
     if arr:
         opened = None
         if fault == "open_cf":
-            fly = [p for p in arr.plates if p.dev.nets["c1"] != "VSS"]
-            opened = max(fly, key=lambda p: (p.row, -p.col)).dev.name if fly else None
-            print(f"layout: fault: top plate of {opened} left open")
-        for kind, n, xa, xb in arr.draw(m, 0, 0, open_plate=opened):
+            blk, local = FAULT_CF
+            cf = [d for d in caps if d.block == blk and d.local.split("_")[0] == local]
+            if not cf:
+                raise ValueError(f"fault open_cf: no capacitor {blk}/{local}")
+            opened = cf[0].nets["c0"]
+            if any(d.nets["c0"] == opened for d in caps if d not in cf):
+                raise ValueError(f"fault open_cf: other plates share the top net {opened}")
+            print(f"layout: fault: all {len(cf)} top plates of {blk}/{local} off {opened} (drop to met2 left out)")
+        for kind, n, xa, xb in arr.draw(m, 0, 0):
+            if kind == "top" and n == opened:
+                continue
             want = min(gch.taps.get(n, [xa]), key=lambda t: abs(t - (xa + xb) // 2))
             xw = free_x(taken, min(max(want, xa), xb), xa, xb + (200 if kind == "top" else 0),
                         half=260 if kind == "top" else 110)
@@ -199,15 +344,28 @@ def build(netlist: Path, top: str, out: Path, gds: Path | None = None, fault: st
         x = free_x(taken, xs[0] + 300, 0, xmax)
         taken.append((x - 100, x + 100))
         gch.pins.append(Pin(p, x, 0, via=False))
+    gch.first, gch.crit_top = list(TIMING), True
     gch.assign()
+    low = gch.top + 300
+    if low < by0 - 100:
+        # the blocks come down to the global channel's actual top (its height was an upper bound)
+        by0 = low
+        for b in blocks:
+            trunks, bx0, bw = dict(b.trunks), b.x0, b.x1 - b.x0
+            _reinit(b)
+            b.build(bx0, by0, bw, global_nets)
+            if b.trunks != trunks:
+                raise RuntimeError(f"block {b.name}: trunks moved when lowered")
+    if fault:
+        plant_before(fault, blocks, gch, m)
     for b in blocks:
         for n in b.trunks:
-            if n in global_nets:
+            if n in global_nets and n in gch.tracks:
                 b.trunk_y[n].append(gch.tracks[n].yc)
         b.draw(m)
     gch.draw(m)
-    if fault and fault != "open_cf":
-        plant(m, fault, blocks, gch)
+    if fault:
+        plant_after(m, fault, gch)
     for i, p in enumerate(ports):
         pin = next(q for q in gch.pins if q.net == p and q.y == 0)
         m.label("metal2", (pin.x - SW // 2, 0, pin.x + SW // 2, 52), p, i + 1)

@@ -85,6 +85,11 @@ def from_netlist(path: Path, top: str = "pump", substrate: str = "VSS") -> tuple
     return devs, ports
 
 
+def split_count(d: Dev) -> int:
+    """Single-finger units of a device split for matching."""
+    return d.gen.get("nf", 1)
+
+
 def split_fingers(d: Dev) -> list[Dev]:
     """nf single-finger copies of a MOS device (same W per finger, same L)."""
     out = []

@@ -53,8 +53,10 @@ class MimArray:
             groups.setdefault((d.nets["c0"], d.nets["c1"]), []).append(d)
         # flying / driven groups first (bottom plate not on the substrate net), largest first;
         # groups sharing a bottom net stay adjacent
+        # (the substrate-plate groups smallest first: a lone load cap such as the oscillator's CL
+        # then sits at the bottom of the first quiet column, next to the clock/oscillator blocks)
         order = sorted(groups, key=lambda k: (k[1] == "VSS", -len(groups[k]) if k[1] != "VSS" else 0,
-                                              k[1], -len(groups[k])))
+                                              k[1], len(groups[k]) if k[1] == "VSS" else -len(groups[k])))
         self.groups = [(k, groups[k]) for k in order]
         cols: list[list] = []
         for k, ds in self.groups:
@@ -62,12 +64,17 @@ class MimArray:
                 if not cols or len(cols[-1]) == nrows:
                     cols.append([])
                 cols[-1].append(d)
-        # a column holding two top nets: the later group goes to the bottom
-        for c in cols:
+        # a column holding two top nets: the group found in no other column goes to the bottom
+        # (every top net needs a plate in the bottom row, on the bus); the other one joins its
+        # neighbour column in the row gap. Otherwise the later group goes to the bottom.
+        for i, c in enumerate(cols):
             tops = [d.nets["c0"] for d in c]
             if len(set(tops)) > 1:
                 first = tops[0]
-                c.sort(key=lambda d: d.nets["c0"] == first)
+                elsewhere = {d.nets["c0"] for j, cc in enumerate(cols) if j != i for d in cc}
+                lone = [t for t in dict.fromkeys(tops) if t not in elsewhere]
+                bottom = lone[0] if lone else next(t for t in tops if t != first)
+                c.sort(key=lambda d: d.nets["c0"] != bottom)
         self.cols = cols
         self.plates: list[Plate] = []
 
@@ -125,10 +132,9 @@ class MimArray:
                 ty = self.rowy[r][0] - tile[1]
                 self.plates.append(Plate(d, ci, r, tx, ty))
 
-    def draw(self, m: Mag, x0: int, y0: int, open_plate: str | None = None) -> list[tuple[str, int, int, int]]:
+    def draw(self, m: Mag, x0: int, y0: int) -> list[tuple[str, int, int, int]]:
         """Draw at (x0, y0); returns connection windows (net, xlo, xhi, y): a via2 on met2
-        may be placed anywhere in [xlo, xhi] at height y (see connect). `open_plate` (a planted
-        fault) leaves the top plate of that device unconnected."""
+        may be placed anywhere in [xlo, xhi] at height y (see connect)."""
         self._layout(x0, y0)
         at = {(p.col, p.row): p for p in self.plates}
 
@@ -156,15 +162,18 @@ class MimArray:
         for ci, c in enumerate(self.cols):
             for r in range(1, len(c)):
                 p, q = at[(ci, r - 1)], at[(ci, r)]
-                if open_plate in (p.dev.name, q.dev.name):
-                    continue
                 if p.dev.nets["c0"] == q.dev.nets["c0"]:
                     a, b = top_rect(p), top_rect(q)
                     xc = (max(a[0], b[0]) + min(a[2], b[2])) // 2
                     m.rect("metal4", xc - JW, a[3] - 2, xc + JW, b[1] + 2)
                 else:
-                    # q starts the upper group: join the column to the left in this row gap
+                    # q starts the upper group: join the column to the left (else the right)
+                    # in this row gap
                     left = at.get((ci - 1, r))
+                    side = ci - 1
+                    if left is None or left.dev.nets["c0"] != q.dev.nets["c0"]:
+                        left = at.get((ci + 1, r))
+                        side = ci + 1
                     if left is None or left.dev.nets["c0"] != q.dev.nets["c0"]:
                         raise ValueError("MIM array: an upper group has no neighbour of its net")
                     gy0, gy1 = self.rowy[r - 1][1], self.rowy[r][0]
@@ -173,8 +182,8 @@ class MimArray:
                     xc = (b[0] + b[2]) // 2
                     xl = (lt[0] + lt[2]) // 2
                     m.rect("metal4", xc - JW, yc - 70, xc + JW, b[1] + 2)
-                    m.rect("metal4", xl - JW, yc - 70, xc + JW, yc + 70)
-                    lower = at[(ci - 1, r - 1)]
+                    m.rect("metal4", min(xl, xc) - JW, yc - 70, max(xl, xc) + JW, yc + 70)
+                    lower = at[(side, r - 1)]
                     if lower.dev.nets["c0"] != q.dev.nets["c0"]:
                         m.rect("metal4", xl - JW, yc - 70, xl + JW, lt[1] + 2)
         # bus along the bottom: one segment per top net of the bottom row

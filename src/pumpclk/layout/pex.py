@@ -15,6 +15,7 @@ import os
 import re
 import shutil
 import subprocess
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -27,6 +28,7 @@ RES_TOL = 10   # extresist: nets whose resistive delay is below this tolerance k
 # Nets extracted without resistance in the simulation netlist (C only). See layout/README.md for
 # the numbers: the supply meshes are most of the resistors and change nothing measurable.
 NO_R_NETS = ("VDD", "VSS")
+MIM_FIX = True   # remove the in-device metal4/metal3 capacitance of MIM plates (see mim_artifact)
 
 
 def flatten_tcl(gds: Path, top: str, flat: str) -> str:
@@ -184,6 +186,75 @@ def fix_coupling(text: str, ground: str = "VSS") -> tuple[str, int]:
     return re.sub(r"^(C\S*)\s+(\S+)\s+(\S+)\s+(\S+)", sub, text, flags=re.M), len(k)
 
 
+MIM_CELL = "sky130_fd_pr__cap_mim_m3_1"
+_MIM = re.compile(rf"^X\S*\s+(\S+)\s+(\S+)\s+{MIM_CELL}\s+(.*)$", re.M)
+
+
+def mim_artifact(sizes: set, work: Path) -> dict:
+    """Top-to-bottom parasitic capacitance Magic extracts for one lone MIM plate of each size (w, l).
+
+    The sky130A extraction rules count metal4 over metal3 (overlap and fringe) also inside the
+    capm: the cap1 plane is not in the plane order between metal3 and metal4, so the top plate
+    (capm, tied to the metal4 above it) does not shield it. Physically that field ends on the capm;
+    the capm-to-metal3 capacitance (area and perimeter) is the device model's. The extra is
+    ~69 fF per 28 x 28 um plate (4 % of the plate), on the plate's own two nets. Measured here on
+    a generated plate alone, so the number follows the kit's rules and generator."""
+    work.mkdir(parents=True, exist_ok=True)
+    out = {}
+    lines = ["crashbackups stop", "drc off"]
+    for i, (w, l) in enumerate(sorted(sizes)):
+        lines += [f"load mimcal{i} -silent", "box values 0 0 0 0",
+                  f"magic::gencell sky130::{MIM_CELL} mim{i} w {w:g} l {l:g}", "select top cell",
+                  f"flatten mimflat{i}", f"load mimflat{i}", "select top cell", "extract all",
+                  "ext2spice cthresh 0", f"ext2spice -o mimflat{i}.spice"]
+    _magic("\n".join(lines), work, "mim_cal")
+    for i, (w, l) in enumerate(sorted(sizes)):
+        text = (work / f"mimflat{i}.spice").read_text()
+        dev = _MIM.search(text)
+        if not dev:
+            raise RuntimeError(f"pex: MIM calibration w={w} l={l}: no device extracted")
+        a, b = dev.group(1), dev.group(2)
+        c = 0.0
+        for m in re.finditer(r"^C\S*\s+(\S+)\s+(\S+)\s+(\S+)", text, re.M):
+            if {m.group(1), m.group(2)} == {a, b}:
+                c += _val(m.group(3))
+        out[(w, l)] = c
+    return out
+
+
+def mim_sizes(text: str) -> set:
+    sizes = set()
+    for m in _MIM.finditer(text):
+        p = dict(re.findall(r"(\w+)=(\S+)", m.group(3)))
+        sizes.add((float(p["w"]), float(p["l"])))
+    return sizes
+
+
+def fix_mim(text: str, per_plate: dict) -> tuple[str, dict]:
+    """Remove the MIM plates' in-device metal4/metal3 capacitance (see mim_artifact) from the
+    capacitors between each plate's two nets, all of them scaled by the same factor. Returns the
+    netlist and {(net a, net b): removed F}."""
+    want: dict = {}
+    for m in _MIM.finditer(text):
+        p = dict(re.findall(r"(\w+)=(\S+)", m.group(3)))
+        key = frozenset((_net(m.group(1)), _net(m.group(2))))
+        want[key] = want.get(key, 0.0) + per_plate[(float(p["w"]), float(p["l"]))]
+    have: dict = {}
+    for m in re.finditer(r"^C\S*\s+(\S+)\s+(\S+)\s+(\S+)", text, re.M):
+        key = frozenset((_net(m.group(1)), _net(m.group(2))))
+        if key in want:
+            have[key] = have.get(key, 0.0) + _val(m.group(3))
+    k = {key: max(have[key] - want[key], 0.0) / have[key] for key in want if have.get(key)}
+
+    def sub(m):
+        key = frozenset((_net(m.group(2)), _net(m.group(3))))
+        if key not in k:
+            return m.group(0)
+        return f"{m.group(1)} {m.group(2)} {m.group(3)} {_val(m.group(4)) * k[key] * 1e15:.6g}f"
+    text = re.sub(r"^(C\S*)\s+(\S+)\s+(\S+)\s+(\S+)", sub, text, flags=re.M)
+    return text, {tuple(sorted(key)): min(want[key], have.get(key, 0.0)) for key in want}
+
+
 def compare_caps(a: str, b: str, ground: str = "VSS", floor: float = 1e-15) -> tuple[float, str]:
     """Largest relative difference of per-net total capacitance between two netlists (nets with
     more than `floor`)."""
@@ -225,6 +296,9 @@ def pex(gds: Path, top: str, out: Path, work: Path) -> int:
         return 1
     t_flat = time.time() - t0
     print(f"pex: {gds} flattened to {flat} ({t_flat:.1f} s)")
+    per_plate: dict = {}
+    removed_all: dict = {}
+    lock = threading.Lock()
 
     def one(kind):
         path, what, no_r = variants(out)[kind]
@@ -239,6 +313,13 @@ def pex(gds: Path, top: str, out: Path, work: Path) -> int:
         text = reorder_pins(rename_top(clean(raw.read_text()), flat, top), top, PIN_ORDER)
         if no_r is not None:
             text, nfix = fix_coupling(text)
+        if MIM_FIX and mim_sizes(text):
+            with lock:
+                need = mim_sizes(text) - set(per_plate)
+                if need:
+                    per_plate.update(mim_artifact(need, work / "mimcal"))
+            text, removed = fix_mim(text, per_plate)
+            removed_all[kind] = removed
         path.write_text(f"* {top}: {what}; flat Magic extraction of {gds}\n" + text)
         nr = len(re.findall(r"^R\S*\s", text, re.M))
         nc = len(re.findall(r"^C\S*\s", text, re.M))
@@ -252,6 +333,12 @@ def pex(gds: Path, top: str, out: Path, work: Path) -> int:
         results = list(ex.map(one, variants(out)))
     for msg, _ in results:
         print(msg)
+    if removed_all.get("c"):
+        rm = removed_all["c"]
+        print("pex: MIM plates: Magic's metal4/metal3 capacitance inside the capm removed (in the device "
+              "model already; per plate " + ", ".join(f"{w:g}x{l:g} um {c * 1e15:.1f} fF" for (w, l), c
+                                                      in sorted(per_plate.items())) + "): "
+              + ", ".join(f"{a}-{b} {c * 1e15:.1f} fF" for (a, b), c in sorted(rm.items())))
     ok = all(r[1] for r in results)
     # every net must carry the same capacitance in the R+C netlists as in the C-only one
     ref = variants(out)["c"][0].read_text()

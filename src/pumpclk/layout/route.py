@@ -28,6 +28,9 @@ SEG_GAP = 100   # gap between two nets' intervals on one track (pad ends include
 DEV_GAP = 180   # min distance between strip centres of neighbouring devices
 GATE_DX = 84    # gate pin left of the first strip
 LANE_GAP = 40
+LANE_GAP_CRIT = 140   # next to a critical net's trunk (sidewall coupling ~1/2 of that at 0.2 um)
+CRIT_GUARD = 1        # free channel slots kept on each side of a critical net's track
+CRIT_GUARDED = 4      # for the first this many critical nets only (each guard lengthens the stubs)
 GUARD_W = 82      # guard ring width (contact 0.17 um, p+ overlap 0.12 um each side)
 GUARD_ROOM = 450  # below the first row of a block with a substrate guard ring
 DNW_NWELL = 900   # deep n-well to an n-well of another net (nwell.7, 4.5 um)
@@ -60,6 +63,7 @@ class Pin:
     x: int
     y: int              # where the stub starts
     via: bool = True    # draw a via1 at (x, y) (device pins); False: the stub starts on met2
+    dev: str = ""       # device (flat name) and terminal it belongs to, e.g. "xosc.mref3:g"
 
 
 @dataclass
@@ -71,6 +75,7 @@ class Track:
     xr: int
     yc: int = 0
     w: int = TW
+    cut: tuple | None = None   # (xa, xb): a gap in the track (a planted fault only)
 
 
 class Channel:
@@ -84,6 +89,8 @@ class Channel:
         self.widths = widths or {}
         self.tracks: dict[str, Track] = {}
         self.nslots = 0
+        self.first: list[str] = []             # nets to put on the lowest slots, in this order
+        self.crit_top = False                  # ... or above all other nets
 
     def nets(self) -> set[str]:
         return {p.net for p in self.pins} | set(self.taps)
@@ -99,20 +106,43 @@ class Channel:
         for (xa, na), (xb, nb) in zip(allx, allx[1:]):
             if xb - xa < PIN_MIN:
                 raise ValueError(f"channel {self.name}: pins {na}@{xa} and {nb}@{xb} too close")
-        order = sorted(((min(xs), max(xs), n) for n, xs in ivs.items() if len(xs) > 1))
-        last: list[int] = []
+        # nets of `self.first` (most important first) take the lowest free slots (nearest the
+        # pins: shortest stubs); then the others, left edge first
+        # (crit_top, the global channel: the critical nets above all others instead, the most
+        # important highest, i.e. nearest the blocks above: their trunks come down the least)
+        rank = {n: i for i, n in enumerate(self.first)}
+        if self.crit_top:
+            key = lambda t: (-rank[t[2]] if t[2] in rank else -len(rank) - 1, t[0], t[1], t[2])  # noqa: E731
+        else:
+            key = lambda t: (rank.get(t[2], len(rank)), t[0], t[1], t[2])  # noqa: E731
+        order = sorted(((min(xs), max(xs), n) for n, xs in ivs.items() if len(xs) > 1), key=key)
+        used: list[list[tuple[int, int]]] = []
+        guard: list[list[tuple[int, int]]] = []   # beside a critical track: no other net
+        floor = 0
         for xl, xr, n in order:
             k = self.widths.get(n, 1)
-            s = 0
+            g = CRIT_GUARD if rank.get(n, CRIT_GUARDED) < CRIT_GUARDED else 0
+            if self.crit_top and n in rank and not floor:
+                floor = len(used) + CRIT_GUARD
+            s = floor
             while True:
-                while len(last) < s + k:
-                    last.append(-10**9)
-                if all(last[s + i] + SEG_GAP <= xl for i in range(k)):
+                while len(used) < s + k + g:
+                    used.append([])
+                    guard.append([])
+                free = lambda ivs: all(a - SEG_GAP >= xr or b + SEG_GAP <= xl for a, b in ivs)  # noqa: E731
+                if all(free(used[s + i]) and free(guard[s + i]) for i in range(k)) and \
+                        (not g or all(free(used[j]) for j in range(max(s - g, 0), s)) and
+                         all(free(used[j]) for j in range(s + k, s + k + g))):
                     break
                 s += 1
             for i in range(k):
-                last[s + i] = xr
+                used[s + i].append((xl, xr))
+            for j in list(range(max(s - g, 0), s)) + list(range(s + k, s + k + g)):
+                guard[j].append((xl, xr))
             self.tracks[n] = Track(n, s, k, xl, xr)
+        while used and not used[-1]:
+            used.pop()
+        last = used
         self.nslots = len(last)
         for t in self.tracks.values():
             t.yc = self.y0 + t.slot * TP + (t.n - 1) * TP // 2
@@ -125,6 +155,10 @@ class Channel:
 
     def draw(self, m: Mag):
         for t in self.tracks.values():
+            if t.cut:
+                m.rect("metal1", t.xl - 32, t.yc - t.w // 2, t.cut[0], t.yc + t.w // 2)
+                m.rect("metal1", t.cut[1], t.yc - t.w // 2, t.xr + 32, t.yc + t.w // 2)
+                continue
             m.rect("metal1", t.xl - 32, t.yc - t.w // 2, t.xr + 32, t.yc + t.w // 2)
         for p in self.pins:
             t = self.tracks.get(p.net)
@@ -203,6 +237,7 @@ class Row:
     placed: list = field(default_factory=list)
     pins: list = field(default_factory=list)
     dnw: tuple | None = None   # niso: (x0, y0, x1, y1) of the deep n-well
+    no_dnw: bool = False       # niso: leave the deep n-well out (a planted fault only)
     ring: str = ""             # niso: net of the n-well ring
 
     def width_of(self, devs) -> int:
@@ -225,8 +260,16 @@ class Row:
         return max(max(198 + d.fp.diff[3] - d.fp.diff[1], 170 + d.fp.diff[3] - d.fp.core[1])
                    for d in self.devs)
 
-    def place(self, x0: int, x1: int, yb: int):
-        """Place devices left to right; yb is the row's bottom (tap strip below devices)."""
+    def place(self, x0: int, x1: int, yb: int, align_right: bool = False):
+        """Place devices left to right; yb is the row's bottom (tap strip below devices).
+        align_right: the devices end at the right edge (the tap strip still spans x0..x1)."""
+        if align_right:
+            self.place(x0, x1, yb)
+            slack = (x1 - self._xend) // 10 * 10
+            if slack > 0:
+                self.place(x0 + slack, x1, yb)
+                self.x0 = x0
+            return
         self.x0, self.x1, self.yb = x0, x1, yb
         base = yb + (NISO_BASE if self.kind == "niso" else 0)
         hmax = self.height_of()
@@ -242,7 +285,7 @@ class Row:
                 pl = Placed(d, tx, yc, rot=True)
                 ends = [pl.xr(e) for e in d.fp.ends]
                 for term, e in zip(("p", "n"), ends):
-                    self.pins.append(Pin(d.nets[term], (e[0] + e[2]) // 2, yc))
+                    self.pins.append(Pin(d.nets[term], (e[0] + e[2]) // 2, yc, dev=f"{d.name}:{term}"))
                 x = tx + r + 300
                 prev_sr = None
             else:
@@ -256,14 +299,16 @@ class Row:
                 strips = [pl.xr(s) for s in fp.strips]
                 for i, s in enumerate(strips):
                     term = "s" if i % 2 == 0 else "d"
-                    self.pins.append(Pin(d.nets[term], (s[0] + s[2]) // 2, self.yd - 32, via=False))
+                    self.pins.append(Pin(d.nets[term], (s[0] + s[2]) // 2, self.yd - 32, via=False,
+                                         dev=f"{d.name}:{term}"))
                 xg = (strips[0][0] + strips[0][2]) // 2 - GATE_DX
-                self.pins.append(Pin(d.nets["g"], xg, self.yd + PAD_LO[d.kind] + 26))
+                self.pins.append(Pin(d.nets["g"], xg, self.yd + PAD_LO[d.kind] + 26, dev=f"{d.name}:g"))
                 prev_sr = (strips[-1][0] + strips[-1][2]) // 2
                 x = tx + r + 120
             self.placed.append(pl)
         if x + 30 > x1:
             raise ValueError(f"row overflows: needs {x + 30 - x0}, has {x1 - x0}")
+        self._xend = x + 30
 
     def channel_y0(self) -> int:
         return self.yd + 150
@@ -278,7 +323,8 @@ class Row:
     def _draw_dnw(self, m: Mag, trunk_x: dict[str, int]):
         """Deep n-well under the row, its n-well ring (on net self.ring) and the ring's tap."""
         x0, y0, x1, y1 = self.dnw_box()
-        m.rect("dnwell", x0, y0, x1, y1)
+        if not self.no_dnw:
+            m.rect("dnwell", x0, y0, x1, y1)
         o = (x0 - 80, y0 - 80, x1 + 80, y1 + 80)
         i = (x0 + 206, y0 + 206, x1 - 206, y1 - 206)
         m.rect("nwell", o[0], o[1], o[2], i[1])
@@ -292,7 +338,7 @@ class Row:
         m.rect("locali", a + 8, yb + 72, b - 8, yb + 140)
         m.rect("viali", a + 24, yb + 106, b - 24, yb + 140)
         tx = trunk_x[self.ring]
-        m.rect("metal1", min(tx - 32, a + 12), yb + 100, b - 12, yb + 146)
+        m.rect("metal1", min(tx - 32, a + 12), yb + 100, max(tx + 32, b - 12), yb + 146)
         via1(m, tx, yb + 123)
 
     def draw(self, m: Mag, trunk_x: dict[str, int]):
@@ -325,14 +371,17 @@ class Row:
         m.rect("locali", x0 + 8, yb + 52, x1 - 8, yb + 120)
         m.rect("viali", x0 + 24, yb + 86, x1 - 24, yb + 120)
         tx = trunk_x[self.body]
-        m.rect("metal1", min(tx - 32, x0 + 12), yb + 80, x1 - 12, yb + 126)
+        m.rect("metal1", min(tx - 32, x0 + 12), yb + 80, max(tx + 32, x1 - 12), yb + 126)
         via1(m, tx, yb + 103)
         if well:
-            top = self.yd + 100
-            for pl in self.placed:
-                for r in pl.dev.fp.rects.get("nwell", []):
-                    top = max(top, pl.xr(r)[3])
-            m.rect("nwell", x0 - 40, yb + 4, x1 + 40, top)
+            m.rect("nwell", x0 - 40, yb + 4, x1 + 40, self.well_top())
+
+    def well_top(self) -> int:
+        top = self.yd + 100
+        for pl in self.placed:
+            for r in pl.dev.fp.rects.get("nwell", []):
+                top = max(top, pl.xr(r)[3])
+        return top
 
 
 # ------------------------------------------------------------------------------ matching
@@ -372,8 +421,15 @@ class Block:
     """A stack of rows with its trunk lanes on the left."""
 
     def __init__(self, name: str, devs: list, substrate: str = "VSS", nwell_net: str = "VDD",
-                 ring_net: str | None = None, wide: dict | None = None, match: list | None = None):
+                 ring_net: str | None = None, wide: dict | None = None, match: list | None = None,
+                 right: bool = False, first: list | None = None, order: dict | None = None,
+                 row_order: list | None = None):
+        self.row_order = list(row_order or ROW_ORDER)   # row kinds, bottom to top
         self.name = name
+        self.right = right              # trunk lanes on the right edge (rows to their left)
+        self.order: dict = dict(order or {})   # cluster order per row group (place.py)
+        self.first = list(first or [])  # critical nets, most important first: innermost lanes,
+                                        # lowest channel slots
         self.devs = devs
         self.match = match or []
         self.substrate = substrate
@@ -416,23 +472,40 @@ class Block:
         return out
 
     def pack(self, inner: int) -> list[Row]:
+        """Rows bottom to top: each group's clusters in netlist order, or in self.order (cluster
+        indices per group, from place.py), filled left to right from the lanes."""
         rows = []
-        for k in ROW_ORDER:
+        for k in self.row_order:
             for (kk, body), devs in self.groups.items():
                 if kk != k:
                     continue
                 cur: list = []
                 probe = Row(k, body, [])
-                for c in self.clusters(devs):
+                cl = self.clusters(devs)
+                if (kk, body) in self.order:
+                    cl = [cl[i] for i in self.order[(kk, body)]]
+                for c in cl:
                     if probe.width_of(c) > inner:
                         raise ValueError(f"{self.name}: a cluster of {len(c)} devices is wider than the row")
                     if cur and probe.width_of(cur + c) > inner:
-                        rows.append(Row(k, body, cur))
+                        rows.append(Row(k, body, cur[::-1] if self.right else cur))
                         cur = []
                     cur += c
                 if cur:
-                    rows.append(Row(k, body, cur))
+                    rows.append(Row(k, body, cur[::-1] if self.right else cur))
         return rows
+
+    def optimize(self, width: int, global_nets: set, weights: dict, iters: int = 4000):
+        """Cluster order per row group for this block width (place.py); kept in self.order."""
+        from .place import Placer
+        nc = len(set(self.trunks) & set(self.first))
+        inner = width - self._lanes_width(len(self.trunks)) - 200 - 2 * nc * (LANE_GAP_CRIT - LANE_GAP) \
+            - (260 if nc else 0)
+        groups = {key: devs for key, devs in self.groups.items()}
+        clusters = {key: self.clusters(devs) for key, devs in groups.items()}
+        pl = Placer(groups, clusters, inner, self.row_order, weights, global_nets, {"VDD", "VSS"},
+                    crit=set(self.first), split=nc > 0, guarded=set(self.first[:CRIT_GUARDED]))
+        self.order = pl.run(iters)
 
     def nets_rows(self, rows) -> dict[str, set]:
         where: dict[str, set] = {}
@@ -446,9 +519,9 @@ class Block:
 
     def build(self, x0: int, y0: int, width: int, global_nets: set[str]):
         self.x0, self.y0, self.x1 = x0, y0, x0 + width
-        nlanes = 0
+        nlanes = ncrit = 0
         for _ in range(4):
-            lanes_w = self._lanes_width(nlanes)
+            lanes_w = self._lanes_width(nlanes) + 2 * ncrit * (LANE_GAP_CRIT - LANE_GAP) + (260 if ncrit else 0)
             inner = width - lanes_w - 200
             rows = self.pack(inner)
             where = self.nets_rows(rows)
@@ -459,20 +532,39 @@ class Block:
             self.guard = any(r.kind == "niso" for r in rows)
             if self.guard:
                 tn.add(self.substrate)
-            if len(tn) == nlanes:
+            if len(tn) == nlanes and len(tn & set(self.first)) == ncrit:
                 break
-            nlanes = len(tn)
+            nlanes, ncrit = len(tn), len(tn & set(self.first))
         self.rows = rows
         power = [n for n in ("VSS", "VDD") if n in tn]
-        order = power + sorted(tn - set(power), key=lambda n: (n not in global_nets, n))
-        x = x0 + 60
-        for n in order:
-            w = 100 if n in self.wide else SW
-            self.trunks[n] = x + w // 2
-            self.trunk_w[n] = w
-            self.trunk_y[n] = []
-            x += w + LANE_GAP
-        rx0 = x + 200 - LANE_GAP
+        crit = [n for n in reversed(self.first) if n in tn and n not in power]
+        rest = power + sorted(tn - set(power) - set(crit), key=lambda n: (n not in global_nets, n))
+        # lanes, outermost first. With critical nets, their lanes sit alone on the near side (the
+        # side of the rows' start, facing the neighbour block they go to) and the others on the far
+        # side: critical tracks then cross no lane, and their global hop is short.
+        self.split = bool(crit)
+        near_left = not self.right
+
+        def lay(names, x, sgn):
+            for i, n in enumerate(names):
+                w = 100 if n in self.wide else SW
+                self.trunks[n] = x + sgn * (w // 2)
+                self.trunk_w[n] = w
+                self.trunk_y[n] = []
+                nxt = names[i + 1] if i + 1 < len(names) else None
+                x += sgn * (w + (LANE_GAP_CRIT if n in crit or nxt in crit else LANE_GAP))
+            return x - sgn * (LANE_GAP_CRIT if names and names[-1] in crit else LANE_GAP)
+
+        if self.split:
+            xl = lay(crit if near_left else rest, x0 + 60, 1)
+            xr = lay(rest if near_left else crit, self.x1 - 60, -1)
+            rx0, rx1 = xl + 200, xr - 200
+        elif self.right:
+            xr = lay(rest + crit, self.x1 - 60, -1)
+            rx0, rx1 = x0 + 60, xr - 200
+        else:
+            xl = lay(rest + crit, x0 + 60, 1)
+            rx0, rx1 = xl + 200, self.x1 - 60
         yb = y0 + (GUARD_ROOM if self.guard else 0)
         prev = None
         for r in rows:
@@ -483,13 +575,20 @@ class Block:
                     yb = max(yb, prev.yd + 130)
                 if r.kind == "niso" or prev.kind == "niso" or (r.kind == "pv") != (prev.kind == "pv"):
                     yb = max(yb, prev.yd + (900 if prev.kind != "niso" else 150))
+                if prev.kind in ("p", "pv") and r.kind not in ("p", "pv"):
+                    # a tap/resistor row above an n-well: p+ tap 0.34 um (68) from the well
+                    yb = max(yb, prev.well_top() + 40)
                 if prev.kind == "niso" and r.kind in ("p", "pv") and r.body != self.ring_net:
                     # an n-well on another net than the DNW ring: its own well, >= 4.5 um from
                     # the deep n-well (nwell.7); the row's well starts at yb + 4
                     yb = max(yb, prev.dnw_box()[3] + DNW_NWELL + 20)
-            r.place(rx0 + (150 if r.kind in ("niso", "pv") else 0),
-                    self.x1 - 60 - (400 if r.kind in ("niso", "pv") else 0), yb)
+            iso = r.kind in ("niso", "pv")
+            if self.right:
+                r.place(rx0 + (400 if iso else 0), rx1 - (150 if iso else 0), yb, align_right=True)
+            else:
+                r.place(rx0 + (150 if iso else 0), rx1 - (400 if iso else 0), yb)
             ch = Channel(f"{self.name}.row{len(self.channels)}", r.channel_y0(), self.wide)
+            ch.first = self.first
             for p in r.pins:
                 ch.pins.append(p)
             for n in ch.nets():
@@ -541,7 +640,7 @@ class Block:
         m.rect("locali", x0 + 8, y0 + 8, x1 - 8, y0 + 96)
         m.rect("viali", x0 + 100, y0 + 58, x1 - 100, y0 + 92)
         tx = self.trunks[self.substrate]
-        m.rect("metal1", min(tx - 32, x0 + 88), y0 + 52, x1 - 88, y0 + 98)
+        m.rect("metal1", min(tx - 32, x0 + 88), y0 + 52, max(tx + 32, x1 - 88), y0 + 98)
         via1(m, tx, y0 + 75)
 
     @staticmethod

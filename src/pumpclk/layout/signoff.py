@@ -179,27 +179,70 @@ def lvs(gds: Path, top: str, netlist: Path, work: Path) -> int:
 
 
 # ------------------------------------------------------------------------------- faults
-FAULT_CHECK = {"open_cf": "lvs", "short": "lvs", "spacing": "drc"}
+# fault -> checks that must fail on it ("drc" must fail on BOTH decks); open_cf must also still
+# extract into a netlist that simulates (pex passes), so that its post-layout spec check can run
+FAULT_CHECK = {"open_cf": ("lvs", "pex_ok"), "spacing": ("drc",), "missize": ("lvs_property",),
+               "short": ("lvs",), "open_bias": ("lvs",), "no_dnw": ("lvs",)}
 
 
-def faults(netlist: Path, top: str, work: Path) -> int:
-    """Build each planted layout fault and require the check that should catch it to fail."""
+def faults(netlist: Path, top: str, work: Path, only: list | None = None) -> int:
+    """Build each planted layout fault and require the checks named for it to catch it."""
     import contextlib
     import io
+    from concurrent.futures import ThreadPoolExecutor
     from .build import build
     t0 = time.time()
-    caught = {}
-    for fault, check in FAULT_CHECK.items():
+    names = [f for f in FAULT_CHECK if not only or f in only]
+
+    def one(fault):
+        t1 = time.time()
         d = work / fault
         gds = d / f"{top}.gds"
-        with contextlib.redirect_stdout(io.StringIO()):
+        log = io.StringIO()
+        verdicts = []
+        with contextlib.redirect_stdout(log):
             build(netlist, top, d / "layout", gds=gds, fault=fault)
-            rc = lvs(gds, top, netlist, d / "lvs") if check == "lvs" else drc(gds, top, d / "drc")
-        caught[fault] = rc != 0
-        print(f"faults: {fault:8s} -> {check} {'FAILS (caught)' if rc else 'PASSES (NOT caught)'}")
-    ok = all(caught.values())
-    print(f"faults: {'PASS' if ok else 'FAIL'} ({time.time() - t0:.1f} s wall)")
-    return 0 if ok else 1
+        planted = [ln.split("fault: ", 1)[1] for ln in log.getvalue().splitlines() if "fault: " in ln]
+        for check in FAULT_CHECK[fault]:
+            buf = io.StringIO()
+            with contextlib.redirect_stdout(buf):
+                if check.startswith("lvs"):
+                    rc = lvs(gds, top, netlist, d / "lvs")
+                elif check == "drc":
+                    rc = drc(gds, top, d / "drc")
+                else:
+                    from .pex import pex
+                    rc = pex(gds, top, d / "pex" / f"{top}.spice", d / "pex")
+            text = buf.getvalue()
+            if check == "lvs":
+                ok = rc != 0
+                why = text.strip().splitlines()[-1] if text.strip() else ""
+            elif check == "lvs_property":
+                # a size error: LVS fails on properties while the topology matches
+                ok = rc != 0 and "property errors" in text and "do not match uniquely" not in text
+                why = text.strip().splitlines()[-1] if text.strip() else ""
+            elif check == "drc":
+                mg = re.search(r"magic drc\(full\): (\d+) error boxes", text)
+                kl = re.search(r"feol\+beol\+offgrid: (\d+) errors", text)
+                nm, nk = (int(mg.group(1)) if mg else -1), (int(kl.group(1)) if kl else -1)
+                ok = nm > 0 and nk > 0
+                why = f"magic {nm}, klayout {nk}"
+            else:
+                ok = rc == 0
+                why = "extracted netlist simulates (pex op ok)" if ok else "pex failed"
+            verdicts.append((check, ok, why))
+        return fault, planted, verdicts, time.time() - t1
+
+    with ThreadPoolExecutor(max(1, min(len(names), threads() // 2 or 1))) as ex:
+        results = list(ex.map(one, names))
+    allok = True
+    for fault, planted, verdicts, dt in results:
+        print(f"faults: {fault:9s} planted: {'; '.join(planted)}")
+        for check, ok, why in verdicts:
+            allok &= ok
+            print(f"faults: {fault:9s} -> {check:12s} {'caught' if ok else 'NOT CAUGHT'} ({why}) [{dt:.0f} s]")
+    print(f"faults: {'PASS' if allok else 'FAIL'} ({time.time() - t0:.1f} s wall)")
+    return 0 if allok else 1
 
 
 # ---------------------------------------------------------------------------------- PEX
