@@ -25,3 +25,13 @@ def test_write_falls_back_to_plain(tmp_path, monkeypatch):
     used = netlist.write(pump(), tmp_path / "pump.spice")
     assert used == "plain"
     assert ".subckt pump VDD VSS EN IREF ITUNE VOUT" in (tmp_path / "pump.spice").read_text()
+
+
+def test_spiceinit_one_thread(tmp_path):
+    # two OpenMP threads per ngspice process on a CPU-bound parallel run: 25x slower (sim.py)
+    from pumpclk.sim import write_spiceinit
+    src = tmp_path / "spinit"
+    src.write_text("set ngbehavior=hsa\n")
+    write_spiceinit(tmp_path, src)
+    text = (tmp_path / ".spiceinit").read_text()
+    assert "set ngbehavior=hsa" in text and text.rstrip().endswith("set num_threads=1")

@@ -8,13 +8,12 @@ from __future__ import annotations
 
 import math
 import re
-import shutil
 import subprocess
 import tempfile
 from pathlib import Path
 
 from . import sizing
-from .sim import LIB, PDK_ROOT, SPINIT
+from .sim import LIB, PDK_ROOT, write_spiceinit
 
 ROOT = Path(__file__).resolve().parents[2]
 OUT = ROOT / "reports" / "hand-analysis.md"
@@ -22,7 +21,7 @@ OUT = ROOT / "reports" / "hand-analysis.md"
 
 def _ngspice(deck: str) -> dict:
     with tempfile.TemporaryDirectory() as d:
-        shutil.copy(SPINIT, Path(d) / ".spiceinit")
+        write_spiceinit(Path(d))
         (Path(d) / "x.spice").write_text(deck)
         p = subprocess.run(["ngspice", "-b", "x.spice"], cwd=d, capture_output=True, text=True, timeout=300)
     return {m.group(1): float(m.group(2)) for m in re.finditer(r"^R (\S+) (\S+)", p.stdout, re.M)}

@@ -28,6 +28,17 @@ SPINIT = PDK_ROOT / "sky130A/libs.tech/ngspice/spinit"
 CORNERS = ("tt", "ss", "ff", "sf", "fs", "ll", "hh", "hl", "lh")
 
 
+def write_spiceinit(d: Path, spinit: Path = SPINIT) -> None:
+    """The kit's spinit beside a deck, plus one simulator thread per process.
+
+    ngspice here is built with OpenMP and starts 2 device-evaluation threads by default,
+    whatever OMP_NUM_THREADS says. The flow runs one ngspice process per CPU instead; with
+    2 threads per process, 4 processes on 2 CPUs took 6.5 min for decks that take 6 s alone
+    (the threads spin-wait for each other), so every deck gets `set num_threads=1`."""
+    text = Path(spinit).read_text()
+    (Path(d) / ".spiceinit").write_text(text.rstrip("\n") + "\n* one thread per process (pumpclk.sim)\nset num_threads=1\n")
+
+
 class SimError(RuntimeError):
     pass
 
@@ -100,7 +111,7 @@ def run_one(job: Job, timeout: float = 1800) -> dict:
     if d.exists():
         shutil.rmtree(d)
     d.mkdir(parents=True)
-    shutil.copy(SPINIT, d / ".spiceinit")
+    write_spiceinit(d)
     (d / "deck.spice").write_text(render(job))
     t0 = time.time()
     with open(d / "ngspice.log", "w") as log:
@@ -123,8 +134,17 @@ def waves(job: Job, name: str = "out.raw") -> dict:
     return rawfile.read(job.dir / name)
 
 
+def cpus() -> int:
+    """CPUs this process may run on (a CI container or taskset may allow fewer than os.cpu_count())."""
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 2
+
+
 def workers() -> int:
-    return max(1, int(os.environ.get("PUMPCLK_JOBS", os.cpu_count() or 2)))
+    return max(1, int(os.environ.get("PUMPCLK_JOBS", cpus())))
+
 
 
 def run_many(jobs: list[Job], measure=None, label: str = "") -> list:

@@ -20,6 +20,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from ..sim import write_spiceinit
 from .magic import pdk_root
 from .signoff import _gds_read, _magic
 
@@ -116,7 +117,7 @@ def op_check(net: Path, work: Path) -> tuple[bool, str]:
     deck.write_text(OP_DECK.format(lib=lib, net=net.resolve()))
     spinit = pdk_root() / "sky130A/libs.tech/ngspice/spinit"
     if spinit.exists():
-        shutil.copy(spinit, work / ".spiceinit")
+        write_spiceinit(work, spinit)
     p = subprocess.run(["ngspice", "-b", deck.name], cwd=work, capture_output=True, text=True, timeout=600)
     out = p.stdout + p.stderr
     (work / "pex_op.log").write_text(out)

@@ -16,6 +16,7 @@ import sys
 import time
 from pathlib import Path
 
+from ..sim import write_spiceinit
 from .magic import pdk_root
 
 ROOT = Path(__file__).resolve().parents[3]
@@ -41,7 +42,7 @@ def deck(netlist: Path, tstop: float, ten: float = 0.1e-6, nodes: str | None = N
 
 def run(netlist: Path, tstop: float, work: Path, ten: float = 0.1e-6, nodes: str | None = None) -> dict:
     work.mkdir(parents=True, exist_ok=True)
-    shutil.copy(pdk_root() / "sky130A/libs.tech/ngspice/spinit", work / ".spiceinit")
+    write_spiceinit(work, pdk_root() / "sky130A/libs.tech/ngspice/spinit")
     (work / "deck.spice").write_text(deck(netlist, tstop, ten, nodes))
     t0 = time.time()
     p = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=work, capture_output=True, text=True, timeout=7200)
