@@ -10,11 +10,13 @@ PY    := .venv/bin/python
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 SET ?= ci
+# post-layout benches: the R+C extraction (no R on VDD/VSS); the DC bench on the C-only one
 PEX ?= build/pex/pump.spice
+PEX_DC ?= build/pex/pump_c.spice
 RESULTS := build/results.json
 T := scripts/stage
 
-.PHONY: run test venv deps unit netlist sizing hand sim post check datasheet faults signoff clean
+.PHONY: run test venv deps unit netlist sizing hand sim post pexr check datasheet faults signoff clean
 
 run: venv
 	@$(T) netlist   $(MAKE) --no-print-directory netlist sizing hand
@@ -59,7 +61,11 @@ sim: venv
 
 # the same pump benches on the extracted netlist
 post: venv
-	$(PY) -m pumpclk sim --set $(SET) --netlist $(PEX) --label post_layout
+	$(PY) -m pumpclk sim --set $(SET) --netlist $(PEX) --dc-netlist $(PEX_DC) --label post_layout
+
+# how much the wiring R changes the start-up figures (R+C against C-only extraction, tt)
+pexr: venv
+	$(PY) -m pumpclk pexr --rc build/pex/pump.spice --c build/pex/pump_c.spice
 
 # the spec check: every row, schematic and post-layout side by side; non-zero on any FAIL
 check: venv

@@ -54,15 +54,28 @@ class Netlists:
     # node names inside the pump for VSQ/VTRI (schematic: xdut.vsq)
     vsq: str = "xdut.vsq"
     vtri: str = "xdut.vtri"
+    # an extraction of the layout (the sizing equation's layout terms apply)
+    extracted: bool = False
+    # netlist of the DC (disabled-current) bench; default: `pump`. For the R+C extraction this is
+    # the C-only one: identical at DC (capacitors open, wiring R carrying nA), whereas the sub-0.01
+    # ohm segments of the R network left ngspice's fA-accurate operating point unconverged
+    dc: Path | None = None
 
     def __post_init__(self):
         self.pump = Path(self.pump).resolve()
         self.wfg = Path(self.wfg).resolve() if self.wfg else None
+        self.dc = Path(self.dc).resolve() if self.dc else self.pump
+
+
+TMAX = 2.5e-9
 
 
 def _tran_ctl(f: float, tstop: float) -> dict:
-    # fixed step controls: the largest step is a fixed fraction of the clock period
-    return {"tstep": 1e-9, "tstop": tstop, "tmax": min(1e-9, 1 / f / 400)}
+    """Fixed step controls: the largest step is 2.5 ns, 1/200 of the 2 MHz period (also in the
+    parts of a 200 kHz bench that run at 2 MHz), whatever the bench's own clock. Against 1 ns
+    it moved the post-layout start-up figures by < 0.2 % (frequency) and < 0.3 mV (ripple) and
+    took 1.5-1.8x less time."""
+    return {"tstep": 1e-9, "tstop": tstop, "tmax": min(TMAX, 1 / f / 200)}
 
 
 # ---------------------------------------------------------------- oscillator
@@ -166,7 +179,8 @@ def pump_benches(form: str) -> list[PumpBench]:
     """The pump benches. form 'ci' is the short form, 'signoff' adds the long ones."""
     nom = [(0, ITUNE_NOM)]
     b = [
-        PumpBench("start", 14e-6, [(T_EN, 1)], [(0, ILOAD)], nom, F_NOM),
+        # 17 us: at ss/125 C/1.62 V after extraction VOUT settles ~12 us; the steady window is the last 3 us
+        PumpBench("start", 17e-6, [(T_EN, 1)], [(0, ILOAD)], nom, F_NOM),
         # 200 kHz: start at the 2 MHz setting, then tune down and scale the load; steady state
         PumpBench("200k", T_STEP + 31e-6, [(T_EN, 1)], [(0, ILOAD), (T_STEP, ILOAD_200K)],
                   [(0, ITUNE_NOM), (T_STEP, ITUNE_LOW)], F_LOW),
@@ -229,7 +243,12 @@ def pump_measure_factory(nl: Netlists, benches_by_name: dict):
             return sq, {"freq": sq["freq"], "mid_err": sq["mid"] - vdd / 2, "duty": sq["duty"],
                         "vout": float(vs.min()), "vout_mean": measure.tavg(t, vout, a2, tstop),
                         "ripple": float(vs.max() - vs.min()),
-                        "i_active": measure.tavg(t, itot, a2, tstop)}
+                        "i_active": measure.tavg(t, itot, a2, tstop), "vpp": sq["vpp"],
+                        # the sizing relations at the pump's own operating point: Vpp against
+                        # 2*IB3*R_eff (IB3 = IREF) and f against f(IB4 = ITUNE), with the layout
+                        # terms of the equation on an extracted netlist
+                        "vpp_ratio": sq["vpp"] / (2 * S.iref * S.r_eff),
+                        "f_ratio": sq["freq"] / S.f_for(b.itune[-1][1], layout=nl.extracted)}
 
         # each group of figures is measured on its own: one that cannot be measured is
         # reported missing (and fails its row) without hiding the others
@@ -241,7 +260,7 @@ def pump_measure_factory(nl: Netlists, benches_by_name: dict):
 
         if b.name == "start":
             def start():
-                _, st = steady(3.5e-6)
+                _, st = steady(3e-6)
                 final = st["vout_mean"]
                 up = measure.crossings(t, vout, 0.9 * final, True)
                 up = up[up > T_EN]
@@ -317,7 +336,7 @@ def dnw_geometry() -> dict:
 
 def pump_off_job(nl: Netlists, cond: Cond) -> Job:
     g = dnw_geometry()
-    return Job("pump_off", cond, {"netlist": str(nl.pump), "cell": "pump", "iref": S.iref,
+    return Job("pump_off", cond, {"netlist": str(nl.dc), "cell": "pump", "iref": S.iref,
                                   "itune": ITUNE_NOM, "dnw_area": g["dnw_area_um2"],
                                   "dnw_perim": g["dnw_perim_um"]}, name=f"off_{nl.label}")
 

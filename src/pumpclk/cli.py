@@ -127,7 +127,8 @@ def cmd_sim(a) -> int:
     from . import flow
     from .benches import Netlists
     if a.netlist:
-        nl = Netlists(Path(a.netlist), None, label=a.label, vsq=a.vsq, vtri=a.vtri)
+        nl = Netlists(Path(a.netlist), None, label=a.label, vsq=a.vsq, vtri=a.vtri, extracted=True,
+                      dc=Path(a.dc_netlist) if a.dc_netlist else None)
     else:
         nl = flow.write_netlists(wfg_params={"sym_ratio": a.sym_ratio} if a.sym_ratio else None)
         nl.label = a.label
@@ -166,6 +167,11 @@ def cmd_faults(a) -> int:
     return faults.main()
 
 
+def cmd_pexr(a) -> int:
+    from . import pexr
+    return pexr.main(Path(a.rc), Path(a.c), Path(a.results))
+
+
 def cmd_hand(a) -> int:
     from . import hand
     print(f"hand analysis: {hand.write()}")
@@ -199,6 +205,8 @@ def main(argv=None) -> int:
     p.add_argument("--set", default="ci", help="condition set of specs/pump.yaml (ci, signoff)")
     p.add_argument("--label", default="schematic", help="results label (schematic, post_layout, fault_...)")
     p.add_argument("--netlist", default=None, help="pump netlist to simulate instead of the schematic")
+    p.add_argument("--dc-netlist", default=None,
+                   help="netlist of the disabled-current (DC) bench, e.g. the C-only extraction (default: --netlist)")
     p.add_argument("--vsq", default="xdut.vsq", help="ngspice name of VSQ inside the pump netlist")
     p.add_argument("--vtri", default="xdut.vtri", help="ngspice name of VTRI inside the pump netlist")
     p.add_argument("--sym-ratio", type=int, default=None)
@@ -215,6 +223,11 @@ def main(argv=None) -> int:
     p.set_defaults(func=cmd_datasheet)
     p = sub.add_parser("faults", help="plant each fault on a copy and require its check to catch it")
     p.set_defaults(func=cmd_faults)
+    p = sub.add_parser("pexr", help="start-up bench on the R+C and the C-only extraction: is wiring R negligible?")
+    p.add_argument("--rc", default=str(BUILD / "pex" / "pump.spice"))
+    p.add_argument("--c", default=str(BUILD / "pex" / "pump_c.spice"))
+    p.add_argument("--results", default=str(BUILD / "results.json"))
+    p.set_defaults(func=cmd_pexr)
     p = sub.add_parser("hand", help="write reports/hand-analysis.md")
     p.set_defaults(func=cmd_hand)
     a = ap.parse_args(argv)

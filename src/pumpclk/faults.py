@@ -104,10 +104,12 @@ def _post_spec(gds: Path, d: Path) -> int:
     from .layout.pex import pex
     pnet = d / "pex" / "pump.spice"
     rc = pex(gds, "pump", pnet, d / "pex")
+    cnet = pnet.with_name("pump_c.spice")  # C-only, for the DC bench (benches.Netlists.dc)
     if rc != 0 or not pnet.exists():
         print("post_spec: extraction failed")
         return 1
-    nl = benches.Netlists(pnet, label="fault_post", vsq=benches.POST_VSQ, vtri=benches.POST_VTRI)
+    nl = benches.Netlists(pnet, label="fault_post", vsq=benches.POST_VSQ, vtri=benches.POST_VTRI,
+                          extracted=True, dc=cnet)
     res = benches.pump_suite(nl, [Cond()], form="ci", only=("start",))
     results = {"fault_post": res}
     (d / "results.json").write_text(json.dumps(results, indent=1))

@@ -39,6 +39,11 @@ def write_spiceinit(d: Path, spinit: Path = SPINIT) -> None:
     (Path(d) / ".spiceinit").write_text(text.rstrip("\n") + "\n* one thread per process (pumpclk.sim)\nset num_threads=1\n")
 
 
+# messages of ngspice that mean the solution printed afterwards is not one
+NONCONVERGED = ("source stepping failed", "Transient op failed", "timestep too small",
+                "simulation(s) aborted", "iteration limit reached")
+
+
 class SimError(RuntimeError):
     pass
 
@@ -124,6 +129,10 @@ def run_one(job: Job, timeout: float = 1800) -> dict:
             res[m.group(1)] = float(m.group(2))
         except ValueError:
             res[m.group(1)] = float("nan")
+    bad = [m for m in NONCONVERGED if m in out]
+    if bad:
+        # ngspice goes on after a failed operating point and prints the last iterate: never a result
+        raise SimError(f"{job.bench} at {job.cond.label()}: no converged solution ({bad[0]}); see {d}/ngspice.log")
     if p.returncode != 0 or "RESULT done" not in out:
         tail = "\n".join(out.splitlines()[-15:])
         raise SimError(f"{job.bench} at {job.cond.label()} failed (see {d}/ngspice.log):\n{tail}")

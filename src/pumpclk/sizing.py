@@ -88,12 +88,15 @@ class Choices:
     # Comparator loop delay (STG1 + STG2 + STG3 settling): the triangle overshoots the
     # thresholds by slope*t_loop at each end. From bench wfg_osc, tt 27 C.
     t_loop: float = 8e-9
-    # Layout parasitics (back-annotated from the extraction of the laid-out pump, C-only,
-    # tt): wiring capacitance on VTRI (adds to CL) and the extra loop delay from the wiring on
-    # VSQ and the comparator outputs o1/X. Used for the nominal ITUNE (f_for(..., layout=True));
-    # the schematic benches are held against the equation without them.
+    # Layout parasitics, back-annotated from the extracted pump (R+C, tt 27 C 1.8 V, bench
+    # pump_start at ITUNE = 2.478 uA: 1.851 MHz against 2.000 MHz of the equation without them;
+    # pump_200k at 0.2127 uA: 199.0 kHz against 200.0 kHz). Solving both for the two terms gives
+    # c_wire = -6 fF (nil: the 37 fF of wiring extracted on VTRI is inside cl_par's estimate)
+    # and t_wire = 10.4 ns per threshold crossing (wiring on VSQ and on the comparator outputs
+    # o1/X, charged by uA currents). Used for the nominal ITUNE (f_for(..., layout=True)); the
+    # schematic benches are held against the equation without them.
     c_wire: float = 0.0
-    t_wire: float = 0.0
+    t_wire: float = 10e-9
     # Bias ratios inside the wfg, from IB3
     ib1_ratio: int = 8  # STG1 tail: speed of the comparator (its output o1 and X carry wiring)
     ib2_ratio: int = 8  # STG2 load
