@@ -341,7 +341,8 @@ def pump_off_job(nl: Netlists, cond: Cond) -> Job:
                                   "dnw_perim": g["dnw_perim_um"]}, name=f"off_{nl.label}")
 
 
-def pump_suite(nl: Netlists, conds: list[Cond], form: str = "ci", only: tuple | None = None) -> dict:
+def pump_suite(nl: Netlists, conds: list[Cond], form: str = "ci", only: tuple | None = None,
+               off: bool = True) -> dict:
     bl = [b for b in pump_benches(form) if only is None or b.name in only]
     by_name = {b.name: b for b in bl}
     jobs, keys = [], []
@@ -353,6 +354,8 @@ def pump_suite(nl: Netlists, conds: list[Cond], form: str = "ci", only: tuple | 
     meas = pump_measure_factory(nl, by_name)
     for (bench, key), r in zip(keys, run_many(jobs, meas, label=f"pump {nl.label}")):
         out.setdefault(bench, {})[key] = _clean(r)
+    if not off:
+        return out
     offs = run_many([pump_off_job(nl, c) for c in conds], None, label=f"pump_off {nl.label}")
     for c, r in zip(conds, offs):
         out.setdefault("pump_off", {})[c.label()] = _clean(r)

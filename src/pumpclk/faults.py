@@ -13,11 +13,12 @@ import json
 import os
 import sys
 import time
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import benches, flow, spec
-from .sim import BUILD, Cond
+from .sim import BUILD, Cond, workers
 
 WORK = BUILD / "faults"
 
@@ -103,17 +104,27 @@ def _post_spec(gds: Path, d: Path) -> int:
     """Extract the faulty layout, run the start-up bench at tt on it, hold vout/ripple."""
     from .layout.pex import pex
     pnet = d / "pex" / "pump.spice"
-    rc = pex(gds, "pump", pnet, d / "pex")
-    cnet = pnet.with_name("pump_c.spice")  # C-only, for the DC bench (benches.Netlists.dc)
-    if rc != 0 or not pnet.exists():
-        print("post_spec: extraction failed")
+    rc = pex(gds, "pump", pnet, d / "pex", kinds=("c",))
+    # The C-only extraction: an open flying capacitor halves the pump's charge per cycle, a gross
+    # failure that needs no wiring R to be seen (and C-only runs ~3x faster). pex's own
+    # operating-point check fails on this fault (the opened top plate is a node with capacitors
+    # only: singular matrix); that is not the spec check. The netlists are written before that
+    # check; a copy with a 1 Tohm shunt from every node (.option rshunt: ~2 pA per node) gives
+    # the floating plate a DC path so that the start-up bench can run and be judged.
+    cnet = pnet.with_name("pump_c.spice")
+    if not cnet.exists():
+        print(f"post_spec: extraction wrote no netlist (pex rc {rc})")
         return 1
-    nl = benches.Netlists(pnet, label="fault_post", vsq=benches.POST_VSQ, vtri=benches.POST_VTRI,
-                          extracted=True, dc=cnet)
-    res = benches.pump_suite(nl, [Cond()], form="ci", only=("start",))
-    results = {"fault_post": res}
+    shunted = pnet.with_name("pump_c_rshunt.spice")
+    shunted.write_text("* the C-only extraction with a DC path from every node (planted-fault bench only)\n"
+                       ".option rshunt=1e12\n" + cnet.read_text())
+    label = f"fault_post_{d.name}"  # own simulation folders per layout (they run side by side)
+    nl = benches.Netlists(shunted, label=label, vsq=benches.POST_VSQ, vtri=benches.POST_VTRI,
+                          extracted=True)
+    res = benches.pump_suite(nl, [Cond()], form="ci", only=("start",), off=False)
+    results = {label: res}
     (d / "results.json").write_text(json.dumps(results, indent=1))
-    failed, detail = spec_verdict(results, "fault_post", ("vout", "ripple", "i_active"))
+    failed, detail = spec_verdict(results, label, ("vout", "ripple", "i_active"))
     print(f"post_spec: {detail}")
     return 1 if failed else 0
 
@@ -127,6 +138,15 @@ LAYOUT_FAULTS = {
     "open_bias": ("layout: the wfg's IB3 mirror gate line cut", ("lvs",)),
     "no_dnw": ("layout: the deep n-well under MN1/MN2 removed", ("lvs",)),
 }
+
+
+def _layout_fault_safe(fault: str | None, checks: tuple, netlist: Path) -> dict:
+    try:
+        return layout_fault(fault, checks, netlist)
+    except Exception as e:  # noqa: BLE001 - a fault that cannot be planted is not caught
+        if fault is None:  # the unfaulted layout that cannot be built fails every check
+            return {c: (True, f"could not build/check: {str(e).splitlines()[0]}") for c in checks}
+        return {c: (False, f"could not plant/check: {str(e).splitlines()[0]}") for c in checks}
 
 
 def main() -> int:
@@ -147,22 +167,21 @@ def main() -> int:
         have_layout = False
         print(f"faults: no layout flow ({e})", file=sys.stderr)
     if have_layout:
-        # the unfaulted design must pass the same checks (else "caught" means nothing)
-        print("faults: unfaulted layout ...", file=sys.stderr)
-        try:
-            base = layout_fault(None, ("lvs", "drc_magic", "drc_klayout"), nlp)
-        except Exception as e:  # noqa: BLE001
-            base = {c: (True, f"could not build/check: {e}") for c in ("lvs", "drc_magic", "drc_klayout")}
-        for check, (failed, det) in base.items():
-            rows.append(("none", "unfaulted layout", check, "PASS", "FAIL" if failed else "PASS", not failed, det))
-        for fault, (how, checks) in LAYOUT_FAULTS.items():
-            print(f"faults: {fault} ...", file=sys.stderr)
-            try:
-                res = layout_fault(fault, checks, nlp)
-            except Exception as e:  # noqa: BLE001 - a fault that cannot be planted is not caught
-                res = {c: (False, f"could not plant/check: {e}") for c in checks}
-            for check, (failed, det) in res.items():
-                rows.append((fault, how, check, "FAIL", "FAIL" if failed else "PASS", failed, det))
+        # the unfaulted design must pass the same checks (else "caught" means nothing). Each
+        # layout (unfaulted, then one per fault) is built and checked in a process of its own,
+        # one per CPU: the checks' output is captured per process.
+        base_checks = ("lvs", "drc_magic", "drc_klayout", "post_spec")
+        todo = [(None, "unfaulted layout", base_checks)] + [(f, how, c) for f, (how, c) in LAYOUT_FAULTS.items()]
+        with ProcessPoolExecutor(max(1, min(workers(), len(todo)))) as ex:
+            futs = [ex.submit(_layout_fault_safe, f, c, nlp) for f, _, c in todo]
+            for (fault, how, checks), fut in zip(todo, futs):
+                res = fut.result()
+                print(f"faults: {fault or 'unfaulted layout'} done ({time.time() - t0:.0f} s)", file=sys.stderr)
+                for check, (failed, det) in res.items():
+                    if fault is None:
+                        rows.append(("none", how, check, "PASS", "FAIL" if failed else "PASS", not failed, det))
+                    else:
+                        rows.append((fault, how, check, "FAIL", "FAIL" if failed else "PASS", failed, det))
     print("\n| fault | planted | check | expected | actual | verdict | detail |\n|---|---|---|---|---|---|---|")
     for name, how, check, exp, act, ok, det in rows:
         verdict = ("CAUGHT" if ok else "ESCAPED") if name != "none" else ("PASS" if ok else "FAIL")

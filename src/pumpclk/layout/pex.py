@@ -283,8 +283,9 @@ def variants(out: Path) -> dict:
     }
 
 
-def pex(gds: Path, top: str, out: Path, work: Path) -> int:
-    """Flat extraction of `gds`: R+C at `out` (the simulation netlist), C-only and full R+C beside it."""
+def pex(gds: Path, top: str, out: Path, work: Path, kinds: tuple | None = None) -> int:
+    """Flat extraction of `gds`: R+C at `out` (the simulation netlist), C-only and full R+C beside it
+    (`kinds`: a subset of rc, c, rcfull; default all)."""
     t0 = time.time()
     work.mkdir(parents=True, exist_ok=True)
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -330,8 +331,9 @@ def pex(gds: Path, top: str, out: Path, work: Path) -> int:
                 f"ngspice op tt, VDD 1.8 V, EN high, IREF 1 uA, ITUNE 4 uA: {'ok' if ok else 'FAILED'} {res} "
                 f"({time.time() - t1 - t_ext:.1f} s)"), ok
 
-    with ThreadPoolExecutor(3) as ex:
-        results = list(ex.map(one, variants(out)))
+    kinds = [k for k in variants(out) if kinds is None or k in kinds]
+    with ThreadPoolExecutor(len(kinds)) as ex:
+        results = list(ex.map(one, kinds))
     for msg, _ in results:
         print(msg)
     if removed_all.get("c"):
@@ -342,9 +344,9 @@ def pex(gds: Path, top: str, out: Path, work: Path) -> int:
               + ", ".join(f"{a}-{b} {c * 1e15:.1f} fF" for (a, b), c in sorted(rm.items())))
     ok = all(r[1] for r in results)
     # every net must carry the same capacitance in the R+C netlists as in the C-only one
-    ref = variants(out)["c"][0].read_text()
+    ref = variants(out)["c"][0].read_text() if "c" in kinds else ""
     for kind, (path, what, no_r) in variants(out).items():
-        if no_r is None:
+        if no_r is None or kind not in kinds or "c" not in kinds:
             continue
         worst, at = compare_caps(ref, path.read_text())
         good = worst < 0.01

@@ -45,6 +45,13 @@ datasheet and its plots are refreshed in `reports/`. Each stage prints its wall 
 | results | `build/results.json` |
 | datasheet | `reports/datasheet.md` |
 
+## Run time
+On 2 CPUs `make test` takes about 35 minutes, most of it (~25 min) the post-layout benches on the
+R+C extraction (~4000 resistors: ~11x slower than the schematic). ngspice runs one process per
+CPU with one thread each (`set num_threads=1` in each deck's `.spiceinit`): the default 2 OpenMP
+threads per process made parallel runs on 2 CPUs over 20x slower. `make pexr` measures what the
+wiring R changes (R+C against C-only extraction, start-up bench).
+
 ## Conditions
 `make test` and `make run` use the short form (`SET=ci`): tt 27 C 1.8 V, ss 125 C 1.62 V,
 ff -40 C 1.98 V, and an 8-run fixed-seed mismatch run of the oscillator (midpoint, frequency).
@@ -54,10 +61,10 @@ the extracted layout. Seeds, corners and step controls are fixed: figures change
 machine only in run time.
 
 ## Using the block
-* Frequency: ITUNE sets IB4 1:1. ~2.86 uA gives 2 MHz, ~0.22 uA gives 200 kHz (typical; see the
+* Frequency: ITUNE sets IB4 1:1. ~2.74 uA gives 2 MHz, ~0.214 uA gives 200 kHz (typical, laid-out block; see the
   datasheet's tuning table). Untrimmed, the kit's R and C corners move the clock by -21/+32 %.
 * One bench at any point: `.venv/bin/python -m pumpclk bench --corner ss --temp 125 --vdd 1.62
-  --itune 2.86u --load 5u`; generator overrides: `python -m pumpclk netlist --param doubler.n_out=14`.
+  --itune 2.74u --load 5u`; generator overrides: `python -m pumpclk netlist --param doubler.n_out=14`.
   Bad values get a one-line error and nothing is written.
 
 ## Notes
