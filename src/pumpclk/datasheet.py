@@ -113,6 +113,13 @@ def plot_wfg(res: dict) -> list[tuple[str, str]]:
         ax.loglog(ib4 * 1e6, f / 1e6, "o", label="simulated (wfg, tt 27 C)")
         ax.loglog(x * 1e6, [S.f_for(i) / 1e6 for i in x], "-", label="sizing equation f(IB4)")
         ax.loglog(x * 1e6, [S.f_ideal(i) / 1e6 for i in x], ":", label="paper: IB4/(2 CL Vpp)")
+        # readable ticks on the log axes (matplotlib labels only the decades otherwise)
+        from matplotlib.ticker import FixedLocator, NullLocator, ScalarFormatter
+        for axis, ticks in ((ax.xaxis, [0.2, 0.3, 0.5, 1, 2, 3, 5]), (ax.yaxis, [0.1, 0.2, 0.3, 0.5, 1, 2, 3, 5])):
+            axis.set_major_locator(FixedLocator(ticks))
+            axis.set_minor_locator(NullLocator())
+            axis.set_major_formatter(ScalarFormatter())
+        ax.grid(True, which="major", alpha=0.3)
         ax.set_xlabel("IB4 = ITUNE (uA)")
         ax.set_ylabel("frequency (MHz)")
         ax.legend(fontsize=7)
@@ -139,6 +146,8 @@ def plot_wfg(res: dict) -> list[tuple[str, str]]:
             ax.axvline(x, c="r", ls="--", lw=0.8)
         ax.set_xlabel("VSQ midpoint - VDD/2 (mV)")
         ax.set_ylabel("runs")
+        from matplotlib.ticker import MaxNLocator
+        ax.yaxis.set_major_locator(MaxNLocator(integer=True))
         ax.set_title(f"Mismatch, {len(mid)} fixed-seed runs (tt_mm, 27 C, 1.8 V); limit +/-20 mV")
         out.append(("Midpoint under mismatch", _save(fig, "plot_mc_mid.png")))
     return out
@@ -182,8 +191,8 @@ def render(results: dict, plots: bool = True) -> str:
         if post:
             p = pmap[r["name"]]
             cells += [f(p.value), f(p.margin, 3)]
-            if p.status not in ("PASS", "N/A"):
-                verdict = p.status
+            if p.status not in ("PASS", "N/A") or verdict == "N/A":
+                verdict = p.status  # a row held after extraction only takes the post-layout verdict
         cells.append(verdict)
         lines.append("| " + " | ".join(cells) + " |")
     table = "\n".join(lines)
@@ -197,12 +206,21 @@ def render(results: dict, plots: bool = True) -> str:
                   f"{ms_mid['worst'] * 1e3:.2f} |\n"
                   f"| frequency (MHz) | {ms_f['n']} | {ms_f['mean'] / 1e6:.4f} | {ms_f['sigma'] / 1e6:.4f} | "
                   f"{ms_f['worst'] / 1e6:.4f} |")
-    tune = ["| ITUNE (uA) | f, sizing equation (MHz) | f, simulated wfg tt 27 C (MHz) |", "|---|---|---|"]
+    # frequency against ITUNE: the sizing equation for the schematic cell and for the laid-out
+    # block (its layout terms), the wfg cell simulated, the laid-out pump simulated (R+C)
+    pres = results.get("post_layout", {})
+    post_f = {benches.ITUNE_NOM: pres.get("pump_start", {}).get("tt/27C/1.8V", {}).get("freq"),
+              benches.ITUNE_LOW: pres.get("pump_200k", {}).get("tt/27C/1.8V", {}).get("freq")}
+    tune = ["| ITUNE (uA) | f, equation, schematic (MHz) | f, equation, laid out (MHz) | "
+            "f, wfg cell simulated (MHz) | f, laid-out pump simulated (MHz) |", "|---|---|---|---|---|"]
     for r in sorted(res.get("wfg_ib4", {}).values(), key=lambda r: r["ib4"]):
-        tune.append(f"| {r['ib4'] * 1e6:.3f} | {S.f_for(r['ib4']) / 1e6:.4f} | {r['freq'] / 1e6:.4f} |")
+        tune.append(f"| {r['ib4'] * 1e6:.3f} | {S.f_for(r['ib4']) / 1e6:.4f} | {S.f_for(r['ib4'], layout=True) / 1e6:.4f} "
+                    f"| {r['freq'] / 1e6:.4f} | - |")
     for name, it in (("range low end", benches.ITUNE_MIN), ("200 kHz setting", benches.ITUNE_LOW),
                      ("2 MHz setting", benches.ITUNE_NOM), ("range high end", benches.ITUNE_MAX)):
-        tune.append(f"| {it * 1e6:.3f} ({name}) | {S.f_for(it) / 1e6:.4f} | - |")
+        pf = post_f.get(it)
+        tune.append(f"| {it * 1e6:.3f} ({name}) | {S.f_for(it) / 1e6:.4f} | {S.f_for(it, layout=True) / 1e6:.4f} | - "
+                    f"| {f(pf / 1e6) if pf else '-'} |")
     st = res.get("wfg_osc", {}).get("tt/27C/1.8V", {})
     pst = res.get("pump_start", {}).get("tt/27C/1.8V", {})
     paper = f"""| | paper (Table I, this work) | this block (tt 27 C 1.8 V) |
@@ -260,7 +278,9 @@ Worst case over every condition of the run, with where it occurred.
 ## Tuning the frequency
 The clock follows IB4 = ITUNE. Sizing equation (`src/pumpclk/sizing.py`):
 1/f = 2*Vpp*(CL + C_par)*(1 + IB4/i_k)/IB4 + 4*t_loop, with Vpp = 2*IB3*R_eff = {S.choices.vpp} V,
-CL = {S.cl * 1e12:.2f} pF, C_par = {S.choices.cl_par * 1e12:.2f} pF, i_k = {S.choices.i_k * 1e6:g} uA, t_loop = {S.choices.t_loop * 1e9:g} ns.
+CL = {S.cl * 1e12:.2f} pF, C_par = {S.choices.cl_par * 1e12:.2f} pF, i_k = {S.choices.i_k * 1e6:g} uA, t_loop = {S.choices.t_loop * 1e9:g} ns;
+for the laid-out block t_loop grows by t_wire = {S.choices.t_wire * 1e9:g} ns (wiring on VSQ and the comparator
+outputs, back-annotated from the extraction): the ITUNE settings below are those of the laid-out block.
 Untrimmed, the kit's resistor and MIM corners move f by -21/+32 %: trim ITUNE (the next release's
 IB4 DAC does it on chip).
 
