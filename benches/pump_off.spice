@@ -19,16 +19,23 @@ XDNW 0 vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=@DNW_AREA@ perim=@DN
 * the currents are pA to nA: converge them to 1 fA, not the default 1 pA
 .option abstol=1e-15 reltol=1e-5
 .control
+* The operating point of a disabled block (nodes held by leakage only) can land on a false
+* gmin-stepping solution (46 nA instead of 3.6 nA seen at fs/125 C/1.8 V, with nodes 0.2 mV
+* beyond their rails); 5 us of transient from it relax every node to the physical state.
 op
-let i_vdd = -vdd#branch
-let i_iref = vmiref#branch
-let i_itune = vmitune#branch
+tran 10n 5u
+let n = length(vdd#branch) - 1
+let i_vdd = -vdd#branch[n]
+let i_iref = vmiref#branch[n]
+let i_itune = vmitune#branch[n]
 let i_off = i_vdd + i_iref + i_itune
+let vo = v(vout)
+let vout_off = vo[n]
 echo RESULT i_vdd $&i_vdd
 echo RESULT i_iref $&i_iref
 echo RESULT i_itune $&i_itune
 echo RESULT i_off $&i_off
-echo RESULT vout_off $&v(vout)
+echo RESULT vout_off $&vout_off
 echo RESULT done 1
 .endc
 .end

@@ -173,6 +173,7 @@ class PumpBench:
 
 F_NOM, F_LOW = S.targets.f_nom, S.targets.f_min
 T_STEP = 9e-6  # the 2 MHz start-up (soft start included) is over by then at every corner
+T_TUNE = 11e-6
 
 
 def pump_benches(form: str) -> list[PumpBench]:
@@ -184,9 +185,11 @@ def pump_benches(form: str) -> list[PumpBench]:
         # 200 kHz: start at the 2 MHz setting, then tune down and scale the load; steady state
         PumpBench("200k", T_STEP + 31e-6, [(T_EN, 1)], [(0, ILOAD), (T_STEP, ILOAD_200K)],
                   [(0, ITUNE_NOM), (T_STEP, ITUNE_LOW)], F_LOW),
-        # the ends of the ITUNE range: top end first, then the bottom end
-        PumpBench("tune", 5e-6 + 27e-6, [(T_EN, 1)], [(0, ILOAD), (5e-6, ILOAD_200K)],
-                  [(0, ITUNE_MAX), (5e-6, ITUNE_MIN)], 0.6 * F_LOW),
+        # the ends of the ITUNE range: top end first, then the bottom end; ITUNE steps down
+        # once VOUT has settled (T_TUNE > the 10 us start-up): stepping it during start-up leaves
+        # the rest of the start-up to full-swing edges at the low clock (see the datasheet)
+        PumpBench("tune", T_TUNE + 27e-6, [(T_EN, 1)], [(0, ILOAD), (T_TUNE, ILOAD_200K)],
+                  [(0, ITUNE_MAX), (T_TUNE, ITUNE_MIN)], 0.6 * F_LOW),
         # load steps 0 -> 5 uA -> 0 and 0 -> 1 uA -> 0
         PumpBench("load", 21e-6, [(T_EN, 1)], [(0, 0.0), (10e-6, ILOAD), (14e-6, 0.0), (17e-6, 1e-6),
                                                (20e-6, 0.0)], nom, F_NOM),
@@ -271,7 +274,7 @@ def pump_measure_factory(nl: Netlists, benches_by_name: dict):
         elif b.name in ("200k", "200k_cold"):
             group(lambda: steady(14e-6)[1])
         elif b.name == "tune":
-            group(lambda: {"freq_max": clock(3e-6, 5e-6)["freq"]})
+            group(lambda: {"freq_max": clock(T_TUNE - 2e-6, T_TUNE)["freq"]})
 
             def low():
                 lo = clock(tstop - 22e-6, tstop)

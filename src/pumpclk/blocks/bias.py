@@ -1,13 +1,13 @@
 """Bias: every internal current from IREF (a current into the pin).
 
-  IREF -> MSWR (EN series switch, blocks the pin when disabled) -> MREF diode, line `nref`.
+  IREF -> MSWR/MSWRP (EN transmission gate, blocks the pin when disabled) -> MREF diode, line `nref`.
   nref drives only MO1, whose drain sits on the PMOS diode MPO1 (a steady node), so the
   precision line is never kicked by a switching drain:
     MPO2  sources IB3 (= IREF x ib3_ratio) into the wfg's IB3 pin;
     MPO3  feeds the NMOS diode MND that sets line NB, the 1-unit gate line for the clock
           conditioning (comparator tail, level-shift load) and the soft-start current, whose
           drains swing rail to rail.
-  ITUNE -> MSWT -> MTREF diode, line NT; MTO -> PMOS mirror MTP1/MTP2 -> IB4 (= ITUNE) into
+  ITUNE -> MSWT/MSWTP -> MTREF diode, line NT; MTO -> PMOS mirror MTP1/MTP2 -> IB4 (= ITUNE) into
   the wfg's IB4 pin. NT also sets the soft-start ramp current in clkgen, so the ramp runs a
   fixed number of clock cycles whatever the ITUNE setting (the clock frequency follows IB4).
 EN low pulls nref, NB and NT to VSS and pb, pt to VDD: no branch conducts.
@@ -30,13 +30,16 @@ class BiasParams:
     fast_l = h.Param(dtype=float, desc="NB line unit length (um)", default=2.0)
     tune_w = h.Param(dtype=float, desc="ITUNE mirror width (um), NMOS and PMOS", default=4.0)
     tune_l = h.Param(dtype=float, desc="ITUNE mirror length (um)", default=4.0)
-    # MSWR is weak on purpose: at enable it lets the IREF pin's charge (the source sat at VDD
-    # while disabled) into the diode slowly instead of as a spike that drives pb far down
+    # MSWR/MSWRP are small (W/L = 0.42): at enable they let the IREF pin's charge (the source sat
+    # at VDD while disabled) into the diode over a few tens of ns instead of as a spike that
+    # drives pb far down; the PMOS half keeps the pin's compliance at cold, low VDD
     swr_w = h.Param(dtype=float, desc="IREF series switch width (um)", default=0.42)
-    swr_l = h.Param(dtype=float, desc="IREF series switch length (um)", default=4.0)
+    swr_l = h.Param(dtype=float, desc="IREF series switch length (um)", default=1.0)
     swt_w = h.Param(dtype=float, desc="ITUNE series switch width (um)", default=2.0)
     swt_l = h.Param(dtype=float, desc="ITUNE series switch length (um)", default=0.5)
     ib3_ratio = h.Param(dtype=int, desc="IB3 / IREF", default=1)
+    pb_cap = h.Param(dtype=float, desc="Side (W = L, um) of the PMOS gate capacitor from line pb to VDD "
+                     "(0: none)", default=5.0)
     name = h.Param(dtype=str, desc="Subckt name", default="bias")
 
 
@@ -47,12 +50,21 @@ def Bias(p: BiasParams) -> h.Module:
     nu = lambda k: nfet(k * p.nunit_w, p.nunit_l, nf=k)
     pu = lambda k: pfet(k * p.punit_w, p.punit_l, nf=k)
     b.inv("MEN", a="EN", y="ENB", wn=0.42, wp=0.84, l=0.35)
+    # the pin switches are transmission gates: an NMOS alone (gate at VDD, source on a diode
+    # at ~0.7 V, body effect) is in weak inversion at ss/fs -40 C 1.62 V and pushed the IREF
+    # pin to within 20 mV of VDD, where no real current source has headroom (IB3 fell to 1/3)
     b.add("MSWR", nfet(p.swr_w, p.swr_l), d="IREF", g="EN", s="nref", b="VSS")
+    b.add("MSWRP", pfet(p.swr_w, p.swr_l), d="IREF", g="ENB", s="nref", b="VDD")
     b.add("MREF", nu(1), d="nref", g="nref", s="VSS", b="VSS")
     b.add("MPDR", nfet(0.42, 0.5), d="nref", g="ENB", s="VSS", b="VSS")
     b.add("MO1", nu(1), d="pb", g="nref", s="VSS", b="VSS")
     b.add("MPO1", pu(1), d="pb", g="pb", s="VDD", b="VDD")
     b.add("MPUB", pfet(0.42, 0.5), d="pb", g="EN", s="VDD", b="VDD")
+    # pb decoupled to VDD (its reference): at enable the IREF pin's charge lifts nref by ~1 V
+    # in a few ns, and MO1's gate-drain capacitance coupled that onto pb, ~0.16 V above VDD
+    # (MPO3 gate-drain 2.16 V at ff/125 C/1.98 V); the capacitor divides that kick down
+    if p.pb_cap > 0:
+        b.add("CPB", pfet(p.pb_cap, p.pb_cap), d="VDD", g="pb", s="VDD", b="VDD")
     b.add("MPO2", pu(p.ib3_ratio), d="IB3", g="pb", s="VDD", b="VDD")
     # IB3/IB4 outputs pulled to VSS while disabled: when EN falls the wfg's pin switches open
     # while pb/pt rise, and MPO2/MTP2's channel charge would lift the floating outputs above VDD
@@ -66,6 +78,7 @@ def Bias(p: BiasParams) -> h.Module:
     b.add("MPDN", nfet(0.42, 0.5), d="NB", g="ENB", s="VSS", b="VSS")
     # ITUNE -> IB4
     b.add("MSWT", nfet(p.swt_w, p.swt_l), d="ITUNE", g="EN", s="NT", b="VSS")
+    b.add("MSWTP", pfet(p.swt_w, p.swt_l), d="ITUNE", g="ENB", s="NT", b="VDD")
     b.add("MTREF", nfet(p.tune_w, p.tune_l), d="NT", g="NT", s="VSS", b="VSS")
     b.add("MPDT", nfet(0.42, 0.5), d="NT", g="ENB", s="VSS", b="VSS")
     b.add("MTO", nfet(p.tune_w, p.tune_l), d="pt", g="NT", s="VSS", b="VSS")

@@ -53,6 +53,8 @@ class WfgParams:
     # capacitance on VSQ and VTRI, which the loop delay and CL would otherwise carry
     pair_w = h.Param(dtype=float, desc="Width of M1/M2 and M7/M8 (um)", default=4.0)
     pair_l = h.Param(dtype=float, desc="Length of M1/M2 and M7/M8 (um)", default=0.5)
+    pb1_cap = h.Param(dtype=float, desc="Side (W = L, um) of the PMOS gate capacitor from line pb1 to VDD "
+                      "(0: none)", default=3.0)
     name = h.Param(dtype=str, desc="Subckt name", default="wfg")
 
 
@@ -123,6 +125,10 @@ def Wfg(p: WfgParams) -> h.Module:
     b.add("MPB1", pu(1), d="pb1", g="pb1", s="VDD", b="VDD")
     b.add("MPB2", pfet(0.5, 2), d="nbd", g="pb1", s="VDD", b="VDD")  # short: see bias.MPO3
     b.add("MPUB", pfet(0.42, 0.5), d="pb1", g="EN", s="VDD", b="VDD")
+    # pb1 decoupled to VDD: at enable nb3 rises in a few ns and MCP's gate-drain capacitance
+    # lifted the still floating pb1 above VDD (MCP drain-source 2.14 V at ff/125 C/1.98 V)
+    if p.pb1_cap > 0:
+        b.add("CPB1", pfet(p.pb1_cap, p.pb1_cap), d="VDD", g="pb1", s="VDD", b="VDD")
     b.add("MNBD", fu(1), d="nbd", g="nbd", s="VSS", b="VSS")
     b.add("MPDD", nfet(0.42, 0.5), d="nbd", g="ENB", s="VSS", b="VSS")
 
