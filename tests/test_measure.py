@@ -55,3 +55,17 @@ def test_rawfile_reads_an_ngspice_run(tmp_path):
     i = np.searchsorted(t, 1e-6)
     assert abs(vb[i] - (1 - np.exp(-1))) < 0.02  # one time constant
     assert "i(v1)" in w
+
+
+def test_ripple_per_period_ignores_drift():
+    import numpy as np
+    from pumpclk import measure
+    f = 1e6
+    t = np.linspace(0, 10e-6, 20001)
+    saw = 0.02 * ((t * f) % 1.0)          # 20 mV sawtooth per period
+    drift = 0.1 * t / 10e-6               # 100 mV slow settling across the window
+    assert abs(measure.ripple(t, saw + drift, 2e-6, 10e-6, f) - 0.03) < 2e-3
+    # a single cycle with a larger excursion is the worst one
+    y = saw.copy()
+    y[(t > 5.2e-6) & (t < 5.3e-6)] += 0.05
+    assert measure.ripple(t, y, 2e-6, 10e-6, f) > 0.05

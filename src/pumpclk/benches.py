@@ -245,7 +245,7 @@ def pump_measure_factory(nl: Netlists, benches_by_name: dict):
             vs = measure.window_vals(t, vout, a2, tstop)
             return sq, {"freq": sq["freq"], "mid_err": sq["mid"] - vdd / 2, "duty": sq["duty"],
                         "vout": float(vs.min()), "vout_mean": measure.tavg(t, vout, a2, tstop),
-                        "ripple": float(vs.max() - vs.min()),
+                        "ripple": measure.ripple(t, vout, a2, tstop, sq["freq"]),
                         "i_active": measure.tavg(t, itot, a2, tstop), "vpp": sq["vpp"],
                         # the sizing relations at the pump's own operating point: Vpp against
                         # 2*IB3*R_eff (IB3 = IREF) and f against f(IB4 = ITUNE), with the layout
@@ -299,7 +299,8 @@ def pump_measure_factory(nl: Netlists, benches_by_name: dict):
                 n = int(2e-6 * F_NOM * 0.9)
                 end5 = measure.window_vals(t, vout, 14e-6 - n / F_NOM, 14e-6)
                 r["vout_5u"] = float(end5.min())
-                r["ripple_5u"] = float(end5.max() - end5.min())
+                f5 = clock(14e-6 - 2e-6, 14e-6)["freq"]
+                r["ripple_5u"] = measure.ripple(t, vout, 14e-6 - int(2e-6 * f5) / f5, 14e-6, f5)
                 tt, vv = t[(t >= 10e-6) & (t <= 14e-6)], during
                 bad = np.nonzero(np.abs(vv - np.median(end5)) > max(0.01, r["ripple_5u"]))[0]
                 r["t_recover"] = float(tt[bad[-1]] - 10e-6) if len(bad) else 0.0

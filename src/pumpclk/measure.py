@@ -130,3 +130,19 @@ def window_vals(t: np.ndarray, y: np.ndarray, a: float, b: float) -> np.ndarray:
     if not k.any():
         raise MeasureError(f"no samples in [{a:.3g}, {b:.3g}] s")
     return y[k]
+
+
+def ripple(t: np.ndarray, y: np.ndarray, a: float, b: float, f: float) -> float:
+    """Ripple: the largest peak-to-peak of `y` within one clock period (1/f), over the whole
+    periods in [a, b]. A slow settling drift across the window is not ripple; it would be
+    counted if the window were taken whole (the 200 kHz benches settle with R_out*C ~ 7 us)."""
+    if f <= 0:
+        raise MeasureError("ripple: no clock frequency")
+    n = int((b - a) * f + 1e-9)
+    if n < 1:
+        raise MeasureError(f"ripple: window [{a:.3g}, {b:.3g}] s is shorter than one period")
+    worst = 0.0
+    for k in range(n):
+        v = window_vals(t, y, b - (k + 1) / f, b - k / f)
+        worst = max(worst, float(v.max() - v.min()))
+    return worst

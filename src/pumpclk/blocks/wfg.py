@@ -81,7 +81,11 @@ def Wfg(p: WfgParams) -> h.Module:
     b.inv("MEN", a="EN", y="ENB", wn=0.42, wp=0.84, l=L_LOGIC)
 
     # IB3 input: series switch, diode, gate-line pull-down
+    # pin switches are transmission gates (as in bias): an NMOS alone is in weak inversion at
+    # fs/ss -40 C 1.62 V with its source on a ~0.75 V diode, and the IB4 pin rose to 70 mV
+    # below VDD, starving the integrator at the top of the ITUNE range
     b.add("MSW3", nfet(2, 0.5), d="IB3", g="EN", s="nb3", b="VSS")
+    b.add("MSW3P", pfet(2, 0.5), d="IB3", g="ENB", s="nb3", b="VDD")
     b.add("MREF3", nu(1), d="nb3", g="nb3", s="VSS", b="VSS")
     b.add("MPD3", nfet(0.42, 0.5), d="nb3", g="ENB", s="VSS", b="VSS")
 
@@ -152,6 +156,7 @@ def Wfg(p: WfgParams) -> h.Module:
 
     # gm-C integrator, IB4 from its pin
     b.add("MSW4", nfet(2, 0.5), d="IB4", g="EN", s="nb4", b="VSS")
+    b.add("MSW4P", pfet(2, 0.5), d="IB4", g="ENB", s="nb4", b="VDD")
     b.add("MREF4", nfet(4, 4), d="nb4", g="nb4", s="VSS", b="VSS")
     b.add("MPD4", nfet(0.42, 0.5), d="nb4", g="ENB", s="VSS", b="VSS")
     b.add("M11", nfet(4, 4), d="t4", g="nb4", s="VSS", b="VSS")
