@@ -247,6 +247,9 @@ def pump_measure_factory(nl: Netlists, benches_by_name: dict):
                         "vout": float(vs.min()), "vout_mean": measure.tavg(t, vout, a2, tstop),
                         "ripple": measure.ripple(t, vout, a2, tstop, sq["freq"]),
                         "i_active": measure.tavg(t, itot, a2, tstop), "vpp": sq["vpp"],
+                        # headroom the external reference sources need: VDD - pin voltage
+                        "iref_headroom": vdd - measure.tavg(t, w["iref"], a2, tstop),
+                        "itune_headroom": vdd - measure.tavg(t, w["itune"], a2, tstop),
                         # the sizing relations at the pump's own operating point: Vpp against
                         # 2*IB3*R_eff (IB3 = IREF) and f against f(IB4 = ITUNE), with the layout
                         # terms of the equation on an extracted netlist
