@@ -78,12 +78,12 @@ datasheet: venv
 faults: venv
 	$(PY) -m pumpclk faults
 
-# full sign-off: PVT x mismatch on schematic and post-layout
+# full sign-off: PVT x mismatch on schematic; the PVT extremes on the extraction (specs/pump.yaml)
 signoff: venv
 	@$(T) netlist   $(MAKE) --no-print-directory netlist sizing
 	@$(T) sim       $(MAKE) --no-print-directory sim SET=signoff
 	@$(T) layout    $(MAKE) --no-print-directory layout drc lvs pex
-	@$(T) post      $(MAKE) --no-print-directory post SET=signoff
+	@$(T) post      $(MAKE) --no-print-directory post SET=signoff_post
 	@$(T) check     $(MAKE) --no-print-directory check
 	@$(T) datasheet $(MAKE) --no-print-directory datasheet
 

@@ -4,6 +4,8 @@ Condition sets (specs/pump.yaml, `conditions`):
   ci       short form: typical plus two extremes, short fixed-seed mismatch run
   signoff  full PVT (5 corners x 3 temperatures x 3 supplies), the R/C corners, longer
            fixed-seed mismatch run
+  signoff_post  the sign-off benches on the extracted netlist at the PVT extremes (see
+           specs/pump.yaml for why not the full set)
 """
 from __future__ import annotations
 
@@ -35,10 +37,16 @@ def conditions(name: str, spec: dict | None = None) -> tuple[list[Cond], list[Co
            for v in cs.get("vdds", [])]
     pvt += [Cond(c, float(t), float(v)) for c, t, v in cs.get("points", [])]
     extra: list[Cond] = []
-    mc = cs["mc"]
-    seeds = range(mc["first_seed"], mc["first_seed"] + mc["runs"])
-    mcs = [Cond(mc["corner"], float(mc["temp"]), float(mc["vdd"]), seed=s) for s in seeds]
+    mc = cs.get("mc")
+    mcs = [] if mc is None else [Cond(mc["corner"], float(mc["temp"]), float(mc["vdd"]), seed=s)
+                                 for s in range(mc["first_seed"], mc["first_seed"] + mc["runs"])]
     return pvt, extra, mcs
+
+
+def form_of(cset: str, spec: dict | None = None) -> str:
+    """Bench form of a condition set: 'signoff' (long toggling, cold 200 kHz start) or 'ci'."""
+    spec = spec or load_spec()
+    return spec["conditions"][cset].get("form", "signoff" if cset == "signoff" else "ci")
 
 
 def write_netlists(out: Path = BUILD / "netlist", wfg_params: dict | None = None) -> benches.Netlists:
@@ -53,7 +61,8 @@ def write_netlists(out: Path = BUILD / "netlist", wfg_params: dict | None = None
 def run(cset: str, nl: benches.Netlists, label: str = "schematic", results: Path = RESULTS,
         pump: bool = True, wfg: bool = True) -> dict:
     """Run the suites at condition set `cset` on netlists `nl`; merge into results[label]."""
-    pvt, extra, mcs = conditions(cset)
+    spec = load_spec()
+    pvt, extra, mcs = conditions(cset, spec)
     t0 = time.time()
     out: dict = {}
     if wfg and nl.wfg is not None:
@@ -61,7 +70,7 @@ def run(cset: str, nl: benches.Netlists, label: str = "schematic", results: Path
         print(f"wfg benches: {time.time() - t0:.0f} s")
     if pump:
         t1 = time.time()
-        out.update(benches.pump_suite(nl, pvt + extra, form=cset if cset in ("ci", "signoff") else "ci"))
+        out.update(benches.pump_suite(nl, pvt + extra, form=form_of(cset, spec)))
         print(f"pump benches: {time.time() - t1:.0f} s")
     data = json.loads(results.read_text()) if results.exists() else {}
     data[label] = out
