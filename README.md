@@ -57,7 +57,7 @@ wiring R changes (R+C against C-only extraction, start-up bench).
 ff -40 C 1.98 V, and an 8-run fixed-seed mismatch run of the oscillator (midpoint, frequency).
 `make signoff` runs the full set: ss/tt/ff/sf/fs x -40/27/125 C x 1.62/1.80/1.98 V, the kit's
 resistor/capacitor corners (hh, ll, hl, lh) and a 50-run mismatch run on the schematic (~2 h on
-6 CPUs), then the same sign-off benches on the R+C extraction at the 8 PVT extremes where the
+6 CPUs), then the same sign-off benches on the R+C extraction at 10 PVT and R/C extremes where the
 schematic rows have their worst cases (`signoff_post` in `specs/pump.yaml`: the full set on the
 extraction would take ~17 h). Seeds, corners and step controls are fixed: figures change from machine to
 machine only in run time.
