@@ -69,3 +69,19 @@ def test_ripple_per_period_ignores_drift():
     y = saw.copy()
     y[(t > 5.2e-6) & (t < 5.3e-6)] += 0.05
     assert measure.ripple(t, y, 2e-6, 10e-6, f) > 0.05
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
+def test_run_that_outlives_its_timeout_is_an_error(tmp_path, monkeypatch):
+    from pumpclk import sim
+    monkeypatch.setattr(sim, "BUILD", tmp_path)
+    # a deck that takes far longer than the limit: many tiny steps
+    monkeypatch.setattr(sim, "render", lambda job: (
+        "* slow\nv1 a 0 sin(0 1 1g)\nr1 a b 1k\nc1 b 0 1p\n"
+        ".control\ntran 1f 1m\n.endc\n.end\n"))
+    monkeypatch.setenv("PUMPCLK_TIMEOUT", "1")
+    job = sim.Job("slow", sim.Cond("tt", 27.0, 1.8))
+    with pytest.raises(sim.SimError, match="still running after 1 s"):
+        sim.run_one(job)
+    with pytest.raises(sim.SimError):  # run_many passes it on (and cancels what has not started)
+        sim.run_many([job, sim.Job("slow", sim.Cond("ss", 27.0, 1.8))])

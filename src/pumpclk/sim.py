@@ -111,7 +111,13 @@ def render(job: Job) -> str:
     return text
 
 
-def run_one(job: Job, timeout: float = 1800) -> dict:
+def timeout_s() -> float:
+    """Wall-time limit of one ngspice run (PUMPCLK_TIMEOUT, s). The R+C extraction's 110 us cold
+    start at 200 kHz takes ~30 min on an idle CPU and several times that on a loaded machine."""
+    return float(os.environ.get("PUMPCLK_TIMEOUT", 4 * 3600))
+
+
+def run_one(job: Job, timeout: float | None = None) -> dict:
     d = job.dir
     if d.exists():
         shutil.rmtree(d)
@@ -120,8 +126,12 @@ def run_one(job: Job, timeout: float = 1800) -> dict:
     (d / "deck.spice").write_text(render(job))
     t0 = time.time()
     with open(d / "ngspice.log", "w") as log:
-        p = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=d, stdout=log, stderr=subprocess.STDOUT,
-                           timeout=timeout)
+        try:
+            p = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=d, stdout=log, stderr=subprocess.STDOUT,
+                               timeout=timeout or timeout_s())
+        except subprocess.TimeoutExpired as e:
+            raise SimError(f"{job.bench} at {job.cond.label()}: ngspice still running after {e.timeout:.0f} s "
+                           f"(PUMPCLK_TIMEOUT); see {d}/ngspice.log") from None
     out = (d / "ngspice.log").read_text(errors="replace")
     res = {"_dir": str(d), "_seconds": time.time() - t0}
     for m in re.finditer(r"^RESULT\s+(\S+)\s+(\S+)", out, re.M):
@@ -167,7 +177,14 @@ def run_many(jobs: list[Job], measure=None, label: str = "") -> list:
         futs = {ex.submit(_run_measure, j, measure): i for i, j in enumerate(jobs)}
         for f in as_completed(futs):
             i = futs[f]
-            out[i] = f.result()
+            try:
+                out[i] = f.result()
+            except BaseException as e:
+                # say so at once and drop the runs not yet started (the running ones still finish)
+                print(f"  [{label or jobs[i].bench}] {jobs[i].cond.label()}: {e}; cancelling the "
+                      f"{sum(not g.done() for g in futs)} runs not finished", file=sys.stderr, flush=True)
+                ex.shutdown(wait=False, cancel_futures=True)
+                raise
             done += 1
             el = time.time() - t0
             left = el / done * (n - done)
