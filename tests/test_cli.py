@@ -15,6 +15,7 @@ from pumpclk import cli
     (["netlist", "--param", "doubler.nosuch=3"], "has no parameter"),
     (["netlist", "--param", "foo.x=1"], "unknown block"),
     (["sim", "--set", "nosuch"], "unknown condition set"),
+    (["sim", "--only", "start,nosuch"], "unknown bench 'nosuch'"),
 ])
 def test_bad_input(argv, msg, capsys, tmp_path):
     if argv[0] == "netlist":

@@ -126,13 +126,21 @@ def cmd_sizing(a) -> int:
 def cmd_sim(a) -> int:
     from . import flow
     from .benches import Netlists
+    only = None
+    if a.only:
+        from .benches import pump_benches
+        known = {b.name for b in pump_benches("signoff")}
+        only = tuple(x.strip() for x in a.only.split(","))
+        bad = [x for x in only if x not in known]
+        if bad:
+            raise ValueError(f"unknown bench {bad[0]!r} in --only; one of {', '.join(sorted(known))}")
     if a.netlist:
         nl = Netlists(Path(a.netlist), None, label=a.label, vsq=a.vsq, vtri=a.vtri, extracted=True,
                       dc=Path(a.dc_netlist) if a.dc_netlist else None)
     else:
         nl = flow.write_netlists(wfg_params={"sym_ratio": a.sym_ratio} if a.sym_ratio else None)
         nl.label = a.label
-    flow.run(a.set, nl, label=a.label, results=Path(a.results), wfg=not a.netlist)
+    flow.run(a.set, nl, label=a.label, results=Path(a.results), wfg=not a.netlist and only is None, only=only)
     return 0
 
 
@@ -210,6 +218,8 @@ def main(argv=None) -> int:
     p.add_argument("--vsq", default="xdut.vsq", help="ngspice name of VSQ inside the pump netlist")
     p.add_argument("--vtri", default="xdut.vtri", help="ngspice name of VTRI inside the pump netlist")
     p.add_argument("--sym-ratio", type=int, default=None)
+    p.add_argument("--only", default=None,
+                   help="comma-separated pump benches to run (start,200k,tune,load,toggle,200k_cold); default all")
     p.add_argument("--results", default=str(BUILD / "results.json"))
     p.set_defaults(func=cmd_sim)
     p = sub.add_parser("check", help="hold results against specs/pump.yaml; print the table")

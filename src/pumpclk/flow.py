@@ -59,7 +59,7 @@ def write_netlists(out: Path = BUILD / "netlist", wfg_params: dict | None = None
 
 
 def run(cset: str, nl: benches.Netlists, label: str = "schematic", results: Path = RESULTS,
-        pump: bool = True, wfg: bool = True) -> dict:
+        pump: bool = True, wfg: bool = True, only: tuple | None = None) -> dict:
     """Run the suites at condition set `cset` on netlists `nl`; merge into results[label]."""
     spec = load_spec()
     pvt, extra, mcs = conditions(cset, spec)
@@ -70,7 +70,7 @@ def run(cset: str, nl: benches.Netlists, label: str = "schematic", results: Path
         print(f"wfg benches: {time.time() - t0:.0f} s")
     if pump:
         t1 = time.time()
-        out.update(benches.pump_suite(nl, pvt + extra, form=form_of(cset, spec)))
+        out.update(benches.pump_suite(nl, pvt + extra, form=form_of(cset, spec), only=only))
         print(f"pump benches: {time.time() - t1:.0f} s")
     data = json.loads(results.read_text()) if results.exists() else {}
     data[label] = out
