@@ -59,7 +59,7 @@ ff -40 C 1.98 V, and an 8-run fixed-seed mismatch run of the oscillator (midpoin
 resistor/capacitor corners (hh, ll, hl, lh) and a 50-run mismatch run on the schematic (~2 h on
 6 CPUs), then the same sign-off benches on the R+C extraction at 10 PVT and R/C extremes where the
 schematic rows have their worst cases (`signoff_post` in `specs/pump.yaml`: the full set on the
-extraction would take ~17 h). Seeds, corners and step controls are fixed: figures change from machine to
+extraction would take ~17 h); the last record is `reports/signoff.md`. Seeds, corners and step controls are fixed: figures change from machine to
 machine only in run time.
 
 ## Using the block
