@@ -44,9 +44,10 @@ def conditions(name: str, spec: dict | None = None) -> tuple[list[Cond], list[Co
 
 
 def form_of(cset: str, spec: dict | None = None) -> str:
-    """Bench form of a condition set: 'signoff' (long toggling, cold 200 kHz start) or 'ci'."""
+    """Bench form of a condition set (its `form`, default 'ci'): 'signoff' adds long toggling and the
+    cold 200 kHz start."""
     spec = spec or load_spec()
-    return spec["conditions"][cset].get("form", "signoff" if cset == "signoff" else "ci")
+    return spec["conditions"][cset].get("form", "ci")
 
 
 def write_netlists(out: Path = BUILD / "netlist", wfg_params: dict | None = None) -> benches.Netlists:
