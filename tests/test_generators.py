@@ -46,7 +46,7 @@ def test_symmetry_mirror_is_two_to_one_and_the_fault_is_one_to_one():
     ({"sym_ratio": 3}, "sym_ratio must be 2"),
     ({"pair_l": 6.0}, "comparator pairs"),
     ({"ib1_ratio": 40}, "ib1_ratio"),
-    ({"cl_side": 45.0}, "outside the kit range"),
+    ({"cl_l": 120.0}, "outside the kit range"),
     ({"r_seg_l": 0.1}, "below the kit minimum"),
 ])
 def test_impossible_wfg_is_refused(kw, msg):

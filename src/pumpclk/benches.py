@@ -172,7 +172,12 @@ class PumpBench:
 
 
 F_NOM, F_LOW = S.targets.f_nom, S.targets.f_min
-T_STEP = 9e-6  # the 2 MHz start-up (soft start included) is over by then at every corner
+# the 2 MHz start-up (soft start included) is over by then at every corner: t90 is up to ~9.6 us
+# after extraction (ss/-40 C/1.62 V, enable at 1 us), and VOUT needs a few clock periods more to
+# settle; at 9 us the ss/-40 C runs were still at 2.8 V and finished their start-up at 200 kHz, so
+# the 200 kHz window saw the tail of the start-up as ripple (47.7 mV per period against 32.5 mV
+# settled, schematic, ss/-40 C/1.8 V)
+T_STEP = 14e-6
 T_TUNE = 11e-6
 
 
@@ -247,6 +252,9 @@ def pump_measure_factory(nl: Netlists, benches_by_name: dict):
                         "vout": float(vs.min()), "vout_mean": measure.tavg(t, vout, a2, tstop),
                         "ripple": measure.ripple(t, vout, a2, tstop, sq["freq"]),
                         "i_active": measure.tavg(t, itot, a2, tstop), "vpp": sq["vpp"],
+                        # settling left in the window: mean VOUT of its last period minus its first
+                        "vout_drift": measure.tavg(t, vout, tstop - 1 / sq["freq"], tstop)
+                        - measure.tavg(t, vout, a2, a2 + 1 / sq["freq"]),
                         # headroom the external reference sources need: VDD - pin voltage
                         "iref_headroom": vdd - measure.tavg(t, w["iref"], a2, tstop),
                         "itune_headroom": vdd - measure.tavg(t, w["itune"], a2, tstop),

@@ -292,10 +292,12 @@ Worst case over every condition of the run, with where it occurred.
 The clock follows IB4 = ITUNE. Sizing equation (`src/pumpclk/sizing.py`):
 1/f = 2*Vpp*(CL + C_par)*(1 + IB4/i_k)/IB4 + 4*t_loop, with Vpp = 2*IB3*R_eff = {S.choices.vpp} V,
 CL = {S.cl * 1e12:.2f} pF, C_par = {S.choices.cl_par * 1e12:.2f} pF, i_k = {S.choices.i_k * 1e6:g} uA, t_loop = {S.choices.t_loop * 1e9:g} ns;
-for the laid-out block t_loop grows by t_wire = {S.choices.t_wire * 1e9:g} ns (wiring on VSQ and the comparator
-outputs, back-annotated from the extraction): the ITUNE settings below are those of the laid-out block.
-Untrimmed, the kit's resistor and MIM corners move f by -21/+32 %: trim ITUNE (the next release's
-IB4 DAC does it on chip).
+for the laid-out block t_loop grows by t_wire = {S.choices.t_wire * 1e9:g} ns and C by c_wire = {S.choices.c_wire * 1e15:g} fF
+(wiring on VSQ, VTRI and the comparator outputs, back-annotated from the extraction): the ITUNE
+settings below are those of the laid-out block. CL is a pfet_01v8 in accumulation, so the kit's MIM
+corner does not move f; its resistor corner (Vpp = 2*IB3*R_eff) moves it by about -12/+17 %, and
+temperature by about -10 % at 125 C: trim ITUNE for an exact frequency (the next release's IB4 DAC
+does it on chip).
 
 {chr(10).join(tune)}
 

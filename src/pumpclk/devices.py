@@ -100,6 +100,21 @@ def res(l: float, w: float = 0.35):
     return cls(prim.Sky130PrecResParams(l=l))
 
 
+# pfet_01v8 as an accumulation-mode capacitor (gate on the signal, source, drain and n-well on
+# VSS; gate 0.6-1.1 V above the well: accumulation). Capacitance per um2 of gate, overlap and
+# fringe included, for W = 10 um fingers and L ~ 10 um: ngspice AC of the combined models,
+# tt 27 C, averaged over gate 0.65-1.05 V (the triangle's range); 7.54-8.07 fF/um2 across
+# it, ss/ff within 0.3 %, -3 % at 125 C, and not moved by the kit's R/C (hh/ll) corners, which
+# move a MIM capacitor by +/-11 % (tests/test_devices.py measures it again).
+PMOS_CACC = 7.85e-15  # F/um2
+PMOS_CACC_W = 10.0     # um, finger width the figure was taken at
+
+
+def pmos_cap(w: float, l: float) -> float:
+    """Capacitance (F) of a pfet_01v8 of total width w, length l (um) in accumulation."""
+    return PMOS_CACC * w * l
+
+
 def mim_square_for(c: float) -> float:
     """Side (um) of a square cap_mim_m3_1 plate with capacitance c (F)."""
     return math.sqrt(c / MIM_CA) - MIM_DW

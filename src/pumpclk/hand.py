@@ -12,7 +12,7 @@ import subprocess
 import tempfile
 from pathlib import Path
 
-from . import sizing
+from . import devices, sizing
 from .sim import LIB, PDK_ROOT, write_spiceinit
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -95,7 +95,7 @@ def render() -> str:
     ctot_200 = t.iload / (2 * t.f_min * t.ripple)
     area_200 = (2 * cfly_200 + max(0.0, ctot_200 - cfly_200)) / 2e-15 / 1e6
     # --- area ---
-    plates = 2 * s.n_fly + s.n_out + 1
+    plates = 2 * s.n_fly + s.n_out
     plate_area = plates * (c.mim_unit + 0.84) ** 2 / 1e6
     # --- start-up stress ---
     tau_hc = 1 / math.log((s.cout + s.cfly) / s.cout)  # half cycles per e-fold of VOUT's deficit
@@ -152,7 +152,7 @@ p-well on VDD inside deep n-well, MP1/MP2 in an n-well on VOUT) pumps VOUT to ~2
 | R_eff | Vpp/(2 IB3) = R + R_div/2 | {u(s.r_eff, 'kohm')} |
 | R (res_high_po_0p35, {s.r_segments} x {s.r_seg_l} um) | v_int/IB3, v_int = IB3*R across the integrator | {u(s.r, 'kohm')} |
 | R_div (each leg, res_high_po_0p69) | 2*(R_eff - R) | {u(s.rdiv, 'kohm')} |
-| CL (one {c.cl_side} um MIM plate) | 2 fF/um2 * (w+0.15)(l+0.15) | {u(s.cl, 'pF')} |
+| CL (pfet_01v8 in accumulation, W = {s.cl_w:g} um, L = {s.cl_l:g} um) | C_acc*W*L, C_acc = {devices.PMOS_CACC * 1e15:.2f} fF/um2 | {u(s.cl, 'pF')} |
 | slope | k*IB4/(CL + C_par), k = switched fraction of the gm-C pair | C_par = {u(c.cl_par, 'pF')} |
 | f | 1/(2*Vpp*(CL+C_par)*(1+IB4/i_k)/IB4 + 4*t_loop) | i_k = {u(c.i_k, 'uA')}, t_loop = {c.t_loop * 1e9:.0f} ns |
 | IB4 = ITUNE for 2 MHz | inverse of the above | {u(s.ib4_2mhz, 'uA')} |
@@ -169,6 +169,12 @@ Frequency spread untrimmed: f ~ 1/(R*C) (Vpp ~ R, slope ~ 1/C). The kit's corner
 res_high_po x{cf['r']['high']:.3f}/x{cf['r']['low']:.3f} and MIM x{cf['c']['high']:.3f}/x{cf['c']['low']:.3f}, so
 f moves by x{f_hh:.2f} (hh) to x{f_ll:.2f} (ll); temperature adds about -6 % at 125 C (R's TC and
 the integrator's switched fraction). From a 2.0-2.1 MHz typical: 1.5 to 2.8 MHz over PVT.
+*Added after milestone 1 (design change, not a limit change):* the post-layout sign-off found
+1.45 MHz at hh/125 C/1.62 V: the estimate above had no margin at the high-R/high-C corner when
+hot at the low supply. CL is now a pfet_01v8 in accumulation instead of a MIM plate: the gate
+oxide does not follow the kit's R/C corners, so only res_high_po's x{cf['r']['high']:.3f}/x{cf['r']['low']:.3f} is left
+(f x{1 / cf['r']['high']:.2f} (hh) to x{1 / cf['r']['low']:.2f} (ll)), and its ~-3 % at 125 C offsets a little of R's
+positive temperature coefficient. The limit in force is unchanged.
 **Revision (clock_nominal):** the limit in force is 1.5-2.8 MHz untrimmed, with the typical held
 to 2 MHz +/-5 % (clock_typical); the trim DAC of the next release centres each part.
 **Tunability:** ITUNE sets IB4 1:1; the ITUNE range of the datasheet, 0.6x the 200 kHz setting to
@@ -208,7 +214,7 @@ Cfly*dV whatever the clock, so the deliverable load scales with frequency. **Rev
 ripple_200k):** at the 200 kHz setting the rail is specified at 0.5 uA (5 uA x 200 kHz / 2 MHz).
 
 ## Area < 0.03 mm2
-{plates} MIM plates of {c.mim_unit} um ({2 * s.n_fly} flying, {s.n_out} output, 1 CL) at a pitch of ~{c.mim_unit + 0.84:.1f} um:
+{plates} MIM plates of {c.mim_unit} um ({2 * s.n_fly} flying, {s.n_out} output; CL is a MOS capacitor under them) at a pitch of ~{c.mim_unit + 0.84:.1f} um:
 {plate_area:.4f} mm2. The circuits (~160 devices) sit under the plates (MIM is met3/capm/met4;
 the circuits route in li/met1/met2), so the block is the MIM array plus its edge: under 0.03 mm2,
 but with little to spare; the soft-start capacitor is an nfet gate capacitor for that reason.

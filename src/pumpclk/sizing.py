@@ -75,9 +75,17 @@ class Choices:
     # fully (> ~3 n Ut at 125 C); the rest of IB3*R_eff drops on the divider.
     v_int: float = 0.13
     # Integrator capacitor: large against the ~0.2 pF of parasitics on VTRI, small enough
-    # that IB4 at 2 MHz stays a few uA; one plate of the same size as the doubler's units so
-    # that it takes one slot of the MIM array (area).
-    cl_side: float = 28.0
+    # that IB4 at 2 MHz stays a few uA. Made of pfet_01v8 in accumulation (gate VTRI, well
+    # VSS), not MIM: f ~ 1/(R*C) and the kit's R/C corners move res_high_po by +/-14 % and the
+    # MIM by +/-11 % together (hh/ll), which took the untrimmed clock to -28 % (1.45 MHz after
+    # extraction at hh/125 C/1.62 V against the 1.5 MHz floor). The gate oxide does not follow
+    # the R/C corners, varies < 0.3 % over the MOS corners, and falls ~3 % at 125 C, which
+    # offsets a little of res_high_po's positive temperature coefficient (Vpp +7 % at 125 C).
+    # It also frees one MIM slot of the array for the output capacitor. Fingers W = 10 um
+    # (the width PMOS_CACC was taken at); L from the capacitance.
+    cl_target: float = 1.6e-12
+    cl_w: float = 10.0
+    cl_nf: int = 2
     # Parasitic capacitance on VTRI: gates of STG1's M2 and the clock comparator's MC2
     # (2 x 10 um2 x 8.5 fF/um2), drains of M8/M10, wiring.
     cl_par: float = 0.16e-12
@@ -88,15 +96,16 @@ class Choices:
     # Comparator loop delay (STG1 + STG2 + STG3 settling): the triangle overshoots the
     # thresholds by slope*t_loop at each end. From bench wfg_osc, tt 27 C.
     t_loop: float = 8e-9
-    # Layout parasitics, back-annotated from the extracted pump (R+C, tt 27 C 1.8 V, bench
-    # pump_start at ITUNE = 2.478 uA: 1.851 MHz against 2.000 MHz of the equation without them;
-    # pump_200k at 0.2127 uA: 199.0 kHz against 200.0 kHz). Solving both for the two terms gives
-    # c_wire = -6 fF (nil: the 37 fF of wiring extracted on VTRI is inside cl_par's estimate)
-    # and t_wire = 10.4 ns per threshold crossing (wiring on VSQ and on the comparator outputs
-    # o1/X, charged by uA currents). Used for the nominal ITUNE (f_for(..., layout=True)); the
-    # schematic benches are held against the equation without them.
-    c_wire: float = 0.0
-    t_wire: float = 10e-9
+    # Layout parasitics, back-annotated from the extracted pump (R+C, tt 27 C 1.8 V) with CL as
+    # a MOS capacitor: bench pump_start at ITUNE = 2.766 uA gave 1.924 MHz and pump_200k at
+    # 0.2165 uA gave 194.0 kHz, against 2.000 MHz and 200.0 kHz of the equation without them.
+    # Solving both for the two terms: c_wire = 53 fF on VTRI (its wiring, and the MOS CL's
+    # excess over the C_acc*W*L estimate, which the schematic benches share) and t_wire = 11.7 ns
+    # per threshold crossing (wiring on VSQ and on the comparator outputs o1/X, charged by uA
+    # currents). Used for the nominal ITUNE (f_for(..., layout=True)); the schematic benches are
+    # held against the equation without them.
+    c_wire: float = 53e-15
+    t_wire: float = 11.7e-9
     # Bias ratios inside the wfg, from IB3
     ib1_ratio: int = 8  # STG1 tail: speed of the comparator (its output o1 and X carry wiring)
     ib2_ratio: int = 8  # STG2 load
@@ -105,6 +114,9 @@ class Choices:
     vdrop_rout: float = 0.10
     ripple_design: float = 0.035
     mim_unit: float = 28.0  # um, side of one MIM plate (kit max 30)
+    # Plates in the MIM array over the circuits: 4 rows x 8 columns at a ~28.8 um pitch is
+    # 0.0266 mm2 of the 0.03 mm2 budget, the rest is the array's edge and the global channel
+    mim_plates: int = 32
     iref: float = 1.0e-6
 
 
@@ -115,8 +127,8 @@ class Sizing:
 
     def __post_init__(self):
         t, c = self.targets, self.choices
-        if c.vpp <= 0 or c.ib3 <= 0 or c.cl_side <= 0:
-            raise SizingError("vpp, ib3 and cl_side must be positive")
+        if c.vpp <= 0 or c.ib3 <= 0 or c.cl_target <= 0:
+            raise SizingError("vpp, ib3 and cl_target must be positive")
         if c.vpp / 2 >= t.vdd_min / 2 - 0.55:
             raise SizingError(f"Vpp = {c.vpp} V leaves the comparator inputs below VDD/2 - Vpp/2 = "
                               f"{t.vdd_min / 2 - c.vpp / 2:.2f} V at VDD = {t.vdd_min} V; an NMOS pair "
@@ -129,9 +141,14 @@ class Sizing:
         self.r_th = self.r_eff - self.r
         self.rdiv = 2 * self.r_th  # each leg of the VDD/2 divider
         self.idiv = t.vdd / (2 * self.rdiv)
-        # CL: one square MIM plate
-        self.cl_side = c.cl_side
-        self.cl = devices.mim_cap(self.cl_side, self.cl_side)
+        # CL: pfet_01v8 in accumulation, nf fingers of cl_w, length from the capacitance
+        self.cl_w = c.cl_w * c.cl_nf
+        self.cl_nf = c.cl_nf
+        self.cl_l = round(c.cl_target / (devices.PMOS_CACC * self.cl_w), 1)
+        if not devices.MOS_LMIN <= self.cl_l <= devices.MOS_LMAX:
+            raise SizingError(f"CL = {c.cl_target:.3g} F needs L = {self.cl_l} um at W = {self.cl_w} um, outside "
+                              f"the kit's {devices.MOS_LMIN}..{devices.MOS_LMAX} um")
+        self.cl = devices.pmos_cap(self.cl_w, self.cl_l)
         # the nominal settings are for the laid-out block (layout parasitics included)
         self.ib4_2mhz = self.ib4_for(t.f_nom, layout=True)
         self.ib4_200khz = self.ib4_for(t.f_min, layout=True)
@@ -144,12 +161,17 @@ class Sizing:
         self.n_fly = math.ceil(cfly_min / unit)
         self.cfly = self.n_fly * unit
         cout_min = t.iload / (2 * t.f_nom * c.ripple_design) - self.cfly
-        self.n_out = max(1, math.ceil(cout_min / unit))
+        n_out_min = max(1, math.ceil(cout_min / unit))
+        if 2 * self.n_fly + n_out_min > c.mim_plates:
+            raise SizingError(f"{2 * self.n_fly} flying + {n_out_min} output plates of {c.mim_unit} um do not fit "
+                              f"the {c.mim_plates}-plate MIM array (area)")
+        # the plates left in the array go to the output capacitor (ripple, VOUT at slow corners)
+        self.n_out = c.mim_plates - 2 * self.n_fly
         self.cout = self.n_out * unit
         self.rout = 1 / (2 * t.f_nom * self.cfly)
         self.ripple_est = t.iload / (2 * t.f_nom * (self.cout + self.cfly))
         # MIM area (plates only, model area incl. dw)
-        self.mim_area_um2 = (2 * self.n_fly + self.n_out) * (c.mim_unit ** 2) + self.cl_side ** 2
+        self.mim_area_um2 = (2 * self.n_fly + self.n_out) * (c.mim_unit ** 2)
         # --- bias pins ---
         self.iref = c.iref
         self.itune_2mhz = self.ib4_2mhz  # IB4 follows ITUNE 1:1

@@ -10,7 +10,7 @@ Device names follow the paper where it names them:
         into VSQ (M6B steers it to VSS in the other phase). Net current into R is +IB3 (M6 on) or -IB3 (M6 off), so
         VSQ = VDD/2 +/- IB3*R_eff: symmetric about VDD/2 only if the mirror is 2:1.
   Integrator  M7 (gate VSQ) / M8 (gate VMID) NMOS pair, M9/M10 PMOS mirror, tail M11 = IB4,
-        into CL: VTRI ramps at +/- IB4/CL between the Schmitt thresholds Vmax/Vmin.
+        into CL (a pfet_01v8 in accumulation): VTRI ramps at +/- IB4/CL between the Schmitt thresholds Vmax/Vmin.
   VDD/2 is made by the res_high_po divider RD1/RD2, switched off by MDIV when EN is low
   (VMID, VSQ, VTRI then sit at VSS).
 
@@ -21,7 +21,7 @@ every branch (series switches MSW3/MSW4 also block the pin currents).
 import hdl21 as h
 
 from .. import sizing
-from ..devices import mim, nfet, pfet, res
+from ..devices import nfet, pfet, res
 from .common import Builder, ParamError, require
 
 PINS = ["VDD", "VSS", "EN", "IB3", "IB4", "VSQ", "VTRI"]
@@ -37,7 +37,9 @@ class WfgParams:
     rdiv_seg_l = h.Param(dtype=float, desc="Length of each res_high_po_0p69 segment of a VDD/2 divider leg (um)",
                          default=_S.rdiv_seg_l)
     rdiv_segments = h.Param(dtype=int, desc="Series segments per divider leg", default=_S.rdiv_segments)
-    cl_side = h.Param(dtype=float, desc="Side of the square cap_mim_m3_1 CL (um)", default=_S.cl_side)
+    cl_w = h.Param(dtype=float, desc="Total width of CL, a pfet_01v8 in accumulation (um)", default=_S.cl_w)
+    cl_l = h.Param(dtype=float, desc="Length of CL (um)", default=_S.cl_l)
+    cl_nf = h.Param(dtype=int, desc="Fingers of CL", default=_S.cl_nf)
     sym_ratio = h.Param(dtype=int, desc="M15:M14 ratio of the symmetry mirror (2 by design; 1 is the "
                         "planted fault)", default=2)
     ib1_ratio = h.Param(dtype=int, desc="IB1/IB3 (STG1 tail)", default=_S.choices.ib1_ratio)
@@ -164,7 +166,10 @@ def Wfg(p: WfgParams) -> h.Module:
     b.add("M8", nfet(p.pair_w, p.pair_l, nf=2), d="VTRI", g="VMID", s="t4", b="VSS")
     b.add("M9", pfet(2, 2), d="a4", g="a4", s="VDD", b="VDD")
     b.add("M10", pfet(2, 2), d="VTRI", g="a4", s="VDD", b="VDD")
-    b.add("CL", mim(p.cl_side, p.cl_side), p="VTRI", n="VSS")
+    # CL: pfet_01v8 with source, drain and its own n-well on VSS and the gate on VTRI, which
+    # stays 0.6-1.1 V above the well (accumulation: near the oxide capacitance, no threshold
+    # in the way). Its capacitance does not follow the kit's R/C corners (sizing.Choices).
+    b.add("CL", pfet(p.cl_w, p.cl_l, nf=p.cl_nf), d="VSS", g="VTRI", s="VSS", b="VSS")
     b.add("MPDT", nfet(0.42, 0.5), d="VTRI", g="ENB", s="VSS", b="VSS")
     return b.m
 

@@ -23,6 +23,11 @@ ROOT = Path(__file__).resolve().parents[3]
 AREA_BUDGET_UM2 = 30000
 GLOBAL_Y0 = 400        # first track of the global channel
 PORT_MIN_GAP = 200
+# Ports taken where their capacitor's top plates drop to the global channel, not beside the first
+# block that uses the net: VOUT at the output capacitor. Beside the doubler, the pin sat on the
+# switches' side of ~100 um of VOUT wiring, and each plate edge coupled a sub-ns dip of ~10 mV
+# into it (29 mV at the PMOS switches, 3.4 mV at the capacitor; post-layout, ff/125 C/1.98 V)
+PORT_AT_CAP = {"VOUT"}
 
 
 def free_x(taken: list[tuple[int, int]], want: int, lo: int, hi: int, half: int = 60) -> int:
@@ -319,6 +324,7 @@ def build(netlist: Path, top: str, out: Path, gds: Path | None = None, fault: st
             if n in global_nets:
                 gch.taps.setdefault(n, []).append(tx)
     m = Mag(top)
+    cap_drop: dict = {}
     if arr:
         opened = None
         if fault == "open_cf":
@@ -339,8 +345,10 @@ def build(netlist: Path, top: str, out: Path, gds: Path | None = None, fault: st
             px, py = arr.connect(m, kind, n, xw)
             taken.append((xw - 260, xw + 260) if kind == "top" else (xw - 110, xw + 110))
             gch.pins.append(Pin(n, px, py, via=False))
+            if kind == "top":
+                cap_drop.setdefault(n, px)
     for i, p in enumerate(ports):
-        xs = gch.taps.get(p, [xmax // 2])
+        xs = [cap_drop[p]] if p in PORT_AT_CAP and p in cap_drop else gch.taps.get(p, [xmax // 2])
         x = free_x(taken, xs[0] + 300, 0, xmax)
         taken.append((x - 100, x + 100))
         gch.pins.append(Pin(p, x, 0, via=False))

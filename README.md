@@ -63,10 +63,11 @@ extraction would take ~17 h); the last record is `reports/signoff.md`. Seeds, co
 machine only in run time.
 
 ## Using the block
-* Frequency: ITUNE sets IB4 1:1. ~2.74 uA gives 2 MHz, ~0.214 uA gives 200 kHz (typical, laid-out block; see the
-  datasheet's tuning table). Untrimmed, the kit's R and C corners move the clock by -21/+32 %.
+* Frequency: ITUNE sets IB4 1:1. ~2.91 uA gives 2 MHz, ~0.223 uA gives 200 kHz (typical, laid-out block; see the
+  datasheet's tuning table). Untrimmed, the kit's resistor corners move the clock by about -12/+17 %
+  (CL is a MOS capacitor: the MIM corner does not move it).
 * One bench at any point: `.venv/bin/python -m pumpclk bench --corner ss --temp 125 --vdd 1.62
-  --itune 2.74u --load 5u`; generator overrides: `python -m pumpclk netlist --param doubler.n_out=14`.
+  --itune 2.91u --load 5u`; generator overrides: `python -m pumpclk netlist --param doubler.n_out=14`.
   Bad values get a one-line error and nothing is written.
 
 ## Notes

@@ -30,7 +30,7 @@ do the rest). Targets: `mk/layout.mk`.
   row's top edge; a met2 stub rises to its net's met1 track in the channel above the row; nets
   used in several rows (and body and global nets) get a met2 trunk in lanes on the block's left.
   Pins are at distinct x, so stubs cannot touch: routing is correct by construction.
-* **Blocks**: `dbl`, `clk` under the flying caps; `bias`, `osc` under COUT/CL, whose bottom plate
+* **Blocks**: `dbl`, `clk` under the flying caps; `bias`, `osc` under COUT, whose bottom plate
   is VSS (a shield). The doubler has a p+ substrate guard ring on VSS around its wells, and its
   deep n-well stays 5 um from other n-wells. Matched devices are laid in one row as a 1-D common
   centroid (`MATCH` in `build.py`: M14/M15/MREF3/MCP, M16/M17, M1/M2, M7/M8, ...).

@@ -22,11 +22,11 @@ p-well on VDD inside deep n-well, MP1/MP2 in an n-well on VOUT) pumps VOUT to ~2
 | R_eff | Vpp/(2 IB3) = R + R_div/2 | 150 kohm |
 | R (res_high_po_0p35, 4 x 31.7 um) | v_int/IB3, v_int = IB3*R across the integrator | 130 kohm |
 | R_div (each leg, res_high_po_0p69) | 2*(R_eff - R) | 40 kohm |
-| CL (one 28.0 um MIM plate) | 2 fF/um2 * (w+0.15)(l+0.15) | 1.58 pF |
+| CL (pfet_01v8 in accumulation, W = 20 um, L = 10.2 um) | C_acc*W*L, C_acc = 7.85 fF/um2 | 1.6 pF |
 | slope | k*IB4/(CL + C_par), k = switched fraction of the gm-C pair | C_par = 0.16 pF |
 | f | 1/(2*Vpp*(CL+C_par)*(1+IB4/i_k)/IB4 + 4*t_loop) | i_k = 23 uA, t_loop = 8 ns |
-| IB4 = ITUNE for 2 MHz | inverse of the above | 2.74 uA |
-| IB4 = ITUNE for 200 kHz | | 0.214 uA |
+| IB4 = ITUNE for 2 MHz | inverse of the above | 2.77 uA |
+| IB4 = ITUNE for 200 kHz | | 0.216 uA |
 | paper's IB4/(2 CL Vpp) at the 2 MHz IB4 | no parasitics, no loop delay | 2.88 MHz |
 
 The input common mode of STG1 reaches VDD/2 - Vpp/2 = 0.66 V at VDD = 1.62 V; an
@@ -39,6 +39,12 @@ Frequency spread untrimmed: f ~ 1/(R*C) (Vpp ~ R, slope ~ 1/C). The kit's corner
 res_high_po x1.138/x0.852 and MIM x1.115/x0.890, so
 f moves by x0.79 (hh) to x1.32 (ll); temperature adds about -6 % at 125 C (R's TC and
 the integrator's switched fraction). From a 2.0-2.1 MHz typical: 1.5 to 2.8 MHz over PVT.
+*Added after milestone 1 (design change, not a limit change):* the post-layout sign-off found
+1.45 MHz at hh/125 C/1.62 V: the estimate above had no margin at the high-R/high-C corner when
+hot at the low supply. CL is now a pfet_01v8 in accumulation instead of a MIM plate: the gate
+oxide does not follow the kit's R/C corners, so only res_high_po's x1.138/x0.852 is left
+(f x0.88 (hh) to x1.17 (ll)), and its ~-3 % at 125 C offsets a little of R's
+positive temperature coefficient. The limit in force is unchanged.
 **Revision (clock_nominal):** the limit in force is 1.5-2.8 MHz untrimmed, with the typical held
 to 2 MHz +/-5 % (clock_typical); the trim DAC of the next release centres each part.
 **Tunability:** ITUNE sets IB4 1:1; the ITUNE range of the datasheet, 0.6x the 200 kHz setting to
@@ -57,18 +63,18 @@ line), and M6B steers 2*IB3 to VSS in the other phase so M17 never leaves satura
 ## VOUT >= 3.2 V at 5 uA, ripple < 50 mV
 Two-phase doubler: R_out = 1/(2 f Cfly); Cfly = 8 plates = 12.7 pF: R_out = 19.7 kohm,
 drop at 5 uA = 98.6 mV. Top-plate parasitic (~0.2 pF) divides the plate swing by
-k = 0.984: loss (1-k)*VDD. Ripple ~ I/(2 f (Cout + Cfly)) with Cout = 15 plates = 23.8 pF:
-34.3 mV; VOUT's minimum sits ripple/2 below its mean.
+k = 0.984: loss (1-k)*VDD. Ripple ~ I/(2 f (Cout + Cfly)) with Cout = 16 plates = 25.4 pF:
+32.9 mV; VOUT's minimum sits ripple/2 below its mean.
 
 | VDD | 2*VDD | - R_out*I | - (1-k)*VDD | - ripple/2 | VOUT min (hand) | brief |
 |---|---|---|---|---|---|---|
-| 1.62 V | 3.24 V | 0.099 | 0.025 | 0.017 | 3.10 V | 3.2 V |
-| 1.80 V | 3.60 V | 0.099 | 0.028 | 0.017 | 3.46 V | 3.2 V |
+| 1.62 V | 3.24 V | 0.099 | 0.025 | 0.016 | 3.10 V | 3.2 V |
+| 1.80 V | 3.60 V | 0.099 | 0.028 | 0.016 | 3.46 V | 3.2 V |
 
 At VDD - 10 % an ideal doubler gives only 3.24 V; the 40 mV left would need R_out*I + ripple/2 +
 (1-k)*VDD < 40 mV, i.e. Cfly and Cout of several hundred pF, ten times what fits in 0.03 mm2.
 **Revision (vout):** VOUT >= min(3.2 V, 2*VDD - 0.25 V): 3.2 V from VDD = 1.725 V up, 2.99 V at 1.62 V.
-Ripple holds at 2 MHz (34.3 mV estimated, with margin for the slow corners); the limit stays 50 mV.
+Ripple holds at 2 MHz (32.9 mV estimated, with margin for the slow corners); the limit stays 50 mV.
 
 ## ... and at the 200 kHz end
 R_out = 197 kohm: 5 uA would drop 0.99 V. Holding 0.1 V drop and 50 mV ripple at
@@ -78,7 +84,7 @@ Cfly*dV whatever the clock, so the deliverable load scales with frequency. **Rev
 ripple_200k):** at the 200 kHz setting the rail is specified at 0.5 uA (5 uA x 200 kHz / 2 MHz).
 
 ## Area < 0.03 mm2
-32 MIM plates of 28.0 um (16 flying, 15 output, 1 CL) at a pitch of ~28.8 um:
+32 MIM plates of 28.0 um (16 flying, 16 output; CL is a MOS capacitor under them) at a pitch of ~28.8 um:
 0.0266 mm2. The circuits (~160 devices) sit under the plates (MIM is met3/capm/met4;
 the circuits route in li/met1/met2), so the block is the MIM array plus its edge: under 0.03 mm2,
 but with little to spare; the soft-start capacitor is an nfet gate capacitor for that reason.
@@ -88,7 +94,7 @@ In steady state every terminal pair of the doubler sees k*VDD plus the flying ca
 I/(2 f Cfly) = 98.6 mV, below VDD + 0.1 V. At a cold enable VOUT starts near 0.3 V (load on):
 the first boosted plate puts T_high - T_low = VDD + 2*k*VDD - VOUT ~ 5.0 V across MN's gate and
 drain, clamped only by MN's drain junction (T_low >= VDD - 0.6 V): ~2.4 V for the tens of ns MN
-needs to recharge the cap. VOUT's deficit decays by Cout/(Cout + Cfly) per half cycle (2.3 half
+needs to recharge the cap. VOUT's deficit decays by Cout/(Cout + Cfly) per half cycle (2.5 half
 cycles per e-fold), so the plate swing must grow by no more than ~50 mV per half cycle: a soft
 start of the drivers' supply over ~30 half cycles, with its ramp current taken from ITUNE so it
 lasts the same number of clock cycles at any setting. Rating + 10 % = 1.98 V.
@@ -108,7 +114,7 @@ soft start scales with ITUNE, so at 200 kHz it is ten times longer, which the br
 | VDD/2 divider | VDD/(2 R_div) | 22.5 uA |
 | IB3 paths (MREF3, M14, M15 x2, copies) | 6 x IB3 | 6 uA |
 | STG1 tail, STG2 load | IB1 + IB2 | 16 uA |
-| integrator + ITUNE mirror | 2 x IB4 | 5.47 uA |
+| integrator + ITUNE mirror | 2 x IB4 | 5.53 uA |
 | bias (IREF chain) | 4 x IREF | 4 uA |
 | clock comparator + level shift, logic | 8 uA + ~10 uA dynamic | 18 uA |
 | doubler | 2 x I_load + switching (crossing, parasitics) ~20 uA | 30 uA |
