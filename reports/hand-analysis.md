@@ -25,9 +25,9 @@ p-well on VDD inside deep n-well, MP1/MP2 in an n-well on VOUT) pumps VOUT to ~2
 | CL (pfet_01v8 in accumulation, W = 20 um, L = 10.2 um) | C_acc*W*L, C_acc = 7.85 fF/um2 | 1.6 pF |
 | slope | k*IB4/(CL + C_par), k = switched fraction of the gm-C pair | C_par = 0.16 pF |
 | f | 1/(2*Vpp*(CL+C_par)*(1+IB4/i_k)/IB4 + 4*t_loop) | i_k = 23 uA, t_loop = 8 ns |
-| IB4 = ITUNE for 2 MHz | inverse of the above | 2.77 uA |
-| IB4 = ITUNE for 200 kHz | | 0.216 uA |
-| paper's IB4/(2 CL Vpp) at the 2 MHz IB4 | no parasitics, no loop delay | 2.88 MHz |
+| IB4 = ITUNE for 2 MHz | inverse of the above | 2.91 uA |
+| IB4 = ITUNE for 200 kHz | | 0.223 uA |
+| paper's IB4/(2 CL Vpp) at the 2 MHz IB4 | no parasitics, no loop delay | 3.03 MHz |
 
 The input common mode of STG1 reaches VDD/2 - Vpp/2 = 0.66 V at VDD = 1.62 V; an
 NMOS pair at a few uA needs Vgs ~ 0.55-0.6 V at ss/-40 C plus ~0.1 V for its tail: Vpp = 0.3 V
@@ -114,7 +114,7 @@ soft start scales with ITUNE, so at 200 kHz it is ten times longer, which the br
 | VDD/2 divider | VDD/(2 R_div) | 22.5 uA |
 | IB3 paths (MREF3, M14, M15 x2, copies) | 6 x IB3 | 6 uA |
 | STG1 tail, STG2 load | IB1 + IB2 | 16 uA |
-| integrator + ITUNE mirror | 2 x IB4 | 5.53 uA |
+| integrator + ITUNE mirror | 2 x IB4 | 5.82 uA |
 | bias (IREF chain) | 4 x IREF | 4 uA |
 | clock comparator + level shift, logic | 8 uA + ~10 uA dynamic | 18 uA |
 | doubler | 2 x I_load + switching (crossing, parasitics) ~20 uA | 30 uA |
