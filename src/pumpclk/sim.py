@@ -91,11 +91,22 @@ class Job:
         return BUILD / "sim" / self.bench / sub
 
 
+# Integration and step control, the same for every bench.
+# method=gear: trapezoidal rings point to point on the switched capacitive nodes.
+# trtol=1 (default 7): with the default, the local-truncation-error control now and then stepped
+# over a plate edge of the doubler in a few large steps (22 time points across the edge instead
+# of ~50) and got the charge shared between the flying and output capacitors wrong: one edge
+# in a 200 kHz run lifted VOUT by 48.9 mV against 37-40 mV at its neighbours, and the ripple read
+# 49.6 mV (schematic, hl/125 C/1.98 V). With trtol=1, with reltol=1e-4 instead, and with a 0.5 ns
+# step limit the same run gives 41.55 mV to 0.01 mV and every edge 38-40 mV; trtol=1 costs ~20 %
+# more run time.
+SIM_OPTIONS = "method=gear trtol=1"
+
+
 def render(job: Job) -> str:
     tpl = (BENCHES / f"{job.bench}.spice").read_text()
     c = job.cond
-    # Gear integration: trapezoidal rings point to point on the switched capacitive nodes.
-    head = [f".lib {LIB} {c.section}", f".temp {c.temp:g}", ".option method=gear"]
+    head = [f".lib {LIB} {c.section}", f".temp {c.temp:g}", f".option {SIM_OPTIONS}"]
     if c.seed is not None:
         head.insert(0, f".option seed={c.seed}")
     values = {"VDD": f"{c.vdd:g}", "HEADER": "\n".join(head), "RAW": "out.raw"}
