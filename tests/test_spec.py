@@ -70,3 +70,17 @@ def test_project_spec_has_every_brief_row():
             # unrevised brief rows keep a limit that is the brief's figure (checked by eye in review);
             # here: every row has a limit and a source
             assert r["limit"] and r["from"]
+
+
+def test_worst_conditions_names_each_rows_worst_pvt_point():
+    # midpoint's worst is a mismatch seed (skipped: not a PVT point), then ss/125C/1.62V;
+    # i_off's worst is ff/125C/1.98V
+    sp = {"rows": [ROWS["midpoint"], ROWS["i_off"], ROWS["area"]]}
+    res = {"wfg_osc": {"tt/27C/1.8V": {"mid_err": 0.001}, "ss/125C/1.62V": {"mid_err": -0.012}},
+           "wfg_mc": {"tt/27C/1.8V/mc3": {"mid_err": 0.015}},
+           "pump_off": {"tt/27C/1.8V": {"i_off": 1e-10}, "ff/125C/1.98V": {"i_off": 6e-9}}}
+    sp["rows"][0] = dict(ROWS["midpoint"], **{"from": ["wfg_osc.mid_err", "wfg_mc.mid_err"]})
+    got = flow.worst_conditions(sp, res)
+    assert [c.label() for c in got] == ["ss/125C/1.62V", "ff/125C/1.98V"]
+    two = flow.worst_conditions(sp, res, per_row=2)
+    assert [c.label() for c in two] == ["ss/125C/1.62V", "tt/27C/1.8V", "ff/125C/1.98V"]

@@ -36,11 +36,42 @@ def conditions(name: str, spec: dict | None = None) -> tuple[list[Cond], list[Co
     pvt = [Cond(c, float(t), float(v)) for c in cs.get("corners", []) for t in cs.get("temps", [])
            for v in cs.get("vdds", [])]
     pvt += [Cond(c, float(t), float(v)) for c, t, v in cs.get("points", [])]
+    if "worst_of" in cs:
+        w = cs["worst_of"]
+        data = load_results()
+        if w["label"] not in data:
+            raise ValueError(f"condition set {name!r} takes the worst cases of the {w['label']!r} results: "
+                             f"run that set first ({RESULTS} has none)")
+        pvt += [c for c in worst_conditions(spec, data[w["label"]], w.get("per_row", 1)) if c not in pvt]
     extra: list[Cond] = []
     mc = cs.get("mc")
     mcs = [] if mc is None else [Cond(mc["corner"], float(mc["temp"]), float(mc["vdd"]), seed=s)
                                  for s in range(mc["first_seed"], mc["first_seed"] + mc["runs"])]
     return pvt, extra, mcs
+
+
+def worst_conditions(spec: dict, res: dict, per_row: int = 1) -> list[Cond]:
+    """The PVT conditions of each row's `per_row` worst cases in one label's results, in row order
+    (mismatch seeds and sweep points are not PVT conditions and are skipped)."""
+    from . import spec as spec_mod
+    out: list[Cond] = []
+    for row in spec["rows"]:
+        if row.get("where"):
+            continue  # held at one condition, which the sets name anyway
+        ck = spec_mod.check_row(row, res)
+        ranked = sorted((m, where) for where, _, m in ck.values if m is not None)
+        taken = 0
+        for _, where in ranked:
+            if taken == per_row:
+                break
+            parts = where.split("@", 1)[-1].split("/")
+            if len(parts) != 3 or not parts[1].endswith("C") or not parts[2].endswith("V"):
+                continue
+            c = Cond(parts[0], float(parts[1][:-1]), float(parts[2][:-1]))
+            taken += 1
+            if c not in out:
+                out.append(c)
+    return out
 
 
 def form_of(cset: str, spec: dict | None = None) -> str:
