@@ -33,28 +33,28 @@ Worst case over every condition of the run, with where it occurred.
 
 | parameter | brief | limit in force | unit | typical (tt 27 C 1.8 V) | worst (schematic) | margin | at | worst post-layout | post margin | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|
-| clock_nominal | 2 MHz nominal | >= 1.5 and <= 2.8 | MHz | 2.321 | 2.431 | 0.369 | pump_start@ff/-40C/1.98V | 1.75 | 0.25 | PASS |
-| clock_typical | 2 MHz nominal | >= 1.9 and <= 2.1 | MHz | 2.321 | 2.321 | -0.221 | pump_start@tt/27C/1.8V | 2.001 | 0.0987 | PASS |
-| clock_tune_low | tunable down to 200 kHz | <= 200 | kHz | 129.7 | 133.2 | 66.8 | pump_tune@ff/-40C/1.98V | 125 | 75 | PASS |
-| clock_tune_high | - | >= 2.0 | MHz | 4.304 | 3.255 | 1.26 | pump_tune@ss/125C/1.62V | 2.665 | 0.665 | PASS |
-| midpoint | within 20 mV of VDD/2 | |x| <= 20 | mV | -3.698 | -7.059 | 12.9 | wfg_mc@tt/27C/1.8V/mc5 | -6.168 | 13.8 | PASS |
-| vout | >= 3.2 V at 5 uA | >= min(3.2, 2*vdd - 0.25) | V | 3.489 | 3.117 | 0.127 | pump_start@ss/125C/1.62V | 3.042 | 0.0518 | PASS |
-| vout_200k | >= 3.2 V at 5 uA | >= min(3.2, 2*vdd - 0.25) | V | 3.485 | 3.119 | 0.129 | pump_200k@ss/125C/1.62V | 3.055 | 0.0645 | PASS |
-| ripple | < 50 mV | <= 50 | mV | 21.66 | 28.48 | 21.5 | pump_start@ff/-40C/1.98V | 32.37 | 17.6 | PASS |
-| ripple_200k | < 50 mV | <= 50 | mV | 36.17 | 36.41 | 13.6 | pump_200k@ff/-40C/1.98V | 40.05 | 9.95 | PASS |
-| t90 | 90 % within 10 us of enable | <= 10 | us | 7.023 | 7.282 | 2.72 | pump_start@ss/125C/1.62V | 7.94 | 2.06 | PASS |
-| i_active | < 150 uA active | <= 150 | uA | 85.09 | 91.48 | 58.5 | pump_start@ff/-40C/1.98V | 105.2 | 44.8 | PASS |
+| clock_nominal | 2 MHz nominal | >= 1.5 and <= 2.8 | MHz | 2.296 | 2.416 | 0.384 | pump_start@ff/-40C/1.98V | 1.743 | 0.243 | PASS |
+| clock_typical | 2 MHz nominal | >= 1.9 and <= 2.1 | MHz | 2.296 | 2.296 | -0.196 | pump_start@tt/27C/1.8V | 1.991 | 0.0912 | PASS |
+| clock_tune_low | tunable down to 200 kHz | <= 200 | kHz | 129.7 | 133.1 | 66.9 | pump_tune@ff/-40C/1.98V | 125 | 75 | PASS |
+| clock_tune_high | - | >= 2.0 | MHz | 4.247 | 3.238 | 1.24 | pump_tune@ss/125C/1.62V | 2.646 | 0.646 | PASS |
+| midpoint | within 20 mV of VDD/2 | |x| <= 20 | mV | -3.695 | -7.056 | 12.9 | wfg_mc@tt/27C/1.8V/mc5 | -6.168 | 13.8 | PASS |
+| vout | >= 3.2 V at 5 uA | >= min(3.2, 2*vdd - 0.25) | V | 3.488 | 3.116 | 0.126 | pump_start@ss/125C/1.62V | 3.042 | 0.052 | PASS |
+| vout_200k | >= 3.2 V at 5 uA | >= min(3.2, 2*vdd - 0.25) | V | 3.484 | 3.119 | 0.129 | pump_200k@ss/125C/1.62V | 3.055 | 0.0648 | PASS |
+| ripple | < 50 mV | <= 50 | mV | 21.96 | 24.9 | 25.1 | pump_load@ss/125C/1.62V | 32.61 | 17.4 | PASS |
+| ripple_200k | < 50 mV | <= 50 | mV | 30.34 | 32.08 | 17.9 | pump_200k@ss/125C/1.62V | 40.31 | 9.69 | PASS |
+| t90 | 90 % within 10 us of enable | <= 10 | us | 6.924 | 7.315 | 2.68 | pump_start@ss/125C/1.62V | 7.961 | 2.04 | PASS |
+| i_active | < 150 uA active | <= 150 | uA | 85.03 | 91.77 | 58.2 | pump_start@ff/-40C/1.98V | 105.4 | 44.6 | PASS |
 | i_disabled | < 10 nA disabled | <= 10 | nA | 0.1414 | 5.42 | 4.58 | pump_off@ss/125C/1.62V | 3.996 | 6 | PASS |
 | area | fit in 0.03 mm2 | <= 0.03 | mm2 | 0.02841 | 0.02841 | 0.00159 | layout@layout | 0.02841 | 0.00159 | PASS |
-| stress | - | <= max(1.98, vdd + 0.15) | V | 1.88 | 2.069 | 0.0606 | pump_tune@ff/-40C/1.98V | 2.092 | 0.0377 | PASS |
-| vpp_vs_ib3 | - | >= 0.9 and <= 1.1 | ratio | 0.9815 | 0.9815 | 0.0815 | pump_start@tt/27C/1.8V | 0.9961 | 0.0961 | PASS |
-| freq_vs_ib4 | - | >= 0.9 and <= 1.1 | ratio | 1.023 | 1.038 | 0.0618 | wfg_ib4@tt/27C/1.8V/ib4=2.912u | 0.9993 | 0.0993 | PASS |
+| stress | - | <= max(1.98, vdd + 0.15) | V | 1.882 | 2.075 | 0.0551 | pump_tune@ff/-40C/1.98V | 2.094 | 0.0355 | PASS |
+| vpp_vs_ib3 | - | >= 0.9 and <= 1.1 | ratio | 0.9816 | 0.9816 | 0.0816 | pump_start@tt/27C/1.8V | 0.9961 | 0.0961 | PASS |
+| freq_vs_ib4 | - | >= 0.9 and <= 1.1 | ratio | 1.012 | 1.028 | 0.0723 | wfg_ib4@tt/27C/1.8V/ib4=2.912u | 0.9956 | 0.0956 | PASS |
 
 ## Mismatch (fixed seeds)
 | figure | runs | mean | sigma | worst |
 |---|---|---|---|---|
-| midpoint - VDD/2 (mV) | 8 | -3.37 | 2.49 | 1.16 |
-| frequency (MHz) | 8 | 2.3501 | 0.0386 | 2.4232 |
+| midpoint - VDD/2 (mV) | 8 | -3.36 | 2.49 | 1.16 |
+| frequency (MHz) | 8 | 2.3254 | 0.0387 | 2.4016 |
 
 ## Tuning the frequency
 The clock follows IB4 = ITUNE. Sizing equation (`src/pumpclk/sizing.py`):
@@ -69,14 +69,14 @@ does it on chip).
 
 | ITUNE (uA) | f, equation, schematic (MHz) | f, equation, laid out (MHz) | f, wfg cell simulated (MHz) | f, laid-out pump simulated (MHz) |
 |---|---|---|---|---|
-| 0.223 | 0.2079 | 0.2000 | 0.2078 | - |
-| 0.424 | 0.3894 | 0.3716 | 0.3878 | - |
-| 0.806 | 0.7203 | 0.6775 | 0.7173 | - |
-| 1.532 | 1.3028 | 1.1954 | 1.3133 | - |
-| 2.912 | 2.2681 | 2.0000 | 2.3548 | - |
+| 0.223 | 0.2079 | 0.2000 | 0.2075 | - |
+| 0.424 | 0.3894 | 0.3716 | 0.3868 | - |
+| 0.806 | 0.7203 | 0.6775 | 0.7156 | - |
+| 1.532 | 1.3028 | 1.1954 | 1.3068 | - |
+| 2.912 | 2.2681 | 2.0000 | 2.3310 | - |
 | 0.134 (range low end) | 0.1256 | 0.1212 | - | - |
-| 0.223 (200 kHz setting) | 0.2079 | 0.2000 | - | 0.1999 |
-| 2.912 (2 MHz setting) | 2.2681 | 2.0000 | - | 2.001 |
+| 0.223 (200 kHz setting) | 0.2079 | 0.2000 | - | 0.1997 |
+| 2.912 (2 MHz setting) | 2.2681 | 2.0000 | - | 1.991 |
 | 6.406 (range high end) | 4.1165 | 3.3776 | - | - |
 
 ## Against the waveform-generator paper
@@ -86,12 +86,12 @@ does it on chip).
 | supply | 1.8 V | 1.62-1.98 V |
 | amplitude Vpp = 2*IB3*R | 1.2 Vpp (IB3 = 15-60 uA, R = 10 kohm) | 0.2966 V (IB3 = 1 uA, R_eff = 150 kohm) |
 | symmetric about VDD/2 | yes | midpoint -3.7 mV from VDD/2 |
-| core frequency | 25 kHz | 2.355 MHz (ITUNE = 2.91 uA) |
+| core frequency | 25 kHz | 2.331 MHz (ITUNE = 2.91 uA) |
 | tuning range | 6.3-2700 kHz (IB4 50 nA-59 uA, CL 10 pF) | 200 kHz-2 MHz guaranteed over PVT (ITUNE 0.13-6.41 uA, CL 1.60 pF) |
 | type of circuit | 2 OTA | 2 OTA (STG1, gm-C) + symmetry stage |
 | resistors | 1 | R (4 segments) + VDD/2 divider (made inside) |
 | capacitor | 10 pF | 1.60 pF |
-| power | 329 uW | wfg 88.22 uW; whole pump 153.2 uW at 5 uA load |
+| power | 329 uW | wfg 88.42 uW; whole pump 153.1 uW at 5 uA load |
 | area | 0.022 mm2 (WFG) | 0.02841 mm2 (whole pump, MIM over the circuits) |
 
 ## Plots
