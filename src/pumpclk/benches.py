@@ -280,6 +280,8 @@ def pump_measure_factory(nl: Netlists, benches_by_name: dict):
                 up = up[up > T_EN]
                 st["t90"] = float(up[0] - T_EN) if len(up) else float("nan")
                 st["overshoot"] = float(vout[t > T_EN].max() - final)
+                # where a disabled VOUT sits with the load on (the start-up begins there)
+                st["vout_disabled"] = measure.tavg(t, vout, T_EN - 0.2e-6, T_EN)
                 return st
             group(start)
         elif b.name in ("200k", "200k_cold"):
