@@ -4,7 +4,7 @@
 #   make run    set-up, netlists, benches at the CI conditions (schematic and post-layout),
 #               layout with DRC/LVS/extraction, datasheet; prints the datasheet table
 #   make test   everything CI checks (unit tests, the same flow, strict spec check, planted faults)
-# Other targets: netlist sizing hand sim check layout drc lvs pex post datasheet faults signoff clean
+# Other targets: netlist sizing hand sim check layout drc lvs pex post datasheet faults signoff signoff-report clean
 SHELL := /bin/bash
 PY    := .venv/bin/python
 PDK_ROOT ?= /opt/pdk
@@ -16,7 +16,7 @@ PEX_DC ?= build/pex/pump_c.spice
 RESULTS := build/results.json
 T := scripts/stage
 
-.PHONY: run test venv deps unit netlist sizing hand sim post pexr check datasheet faults signoff clean
+.PHONY: run test venv deps unit netlist sizing hand sim post pexr check datasheet faults signoff signoff-report clean
 
 run: venv
 	@$(T) netlist   $(MAKE) --no-print-directory netlist sizing hand
@@ -79,13 +79,19 @@ faults: venv
 	$(PY) -m pumpclk faults
 
 # full sign-off: PVT x mismatch on schematic; the PVT extremes on the extraction (specs/pump.yaml)
+# (reports/signoff.md is written before the strict check, so that a failing sign-off is recorded)
 signoff: venv
+	@mkdir -p build && rm -f build/stages.log
 	@$(T) netlist   $(MAKE) --no-print-directory netlist sizing
 	@$(T) sim       $(MAKE) --no-print-directory sim SET=signoff
 	@$(T) layout    $(MAKE) --no-print-directory layout drc lvs pex
 	@$(T) post      $(MAKE) --no-print-directory post SET=signoff_post
+	@$(T) report    $(MAKE) --no-print-directory signoff-report
 	@$(T) check     $(MAKE) --no-print-directory check
 	@$(T) datasheet $(MAKE) --no-print-directory datasheet
+
+signoff-report: venv
+	$(PY) -m pumpclk signoff-report
 
 clean:
 	rm -rf build

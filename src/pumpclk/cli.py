@@ -170,6 +170,12 @@ def cmd_datasheet(a) -> int:
     return 0
 
 
+def cmd_signoff_report(a) -> int:
+    from . import signoff_report
+    print(f"sign-off record: {signoff_report.write(Path(a.results), Path(a.stages))}")
+    return 0
+
+
 def cmd_faults(a) -> int:
     from . import faults
     return faults.main()
@@ -231,6 +237,10 @@ def main(argv=None) -> int:
     p = sub.add_parser("datasheet", help="write reports/datasheet.md and plots from build/results.json")
     p.add_argument("--results", default=str(BUILD / "results.json"))
     p.set_defaults(func=cmd_datasheet)
+    p = sub.add_parser("signoff-report", help="write reports/signoff.md (what ran, stage times, the spec table)")
+    p.add_argument("--results", default=str(BUILD / "results.json"))
+    p.add_argument("--stages", default=str(BUILD / "stages.log"), help="stage wall times (scripts/stage)")
+    p.set_defaults(func=cmd_signoff_report)
     p = sub.add_parser("faults", help="plant each fault on a copy and require its check to catch it")
     p.set_defaults(func=cmd_faults)
     p = sub.add_parser("pexr", help="start-up bench on the R+C and the C-only extraction: is wiring R negligible?")
