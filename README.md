@@ -55,12 +55,14 @@ wiring R changes (R+C against C-only extraction, start-up bench).
 ## Conditions
 `make test` and `make run` use the short form (`SET=ci`): tt 27 C 1.8 V, ss 125 C 1.62 V,
 ff -40 C 1.98 V, and an 8-run fixed-seed mismatch run of the oscillator (midpoint, frequency).
-`make signoff` runs the full set: ss/tt/ff/sf/fs x -40/27/125 C x 1.62/1.80/1.98 V, the kit's
-resistor/capacitor corners (hh, ll, hl, lh) and a 50-run mismatch run on the schematic (~2 h on
-6 CPUs), then the same sign-off benches on the R+C extraction at 10 PVT and R/C extremes where the
-schematic rows have their worst cases (`signoff_post` in `specs/pump.yaml`: the full set on the
-extraction would take ~17 h); the last record is `reports/signoff.md`. Seeds, corners and step controls are fixed: figures change from machine to
-machine only in run time.
+`make signoff` runs the full set on the schematic: ss/tt/ff/sf/fs x -40/27/125 C x 1.62/1.80/1.98 V,
+the kit's resistor/capacitor corners (hh, ll, hl, lh) at 27 C 1.8 V and at every temperature and
+supply extreme, and a 50-run mismatch run; then the same sign-off benches on the R+C extraction at
+11 PVT and R/C extremes plus wherever a row had its worst case in the schematic run (`signoff_post`
+in `specs/pump.yaml`: the whole set on the extraction would take ~5 h on 8 CPUs). It writes
+`reports/signoff.md` (what ran, stage times, the table) before the strict check. Seeds, corners and
+step controls (Gear, trtol=1, 2.5 ns step limit: `src/pumpclk/sim.py`) are fixed: figures change
+from machine to machine only in run time.
 
 ## Using the block
 * Frequency: ITUNE sets IB4 1:1. ~2.91 uA gives 2 MHz, ~0.223 uA gives 200 kHz (typical, laid-out block; see the
