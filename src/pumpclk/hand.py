@@ -227,7 +227,12 @@ drain, clamped only by MN's drain junction (T_low >= VDD - 0.6 V): ~2.4 V for th
 needs to recharge the cap. VOUT's deficit decays by Cout/(Cout + Cfly) per half cycle ({tau_hc:.1f} half
 cycles per e-fold), so the plate swing must grow by no more than ~50 mV per half cycle: a soft
 start of the drivers' supply over ~30 half cycles, with its ramp current taken from ITUNE so it
-lasts the same number of clock cycles at any setting. Rating + 10 % = 1.98 V.
+lasts the same number of clock cycles at any setting. The supply header conducts only once its
+gate GSS is a threshold below VDD, so the ramp must spend its time there: the ramp capacitor is an
+nfet with its channel on GSS and its gate on VDD, off (small) above that point and inverted (full)
+below it (*added after milestone 1, a design change*: with the capacitor the other way round the
+swing grew over the ramp's last few cycles, and the cold start at 200 kHz put 1.98 V on MN at
+sf/-40 C/1.8 V). Rating + 10 % = 1.98 V.
 **Revision (stress, project row):** at VDD > 1.83 V the supply itself is at the rating and the
 doubler's pairs see k*VDD + droop + edge coupling: limit max(1.98 V, VDD + 0.15 V), level held
 >= 1 ns (sub-ns coupling spikes are reported separately as stress_peak).

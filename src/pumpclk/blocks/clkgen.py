@@ -34,8 +34,10 @@ class ClkgenParams:
     wp_drv = h.Param(dtype=float, desc="Final driver PMOS width (um)", default=30.0)
     taper = h.Param(dtype=float, desc="Driver chain taper factor", default=3.5)
     ss_w = h.Param(dtype=float, desc="Soft-start header width (um)", default=20.0)
-    ss_cap = h.Param(dtype=float, desc="Side (W = L, um) of the soft-start ramp capacitor, an nfet_01v8 gate "
-                     "(under the MIM array, no area of its own)", default=7.0)
+    ss_cap = h.Param(dtype=float, desc="Side (W = L, um) of the soft-start ramp capacitor, an nfet_01v8 with "
+                     "its gate on VDD (under the MIM array, no area of its own)", default=7.0)
+    ss_keep = h.Param(dtype=float, desc="Side (W = L, um) of the nfet gate capacitor GSS-VSS that holds GSS "
+                      "while the ramp capacitor is still off (0: none)", default=4.0)
     ss_sink_l = h.Param(dtype=float, desc="Length of the W=0.42 ramp current sink on line NT (ITUNE) (um)",
                         default=16.0)
     l_delay = h.Param(dtype=float, desc="Length of the latch's delay inverters (um): sets the plate overlap",
@@ -107,7 +109,20 @@ def Clkgen(p: ClkgenParams) -> h.Module:
     b.add("MSS", pfet(p.ss_w, L, nf=max(1, round(p.ss_w / 5))), d="VDRV", g="GSS", s="VDD", b="VDD")
     b.add("MSSU", pfet(0.42, 0.5), d="GSS", g="EN", s="VDD", b="VDD")
     b.add("MSSI", nfet(0.42, p.ss_sink_l), d="GSS", g="NT", s="VSS", b="VSS")
-    b.add("CSS", nfet(p.ss_cap, p.ss_cap), d="VSS", g="GSS", s="VSS", b="VSS")
+    # The ramp capacitor CSS is an nfet whose channel is GSS and whose gate is VDD: it is off
+    # (overlap capacitance only) while GSS is within a threshold of VDD, where the header MSS is
+    # off too, and inverted (full gate capacitance) below. So GSS drops quickly to where MSS
+    # starts to conduct and spends the ramp where the plate swing grows. With the gate on GSS
+    # (channel on VSS) it was the other way round: most of the ramp was spent with MSS still
+    # off, and the plate swing then grew over a few cycles at the end, faster than VOUT could
+    # follow; the doubler's NMOS saw 1.98 V gate-drain at sf/-40 C/1.8 V (cold start at 200 kHz),
+    # against 1.86 V now, and t90 was 8.6 us against 7.9 us now (ss/-40 C/1.62 V, schematic).
+    # CSSK (gate GSS) holds GSS while CSS is off: the sink MSSI, a long device, draws part of its
+    # channel charge through GSS when ITUNE's line NT comes up at enable and kicked GSS 0.17 V
+    # above VDD without it.
+    b.add("CSS", nfet(p.ss_cap, p.ss_cap), d="GSS", g="VDD", s="GSS", b="VSS")
+    if p.ss_keep > 0:
+        b.add("CSSK", nfet(p.ss_keep, p.ss_keep), d="VSS", g="GSS", s="VSS", b="VSS")
     return b.m
 
 
