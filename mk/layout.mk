@@ -2,8 +2,9 @@
 #   make layout            build/gds/pump.gds, build/layout/*.mag, build/layout/pump_layout.json, reports/pump_layout.png
 #   make drc [GDS=path]    Magic drc(full) + KLayout sky130A_mr.drc (feol, beol, offgrid); 0 errors or fail
 #   make lvs [GDS=path]    Magic extraction (fresh process) + netgen vs build/netlist/pump.spice
-#   make pex [GDS=path]    flat extraction: build/pex/pump.spice (R+C, no R on VDD/VSS; the simulation
-#                          netlist), pump_c.spice (C only), pump_rcfull.spice (R on every net); ngspice .op of each
+#   make pex [GDS=path]    flat extraction: build/pex/pump_rc.spice (R+C, no R on VDD/VSS), pump.spice (its
+#                          wire network reduced: the simulation netlist), pump_c.spice (C only),
+#                          pump_rcfull.spice (R on every net); ngspice .op of each
 #   make layout-signoff    layout, then drc lvs pex (the project's `make signoff` is in the Makefile)
 GDS ?= build/gds/pump.gds
 LAYOUT_NETLIST ?= build/netlist/pump.spice

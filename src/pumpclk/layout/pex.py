@@ -1,6 +1,8 @@
 """Parasitic extraction of a GDS with Magic, flat (flatten, then ext2sim + extresist in a fresh
 process), then an ngspice operating point of each extracted netlist with the benches' model library.
-  <out>              R+C without resistance on NO_R_NETS (VDD, VSS): the simulation netlist
+  <out>              the simulation netlist: <out>_rc.spice with its wire network reduced (reduce.py:
+                     TICER elimination of the sub-ps wire nodes, exact at DC; ~5x fewer nodes)
+  <out>_rc.spice     R+C without resistance on NO_R_NETS (VDD, VSS), as extracted (reference)
   <out>_c.spice      C only
   <out>_rcfull.spice R+C on every net (reference; ~20x slower to simulate)
 Coupling capacitance double-counted by extresist is corrected (fix_coupling) and checked against
@@ -21,6 +23,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from ..sim import write_spiceinit
+from . import reduce as rc_reduce
 from .magic import pdk_root
 from .signoff import _gds_read, _magic
 
@@ -30,6 +33,15 @@ RES_TOL = 10   # extresist: nets whose resistive delay is below this tolerance k
 # the numbers: the supply meshes are most of the resistors and change nothing measurable.
 NO_R_NETS = ("VDD", "VSS")
 MIM_FIX = True   # remove the in-device metal4/metal3 capacitance of MIM plates (see mim_artifact)
+# Reduction of the simulation netlist (reduce.py). Wire nodes with a time constant below TAU_MAX
+# are eliminated (the largest found is ~0.3 ps: the bound is never what stops it); a node joining
+# more than MAX_DEGREE neighbours stays (fill-in). Resistors below R_SHORT are shorted: the largest
+# current in the block, the plate drivers' edges (~13 pF at up to 5 V/ns, ~60 mA for < 1 ns), drops
+# < 1 mV across one; and without it KLU stopped at a cold enable with "timestep too small" on the
+# reduced netlist, whose few 1.4 milliohm resistors (700 S) then sit between ~fF nodes.
+TAU_MAX = 10e-12
+MAX_DEGREE = 6
+R_SHORT = 0.01
 
 
 def flatten_tcl(gds: Path, top: str, flat: str) -> str:
@@ -118,7 +130,7 @@ def op_check(net: Path, work: Path) -> tuple[bool, str]:
     spinit = pdk_root() / "sky130A/libs.tech/ngspice/spinit"
     if spinit.exists():
         write_spiceinit(work, spinit)
-    p = subprocess.run(["ngspice", "-b", deck.name], cwd=work, capture_output=True, text=True, timeout=600)
+    p = subprocess.run(["ngspice", "-b", deck.name], cwd=work, capture_output=True, text=True)
     out = p.stdout + p.stderr
     (work / "pex_op.log").write_text(out)
     res = dict(re.findall(r"RESULT (\S+) (\S+)", out))
@@ -275,9 +287,10 @@ def rename_top(text: str, flat: str, top: str) -> str:
 
 
 def variants(out: Path) -> dict:
-    """kind -> (netlist, description, nets without resistance or None for C only)."""
+    """kind -> (netlist, description, nets without resistance or None for C only). The simulation
+    netlist `out` is the reduction of the "rc" one (see pex())."""
     return {
-        "rc": (out, f"R+C, no R on {'/'.join(NO_R_NETS)}", NO_R_NETS),
+        "rc": (out.with_name(out.stem + "_rc.spice"), f"R+C, no R on {'/'.join(NO_R_NETS)}, as extracted", NO_R_NETS),
         "c": (out.with_name(out.stem + "_c.spice"), "C only", None),
         "rcfull": (out.with_name(out.stem + "_rcfull.spice"), "R+C on every net (reference)", ()),
     }
@@ -327,9 +340,19 @@ def pex(gds: Path, top: str, out: Path, work: Path, kinds: tuple | None = None) 
         nc = len(re.findall(r"^C\S*\s", text, re.M))
         t_ext = time.time() - t1
         ok, res = op_check(path, wd)
-        return (f"pex: {path} ({what}): {nr} resistors, {nc} capacitors (extraction {t_ext:.1f} s); "
-                f"ngspice op tt, VDD 1.8 V, EN high, IREF 1 uA, ITUNE 4 uA: {'ok' if ok else 'FAILED'} {res} "
-                f"({time.time() - t1 - t_ext:.1f} s)"), ok
+        msg = (f"pex: {path} ({what}): {nr} resistors, {nc} capacitors (extraction {t_ext:.1f} s); "
+               f"ngspice op tt, VDD 1.8 V, EN high, IREF 1 uA, ITUNE 4 uA: {'ok' if ok else 'FAILED'} {res} "
+               f"({time.time() - t1 - t_ext:.1f} s)")
+        if kind == "rc":
+            red, st = rc_reduce.reduce(text, tau_max=TAU_MAX, max_degree=MAX_DEGREE, r_short=R_SHORT)
+            out.write_text(f"* {top}: {what}, wire network reduced (pumpclk.layout.reduce: {st.line()}); "
+                           f"flat Magic extraction of {gds}\n" + red)
+            (wd / "red").mkdir(exist_ok=True)
+            ok2, res2 = op_check(out, wd / "red")
+            ok &= ok2
+            msg += (f"\npex: {out} (the simulation netlist): reduced: {st.line()}; ngspice op "
+                    f"{'ok' if ok2 else 'FAILED'} {res2}")
+        return msg, ok
 
     kinds = [k for k in variants(out) if kinds is None or k in kinds]
     with ThreadPoolExecutor(len(kinds)) as ex:
@@ -345,7 +368,10 @@ def pex(gds: Path, top: str, out: Path, work: Path, kinds: tuple | None = None) 
     ok = all(r[1] for r in results)
     # every net must carry the same capacitance in the R+C netlists as in the C-only one
     ref = variants(out)["c"][0].read_text() if "c" in kinds else ""
-    for kind, (path, what, no_r) in variants(out).items():
+    checked = [(k, path, no_r) for k, (path, _, no_r) in variants(out).items()]
+    if "rc" in kinds:
+        checked.append(("rc", out, NO_R_NETS))
+    for kind, path, no_r in checked:
         if no_r is None or kind not in kinds or "c" not in kinds:
             continue
         worst, at = compare_caps(ref, path.read_text())

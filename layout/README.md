@@ -10,7 +10,7 @@ do the rest). Targets: `mk/layout.mk`.
 | `make layout` | devices, placement, routing, MIM array, geometry facts | `build/gds/pump.gds`, `build/layout/*.mag`, `build/layout/pump_layout.json`, `reports/pump_layout.png` |
 | `make drc [GDS=..]` | Magic `drc(full)` + KLayout `sky130A_mr.drc` (feol, beol, offgrid; no density) | exit 0 only if both report 0 |
 | `make lvs [GDS=..]` | Magic extraction in a fresh process from the GDS + netgen (`sky130A_setup.tcl`) | `build/lvs/<gds>/pump_lvs.out` |
-| `make pex [GDS=..]` | flat Magic extraction: R+C without R on VDD/VSS (the simulation netlist), C only, R+C on every net; ngspice `.op` of each | `build/pex/pump.spice`, `pump_c.spice`, `pump_rcfull.spice` |
+| `make pex [GDS=..]` | flat Magic extraction: R+C without R on VDD/VSS, its reduction (the simulation netlist), C only, R+C on every net; ngspice `.op` of each | `build/pex/pump.spice` (reduced), `pump_rc.spice`, `pump_c.spice`, `pump_rcfull.spice` |
 | `make pex-time` | ngspice transient (2 us, `benches/pump_tran.spice`) of the extracted netlists, wall time | printed |
 | `make layout-faults` | opened flying-cap plate, two nets shorted, met1 spacing cut | fails unless LVS/DRC catch each |
 
@@ -58,8 +58,15 @@ do the rest). Targets: `mk/layout.mk`.
   oscillator 13 % slow). `fix_coupling` scales the ground capacitors of each resistive net back
   to (total - coupling); `make pex` fails unless every net's total capacitance in the R+C
   netlists is within 1 % of the C-only extraction.
-  `build/pex/pump.spice` (the simulation netlist) has resistance on every net except VDD and
-  VSS (`NO_R_NETS`): ~4.4k resistors instead of ~32k. Measured on the 16 us start-up bench
+  `build/pex/pump_rc.spice` has resistance on every net except VDD and VSS (`NO_R_NETS`): ~4.4k
+  resistors instead of ~32k. `build/pex/pump.spice` (the simulation netlist) is that netlist
+  reduced (`reduce.py`): the wire nodes inside a net (`net.nK`), whose time constants C/sum(G)
+  are 0.001-0.3 ps, are removed by TICER elimination (exact at DC, every net's and every
+  coupling pair's capacitance kept), and resistors below 10 milliohm are shorted: ~3350 -> ~700
+  nodes, ~4500 -> ~1200 resistors, about half the run time with the KLU solver. `make pexr`
+  runs every pump bench at tt on the reduced, the unreduced and the C-only netlist and holds the
+  reduced one's figures against the unreduced one's (`pumpclk compare` tolerances).
+  The numbers below are of the unreduced netlist. Measured on the 16 us start-up bench
   (tt, 1.8 V, ITUNE 2.9 uA, 5 uA load), against R on every net (`pump_rcfull.spice`):
   frequency 1.485 vs 1.482 MHz, VOUT(16 us) 3.392 vs 3.398 V, IDD 81.9 vs 81.3 uA, time to
   VOUT = 3 V 8.73 vs 8.73 us; run time 130 s vs 2300 s. C only (`pump_c.spice`): 1.488 MHz,
