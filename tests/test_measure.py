@@ -71,17 +71,22 @@ def test_ripple_per_period_ignores_drift():
     assert measure.ripple(t, y, 2e-6, 10e-6, f) > 0.05
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
-def test_run_that_outlives_its_timeout_is_an_error(tmp_path, monkeypatch):
+def test_run_beyond_its_time_point_bound_is_an_error(tmp_path, monkeypatch):
+    """Runs are bounded by a count of time points, never by seconds (sim.max_points)."""
     from pumpclk import sim
     monkeypatch.setattr(sim, "BUILD", tmp_path)
-    # a deck that takes far longer than the limit: many tiny steps
-    monkeypatch.setattr(sim, "render", lambda job: (
+    # a deck that needs ~1e7 time points (1 ms of a 1 GHz sine) where the bound allows 1010
+    monkeypatch.setattr(sim, "render", lambda job, t0=0.0, ic=None: (
         "* slow\nv1 a 0 sin(0 1 1g)\nr1 a b 1k\nc1 b 0 1p\n"
-        ".control\ntran 1f 1m\n.endc\n.end\n"))
-    monkeypatch.setenv("PUMPCLK_TIMEOUT", "1")
-    job = sim.Job("slow", sim.Cond("tt", 27.0, 1.8))
-    with pytest.raises(sim.SimError, match="still running after 1 s"):
+        ".control\ntran 1f 1m\necho RESULT done 1\n.endc\n.end\n"))
+    monkeypatch.setattr(sim, "max_points", lambda tstop: 1010)
+    job = sim.Job("slow", sim.Cond("tt", 27.0, 1.8), {"tstop": 1e-3})
+    with pytest.raises(sim.SimError, match="stopped after 1010 time points"):
         sim.run_one(job)
-    with pytest.raises(sim.SimError):  # run_many passes it on (and cancels what has not started)
-        sim.run_many([job, sim.Job("slow", sim.Cond("ss", 27.0, 1.8))])
+    with pytest.raises(sim.SimError):  # run_many passes it on (and starts nothing more)
+        sim.run_many([job, sim.Job("slow", sim.Cond("ss", 27.0, 1.8), {"tstop": 1e-3})])
+    # the same deck within its bound passes
+    monkeypatch.setattr(sim, "render", lambda job, t0=0.0, ic=None: (
+        "* quick\nv1 a 0 sin(0 1 1g)\nr1 a b 1k\nc1 b 0 1p\n"
+        ".control\ntran 20p 2n\necho RESULT done 1\n.endc\n.end\n"))
+    assert sim.run_one(sim.Job("quick", sim.Cond(), {"tstop": 2e-9}))["done"] == 1

@@ -90,7 +90,8 @@ def wfg_job(nl: Netlists, cond: Cond, ib3: float, ib4: float, name: str = "", pe
     tstop = 0.2e-6 + 1.5 / f + periods / f
     p = {"netlist": str(nl.wfg), "cell": "wfg", "ib3": ib3, "ib4": ib4, "ten": 0.2e-6}
     p.update(_tran_ctl(f, tstop))
-    return Job("wfg_osc", cond, p, name=name)
+    # the oscillator alone simulates ~3x faster per microsecond than the schematic pump
+    return Job("wfg_osc", cond, p, name=name, weight=0.3)
 
 
 def wfg_measure(job: Job, res: dict) -> dict:
@@ -116,7 +117,34 @@ def wfg_measure(job: Job, res: dict) -> dict:
     return m
 
 
+@dataclass
+class Plan:
+    """Runs of one suite: [(job, bench, condition key)] and the function that measures a run."""
+    items: list
+    measure: object
+
+
+def run_plans(plans: list[Plan], label: str = "") -> list[dict]:
+    """Every run of several suites in one batch (the workers stay busy across suites), measured
+    each by its own suite; per plan {bench: {condition key: figures}}."""
+    items = [it for p in plans for it in p.items]
+    how = {id(j): p.measure for p in plans for j, _, _ in p.items}
+    res = iter(run_many([j for j, _, _ in items], lambda job, r: how[id(job)](job, r) if how[id(job)] else {},
+                        label=label))
+    outs = []
+    for p in plans:
+        out: dict = {}
+        for (_, bench, key) in p.items:
+            out.setdefault(bench, {})[key] = _clean(next(res))
+        outs.append(out)
+    return outs
+
+
 def wfg_suite(nl: Netlists, conds: list[Cond], mc: list[Cond], sweeps: bool = True) -> dict:
+    return run_plans([wfg_plan(nl, conds, mc, sweeps)], label="wfg")[0]
+
+
+def wfg_plan(nl: Netlists, conds: list[Cond], mc: list[Cond], sweeps: bool = True) -> Plan:
     jobs, keys = [], []
     for c in conds:
         jobs.append(wfg_job(nl, c, S.choices.ib3, ITUNE_NOM))
@@ -132,17 +160,10 @@ def wfg_suite(nl: Netlists, conds: list[Cond], mc: list[Cond], sweeps: bool = Tr
     for c in mc:
         jobs.append(wfg_job(nl, c, S.choices.ib3, ITUNE_NOM, periods=6))
         keys.append(("wfg_mc", c.label()))
-    out: dict = {}
-    for (bench, key), r in zip(keys, run_many(jobs, wfg_measure, label="wfg")):
-        out.setdefault(bench, {})[key] = _clean(r)
-    return out
+    return Plan([(j, b, k) for j, (b, k) in zip(jobs, keys)], wfg_measure)
 
 
 # ---------------------------------------------------------------- pump
-def _pwl(points) -> str:
-    return " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
-
-
 def _steps(points, edge: float = 2e-9) -> list:
     """PWL of a piecewise-constant signal given as [(t, value), ...], 2 ns edges."""
     out = [(0.0, points[0][1])]
@@ -155,20 +176,40 @@ def _steps(points, edge: float = 2e-9) -> list:
 
 @dataclass
 class PumpBench:
-    """One pump transient: EN, load current and ITUNE as step lists [(t, value)]."""
+    """One pump transient: EN, load current and ITUNE as step lists [(t, value)].
+
+    `after`, `t_from`: the bench is the bench `after` up to t_from (same stimuli, checked) and
+    its own from there, so it does not simulate that part again: its run starts from the state
+    of that bench's run at t_from and its waveforms are joined to that run's (sim.waves)."""
     name: str
     tstop: float
     en: list
     load: list
     itune: list
     f_clk: float  # sets the largest time step
+    after: str | None = None
+    t_from: float = 0.0
 
-    def job(self, nl: Netlists, cond: Cond) -> Job:
-        p = {"netlist": str(nl.pump), "cell": "pump", "iref": S.iref,
-             "en_pwl": _pwl(_steps([(0, 0.0)] + [(t, v * cond.vdd) for t, v in self.en])),
-             "load_pwl": _pwl(_steps(self.load)), "itune_pwl": _pwl(_steps(self.itune))}
+    def stim(self, vdd: float) -> dict:
+        return {"en_pwl": _steps([(0, 0.0)] + [(t, v * vdd) for t, v in self.en]),
+                "load_pwl": _steps(self.load), "itune_pwl": _steps(self.itune)}
+
+    def job(self, nl: Netlists, cond: Cond, after: Job | None = None) -> Job:
+        p = {"netlist": str(nl.pump), "cell": "pump", "iref": S.iref}
         p.update(_tran_ctl(self.f_clk, self.tstop))
-        return Job("pump_tran", cond, p, name=f"{self.name}_{nl.label}")
+        return Job("pump_tran", cond, p, name=f"{self.name}_{nl.label}", stim=self.stim(cond.vdd),
+                   after=after, t_from=self.t_from if after is not None else 0.0)
+
+
+def same_until(a: dict, b: dict, t_end: float) -> bool:
+    """Do two sets of PWL stimuli agree at every time up to t_end?"""
+    for k in a:
+        pts = sorted({t for t, _ in a[k] + b.get(k, [(0.0, 0.0)]) if t <= t_end} | {t_end})
+        va = np.interp(pts, *zip(*a[k]))
+        vb = np.interp(pts, *zip(*b[k])) if k in b else None
+        if vb is None or not np.allclose(va, vb, rtol=0, atol=1e-15):
+            return False
+    return True
 
 
 F_NOM, F_LOW = S.targets.f_nom, S.targets.f_min
@@ -178,35 +219,46 @@ F_NOM, F_LOW = S.targets.f_nom, S.targets.f_min
 # the 200 kHz window saw the tail of the start-up as ripple (47.7 mV per period against 32.5 mV
 # settled, schematic, ss/-40 C/1.8 V)
 T_STEP = 14e-6
+# once VOUT has settled at the top of the ITUNE range (by 6-7 us after extraction at the CI
+# points; 8 us would cut 3 us of each run, but the bench's highest VOUT moved by 3-5 mV with it)
 T_TUNE = 11e-6
+T_START = 17e-6
+T_LOAD = 10e-6  # the load bench's 0 -> 5 uA step
 
 
 def pump_benches(form: str) -> list[PumpBench]:
-    """The pump benches. form 'ci' is the short form, 'signoff' adds the long ones."""
+    """The pump benches. form 'ci' is the short form, 'signoff' adds the long ones. A bench that
+    begins as the start-up bench does continues that run (`after`) instead of simulating it again."""
     nom = [(0, ITUNE_NOM)]
     b = [
         # 17 us: at ss/125 C/1.62 V after extraction VOUT settles ~12 us; the steady window is the last 3 us
-        PumpBench("start", 17e-6, [(T_EN, 1)], [(0, ILOAD)], nom, F_NOM),
-        # 200 kHz: start at the 2 MHz setting, then tune down and scale the load; steady state
+        PumpBench("start", T_START, [(T_EN, 1)], [(0, ILOAD)], nom, F_NOM),
+        # 200 kHz: the start-up at the 2 MHz setting, then tune down and scale the load; steady state
         PumpBench("200k", T_STEP + 31e-6, [(T_EN, 1)], [(0, ILOAD), (T_STEP, ILOAD_200K)],
-                  [(0, ITUNE_NOM), (T_STEP, ITUNE_LOW)], F_LOW),
+                  [(0, ITUNE_NOM), (T_STEP, ITUNE_LOW)], F_LOW, after="start", t_from=T_STEP),
         # the ends of the ITUNE range: top end first, then the bottom end; ITUNE steps down
-        # once VOUT has settled (T_TUNE > the 10 us start-up): stepping it during start-up leaves
-        # the rest of the start-up to full-swing edges at the low clock (see the datasheet)
+        # once VOUT has settled: stepping it during start-up leaves the rest of the start-up to
+        # full-swing edges at the low clock (see the datasheet). A cold start of its own: at the
+        # top of the range the soft start is fastest (it scales with ITUNE)
         PumpBench("tune", T_TUNE + 27e-6, [(T_EN, 1)], [(0, ILOAD), (T_TUNE, ILOAD_200K)],
                   [(0, ITUNE_MAX), (T_TUNE, ITUNE_MIN)], 0.6 * F_LOW),
-        # load steps 0 -> 5 uA -> 0 and 0 -> 1 uA -> 0
-        PumpBench("load", 21e-6, [(T_EN, 1)], [(0, 0.0), (10e-6, ILOAD), (14e-6, 0.0), (17e-6, 1e-6),
-                                               (20e-6, 0.0)], nom, F_NOM),
+        # load steps 0 -> 5 uA -> 0 and 0 -> 1 uA -> 0, after a cold start unloaded (a start of its
+        # own: the start-up bench runs at 5 uA). Not from a settled state: unloaded, VOUT still
+        # creeps up at 9-10 us (~4.6 mV/us at tt), and the droop is measured from there; started
+        # from the start-up bench's settled 5 uA state and unloaded for 3 us, the droop read
+        # 5-6 mV different, as the unloaded level is not settled either way
+        PumpBench("load", T_LOAD + 11e-6, [(T_EN, 1)], [(0, 0.0), (T_LOAD, ILOAD), (T_LOAD + 4e-6, 0.0),
+                                                        (T_LOAD + 7e-6, 1e-6), (T_LOAD + 10e-6, 0.0)], nom, F_NOM),
     ]
     if form == "ci":
         # enable toggling, short form: off before VOUT decays, a 0.6 us pulse, a last enable
         b.append(PumpBench("toggle", 21e-6, [(T_EN, 1), (9e-6, 0), (10e-6, 1), (10.6e-6, 0), (11e-6, 1)],
-                           [(0, ILOAD)], nom, F_NOM))
+                           [(0, ILOAD)], nom, F_NOM, after="start", t_from=9e-6))
     else:
         b.append(PumpBench("toggle", 33e-6, [(T_EN, 1), (7e-6, 0), (9e-6, 1), (13e-6, 0), (13.5e-6, 1),
                                              (14e-6, 0), (14.3e-6, 1), (16e-6, 0), (16.1e-6, 1),
-                                             (16.6e-6, 0), (21e-6, 1)], [(0, ILOAD)], nom, F_NOM))
+                                             (16.6e-6, 0), (21e-6, 1)], [(0, ILOAD)], nom, F_NOM,
+                           after="start", t_from=7e-6))
         # cold start at the 200 kHz setting (stress; the soft start scales with ITUNE)
         b.append(PumpBench("200k_cold", 110e-6, [(T_EN, 1)], [(0, ILOAD_200K)], [(0, ITUNE_LOW)], F_LOW))
     return b
@@ -305,21 +357,22 @@ def pump_measure_factory(nl: Netlists, benches_by_name: dict):
             group(tog)
         elif b.name == "load":
             def load():
+                t1 = T_LOAD  # 0 -> 5 uA; 5 uA -> 0 at t1 + 4 us; 0 -> 1 uA at t1 + 7 us; -> 0 at t1 + 10 us
                 r = {}
-                pre = measure.tavg(t, vout, 9e-6, 10e-6)
-                during = measure.window_vals(t, vout, 10e-6, 14e-6)
+                pre = measure.tavg(t, vout, t1 - 1e-6, t1)
+                during = measure.window_vals(t, vout, t1, t1 + 4e-6)
                 r["droop"] = float(pre - during.min())
                 n = int(2e-6 * F_NOM * 0.9)
-                end5 = measure.window_vals(t, vout, 14e-6 - n / F_NOM, 14e-6)
+                end5 = measure.window_vals(t, vout, t1 + 4e-6 - n / F_NOM, t1 + 4e-6)
                 r["vout_5u"] = float(end5.min())
-                f5 = clock(14e-6 - 2e-6, 14e-6)["freq"]
-                r["ripple_5u"] = measure.ripple(t, vout, 14e-6 - int(2e-6 * f5) / f5, 14e-6, f5)
-                tt, vv = t[(t >= 10e-6) & (t <= 14e-6)], during
+                f5 = clock(t1 + 2e-6, t1 + 4e-6)["freq"]
+                r["ripple_5u"] = measure.ripple(t, vout, t1 + 4e-6 - int(2e-6 * f5) / f5, t1 + 4e-6, f5)
+                tt, vv = t[(t >= t1) & (t <= t1 + 4e-6)], during
                 bad = np.nonzero(np.abs(vv - np.median(end5)) > max(0.01, r["ripple_5u"]))[0]
-                r["t_recover"] = float(tt[bad[-1]] - 10e-6) if len(bad) else 0.0
-                r["overshoot_unload"] = float(measure.window_vals(t, vout, 14e-6, 17e-6).max() - end5.max())
-                r["droop_1u"] = float(measure.tavg(t, vout, 16e-6, 17e-6)
-                                      - measure.window_vals(t, vout, 17e-6, 20e-6).min())
+                r["t_recover"] = float(tt[bad[-1]] - t1) if len(bad) else 0.0
+                r["overshoot_unload"] = float(measure.window_vals(t, vout, t1 + 4e-6, t1 + 7e-6).max() - end5.max())
+                r["droop_1u"] = float(measure.tavg(t, vout, t1 + 6e-6, t1 + 7e-6)
+                                      - measure.window_vals(t, vout, t1 + 7e-6, t1 + 10e-6).min())
                 return r
             group(load)
         return m
@@ -360,23 +413,39 @@ def pump_off_job(nl: Netlists, cond: Cond) -> Job:
 
 def pump_suite(nl: Netlists, conds: list[Cond], form: str = "ci", only: tuple | None = None,
                off: bool = True) -> dict:
-    bl = [b for b in pump_benches(form) if only is None or b.name in only]
+    return run_plans([pump_plan(nl, conds, form, only, off)], label=f"pump {nl.label}")[0]
+
+
+def pump_plan(nl: Netlists, conds: list[Cond], form: str = "ci", only: tuple | None = None,
+              off: bool = True) -> Plan:
+    every = {b.name: b for b in pump_benches(form)}
+    bl = [b for b in every.values() if only is None or b.name in only]
+    # a bench that continues another needs that one's run (run and reported too)
+    bl += [every[b.after] for b in list(bl) if b.after and every[b.after] not in bl]
     by_name = {b.name: b for b in bl}
     jobs, keys = [], []
     for c in conds:
-        for b in bl:
-            jobs.append(b.job(nl, c))
+        mine: dict = {}
+        for b in sorted(bl, key=lambda b: b.after is not None):
+            parent = None
+            if b.after:
+                pb = by_name[b.after]
+                if not same_until(pb.stim(c.vdd), b.stim(c.vdd), b.t_from):
+                    raise ValueError(f"bench {b.name}: its stimuli differ from {pb.name}'s before "
+                                     f"{b.t_from * 1e6:g} us, so it cannot continue that run")
+                parent = mine[pb.name]
+            mine[b.name] = b.job(nl, c, after=parent)
+            jobs.append(mine[b.name])
             keys.append((f"pump_{b.name}", c.label()))
-    out: dict = {}
-    meas = pump_measure_factory(nl, by_name)
-    for (bench, key), r in zip(keys, run_many(jobs, meas, label=f"pump {nl.label}")):
-        out.setdefault(bench, {})[key] = _clean(r)
-    if not off:
-        return out
-    offs = run_many([pump_off_job(nl, c) for c in conds], None, label=f"pump_off {nl.label}")
-    for c, r in zip(conds, offs):
-        out.setdefault("pump_off", {})[c.label()] = _clean(r)
-    return out
+    if off:  # the disabled-current operating points, in the same batch (they keep a CPU busy at the end)
+        for c in conds:
+            jobs.append(pump_off_job(nl, c))
+            keys.append(("pump_off", c.label()))
+    tran = pump_measure_factory(nl, by_name)
+
+    def meas(job, res):
+        return {} if job.bench == "pump_off" else tran(job, res)
+    return Plan([(j, b, k) for j, (b, k) in zip(jobs, keys)], meas)
 
 
 def _clean(r: dict) -> dict:

@@ -8,8 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import benches, flow, rawfile, sizing, spec
-from .sim import BUILD, Cond
+from . import benches, flow, sizing, spec
+from .sim import BUILD, Cond, read_run
 
 ROOT = Path(__file__).resolve().parents[2]
 REPORTS = ROOT / "reports"
@@ -35,8 +35,8 @@ def _save(fig, name: str) -> str:
 
 
 def _raw(bench: str, cond: Cond, name: str) -> dict | None:
-    p = BUILD / "sim" / bench / (cond.tag + (f"_{name}" if name else "")) / "out.raw"
-    return rawfile.read(p) if p.exists() else None
+    d = BUILD / "sim" / bench / (cond.tag + (f"_{name}" if name else ""))
+    return read_run(d) if (d / "out.raw").exists() else None
 
 
 def plot_pump(label: str = "schematic") -> list[tuple[str, str]]:
@@ -73,7 +73,7 @@ def plot_pump(label: str = "schematic") -> list[tuple[str, str]]:
     w = _raw("pump_tran", c, f"load_{label}")
     if w:
         t = w["time"] * 1e6
-        k = t > 8
+        k = t > benches.T_LOAD * 1e6 - 2
         fig, ax = plt.subplots(2, 1, figsize=(6.4, 3.6), sharex=True, gridspec_kw={"height_ratios": [3, 1]})
         ax[0].plot(t[k], w["vout"][k])
         ax[0].set_ylabel("VOUT (V)")

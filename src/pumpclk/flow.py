@@ -96,14 +96,13 @@ def run(cset: str, nl: benches.Netlists, label: str = "schematic", results: Path
     spec = load_spec()
     pvt, extra, mcs = conditions(cset, spec)
     t0 = time.time()
-    out: dict = {}
+    plans = []
     if wfg and nl.wfg is not None:
-        out.update(benches.wfg_suite(nl, pvt + extra, mcs))
-        print(f"wfg benches: {time.time() - t0:.0f} s")
+        plans.append(benches.wfg_plan(nl, pvt + extra, mcs))
     if pump:
-        t1 = time.time()
-        out.update(benches.pump_suite(nl, pvt + extra, form=form_of(cset, spec), only=only))
-        print(f"pump benches: {time.time() - t1:.0f} s")
+        plans.append(benches.pump_plan(nl, pvt + extra, form=form_of(cset, spec), only=only))
+    out = {k: v for part in benches.run_plans(plans, label=nl.label) for k, v in part.items()}
+    print(f"benches on {nl.label}: {sum(len(p.items) for p in plans)} runs in {time.time() - t0:.0f} s")
     data = json.loads(results.read_text()) if results.exists() else {}
     data[label] = out
     data.setdefault("meta", {})[label] = {"conditions": cset, "netlist": str(nl.pump),

@@ -6,15 +6,18 @@ the condition, never on the machine.
 """
 from __future__ import annotations
 
+import json
 import os
 import re
 import shutil
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor, as_completed
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from dataclasses import dataclass, field
 from pathlib import Path
+
+import numpy as np
 
 from . import rawfile
 
@@ -78,12 +81,19 @@ class Cond:
         return s + (f"/mc{self.seed}" if self.seed is not None else "")
 
 
-@dataclass
+@dataclass(eq=False)
 class Job:
+    """One ngspice run. `stim`: piecewise-linear stimuli as [(t, value)] on the run's absolute time
+    (rendered into the @KEY@ of the same name). `after`/`t_from`: the run continues another job's
+    run from its state at t_from (see run_one); its stimulus up to t_from must be that job's."""
     bench: str
     cond: Cond
     params: dict = field(default_factory=dict)
     name: str = ""  # distinguishes jobs of one bench at one condition
+    stim: dict = field(default_factory=dict)
+    after: "Job | None" = None
+    t_from: float = 0.0
+    weight: float = 1.0  # work per simulated second, relative to the pump (scheduling only)
 
     @property
     def dir(self) -> Path:
@@ -103,14 +113,29 @@ class Job:
 SIM_OPTIONS = "method=gear trtol=1"
 
 
-def render(job: Job) -> str:
+def pwl(points, t0: float = 0.0) -> str:
+    """ngspice PWL text of [(t, value)] seen from time t0 (a continued run starts at its t0): the
+    value at t0 (linear between points), then the later points, shifted by -t0."""
+    ts = [t for t, _ in points]
+    vs = [v for _, v in points]
+    out = [(0.0, float(np.interp(t0, ts, vs)))] + [(t - t0, v) for t, v in points if t > t0]
+    return " ".join(f"{t:.9g} {v:.6g}" for t, v in out)
+
+
+def render(job: Job, t0: float = 0.0, ic: list | None = None) -> str:
+    """The deck of `job`; a continued run (t0 > 0) gets its stimuli and stop time shifted by -t0
+    and `ic`, the .ic lines of the state it starts from."""
     tpl = (BENCHES / f"{job.bench}.spice").read_text()
     c = job.cond
     head = [f".lib {LIB} {c.section}", f".temp {c.temp:g}", f".option {SIM_OPTIONS}"]
     if c.seed is not None:
         head.insert(0, f".option seed={c.seed}")
+    head += ic or []
     values = {"VDD": f"{c.vdd:g}", "HEADER": "\n".join(head), "RAW": "out.raw"}
     values.update({k.upper(): (f"{v:.6g}" if isinstance(v, float) else str(v)) for k, v in job.params.items()})
+    values.update({k.upper(): pwl(v, t0) for k, v in job.stim.items()})
+    if t0:
+        values["TSTOP"] = f"{job.params['tstop'] - t0:.9g}"
 
     def sub(m):
         key = m.group(1)
@@ -122,34 +147,70 @@ def render(job: Job) -> str:
     return text
 
 
-def timeout_s() -> float:
-    """Wall-time limit of one ngspice run (PUMPCLK_TIMEOUT, s). The R+C extraction's 110 us cold
-    start at 200 kHz takes ~30 min on an idle CPU and several times that on a loaded machine."""
-    return float(os.environ.get("PUMPCLK_TIMEOUT", 4 * 3600))
+# A run is limited by a count, never by seconds: ngspice stops at this many time points per
+# microsecond of simulated time (`stop after`); the benches take 900-1500 at their 2.5 ns step
+# limit, so only a run that has lost its way (steps far below the step limit) reaches it.
+POINTS_PER_US = 10000
 
 
-def run_one(job: Job, timeout: float | None = None) -> dict:
+def max_points(tstop: float) -> int:
+    return int(POINTS_PER_US * tstop * 1e6) + 10000
+
+
+def _driven(deck: str) -> set:
+    """Nodes of the bench deck that voltage sources hold (no .ic there)."""
+    out = {"0", "gnd"}
+    for line in deck.splitlines():
+        tok = line.split()
+        if len(tok) >= 3 and tok[0][0] in "Vv":
+            out.add(tok[1].lower())
+    return out
+
+
+def state_at(raw: Path, t_from: float, skip: set) -> tuple[float, list[str]]:
+    """(t0, .ic lines): every node voltage of a finished run at its last time point at or before
+    t_from. A circuit of capacitors and MOS devices (quasi-static) has no other state: a run
+    started from these voltages continues the first one (checked in tests/test_restart.py)."""
+    w = rawfile.read(raw)
+    t = w["time"]
+    i = int(np.searchsorted(t, t_from * (1 + 1e-12), side="right")) - 1
+    if i < 0:
+        raise SimError(f"{raw}: no time point before {t_from:g} s to continue from")
+    ic = [f".ic v({k})={v[i]:.12g}" for k, v in w.items()
+          if k != "time" and "#" not in k and not k.startswith("i(") and k not in skip]
+    return float(t[i]), ic
+
+
+def run_one(job: Job) -> dict:
     d = job.dir
     if d.exists():
         shutil.rmtree(d)
     d.mkdir(parents=True)
     write_spiceinit(d)
-    (d / "deck.spice").write_text(render(job))
-    t0 = time.time()
+    t0, ic = 0.0, None
+    if job.after is not None:
+        t0, ic = state_at(job.after.dir / "out.raw", job.t_from, _driven(render(job)))
+        (d / "continues.json").write_text(json.dumps({"after": str(job.after.dir), "t_from": job.t_from, "t0": t0}))
+    deck = render(job, t0, ic)
+    tstop = float(job.params.get("tstop", 0.0)) - t0
+    if tstop > 0:
+        # the time-point bound (see POINTS_PER_US): set before the analysis, in the deck's .control
+        npts = max_points(tstop)
+        deck = re.sub(r"(?im)^(\.control\s*\n)", rf"\1stop after {npts}\n", deck, count=1)
+    (d / "deck.spice").write_text(deck)
+    t_start = time.time()
     with open(d / "ngspice.log", "w") as log:
-        try:
-            p = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=d, stdout=log, stderr=subprocess.STDOUT,
-                               timeout=timeout or timeout_s())
-        except subprocess.TimeoutExpired as e:
-            raise SimError(f"{job.bench} at {job.cond.label()}: ngspice still running after {e.timeout:.0f} s "
-                           f"(PUMPCLK_TIMEOUT); see {d}/ngspice.log") from None
+        p = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=d, stdout=log, stderr=subprocess.STDOUT)
     out = (d / "ngspice.log").read_text(errors="replace")
-    res = {"_dir": str(d), "_seconds": time.time() - t0}
+    res = {"_dir": str(d), "_seconds": time.time() - t_start, "_t0": t0}
     for m in re.finditer(r"^RESULT\s+(\S+)\s+(\S+)", out, re.M):
         try:
             res[m.group(1)] = float(m.group(2))
         except ValueError:
             res[m.group(1)] = float("nan")
+    if "condition met: stop" in out:
+        raise SimError(f"{job.bench} at {job.cond.label()}: stopped after {npts} time points before "
+                       f"{tstop:.4g} s (a run that lost its way); see {d}/ngspice.log")
     bad = [m for m in NONCONVERGED if m in out]
     if bad:
         # ngspice goes on after a failed operating point and prints the last iterate: never a result
@@ -161,7 +222,25 @@ def run_one(job: Job, timeout: float | None = None) -> dict:
 
 
 def waves(job: Job, name: str = "out.raw") -> dict:
-    return rawfile.read(job.dir / name)
+    return read_run(job.dir, name)
+
+
+def read_run(d: Path, name: str = "out.raw") -> dict:
+    """The waveforms of the run in folder d on its absolute time: a run that continued another
+    (continues.json, written by run_one) is joined to it: that run's points up to the state it
+    took, then its own after its first point (the restored state itself)."""
+    d = Path(d)
+    w = rawfile.read(d / name)
+    link = d / "continues.json"
+    if not link.exists():
+        return w
+    c = json.loads(link.read_text())
+    p = read_run(Path(c["after"]), name)
+    t0 = float(c["t0"])
+    i = int(np.searchsorted(p["time"], t0 * (1 + 1e-12), side="right"))
+    out = {k: np.concatenate([p[k][:i], w[k][1:]]) for k in w if k in p and k != "time"}
+    out["time"] = np.concatenate([p["time"][:i], w["time"][1:] + t0])
+    return out
 
 
 def cpus() -> int:
@@ -177,30 +256,63 @@ def workers() -> int:
 
 
 
+def cost(job: Job) -> float:
+    """Work of a run, for the order only: its simulated time (every bench has the same 2.5 ns step
+    limit) times its netlist's weight."""
+    return job.weight * max(float(job.params.get("tstop", 0.0)) - (job.t_from if job.after is not None else 0.0), 0.0)
+
+
 def run_many(jobs: list[Job], measure=None, label: str = "") -> list:
-    """Run jobs in parallel; `measure(job, results)` turns one finished job into figures.
-    Prints progress: which run of how many, and the time left."""
+    """Run jobs in parallel, one ngspice process per worker; `measure(job, results)` turns one
+    finished job into figures. A job that continues another (`after`) starts when that one has
+    finished. Order: the longest chain of work first (a run's own simulated time plus that of
+    the runs waiting on it), so that the workers stay busy to the end. Prints progress: which run
+    of how many, and the time left."""
     n = len(jobs)
     out = [None] * n
+    index = {id(j): i for i, j in enumerate(jobs)}
+    kids: dict = {i: [] for i in range(n)}
+    for i, j in enumerate(jobs):
+        if j.after is not None:
+            if id(j.after) not in index:
+                raise SimError(f"{j.bench} {j.name}: the run it continues is not in this batch")
+            kids[index[id(j.after)]].append(i)
+    chain: dict = {}
+
+    def chain_of(i):
+        if i not in chain:
+            chain[i] = cost(jobs[i]) + max((chain_of(k) for k in kids[i]), default=0.0)
+        return chain[i]
+
+    ready = sorted((i for i, j in enumerate(jobs) if j.after is None), key=lambda i: -chain_of(i))
     t0 = time.time()
     done = 0
+    work = sum(cost(j) for j in jobs) or 1.0
+    work_done = 0.0
     with ThreadPoolExecutor(max_workers=workers()) as ex:
-        futs = {ex.submit(_run_measure, j, measure): i for i, j in enumerate(jobs)}
-        for f in as_completed(futs):
-            i = futs[f]
-            try:
-                out[i] = f.result()
-            except BaseException as e:
-                # say so at once and drop the runs not yet started (the running ones still finish)
-                print(f"  [{label or jobs[i].bench}] {jobs[i].cond.label()}: {e}; cancelling the "
-                      f"{sum(not g.done() for g in futs)} runs not finished", file=sys.stderr, flush=True)
-                ex.shutdown(wait=False, cancel_futures=True)
-                raise
-            done += 1
-            el = time.time() - t0
-            left = el / done * (n - done)
-            print(f"  [{label or jobs[i].bench}] {done}/{n} {jobs[i].cond.label()} "
-                  f"({el:.0f} s, ~{left:.0f} s left)", file=sys.stderr, flush=True)
+        running: dict = {}
+        while ready or running:
+            while ready and len(running) < workers():
+                i = ready.pop(0)
+                running[ex.submit(_run_measure, jobs[i], measure)] = i
+            fin, _ = wait(running, return_when=FIRST_COMPLETED)
+            for f in fin:
+                i = running.pop(f)
+                try:
+                    out[i] = f.result()
+                except BaseException as e:
+                    # say so at once and start nothing more (the running ones still finish)
+                    print(f"  [{label or jobs[i].bench}] {jobs[i].cond.label()}: {e}; cancelling the "
+                          f"{n - done - 1} runs not finished", file=sys.stderr, flush=True)
+                    ex.shutdown(wait=False, cancel_futures=True)
+                    raise
+                done += 1
+                work_done += cost(jobs[i])
+                ready = sorted(ready + kids[i], key=lambda k: -chain_of(k))
+                el = time.time() - t0
+                left = el / max(work_done, 1e-12) * (work - work_done) if work_done else float("nan")
+                print(f"  [{label or jobs[i].bench}] {done}/{n} {jobs[i].cond.label()} {jobs[i].name} "
+                      f"({el:.0f} s, ~{left:.0f} s left)", file=sys.stderr, flush=True)
     return out
 
 

@@ -1,0 +1,83 @@
+"""A run continued from another's state (sim.Job.after) is that run: ngspice, the kit's models, a
+ring oscillator (fast state) and a capacitor charged through a nonlinear device (slow state),
+compared with the uninterrupted run over the continued part; and the comparison is shown to catch a
+continuation that restores only part of the state."""
+import numpy as np
+import pytest
+
+from conftest import CASES
+from pumpclk import measure, sim
+
+T_FROM = 6e-9
+TSTOP = 12e-9
+
+
+def _jobs():
+    stim = {"kick_pwl": [(0, 0.0), (0.2e-9, 0.0), (0.3e-9, 1.8), (1e-9, 1.8), (1.1e-9, 0.0)],
+            "ichg_pwl": [(0, 0.0), (2e-9, 0.0), (2.1e-9, 20e-6), (8e-9, 20e-6), (8.1e-9, -5e-6)]}
+    p = {"tstep": 1e-12, "tstop": TSTOP, "tmax": 10e-12}
+    whole = sim.Job("restart_ring", sim.Cond(), dict(p), name="whole", stim=stim)
+    rest = sim.Job("restart_ring", sim.Cond(), dict(p), name="rest", stim=stim, after=whole, t_from=T_FROM)
+    return whole, rest
+
+
+def _difference(a: dict, b: dict) -> tuple[float, float]:
+    """(largest difference of the slow node q after T_FROM, largest shift of the ring's rising edges
+    on n1 after T_FROM; a voltage at a fixed time on a 20 V/ns edge would weigh 1 ps as 20 mV)."""
+    tg = np.linspace(T_FROM + 0.05e-9, TSTOP, 2000)
+    dv = float(np.abs(np.interp(tg, a["time"], a["q"]) - np.interp(tg, b["time"], b["q"])).max())
+    ea = measure.crossings(a["time"], a["n1"], 0.9, True)
+    eb = measure.crossings(b["time"], b["n1"], 0.9, True)
+    ea, eb = ea[ea > T_FROM + 0.05e-9], eb[eb > T_FROM + 0.05e-9]
+    assert len(ea) >= 3 and len(ea) == len(eb)
+    return dv, float(np.abs(ea - eb).max())
+
+
+@pytest.fixture
+def benchdir(tmp_path, monkeypatch):
+    monkeypatch.setattr(sim, "BUILD", tmp_path)
+    monkeypatch.setattr(sim, "BENCHES", CASES)
+
+
+def test_continued_run_is_the_uninterrupted_run(benchdir):
+    whole, rest = _jobs()
+    res = sim.run_many([rest, whole])          # listed first, run second: it waits for `whole`
+    assert res[0]["_t0"] == pytest.approx(T_FROM, abs=10e-12)
+    w = sim.waves(whole)
+    r = sim.waves(rest)                         # joined to `whole` before T_FROM
+    assert r["time"][0] == 0 and np.all(np.diff(r["time"]) > 0)
+    dv, dt = _difference(w, r)
+    assert dv < 1e-3 and dt < 1e-12, (dv, dt)
+
+
+def test_comparison_catches_a_partial_state(benchdir, monkeypatch):
+    whole, rest = _jobs()
+    full = sim.state_at
+    # a planted fault: the continued run restores the ring but not the slow capacitor node q
+    monkeypatch.setattr(sim, "state_at", lambda raw, t, skip: (lambda t0, ic: (t0, [x for x in ic if "v(q)" not in x]))(*full(raw, t, skip)))
+    sim.run_many([whole, rest])
+    dv, _ = _difference(sim.waves(whole), sim.waves(rest))
+    assert dv > 10e-3, dv
+
+
+def test_a_continuation_must_share_the_stimulus_it_continues():
+    from pumpclk import benches
+    a = benches.PumpBench("a", 10e-6, [(1e-6, 1)], [(0, 5e-6)], [(0, 1e-6)], 2e6)
+    b = benches.PumpBench("b", 10e-6, [(1e-6, 1)], [(0, 5e-6), (4e-6, 0.0)], [(0, 1e-6)], 2e6)
+    assert benches.same_until(a.stim(1.8), b.stim(1.8), 4e-6)
+    assert not benches.same_until(a.stim(1.8), b.stim(1.8), 4.5e-6)
+
+
+@pytest.mark.parametrize("form", ["ci", "signoff"])
+def test_every_continued_pump_bench_is_its_parent_up_to_where_it_continues(form):
+    from pumpclk import benches
+    bl = {b.name: b for b in benches.pump_benches(form)}
+    cont = [b for b in bl.values() if b.after]
+    assert {b.name for b in cont} >= {"200k", "toggle"}
+    for b in cont:
+        p = bl[b.after]
+        assert p.after is None and 0 < b.t_from <= p.tstop < b.tstop
+        for vdd in (1.62, 1.98):
+            assert benches.same_until(p.stim(vdd), b.stim(vdd), b.t_from), b.name
+            # and they part right after: a continuation that does not continue is a plain copy
+            assert not benches.same_until(p.stim(vdd), b.stim(vdd), b.t_from + 3e-9), b.name
