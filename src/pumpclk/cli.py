@@ -183,7 +183,12 @@ def cmd_faults(a) -> int:
 
 def cmd_pexr(a) -> int:
     from . import pexr
-    return pexr.main(Path(a.rc), Path(a.c), Path(a.results))
+    return pexr.main(Path(a.reduced), Path(a.rc), Path(a.c), Path(a.results))
+
+
+def cmd_compare(a) -> int:
+    from . import compare
+    return compare.main(a.new, a.old, a.benches, a.all)
 
 
 def cmd_hand(a) -> int:
@@ -243,11 +248,18 @@ def main(argv=None) -> int:
     p.set_defaults(func=cmd_signoff_report)
     p = sub.add_parser("faults", help="plant each fault on a copy and require its check to catch it")
     p.set_defaults(func=cmd_faults)
-    p = sub.add_parser("pexr", help="start-up bench on the R+C and the C-only extraction: is wiring R negligible?")
-    p.add_argument("--rc", default=str(BUILD / "pex" / "pump.spice"))
+    p = sub.add_parser("pexr", help="every pump bench at tt on the reduced, the unreduced R+C and the C-only extraction")
+    p.add_argument("--reduced", default=str(BUILD / "pex" / "pump.spice"))
+    p.add_argument("--rc", default=str(BUILD / "pex" / "pump_rc.spice"))
     p.add_argument("--c", default=str(BUILD / "pex" / "pump_c.spice"))
     p.add_argument("--results", default=str(BUILD / "results.json"))
     p.set_defaults(func=cmd_pexr)
+    p = sub.add_parser("compare", help="two results files figure by figure against stated tolerances")
+    p.add_argument("new", help="results file[:label] (label default post_layout)")
+    p.add_argument("old", help="results file[:label] to compare against")
+    p.add_argument("--benches", default=None, help="comma-separated benches (default all both hold)")
+    p.add_argument("--all", action="store_true", help="print every figure, not only those beyond tolerance")
+    p.set_defaults(func=cmd_compare)
     p = sub.add_parser("hand", help="write reports/hand-analysis.md")
     p.set_defaults(func=cmd_hand)
     a = ap.parse_args(argv)
