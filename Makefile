@@ -63,9 +63,10 @@ sim: venv
 post: venv
 	$(PY) -m pumpclk sim --set $(SET) --netlist $(PEX) --dc-netlist $(PEX_DC) --label post_layout
 
-# how much the wiring R changes the start-up figures (R+C against C-only extraction, tt)
+# what the reduction of the wire network and the wiring R change: every pump bench at tt on the
+# reduced (simulation), the unreduced R+C and the C-only extraction (~1 h of CPU; not in make test)
 pexr: venv
-	$(PY) -m pumpclk pexr --rc build/pex/pump.spice --c build/pex/pump_c.spice
+	$(PY) -m pumpclk pexr --reduced build/pex/pump.spice --rc build/pex/pump_rc.spice --c build/pex/pump_c.spice
 
 # the spec check: every row, schematic and post-layout side by side; non-zero on any FAIL
 check: venv

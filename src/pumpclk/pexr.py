@@ -1,91 +1,51 @@
-"""How much does the wiring resistance of the extraction matter? Numbers, not an assumption.
+"""What the wiring resistance and its reduction change, measured (`make pexr`).
 
-`make pex` writes two simulation netlists of the same layout: R+C (every signal net split into
-its resistor network, no R on VDD/VSS) and C only; the R+C one simulates ~3x slower. `make pexr`
-runs the start-up bench (cold enable, 5 uA load, 2 MHz setting) on both at tt 27 C 1.8 V and
-compares every figure the spec table takes from it against a tolerance. Measured once: the
-wiring R adds a ~6 mV dip on VOUT at each charge transfer (ripple), beyond its 3 mV tolerance,
-so the post-layout benches run on the R+C netlist; only the DC bench, where the R network carries
-nA, uses the C-only one. Exit status 0; the verdict is in the table and in results.json.
+`make pex` writes the R+C extraction as Magic gives it (`pump_rc.spice`: every signal net a resistor
+mesh, ~3300 nodes), its reduction (`pump.spice`, the simulation netlist: the sub-ps wire nodes
+eliminated, exact at DC, ~700 nodes; layout/reduce.py) and the C-only extraction (`pump_c.spice`).
+This runs every pump bench of the CI form at tt 27 C 1.8 V on all three and holds the reduced
+netlist's figures against the unreduced one's with the tolerances of `pumpclk compare` (the
+reduction must change nothing measurable). The C-only figures are printed beside: where they
+differ beyond the tolerance, the wiring R matters and the R+C netlist is the one to simulate.
+Exit status 1 if a figure of the reduced netlist moves beyond its tolerance.
 """
 from __future__ import annotations
 
 import json
 from pathlib import Path
 
-from . import benches, flow
-from .sim import Cond, run_many
+from . import benches, compare, flow
+from .sim import Cond
 
-# figure: (tolerance, unit scale for printing, unit)
-TOL = {
-    "vout": (0.010, 1.0, "V"),
-    "ripple": (0.003, 1e3, "mV"),
-    "freq": (0.01, None, "rel"),      # relative
-    "mid_err": (0.002, 1e3, "mV"),
-    "i_active": (0.02, None, "rel"),  # relative
-    "t90": (0.3e-6, 1e6, "us"),
-    "stress": (0.02, 1.0, "V"),
-}
 CONDS = [Cond("tt", 27.0, 1.8)]
 
 
-def _measure(nets: dict):
-    by_label = {nl.label: benches.pump_measure_factory(nl, {b.name: b for b in benches.pump_benches("ci")})
-                for nl in nets.values()}
-
-    def meas(job, res):
-        return by_label[job.name.split("_", 1)[1]](job, res)
-    return meas
-
-
-def compare(rc: dict, c: dict) -> list[tuple[str, float, float, float, float, bool]]:
-    """[(figure, R+C, C-only, difference, tolerance, ok)] ; relative figures as fractions."""
-    rows = []
-    for k, (tol, _, unit) in TOL.items():
-        a, b = rc.get(k), c.get(k)
-        if a is None or b is None:
-            rows.append((k, a, b, float("nan"), tol, False))
-            continue
-        d = (b - a) / a if unit == "rel" else b - a
-        rows.append((k, a, b, d, tol, bool(abs(d) <= tol)))
-    return rows
-
-
-def main(rc_path: Path, c_path: Path, results: Path = flow.RESULTS) -> int:
-    nets = {"rc": benches.Netlists(rc_path, label="pexr_rc", vsq=benches.POST_VSQ, vtri=benches.POST_VTRI,
-                                  extracted=True),
-            "c": benches.Netlists(c_path, label="pexr_c", vsq=benches.POST_VSQ, vtri=benches.POST_VTRI,
-                                 extracted=True)}
-    b = next(b for b in benches.pump_benches("ci") if b.name == "start")
-    jobs, keys = [], []
-    for k, nl in nets.items():
-        for cond in CONDS:
-            jobs.append(b.job(nl, cond))
-            keys.append((k, cond.label()))
-    res = run_many(jobs, _measure(nets), label="pex R vs C")
-    out = {k: {"pump_start": {}} for k in nets}
-    for (k, lab), r in zip(keys, res):
-        out[k]["pump_start"][lab] = r
-    ok = True
-    table = {}
-    print("| figure | condition | R+C | C only | difference | tolerance | |\n|---|---|---|---|---|---|---|")
-    for cond in CONDS:
-        lab = cond.label()
-        rc, c = out["rc"]["pump_start"][lab], out["c"]["pump_start"][lab]
-        for k, a, b, d, tol, good in compare(rc, c):
-            good = bool(good)
-            ok &= good
-            _, sc, unit = TOL[k]
-            if unit == "rel":
-                txt = (f"{a:.5g}", f"{b:.5g}", f"{d * 100:+.2f} %", f"{tol * 100:g} %")
-            else:
-                txt = (f"{a * sc:.4g}", f"{b * sc:.4g}", f"{d * sc:+.3g} {unit}", f"{tol * sc:g} {unit}")
-            print(f"| {k} | {lab} | " + " | ".join(txt) + f" | {'ok' if good else 'R MATTERS'} |")
-            table.setdefault(lab, {})[k] = {"rc": a, "c": b, "diff": d, "tol": tol, "ok": good, "unit": unit}
+def main(red_path: Path, rc_path: Path, c_path: Path, results: Path = flow.RESULTS) -> int:
+    paths = {"reduced": red_path, "rc": rc_path, "c": c_path}
+    nets = {k: benches.Netlists(p, label=f"pexr_{k}", vsq=benches.POST_VSQ, vtri=benches.POST_VTRI,
+                                extracted=True) for k, p in paths.items()}
+    plans = [benches.pump_plan(nl, CONDS, "ci", off=False) for nl in nets.values()]
+    out = dict(zip(nets, benches.run_plans(plans, label="pexr")))
+    rows = compare.compare(out["reduced"], out["rc"])
+    bad = [r for r in rows if not r["ok"]]
+    cref = {(r["bench"], r["cond"], r["figure"]): r for r in compare.compare(out["c"], out["rc"])}
+    print("| bench | condition | figure | reduced | R+C as extracted | difference | tolerance | | C only | C only vs R+C |")
+    print("|---|---|---|---|---|---|---|---|---|---|")
+    for r in rows:
+        c = cref.get((r["bench"], r["cond"], r["figure"]), {})
+        fmt = (lambda v: "-" if v is None else f"{v:.6g}")
+        rel = r.get("rel")
+        d = "-" if r["diff"] is None else (f"{100 * r['diff']:+.3f} %" if rel else f"{r['diff']:+.3g}")
+        t = "-" if r["tol"] is None else (f"{100 * r['tol']:g} %" if rel else f"{r['tol']:g}")
+        cd = "-" if c.get("diff") is None else (f"{100 * c['diff']:+.3f} %" if c.get("rel") else f"{c['diff']:+.3g}")
+        print(f"| {r['bench']} | {r['cond']} | {r['figure']} | {fmt(r['new'])} | {fmt(r['old'])} | {d} | {t} | "
+              f"{'ok' if r['ok'] else 'MOVED'} | {fmt(c.get('new'))} | {cd}{'' if c.get('ok', True) else ' (beyond)'} |")
     data = json.loads(results.read_text()) if results.exists() else {}
-    data["pex_r"] = {"netlists": {"rc": str(rc_path), "c": str(c_path)}, "figures": table, "ok": ok}
+    data["pex_r"] = {"netlists": {k: str(p) for k, p in paths.items()}, "results": out,
+                     "moved": [f"{r['bench']}@{r['cond']}.{r['figure']}" for r in bad], "ok": not bad}
     results.parent.mkdir(parents=True, exist_ok=True)
     results.write_text(json.dumps(data, indent=1, sort_keys=True))
-    print("pexr: " + ("wiring R changes no compared figure beyond its tolerance" if ok else
-                      "wiring R changes a figure beyond its tolerance: post-layout benches need the R+C netlist"))
-    return 0
+    n_c = sum(1 for r in cref.values() if not r["ok"])
+    print(f"pexr: reduced against R+C as extracted: {len(rows) - len(bad)}/{len(rows)} figures within tolerance; "
+          f"C only against R+C: {n_c} figures beyond it (the wiring R {'matters' if n_c else 'changes nothing'})")
+    return 1 if bad else 0
