@@ -23,7 +23,7 @@ def _ngspice(deck: str) -> dict:
     with tempfile.TemporaryDirectory() as d:
         write_spiceinit(Path(d))
         (Path(d) / "x.spice").write_text(deck)
-        p = subprocess.run(["ngspice", "-b", "x.spice"], cwd=d, capture_output=True, text=True, timeout=300)
+        p = subprocess.run(["ngspice", "-b", "x.spice"], cwd=d, capture_output=True, text=True)
     return {m.group(1): float(m.group(2)) for m in re.finditer(r"^R (\S+) (\S+)", p.stdout, re.M)}
 
 

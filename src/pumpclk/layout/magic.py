@@ -27,12 +27,11 @@ def rcfile() -> Path:
     return pdk_root() / "sky130A/libs.tech/magic/sky130A.magicrc"
 
 
-def run_magic(script: Path, cwd: Path, log: Path | None = None, timeout: int = 1800) -> str:
+def run_magic(script: Path, cwd: Path, log: Path | None = None) -> str:
     """Run a Magic Tcl script in a fresh batch process; returns stdout+stderr."""
     cmd = ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile()), str(Path(script).resolve())]
     t0 = time.time()
-    p = subprocess.run(cmd, cwd=cwd, stdin=subprocess.DEVNULL, capture_output=True, text=True,
-                       timeout=timeout)
+    p = subprocess.run(cmd, cwd=cwd, stdin=subprocess.DEVNULL, capture_output=True, text=True)
     out = p.stdout + p.stderr
     if log is not None:
         log.write_text(out)

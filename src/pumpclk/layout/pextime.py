@@ -45,7 +45,7 @@ def run(netlist: Path, tstop: float, work: Path, ten: float = 0.1e-6, nodes: str
     write_spiceinit(work, pdk_root() / "sky130A/libs.tech/ngspice/spinit")
     (work / "deck.spice").write_text(deck(netlist, tstop, ten, nodes))
     t0 = time.time()
-    p = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=work, capture_output=True, text=True, timeout=7200)
+    p = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=work, capture_output=True, text=True)
     dt = time.time() - t0
     out = p.stdout + p.stderr
     (work / "ngspice.log").write_text(out)

@@ -24,12 +24,12 @@ from .magic import pdk_root, rcfile
 ROOT = Path(__file__).resolve().parents[3]
 
 
-def _magic(tcl: str, cwd: Path, name: str, timeout: int = 3600) -> str:
+def _magic(tcl: str, cwd: Path, name: str) -> str:
     cwd.mkdir(parents=True, exist_ok=True)
     script = cwd / f"{name}.tcl"
     script.write_text(tcl + "\nquit -noprompt\n")
     p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile()), script.name],
-                       cwd=cwd, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=timeout)
+                       cwd=cwd, stdin=subprocess.DEVNULL, capture_output=True, text=True)
     out = p.stdout + p.stderr
     (cwd / f"{name}.log").write_text(out)
     if p.returncode != 0:
