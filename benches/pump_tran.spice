@@ -2,6 +2,10 @@
 * EN, the load current and ITUNE follow the PWL lists given by the caller; the operating point
 * before t = 0 is the disabled steady state (EN low for a long time): a cold enable.
 @HEADER@
+* KLU sparse solver: the extracted pump (~700 R-network nodes, ~1800 capacitors) runs ~1.7x faster,
+* the schematic ~8 % faster, with the same figures (VOUT within 0.1 mV, clock within 0.02 %).
+* Not in the disabled-current bench, whose fA-accurate operating point it left unconverged.
+.option klu
 .include @NETLIST@
 
 VDD  vdd  0 @VDD@

@@ -1,6 +1,8 @@
 * wfg free-running oscillation: frequency, Vpp, duty cycle, midpoint of VSQ, triangle thresholds
 * Enable rises at TEN; figures are taken by pumpclk.measure over the settled window.
 @HEADER@
+* KLU sparse solver, as in pump_tran.spice
+.option klu
 .include @NETLIST@
 
 VDD  vdd  0 @VDD@
