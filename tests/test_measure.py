@@ -90,3 +90,11 @@ def test_run_beyond_its_time_point_bound_is_an_error(tmp_path, monkeypatch):
         "* quick\nv1 a 0 sin(0 1 1g)\nr1 a b 1k\nc1 b 0 1p\n"
         ".control\ntran 20p 2n\necho RESULT done 1\n.endc\n.end\n"))
     assert sim.run_one(sim.Job("quick", sim.Cond(), {"tstop": 2e-9}))["done"] == 1
+
+
+@pytest.mark.parametrize("n", [1, 2, 3, 7, 16, 21, 33])
+def test_rolling_min_is_the_sliding_window_min(n):
+    rng = np.random.default_rng(n)
+    y = rng.normal(size=500)
+    want = np.lib.stride_tricks.sliding_window_view(y, n).min(axis=1)
+    assert np.array_equal(measure.rolling_min(y, n), want)

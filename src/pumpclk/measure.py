@@ -71,9 +71,22 @@ def sustained_max(t: np.ndarray, y: np.ndarray, dwell: float, grid: float = 0.05
     n = max(1, int(round(dwell / grid)))
     if len(yg) <= n:
         return float(yg.min()), float(tg[0])
-    win = np.lib.stride_tricks.sliding_window_view(yg, n + 1).min(axis=1)
+    win = rolling_min(yg, n + 1)
     i = int(win.argmax())
     return float(win[i]), float(tg[i])
+
+
+def rolling_min(y: np.ndarray, n: int) -> np.ndarray:
+    """min(y[i:i+n]) for every i (len(y) - n + 1 values), by doubling the window: log2(n)
+    passes over y instead of n (the stress measure took 10-25 s per pump run with n = 21)."""
+    out, w = y, 1
+    while 2 * w <= n:
+        out = np.minimum(out[:-w], out[w:])  # out[i] = min(y[i:i+2w])
+        w *= 2
+    if w < n:
+        # [i, i+w) and [i+n-w, i+n) cover [i, i+n) for w <= n < 2w
+        out = np.minimum(out[:len(out) - (n - w)], out[n - w:])
+    return out
 
 
 def stress(devs, w: dict, t_from: float = 0.0, dwell: float = 0.0, limit: float | None = None) -> dict:
