@@ -73,7 +73,7 @@ def test_every_continued_pump_bench_is_its_parent_up_to_where_it_continues(form)
     from pumpclk import benches
     bl = {b.name: b for b in benches.pump_benches(form)}
     cont = [b for b in bl.values() if b.after]
-    assert {b.name for b in cont} >= {"200k", "toggle"}
+    assert {b.name for b in cont} >= {"200k", "toggle", "tune"}
     for b in cont:
         p = bl[b.after]
         assert p.after is None and 0 < b.t_from <= p.tstop < b.tstop

@@ -219,9 +219,9 @@ F_NOM, F_LOW = S.targets.f_nom, S.targets.f_min
 # the 200 kHz window saw the tail of the start-up as ripple (47.7 mV per period against 32.5 mV
 # settled, schematic, ss/-40 C/1.8 V)
 T_STEP = 14e-6
-# once VOUT has settled at the top of the ITUNE range (by 6-7 us after extraction at the CI
-# points; 8 us would cut 3 us of each run, but the bench's highest VOUT moved by 3-5 mV with it)
-T_TUNE = 11e-6
+# the tuning bench's step from the top to the bottom of the ITUNE range: 2.5 us at the top
+# (~10 periods at 4-5 MHz; the first threshold crossing after the step ends the one mixed period)
+T_TUNE = T_STEP + 2.5e-6
 T_START = 17e-6
 T_LOAD = 10e-6  # the load bench's 0 -> 5 uA step
 
@@ -236,12 +236,15 @@ def pump_benches(form: str) -> list[PumpBench]:
         # 200 kHz: the start-up at the 2 MHz setting, then tune down and scale the load; steady state
         PumpBench("200k", T_STEP + 31e-6, [(T_EN, 1)], [(0, ILOAD), (T_STEP, ILOAD_200K)],
                   [(0, ITUNE_NOM), (T_STEP, ITUNE_LOW)], F_LOW, after="start", t_from=T_STEP),
-        # the ends of the ITUNE range: top end first, then the bottom end; ITUNE steps down
-        # once VOUT has settled: stepping it during start-up leaves the rest of the start-up to
-        # full-swing edges at the low clock (see the datasheet). A cold start of its own: at the
-        # top of the range the soft start is fastest (it scales with ITUNE)
+        # the ends of the ITUNE range: from the settled start-up (T_STEP), the top end for 2.5 us,
+        # then the bottom end with the load scaled. It used to start cold at the top of the range
+        # (11 us at 2.2x the clock, the most expensive part of the CI set after extraction): the
+        # clock figures agree within 0.03 %; that cold start's stress was 1.2 mV above the nominal
+        # cold start's (ff/-40 C/1.98 V, at the enable edge of the bias) and the bench's highest
+        # VOUT differed by up to 4.2 mV (a figure no row or report reads)
         PumpBench("tune", T_TUNE + 27e-6, [(T_EN, 1)], [(0, ILOAD), (T_TUNE, ILOAD_200K)],
-                  [(0, ITUNE_MAX), (T_TUNE, ITUNE_MIN)], 0.6 * F_LOW),
+                  [(0, ITUNE_NOM), (T_STEP, ITUNE_MAX), (T_TUNE, ITUNE_MIN)], 0.6 * F_LOW,
+                  after="start", t_from=T_STEP),
         # load steps 0 -> 5 uA -> 0 and 0 -> 1 uA -> 0, after a cold start unloaded (a start of its
         # own: the start-up bench runs at 5 uA). Not from a settled state: unloaded, VOUT still
         # creeps up at 9-10 us (~4.6 mV/us at tt), and the droop is measured from there; started
