@@ -4,12 +4,12 @@
 #   make lvs [GDS=path]    Magic extraction (fresh process) + netgen vs build/netlist/pump.spice
 #   make pex [GDS=path]    flat extraction: build/pex/pump_rc.spice (R+C, no R on VDD/VSS), pump.spice (its
 #                          wire network reduced: the simulation netlist), pump_c.spice (C only),
-#                          pump_rcfull.spice (R on every net); ngspice .op of each
+#                          ngspice .op of each; make pex-rcfull adds pump_rcfull.spice (R on every net)
 #   make layout-signoff    layout, then drc lvs pex (the project's `make signoff` is in the Makefile)
 GDS ?= build/gds/pump.gds
 LAYOUT_NETLIST ?= build/netlist/pump.spice
 
-.PHONY: layout drc lvs pex pex-time layout-signoff layout-faults
+.PHONY: layout drc lvs pex pex-rcfull pex-time layout-signoff layout-faults
 
 $(LAYOUT_NETLIST):
 	$(MAKE) netlist
@@ -26,6 +26,10 @@ lvs: venv $(LAYOUT_NETLIST)
 
 pex: venv
 	$(PY) -m pumpclk.layout.signoff pex --gds $(GDS) --out build/pex/pump.spice
+
+# the R+C extraction with R on every net too (reference; not simulated by the flow)
+pex-rcfull: venv
+	$(PY) -m pumpclk.layout.signoff pex --gds $(GDS) --out build/pex/pump.spice --kinds rc,c,rcfull
 
 # wall time of a 2 us pump transient (benches/pump_tran.spice) on the extracted netlists
 pex-time: venv

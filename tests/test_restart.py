@@ -33,15 +33,20 @@ def _difference(a: dict, b: dict) -> tuple[float, float]:
     return dv, float(np.abs(ea - eb).max())
 
 
-@pytest.fixture
-def benchdir(tmp_path, monkeypatch):
-    monkeypatch.setattr(sim, "BUILD", tmp_path)
-    monkeypatch.setattr(sim, "BENCHES", CASES)
-
-
-def test_continued_run_is_the_uninterrupted_run(benchdir):
+@pytest.fixture(scope="module")
+def ring(tmp_path_factory):
+    """The uninterrupted run and its continuation, run once for the module."""
+    mp = pytest.MonkeyPatch()
+    mp.setattr(sim, "BUILD", tmp_path_factory.mktemp("ring"))
+    mp.setattr(sim, "BENCHES", CASES)
     whole, rest = _jobs()
     res = sim.run_many([rest, whole])          # listed first, run second: it waits for `whole`
+    yield whole, rest, res
+    mp.undo()
+
+
+def test_continued_run_is_the_uninterrupted_run(ring):
+    whole, rest, res = ring
     assert res[0]["_t0"] == pytest.approx(T_FROM, abs=10e-12)
     w = sim.waves(whole)
     r = sim.waves(rest)                         # joined to `whole` before T_FROM
@@ -50,13 +55,16 @@ def test_continued_run_is_the_uninterrupted_run(benchdir):
     assert dv < 1e-3 and dt < 1e-12, (dv, dt)
 
 
-def test_comparison_catches_a_partial_state(benchdir, monkeypatch):
-    whole, rest = _jobs()
+def test_comparison_catches_a_partial_state(ring, monkeypatch):
+    whole, rest, _ = ring
+    monkeypatch.setattr(sim, "BENCHES", CASES)
     full = sim.state_at
     # a planted fault: the continued run restores the ring but not the slow capacitor node q
     monkeypatch.setattr(sim, "state_at", lambda raw, t, skip: (lambda t0, ic: (t0, [x for x in ic if "v(q)" not in x]))(*full(raw, t, skip)))
-    sim.run_many([whole, rest])
-    dv, _ = _difference(sim.waves(whole), sim.waves(rest))
+    partial = sim.Job(rest.bench, rest.cond, dict(rest.params), name="partial", stim=rest.stim, after=whole,
+                      t_from=T_FROM)
+    sim.run_one(partial)
+    dv, _ = _difference(sim.waves(whole), sim.waves(partial))
     assert dv > 10e-3, dv
 
 

@@ -254,6 +254,9 @@ def main(argv=None) -> int:
     ap.add_argument("--netlist", type=Path, default=ROOT / "build/netlist/pump.spice")
     ap.add_argument("--work", type=Path, default=None)
     ap.add_argument("--out", type=Path, default=ROOT / "build/pex/pump.spice")
+    ap.add_argument("--kinds", default="rc,c",
+                    help="pex: extractions to write (rc: R+C and its reduction, the simulation netlist; c: C only; "
+                         "rcfull: R on every net, a reference ~20x slower to simulate)")
     a = ap.parse_args(argv)
     if a.what == "faults":
         return faults(a.netlist, a.top, a.work or ROOT / "build/faults")
@@ -265,8 +268,13 @@ def main(argv=None) -> int:
         return drc(a.gds, a.top, work)
     if a.what == "lvs":
         return lvs(a.gds, a.top, a.netlist, work)
-    from .pex import pex
-    return pex(a.gds, a.top, a.out, work)
+    from .pex import pex, variants
+    kinds = tuple(k.strip() for k in a.kinds.split(","))
+    bad = [k for k in kinds if k not in variants(a.out)]
+    if bad:
+        print(f"pex: unknown kind {bad[0]!r}; one of {', '.join(variants(a.out))}", file=sys.stderr)
+        return 2
+    return pex(a.gds, a.top, a.out, work, kinds=kinds)
 
 
 if __name__ == "__main__":

@@ -10,7 +10,7 @@ do the rest). Targets: `mk/layout.mk`.
 | `make layout` | devices, placement, routing, MIM array, geometry facts | `build/gds/pump.gds`, `build/layout/*.mag`, `build/layout/pump_layout.json`, `reports/pump_layout.png` |
 | `make drc [GDS=..]` | Magic `drc(full)` + KLayout `sky130A_mr.drc` (feol, beol, offgrid; no density) | exit 0 only if both report 0 |
 | `make lvs [GDS=..]` | Magic extraction in a fresh process from the GDS + netgen (`sky130A_setup.tcl`) | `build/lvs/<gds>/pump_lvs.out` |
-| `make pex [GDS=..]` | flat Magic extraction: R+C without R on VDD/VSS, its reduction (the simulation netlist), C only, R+C on every net; ngspice `.op` of each | `build/pex/pump.spice` (reduced), `pump_rc.spice`, `pump_c.spice`, `pump_rcfull.spice` |
+| `make pex [GDS=..]` | flat Magic extraction: R+C without R on VDD/VSS, its reduction (the simulation netlist), C only; ngspice `.op` of each (`make pex-rcfull` adds R+C on every net, a reference) | `build/pex/pump.spice` (reduced), `pump_rc.spice`, `pump_c.spice` (`pump_rcfull.spice`) |
 | `make pex-time` | ngspice transient (2 us, `benches/pump_tran.spice`) of the extracted netlists, wall time | printed |
 | `make layout-faults` | opened flying-cap plate, two nets shorted, met1 spacing cut | fails unless LVS/DRC catch each |
 
