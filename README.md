@@ -46,11 +46,41 @@ datasheet and its plots are refreshed in `reports/`. Each stage prints its wall 
 | datasheet | `reports/datasheet.md` |
 
 ## Run time
-On 2 CPUs `make test` takes about 35 minutes, most of it (~25 min) the post-layout benches on the
-R+C extraction (~4000 resistors: ~11x slower than the schematic). ngspice runs one process per
-CPU with one thread each (`set num_threads=1` in each deck's `.spiceinit`): the default 2 OpenMP
-threads per process made parallel runs on 2 CPUs over 20x slower. `make pexr` measures what the
-wiring R changes (R+C against C-only extraction, start-up bench).
+Stage times of `.ci/run` on a clean clone pinned to 2 CPUs (`taskset -c 0,1`) with an empty HOME
+(`scripts/stage` prints each; `build/stages.log` keeps them):
+
+| stage | s | what |
+|---|---|---|
+| unit | 70 | unit tests (incl. ngspice runs of the kit's models and a continued ring-oscillator run) |
+| netlist | 17 | Hdl21 netlists, sizing, hand analysis |
+| sim | 624 | schematic benches at the CI points, the oscillator's sweeps and 8 mismatch seeds (39 runs) |
+| layout | 24 | |
+| drc | 21 | Magic drc(full) and KLayout sky130A_mr.drc |
+| lvs | 18 | |
+| pex | 32 | R+C and C-only extraction, the reduction |
+| post | 1386 | the pump benches on the reduced R+C extraction at the CI points (18 runs, ~2630 CPU-s) |
+| datasheet | 10 | |
+| check | 3 | |
+| faults | 411 | planted faults, each re-laid-out and checked (two post-layout start-up runs) |
+| total | 2688 | 44 min 48 s, measured while a second 2-CPU run of the flow shared the machine |
+
+What keeps the post-layout stage affordable, each step shown to move no figure beyond its
+tolerance at the CI points (`python -m pumpclk compare NEW.json OLD.json`, tolerances and their
+reasons in `src/pumpclk/compare.py`):
+* the KLU sparse solver in the transient decks (`.option klu`);
+* the extracted wire network reduced (`src/pumpclk/layout/reduce.py`): the R+C netlist as Magic
+  writes it has ~3300 nodes, most of them points inside wires with sub-ps time constants; they are
+  eliminated exactly at DC, ~700 nodes remain (`make pexr` runs every pump bench at tt on the
+  reduced, the unreduced and the C-only netlist and compares them);
+* no bench simulates the start-up again: the 200 kHz, tuning and enable-toggling benches continue
+  the start-up bench's run from its state (every node voltage) at 14 us, 14 us and 9 us
+  (`after`/`t_from` in `src/pumpclk/benches.py`), with their waveforms joined to it;
+* each stage's runs in one batch, the longest chain of work first, so that both CPUs stay busy.
+
+ngspice runs one process per CPU with one thread each (`set num_threads=1` in each deck's
+`.spiceinit`): the default 2 OpenMP threads per process made parallel runs on 2 CPUs over 20x
+slower. A run is bounded by a count of time points (`stop after`, `sim.max_points`), never by
+seconds.
 
 ## Conditions
 `make test` and `make run` use the short form (`SET=ci`): tt 27 C 1.8 V, ss 125 C 1.62 V,
