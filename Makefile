@@ -4,7 +4,7 @@
 #   make run    set-up, netlists, benches at the CI conditions (schematic and post-layout),
 #               layout with DRC/LVS/extraction, datasheet; prints the datasheet table
 #   make test   everything CI checks (unit tests, the same flow, strict spec check, planted faults)
-# Other targets: netlist sizing hand sim check layout drc lvs pex post datasheet faults signoff signoff-report clean
+# Other targets: netlist sizing hand sim check layout drc lvs pex post datasheet unmet release faults gates signoff signoff-report clean
 SHELL := /bin/bash
 PY    := .venv/bin/python
 PDK_ROOT ?= /opt/pdk
@@ -16,7 +16,7 @@ PEX_DC ?= build/pex/pump_c.spice
 RESULTS := build/results.json
 T := scripts/stage
 
-.PHONY: run test venv deps unit netlist sizing hand sim post pexr check datasheet faults signoff signoff-report clean
+.PHONY: run test venv deps fixtures unit netlist sizing hand sim post pexr check datasheet unmet release faults gates signoff signoff-report clean
 
 run: venv
 	@$(T) netlist   $(MAKE) --no-print-directory netlist sizing hand
@@ -28,11 +28,18 @@ run: venv
 	@$(T) post      $(MAKE) --no-print-directory post
 	@$(T) datasheet $(MAKE) --no-print-directory datasheet
 
+# every stage runs even after one fails (each is checked on its own); the one list of what is not
+# met is printed last, also after a failure, and then make test fails if any stage did
 test: venv
-	@$(T) unit      $(MAKE) --no-print-directory unit
-	@$(T) run       $(MAKE) --no-print-directory run
-	@$(T) check     $(MAKE) --no-print-directory check
-	@$(T) faults    $(MAKE) --no-print-directory faults
+	@rc=0; \
+	$(T) unit      $(MAKE) --no-print-directory unit || rc=1; \
+	$(T) run       $(MAKE) --no-print-directory run || rc=1; \
+	$(T) check     $(MAKE) --no-print-directory check || rc=1; \
+	$(T) faults    $(MAKE) --no-print-directory faults || rc=1; \
+	$(T) gates     $(MAKE) --no-print-directory gates || rc=1; \
+	echo; $(MAKE) --no-print-directory unmet || rc=1; \
+	if [ $$rc -ne 0 ]; then echo "make test: FAILED (a stage above failed; see its === stage line)"; fi; \
+	exit $$rc
 
 # --- set-up: the project's own venv (pinned versions in pyproject.toml) and the tools
 venv: .venv/.done
@@ -74,6 +81,18 @@ check: venv
 
 datasheet: venv
 	$(PY) -m pumpclk datasheet
+
+# files from elsewhere that tests read, copied verbatim (tests/test_brief.py holds the copy to ../shared)
+fixtures:
+	cp ../shared/BRIEF.md tests/fixtures/BRIEF.md
+
+# the one list of what is not met (specs/unmet.yaml)
+unmet: venv
+	@$(PY) -m pumpclk unmet
+
+# a release: the datasheet with the unmet list, or the reason none is cut
+release: venv
+	$(PY) -m pumpclk release
 
 # planted faults: each must be caught by the check named for it
 faults: venv

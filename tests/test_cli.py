@@ -32,3 +32,30 @@ def test_si_suffixes():
     assert cli.si("5e-6") == pytest.approx(5e-6)
     assert cli.si("1meg") == pytest.approx(1e6)
     assert cli.si("3uA") == pytest.approx(3e-6)
+
+
+@pytest.mark.parametrize("argv", [["sim", "--set", "ci"], ["bench"], ["hand"]])
+def test_unknown_kit_is_one_line_and_writes_nothing(argv, capsys, monkeypatch, tmp_path):
+    from pumpclk import sim
+    monkeypatch.setenv("PDK", "nokit")
+    monkeypatch.setattr(sim, "BUILD", tmp_path / "build")
+    rc = cli.main(argv)
+    err = capsys.readouterr().err.strip().splitlines()
+    assert rc == 2 and len(err) == 1 and "kit 'nokit'" in err[0], err
+    assert not (tmp_path / "build").exists()
+
+
+def test_kit_not_installed_is_one_line(capsys, monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    rc = cli.main(["sim", "--set", "ci"])
+    err = capsys.readouterr().err.strip().splitlines()
+    assert rc == 2 and len(err) == 1 and "not installed under PDK_ROOT" in err[0], err
+
+
+def test_rows_held_strictly_name_real_rows(capsys, tmp_path):
+    import json
+    f = tmp_path / "r.json"
+    f.write_text(json.dumps({"schematic": {}}))
+    rc = cli.main(["check", "--results", str(f), "--rows", "vout,nosuchrow"])
+    err = capsys.readouterr().err.strip().splitlines()
+    assert rc == 2 and len(err) == 1 and "no row 'nosuchrow'" in err[0], err

@@ -28,17 +28,16 @@ def test_mim_capacitance_model():
 def _acc_cap(tmp_path, corner: str, temp: float, vg: float, w: float, l: float, nf: int) -> float:
     """Small-signal gate capacitance (F) of a pfet_01v8 with S/D/well on 0 V, from ngspice AC."""
     import subprocess
-    from pumpclk.sim import LIB, write_spiceinit
+    from pumpclk.sim import lib, write_spiceinit
     write_spiceinit(tmp_path)
     (tmp_path / "c.spice").write_text(
-        f"* acc cap\n.lib {LIB} {corner}\n.temp {temp}\nvg g 0 dc {vg} ac 1\n"
+        f"* acc cap\n.lib {lib()} {corner}\n.temp {temp}\nvg g 0 dc {vg} ac 1\n"
         f"xc 0 g 0 0 sky130_fd_pr__pfet_01v8 w={w} l={l} nf={nf}\n"
         ".control\nac lin 1 1e6 1e6\nlet c = -imag(i(vg))/(2*pi*1e6)\necho R $&c\n.endc\n.end\n")
     p = subprocess.run(["ngspice", "-b", "c.spice"], cwd=tmp_path, capture_output=True, text=True, check=True)
     return float(next(ln.split()[1] for ln in p.stdout.splitlines() if ln.startswith("R ")))
 
 
-@pytest.mark.skipif(__import__("shutil").which("ngspice") is None, reason="ngspice not installed")
 def test_accumulation_cap_per_um2_matches_the_model(tmp_path):
     from pumpclk import sizing
     s = sizing.default()

@@ -1,5 +1,4 @@
 """Waveform measurements on synthetic signals, and the raw-file reader on a real ngspice run."""
-import shutil
 import subprocess
 
 import numpy as np
@@ -44,7 +43,6 @@ def test_stress_dwell_filters_spikes_but_not_plateaus():
     assert abs(measure.stress(devs, w, dwell=1e-9)["vmax"] - 2.1) < 1e-6
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
 def test_rawfile_reads_an_ngspice_run(tmp_path):
     (tmp_path / "rc.spice").write_text(
         "* rc\nv1 a 0 pulse(0 1 0 1n 1n 1u 2u)\nr1 a b 1k\nc1 b 0 1n\n"

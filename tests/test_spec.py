@@ -56,7 +56,7 @@ def test_layout_rows():
 def test_table_prints_brief_beside_limit():
     checks = spec.check({"rows": list(ROWS.values())[:3]}, _res())
     t = spec.table(checks)
-    assert "| midpoint | 20 mV | |x| <= 20 |" in t
+    assert "| midpoint | 20 mV | -20 <= x <= 20 |" in t
     assert spec.failed(checks) == []
 
 

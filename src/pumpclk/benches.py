@@ -11,6 +11,7 @@ Pump (cell pump, benches/pump_tran.spice):
   pump_start   cold enable with the 5 uA load, 2 MHz ITUNE: t90, overshoot, steady VOUT,
                ripple, supply current, clock freq and midpoint inside the pump, oxide stress
   pump_200k    the 200 kHz ITUNE setting, load scaled with frequency (0.5 uA)
+  pump_200k_5u the 200 kHz ITUNE setting at the brief's 5 uA load
   pump_tune    clock at the ends of the ITUNE range (tuning range covers 200 kHz .. 2 MHz)
   pump_toggle  enable toggling at several periods/duty cycles, re-enable before VOUT decays
   pump_load    load steps 0 -> 5 uA -> 0 and 0 -> 1 uA: droop, recovery, ripple
@@ -90,8 +91,9 @@ def wfg_job(nl: Netlists, cond: Cond, ib3: float, ib4: float, name: str = "", pe
     tstop = 0.2e-6 + 1.5 / f + periods / f
     p = {"netlist": str(nl.wfg), "cell": "wfg", "ib3": ib3, "ib4": ib4, "ten": 0.2e-6}
     p.update(_tran_ctl(f, tstop))
-    # the oscillator alone simulates ~3x faster per microsecond than the schematic pump
-    return Job("wfg_osc", cond, p, name=name, weight=0.3)
+    # the oscillator alone simulates ~3x faster per microsecond than the schematic pump;
+    # the netlist's label in the run's folder: a fault's runs never share a folder with the design's
+    return Job("wfg_osc", cond, p, name=f"{name}_{nl.label}" if name else nl.label, weight=0.3)
 
 
 def wfg_measure(job: Job, res: dict) -> dict:
@@ -236,6 +238,11 @@ def pump_benches(form: str) -> list[PumpBench]:
         # 200 kHz: the start-up at the 2 MHz setting, then tune down and scale the load; steady state
         PumpBench("200k", T_STEP + 31e-6, [(T_EN, 1)], [(0, ILOAD), (T_STEP, ILOAD_200K)],
                   [(0, ITUNE_NOM), (T_STEP, ITUNE_LOW)], F_LOW, after="start", t_from=T_STEP),
+        # 200 kHz with the brief's 5 uA load: VOUT falls by ~1 V (R_out = 1/(2 f Cfly) ~200 kohm)
+        # with the output time constant of the 200 kHz setting (~6 us: the error shrinks ~0.42x a
+        # period), so 36 us of settling to < 1 mV, then the 14 us window
+        PumpBench("200k_5u", T_STEP + 50e-6, [(T_EN, 1)], [(0, ILOAD)], [(0, ITUNE_NOM), (T_STEP, ITUNE_LOW)],
+                  F_LOW, after="start", t_from=T_STEP),
         # the ends of the ITUNE range: from the settled start-up (T_STEP), the top end for 2.5 us,
         # then the bottom end with the load scaled. It used to start cold at the top of the range
         # (11 us at 2.2x the clock, the most expensive part of the CI set after extraction): the
@@ -339,7 +346,7 @@ def pump_measure_factory(nl: Netlists, benches_by_name: dict):
                 st["vout_disabled"] = measure.tavg(t, vout, T_EN - 0.2e-6, T_EN)
                 return st
             group(start)
-        elif b.name in ("200k", "200k_cold"):
+        elif b.name in ("200k", "200k_5u", "200k_cold"):
             group(lambda: steady(14e-6)[1])
         elif b.name == "tune":
             group(lambda: {"freq_max": clock(T_TUNE - 2e-6, T_TUNE)["freq"]})

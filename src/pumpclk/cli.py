@@ -5,9 +5,12 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import netlist, sizing
-from .sim import BUILD
+from . import kit, netlist, sizing
+from .sim import BUILD, ROOT as ROOT_DIR
 
+
+# commands that run the kit's models or tools (checked before anything is written)
+NEEDS_KIT = {"sim", "bench", "hand", "faults", "pexr"}
 
 SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "M": 1e6, "": 1.0}
 
@@ -145,19 +148,72 @@ def cmd_sim(a) -> int:
 
 
 def cmd_check(a) -> int:
-    import json
-    from . import flow, spec
+    """The spec table; then either the named rows held strictly (--rows), or CI's verdict: a row that
+    fails or is missing and is not on the unmet list (specs/unmet.yaml) for that stage fails."""
+    from . import flow, spec, unmet
     results = flow.load_results(Path(a.results))
     sp = flow.load_spec()
+    if a.label not in results and (not a.post or a.post not in results):
+        raise ValueError(f"{a.results} has no results labelled {a.label!r}: run the benches first (make sim)")
     checks = spec.check(sp, results, a.label, stage=a.stage)
     post = spec.check(sp, results, a.post, stage="layout") if a.post and a.post in results else None
     print(spec.table(checks, post))
-    bad = spec.failed(checks) + (spec.failed(post) if post else [])
+    stages = {"schematic": checks}
+    if post:
+        stages["post-layout"] = post
+    if a.rows:
+        names = [x.strip() for x in a.rows.split(",") if x.strip()]
+        known = {r["name"] for r in sp["rows"]}
+        bad = [n for n in names if n not in known]
+        if bad:
+            raise ValueError(f"--rows: no row {bad[0]!r} in specs/pump.yaml; rows: {', '.join(sorted(known))}")
+        failed = [f"{c.row['name']} ({st}: {c.status})" for st, cks in stages.items() for c in cks
+                  if c.row["name"] in names and c.status not in ("PASS", "N/A")]
+        held = [c for cks in stages.values() for c in cks if c.row["name"] in names and c.status == "PASS"]
+        for n in names:
+            if not any(c.row["name"] == n for c in held) and not any(f.startswith(n + " ") for f in failed):
+                failed.append(f"{n} (not held at any stage of these results)")
+        if failed:
+            print(f"\nspec check, rows held strictly: {len(failed)} FAIL or missing: " + "; ".join(failed))
+            return 1
+        print(f"\nspec check, rows held strictly: {', '.join(names)} PASS")
+        return 0
+    data = unmet.load(spec=sp)
+    bad, known_bad, met = unmet.verdict(stages, data)
+    for line in known_bad:
+        print(f"spec check: on the unmet list: {line}")
+    for line in met:
+        print(f"spec check: met in CI, confirm at sign-off: {line}")
     if bad:
-        print(f"\nspec check: {len(bad)} row(s) FAIL or not measured: "
-              + ", ".join(sorted({c.row['name'] for c in bad})))
+        print(f"\nspec check: {len(bad)} row(s) FAIL or not measured and not on specs/unmet.yaml: " + "; ".join(bad))
         return 1
-    print("\nspec check: every row PASS")
+    print("\nspec check: every row PASS or on the unmet list" if known_bad else "\nspec check: every row PASS")
+    return 0
+
+
+def cmd_unmet(a) -> int:
+    from . import flow, unmet
+    sp = flow.load_spec()
+    data = unmet.load(Path(a.file), spec=sp)
+    shown = Path(a.file).resolve()
+    shown = shown.relative_to(ROOT_DIR) if shown.is_relative_to(ROOT_DIR) else shown
+    print(f"The one list of what is not met ({shown}):\n")
+    print(unmet.table(data, sp))
+    return 0
+
+
+def cmd_release(a) -> int:
+    """A release: refused, with the reasons, while the unmet list holds a row without an analysis
+    and three recorded attempts (or a cell or fault of the brief not built)."""
+    from . import datasheet, flow, unmet
+    sp = flow.load_spec()
+    data = unmet.load(spec=sp)
+    why = unmet.release_blockers(data)
+    if why:
+        print("release: refused: " + "; ".join(why))
+        return 1
+    out = datasheet.write(Path(a.results), release=" Release: every row left on it has its analysis and three recorded attempts.")
+    print(f"release: datasheet {out}")
     return 0
 
 
@@ -234,11 +290,19 @@ def main(argv=None) -> int:
     p.add_argument("--results", default=str(BUILD / "results.json"))
     p.set_defaults(func=cmd_sim)
     p = sub.add_parser("check", help="hold results against specs/pump.yaml; print the table")
+    p.add_argument("--rows", default=None,
+                   help="comma-separated rows held strictly (the unmet list does not excuse them)")
     p.add_argument("--label", default="schematic")
     p.add_argument("--post", default=None, help="results label of the post-layout run, printed beside")
     p.add_argument("--stage", choices=("schematic", "layout"), default="schematic")
     p.add_argument("--results", default=str(BUILD / "results.json"))
     p.set_defaults(func=cmd_check)
+    p = sub.add_parser("unmet", help="print the one list of what is not met (specs/unmet.yaml)")
+    p.add_argument("--file", default=str(ROOT_DIR / "specs" / "unmet.yaml"))
+    p.set_defaults(func=cmd_unmet)
+    p = sub.add_parser("release", help="the datasheet with the unmet list, or the reason no release is cut")
+    p.add_argument("--results", default=str(BUILD / "results.json"))
+    p.set_defaults(func=cmd_release)
     p = sub.add_parser("datasheet", help="write reports/datasheet.md and plots from build/results.json")
     p.add_argument("--results", default=str(BUILD / "results.json"))
     p.set_defaults(func=cmd_datasheet)
@@ -264,6 +328,8 @@ def main(argv=None) -> int:
     p.set_defaults(func=cmd_hand)
     a = ap.parse_args(argv)
     try:
+        if a.cmd in NEEDS_KIT:
+            kit.root()
         return a.func(a)
     except (ValueError, KeyError, TypeError) as e:
         msg = str(e).splitlines()[0] if str(e) else type(e).__name__

@@ -89,7 +89,7 @@ def plot_wfg(res: dict) -> list[tuple[str, str]]:
     plt = _plt()
     out = []
     c = Cond()
-    w = _raw("wfg_osc", c, "")
+    w = _raw("wfg_osc", c, "schematic")
     if w:
         t = w["time"]
         k = t > t[-1] - 1.2e-6
@@ -161,8 +161,10 @@ def _stats(vals):
             "worst": float(v[np.argmax(np.abs(v - v.mean()))])}
 
 
-def render(results: dict, plots: bool = True) -> str:
+def render(results: dict, plots: bool = True, release: str | None = None) -> str:
+    from . import unmet
     sp = flow.load_spec()
+    todo = unmet.load(spec=sp)
     sch = spec.check(sp, results, "schematic", stage="layout" if "layout" in results else "schematic")
     post = spec.check(sp, results, "post_layout", stage="layout") if "post_layout" in results else None
     res = results.get("schematic", {})
@@ -201,7 +203,7 @@ def render(results: dict, plots: bool = True) -> str:
     def f(x, n=4):
         return "-" if x is None else (f"{x:.{n}g}" if isinstance(x, (int, float)) and math.isfinite(x) else "n/m")
 
-    lines = ["| parameter | brief | limit in force | unit | typical (tt 27 C 1.8 V) | worst (schematic) | margin | at "
+    lines = ["| parameter | brief | limit | unit | typical (tt 27 C 1.8 V) | worst (schematic) | margin | at "
              + ("| worst post-layout | post margin " if post else "") + "| verdict |",
              "|---|---|---|---|---|---|---|---|" + ("---|---|" if post else "") + "---|"]
     pmap = {c.row["name"]: c for c in post} if post else {}
@@ -215,6 +217,8 @@ def render(results: dict, plots: bool = True) -> str:
             cells += [f(p.value), f(p.margin, 3)]
             if p.status not in ("PASS", "N/A") or verdict == "N/A":
                 verdict = p.status  # a row held after extraction only takes the post-layout verdict
+        if verdict not in ("PASS", "N/A") and any(e["row"] == r["name"] for e in todo["rows"]):
+            verdict += " (unmet list)"
         cells.append(verdict)
         lines.append("| " + " | ".join(cells) + " |")
     table = "\n".join(lines)
@@ -284,18 +288,25 @@ Oscillator cell `wfg`: VDD VSS EN IB3 IB4 VSQ VTRI (IB3/IB4 currents into the pi
 ## Operating conditions
 VDD 1.62-1.98 V; -40 to 125 C; IREF 1 uA; ITUNE {benches.ITUNE_MIN * 1e6:.2f}-{benches.ITUNE_MAX * 1e6:.2f} uA
 ({benches.ITUNE_NOM * 1e6:.2f} uA for 2 MHz, {benches.ITUNE_LOW * 1e6:.3f} uA for 200 kHz, typical); load 0-5 uA at
-2 MHz, 0-0.5 uA at 200 kHz (the charge per cycle is fixed by the flying caps). VOUT after a cold
+2 MHz; at 200 kHz the charge per cycle, fixed by the flying caps, carries ~0.5 uA (the brief's 5 uA
+there is on the unmet list). VOUT after a cold
 enable: 90 % in under 10 us at the 2 MHz setting (soft start scales with ITUNE).
 Change ITUNE once VOUT has settled: a step down to the bottom of the range during the start-up
 leaves the rest of the start-up to full-swing plate edges at the low clock, which put 2.01 V
 gate-drain on the doubler's NMOS at ss/-40 C/1.8 V (schematic; 1.98 V allowed).
 
 ## Specification
-Limits in force from `specs/pump.yaml` (revised once, at milestone 1, where the hand analysis
-`reports/hand-analysis.md` shows a brief figure cannot hold; the brief's figure is beside each).
-Worst case over every condition of the run, with where it occurred.
+Limits from `specs/pump.yaml`: the brief's own figures (beside each), unchanged; rows with brief "-"
+are the project's own. Worst case over every condition of the run, with where it occurred.
 
 {table}
+
+## Not yet met
+The one list (`specs/unmet.yaml`; `make unmet`): every row, cell and fault of the brief not yet met
+or built, with its best measured figure and the attempts made; the reasoning is in
+`reports/hand-analysis.md`.{release or ""}
+
+{unmet.table(todo, sp)}
 
 ## Mismatch (fixed seeds)
 {mc_tab}
@@ -321,11 +332,11 @@ does it on chip).
 """
 
 
-def write(results_path: Path = flow.RESULTS) -> Path:
+def write(results_path: Path = flow.RESULTS, release: str | None = None) -> Path:
     results = flow.load_results(Path(results_path))
     REPORTS.mkdir(exist_ok=True)
     out = REPORTS / "datasheet.md"
-    out.write_text(render(results))
+    out.write_text(render(results, release=release))
     return out
 
 

@@ -43,6 +43,7 @@ def conditions(name: str, spec: dict | None = None) -> tuple[list[Cond], list[Co
             raise ValueError(f"condition set {name!r} takes the worst cases of the {w['label']!r} results: "
                              f"run that set first ({RESULTS} has none)")
         pvt += [c for c in worst_conditions(spec, data[w["label"]], w.get("per_row", 1)) if c not in pvt]
+    pvt = list(dict.fromkeys(pvt))  # a condition named twice runs once
     extra: list[Cond] = []
     mc = cs.get("mc")
     mcs = [] if mc is None else [Cond(mc["corner"], float(mc["temp"]), float(mc["vdd"]), seed=s)

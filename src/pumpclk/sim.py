@@ -19,26 +19,33 @@ from pathlib import Path
 
 import numpy as np
 
-from . import rawfile
+from . import kit, rawfile
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCHES = ROOT / "benches"
 BUILD = ROOT / "build"
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-LIB = PDK_ROOT / "sky130A/libs.tech/combined/sky130.lib.spice"
-SPINIT = PDK_ROOT / "sky130A/libs.tech/ngspice/spinit"
+PDK_ROOT = kit.pdk_root()
+
+
+def lib() -> Path:
+    """The combined model library of the kit (checked: kit.root())."""
+    return kit.root() / "libs.tech/combined/sky130.lib.spice"
+
+
+def spinit() -> Path:
+    return kit.root() / "libs.tech/ngspice/spinit"
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs", "ll", "hh", "hl", "lh")
 
 
-def write_spiceinit(d: Path, spinit: Path = SPINIT) -> None:
+def write_spiceinit(d: Path, spinit_path: Path | None = None) -> None:
     """The kit's spinit beside a deck, plus one simulator thread per process.
 
     ngspice here is built with OpenMP and starts 2 device-evaluation threads by default,
     whatever OMP_NUM_THREADS says. The flow runs one ngspice process per CPU instead; with
     2 threads per process, 4 processes on 2 CPUs took 6.5 min for decks that take 6 s alone
     (the threads spin-wait for each other), so every deck gets `set num_threads=1`."""
-    text = Path(spinit).read_text()
+    text = Path(spinit_path or spinit()).read_text()
     (Path(d) / ".spiceinit").write_text(text.rstrip("\n") + "\n* one thread per process (pumpclk.sim)\nset num_threads=1\n")
 
 
@@ -127,7 +134,7 @@ def render(job: Job, t0: float = 0.0, ic: list | None = None) -> str:
     and `ic`, the .ic lines of the state it starts from."""
     tpl = (BENCHES / f"{job.bench}.spice").read_text()
     c = job.cond
-    head = [f".lib {LIB} {c.section}", f".temp {c.temp:g}", f".option {SIM_OPTIONS}"]
+    head = [f".lib {lib()} {c.section}", f".temp {c.temp:g}", f".option {SIM_OPTIONS}"]
     if c.seed is not None:
         head.insert(0, f".option seed={c.seed}")
     head += ic or []

@@ -55,15 +55,43 @@ def _limit(expr, vdd: float | None):
     return float(eval(str(expr), {"__builtins__": {}}, dict(SAFE, vdd=vdd)))  # noqa: S307 - spec file
 
 
+# limit kinds: min (x >= min: "at least"), max (x <= max: "within", "at most"), below (x < below:
+# "under", strict: the limit itself fails), above (x > above), absmax (|x| <= absmax: "within +/-")
+KINDS = ("min", "max", "below", "above", "absmax")
+
+
 def limit_text(lim: dict) -> str:
-    if "absmax" in lim:
-        return f"|x| <= {lim['absmax']}"
+    if "absmax" in lim:  # written without pipes: the tables are Markdown
+        return f"-{lim['absmax']} <= x <= {lim['absmax']}"
     parts = []
-    if "min" in lim:
-        parts.append(f">= {lim['min']}")
-    if "max" in lim:
-        parts.append(f"<= {lim['max']}")
+    for k, op in (("min", ">="), ("above", ">"), ("max", "<="), ("below", "<")):
+        if k in lim:
+            parts.append(f"{op} {lim[k]}")
     return " and ".join(parts)
+
+
+def margins(lim: dict, x: float, vdd: float | None) -> tuple[float, bool]:
+    """(the smallest margin of x to the limit's sides, whether that side is strict). A margin of
+    0 passes an inclusive side (min, max, absmax) and fails a strict one (below, above)."""
+    unknown = set(lim) - set(KINDS)
+    if unknown:
+        raise ValueError(f"limit {lim}: unknown kind {sorted(unknown)[0]!r}; one of {', '.join(KINDS)}")
+    out = []
+    if "absmax" in lim:
+        out.append((_limit(lim["absmax"], vdd) - abs(x), False))
+    if "min" in lim:
+        out.append((x - _limit(lim["min"], vdd), False))
+    if "above" in lim:
+        out.append((x - _limit(lim["above"], vdd), True))
+    if "max" in lim:
+        out.append((_limit(lim["max"], vdd) - x, False))
+    if "below" in lim:
+        out.append((_limit(lim["below"], vdd) - x, True))
+    return min(out, key=lambda m: (m[0], not m[1]))
+
+
+def passes(margin: float, strict: bool) -> bool:
+    return margin > 0 if strict else margin >= 0
 
 
 def _matches(where: dict | None, label: str) -> bool:
@@ -100,27 +128,19 @@ def check_row(row: dict, res: dict) -> Check:
             if v is None or (isinstance(v, float) and math.isnan(v)):
                 # a bench that ran but could not measure this figure is a failure
                 ck.values.append((f"{bench}@{label}", None, None))
-                worst = (-math.inf, None, f"{bench}@{label} (not measured: {figs.get('error', 'no value')})")
+                worst = (-math.inf, None, f"{bench}@{label} (not measured: {figs.get('error', 'no value')})", False)
                 continue
             x = float(v) * scale
-            vdd = _vdd_of(label)
-            margins = []
-            if "absmax" in lim:
-                margins.append(_limit(lim["absmax"], vdd) - abs(x))
-            if "min" in lim:
-                margins.append(x - _limit(lim["min"], vdd))
-            if "max" in lim:
-                margins.append(_limit(lim["max"], vdd) - x)
-            m = min(margins)
+            m, strict = margins(lim, x, _vdd_of(label))
             ck.values.append((f"{bench}@{label}", x, m))
-            if worst is None or m < worst[0]:
-                worst = (m, x, f"{bench}@{label}")
+            if worst is None or (m, not strict) < (worst[0], not worst[3]):
+                worst = (m, x, f"{bench}@{label}", strict)
     ck.n = len(ck.values)
     if worst is None:
         ck.status = "MISSING"
         return ck
-    ck.margin, ck.value, ck.where = worst
-    ck.status = "PASS" if worst[0] >= 0 else "FAIL"
+    ck.margin, ck.value, ck.where = worst[:3]
+    ck.status = "PASS" if worst[0] != -math.inf and passes(worst[0], worst[3]) else "FAIL"
     return ck
 
 

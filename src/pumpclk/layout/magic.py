@@ -11,6 +11,8 @@ import time
 from collections import defaultdict
 from pathlib import Path
 
+from .. import kit
+
 UM = 200  # internal units per micrometre
 
 
@@ -20,11 +22,11 @@ def um(x: float) -> int:
 
 
 def pdk_root() -> Path:
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    return kit.pdk_root()
 
 
 def rcfile() -> Path:
-    return pdk_root() / "sky130A/libs.tech/magic/sky130A.magicrc"
+    return kit.root() / "libs.tech/magic/sky130A.magicrc"
 
 
 def run_magic(script: Path, cwd: Path, log: Path | None = None) -> str:

@@ -22,9 +22,9 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from .. import kit
 from ..sim import write_spiceinit
 from . import reduce as rc_reduce
-from .magic import pdk_root
 from .signoff import _gds_read, _magic
 
 PIN_ORDER = ["VDD", "VSS", "EN", "IREF", "ITUNE", "VOUT"]
@@ -124,10 +124,10 @@ echo RESULT i_vdd $&i(vvdd)
 
 
 def op_check(net: Path, work: Path) -> tuple[bool, str]:
-    lib = pdk_root() / "sky130A/libs.tech/combined/sky130.lib.spice"
+    lib = kit.root() / "libs.tech/combined/sky130.lib.spice"
     deck = work / "pex_op.spice"
     deck.write_text(OP_DECK.format(lib=lib, net=net.resolve()))
-    spinit = pdk_root() / "sky130A/libs.tech/ngspice/spinit"
+    spinit = kit.root() / "libs.tech/ngspice/spinit"
     if spinit.exists():
         write_spiceinit(work, spinit)
     p = subprocess.run(["ngspice", "-b", deck.name], cwd=work, capture_output=True, text=True)

@@ -16,15 +16,15 @@ import sys
 import time
 from pathlib import Path
 
+from .. import kit
 from ..sim import write_spiceinit
-from .magic import pdk_root
 
 ROOT = Path(__file__).resolve().parents[3]
 
 
 def deck(netlist: Path, tstop: float, ten: float = 0.1e-6, nodes: str | None = None, raw: str = "out.raw") -> str:
     tpl = (ROOT / "benches/pump_tran.spice").read_text()
-    lib = pdk_root() / "sky130A/libs.tech/combined/sky130.lib.spice"
+    lib = kit.root() / "libs.tech/combined/sky130.lib.spice"
     v = {"HEADER": f".lib {lib} tt\n.temp 27\n.option method=gear", "NETLIST": str(netlist.resolve()),
          "VDD": "1.8", "EN_PWL": f"0 0 {ten:g} 0 {ten + 1e-9:g} 1.8", "IREF": "1e-06", "ITUNE": "2.9e-06", "ITUNE_PWL": "0 2.9e-06",
          "LOAD_PWL": "0 5e-06", "CELL": "pump", "TSTEP": "1e-09", "TSTOP": f"{tstop:g}", "TMAX": "1e-09",
@@ -42,7 +42,7 @@ def deck(netlist: Path, tstop: float, ten: float = 0.1e-6, nodes: str | None = N
 
 def run(netlist: Path, tstop: float, work: Path, ten: float = 0.1e-6, nodes: str | None = None) -> dict:
     work.mkdir(parents=True, exist_ok=True)
-    write_spiceinit(work, pdk_root() / "sky130A/libs.tech/ngspice/spinit")
+    write_spiceinit(work, kit.root() / "libs.tech/ngspice/spinit")
     (work / "deck.spice").write_text(deck(netlist, tstop, ten, nodes))
     t0 = time.time()
     p = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=work, capture_output=True, text=True)

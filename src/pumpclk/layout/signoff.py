@@ -19,7 +19,8 @@ import sys
 import time
 from pathlib import Path
 
-from .magic import pdk_root, rcfile
+from .. import kit
+from .magic import rcfile
 
 ROOT = Path(__file__).resolve().parents[3]
 
@@ -59,7 +60,10 @@ def threads() -> int:
 
 # ---------------------------------------------------------------------------------- DRC
 def magic_drc_tcl(gds: Path, top: str, report: Path) -> str:
+    # the box grown past the cell: with the box on the cell's own bounding box, a met1 wire one
+    # grid step too narrow along that edge went unreported (tests: layout/gates.py)
     return _gds_read(gds, top) + f"""
+box grow c 2um
 drc style drc(full)
 drc euclidean on
 drc on
@@ -80,7 +84,7 @@ close $f
 
 
 def klayout_drc_cmd(gds: Path, top: str, report: Path) -> list[str]:
-    deck = pdk_root() / "sky130A/libs.tech/klayout/drc/sky130A_mr.drc"
+    deck = kit.root() / "libs.tech/klayout/drc/sky130A_mr.drc"
     return ["klayout", "-b", "-r", str(deck), "-rd", f"input={gds.resolve()}", "-rd", f"top_cell={top}",
             "-rd", f"report={report.resolve()}", "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1",
             "-rd", f"thr={threads()}"]
@@ -153,7 +157,7 @@ def lvs(gds: Path, top: str, netlist: Path, work: Path) -> int:
     lay.unlink(missing_ok=True)
     _magic(extract_tcl(gds, top, lay), work, "extract")
     t_ext = time.time() - t0
-    setup = pdk_root() / "sky130A/libs.tech/netgen/sky130A_setup.tcl"
+    setup = kit.root() / "libs.tech/netgen/sky130A_setup.tcl"
     report = work / f"{top}_lvs.out"
     report.unlink(missing_ok=True)
     p = subprocess.run(["netgen", "-batch", "lvs", f"{lay.resolve()} {top}", f"{netlist.resolve()} {top}",
@@ -258,6 +262,11 @@ def main(argv=None) -> int:
                     help="pex: extractions to write (rc: R+C and its reduction, the simulation netlist; c: C only; "
                          "rcfull: R on every net, a reference ~20x slower to simulate)")
     a = ap.parse_args(argv)
+    try:
+        kit.root()
+    except kit.KitError as e:
+        print(f"{a.what}: error: {e}", file=sys.stderr)
+        return 2
     if a.what == "faults":
         return faults(a.netlist, a.top, a.work or ROOT / "build/faults")
     if not a.gds.exists():
