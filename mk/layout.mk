@@ -9,7 +9,7 @@
 GDS ?= build/gds/pump.gds
 LAYOUT_NETLIST ?= build/netlist/pump.spice
 
-.PHONY: layout drc lvs pex pex-rcfull pex-time layout-signoff layout-faults
+.PHONY: layout drc lvs pex pex-rcfull pex-time gates layout-signoff layout-faults
 
 $(LAYOUT_NETLIST):
 	$(MAKE) netlist
@@ -37,6 +37,11 @@ pex-time: venv
 
 layout-signoff: layout
 	$(MAKE) --no-print-directory drc lvs pex
+
+# the DRC and LVS gates at their edges: a met1 width and spacing one grid step under the rule and
+# at it, a MOS W one grid step off and matching (layout/gates.py); fails unless each is judged right
+gates: venv
+	$(PY) -m pumpclk.layout.gates
 
 # planted layout faults (a flying-cap plate opened, two nets shorted, a met1 spacing cut):
 # fails unless LVS / DRC catch every one
