@@ -20,12 +20,21 @@ LVS, Magic extraction.
 ```
 make run     # set-up, netlists, benches, layout, DRC, LVS, extraction, post-layout benches,
              # datasheet; ends with the datasheet table on screen
-make test    # everything CI checks: unit tests, the same flow, the strict spec check
-             # (schematic and post-layout), and the planted faults, each of which must be caught
+make test    # everything CI checks: unit tests, the same flow, the spec check (schematic and
+             # post-layout), the planted faults, each of which must be caught, the DRC and LVS
+             # gates at their edges; ends by printing the one list of what is not met
 ```
 
+**What the block does not yet meet** is in one list, `specs/unmet.yaml` (`make unmet` prints it;
+`make test` prints it last, also after a failure): every row of the brief not met at a stage, with
+its best figure, where it came from and the attempts made, and the brief's cells not yet built
+(the third pump stage and the IB4 trim DAC of the next release). The limits in `specs/pump.yaml`
+are the brief's own figures, never eased. CI fails on a row that fails or is missing and is not on
+that list; `python -m pumpclk check --rows vout,ripple` holds named rows strictly whatever the
+list says; `make release` refuses while a listed row lacks its analysis and three attempts.
+
 `.ci/run` calls `make test`. Both need, on the machine: `python3` (3.10-3.12), ngspice 45, Magic,
-netgen, KLayout and the sky130A kit at `$PDK_ROOT` (default `/opt/pdk`), as on the project's
+netgen, KLayout and the sky130A kit (`$PDK`, default sky130A) at `$PDK_ROOT` (default `/opt/pdk`), as on the project's
 machines (`../shared/FLOW.md`); the Python packages are installed by the Makefile into the
 project's own venv `.venv` (pinned in `pyproject.toml`: hdl21 7.0.0, sky130-hdl21 7.0.0, numpy,
 PyYAML, matplotlib, pytest). Every generated file goes to `build/` (ignored by git); the
@@ -35,12 +44,14 @@ datasheet and its plots are refreshed in `reports/`. Each stage prints its wall 
 
 | what | where |
 |---|---|
-| the brief's figures, the limits in force, why | `specs/pump.yaml`, `reports/hand-analysis.md` |
+| the brief's figures (the limits), the project's own rows | `specs/pump.yaml` (`tests/test_brief.py` holds them to `../shared/BRIEF.md`) |
+| what is not met yet, best figures, attempts | `specs/unmet.yaml` (`make unmet`), the reasoning in `reports/hand-analysis.md` |
 | design equations (Vpp = 2*IB3*R_eff, f(IB4), doubler R_out and ripple) | `src/pumpclk/sizing.py` -> `build/sizing.json` |
 | generators | `src/pumpclk/blocks/{wfg,bias,clkgen,doubler,pump}.py` |
 | netlists | `make netlist` -> `build/netlist/{wfg,pump}.spice` (Hdl21 netlister; `--writer plain` is the project's own fallback writer, tested to give the same circuit) |
 | benches | `benches/*.spice` (ngspice decks), `src/pumpclk/benches.py` (stimuli, figures) |
-| spec check | `python -m pumpclk check` (table: row, brief, limit, worst, margin, where, verdict) |
+| spec check | `python -m pumpclk check` (table: row, brief, limit, worst, margin, where, verdict); `--rows a,b` strict |
+| DRC and LVS gates at their edges | `make gates` (`src/pumpclk/layout/gates.py`) |
 | layout, DRC, LVS, PEX | `make layout drc lvs pex [GDS=path]`, `layout/README.md` |
 | results | `build/results.json` |
 | datasheet | `reports/datasheet.md` |
