@@ -29,7 +29,7 @@ run: venv
 	@$(T) datasheet $(MAKE) --no-print-directory datasheet
 
 # every stage runs even after one fails (each is checked on its own); the one list of what is not
-# met is printed last, also after a failure, and then make test fails if any stage did
+# met is the very last output, also after a failure; then make test fails if any stage did
 test: venv
 	@rc=0; \
 	$(T) unit      $(MAKE) --no-print-directory unit || rc=1; \
@@ -37,8 +37,8 @@ test: venv
 	$(T) check     $(MAKE) --no-print-directory check || rc=1; \
 	$(T) faults    $(MAKE) --no-print-directory faults || rc=1; \
 	$(T) gates     $(MAKE) --no-print-directory gates || rc=1; \
-	echo; $(MAKE) --no-print-directory unmet || rc=1; \
 	if [ $$rc -ne 0 ]; then echo "make test: FAILED (a stage above failed; see its === stage line)"; fi; \
+	echo; $(MAKE) --no-print-directory unmet || rc=1; \
 	exit $$rc
 
 # --- set-up: the project's own venv (pinned versions in pyproject.toml) and the tools
