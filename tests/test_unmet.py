@@ -107,3 +107,18 @@ def test_unmet_and_release_commands(capsys):
     assert "| vout |" in out and "cell trim_dac" in out and "cell stage3" in out
     assert cli.main(["release"]) == 1   # no release is cut today
     assert "release: refused:" in capsys.readouterr().out
+
+
+def test_a_signoff_run_is_judged_against_the_signoff_stage(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(unmet, "UNMET", tmp_path / "u.yaml")
+    (tmp_path / "u.yaml").write_text(yaml.safe_dump({"rows": [_entry("vout", ["sign-off"])]}))
+    monkeypatch.setattr(flow, "load_spec", lambda path=None: {"rows": [r for r in SPEC["rows"] if r["name"] == "vout"],
+                                                            "conditions": SPEC["conditions"]})
+    one = {"pump_start": {"ss/125C/1.62V": {"vout": 3.04}}}
+    f = tmp_path / "r.json"
+    meta = {"schematic": {"conditions": "signoff"}, "post_layout": {"conditions": "signoff_post"}}
+    f.write_text(json.dumps({"schematic": one, "post_layout": one, "meta": meta}))
+    args = ["check", "--results", str(f), "--post", "post_layout", "--stage", "layout"]
+    assert cli.main(args) == 0 and "on the unmet list: vout (sign-off" in capsys.readouterr().out
+    f.write_text(json.dumps({"schematic": one, "post_layout": one}))        # the CI set: not listed there
+    assert cli.main(args) == 1

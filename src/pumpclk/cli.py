@@ -158,9 +158,15 @@ def cmd_check(a) -> int:
     checks = spec.check(sp, results, a.label, stage=a.stage)
     post = spec.check(sp, results, a.post, stage="layout") if a.post and a.post in results else None
     print(spec.table(checks, post))
-    stages = {"schematic": checks}
+    # which stage of the unmet list a run is: the CI set (schematic, post-layout) or the sign-off
+    meta = results.get("meta", {})
+
+    def stage_of(label: str, ci_name: str) -> str:
+        return "sign-off" if str(meta.get(label, {}).get("conditions", "")).startswith("signoff") else ci_name
+    stages = {stage_of(a.label, "schematic"): checks}
     if post:
-        stages["post-layout"] = post
+        stages.setdefault(stage_of(a.post, "post-layout"), [])
+        stages[stage_of(a.post, "post-layout")] = stages[stage_of(a.post, "post-layout")] + post
     if a.rows:
         names = [x.strip() for x in a.rows.split(",") if x.strip()]
         known = {r["name"] for r in sp["rows"]}
