@@ -4,7 +4,7 @@
 #   make run    set-up, netlists, benches at the CI conditions (schematic and post-layout),
 #               layout with DRC/LVS/extraction, datasheet; prints the datasheet table
 #   make test   everything CI checks (unit tests, the same flow, strict spec check, planted faults)
-# Other targets: netlist sizing hand sim check layout drc lvs pex post datasheet unmet release faults gates signoff signoff-report clean
+# Other targets: netlist sizing hand sim check crosscheck measfaults layout drc lvs pex post datasheet unmet release faults gates signoff signoff-report clean
 SHELL := /bin/bash
 PY    := .venv/bin/python
 PDK_ROOT ?= /opt/pdk
@@ -16,7 +16,7 @@ PEX_DC ?= build/pex/pump_c.spice
 RESULTS := build/results.json
 T := scripts/stage
 
-.PHONY: run test venv deps fixtures unit netlist sizing hand sim post pexr check datasheet unmet release faults gates signoff signoff-report clean
+.PHONY: run test venv deps fixtures unit netlist sizing hand sim post pexr check crosscheck measfaults datasheet unmet release faults gates signoff signoff-report clean
 
 run: venv
 	@$(T) netlist   $(MAKE) --no-print-directory netlist sizing hand
@@ -35,6 +35,8 @@ test: venv
 	$(T) unit      $(MAKE) --no-print-directory unit || rc=1; \
 	$(T) run       $(MAKE) --no-print-directory run || rc=1; \
 	$(T) check     $(MAKE) --no-print-directory check || rc=1; \
+	$(T) crosscheck $(MAKE) --no-print-directory crosscheck || rc=1; \
+	$(T) measfaults $(MAKE) --no-print-directory measfaults || rc=1; \
 	$(T) faults    $(MAKE) --no-print-directory faults || rc=1; \
 	$(T) gates     $(MAKE) --no-print-directory gates || rc=1; \
 	if [ $$rc -ne 0 ]; then echo "make test: FAILED (a stage above failed; see its === stage line)"; fi; \
@@ -81,6 +83,16 @@ check: venv
 
 datasheet: venv
 	$(PY) -m pumpclk datasheet
+
+# every reported figure against its second, independent measurement (src/pumpclk/twomethod.py),
+# schematic and post-layout runs and the area; the whole table in build/crosscheck.md
+crosscheck: venv
+	$(PY) -m pumpclk crosscheck
+
+# planted measurement bugs (a halved ripple, swapped edges, t90 from the wrong edge, ...): the
+# recorded runs measured again with each, which the crosscheck must catch (src/pumpclk/measfaults.py)
+measfaults: venv
+	$(PY) -m pumpclk measfaults
 
 # files from elsewhere that tests read, copied verbatim (tests/test_brief.py holds the copy to ../shared)
 fixtures:

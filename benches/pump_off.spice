@@ -11,10 +11,13 @@ BIREF  vddi irefs  I = '@IREF@ * tanh(max(v(vddi)-v(irefs), 0)/0.03)'
 BITUNE vddi itunes I = '@ITUNE@ * tanh(max(v(vddi)-v(itunes), 0)/0.03)'
 VMIREF  irefs  iref  0
 VMITUNE itunes itune 0
-XDUT vdd 0 en iref itune vout @CELL@
+* 0 V meter on the block's VSS pin: the second measurement of the disabled current is the
+* current returned through it (the deep n-well junction returns through it too)
+VMSS vss 0 0
+XDUT vdd vss en iref itune vout @CELL@
 * the deep n-well under MN1/MN2 (ring on VDD): its junction to the substrate is not in the
 * schematic nor in Magic's extraction, so it is added here from the layout's DNW geometry
-XDNW 0 vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=@DNW_AREA@ perim=@DNW_PERIM@
+XDNW vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=@DNW_AREA@ perim=@DNW_PERIM@
 
 * the currents are pA to nA: converge them to 1 fA, not the default 1 pA
 .option abstol=1e-15 reltol=1e-5
@@ -36,6 +39,14 @@ echo RESULT i_iref $&i_iref
 echo RESULT i_itune $&i_itune
 echo RESULT i_off $&i_off
 echo RESULT vout_off $&vout_off
+* the second measurement (pumpclk.twomethod): the return current through VSS, VOUT averaged
+* over the last microsecond
+set numdgt=12
+let m2_i_off = vmss#branch[n]
+print m2_i_off
+meas tran q_vout_off AVG v(vout) FROM=4u TO=5u
+let m2_vout_off = q_vout_off
+print m2_vout_off
 echo RESULT done 1
 .endc
 .end

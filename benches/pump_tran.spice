@@ -22,12 +22,18 @@ CIREF  iref  0 1p
 CITUNE itune 0 1p
 * load: a current sink following v(ild) in A/V, with a 50 mV compliance knee above VSS
 VILD ild 0 PWL(@LOAD_PWL@)
-BLOAD vout 0 I = 'v(ild) * tanh(max(v(vout), 0)/0.05)'
-XDUT vdd 0 en iref itune vout @CELL@
+BLOAD voutl 0 I = 'v(ild) * tanh(max(v(voutl), 0)/0.05)'
+* 0 V meters for the second measurement of the supply current: the charge the block returns
+* through its VSS pin and the charge the load takes from VOUT (i(vmld) = -load)
+VMLD voutl vout 0
+VMSS vss 0 0
+XDUT vdd vss en iref itune vout @CELL@
 
 .control
 tran @TSTEP@ @TSTOP@ 0 @TMAX@
 write @RAW@ all vdd#branch vddi#branch
+* the second measurement (pumpclk.twomethod): ngspice's own meas on this run
+@MEAS@
 echo RESULT done 1
 .endc
 .end

@@ -14,11 +14,15 @@ BIB3 vddi ib3 I = '@IB3@ * tanh(max(v(vddi)-v(ib3), 0)/0.03)'
 BIB4 vddi ib4 I = '@IB4@ * tanh(max(v(vddi)-v(ib4), 0)/0.03)'
 CIB3 ib3 0 1p
 CIB4 ib4 0 1p
-XDUT vdd 0 en ib3 ib4 vsq vtri @CELL@
+* 0 V meter for the second measurement of the supply current (the charge returned through VSS)
+VMSS vss 0 0
+XDUT vdd vss en ib3 ib4 vsq vtri @CELL@
 
 .control
 tran @TSTEP@ @TSTOP@ 0 @TMAX@
 write @RAW@ v(vsq) v(vtri) v(en) v(xdut.vmid) vdd#branch vddi#branch
+* the second measurement (pumpclk.twomethod): ngspice's own meas on this run
+@MEAS@
 echo RESULT done 1
 .endc
 .end

@@ -25,7 +25,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, sizing, spicenet
+from . import measure, sizing, spicenet, twomethod
 from .sim import BUILD, Cond, Job, run_many, waves
 
 S = sizing.default()
@@ -93,7 +93,28 @@ def wfg_job(nl: Netlists, cond: Cond, ib3: float, ib4: float, name: str = "", pe
     p.update(_tran_ctl(f, tstop))
     # the oscillator alone simulates ~3x faster per microsecond than the schematic pump;
     # the netlist's label in the run's folder: a fault's runs never share a folder with the design's
-    return Job("wfg_osc", cond, p, name=f"{name}_{nl.label}" if name else nl.label, weight=0.3)
+    return Job("wfg_osc", cond, p, name=f"{name}_{nl.label}" if name else nl.label, weight=0.3,
+               meas=lambda t0: wfg_meas2(p, cond, t0))
+
+
+def wfg_meas2(p: dict, cond: Cond, t0: float) -> str:
+    """Method B of the oscillator's figures (twomethod.py): ngspice's meas over the window that
+    wfg_measure uses, the clock from the triangle, the current returned through VSS."""
+    c = twomethod.Ctl(t0)
+    f_exp = f_guess(p["ib4"])
+    a = p["tstop"] - 6 / f_exp
+    ck = twomethod.clock(c, "vsq", "vtri", a, 6 / f_exp, f_exp, cond.vdd)
+    twomethod.clock_figs(c, ck, cond.vdd)
+    c.out("vpp_ratio", f"m2_vpp/{2 * p['ib3'] * S.r_eff:.9g}")
+    c.out("f_ratio", f"m2_freq/{S.f_for(p['ib4']):.9g}")
+    a2 = twomethod.whole_periods(c, ck["per"], a, p["tstop"])
+    qs = c.meas("qss", f"INTEG i(vmss) FROM=$&{a2} TO={c.t(p['tstop'])}")
+    qb = c.meas("qbias", f"INTEG i(vddi) FROM=$&{a2} TO={c.t(p['tstop'])}")
+    # VSS returns the block's supply current plus IB3 and IB4 (drawn from VDDI: i(vddi) < 0)
+    c.out("idd", f"({qs} + {qb})/({c.t(p['tstop'])} - {a2})")
+    ts = c.meas("tst", f"WHEN v(vsq)={cond.vdd / 2:.9g} RISE=2 TD={c.t(p['ten'])}")
+    c.out("t_start", f"{ts} - {c.t(p['ten'])}")
+    return c.text()
 
 
 def wfg_measure(job: Job, res: dict) -> dict:
@@ -200,7 +221,8 @@ class PumpBench:
         p = {"netlist": str(nl.pump), "cell": "pump", "iref": S.iref}
         p.update(_tran_ctl(self.f_clk, self.tstop))
         return Job("pump_tran", cond, p, name=f"{self.name}_{nl.label}", stim=self.stim(cond.vdd),
-                   after=after, t_from=self.t_from if after is not None else 0.0)
+                   after=after, t_from=self.t_from if after is not None else 0.0,
+                   meas=lambda t0: pump_meas2(self, nl, cond, t0))
 
 
 def same_until(a: dict, b: dict, t_end: float) -> bool:
@@ -226,6 +248,7 @@ T_STEP = 14e-6
 T_TUNE = T_STEP + 2.5e-6
 T_START = 17e-6
 T_LOAD = 10e-6  # the load bench's 0 -> 5 uA step
+RECOVER_BAND = 5e-3  # recovered: VOUT within its settled ripple envelope +/- 5 mV
 
 
 def pump_benches(form: str) -> list[PumpBench]:
@@ -274,11 +297,112 @@ def pump_benches(form: str) -> list[PumpBench]:
     return b
 
 
+def pump_meas2(b: PumpBench, nl: Netlists, cond: Cond, t0: float) -> str:
+    """Method B of the pump's figures (twomethod.py): ngspice's meas over the windows that
+    pump_measure_factory uses; the clock from the triangle inside the pump; the supply current
+    as the charge returned through VSS plus the load's."""
+    c = twomethod.Ctl(t0)
+    vdd = cond.vdd
+    tstop = b.tstop
+    vsq, vtri = nl.vsq, nl.vtri
+    T = c.t
+
+    def f_low(itune):
+        return f_guess(itune)
+
+    def steady(window):
+        a = tstop - window
+        ck = twomethod.clock(c, vsq, vtri, a, window, f_low(b.itune[-1][1]), vdd)
+        twomethod.clock_figs(c, ck, vdd)
+        a2 = twomethod.whole_periods(c, ck["per"], a, tstop)
+        c.out("vout", c.meas("vmin", f"MIN v(vout) FROM={T(a)} TO={T(tstop)}"))
+        lp = c.let("lp", f"{T(tstop)} - {ck['per']}")
+        c.out("ripple", c.meas("pp", f"PP v(vout) FROM=$&{lp} TO={T(tstop)}"))
+        mean = c.meas("vmean", f"AVG v(vout) FROM=$&{a2} TO={T(tstop)}")
+        qs = c.meas("qss", f"INTEG i(vmss) FROM=$&{a2} TO={T(tstop)}")
+        ql = c.meas("qld", f"INTEG i(vmld) FROM=$&{a2} TO={T(tstop)}")
+        c.out("i_active", f"({qs} - {ql})/({T(tstop)} - {a2})")
+        for pin in ("iref", "itune"):
+            c.out(f"{pin}_headroom", f"{vdd:.9g} - " + c.meas(pin, f"AVG v({pin}) FROM=$&{a2} TO={T(tstop)}"))
+        c.out("vpp_ratio", f"m2_vpp/{2 * S.iref * S.r_eff:.9g}")
+        c.out("f_ratio", f"m2_freq/{S.f_for(b.itune[-1][1], layout=nl.extracted):.9g}")
+        return mean
+
+    def t90_from(level_of, t_en):
+        v90 = c.let("v90", f"0.9*{level_of}")
+        return c.meas("t90", f"WHEN v(vout)=$&{v90} RISE=1 TD={T(t_en)}")
+
+    if b.name == "start":
+        mean = steady(3e-6)
+        c.out("t90", f"{t90_from(mean, T_EN)} - {T(T_EN)}")
+        c.out("overshoot", c.meas("vmax", f"MAX v(vout) FROM={T(T_EN)} TO={T(tstop)}") + f" - {mean}")
+        c.out("vout_disabled", c.meas("voff", f"AVG v(vout) FROM={T(T_EN - 0.2e-6)} TO={T(T_EN)}"))
+    elif b.name in ("200k", "200k_5u", "200k_cold"):
+        steady(14e-6)
+    elif b.name == "tune":
+        hi = twomethod.clock(c, vsq, vtri, T_TUNE - 2e-6, 2e-6, f_low(ITUNE_MAX), vdd)
+        twomethod.clock_figs(c, hi, vdd, "_max", figs=("freq",))
+        lo = twomethod.clock(c, vsq, vtri, tstop - 22e-6, 22e-6, f_low(ITUNE_MIN), vdd)
+        twomethod.clock_figs(c, lo, vdd, "_min", figs=("freq", "mid_err"))
+    elif b.name == "toggle":
+        t_last = _last_en(b)
+        fin = c.meas("vfin", f"AVG v(vout) FROM={T(tstop - 2e-6)} TO={T(tstop)}")
+        c.out("vout_final", fin)
+        c.out("t90_last", f"{t90_from(fin, t_last)} - {T(t_last)}")
+    elif b.name == "load":
+        t1 = T_LOAD
+        n = int(2e-6 * F_NOM * 0.9)
+        e5 = t1 + 4e-6 - n / F_NOM  # the settled 5 uA window [e5, t1 + 4 us]
+        pre = c.meas("pre", f"AVG v(vout) FROM={T(t1 - 1e-6)} TO={T(t1)}")
+        c.out("droop", f"{pre} - " + c.meas("dmin", f"MIN v(vout) FROM={T(t1)} TO={T(t1 + 4e-6)}"))
+        c.out("vout_5u", c.meas("v5", f"MIN v(vout) FROM={T(e5)} TO={T(t1 + 4e-6)}"))
+        ck = twomethod.clock(c, vsq, vtri, t1 + 2e-6, 2e-6, f_low(ITUNE_NOM), vdd)
+        lp = c.let("lp", f"{T(t1 + 4e-6)} - {ck['per']}")
+        rip = c.meas("pp5", f"PP v(vout) FROM=$&{lp} TO={T(t1 + 4e-6)}")
+        c.out("ripple_5u", rip)
+        # recovery: the last crossing of the settled window's envelope widened by RECOVER_BAND
+        # after the step (0 if VOUT never leaves it)
+        mn5 = c.meas("mn5", f"MIN v(vout) FROM={T(e5)} TO={T(t1 + 4e-6)}")
+        mx5 = c.meas("mx5", f"MAX v(vout) FROM={T(e5)} TO={T(t1 + 4e-6)}")
+        lo = c.let("lo", f"{mn5} - {RECOVER_BAND}")
+        hi = c.let("hi", f"{mx5} + {RECOVER_BAND}")
+        xl = c.let("xl", T(t1))
+        xh = c.let("xh", T(t1))
+        c.lines.append(f"meas tran {xl} WHEN v(vout)=$&{lo} CROSS=LAST FROM={T(t1)} TO={T(t1 + 4e-6)}")
+        c.lines.append(f"meas tran {xh} WHEN v(vout)=$&{hi} CROSS=LAST FROM={T(t1)} TO={T(t1 + 4e-6)}")
+        c.out("t_recover", f"({xl} gt {xh} ? {xl} : {xh}) - {T(t1)}")
+        c.out("overshoot_unload", c.meas("mxu", f"MAX v(vout) FROM={T(t1 + 4e-6)} TO={T(t1 + 7e-6)}") + f" - {mx5}")
+        c.out("droop_1u", c.meas("pre1", f"AVG v(vout) FROM={T(t1 + 6e-6)} TO={T(t1 + 7e-6)}") + " - "
+              + c.meas("min1", f"MIN v(vout) FROM={T(t1 + 7e-6)} TO={T(t1 + 10e-6)}"))
+    return c.text()
+
+
 def _last_en(b: PumpBench) -> float:
     return max(t for t, v in b.en if v)
 
 
-def pump_measure_factory(nl: Netlists, benches_by_name: dict):
+def stress_figures(devs, w: dict) -> dict:
+    """Oxide stress of one run: method A (held >= STRESS_DWELL, and the sub-dwell peak) and
+    method B (twomethod.py), with B's level at the device and pair that A named."""
+    m = {}
+    st = measure.stress(devs, w, dwell=STRESS_DWELL)
+    m["stress"] = st["vmax"]
+    m["stress_at"] = f"{st['device']}:{st['pair']}@{st['t'] * 1e6:.3f}us"
+    # method B of the stress (twomethod.py): the exact window minimum on the simulator's points,
+    # its worst, and its level at the device and pair that method A named
+    b2 = twomethod.stress_exact(devs, w, STRESS_DWELL)
+    m["m2_stress"] = b2["vmax"]
+    m["m2_stress_at"] = f"{b2['device']}:{b2['pair']}@{b2['t'] * 1e6:.3f}us"
+    m["m2_stress_named"] = twomethod.stress_at(devs, w, STRESS_DWELL, m["stress_at"])
+    pk = measure.stress(devs, w, dwell=0.0)
+    m["stress_peak"] = pk["vmax"]
+    m["stress_peak_at"] = f"{pk['device']}:{pk['pair']}@{pk['t'] * 1e6:.3f}us"
+    return m
+
+
+def pump_measure_factory(nl: Netlists, benches_by_name: dict, stress: bool = True):
+    """The measurement (method A, plus method B of the stress) of the pump runs; stress=False
+    leaves the stress figures out (measfaults.py measures runs again for other figures)."""
     devs = _devs(nl)
 
     def meas(job: Job, res: dict) -> dict:
@@ -289,12 +413,9 @@ def pump_measure_factory(nl: Netlists, benches_by_name: dict):
         tstop = b.tstop
         vout = w["vout"]
         m = {}
-        st = measure.stress(devs, w, dwell=STRESS_DWELL)
-        m["stress"] = st["vmax"]
-        m["stress_at"] = f"{st['device']}:{st['pair']}@{st['t'] * 1e6:.3f}us"
-        pk = measure.stress(devs, w, dwell=0.0)
-        m["stress_peak"] = pk["vmax"]
-        m["stress_peak_at"] = f"{pk['device']}:{pk['pair']}@{pk['t'] * 1e6:.3f}us"
+        if stress:
+            m.update(stress_figures(devs, w))
+
         m["vout_max"] = float(vout.max())
         itot = -(w["i(vdd)"] + w["i(vddi)"])
 
@@ -378,7 +499,12 @@ def pump_measure_factory(nl: Netlists, benches_by_name: dict):
                 f5 = clock(t1 + 2e-6, t1 + 4e-6)["freq"]
                 r["ripple_5u"] = measure.ripple(t, vout, t1 + 4e-6 - int(2e-6 * f5) / f5, t1 + 4e-6, f5)
                 tt, vv = t[(t >= t1) & (t <= t1 + 4e-6)], during
-                bad = np.nonzero(np.abs(vv - np.median(end5)) > max(0.01, r["ripple_5u"]))[0]
+                # settling after the step: the last time VOUT is outside the settled window's
+                # envelope (its min and max) widened by RECOVER_BAND. (It used to be a band of
+                # max(10 mV, ripple) around the settled window's median: the ripple is a sawtooth
+                # whose median sits ~12 mV below its mean, so the peaks grazed that band's edge
+                # and the figure moved by 1.3 us with median against mean.)
+                bad = np.nonzero((vv < end5.min() - RECOVER_BAND) | (vv > end5.max() + RECOVER_BAND))[0]
                 r["t_recover"] = float(tt[bad[-1]] - t1) if len(bad) else 0.0
                 r["overshoot_unload"] = float(measure.window_vals(t, vout, t1 + 4e-6, t1 + 7e-6).max() - end5.max())
                 r["droop_1u"] = float(measure.tavg(t, vout, t1 + 6e-6, t1 + 7e-6)

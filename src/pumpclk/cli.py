@@ -253,6 +253,40 @@ def cmd_compare(a) -> int:
     return compare.main(a.new, a.old, a.benches, a.all)
 
 
+def cmd_crosscheck(a) -> int:
+    """Every figure measured twice (twomethod.py): the disagreements, and the whole table in a file."""
+    from . import flow, twomethod
+    results = flow.load_results(Path(a.results))
+    labels = tuple(x for x in a.labels.split(",") if x)
+    missing = [lab for lab in labels if lab not in results]
+    if missing:
+        raise ValueError(f"{a.results} has no results labelled {missing[0]!r}: run the benches first")
+    diffs = twomethod.check(results, flow.load_spec(), labels)
+    if "layout" in labels and not any(d.label == "layout" for d in diffs):
+        raise ValueError("no layout facts with the second area measurement: run make layout first")
+    out = Path(a.table)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("# Every figure measured twice (python -m pumpclk crosscheck)\n\n" + twomethod.table(diffs) + "\n")
+    bad = [d for d in diffs if not d.ok]
+    per: dict = {}
+    for d in diffs:
+        per.setdefault((d.label, d.bench), [0, 0])[0 if d.ok else 1] += 1
+    for (lab, bench), (ok, nok) in sorted(per.items()):
+        print(f"crosscheck: {lab:11s} {bench:14s} {ok + nok:4d} comparisons, {nok} disagree")
+    print(f"crosscheck: the whole table: {out}")
+    if bad:
+        print(twomethod.table(bad))
+        print(f"\ncrosscheck: {len(bad)} of {len(diffs)} figures DISAGREE between the two methods")
+        return 1
+    print(f"crosscheck: all {len(diffs)} figures agree between the two methods")
+    return 0
+
+
+def cmd_measfaults(a) -> int:
+    from . import measfaults
+    return measfaults.main(a.label)
+
+
 def cmd_hand(a) -> int:
     from . import hand
     print(f"hand analysis: {hand.write()}")
@@ -330,6 +364,15 @@ def main(argv=None) -> int:
     p.add_argument("--benches", default=None, help="comma-separated benches (default all both hold)")
     p.add_argument("--all", action="store_true", help="print every figure, not only those beyond tolerance")
     p.set_defaults(func=cmd_compare)
+    p = sub.add_parser("crosscheck", help="every figure against its second, independent measurement")
+    p.add_argument("--results", default=str(BUILD / "results.json"))
+    p.add_argument("--labels", default="schematic,post_layout,layout",
+                   help="comma-separated results labels (layout: the area)")
+    p.add_argument("--table", default=str(BUILD / "crosscheck.md"), help="where the whole table is written")
+    p.set_defaults(func=cmd_crosscheck)
+    p = sub.add_parser("measfaults", help="plant measurement bugs in method A; the crosscheck must catch each")
+    p.add_argument("--label", default="schematic")
+    p.set_defaults(func=cmd_measfaults)
     p = sub.add_parser("hand", help="write reports/hand-analysis.md")
     p.set_defaults(func=cmd_hand)
     a = ap.parse_args(argv)

@@ -101,6 +101,9 @@ class Job:
     after: "Job | None" = None
     t_from: float = 0.0
     weight: float = 1.0  # work per simulated second, relative to the pump (scheduling only)
+    # the second measurement (twomethod.py): a function of the run's start time t0 giving the
+    # control-language lines that go into the deck's @MEAS@ (ngspice's own meas after the analysis)
+    meas: object = None
 
     @property
     def dir(self) -> Path:
@@ -141,6 +144,7 @@ def render(job: Job, t0: float = 0.0, ic: list | None = None) -> str:
     values = {"VDD": f"{c.vdd:g}", "HEADER": "\n".join(head), "RAW": "out.raw"}
     values.update({k.upper(): (f"{v:.6g}" if isinstance(v, float) else str(v)) for k, v in job.params.items()})
     values.update({k.upper(): pwl(v, t0) for k, v in job.stim.items()})
+    values["MEAS"] = job.meas(t0) if job.meas is not None else "* (no second measurement)"
     if t0:
         values["TSTOP"] = f"{job.params['tstop'] - t0:.9g}"
 
@@ -210,11 +214,18 @@ def run_one(job: Job) -> dict:
         p = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=d, stdout=log, stderr=subprocess.STDOUT)
     out = (d / "ngspice.log").read_text(errors="replace")
     res = {"_dir": str(d), "_seconds": time.time() - t_start, "_t0": t0}
-    for m in re.finditer(r"^RESULT\s+(\S+)\s+(\S+)", out, re.M):
+    # `RESULT name value` lines (a RESULT line whose value is missing gives no figure), and the
+    # second measurement's `m2_<figure> = value` (ngspice `print`)
+    for m in re.finditer(r"^RESULT[ \t]+(\S+)[ \t]+(\S+)[ \t]*$", out, re.M):
         try:
             res[m.group(1)] = float(m.group(2))
         except ValueError:
             res[m.group(1)] = float("nan")
+    for m in re.finditer(r"^(m2_[a-z0-9_]+) = (\S+)[ \t]*$", out, re.M):
+        try:
+            res[m.group(1)] = float(m.group(2))
+        except ValueError:
+            pass
     if "condition met: stop" in out:
         raise SimError(f"{job.bench} at {job.cond.label()}: stopped after {npts} time points before "
                        f"{tstop:.4g} s (a run that lost its way); see {d}/ngspice.log")

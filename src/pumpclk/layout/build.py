@@ -430,6 +430,10 @@ def main(argv=None):
                 area_um2=round(w * h, 1), dnw_ring_net=RING_NET, **{k: v for k, v in facts.items()
                                                                       if k != "bbox_um"},
                 ndev=info["ndev"], blocks=info["blocks"], t_build=info["t_build"])
+    # the second measurement of the area (twomethod.py): Magic's bounding box of the same GDS
+    from .signoff import magic_bbox
+    mw, mh = magic_bbox(gds, a.top, a.out / "magic_bbox")
+    spec.update(m2_area_mm2=mw * mh * 1e-6, m2_bbox_um=[round(mw, 4), round(mh, 4)])
     (a.out / f"{a.top}_layout.json").write_text(json.dumps(spec, indent=1) + "\n")
     print(f"layout: {gds}: {info['width_um']:.2f} x {info['height_um']:.2f} um = {info['area_um2']:.0f} um^2 "
           f"({info['ndev']} device instances)")

@@ -49,6 +49,18 @@ def _gds_read(gds: Path, top: str) -> str:
     ])
 
 
+def magic_bbox(gds: Path, top: str, work: Path) -> tuple[float, float]:
+    """Width and height (um) of the top cell's bounding box as Magic reads the GDS: the second
+    measurement of the area (the first is KLayout's, layout/geom.py)."""
+    tcl = _gds_read(gds, top) + "\nset bb [box values]\nputs \"BBOX $bb SCALE [cif scale out]\""
+    out = _magic(tcl, work, "bbox")
+    m = re.search(r"^BBOX (\S+) (\S+) (\S+) (\S+) SCALE (\S+)", out, re.M)
+    if not m:
+        raise RuntimeError(f"magic printed no bounding box; see {work / 'bbox.log'}")
+    x0, y0, x1, y1, sc = (float(v) for v in m.groups())
+    return (x1 - x0) * sc, (y1 - y0) * sc
+
+
 def threads() -> int:
     """CPUs this process may use (CI runners may have 2), at most 8."""
     try:

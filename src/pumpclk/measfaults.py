@@ -1,0 +1,160 @@
+"""Planted measurement bugs: each is a one-line change of method A's code (measure.py or
+benches.py, changed in memory only, never on disk), the recorded runs of the last bench run are
+measured again with it, and the two-method comparison (twomethod.py) must catch it.
+
+`python -m pumpclk measfaults` prints: bug, where planted, what changed, the first disagreement
+found, CAUGHT/ESCAPED; and first the same re-measurement without a bug, which must agree. It
+exits non-zero if a bug escapes or if the unchanged re-measurement disagrees.
+"""
+from __future__ import annotations
+
+import contextlib
+import inspect
+import sys
+import time
+import types
+from dataclasses import dataclass
+
+from . import benches, flow, measure, twomethod
+from .sim import BUILD, Cond
+
+
+@dataclass(frozen=True)
+class Bug:
+    name: str
+    module: object
+    old: str
+    new: str
+    what: str
+    # the suites re-measured: "wfg" (wfg_osc at the CI points), or pump bench names
+    suites: tuple
+    stress: bool = False
+
+
+BUGS = [
+    Bug("ripple_half", measure, "    return worst\n", "    return worst / 2\n",
+        "measure.ripple: the peak-to-peak halved", ("start", "load")),
+    Bug("edge_swap", measure, "idx = idx[(s[idx + 1] > s[idx]) == rising]",
+        "idx = idx[(s[idx + 1] > s[idx]) != rising]",
+        "measure.crossings: rising and falling edges swapped", ("wfg", "start")),
+    Bug("t90_edge", benches, 'st["t90"] = float(up[0] - T_EN)', 'st["t90"] = float(up[0])',
+        "pump_start t90: counted from time zero, not from the enable edge", ("start",)),
+    Bug("t90_last_edge", benches, "t_last = _last_en(b)", "t_last = b.en[0][0]",
+        "pump_toggle t90_last: from the first enable edge instead of the last", ("toggle",)),
+    Bug("vout_max", benches, '"vout": float(vs.min())', '"vout": float(vs.max())',
+        "steady VOUT: the maximum reported for the minimum", ("start",)),
+    Bug("freq_both_edges", measure, "up = crossings(tw, yw, level, True)", "up = crossings(tw, yw, level, None)",
+        "measure.oscillation: periods from every crossing (both edges): twice the frequency", ("wfg",)),
+    Bug("stress_peak", measure, "out = np.minimum(out[:-w], out[w:])", "out = np.maximum(out[:-w], out[w:])",
+        "measure.rolling_min: a max for the min (the held level becomes the peak)", ("start",), stress=True),
+    Bug("i_active_vdd_only", benches, 'itot = -(w["i(vdd)"] + w["i(vddi)"])', 'itot = -w["i(vdd)"]',
+        "pump i_active: the reference sources' current left out", ("start",)),
+]
+
+
+@contextlib.contextmanager
+def planted(bug: Bug | None):
+    """Every function of bug.module replaced by its planted version for the duration."""
+    if bug is None:
+        yield
+        return
+    src = inspect.getsource(bug.module)
+    n = src.count(bug.old)
+    if n != 1:
+        raise RuntimeError(f"bug {bug.name}: the line to change occurs {n} times in {bug.module.__name__}")
+    mod = types.ModuleType(bug.module.__name__ + "_planted")
+    mod.__dict__.update({"__package__": bug.module.__package__, "__file__": bug.module.__file__})
+    sys.modules[mod.__name__] = mod  # dataclasses look their module up while the source runs
+    try:
+        exec(compile(src.replace(bug.old, bug.new), bug.module.__file__, "exec"), mod.__dict__)
+    finally:
+        del sys.modules[mod.__name__]
+    saved = {}
+    for k, v in mod.__dict__.items():
+        if isinstance(v, types.FunctionType) and k in bug.module.__dict__:
+            saved[k] = bug.module.__dict__[k]
+            setattr(bug.module, k, v)
+    try:
+        yield
+    finally:
+        for k, v in saved.items():
+            setattr(bug.module, k, v)
+
+
+def _netlists(label: str) -> benches.Netlists:
+    if label == "schematic":
+        return benches.Netlists(BUILD / "netlist/pump.spice", BUILD / "netlist/wfg.spice")
+    return benches.Netlists(BUILD / "pex/pump.spice", label=label, vsq=benches.POST_VSQ,
+                            vtri=benches.POST_VTRI, extracted=True, dc=BUILD / "pex/pump_c.spice")
+
+
+def remeasure(results: dict, label: str, suites: tuple, stress: bool = False) -> dict:
+    """Method A again on the recorded runs of `label` (no simulation), method B's figures kept
+    from the results. Returns {bench: {condition: figures}}."""
+    meta = results.get("meta", {}).get(label, {})
+    nl = _netlists(label)
+    old = results.get(label, {})
+    out: dict = {}
+
+    def conds(bench):
+        # the conditions the recorded run holds ('tt/27C/1.8V'; mismatch seeds are not re-measured)
+        return [Cond(*(lambda c, t, v: (c, float(t[:-1]), float(v[:-1])))(*k.split("/")))
+                for k in sorted(old.get(bench, {})) if k.count("/") == 2]
+    if "wfg" in suites:
+        plan = benches.wfg_plan(nl, conds("wfg_osc"), [], sweeps=False)
+        for job, bench, key in plan.items:
+            r = dict(old.get(bench, {}).get(key, {}))
+            r.update(plan.measure(job, r))
+            out.setdefault(bench, {})[key] = benches._clean(r)
+    pump = tuple(s for s in suites if s != "wfg")
+    if pump:
+        plan = benches.pump_plan(nl, conds("pump_start"), flow.form_of(meta.get("conditions", "ci")), only=pump,
+                                 off=False)
+        meas = benches.pump_measure_factory(nl, {b.name: b for b in benches.pump_benches(
+            flow.form_of(meta.get("conditions", "ci")))}, stress=stress)
+        for job, bench, key in plan.items:
+            if bench.removeprefix("pump_") not in pump:
+                continue
+            r = {k: v for k, v in old.get(bench, {}).get(key, {}).items()
+                 if k.startswith("m2_") or (not stress and k.startswith("stress"))}
+            try:
+                r.update(meas(job, r))
+            except measure.MeasureError as e:
+                r["error"] = str(e)
+            out.setdefault(bench, {})[key] = benches._clean(r)
+    return out
+
+
+def main(label: str = "schematic", path=None) -> int:
+    t0 = time.time()
+    results = flow.load_results(path or flow.RESULTS)
+    if label not in results:
+        print(f"measfaults: {flow.RESULTS} has no {label!r} results: run the benches first (make sim)", file=sys.stderr)
+        return 2
+    sp = flow.load_spec()
+    rows = []
+    every = tuple(sorted({s for b in BUGS for s in b.suites}))
+    for bug in [None] + BUGS:
+        suites = every if bug is None else bug.suites
+        with planted(bug):
+            res = remeasure(results, label, suites, stress=(bug is None or bug.stress))
+        diffs = twomethod.check({label: res}, sp, labels=(label,))
+        bad = [d for d in diffs if not d.ok]
+        first = (f"{bad[0].fig} {bad[0].bench} {bad[0].cond}: A {twomethod._fmt(bad[0].a)} B {twomethod._fmt(bad[0].b)}"
+                 f"{' ' + bad[0].note if bad[0].note else ''} (+{len(bad) - 1} more)") if bad else \
+            f"all {len(diffs)} comparisons agree"
+        if bug is None:
+            rows.append(("none", "-", "method A unchanged, measured again", first, not bad))
+        else:
+            rows.append((bug.name, bug.module.__name__.split(".")[-1] + ".py", bug.what, first, bool(bad)))
+        print(f"measfaults: {rows[-1][0]} done ({time.time() - t0:.0f} s)", file=sys.stderr)
+    print("| bug | planted in | change | first disagreement | verdict |\n|---|---|---|---|---|")
+    for name, where, what, first, ok in rows:
+        verdict = ("PASS" if ok else "FAIL") if name == "none" else ("CAUGHT" if ok else "ESCAPED")
+        print(f"| {name} | {where} | {what} | {first} | {verdict} |")
+    escaped = [r[0] for r in rows if not r[4]]
+    print(f"\nmeasfaults: {len(rows) - len(escaped)}/{len(rows)} as expected ({time.time() - t0:.0f} s)")
+    if escaped:
+        print(f"measfaults: ESCAPED or failing: {', '.join(escaped)}")
+        return 1
+    return 0

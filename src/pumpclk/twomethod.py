@@ -1,0 +1,388 @@
+"""The second measurement of every reported figure, by independent means, and the check that
+holds the two against each other.
+
+Method A is the Python measurement of the raw file (`benches.*_measure`, `measure.py`). Method B
+is independent of it:
+  * ngspice's own `meas` in the bench deck, run by the simulator on its in-memory vectors after
+    the transient (control-language lines rendered per run into the deck's @MEAS@): the clock
+    from the TRIANGLE's rising crossings of VDD/2 (A: the square wave's), duty and plateaus from
+    the square wave's edges found by ngspice, minima, maxima, averages and charge integrals by
+    ngspice's interpolation; supply current as the charge returned through the block's VSS pin
+    (a 0 V meter) plus the load's, over whole clock periods (A: the charge drawn from the
+    supplies); the disabled current the same way (A: VDD plus the two reference pins);
+  * oxide stress: an exact sliding-window minimum on the simulator's own time points (sparse
+    table range minimum, window ends interpolated) against A's minimum on a 0.05 ns grid by
+    window doubling;
+  * area: Magic's bounding box of the GDS against KLayout's;
+  * mismatch statistics: Python's `statistics` over the ngspice per-run figures against the
+    datasheet's numpy statistics over the Python per-run figures.
+Method B's figures are stored beside A's as `m2_<figure>` in build/results.json.
+
+`python -m pumpclk crosscheck` compares the two at every run of a results file (TOLERANCES says
+how closely and why); `python -m pumpclk measfaults` plants measurement bugs in method A, measures
+the recorded runs again, and requires the comparison to catch each one.
+"""
+from __future__ import annotations
+
+import math
+import statistics
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import measure
+
+# ------------------------------------------------------------------ method B: ngspice meas lines
+
+
+class Ctl:
+    """Control-language lines for one run. Times are given on the run's absolute time and written
+    on the deck's (a continued run starts at t0). A figure is printed as `m2_<fig> = value`
+    (`print`, 12 digits: `set numdgt`); a meas that fails leaves its figure unprinted, so that the
+    comparison reports it missing."""
+
+    def __init__(self, t0: float = 0.0):
+        self.t0 = t0
+        self.lines = ["set numdgt=12"]
+        self.n = 0
+
+    def t(self, t_abs: float) -> str:
+        if t_abs < self.t0 - 1e-15:
+            raise ValueError(f"window at {t_abs:g} s lies before this run's start {self.t0:g} s")
+        return f"{t_abs - self.t0:.12g}"
+
+    def name(self, stem: str) -> str:
+        self.n += 1
+        return f"q{self.n}_{stem}"
+
+    def meas(self, stem: str, spec: str) -> str:
+        nm = self.name(stem)
+        self.lines.append(f"meas tran {nm} {spec}")
+        return nm
+
+    def let(self, stem: str, expr: str) -> str:
+        nm = self.name(stem)
+        self.lines.append(f"let {nm} = {expr}")
+        return nm
+
+    def out(self, fig: str, expr: str) -> None:
+        self.lines += [f"let m2_{fig} = {expr}", f"print m2_{fig}"]
+
+    def text(self) -> str:
+        return "\n".join(self.lines)
+
+
+def _k_periods(window: float, f_low: float) -> int:
+    """Whole periods that surely fit in `window` with one to spare, for a clock at least f_low."""
+    return max(1, int(window * f_low) - 1)
+
+
+def clock(c: Ctl, vsq: str, vtri: str, a: float, window: float, f_low: float, vdd: float) -> dict:
+    """Clock figures from the window starting at a: the period from the triangle's rising
+    crossings of VDD/2 (k periods), one square-wave period's edges for duty, plateaus (the mean
+    of each phase's middle half), Vpp and midpoint. Returns the vector names."""
+    lv = f"{vdd / 2:.9g}"
+    ta = c.t(a)
+    k = _k_periods(window, f_low)
+    r1 = c.meas("r1", f"WHEN v({vtri})={lv} RISE=1 TD={ta}")
+    rk = c.meas("rk", f"WHEN v({vtri})={lv} RISE={k + 1} TD={ta}")
+    per = c.let("per", f"({rk} - {r1})/{k}")
+    s1 = c.meas("s1", f"WHEN v({vsq})={lv} RISE=1 TD={ta}")
+    f1 = c.meas("f1", f"WHEN v({vsq})={lv} FALL=1 TD=$&{s1}")
+    s2 = c.meas("s2", f"WHEN v({vsq})={lv} RISE=1 TD=$&{f1}")
+    ah = c.let("ah", f"{s1} + ({f1} - {s1})/4")
+    bh = c.let("bh", f"{f1} - ({f1} - {s1})/4")
+    al = c.let("al", f"{f1} + ({s2} - {f1})/4")
+    bl = c.let("bl", f"{s2} - ({s2} - {f1})/4")
+    vh = c.meas("vh", f"AVG v({vsq}) FROM=$&{ah} TO=$&{bh}")
+    vl = c.meas("vl", f"AVG v({vsq}) FROM=$&{al} TO=$&{bl}")
+    return {"per": per, "s1": s1, "f1": f1, "s2": s2, "vh": vh, "vl": vl}
+
+
+def clock_figs(c: Ctl, ck: dict, vdd: float, suffix: str = "", figs=("freq", "duty", "vpp", "mid_err")) -> None:
+    ex = {"freq": f"1/{ck['per']}", "duty": f"({ck['f1']} - {ck['s1']})/({ck['s2']} - {ck['s1']})",
+          "vpp": f"{ck['vh']} - {ck['vl']}", "mid_err": f"({ck['vh']} + {ck['vl']})/2 - {vdd / 2:.9g}"}
+    for f in figs:
+        c.out(f + suffix, ex[f])
+
+
+def whole_periods(c: Ctl, per: str, a: float, b: float) -> str:
+    """The start of the whole clock periods that end at b within [a, b] (a vector name)."""
+    return c.let("a2", f"{c.t(b)} - floor(({c.t(b)} - {c.t(a)})/{per})*{per}")
+
+
+# ------------------------------------------------------------------ method B: stress
+def _sparse_min(y: np.ndarray) -> list[np.ndarray]:
+    st = [y]
+    w = 1
+    while 2 * w <= len(y):
+        prev = st[-1]
+        st.append(np.minimum(prev[:-w], prev[w:]))
+        w *= 2
+    return st
+
+
+def sustained_exact(t: np.ndarray, y: np.ndarray, dwell: float) -> tuple[float, float]:
+    """Largest level y holds for `dwell` seconds, on the simulator's own time points: for every
+    window [t_i, t_i + dwell] starting at a time point, and every window ending at one, the minimum
+    of y over the time points inside (range minimum by sparse table) and y interpolated at the
+    window's other end. Returns (level, window start)."""
+    n = len(t)
+    if n < 2 or t[-1] - t[0] < dwell:
+        return float(y.min()), float(t[0])
+    st = _sparse_min(y)
+
+    def rmq(i: np.ndarray, j: np.ndarray) -> np.ndarray:
+        """min(y[i..j]) inclusive; j >= i."""
+        ln = j - i + 1
+        k = np.floor(np.log2(ln)).astype(int)
+        out = np.empty(len(i))
+        for kk in np.unique(k):
+            m = k == kk
+            out[m] = np.minimum(st[kk][i[m]], st[kk][j[m] - (1 << kk) + 1])
+        return out
+
+    # windows starting at a time point
+    starts = np.nonzero(t + dwell <= t[-1])[0]
+    ends_t = t[starts] + dwell
+    j = np.searchsorted(t, ends_t, side="right") - 1  # last time point inside
+    v1 = np.minimum(rmq(starts, j), np.interp(ends_t, t, y))
+    # windows ending at a time point
+    ends = np.nonzero(t - dwell >= t[0])[0]
+    st_t = t[ends] - dwell
+    i = np.searchsorted(t, st_t, side="left")  # first time point inside
+    v2 = np.minimum(rmq(i, ends), np.interp(st_t, t, y))
+    a, b = int(v1.argmax()), int(v2.argmax())
+    if v1[a] >= v2[b]:
+        return float(v1[a]), float(t[starts[a]])
+    return float(v2[b]), float(st_t[b])
+
+
+def stress_exact(devs, w: dict, dwell: float) -> dict:
+    """Largest voltage held >= dwell across any terminal pair of any MOS device (method B)."""
+    t = w["time"]
+    zero = np.zeros(len(t))
+    traces = []
+    for dv in devs:
+        if dv.cell.lower().split("__")[-1][:4] not in ("nfet", "pfet"):
+            continue
+        v = {term: (zero if net == "0" else w[net]) for term, net in dv.nets.items()}
+        for a, b in measure.STRESS_PAIRS:
+            d = np.abs(v[a] - v[b])
+            traces.append((float(d.max()), dv.path, a + b, d))
+    traces.sort(key=lambda x: -x[0])
+    best = {"vmax": 0.0, "device": "", "pair": "", "t": 0.0}
+    for peak, path, pair, d in traces:
+        if peak <= best["vmax"]:
+            break
+        val, tv = sustained_exact(t, d, dwell)
+        if val > best["vmax"]:
+            best = {"vmax": val, "device": path, "pair": pair, "t": tv}
+    return best
+
+
+def stress_at(devs, w: dict, dwell: float, where: str) -> float | None:
+    """Method B's level at the device and pair method A named ('path:pair@...')."""
+    path, rest = where.split(":", 1)
+    pair = rest.split("@", 1)[0]
+    for dv in devs:
+        if dv.path == path:
+            t = w["time"]
+            z = np.zeros(len(t))
+            v = {term: (z if net == "0" else w[net]) for term, net in dv.nets.items()}
+            return sustained_exact(t, np.abs(v[pair[0]] - v[pair[1]]), dwell)[0]
+    return None
+
+
+# ------------------------------------------------------------------ the comparison
+@dataclass(frozen=True)
+class Tol:
+    abs: float
+    rel: float
+    why: str
+
+    def limit(self, a: float, b: float) -> float:
+        return self.abs + self.rel * max(abs(a), abs(b))
+
+
+# How closely the two methods must agree, figure by figure, and why. Each tolerance is far below
+# the error it must catch: a factor of 2 (50 % of the figure), a swapped edge (duty d against
+# 1 - d; t90 from another edge: >= one clock period, 0.5 us), a min reported for a max (the
+# ripple, >= 3 mV at every CI point, between VOUT's min and max).
+TOLERANCES: dict[str, Tol] = {
+    "freq": Tol(0, 0.002, "one deterministic period against the mean of several; triangle against square crossings"),
+    "freq_max": Tol(0, 0.002, "as freq"),
+    "freq_min": Tol(0, 0.002, "as freq"),
+    "f_ratio": Tol(0, 0.002, "freq over a constant"),
+    "duty": Tol(0.003, 0, "edges interpolated alike; a swapped edge gives 1 - duty (caught where |1 - 2 duty| > 0.006)"),
+    "vpp": Tol(1e-3, 0.005, "plateau median (A) against plateau mean (B) over the same middle half"),
+    "vpp_ratio": Tol(0, 0.006, "vpp over a constant"),
+    "mid_err": Tol(0.5e-3, 0, "as vpp; 0.5 mV against the 20 mV limit"),
+    "mid_err_min": Tol(0.5e-3, 0, "as mid_err"),
+    "vout": Tol(0.5e-3, 0, "min over whole periods (A) against min over the whole window (B); the ripple (min to max) is >= 3 mV"),
+    "vout_5u": Tol(0.5e-3, 0, "as vout"),
+    "vout_final": Tol(0.5e-3, 0, "the same average, two integrators"),
+    "vout_disabled": Tol(0.5e-3, 0, "the same average, two integrators"),
+    "ripple": Tol(0.3e-3, 0.05, "largest per-period peak-to-peak (A) against the last period's (B): settling drift"),
+    "ripple_5u": Tol(0.3e-3, 0.05, "as ripple"),
+    "overshoot": Tol(0.5e-3, 0, "max minus the settled mean; the two means agree to < 0.1 mV"),
+    "overshoot_unload": Tol(0.5e-3, 0, "as overshoot"),
+    "t90": Tol(20e-9, 0.005, "the same crossing, two interpolations; the 90 % level from two means"),
+    "t90_last": Tol(20e-9, 0.005, "as t90"),
+    "droop": Tol(0.5e-3, 0, "mean before the step minus the minimum after it"),
+    "droop_1u": Tol(0.5e-3, 0, "as droop"),
+    "t_recover": Tol(0.1e-6, 0.1, "last excursion beyond the band: the band's centre from a median (A) and a mean (B)"),
+    "t_start": Tol(10e-9, 0.01, "the same crossing, two interpolations"),
+    "i_active": Tol(0.2e-6, 0.005, "charge drawn from the supplies (A) against charge returned through VSS plus the load's (B), whole periods"),
+    "idd": Tol(0.2e-6, 0.01, "supply current (A, a window of ~6 periods) against the VSS return minus the bias sources (B, whole periods)"),
+    "iref_headroom": Tol(1e-3, 0, "the same average, two integrators"),
+    "itune_headroom": Tol(1e-3, 0, "the same average, two integrators"),
+    "i_off": Tol(0.05e-9, 0.02, "VDD plus the reference pins (A) against the VSS return of block and deep n-well (B)"),
+    "vout_off": Tol(1e-3, 0, "last point (A) against the mean of the last microsecond (B) of the relaxed state"),
+    "stress": Tol(2e-3, 0, "0.05 ns grid (A) against the simulator's own points (B); 2 mV against the 1.98 V limit"),
+    "area_mm2": Tol(2e-6, 0.001, "KLayout's bounding box (A) against Magic's (B); rounding to 1e-6 mm2"),
+}
+
+
+@dataclass
+class Diff:
+    label: str
+    bench: str
+    cond: str
+    fig: str
+    a: float | None
+    b: float | None
+    tol: float | None
+    ok: bool
+    note: str = ""
+
+
+def compare_run(label: str, bench: str, cond: str, r: dict) -> list[Diff]:
+    out = []
+    for fig, tol in TOLERANCES.items():
+        if fig not in r:
+            continue
+        a = r.get(fig)
+        b = r.get(f"m2_{fig}")
+        if a is None or b is None or not (math.isfinite(a) and math.isfinite(b)):
+            if a is None and b is None:
+                continue  # neither measured: the spec check reports it missing
+            out.append(Diff(label, bench, cond, fig, a, b, None, False,
+                            "second measurement missing" if b is None else "first measurement missing"))
+            continue
+        lim = tol.limit(a, b)
+        out.append(Diff(label, bench, cond, fig, a, b, lim, abs(a - b) <= lim))
+        named = NAMED.get(fig)
+        if named and named in r:
+            # B's level at the device and pair A named: A names the device it measured
+            bn = r[named]
+            ok = bn is not None and abs(a - bn) <= tol.limit(a, bn)
+            out.append(Diff(label, bench, cond, f"{fig} at {r.get(fig + '_at', '?')}", a, bn,
+                            tol.limit(a, bn or 0.0), ok))
+    return out
+
+
+# figures whose worst names a place: B's figure at A's place
+NAMED = {"stress": "m2_stress_named"}
+
+
+def compare_results(results: dict, labels: tuple = ("schematic", "post_layout")) -> list[Diff]:
+    out = []
+    for lab in labels:
+        for bench, runs in sorted(results.get(lab, {}).items()):
+            for cond, r in sorted(runs.items()):
+                out += compare_run(lab, bench, cond, r)
+    lay = results.get("layout")
+    if "layout" in labels and lay and "area_mm2" in lay:
+        out += compare_run("layout", "layout", "-", lay)
+    return out
+
+
+def worst_sides(results: dict, spec: dict, labels: tuple = ("schematic", "post_layout")) -> list[Diff]:
+    """Each spec row's worst case by method A and by method B: the same condition (or, where
+    they differ, a tie within the figure's tolerance) and the same value within tolerance."""
+    from . import spec as spec_mod
+    out = []
+    for lab in labels:
+        res = results.get(lab)
+        if not res:
+            continue
+        shadow = {b: {c: {k: r.get(f"m2_{k}", r.get(k) if k not in TOLERANCES else None) for k in r}
+                      for c, r in runs.items()} for b, runs in res.items()}
+        for row in spec["rows"]:
+            figs = [s.split(".")[1] for s in row["from"]]
+            if not all(f in TOLERANCES for f in figs) or row.get("stage") == "layout":
+                continue
+            ca = spec_mod.check_row(row, res)
+            cb = spec_mod.check_row(row, shadow)
+            if ca.value is None:
+                continue
+            tol = TOLERANCES[figs[0]]
+            scale = float(row.get("scale", 1))
+            if cb.value is None:
+                out.append(Diff(lab, row["name"], ca.where or "-", "worst", ca.value, None, None, False,
+                                "no worst case by the second method"))
+                continue
+            lim = tol.limit(ca.value / scale, cb.value / scale) * scale
+            same = ca.where == cb.where
+            ok = abs(ca.value - cb.value) <= lim
+            note = "" if same else f"B's worst at {cb.where}"
+            if not same and ok:
+                # a tie: A's value at B's condition must be as bad as A's worst, within tolerance
+                note += " (a tie within tolerance)"
+            out.append(Diff(lab, row["name"], ca.where or "-", "worst", ca.value, cb.value, lim, ok, note))
+    return out
+
+
+def mismatch_stats(results: dict) -> list[Diff]:
+    """Mismatch statistics: numpy over A's per-run figures against `statistics` over B's."""
+    mc = results.get("schematic", {}).get("wfg_mc", {})
+    out = []
+    for fig in ("mid_err", "freq"):
+        a = np.array([r[fig] for r in mc.values() if r.get(fig) is not None])
+        b = [r[f"m2_{fig}"] for r in mc.values() if r.get(f"m2_{fig}") is not None]
+        if len(a) < 2:
+            continue
+        if len(b) != len(a):
+            out.append(Diff("schematic", "wfg_mc", "stats", fig, len(a), len(b), 0, False, "runs missing a figure"))
+            continue
+        tol = TOLERANCES[fig]
+        target = 0.0 if fig == "mid_err" else None
+        pa = {"mean": float(a.mean()), "sigma": float(a.std(ddof=1))}
+        pb = {"mean": statistics.fmean(b), "sigma": statistics.stdev(b)}
+        if target is not None:
+            pa["worst"] = float(a[np.argmax(np.abs(a - target))])
+            pb["worst"] = max(b, key=lambda x: abs(x - target))
+        else:
+            pa["min"], pa["max"] = float(a.min()), float(a.max())
+            pb["min"], pb["max"] = min(b), max(b)
+        for k in pa:
+            lim = tol.limit(pa[k], pb[k]) if k != "sigma" else 0.1 * max(pa[k], pb[k]) + tol.abs
+            out.append(Diff("schematic", "wfg_mc", f"{k} over {len(a)} runs", fig, pa[k], pb[k], lim,
+                            abs(pa[k] - pb[k]) <= lim))
+    return out
+
+
+def check(results: dict, spec: dict, labels: tuple = ("schematic", "post_layout")) -> list[Diff]:
+    out = compare_results(results, labels) + worst_sides(results, spec, labels)
+    return out + (mismatch_stats(results) if "schematic" in labels else [])
+
+
+def _fmt(x) -> str:
+    if x is None:
+        return "-"
+    if isinstance(x, str):
+        return x
+    return f"{x:.6g}"
+
+
+def table(diffs: list[Diff], failed_only: bool = False) -> str:
+    lines = ["| label | bench / row | condition | figure | method A | method B | |A-B| | tolerance | verdict |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for d in diffs:
+        if failed_only and d.ok:
+            continue
+        dd = abs(d.a - d.b) if isinstance(d.a, (int, float)) and isinstance(d.b, (int, float)) else None
+        lines.append(f"| {d.label} | {d.bench} | {d.cond} | {d.fig} | {_fmt(d.a)} | {_fmt(d.b)} | {_fmt(dd)} | "
+                     f"{_fmt(d.tol)} | {'agree' if d.ok else 'DISAGREE'}{' ' + d.note if d.note else ''} |")
+    return "\n".join(lines)
