@@ -12,6 +12,7 @@ from pumpclk import cli
     (["bench", "--load", "7"], "outside"),
     (["netlist", "--param", "wfg.nunit_w=0.2"], "below the kit minimum"),
     (["netlist", "--param", "wfg.sym_ratio=5"], "sym_ratio must be 2"),
+    (["netlist", "--param", "wfg.m15_werr=-0.9"], "below the kit minimum"),
     (["netlist", "--param", "doubler.nosuch=3"], "has no parameter"),
     (["netlist", "--param", "foo.x=1"], "unknown block"),
     (["sim", "--set", "nosuch"], "unknown condition set"),

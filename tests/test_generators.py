@@ -42,8 +42,37 @@ def test_symmetry_mirror_is_two_to_one_and_the_fault_is_one_to_one():
     assert m15_w(bad) == m14_w(bad)
 
 
+def _insts(mod):
+    return {i.name: i for i in _subs(mod)[mod.name].insts}
+
+
+def test_m15_width_error_default_is_todays_netlist():
+    # the default and an explicit zero error write the same netlist, with M15 = sym_ratio x M14
+    assert netlist.plain(wfg(m15_werr=0.0)) == netlist.plain(wfg())
+    # M15 is written exactly as the mirror unit's two-finger device (nu(2) before m15_werr)
+    from pumpclk.blocks.common import Builder
+    from pumpclk.blocks.wfg import WfgParams
+    from pumpclk.devices import nfet
+    p = WfgParams()
+    ref = Builder("ref", ["d", "g", "s", "b"])
+    ref.add("M15", nfet(2 * p.nunit_w, p.nunit_l, nf=2), d="d", g="g", s="s", b="b")
+    assert _insts(wfg())["xM15"].params == _insts(ref.m)["xM15"].params
+
+
+@pytest.mark.parametrize("werr", [-0.105, -0.08, 0.05])
+def test_m15_width_error_moves_m15_only(werr):
+    base, bad = _insts(wfg()), _insts(wfg(m15_werr=werr, name="wfg"))
+    assert {n for n in base if base[n].params != bad[n].params or base[n].nets != bad[n].nets} == {"xM15"}
+    assert float(bad["xM15"].params["w"]) == pytest.approx(float(base["xM15"].params["w"]) * (1 + werr), abs=1e-9)
+    assert bad["xM15"].params["nf"] == base["xM15"].params["nf"]
+
+
 @pytest.mark.parametrize("kw,msg", [
     ({"sym_ratio": 3}, "sym_ratio must be 2"),
+    ({"m15_werr": -0.9}, "below the kit minimum"),
+    ({"m15_werr": 0.0001}, "whole 5 nm grid steps"),
+    ({"m15_werr": float("nan")}, "whole 5 nm grid steps"),
+    ({"m15_werr": float("inf")}, "whole 5 nm grid steps"),
     ({"pair_l": 6.0}, "comparator pairs"),
     ({"ib1_ratio": 40}, "ib1_ratio"),
     ({"cl_l": 120.0}, "outside the kit range"),

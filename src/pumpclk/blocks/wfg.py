@@ -9,6 +9,10 @@ Device names follow the paper where it names them:
         pulls 2*IB3 through the PMOS mirror M16/M17, and M6 (gate X) switches that 2*IB3
         into VSQ (M6B steers it to VSS in the other phase). Net current into R is +IB3 (M6 on) or -IB3 (M6 off), so
         VSQ = VDD/2 +/- IB3*R_eff: symmetric about VDD/2 only if the mirror is 2:1.
+        m15_werr (0 by design) draws M15 with a fractional width error against sym_ratio x M14:
+        the high level moves by ~m15_werr*2*IB3*R_eff and the midpoint by half that (a milder,
+        continuous form of the 1:1 fault that keeps the oscillator running; the planted values
+        and their simulated midpoints are in faults.MIDPOINT_FAULTS).
   Integrator  M7 (gate VSQ) / M8 (gate VMID) NMOS pair, M9/M10 PMOS mirror, tail M11 = IB4,
         into CL (a pfet_01v8 in accumulation): VTRI ramps at +/- IB4/CL between the Schmitt thresholds Vmax/Vmin.
   VDD/2 is made by the res_high_po divider RD1/RD2, switched off by MDIV when EN is low
@@ -18,13 +22,16 @@ Pins: VDD VSS EN IB3 IB4 VSQ VTRI. IB3 and IB4 are currents into the pins; EN lo
 every branch (series switches MSW3/MSW4 also block the pin currents).
 """
 
+import math
+
 import hdl21 as h
 
 from .. import sizing
-from ..devices import nfet, pfet, res
+from ..devices import MOS_WMIN, nfet, pfet, res
 from .common import Builder, ParamError, require
 
 PINS = ["VDD", "VSS", "EN", "IB3", "IB4", "VSQ", "VTRI"]
+GRID = 0.005  # um, the kit's manufacturing grid: a drawn width error is a whole number of steps
 _S = sizing.default()
 
 
@@ -42,6 +49,8 @@ class WfgParams:
     cl_nf = h.Param(dtype=int, desc="Fingers of CL", default=_S.cl_nf)
     sym_ratio = h.Param(dtype=int, desc="M15:M14 ratio of the symmetry mirror (2 by design; 1 is the "
                         "planted fault)", default=2)
+    m15_werr = h.Param(dtype=float, desc="Fractional width error of M15 against sym_ratio x M14 (0 by design; "
+                       "a planted midpoint fault, see faults.MIDPOINT_FAULTS)", default=0.0)
     ib1_ratio = h.Param(dtype=int, desc="IB1/IB3 (STG1 tail)", default=_S.choices.ib1_ratio)
     ib2_ratio = h.Param(dtype=int, desc="IB2/IB3 (STG2 load)", default=_S.choices.ib2_ratio)
     nunit_w = h.Param(dtype=float, desc="NMOS mirror unit width (um), one unit carries IB3", default=2.0)
@@ -62,6 +71,13 @@ class WfgParams:
 
 def check(p: WfgParams) -> None:
     require(p.sym_ratio in (1, 2), f"sym_ratio must be 2 (design) or 1 (planted fault), got {p.sym_ratio}")
+    dw = p.nunit_w * p.m15_werr  # M15's finger width minus its design width (um)
+    require(math.isfinite(dw) and abs(dw / GRID - round(dw / GRID)) < 1e-6,
+            f"m15_werr must change M15's finger width by whole {GRID * 1e3:.0f} nm grid steps "
+            f"(nunit_w*m15_werr), got m15_werr={p.m15_werr} ({dw:.6g} um)")
+    require(p.nunit_w + dw >= MOS_WMIN - 1e-9,
+            f"m15_werr={p.m15_werr} leaves M15's finger width {p.nunit_w + dw:.6g} um below the kit "
+            f"minimum {MOS_WMIN} um")
     require(p.r_segments >= 1 and p.rdiv_segments >= 1, "resistor segment counts must be >= 1")
     require(1 <= p.ib1_ratio <= 16 and 1 <= p.ib2_ratio <= 16,
             f"ib1_ratio/ib2_ratio must be 1..16, got {p.ib1_ratio}/{p.ib2_ratio}")
@@ -93,7 +109,9 @@ def Wfg(p: WfgParams) -> h.Module:
 
     # STG3, the symmetry stage
     b.add("M14", nu(1), d="VSQ", g="nb3", s="VSS", b="VSS")
-    b.add("M15", nu(p.sym_ratio), d="p16", g="nb3", s="VSS", b="VSS")
+    # at m15_werr = 0 the width is nu(sym_ratio)'s exactly (x * 1.0 == x): today's netlist
+    b.add("M15", nfet(p.sym_ratio * p.nunit_w * (1 + p.m15_werr), p.nunit_l, nf=p.sym_ratio),
+          d="p16", g="nb3", s="VSS", b="VSS")
     b.add("M16", pu(2), d="p16", g="p16", s="VDD", b="VDD")
     b.add("M17", pu(2), d="s17", g="p16", s="VDD", b="VDD")
     b.add("MPU16", pfet(0.42, 0.5), d="p16", g="EN", s="VDD", b="VDD")
