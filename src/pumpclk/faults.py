@@ -1,8 +1,11 @@
 """Planted faults: each is applied to a copy under build/faults/, never to the sources, by a
 generator parameter or at layout generation, and must be caught by the check named for it.
+The unfaulted layout and `midpoint_inside` (a symmetry-stage error just within the midpoint limit)
+must pass instead: a check that fails them would catch anything.
 
-`python -m pumpclk faults` prints: fault, where planted, check, expected, actual, CAUGHT/ESCAPED,
-and exits non-zero if any fault escapes or if the unfaulted design fails a check.
+`python -m pumpclk faults` prints: fault, where planted, check, expected, actual, CAUGHT/ESCAPED
+(PASS/FAIL for the rows expected to pass), and exits non-zero if any fault escapes or if a row
+expected to pass fails.
 PUMPCLK_DISABLE_CHECK=<check> replaces that check by a no-op (to show that the run then fails).
 """
 from __future__ import annotations
@@ -46,17 +49,72 @@ def spec_verdict(results: dict, label: str, rows: tuple) -> tuple[bool, str]:
     return bool(bad), detail
 
 
-def mirror_fault(conds: list[Cond]) -> tuple[bool, str]:
+def _label(name: str) -> str:
+    """Results label (and simulation folder) of a schematic wfg fault."""
+    return "fault_mirror" if name == "mirror_1to1" else f"fault_{name}"
+
+
+def _wfg_faults(faults: dict, conds: list[Cond]) -> dict:
+    """Schematic wfg faults {name: wfg generator overrides}: each on a netlist copy under
+    build/faults/<name>/, the oscillator bench at `conds` (no sweeps, no mismatch), all runs in
+    one batch; {name: results} with results = {_label(name): {bench: {condition: figures}}}."""
+    plans = []
+    for name, params in faults.items():
+        nl = flow.write_netlists(WORK / name / "netlist", wfg_params=params)
+        nl.label = _label(name)
+        plans.append(benches.wfg_plan(nl, conds, [], sweeps=False))
+    out = {}
+    for name, res in zip(faults, benches.run_plans(plans, label="wfg faults")):
+        out[name] = {_label(name): res}
+        (WORK / name / "results.json").write_text(json.dumps(out[name], indent=1))
+    return out
+
+
+def mirror_fault(conds: list[Cond], results: dict | None = None) -> tuple[bool, str]:
     """The 2:1 mirror of the symmetry stage set to 1:1 (wfg generator parameter sym_ratio=1)."""
-    out = WORK / "mirror_1to1"
-    nl = flow.write_netlists(out / "netlist", wfg_params={"sym_ratio": 1})
-    nl.label = "fault_mirror"
-    res = benches.wfg_suite(nl, conds, [], sweeps=False)
-    results = {"fault_mirror": res}
-    (out / "results.json").write_text(json.dumps(results, indent=1))
+    results = results or _wfg_faults({"mirror_1to1": {"sym_ratio": 1}}, conds)["mirror_1to1"]
     if _disabled("spec"):
         return False, "spec check disabled"
     return spec_verdict(results, "fault_mirror", ("midpoint",))
+
+
+# Milder symmetry-stage faults that keep the oscillator running, so that the midpoint row is
+# judged on measured values (the 1:1 mirror stops the oscillator and is caught only as a missing
+# figure): M15 drawn narrower than 2 x M14 (wfg m15_werr). Calibration, schematic wfg bench
+# (wfg_osc, IB3 1 uA, ITUNE nominal), midpoint - VDD/2 in mV at the CI points:
+#   m15_werr   tt/27C/1.8V  ss/125C/1.62V  ff/-40C/1.98V   worst
+#    0           -3.70        -3.00          -5.23          5.23 ff (design)
+#   -0.080      -17.04       -17.09         -18.09         18.09 ff   <- midpoint_inside
+#   -0.085      -17.87       -17.97         -18.90         18.90 ff
+#   -0.100      -20.37       -20.62         -21.31         21.31 ff
+#   -0.1025     -20.79       -21.06         -21.71         21.71 ff
+#   -0.105      -21.21       -21.51         -22.11         22.11 ff   <- midpoint_past
+#   -0.110      -22.04       -22.39         -22.92         22.92 ff
+#   +0.100      +12.96       +14.44         +10.86         14.44 ss
+# (~1.6 mV per % of M15 width, ~m15_werr * IB3 * R_eff; Vpp 0.26-0.27 V at -0.105, 0.30 V at 0).
+# The verdicts below hold the spec row's own limit, not these figures.
+MIDPOINT_FAULTS = {
+    # name: (m15_werr, expected verdict of row midpoint)
+    "midpoint_past": (-0.105, "FAIL"),
+    "midpoint_inside": (-0.080, "PASS"),
+}
+
+
+def midpoint_verdict(results: dict, label: str) -> tuple[str, str]:
+    """The midpoint row on a wfg fault's results: (actual, detail). actual is "PASS", "FAIL"
+    (every condition measured, the worst beyond the limit), "FAIL (not measured)" (a condition
+    without a figure: e.g. the oscillator stopped) or the row's status (MISSING)."""
+    sp = flow.load_spec()
+    row = [r for r in sp["rows"] if r["name"] == "midpoint"]
+    c = spec.check({"rows": row}, results, label, stage="layout")[0]
+    vals = ", ".join(f"{w.split('@', 1)[1]} {'n/m' if x is None else f'{x:+.2f}'}" for w, x, _ in c.values)
+    unit = c.row.get("unit", "")
+    detail = (f"midpoint {c.status} worst {'n/m' if c.value is None else f'{c.value:+.2f}'} {unit} at "
+              f"{c.where or '-'} (limit {spec.limit_text(c.row['limit'])} {unit}; {vals or 'no figures'})")
+    measured = c.n > 0 and c.value is not None and all(x is not None for _, x, _ in c.values)
+    if c.status == "FAIL" and not measured:
+        return "FAIL (not measured)", detail
+    return c.status, detail
 
 
 def _layout():
@@ -149,6 +207,14 @@ def _layout_fault_safe(fault: str | None, checks: tuple, netlist: Path) -> dict:
         return {c: (False, f"could not plant/check: {str(e).splitlines()[0]}") for c in checks}
 
 
+def verdict(expected: str, ok: bool) -> str:
+    """A row expected to fail is CAUGHT or ESCAPED; one expected to pass (the unfaulted design, a
+    fault within the limit) PASSes or FAILs."""
+    if expected == "FAIL":
+        return "CAUGHT" if ok else "ESCAPED"
+    return "PASS" if ok else "FAIL"
+
+
 def main() -> int:
     t0 = time.time()
     rows = []
@@ -156,10 +222,20 @@ def main() -> int:
     if not nlp.exists():
         flow.write_netlists()
     pvt, _, _ = flow.conditions("ci")
-    print("faults: mirror 1:1 (schematic) ...", file=sys.stderr)
-    caught, detail = mirror_fault(pvt)
+    print("faults: symmetry stage (schematic: mirror 1:1, M15 width errors) ...", file=sys.stderr)
+    wfg_res = _wfg_faults({"mirror_1to1": {"sym_ratio": 1},
+                           **{n: {"m15_werr": v} for n, (v, _) in MIDPOINT_FAULTS.items()}}, pvt)
+    caught, detail = mirror_fault(pvt, wfg_res["mirror_1to1"])
     rows.append(("mirror_1to1", "schematic: wfg generator sym_ratio=1 (M15 = M14)", "spec (midpoint)", "FAIL",
                  "FAIL" if caught else "PASS", caught, detail))
+    for name, (werr, exp) in MIDPOINT_FAULTS.items():
+        how = (f"schematic: wfg generator m15_werr={werr:g} (M15 {abs(werr) * 100:g} % "
+               f"{'narrower' if werr < 0 else 'wider'} than 2 x M14)")
+        if _disabled("spec"):
+            act, det = "PASS", "spec check disabled"  # a no-op check sees nothing
+        else:
+            act, det = midpoint_verdict(wfg_res[name], _label(name))
+        rows.append((name, how, "spec (midpoint)", exp, act, act == exp, det))
     try:
         _layout()
         have_layout = True
@@ -184,14 +260,18 @@ def main() -> int:
                         rows.append((fault, how, check, "FAIL", "FAIL" if failed else "PASS", failed, det))
     print("\n| fault | planted | check | expected | actual | verdict | detail |\n|---|---|---|---|---|---|---|")
     for name, how, check, exp, act, ok, det in rows:
-        verdict = ("CAUGHT" if ok else "ESCAPED") if name != "none" else ("PASS" if ok else "FAIL")
-        print(f"| {name} | {how} | {check} | {exp} | {act} | {verdict} | {det} |")
-    escaped = [r[0] + "/" + r[2] for r in rows if not r[5]]
+        print(f"| {name} | {how} | {check} | {exp} | {act} | {verdict(exp, ok)} | {det} |")
+    escaped = [r[0] + "/" + r[2] for r in rows if not r[5] and r[3] == "FAIL"]
+    failed = [r[0] + "/" + r[2] for r in rows if not r[5] and r[3] != "FAIL"]
     (WORK / "faults.json").write_text(json.dumps([dict(zip(("fault", "planted", "check", "expected", "actual",
                                                              "caught", "detail"), r)) for r in rows], indent=1))
-    print(f"\nfaults: {len(rows) - len(escaped)}/{len(rows)} caught ({time.time() - t0:.0f} s)")
+    print(f"\nfaults: {sum(r[5] for r in rows)}/{len(rows)} as expected (caught, or passed where expected to "
+          f"pass) ({time.time() - t0:.0f} s)")
     if escaped:
         print(f"faults: ESCAPED: {', '.join(escaped)}")
+    if failed:
+        print(f"faults: FAILED where expected to pass: {', '.join(failed)}")
+    if escaped or failed:
         return 1
     if not have_layout:
         return 1
