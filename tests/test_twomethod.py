@@ -127,3 +127,21 @@ def test_worst_case_same_condition_and_side():
     res["schematic"]["pump_start"]["b"]["m2_vout"] = 3.33
     bad = [d for d in twomethod.worst_sides(res, _spec()) if not d.ok]
     assert [d.bench for d in bad] == ["vout"] and "B's worst at" in bad[0].note
+
+
+def test_each_planted_measurement_bug_changes_one_line_and_is_undone():
+    from pumpclk import benches, measfaults
+    for bug in measfaults.BUGS:
+        before = dict(vars(bug.module))
+        with measfaults.planted(bug):
+            changed = [k for k, v in vars(bug.module).items() if callable(v) and before.get(k) is not v]
+            assert changed, bug.name
+        assert all(vars(bug.module)[k] is before[k] for k in changed), bug.name
+    # the planted ripple is half the true one on a known waveform (10 mV saw-tooth, 2 MHz)
+    t = np.linspace(0, 2e-6, 4001)
+    y = 3.3 + 0.01 * ((t * 2e6) % 1)
+    ok = measure.ripple(t, y, 0.2e-6, 2e-6, 2e6)
+    with measfaults.planted(next(b for b in measfaults.BUGS if b.name == "ripple_half")):
+        assert measure.ripple(t, y, 0.2e-6, 2e-6, 2e6) == pytest.approx(ok / 2)
+    assert measure.ripple(t, y, 0.2e-6, 2e-6, 2e6) == pytest.approx(ok)
+    assert benches.T_EN > 0

@@ -32,19 +32,19 @@ class Bug:
 
 
 BUGS = [
-    Bug("ripple_half", measure, "    return worst\n", "    return worst / 2\n",
+    Bug("ripple_half", measure, "        worst = max(worst, float(v.max() - v.min()))\n", "        worst = max(worst, float(v.max() - v.min()) / 2)\n",
         "measure.ripple: the peak-to-peak halved", ("start", "load")),
     Bug("edge_swap", measure, "idx = idx[(s[idx + 1] > s[idx]) == rising]",
         "idx = idx[(s[idx + 1] > s[idx]) != rising]",
         "measure.crossings: rising and falling edges swapped", ("wfg", "start")),
     Bug("t90_edge", benches, 'st["t90"] = float(up[0] - T_EN)', 'st["t90"] = float(up[0])',
         "pump_start t90: counted from time zero, not from the enable edge", ("start",)),
-    Bug("t90_last_edge", benches, "t_last = _last_en(b)", "t_last = b.en[0][0]",
+    Bug("t90_last_edge", benches, "t_last = _last_en(b)\n                final", "t_last = b.en[0][0]\n                final",
         "pump_toggle t90_last: from the first enable edge instead of the last", ("toggle",)),
     Bug("vout_max", benches, '"vout": float(vs.min())', '"vout": float(vs.max())',
         "steady VOUT: the maximum reported for the minimum", ("start",)),
-    Bug("freq_both_edges", measure, "up = crossings(tw, yw, level, True)", "up = crossings(tw, yw, level, None)",
-        "measure.oscillation: periods from every crossing (both edges): twice the frequency", ("wfg",)),
+    Bug("freq_half_period", measure, 'out = {"freq": 1 / period,', 'out = {"freq": 2 / period,',
+        "measure.oscillation: the frequency from the half period (a factor of 2)", ("wfg", "tune")),
     Bug("stress_peak", measure, "out = np.minimum(out[:-w], out[w:])", "out = np.maximum(out[:-w], out[w:])",
         "measure.rolling_min: a max for the min (the held level becomes the peak)", ("start",), stress=True),
     Bug("i_active_vdd_only", benches, 'itot = -(w["i(vdd)"] + w["i(vddi)"])', 'itot = -w["i(vdd)"]',
@@ -103,8 +103,11 @@ def remeasure(results: dict, label: str, suites: tuple, stress: bool = False) ->
     if "wfg" in suites:
         plan = benches.wfg_plan(nl, conds("wfg_osc"), [], sweeps=False)
         for job, bench, key in plan.items:
-            r = dict(old.get(bench, {}).get(key, {}))
-            r.update(plan.measure(job, r))
+            r = {k: v for k, v in old.get(bench, {}).get(key, {}).items() if k.startswith("m2_")}
+            try:
+                r.update(plan.measure(job, r))
+            except measure.MeasureError as e:
+                r["error"] = str(e)
             out.setdefault(bench, {})[key] = benches._clean(r)
     pump = tuple(s for s in suites if s != "wfg")
     if pump:
@@ -136,8 +139,13 @@ def main(label: str = "schematic", path=None) -> int:
     every = tuple(sorted({s for b in BUGS for s in b.suites}))
     for bug in [None] + BUGS:
         suites = every if bug is None else bug.suites
-        with planted(bug):
-            res = remeasure(results, label, suites, stress=(bug is None or bug.stress))
+        try:
+            with planted(bug):
+                res = remeasure(results, label, suites, stress=(bug is None or bug.stress))
+        except Exception as e:  # noqa: BLE001 - a bug that cannot be planted is not caught
+            rows.append((bug.name if bug else "none", "-", bug.what if bug else "-",
+                         f"could not plant or measure: {str(e).splitlines()[0]}", False))
+            continue
         diffs = twomethod.check({label: res}, sp, labels=(label,))
         bad = [d for d in diffs if not d.ok]
         first = (f"{bad[0].fig} {bad[0].bench} {bad[0].cond}: A {twomethod._fmt(bad[0].a)} B {twomethod._fmt(bad[0].b)}"

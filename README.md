@@ -51,6 +51,7 @@ datasheet and its plots are refreshed in `reports/`. Each stage prints its wall 
 | netlists | `make netlist` -> `build/netlist/{wfg,pump}.spice` (Hdl21 netlister; `--writer plain` is the project's own fallback writer, tested to give the same circuit) |
 | benches | `benches/*.spice` (ngspice decks), `src/pumpclk/benches.py` (stimuli, figures) |
 | spec check | `python -m pumpclk check` (table: row, brief, limit, worst, margin, where, verdict); `--rows a,b` strict |
+| every figure measured twice | `make crosscheck` (`src/pumpclk/twomethod.py`; whole table in `build/crosscheck.md`), `make measfaults` (planted measurement bugs) |
 | DRC and LVS gates at their edges | `make gates` (`src/pumpclk/layout/gates.py`) |
 | layout, DRC, LVS, PEX | `make layout drc lvs pex [GDS=path]`, `layout/README.md` |
 | results | `build/results.json` |
@@ -92,6 +93,23 @@ ngspice runs one process per CPU with one thread each (`set num_threads=1` in ea
 `.spiceinit`): the default 2 OpenMP threads per process made parallel runs on 2 CPUs over 20x
 slower. A run is bounded by a count of time points (`stop after`, `sim.max_points`), never by
 seconds.
+
+## Every figure measured twice
+Each figure that the spec check or the datasheet reports is measured by two independent methods
+and `make test` holds them against each other at every run of the CI points (schematic and
+post-layout): method A is the Python measurement of the raw file (`src/pumpclk/benches.py`,
+`measure.py`); method B is ngspice's own `meas` in the bench deck, run by the simulator on its
+in-memory vectors (the clock from the triangle's crossings instead of the square wave's, the supply
+current as the charge returned through the block's VSS pin plus the load's instead of the charge
+drawn from the supplies, the disabled current likewise), an exact window minimum on the
+simulator's own time points for the oxide stress, Magic's bounding box for the area (A:
+KLayout's), and the mismatch statistics over B's per-run figures. Where a figure is a row's worst
+case, both must name the same condition. Each tolerance and its reason is in
+`twomethod.TOLERANCES`, each far below a factor of 2, a swapped edge or a min reported for a max.
+`make measfaults` plants such bugs in method A (a halved ripple, rising and falling edges swapped,
+t90 from time zero or from the first enable, the maximum of VOUT for its minimum, a doubled
+frequency, a max for the stress window's min, a current left out), measures the recorded runs again
+with each, and requires the comparison to catch every one.
 
 ## Conditions
 `make test` and `make run` use the short form (`SET=ci`): tt 27 C 1.8 V, ss 125 C 1.62 V,
