@@ -64,7 +64,7 @@ def test_each_figure_of_the_brief_is_a_limit_unchanged(what, pattern, rows):
             lo, hi = _limit(row, "min"), _limit(row, "max")
             assert lo < si < hi and abs((lo + hi) / 2 - si) < 1e-9 * si
             continue
-        assert _limit(row, kind) == pytest.approx(si, rel=1e-12), (row, r["limit"], si)
+        assert _limit(row, kind) == pytest.approx(si, rel=1e-12, abs=0), (row, r["limit"], si)
 
 
 def test_the_load_of_the_brief_is_the_benches_load():

@@ -78,8 +78,8 @@ def test_capacitance_of_every_net_and_between_nets_is_kept():
     g0, c0 = net_caps(text)
     g1, c1 = net_caps(red)
     for n in ("A", "B"):
-        assert g1[n] == pytest.approx(g0[n], rel=1e-5)
-        assert c1[n] == pytest.approx(c0[n], rel=1e-5)
+        assert g1[n] == pytest.approx(g0[n], rel=1e-5, abs=0)
+        assert c1[n] == pytest.approx(c0[n], rel=1e-5, abs=0)
 
 
 def test_device_terminals_ports_and_labels_stay():
