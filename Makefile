@@ -4,7 +4,7 @@
 #   make run    set-up, netlists, benches at the CI conditions (schematic and post-layout),
 #               layout with DRC/LVS/extraction, datasheet; prints the datasheet table
 #   make test   everything CI checks (unit tests, the same flow, strict spec check, planted faults)
-# Other targets: netlist sizing hand sim check layout drc lvs pex post datasheet unmet release faults gates signoff signoff-report clean
+# Other targets: netlist sizing hand sim check layout drc lvs pex post datasheet reports unmet release faults gates signoff signoff-report clean
 SHELL := /bin/bash
 PY    := .venv/bin/python
 PDK_ROOT ?= /opt/pdk
@@ -16,7 +16,7 @@ PEX_DC ?= build/pex/pump_c.spice
 RESULTS := build/results.json
 T := scripts/stage
 
-.PHONY: run test venv deps fixtures unit netlist sizing hand sim post pexr check datasheet unmet release faults gates signoff signoff-report clean
+.PHONY: run test venv deps fixtures unit netlist sizing hand sim post pexr check datasheet reports unmet release faults gates signoff signoff-report clean
 
 run: venv
 	@$(T) netlist   $(MAKE) --no-print-directory netlist sizing hand
@@ -81,6 +81,11 @@ check: venv
 
 datasheet: venv
 	$(PY) -m pumpclk datasheet
+
+# every report re-rendered from its data file (reports/data/*.json), no simulation; the unit tests
+# hold the committed reports to what this writes (tests/test_reports.py)
+reports: venv
+	$(PY) -m pumpclk reports
 
 # files from elsewhere that tests read, copied verbatim (tests/test_brief.py holds the copy to ../shared)
 fixtures:

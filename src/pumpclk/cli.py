@@ -238,6 +238,11 @@ def cmd_signoff_report(a) -> int:
     return 0
 
 
+def cmd_reports(a) -> int:
+    from . import reports
+    return reports.main(check_only=a.check)
+
+
 def cmd_faults(a) -> int:
     from . import faults
     return faults.main()
@@ -316,6 +321,10 @@ def main(argv=None) -> int:
     p.add_argument("--results", default=str(BUILD / "results.json"))
     p.add_argument("--stages", default=str(BUILD / "stages.log"), help="stage wall times (scripts/stage)")
     p.set_defaults(func=cmd_signoff_report)
+    p = sub.add_parser("reports", help="re-render reports/*.md from their data files reports/data/*.json (no simulation)")
+    p.add_argument("--check", action="store_true",
+                   help="only compare: non-zero if a report differs from what its data file renders to")
+    p.set_defaults(func=cmd_reports)
     p = sub.add_parser("faults", help="plant each fault on a copy and require its check to catch it")
     p.set_defaults(func=cmd_faults)
     p = sub.add_parser("pexr", help="every pump bench at tt on the reduced, the unreduced R+C and the C-only extraction")
