@@ -106,8 +106,9 @@ def run(cset: str, nl: benches.Netlists, label: str = "schematic", results: Path
     print(f"benches on {nl.label}: {sum(len(p.items) for p in plans)} runs in {time.time() - t0:.0f} s")
     data = json.loads(results.read_text()) if results.exists() else {}
     data[label] = out
+    from .reports import commit  # the circuit the figures are of: the datasheet and sign-off record name it
     data.setdefault("meta", {})[label] = {"conditions": cset, "netlist": str(nl.pump),
-                                          "seconds": round(time.time() - t0, 1)}
+                                          "seconds": round(time.time() - t0, 1), "commit": commit(ROOT)}
     results.parent.mkdir(parents=True, exist_ok=True)
     results.write_text(json.dumps(data, indent=1, sort_keys=True))
     return data
