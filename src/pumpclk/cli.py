@@ -227,14 +227,14 @@ def cmd_datasheet(a) -> int:
     import json
     from . import datasheet, flow
     out = datasheet.write(Path(a.results))
-    print(f"datasheet: {out}")
-    print(datasheet.summary_table(flow.load_results(Path(a.results))))
+    print(f"datasheet: {out} (its data: reports/data/datasheet.json)")
+    print(datasheet.summary_table(out.read_text()))
     return 0
 
 
 def cmd_signoff_report(a) -> int:
     from . import signoff_report
-    print(f"sign-off record: {signoff_report.write(Path(a.results), Path(a.stages))}")
+    print(f"sign-off record: {signoff_report.write(Path(a.results), Path(a.stages), none=a.none)}")
     return 0
 
 
@@ -320,6 +320,8 @@ def main(argv=None) -> int:
     p = sub.add_parser("signoff-report", help="write reports/signoff.md (what ran, stage times, the spec table)")
     p.add_argument("--results", default=str(BUILD / "results.json"))
     p.add_argument("--stages", default=str(BUILD / "stages.log"), help="stage wall times (scripts/stage)")
+    p.add_argument("--none", action="store_true",
+                   help="record that no sign-off of the circuit at this commit exists yet (the circuit changed)")
     p.set_defaults(func=cmd_signoff_report)
     p = sub.add_parser("reports", help="re-render reports/*.md from their data files reports/data/*.json (no simulation)")
     p.add_argument("--check", action="store_true",

@@ -1,5 +1,11 @@
 """Datasheet: reports/datasheet.md and its plots, from build/results.json and the waveforms of
-the last bench run (no simulation of its own). `python -m pumpclk datasheet`."""
+the last bench run (no simulation of its own). `python -m pumpclk datasheet`.
+
+collect() gathers what the datasheet shows into one dict, written as reports/data/datasheet.json:
+the figures it uses from build/results.json and the layout facts, the spec rows and the unmet list
+as they were, the sizing equation's values, the kit's resistor corners, the plots it made, the
+commit the results came from and the date. render(data) writes the text from that dict alone, so
+`python -m pumpclk reports` reproduces the committed datasheet without simulation (reports.py)."""
 from __future__ import annotations
 
 import json
@@ -8,12 +14,24 @@ from pathlib import Path
 
 import numpy as np
 
-from . import benches, flow, sizing, spec
+from . import benches, flow, reports, sizing, spec
 from .sim import BUILD, Cond, read_run
 
 ROOT = Path(__file__).resolve().parents[2]
 REPORTS = ROOT / "reports"
 S = sizing.default()
+
+# figures the datasheet's text reads beyond those the spec rows name (bench -> figures)
+EXTRA = {
+    "pump_start": ("freq", "i_active", "iref_headroom", "itune_headroom", "vout_disabled"),
+    "pump_200k": ("freq",),
+    "pump_off": ("vout_off",),
+    "wfg_osc": ("freq", "vpp", "mid_err", "idd"),
+    "wfg_ib4": ("ib4", "freq"),
+    "wfg_ib3": ("ib3", "vpp"),
+    "wfg_mc": ("mid_err", "freq"),
+}
+LABELS = ("schematic", "post_layout")
 
 
 def _plt():
@@ -34,16 +52,26 @@ def _save(fig, name: str) -> str:
     return name
 
 
-def _raw(bench: str, cond: Cond, name: str) -> dict | None:
-    d = BUILD / "sim" / bench / (cond.tag + (f"_{name}" if name else ""))
+def _raw(sim_dir: Path, bench: str, cond: Cond, name: str) -> dict | None:
+    d = Path(sim_dir) / bench / (cond.tag + (f"_{name}" if name else ""))
     return read_run(d) if (d / "out.raw").exists() else None
 
 
-def plot_pump(label: str = "schematic") -> list[tuple[str, str]]:
+def _nominal(sp: dict) -> Cond:
+    c, t, v = sp["operating"]["nominal"]
+    return Cond(c, float(t), float(v))
+
+
+def _cond_text(c: Cond) -> str:
+    return f"{c.corner} {c.temp:g} C {c.vdd:g} V"
+
+
+def plot_pump(sim_dir: Path = BUILD / "sim", cond: Cond | None = None,
+              label: str = "schematic") -> list[tuple[str, str]]:
     plt = _plt()
     out = []
-    c = Cond()
-    w = _raw("pump_tran", c, f"start_{label}")
+    c = cond or Cond()
+    w = _raw(sim_dir, "pump_tran", c, f"start_{label}")
     if w:
         t = w["time"] * 1e6
         fig, ax = plt.subplots(2, 1, figsize=(6.4, 4.0), sharex=True)
@@ -54,12 +82,12 @@ def plot_pump(label: str = "schematic") -> list[tuple[str, str]]:
         ax[0].legend(loc="lower right", fontsize=7)
         ax[1].plot(t, w["en"], label="EN")
         ax[1].plot(t, w["xdut.xclk.vdrv"], label="driver supply (soft start)")
-        ax[1].set_xlabel("time after t=0 (us); EN rises at 1 us")
+        ax[1].set_xlabel(f"time (us); EN rises at {benches.T_EN * 1e6:g} us")
         ax[1].set_ylabel("V")
         ax[1].legend(loc="lower right", fontsize=7)
-        fig.suptitle("Start-up from a cold enable, 5 uA load, tt 27 C 1.8 V")
+        fig.suptitle(f"Start-up from a cold enable, {benches.ILOAD * 1e6:g} uA load, {_cond_text(c)}")
         out.append(("Start-up from a cold enable", _save(fig, "plot_startup.png")))
-    w = _raw("pump_tran", c, f"toggle_{label}")
+    w = _raw(sim_dir, "pump_tran", c, f"toggle_{label}")
     if w:
         t = w["time"] * 1e6
         fig, ax = plt.subplots(figsize=(6.4, 2.8))
@@ -68,9 +96,9 @@ def plot_pump(label: str = "schematic") -> list[tuple[str, str]]:
         ax.set_xlabel("time (us)")
         ax.set_ylabel("V")
         ax.legend(fontsize=7)
-        ax.set_title("Enable toggling: off before VOUT decays, a 0.6 us pulse, re-enable (tt 27 C 1.8 V)")
+        ax.set_title(f"Enable toggling, re-enabled before VOUT decays ({_cond_text(c)})")
         out.append(("Enable toggling", _save(fig, "plot_toggle.png")))
-    w = _raw("pump_tran", c, f"load_{label}")
+    w = _raw(sim_dir, "pump_tran", c, f"load_{label}")
     if w:
         t = w["time"] * 1e6
         k = t > benches.T_LOAD * 1e6 - 2
@@ -80,27 +108,28 @@ def plot_pump(label: str = "schematic") -> list[tuple[str, str]]:
         ax[1].plot(t[k], w["ild"][k] * 1e6, c="C1")
         ax[1].set_ylabel("load (uA)")
         ax[1].set_xlabel("time (us)")
-        fig.suptitle("Load steps 0 -> 5 uA -> 0 -> 1 uA -> 0 (tt 27 C 1.8 V)")
+        fig.suptitle(f"Load steps ({_cond_text(c)})")
         out.append(("Load step", _save(fig, "plot_load.png")))
     return out
 
 
-def plot_wfg(res: dict) -> list[tuple[str, str]]:
+def plot_wfg(res: dict, sim_dir: Path = BUILD / "sim", cond: Cond | None = None,
+             mid_limit: float | None = None) -> list[tuple[str, str]]:
     plt = _plt()
     out = []
-    c = Cond()
-    w = _raw("wfg_osc", c, "schematic")
+    c = cond or Cond()
+    w = _raw(sim_dir, "wfg_osc", c, "schematic")
     if w:
         t = w["time"]
         k = t > t[-1] - 1.2e-6
         fig, ax = plt.subplots(figsize=(6.4, 2.8))
         ax.plot(t[k] * 1e6, w["vsq"][k], label="VSQ (square)")
         ax.plot(t[k] * 1e6, w["vtri"][k], label="VTRI (triangle)")
-        ax.axhline(0.9, c="k", ls="--", lw=0.7, label="VDD/2")
+        ax.axhline(c.vdd / 2, c="k", ls="--", lw=0.7, label="VDD/2")
         ax.set_xlabel("time (us)")
         ax.set_ylabel("V")
         ax.legend(fontsize=7, loc="upper right")
-        ax.set_title("wfg at the 2 MHz setting, tt 27 C 1.8 V")
+        ax.set_title(f"wfg at the {S.targets.f_nom / 1e6:g} MHz setting, {_cond_text(c)}")
         out.append(("VSQ and VTRI", _save(fig, "plot_wfg.png")))
     sw = res.get("wfg_ib4", {})
     if sw:
@@ -110,7 +139,7 @@ def plot_wfg(res: dict) -> list[tuple[str, str]]:
         ib4, f = ib4[o], f[o]
         x = np.geomspace(ib4.min() * 0.8, ib4.max() * 1.25, 60)
         fig, ax = plt.subplots(figsize=(5.2, 3.2))
-        ax.loglog(ib4 * 1e6, f / 1e6, "o", label="simulated (wfg, tt 27 C)")
+        ax.loglog(ib4 * 1e6, f / 1e6, "o", label=f"simulated (wfg, {_cond_text(c)})")
         ax.loglog(x * 1e6, [S.f_for(i) / 1e6 for i in x], "-", label="sizing equation f(IB4)")
         ax.loglog(x * 1e6, [S.f_ideal(i) / 1e6 for i in x], ":", label="paper: IB4/(2 CL Vpp)")
         # readable ticks on the log axes (matplotlib labels only the decades otherwise)
@@ -130,7 +159,7 @@ def plot_wfg(res: dict) -> list[tuple[str, str]]:
         vpp = np.array([r["vpp"] for r in sw.values()])
         o = np.argsort(ib3)
         fig, ax = plt.subplots(figsize=(5.2, 3.2))
-        ax.plot(ib3[o] * 1e6, vpp[o], "o", label="simulated (wfg, tt 27 C)")
+        ax.plot(ib3[o] * 1e6, vpp[o], "o", label=f"simulated (wfg, {_cond_text(c)})")
         x = np.linspace(ib3.min() * 0.9, ib3.max() * 1.1, 10)
         ax.plot(x * 1e6, 2 * x * S.r_eff, "-", label="2 * IB3 * R_eff")
         ax.set_xlabel("IB3 (uA)")
@@ -140,81 +169,257 @@ def plot_wfg(res: dict) -> list[tuple[str, str]]:
     mc = res.get("wfg_mc", {})
     if mc:
         mid = np.array([r["mid_err"] for r in mc.values() if r.get("mid_err") is not None]) * 1e3
+        where = sorted({k.rsplit("/mc", 1)[0] for k in mc})
         fig, ax = plt.subplots(figsize=(5.2, 3.0))
         ax.hist(mid, bins=max(5, len(mid) // 3))
-        for x in (-20, 20):
-            ax.axvline(x, c="r", ls="--", lw=0.8)
+        if mid_limit is not None:
+            for x in (-mid_limit, mid_limit):
+                ax.axvline(x, c="r", ls="--", lw=0.8)
         ax.set_xlabel("VSQ midpoint - VDD/2 (mV)")
         ax.set_ylabel("runs")
         from matplotlib.ticker import MaxNLocator
         ax.yaxis.set_major_locator(MaxNLocator(integer=True))
-        ax.set_title(f"Mismatch, {len(mid)} fixed-seed runs (tt_mm, 27 C, 1.8 V); limit +/-20 mV")
+        lim = f"; limit +/-{mid_limit:g} mV" if mid_limit is not None else ""
+        ax.set_title(f"Mismatch, {len(mid)} fixed-seed runs ({', '.join(where)}){lim}")
         out.append(("Midpoint under mismatch", _save(fig, "plot_mc_mid.png")))
     return out
 
 
-def _stats(vals):
-    v = np.array([x for x in vals if x is not None])
+def _stats(vals, target: float | None = None) -> dict | None:
+    """n, mean, sigma, min and max of a mismatch run; with a target, also `worst`: the run farthest
+    from the target (for the midpoint error the target is 0, i.e. VDD/2; the spec row holds |x|)."""
+    v = np.array([x for x in vals if x is not None], dtype=float)
     if not len(v):
         return None
-    return {"n": len(v), "mean": float(v.mean()), "sigma": float(v.std(ddof=1)) if len(v) > 1 else 0.0,
-            "worst": float(v[np.argmax(np.abs(v - v.mean()))])}
+    out = {"n": len(v), "mean": float(v.mean()), "sigma": float(v.std(ddof=1)) if len(v) > 1 else 0.0,
+           "min": float(v.min()), "max": float(v.max())}
+    if target is not None:
+        out["worst"] = float(v[np.argmax(np.abs(v - target))])
+    return out
 
 
-def render(results: dict, plots: bool = True, release: str | None = None) -> str:
+# --- collecting the data --------------------------------------------------------------------
+
+def load(results_path: Path = flow.RESULTS) -> dict:
+    """build/results.json with the layout facts of the same build folder (build/layout/pump_layout.json)."""
+    results_path = Path(results_path)
+    data = json.loads(results_path.read_text()) if results_path.exists() else {}
+    lay = results_path.parent / "layout" / "pump_layout.json"
+    if lay.exists():
+        data["layout"] = json.loads(lay.read_text())
+    return data
+
+
+def needed(sp: dict) -> dict[str, set]:
+    """bench -> the figures the datasheet and the spec rows read."""
+    need = {b: set(f) for b, f in EXTRA.items()}
+    for row in sp["rows"]:
+        for src in row["from"]:
+            b, fig = src.split(".")
+            need.setdefault(b, set()).add(fig)
+    return need
+
+
+def subset(results: dict, need: dict[str, set], labels=LABELS) -> dict:
+    """The part of a results dict that `need` names (per label, bench, condition), the error text of a
+    run that failed kept; the layout facts the rows read."""
+    out: dict = {}
+    for lab in labels:
+        if lab not in results:
+            continue
+        out[lab] = {}
+        for b, runs in results[lab].items():
+            if b not in need or not isinstance(runs, dict):
+                continue
+            out[lab][b] = {cond: {k: v for k, v in figs.items() if k in need[b] or k == "error"}
+                           for cond, figs in runs.items() if isinstance(figs, dict)}
+    if "layout" in results:
+        out["layout"] = {k: results["layout"][k] for k in sorted(need.get("layout", ())) if k in results["layout"]}
+    if "meta" in results:
+        out["meta"] = {lab: {k: v for k, v in m.items() if k in ("conditions", "commit")}
+                       for lab, m in results["meta"].items() if lab in labels and isinstance(m, dict)}
+    return out
+
+
+def spec_subset(sp: dict, csets=()) -> dict:
+    """The spec as the reports need it: rows, the operating range, the named condition sets."""
+    return {"rows": sp["rows"], "operating": sp["operating"],
+            "conditions": {k: sp["conditions"][k] for k in csets if k in sp["conditions"]}}
+
+
+def kit_corners() -> dict:
+    """res_high_po and MIM of the kit's R/C corners relative to nominal (hand.corner_factors)."""
+    from . import hand
+    return hand.corner_factors()
+
+
+def _tuning(res: dict, pres: dict, nom: str) -> list[dict]:
+    """The tuning table: the sizing equation (schematic, laid out), the wfg cell and the laid-out pump."""
+    rows = []
+    for r in sorted(res.get("wfg_ib4", {}).values(), key=lambda r: r["ib4"]):
+        rows.append({"itune": r["ib4"], "name": None, "f_eq": S.f_for(r["ib4"]),
+                     "f_eq_layout": S.f_for(r["ib4"], layout=True), "f_wfg": r.get("freq"), "f_post": None})
+    post_f = {benches.ITUNE_NOM: pres.get("pump_start", {}).get(nom, {}).get("freq"),
+              benches.ITUNE_LOW: pres.get("pump_200k", {}).get(nom, {}).get("freq")}
+    for name, it in (("range low end", benches.ITUNE_MIN), (f"{S.targets.f_min / 1e3:g} kHz setting", benches.ITUNE_LOW),
+                     (f"{S.targets.f_nom / 1e6:g} MHz setting", benches.ITUNE_NOM), ("range high end", benches.ITUNE_MAX)):
+        rows.append({"itune": it, "name": name, "f_eq": S.f_for(it), "f_eq_layout": S.f_for(it, layout=True),
+                     "f_wfg": None, "f_post": post_f.get(it)})
+    return rows
+
+
+def collect(results: dict, results_path: Path = flow.RESULTS, plots: bool = True, release: str | None = None,
+            sim_dir: Path | None = None, date: str | None = None, commit: str | None = None) -> dict:
+    """Everything the datasheet shows, from a results dict (with its layout facts). Makes the plots
+    (from the waveforms under sim_dir, default the results' build/sim) when asked."""
     from . import unmet
     sp = flow.load_spec()
     todo = unmet.load(spec=sp)
-    sch = spec.check(sp, results, "schematic", stage="layout" if "layout" in results else "schematic")
-    post = spec.check(sp, results, "post_layout", stage="layout") if "post_layout" in results else None
+    nomc = _nominal(sp)
+    nom = nomc.label
     res = results.get("schematic", {})
+    pres = results.get("post_layout", {})
+    mid_row = next((r for r in sp["rows"] if r["name"] == "midpoint"), None)
+    mid_limit = mid_row["limit"].get("absmax") if mid_row else None
+    made = []
+    if plots:
+        sd = Path(sim_dir) if sim_dir else Path(results_path).parent / "sim"
+        made = plot_pump(sd, nomc) + plot_wfg(res, sd, nomc, mid_limit)
+    csets = sorted({m.get("conditions") for m in results.get("meta", {}).values() if isinstance(m, dict)} - {None})
+    c = S.choices
+    return {
+        "report": "datasheet",
+        "date": date or reports.today(),
+        "commit": commit or reports.results_commit(results, results_path),
+        "results_file": _shown(results_path),
+        "results": subset(results, needed(sp)),
+        "spec": spec_subset(sp, csets),
+        "unmet": todo,
+        "sizing": {"targets": {"f_nom": S.targets.f_nom, "f_min": S.targets.f_min, "iload": S.targets.iload},
+                   "iref": S.iref, "ib3": c.ib3, "vpp": c.vpp, "r_eff": S.r_eff, "r_segments": S.r_segments,
+                   "cl": S.cl, "cl_par": c.cl_par, "i_k": c.i_k, "t_loop": c.t_loop, "t_wire": c.t_wire,
+                   "c_wire": c.c_wire},
+        "bench": {"itune_nom": benches.ITUNE_NOM, "itune_low": benches.ITUNE_LOW, "itune_min": benches.ITUNE_MIN,
+                  "itune_max": benches.ITUNE_MAX, "iload": benches.ILOAD, "iload_200k": benches.ILOAD_200K,
+                  "t_step": benches.T_STEP, "t_en": benches.T_EN},
+        "tuning": _tuning(res, pres, nom),
+        "kit": {"corners": kit_corners()},
+        "plots": [list(p) for p in made],
+        "release": release,
+    }
+
+
+def _shown(p: Path) -> str:
+    """The results file as the flow names it (build/results.json), wherever the build folder is."""
+    p = Path(p).resolve()
+    return str(p.relative_to(ROOT)) if p.is_relative_to(ROOT) else f"{p.parent.name}/{p.name}"
+
+
+# --- rendering ------------------------------------------------------------------------------
+
+def _sc(x, k):
+    return None if x is None else x * k
+
+
+def _f(x, n=4):
+    return "-" if x is None else (f"{x:.{n}g}" if isinstance(x, (int, float)) and math.isfinite(x) else "n/m")
+
+
+def mismatch(data: dict) -> dict:
+    """Statistics of the mismatch run: the midpoint's worst is the run farthest from VDD/2 (as the
+    spec row holds it), the clock's spread is its min, max and sigma."""
+    mc = data["results"].get("schematic", {}).get("wfg_mc", {})
+    mid = _stats([r.get("mid_err") for r in mc.values()], target=0.0)
+    return {"mid": mid, "freq": _stats([r.get("freq") for r in mc.values()]),
+            "where": sorted({k.rsplit("/mc", 1)[0] for k in mc}),
+            "worst_run": next((k for k, r in sorted(mc.items()) if mid and r.get("mid_err") == mid["worst"]), None)}
+
+
+def _mc_table(data: dict) -> str:
+    ms = mismatch(data)
+    mid, fr = ms["mid"], ms["freq"]
+    if not mid:
+        return "(no mismatch run)"
+    lines = [f"{mid['n']} fixed-seed runs at {', '.join(ms['where'])}. The midpoint's worst is the run farthest "
+             f"from VDD/2 ({ms['worst_run']}), as the spec row `midpoint` holds it; the clock's spread is its "
+             "lowest and highest run.", "",
+             "| figure | runs | mean | sigma | min | max | worst (farthest from target) |", "|---|---|---|---|---|---|---|",
+             f"| midpoint - VDD/2 (mV) | {mid['n']} | {mid['mean'] * 1e3:.2f} | {mid['sigma'] * 1e3:.2f} | "
+             f"{mid['min'] * 1e3:.2f} | {mid['max'] * 1e3:.2f} | {mid['worst'] * 1e3:.2f} |"]
+    if fr:
+        lines.append(f"| frequency (MHz) | {fr['n']} | {fr['mean'] / 1e6:.4f} | {fr['sigma'] / 1e6:.4f} | "
+                     f"{fr['min'] / 1e6:.4f} | {fr['max'] / 1e6:.4f} | - |")
+    return "\n".join(lines)
+
+
+def render(data: dict) -> str:
+    """The datasheet's text from its data (reports/data/datasheet.json), nothing else."""
+    from . import unmet
+    sp, todo, R = data["spec"], data["unmet"], data["results"]
+    sz, bn, tg = data["sizing"], data["bench"], data["sizing"]["targets"]
+    op = sp["operating"]
+    nomc = Cond(op["nominal"][0], float(op["nominal"][1]), float(op["nominal"][2]))
+    nom = nomc.label
+    vlo, vhi = min(op["vdds"]), max(op["vdds"])
+    tlo, thi = min(op["temps"]), max(op["temps"])
+    rows = {r["name"]: r for r in sp["rows"]}
+    sch = spec.check(sp, R, "schematic", stage="layout" if "layout" in R else "schematic")
+    post = spec.check(sp, R, "post_layout", stage="layout") if "post_layout" in R else None
+    chk = {c.row["name"]: c for c in sch}
+    pchk = {c.row["name"]: c for c in post} if post else {}
+    res = R.get("schematic", {})
+    pres = R.get("post_layout", {})
+    f_nom_t = f"{tg['f_nom'] / 1e6:g} MHz"
+    f_min_t = f"{tg['f_min'] / 1e3:g} kHz"
+    iload_t = f"{bn['iload'] * 1e6:g} uA"
     typ = {}
     for row in sp["rows"]:
         for src in row["from"]:
             b, fig = src.split(".")
-            v = res.get(b, {}).get("tt/27C/1.8V", {}).get(fig)
+            v = res.get(b, {}).get(nom, {}).get(fig)
             if v is not None and row["name"] not in typ:
                 typ[row["name"]] = v * float(row.get("scale", 1))
-        if row["name"] == "area" and "layout" in results:
-            typ["area"] = results["layout"].get("area_mm2")
+        if row["name"] == "area" and "layout" in R:
+            typ["area"] = R["layout"].get("area_mm2")
+
+    def best(name: str):
+        """A row's check after extraction when there is one, else the schematic's."""
+        c = pchk.get(name)
+        return c if c is not None and c.value is not None else chk.get(name)
 
     def hr(pin):
         """Smallest VDD - V(pin) seen in the start-up benches: the compliance a source needs."""
-        vals = [(r.get(f"{pin}_headroom"), k) for lab in ("schematic", "post_layout")
-                for k, r in results.get(lab, {}).get("pump_start", {}).items()]
+        vals = [(r.get(f"{pin}_headroom"), f"{k} ({lab.replace('_', '-')})") for lab in LABELS
+                for k, r in R.get(lab, {}).get("pump_start", {}).items()]
         vals = [(v, k) for v, k in vals if v is not None]
         if not vals:
             return "headroom to VDD (not measured)"
         v, k = min(vals)
-        return f"to work down to VDD - {v:.2f} V (smallest headroom, at {k})"
+        return f"to work down to VDD - {v:.2f} V (smallest headroom of the start-up benches, at {k})"
 
     def vout_off():
-        """VOUT with EN low: unloaded (disabled-current bench) and with the 5 uA load on (before the
-        enable of the start-up bench), at tt 27 C 1.8 V."""
-        r = results.get("schematic", {})
-        free = r.get("pump_off", {}).get("tt/27C/1.8V", {}).get("vout_off")
-        loaded = r.get("pump_start", {}).get("tt/27C/1.8V", {}).get("vout_disabled")
+        """VOUT with EN low: unloaded (disabled-current bench) and with the load on (before the enable
+        of the start-up bench), at the nominal condition."""
+        free = res.get("pump_off", {}).get(nom, {}).get("vout_off")
+        loaded = res.get("pump_start", {}).get(nom, {}).get("vout_disabled")
         if free is None or loaded is None:
             return "not driven when disabled (not measured)"
-        return (f"not driven when disabled: unloaded it stays at ~VDD ({free:.2f} V, junction leakage), a load pulls "
-                f"it down to two junction drops below VDD ({loaded:.2f} V at 5 uA); re-enable restarts the pump from there "
-                "(t90 below covers the cold start and the last re-enable of the toggling bench)")
+        return (f"not driven when disabled: at {_cond_text(nomc)} it stays at {free:.2f} V unloaded (disabled-current "
+                f"bench) and falls to {loaded:.2f} V with the {iload_t} load on (start-up bench, before the enable); "
+                "re-enable restarts the pump from there (t90 below covers the cold start and the last re-enable of "
+                "the toggling bench)")
 
-    def f(x, n=4):
-        return "-" if x is None else (f"{x:.{n}g}" if isinstance(x, (int, float)) and math.isfinite(x) else "n/m")
-
-    lines = ["| parameter | brief | limit | unit | typical (tt 27 C 1.8 V) | worst (schematic) | margin | at "
+    lines = ["| parameter | brief | limit | unit | typical (" + _cond_text(nomc) + ") | worst (schematic) | margin | at "
              + ("| worst post-layout | post margin " if post else "") + "| verdict |",
              "|---|---|---|---|---|---|---|---|" + ("---|---|" if post else "") + "---|"]
-    pmap = {c.row["name"]: c for c in post} if post else {}
     for c in sch:
         r = c.row
         verdict = c.status
         cells = [r["name"], r.get("brief", "-"), spec.limit_text(r["limit"]), r.get("unit", ""),
-                 f(typ.get(r["name"])), f(c.value), f(c.margin, 3), c.where or "-"]
+                 _f(typ.get(r["name"])), _f(c.value), _f(c.margin, 3), c.where or "-"]
         if post:
-            p = pmap[r["name"]]
-            cells += [f(p.value), f(p.margin, 3)]
+            p = pchk[r["name"]]
+            cells += [_f(p.value), _f(p.margin, 3)]
             if p.status not in ("PASS", "N/A") or verdict == "N/A":
                 verdict = p.status  # a row held after extraction only takes the post-layout verdict
         if verdict not in ("PASS", "N/A") and any(e["row"] == r["name"] for e in todo["rows"]):
@@ -222,78 +427,88 @@ def render(results: dict, plots: bool = True, release: str | None = None) -> str
         cells.append(verdict)
         lines.append("| " + " | ".join(cells) + " |")
     table = "\n".join(lines)
-    mc = res.get("wfg_mc", {})
-    ms_mid = _stats([r.get("mid_err") for r in mc.values()])
-    ms_f = _stats([r.get("freq") for r in mc.values()])
-    mc_tab = "(no mismatch run)"
-    if ms_mid:
-        mc_tab = ("| figure | runs | mean | sigma | worst |\n|---|---|---|---|---|\n"
-                  f"| midpoint - VDD/2 (mV) | {ms_mid['n']} | {ms_mid['mean'] * 1e3:.2f} | {ms_mid['sigma'] * 1e3:.2f} | "
-                  f"{ms_mid['worst'] * 1e3:.2f} |\n"
-                  f"| frequency (MHz) | {ms_f['n']} | {ms_f['mean'] / 1e6:.4f} | {ms_f['sigma'] / 1e6:.4f} | "
-                  f"{ms_f['worst'] / 1e6:.4f} |")
-    # frequency against ITUNE: the sizing equation for the schematic cell and for the laid-out
-    # block (its layout terms), the wfg cell simulated, the laid-out pump simulated (R+C)
-    pres = results.get("post_layout", {})
-    post_f = {benches.ITUNE_NOM: pres.get("pump_start", {}).get("tt/27C/1.8V", {}).get("freq"),
-              benches.ITUNE_LOW: pres.get("pump_200k", {}).get("tt/27C/1.8V", {}).get("freq")}
+
+    # the clock at the nominal ITUNE at every condition of the run (start-up bench)
+    conds = sorted({k for lab in LABELS for k in R.get(lab, {}).get("pump_start", {})})
+    clock = [f"| condition | schematic (MHz) | post-layout (MHz) |", "|---|---|---|"]
+    for k in conds:
+        a = res.get("pump_start", {}).get(k, {}).get("freq")
+        b = pres.get("pump_start", {}).get(k, {}).get("freq")
+        clock.append(f"| {k} | {_f(a / 1e6 if a else None)} | {_f(b / 1e6 if b else None)} |")
+    clock_tab = "\n".join(clock) if conds else "(no start-up bench in the results)"
+
     tune = ["| ITUNE (uA) | f, equation, schematic (MHz) | f, equation, laid out (MHz) | "
             "f, wfg cell simulated (MHz) | f, laid-out pump simulated (MHz) |", "|---|---|---|---|---|"]
-    for r in sorted(res.get("wfg_ib4", {}).values(), key=lambda r: r["ib4"]):
-        tune.append(f"| {r['ib4'] * 1e6:.3f} | {S.f_for(r['ib4']) / 1e6:.4f} | {S.f_for(r['ib4'], layout=True) / 1e6:.4f} "
-                    f"| {r['freq'] / 1e6:.4f} | - |")
-    for name, it in (("range low end", benches.ITUNE_MIN), ("200 kHz setting", benches.ITUNE_LOW),
-                     ("2 MHz setting", benches.ITUNE_NOM), ("range high end", benches.ITUNE_MAX)):
-        pf = post_f.get(it)
-        tune.append(f"| {it * 1e6:.3f} ({name}) | {S.f_for(it) / 1e6:.4f} | {S.f_for(it, layout=True) / 1e6:.4f} | - "
-                    f"| {f(pf / 1e6) if pf else '-'} |")
-    st = res.get("wfg_osc", {}).get("tt/27C/1.8V", {})
-    pst = res.get("pump_start", {}).get("tt/27C/1.8V", {})
-    paper = f"""| | paper (Table I, this work) | this block (tt 27 C 1.8 V) |
-|---|---|---|
-| technology | UMC 180 nm CMOS | SKY130 (1.8 V devices only) |
-| supply | 1.8 V | 1.62-1.98 V |
-| amplitude Vpp = 2*IB3*R | 1.2 Vpp (IB3 = 15-60 uA, R = 10 kohm) | {f(st.get('vpp'))} V (IB3 = {S.choices.ib3 * 1e6:g} uA, R_eff = {S.r_eff / 1e3:g} kohm) |
-| symmetric about VDD/2 | yes | midpoint {f((st.get('mid_err') or 0) * 1e3, 3)} mV from VDD/2 |
-| core frequency | 25 kHz | {f((st.get('freq') or 0) / 1e6)} MHz (ITUNE = {benches.ITUNE_NOM * 1e6:.2f} uA) |
-| tuning range | 6.3-2700 kHz (IB4 50 nA-59 uA, CL 10 pF) | 200 kHz-2 MHz guaranteed over PVT (ITUNE {benches.ITUNE_MIN * 1e6:.2f}-{benches.ITUNE_MAX * 1e6:.2f} uA, CL {S.cl * 1e12:.2f} pF) |
-| type of circuit | 2 OTA | 2 OTA (STG1, gm-C) + symmetry stage |
-| resistors | 1 | R (4 segments) + VDD/2 divider (made inside) |
-| capacitor | 10 pF | {S.cl * 1e12:.2f} pF |
-| power | 329 uW | wfg {f((st.get('idd') or 0) * 1.8e6)} uW; whole pump {f((pst.get('i_active') or 0) * 1.8e6)} uW at 5 uA load |
-| area | 0.022 mm2 (WFG) | {f(results.get('layout', {}).get('area_mm2'))} mm2 (whole pump, MIM over the circuits) |"""
-    plots = (plot_pump() + plot_wfg(res)) if plots else []
-    figs = "\n\n".join(f"**{cap}**\n\n![{cap}]({png})" for cap, png in plots)
-    meta = results.get("meta", {})
-    runs = ", ".join(f"{k}: {v.get('conditions')}" for k, v in sorted(meta.items()) if isinstance(v, dict))
+    for t in data["tuning"]:
+        it = f"{t['itune'] * 1e6:.3f}" + (f" ({t['name']})" if t["name"] else "")
+        tune.append(f"| {it} | {t['f_eq'] / 1e6:.4f} | {t['f_eq_layout'] / 1e6:.4f} | "
+                    f"{_f(t['f_wfg'] / 1e6) if t['f_wfg'] else '-'} | {_f(t['f_post'] / 1e6) if t['f_post'] else '-'} |")
+
+    kc = data["kit"]["corners"]["r"]
+    f_r_lo, f_r_hi = 1 / kc["high"] - 1, 1 / kc["low"] - 1  # f ~ 1/Vpp ~ 1/R at a fixed IB3
+
+    st = res.get("wfg_osc", {}).get(nom, {})
+    pst = res.get("pump_start", {}).get(nom, {})
+    lo_ck, hi_ck = best("clock_tune_low"), best("clock_tune_high")
+    tune_reach = "not measured"
+    if lo_ck and hi_ck and lo_ck.value is not None and hi_ck.value is not None:
+        stage = "post-layout" if pchk.get("clock_tune_low") and pchk["clock_tune_low"].value is not None else "schematic"
+        tune_reach = (f"ITUNE {bn['itune_min'] * 1e6:.2f}-{bn['itune_max'] * 1e6:.2f} uA reaches "
+                      f"{lo_ck.value:.4g} {rows['clock_tune_low'].get('unit', '')} and "
+                      f"{hi_ck.value:.4g} {rows['clock_tune_high'].get('unit', '')} at the worst condition of the run "
+                      f"({stage})")
+    area = R.get("layout", {}).get("area_mm2")
+    paper = f"""| (rows of the paper's Table I) | this block ({_cond_text(nomc)}) |
+|---|---|
+| technology | SKY130, nfet_01v8 / pfet_01v8 / cap_mim_m3_1 / res_high_po only |
+| supply | {vlo:g}-{vhi:g} V |
+| amplitude Vpp = 2*IB3*R | {_f(st.get('vpp'))} V (IB3 = {sz['ib3'] * 1e6:g} uA, R_eff = {sz['r_eff'] / 1e3:g} kohm) |
+| symmetric about VDD/2 | midpoint {_f(_sc(st.get('mid_err'), 1e3), 3)} mV from VDD/2 |
+| core frequency | {_f(_sc(st.get('freq'), 1e-6))} MHz (ITUNE = {bn['itune_nom'] * 1e6:.2f} uA) |
+| tuning range | {tune_reach} |
+| type of circuit | OTA Schmitt trigger (STG1) and gm-C integrator, plus the symmetry stage |
+| resistors | R ({sz['r_segments']} segments) and the VDD/2 divider (made inside) |
+| capacitor | CL = {sz['cl'] * 1e12:.2f} pF (pfet_01v8 in accumulation) |
+| power | wfg {_f(_sc(st.get('idd'), nomc.vdd * 1e6))} uW; whole pump {_f(_sc(pst.get('i_active'), nomc.vdd * 1e6))} uW at {iload_t} load |
+| area | {_f(area)} mm2 (whole pump, MIM over the circuits) |"""
+    figs = "\n\n".join(f"**{cap}**\n\n![{cap}]({png})" for cap, png in data["plots"])
+    runs = ", ".join(f"{k}: {v.get('conditions')}" for k, v in sorted(R.get("meta", {}).items()))
+    load_200k = ""
+    on_list = [r for r in ("vout_200k", "ripple_200k") if any(e["row"] == r for e in todo["rows"])]
+    if on_list:
+        load_200k = f" (the brief's {iload_t} there: {', '.join(on_list)} on the unmet list)"
+    t90 = best("t90")
+    t90_text = (f"the worst t90 of the run is {t90.value:.3g} {rows['t90'].get('unit', '')} at {t90.where} "
+                f"(limit {spec.limit_text(rows['t90']['limit'])})") if t90 and t90.value is not None else "t90 not measured"
     return f"""# pump: boosted gate rail for SKY130 (datasheet)
 
 Charge-pump gate rail (~2*VDD) for the analog switches of a duty-cycled sensor front end, clocked
 by an on-chip OTA Schmitt-trigger + gm-C relaxation oscillator with a symmetry stage that keeps
-its square wave centred on VDD/2. 1.8 V devices only (nfet_01v8, pfet_01v8, cap_mim_m3_1,
-res_high_po). Generated by `make datasheet` from `build/results.json` (runs: {runs or 'none'}).
+its square wave centred on VDD/2. Devices: nfet_01v8, pfet_01v8, cap_mim_m3_1, res_high_po.
+Generated by `make datasheet` on {data['date']} from `{data['results_file']}` of commit {data['commit']}
+(runs: {runs or 'none'}); the data it was rendered from is `reports/data/datasheet.json`
+(`make reports` re-renders this text from it).
 
 ## Pins
 | pin | direction | description |
 |---|---|---|
-| VDD | supply | 1.62-1.98 V |
+| VDD | supply | {vlo:g}-{vhi:g} V |
 | VSS | ground | substrate |
-| EN | input | high: run; low: every branch off, < 10 nA, plates held low |
-| IREF | current in | 1 uA reference into the pin (sets IB3 and all internal bias); the source needs {hr('iref')} |
+| EN | input | high: run; low: every branch off, plates held low (supply current: row i_disabled) |
+| IREF | current in | {sz['iref'] * 1e6:g} uA reference into the pin (sets IB3 and all internal bias); the source needs {hr('iref')} |
 | ITUNE | current in | sets IB4 1:1, hence the clock frequency (see Tuning); the source needs {hr('itune')} |
 | VOUT | output | boosted rail, ~2*VDD minus load drop; {vout_off()} |
 
 Oscillator cell `wfg`: VDD VSS EN IB3 IB4 VSQ VTRI (IB3/IB4 currents into the pins).
 
 ## Operating conditions
-VDD 1.62-1.98 V; -40 to 125 C; IREF 1 uA; ITUNE {benches.ITUNE_MIN * 1e6:.2f}-{benches.ITUNE_MAX * 1e6:.2f} uA
-({benches.ITUNE_NOM * 1e6:.2f} uA for 2 MHz, {benches.ITUNE_LOW * 1e6:.3f} uA for 200 kHz, typical); load 0-5 uA at
-2 MHz; at 200 kHz the charge per cycle, fixed by the flying caps, carries ~0.5 uA (the brief's 5 uA
-there is on the unmet list). VOUT after a cold
-enable: 90 % in under 10 us at the 2 MHz setting (soft start scales with ITUNE).
-Change ITUNE once VOUT has settled: a step down to the bottom of the range during the start-up
-leaves the rest of the start-up to full-swing plate edges at the low clock, which put 2.01 V
-gate-drain on the doubler's NMOS at ss/-40 C/1.8 V (schematic; 1.98 V allowed).
+VDD {vlo:g}-{vhi:g} V; {tlo:g} to {thi:g} C; IREF {sz['iref'] * 1e6:g} uA; ITUNE {bn['itune_min'] * 1e6:.2f}-{bn['itune_max'] * 1e6:.2f} uA
+({bn['itune_nom'] * 1e6:.2f} uA for {f_nom_t}, {bn['itune_low'] * 1e6:.3f} uA for {f_min_t}: the sizing equation of the
+laid-out block, typical); load 0-{iload_t} at {f_nom_t}; at {f_min_t} the charge per cycle, fixed by the flying caps,
+carries {bn['iload_200k'] * 1e6:.2g} uA (the load scaled with the clock){load_200k}. From a cold enable at the
+{f_nom_t} setting {t90_text}; the soft start's ramp current comes from ITUNE, so it lasts longer at a lower setting.
+The benches change ITUNE only once VOUT has settled ({(bn['t_step'] - bn['t_en']) * 1e6:g} us after the enable): a change
+during the start-up is not characterised.
 
 ## Specification
 Limits from `specs/pump.yaml`: the brief's own figures (beside each), unchanged; rows with brief "-"
@@ -304,45 +519,52 @@ are the project's own. Worst case over every condition of the run, with where it
 ## Not yet met
 The one list (`specs/unmet.yaml`; `make unmet`): every row, cell and fault of the brief not yet met
 or built, with its best measured figure and the attempts made; the reasoning is in
-`reports/hand-analysis.md`.{release or ""}
+`reports/hand-analysis.md`.{data.get('release') or ''}
 
 {unmet.table(todo, sp)}
 
 ## Mismatch (fixed seeds)
-{mc_tab}
+{_mc_table(data)}
+
+## Clock at the nominal ITUNE over the run's conditions
+Start-up bench, ITUNE = {bn['itune_nom'] * 1e6:.2f} uA (the schematic lacks the laid-out wiring the setting is sized for):
+
+{clock_tab}
 
 ## Tuning the frequency
 The clock follows IB4 = ITUNE. Sizing equation (`src/pumpclk/sizing.py`):
-1/f = 2*Vpp*(CL + C_par)*(1 + IB4/i_k)/IB4 + 4*t_loop, with Vpp = 2*IB3*R_eff = {S.choices.vpp} V,
-CL = {S.cl * 1e12:.2f} pF, C_par = {S.choices.cl_par * 1e12:.2f} pF, i_k = {S.choices.i_k * 1e6:g} uA, t_loop = {S.choices.t_loop * 1e9:g} ns;
-for the laid-out block t_loop grows by t_wire = {S.choices.t_wire * 1e9:g} ns and C by c_wire = {S.choices.c_wire * 1e15:g} fF
+1/f = 2*Vpp*(CL + C_par)*(1 + IB4/i_k)/IB4 + 4*t_loop, with Vpp = 2*IB3*R_eff = {sz['vpp']:g} V,
+CL = {sz['cl'] * 1e12:.2f} pF, C_par = {sz['cl_par'] * 1e12:.2f} pF, i_k = {sz['i_k'] * 1e6:g} uA, t_loop = {sz['t_loop'] * 1e9:g} ns;
+for the laid-out block t_loop grows by t_wire = {sz['t_wire'] * 1e9:g} ns and C by c_wire = {sz['c_wire'] * 1e15:g} fF
 (wiring on VSQ, VTRI and the comparator outputs, back-annotated from the extraction): the ITUNE
 settings below are those of the laid-out block. CL is a pfet_01v8 in accumulation, so the kit's MIM
-corner does not move f; its resistor corner (Vpp = 2*IB3*R_eff) moves it by about -12/+17 %, and
-temperature by about -10 % at 125 C: trim ITUNE for an exact frequency (the next release's IB4 DAC
-does it on chip).
+corner does not move f; its resistor corner moves Vpp = 2*IB3*R_eff and so f ~ 1/R by
+{f_r_lo * 100:+.0f}/{f_r_hi * 100:+.0f} % (res_high_po x{kc['high']:.3f}/x{kc['low']:.3f} in the kit's high/low corner), and
+temperature moves it too (the clock over the run's conditions is above): trim ITUNE for an exact
+frequency (the next release's IB4 DAC does it on chip).
 
 {chr(10).join(tune)}
 
 ## Against the waveform-generator paper
+The rows of the paper's Table I (`../shared/refs/000_*`, "This work"), filled in for this block; the
+paper's own figures are in the paper.
+
 {paper}
 
 ## Plots
-{figs}
+{figs or '(no plots: no waveforms in the run)'}
 """
 
 
-def write(results_path: Path = flow.RESULTS, release: str | None = None) -> Path:
-    results = flow.load_results(Path(results_path))
+def write(results_path: Path = flow.RESULTS, release: str | None = None, sim_dir: Path | None = None) -> Path:
+    """reports/datasheet.md and reports/data/datasheet.json (and the plots) from a results file."""
+    results = load(Path(results_path))
     REPORTS.mkdir(exist_ok=True)
-    out = REPORTS / "datasheet.md"
-    out.write_text(render(results, release=release))
-    return out
+    return reports.save("datasheet", collect(results, Path(results_path), release=release, sim_dir=sim_dir))
 
 
-def summary_table(results: dict) -> str:
-    """The datasheet's spec table alone (printed by make run)."""
-    text = render(results, plots=False)
+def summary_table(text: str) -> str:
+    """The datasheet's spec table alone (printed by make run), from its rendered text."""
     start = text.index("| parameter |")
     end = text.index("\n\n", start)
     return text[start:end]
