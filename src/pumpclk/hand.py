@@ -1,8 +1,11 @@
 """Hand analysis (milestone 1): the equations behind every figure of the brief, with numbers.
 
-`python -m pumpclk hand` writes reports/hand-analysis.md. The numbers come from the sizing
-code and from three small device-characterisation runs of ngspice (leakage per um, the deep
-n-well junction, the resistor and MIM corners of the kit), never typed in.
+`python -m pumpclk hand` writes reports/hand-analysis.md and the data it was rendered from,
+reports/data/hand.json. The numbers come from the sizing code, the generators' device sizes, the
+spec rows, the kit's R/C corner parameters, two small ngspice characterisation runs of the kit's
+models (off-state leakage per um and the deep n-well junction; the comparator pair's Vgs), and the
+named assumptions of ASSUMPTIONS below, each with its reason; nothing else is typed into the text.
+render(data) reads only the data, so `python -m pumpclk reports` re-renders the text without ngspice.
 """
 from __future__ import annotations
 
@@ -12,11 +15,42 @@ import subprocess
 import tempfile
 from pathlib import Path
 
-from . import devices, kit, sizing
+from . import devices, kit, reports, sizing
 from .sim import lib, write_spiceinit
 
 ROOT = Path(__file__).resolve().parents[2]
 OUT = ROOT / "reports" / "hand-analysis.md"
+
+# Named inputs of the hand analysis that neither the sizing code nor the kit gives: (value, unit, reason).
+# They are estimates made before layout and simulation; the benches measure what they stand for.
+ASSUMPTIONS = {
+    "c_top": (0.20e-12, "pF", "top-plate parasitic of each flying capacitor: MN/MP junctions and gates, "
+              "top-plate wiring (estimate before layout)"),
+    "a_vt": (5e-3, "mV*um", "Pelgrom threshold-mismatch coefficient, order of magnitude for the kit's "
+             "nfet_01v8 (pfet_01v8 similar)"),
+    "vov": (0.24, "V", "overdrive of the IB3 mirror units (strong inversion, for matching)"),
+    "mim_space": (0.84, "um", "cap_mim_m3_1 plate-to-plate spacing (kit rule), sets the MIM array's pitch"),
+    "v_junction": (0.6, "V", "forward drop of MN's drain junction, which clamps the first boosted edge"),
+    "vout_cold": (0.3, "V", "VOUT at a cold enable with the load on (the start-up bench measures it: "
+                  "vout_disabled)"),
+    "c_gate_n": (7.5e-15, "fF/um2", "nfet_01v8 gate capacitance in inversion, for the "
+                 "soft-start capacitors CSS and CSSK"),
+    "v_ss": (0.8, "V", "part of GSS's ramp over which the soft-start header MSS goes from off to carrying "
+             "the drivers (a PMOS threshold plus overdrive below VDD)"),
+    "c_bias": (0.2e-12, "pF", "capacitance of a bias line (mirror gates and wiring) that IREF charges at enable"),
+    "n_off_um": (70.0, "um", "total width of the off devices that hold VDD when disabled (logic, switches)"),
+    "dnw_area": (300.0, "um2", "deep n-well area (estimate before layout; the disabled bench takes the "
+                 "layout's geometry)"),
+    "iref_copies": (4, "x IREF", "branches of the bias chain that carry IREF"),
+    "i_logic": (10e-6, "uA", "dynamic current of the clock logic and driver chain at the nominal clock"),
+    "i_dbl_sw": (20e-6, "uA", "doubler switching loss: crossing currents and parasitic charge per cycle"),
+}
+
+# Characterisation points of the ngspice runs (conditions from the spec's operating range)
+LEAK_CORNER = "ff"    # the leakiest MOS corner
+VGS_CORNER = "ss"     # the highest threshold: the comparator pair's common-mode need
+LEAK_L = {"n": (devices.MOS_LMIN, 0.5), "p": (devices.MOS_LMIN, 0.35)}  # um: the kit minimum and the lengths in use
+DNW_PROBE = (100.0, 40.0)  # um2, um: area and perimeter of the probed deep n-well diode
 
 
 def _ngspice(deck: str) -> dict:
@@ -27,37 +61,46 @@ def _ngspice(deck: str) -> dict:
     return {m.group(1): float(m.group(2)) for m in re.finditer(r"^R (\S+) (\S+)", p.stdout, re.M)}
 
 
-def leakage() -> dict:
-    """Off-state current per um of width at ff, 125 C, 1.98 V across, and the deep n-well to
-    substrate junction per um2 (ps2dn diode model)."""
-    deck = f"""* leakage per um, ff 125 C
-.lib {lib()} ff
-.temp 125
-vdd vdd 0 1.98
-vn15 vdd n15 0
-xn15 n15 0 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15
-vn50 vdd n50 0
-xn50 n50 0 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5
-vp15 p15 0 0
-xp15 p15 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
-vp35 p35 0 0
-xp35 p35 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35
-vd dn 0 1.98
-xd 0 dn sky130_fd_pr__model__parasitic__diode_ps2dn area=100 perim=40
-.option abstol=1e-15 reltol=1e-5
+def _um(x: float) -> str:
+    return f"{x:g}".replace(".", "p")
+
+
+def leakage(corner: str, temp: float, vdd: float) -> dict:
+    """Off-state current per um of width (VDD across, gate off) at each length of LEAK_L, and the deep
+    n-well to substrate junction (ps2dn diode model) of DNW_PROBE, at one condition."""
+    lines, names = [], []
+    for l in LEAK_L["n"]:
+        n = f"n{_um(l)}"
+        lines += [f"v{n} vdd {n} 0", f"x{n} {n} 0 0 0 sky130_fd_pr__nfet_01v8 w=1 l={l:g}"]
+        names.append(n)
+    for l in LEAK_L["p"]:
+        n = f"p{_um(l)}"
+        lines += [f"v{n} {n} 0 0", f"x{n} {n} vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l={l:g}"]
+        names.append(n)
+    area, perim = DNW_PROBE
+    deck = "\n".join([f"* leakage per um, {corner} {temp:g} C {vdd:g} V", f".lib {lib()} {corner}", f".temp {temp:g}",
+                      f"vdd vdd 0 {vdd:g}", *lines, f"vd dn 0 {vdd:g}",
+                      f"xd 0 dn sky130_fd_pr__model__parasitic__diode_ps2dn area={area:g} perim={perim:g}",
+                      ".option abstol=1e-15 reltol=1e-5", ".control", "op",
+                      *[f"echo R {n} $&v{n}#branch" for n in names], "echo R dnw $&vd#branch", ".endc", ".end", ""])
+    r = _ngspice(deck)
+    return {k: abs(v) for k, v in r.items()}
+
+
+def pair_vgs(corner: str, temp: float, w: float, l: float, nf: int, i: float) -> float:
+    """Vgs of a diode-connected nfet_01v8 (the comparator pair) carrying i."""
+    deck = f"""* comparator pair Vgs, {corner} {temp:g} C
+.lib {lib()} {corner}
+.temp {temp:g}
+ib 0 g {i:g}
+xm g g 0 0 sky130_fd_pr__nfet_01v8 w={w:g} l={l:g} nf={nf}
 .control
 op
-echo R n15 $&vn15#branch
-echo R n50 $&vn50#branch
-echo R p15 $&vp15#branch
-echo R p35 $&vp35#branch
-echo R dnw $&vd#branch
+echo R vgs $&v(g)
 .endc
 .end
 """
-    r = _ngspice(deck)
-    return {"n15": abs(r["n15"]), "n50": abs(r["n50"]), "p15": abs(r["p15"]), "p35": abs(r["p35"]),
-            "dnw_100um2": abs(r["dnw"])}
+    return _ngspice(deck)["vgs"]
 
 
 def corner_factors() -> dict:
@@ -76,70 +119,170 @@ def corner_factors() -> dict:
     return out
 
 
-def render() -> str:
+def collect() -> dict:
+    """Everything the hand analysis shows: sizing, device sizes, spec rows, kit corners, ngspice
+    characterisation and the assumptions (runs ngspice)."""
+    from . import benches, flow
+    from .blocks.bias import BiasParams
+    from .blocks.clkgen import ClkgenParams
+    from .blocks.doubler import DoublerParams
+    from .blocks.wfg import WfgParams
     s = sizing.default()
-    t, c = s.targets, s.choices
-    lk = leakage()
-    cf = corner_factors()
-    f = t.f_nom
-    # --- VOUT at VDD - 10 % ---
-    c_top = 0.20e-12  # estimate: MN/MP junctions and gates, top-plate wiring
-    k = s.cfly / (s.cfly + c_top)
-    drop_rout = t.iload * s.rout
-    ripple = s.ripple_est
-    v162 = 2 * t.vdd_min - drop_rout - (1 - k) * t.vdd_min - ripple / 2
-    v180 = 2 * t.vdd - drop_rout - (1 - k) * t.vdd - ripple / 2
-    # --- 200 kHz ---
-    rout200 = 1 / (2 * t.f_min * s.cfly)
-    cfly_200 = t.iload / (2 * t.f_min * c.vdrop_rout)
-    ctot_200 = t.iload / (2 * t.f_min * t.ripple)
-    area_200 = (2 * cfly_200 + max(0.0, ctot_200 - cfly_200)) / 2e-15 / 1e6
-    # --- area ---
-    plates = 2 * s.n_fly + s.n_out
-    plate_area = plates * (c.mim_unit + 0.84) ** 2 / 1e6
-    # --- start-up stress ---
-    tau_hc = 1 / math.log((s.cout + s.cfly) / s.cout)  # half cycles per e-fold of VOUT's deficit
-    first_edge = t.vdd + 2 * k * t.vdd - 0.3
-    # --- disabled current ---
-    dnw_area = 300.0
-    i_dnw = lk["dnw_100um2"] * dnw_area / 100
-    n_off = 70  # off devices with VDD across when disabled (logic, switches), ~1 um each
-    i_sub = n_off * max(lk["p35"], lk["n50"])
-    # --- current budget ---
-    i_div = t.vdd / (2 * s.rdiv)
-    i_ib3 = c.ib3 * (1 + 2 + 1 + 1 + 1)  # MREF3, M15 (2), M14, MCP, MNBD copy
-    i_osc = i_div + i_ib3 + s.ib1 + s.ib2 + 2 * s.ib4_2mhz
-    i_bias = 4 * s.iref
-    i_clk = 8e-6 + 10e-6
-    i_dbl = 2 * t.iload + 20e-6
-    i_tot = i_osc + i_bias + i_clk + i_dbl
-    # --- frequency spread ---
-    f_hh = 1 / (cf["r"]["high"] * cf["c"]["high"])
-    f_ll = 1 / (cf["r"]["low"] * cf["c"]["low"])
-    # --- midpoint ---
-    avt = 5e-3  # V um, NMOS (PMOS similar in this kit), order of magnitude
-    vov = 0.24
-    unit_area = 2 * 8  # um2, the 2 x 8 um mirror unit
-    sig_i = (2 / vov) * avt / math.sqrt(unit_area)  # sigma(dI/I) of a unit pair
-    sig_mid = c.vpp / 2 * sig_i * math.sqrt(2)
+    sp = flow.load_spec()
+    op = sp["operating"]
+    tlo, thi, vlo, vhi = min(op["temps"]), max(op["temps"]), min(op["vdds"]), max(op["vdds"])
+    wp, dp, cp, bp = WfgParams(), DoublerParams(), ClkgenParams(), BiasParams()
+    i_pair = s.ib1 / 2
+    return {
+        "report": "hand",
+        "kit": {"name": kit.name(), "corners": corner_factors()},
+        "ngspice": {
+            "leakage": {"corner": LEAK_CORNER, "temp": thi, "vdd": vhi, "lengths": LEAK_L, "dnw_probe": DNW_PROBE,
+                        "i": leakage(LEAK_CORNER, thi, vhi)},
+            "pair_vgs": {"corner": VGS_CORNER, "temp": tlo, "w": wp.pair_w, "l": wp.pair_l, "nf": 2, "i": i_pair,
+                         "vgs": pair_vgs(VGS_CORNER, tlo, wp.pair_w, wp.pair_l, 2, i_pair)},
+        },
+        "sizing": {k: v for k, v in s.as_dict().items()},
+        "generator": {"wfg": {"nunit_w": wp.nunit_w, "nunit_l": wp.nunit_l, "sym_ratio": wp.sym_ratio},
+                      "doubler": {"wn": dp.wn, "wp": dp.wp},
+                      "clkgen": {"tail_units": cp.tail_units, "load_units": cp.load_units, "ss_cap": cp.ss_cap,
+                                 "ss_keep": cp.ss_keep, "ss_sink_l": cp.ss_sink_l, "ss_sink_w": devices.MOS_WMIN},
+                      "bias": {"tune_w": bp.tune_w, "tune_l": bp.tune_l}},
+        "spec": {"rows": {r["name"]: {k: r[k] for k in ("limit", "unit", "brief") if k in r} for r in sp["rows"]},
+                 "operating": op},
+        "bench": {"itune_min": benches.ITUNE_MIN, "itune_low": benches.ITUNE_LOW, "itune_nom": benches.ITUNE_NOM,
+                  "itune_max": benches.ITUNE_MAX, "iload_200k": benches.ILOAD_200K,
+                  "stress_dwell": benches.STRESS_DWELL},
+        "assumptions": {k: {"value": v, "unit": u, "reason": why} for k, (v, u, why) in ASSUMPTIONS.items()},
+    }
+
+
+SCALE = {"uA": 1e6, "nA": 1e9, "pA": 1e12, "mV": 1e3, "V": 1, "kohm": 1e-3, "pF": 1e12, "us": 1e6, "ns": 1e9,
+         "MHz": 1e-6, "kHz": 1e-3, "mm2": 1, "um2": 1, "um": 1, "fF/um2": 1e15, "mV*um": 1e3, "x IREF": 1}
+
+
+def render(data: dict) -> str:
+    """The hand analysis's text from its data (reports/data/hand.json), nothing else."""
+    from .spec import _limit, limit_text
+    sz, g, rows = data["sizing"], data["generator"], data["spec"]["rows"]
+    t, c = sz["targets"], sz["choices"]
+    a = {k: v["value"] for k, v in data["assumptions"].items()}
+    lkd = data["ngspice"]["leakage"]
+    lk = lkd["i"]
+    vg = data["ngspice"]["pair_vgs"]
+    cf = data["kit"]["corners"]
+    bn = data["bench"]
+    op = data["spec"]["operating"]
+    vhi = max(op["vdds"])
 
     def u(x, unit, n=3):
-        scale = {"uA": 1e6, "nA": 1e9, "pA": 1e12, "mV": 1e3, "V": 1, "kohm": 1e-3, "pF": 1e12, "us": 1e6,
-                 "MHz": 1e-6, "kHz": 1e-3, "mm2": 1, "um2": 1}[unit]
-        return f"{x * scale:.{n}g} {unit}"
+        return f"{x * SCALE[unit]:.{n}g} {unit}"
+
+    def small(x):
+        return u(x, "nA") if x >= 1e-9 else u(x, "pA")
+
+    def brief(name):
+        return rows[name].get("brief", "-")
+
+    def lim(name):
+        r = rows[name]
+        return f"{limit_text(r['limit'])} {r.get('unit', '')}".strip()
+
+    f_nom, f_min = t["f_nom"], t["f_min"]
+    iload = t["iload"]
+    iload_t = u(iload, "uA")
+    fnom_t, fmin_t = u(f_nom, "MHz"), u(f_min, "kHz")
+    # --- VOUT at the lowest supply ---
+    low_t = f"VDD - {(1 - t['vdd_min'] / t['vdd']) * 100:.0f} %"
+    c_top = a["c_top"]
+    cfly, cout, rout = sz["cfly"], sz["cout"], sz["rout"]
+    k = cfly / (cfly + c_top)
+    drop_rout = iload * rout
+    ripple = sz["ripple_est"]
+    v_low = 2 * t["vdd_min"] - drop_rout - (1 - k) * t["vdd_min"] - ripple / 2
+    v_nom = 2 * t["vdd"] - drop_rout - (1 - k) * t["vdd"] - ripple / 2
+    headroom = 2 * t["vdd_min"] - t["vout_min"]
+    # --- 200 kHz ---
+    rout200 = 1 / (2 * f_min * cfly)
+    cfly_200 = iload / (2 * f_min * c["vdrop_rout"])
+    ctot_200 = iload / (2 * f_min * t["ripple"])
+    area_200 = (2 * cfly_200 + max(0.0, ctot_200 - cfly_200)) / devices.MIM_CA / 1e6
+    area_mm2 = t["area"] * 1e6
+    # --- area ---
+    plates = 2 * sz["n_fly"] + sz["n_out"]
+    pitch = c["mim_unit"] + a["mim_space"]
+    plate_area = plates * pitch ** 2 / 1e6
+    # --- start-up stress ---
+    tau_hc = 1 / math.log((cout + cfly) / cout)  # half cycles per e-fold of VOUT's deficit
+    first_edge = t["vdd"] + 2 * k * t["vdd"] - a["vout_cold"]
+    clamped = k * t["vdd"] + a["v_junction"]
+    steady = k * t["vdd"] + drop_rout
+    st_lim = rows["stress"]["limit"]
+    st_at = {v: _limit(st_lim["max"], v) for v in (t["vdd"], vhi)} if "max" in st_lim else {}
+    # --- t90 ---
+    t_bias = a["c_bias"] * t["vdd"] / (2 * sz["iref"])
+    t_osc = sz["cl"] * (t["vdd"] / 2 + c["vpp"] / 2) / sz["ib4_2mhz"]
+    cg = g["clkgen"]
+    i_ramp = sz["itune_2mhz"] * (cg["ss_sink_w"] / cg["ss_sink_l"]) / (g["bias"]["tune_w"] / g["bias"]["tune_l"])
+    c_ss = a["c_gate_n"] * (cg["ss_cap"] ** 2 + cg["ss_keep"] ** 2)
+    t_ss = c_ss * a["v_ss"] / i_ramp
+    t_settle = 3 * tau_hc / (2 * f_nom)
+    t_est = t_bias + t_osc + t_ss + t_settle
+    # --- disabled current ---
+    n_l, p_l = lkd["lengths"]["n"], lkd["lengths"]["p"]
+    i_n = {l: lk[f"n{_um(l)}"] for l in n_l}
+    i_p = {l: lk[f"p{_um(l)}"] for l in p_l}
+    dnw_probe_area = lkd["dnw_probe"][0]
+    i_dnw = lk["dnw"] * a["dnw_area"] / dnw_probe_area
+    l_off = min(max(p_l), max(n_l))  # the shortest length in use that the runs show holds the budget
+    i_sub = a["n_off_um"] * max(i_p[max(p_l)], i_n[max(n_l)])
+    # --- current budget ---
+    sym = g["wfg"]["sym_ratio"]
+    ib3_branches = 1 + sym + 1 + 1 + 1  # MREF3, M15 (sym_ratio units), M14, MCP, MNBD copy
+    i_div = t["vdd"] / (2 * sz["rdiv"])
+    i_ib3 = c["ib3"] * ib3_branches
+    i_osc = i_div + i_ib3 + sz["ib1"] + sz["ib2"] + 2 * sz["ib4_2mhz"]
+    i_bias = a["iref_copies"] * sz["iref"]
+    i_cmp = (cg["tail_units"] + cg["load_units"]) * sz["iref"]
+    i_clk = i_cmp + a["i_logic"]
+    i_dbl = 2 * iload + a["i_dbl_sw"]
+    i_tot = i_osc + i_bias + i_clk + i_dbl
+    # --- frequency spread ---
+    f_rh, f_rl = 1 / cf["r"]["high"], 1 / cf["r"]["low"]
+    # --- midpoint ---
+    wfg = g["wfg"]
+    unit_area = wfg["nunit_w"] * wfg["nunit_l"]
+    sig_i = (2 / a["vov"]) * a["a_vt"] / math.sqrt(unit_area)  # sigma(dI/I) of a unit pair
+    sig_mid = c["vpp"] / 2 * sig_i * math.sqrt(2)
+    # --- STG1 common mode ---
+    cm = t["vdd_min"] / 2 - c["vpp"] / 2
+    half_period = 1 / (2 * f_nom)
+
+    assumptions = "\n".join(f"| {name} | {u(v['value'], v['unit'])} | {v['reason']} |"
+                            for name, v in data["assumptions"].items())
+    lk_cond = f"{lkd['corner']}, {lkd['temp']:g} C, {lkd['vdd']:g} V"
 
     return f"""# Hand analysis: milestone 1
 
-Generated by `python -m pumpclk hand` from the sizing code (`src/pumpclk/sizing.py`) and three small
-ngspice characterisation runs of the kit's models (leakage per um, the deep n-well junction,
-the R/C corner parameters). Every figure of the brief is examined. The limits in `specs/pump.yaml`
-are the brief's own figures, unchanged; where the analysis shows a figure is hard to hold, the
-reasoning is here and the row stands on `specs/unmet.yaml` (the one list of what is not met) with
-its best measured figure and the attempts made.
+Generated by `python -m pumpclk hand` from the sizing code (`src/pumpclk/sizing.py`), the generators'
+device sizes, the spec rows, the kit's R/C corner parameters and two small ngspice characterisation
+runs of the kit's models (off-state leakage per um with the deep n-well junction at {lk_cond}; the
+comparator pair's Vgs at {vg['corner']}, {vg['temp']:g} C); the data it was rendered from is
+`reports/data/hand.json` (`make reports` re-renders this text from it). Estimates that neither the
+code nor the kit gives are the named assumptions of the table below, each with its reason. Every
+figure of the brief is examined. The limits in `specs/pump.yaml` are the brief's own figures,
+unchanged; where the analysis shows a figure is hard to hold, the reasoning is here and the row stands
+on `specs/unmet.yaml` (the one list of what is not met) with its best measured figure and the attempts
+made.
+
+## Assumptions
+| name | value | reason |
+|---|---|---|
+{assumptions}
 
 ## Architecture in one paragraph
 The waveform generator (wfg) is the paper's OTA Schmitt trigger (STG1 pair, STG2 common source)
-with the symmetry stage STG3 (2:1 mirror M15:M14 into M16/M17, switched by M6), and the gm-C
+with the symmetry stage STG3 ({sym}:1 mirror M15:M14 into M16/M17, switched by M6), and the gm-C
 integrator (M7/M8, CL). Its square wave VSQ = VDD/2 +/- IB3*R_eff is turned into two rail-to-rail
 plate drives (clkgen: a replica of STG1 comparing VSQ with VTRI, a level shifter, a NAND latch,
 tapered drivers with a soft-start header). The cross-coupled doubler (MN1/MN2 in an isolated
@@ -148,152 +291,153 @@ p-well on VDD inside deep n-well, MP1/MP2 in an n-well on VOUT) pumps VOUT to ~2
 ## Oscillator sizing (as code)
 | quantity | equation | value |
 |---|---|---|
-| Vpp | 2*IB3*R_eff | {u(c.vpp, 'V')} |
-| IB3 | choice (mirror devices in strong inversion, Vov ~ {vov} V) | {u(c.ib3, 'uA')} |
-| R_eff | Vpp/(2 IB3) = R + R_div/2 | {u(s.r_eff, 'kohm')} |
-| R (res_high_po_0p35, {s.r_segments} x {s.r_seg_l} um) | v_int/IB3, v_int = IB3*R across the integrator | {u(s.r, 'kohm')} |
-| R_div (each leg, res_high_po_0p69) | 2*(R_eff - R) | {u(s.rdiv, 'kohm')} |
-| CL (pfet_01v8 in accumulation, W = {s.cl_w:g} um, L = {s.cl_l:g} um) | C_acc*W*L, C_acc = {devices.PMOS_CACC * 1e15:.2f} fF/um2 | {u(s.cl, 'pF')} |
-| slope | k*IB4/(CL + C_par), k = switched fraction of the gm-C pair | C_par = {u(c.cl_par, 'pF')} |
-| f | 1/(2*Vpp*(CL+C_par)*(1+IB4/i_k)/IB4 + 4*t_loop) | i_k = {u(c.i_k, 'uA')}, t_loop = {c.t_loop * 1e9:.0f} ns |
-| IB4 = ITUNE for 2 MHz | inverse of the above | {u(s.ib4_2mhz, 'uA')} |
-| IB4 = ITUNE for 200 kHz | | {u(s.ib4_200khz, 'uA')} |
-| paper's IB4/(2 CL Vpp) at the 2 MHz IB4 | no parasitics, no loop delay | {u(s.f_ideal(s.ib4_2mhz), 'MHz')} |
+| Vpp | 2*IB3*R_eff | {u(c['vpp'], 'V')} |
+| IB3 | choice (mirror devices in strong inversion, Vov ~ {u(a['vov'], 'V')}) | {u(c['ib3'], 'uA')} |
+| R_eff | Vpp/(2 IB3) = R + R_div/2 | {u(sz['r_eff'], 'kohm')} |
+| R (res_high_po_0p35, {sz['r_segments']} x {sz['r_seg_l']} um) | v_int/IB3, v_int = IB3*R across the integrator | {u(sz['r'], 'kohm')} |
+| R_div (each leg, res_high_po_0p69) | 2*(R_eff - R) | {u(sz['rdiv'], 'kohm')} |
+| CL (pfet_01v8 in accumulation, W = {sz['cl_w']:g} um, L = {sz['cl_l']:g} um) | C_acc*W*L, C_acc = {devices.PMOS_CACC * 1e15:.2f} fF/um2 | {u(sz['cl'], 'pF')} |
+| slope | k*IB4/(CL + C_par), k = switched fraction of the gm-C pair | C_par = {u(c['cl_par'], 'pF')} |
+| f | 1/(2*Vpp*(CL+C_par)*(1+IB4/i_k)/IB4 + 4*t_loop) | i_k = {u(c['i_k'], 'uA')}, t_loop = {u(c['t_loop'], 'ns')} |
+| IB4 = ITUNE for {fnom_t} | inverse of the above | {u(sz['ib4_2mhz'], 'uA')} |
+| IB4 = ITUNE for {fmin_t} | | {u(sz['ib4_200khz'], 'uA')} |
+| paper's IB4/(2 CL Vpp) at the {fnom_t} IB4 | no parasitics, no loop delay | {u(sz['ib4_2mhz'] / (2 * sz['cl'] * c['vpp']), 'MHz')} |
 
-The input common mode of STG1 reaches VDD/2 - Vpp/2 = {t.vdd_min / 2 - c.vpp / 2:.2f} V at VDD = 1.62 V; an
-NMOS pair at a few uA needs Vgs ~ 0.55-0.6 V at ss/-40 C plus ~0.1 V for its tail: Vpp = 0.3 V
-keeps that (sizing refuses larger). VDD/2 comes from a res_high_po divider whose Thevenin
-resistance R_div/2 = {u(s.r_th, 'kohm')} carries IB3 too, hence R_eff = R + R_div/2.
+The input common mode of STG1 reaches VDD/2 - Vpp/2 = {cm:.2f} V at VDD = {t['vdd_min']:g} V. The STG1 pair
+(W/L = {vg['w']:g}/{vg['l']:g} um, {vg['nf']} fingers) at IB1/2 = {u(vg['i'], 'uA')} needs Vgs = {vg['vgs']:.3f} V at
+{vg['corner']}/{vg['temp']:g} C (ngspice, source on VSS: no body effect), which leaves {cm - vg['vgs']:+.2f} V for its tail
+{'there' if cm - vg['vgs'] > 0 else 'there: at the bottom of the swing the tail leaves saturation at that corner, and the benches at the lowest supply are what show the comparator still switches'};
+a larger Vpp takes more (sizing.py refuses a larger one on its own Vgs estimate). VDD/2 comes from a
+res_high_po divider whose Thevenin resistance R_div/2 = {u(sz['r_th'], 'kohm')} carries IB3 too, hence
+R_eff = R + R_div/2.
 
-## 2 MHz nominal, tunable down to 200 kHz
+## {fnom_t} nominal, tunable down to {fmin_t}
 Frequency spread untrimmed: f ~ 1/(R*C) (Vpp ~ R, slope ~ 1/C). The kit's corners give
-res_high_po x{cf['r']['high']:.3f}/x{cf['r']['low']:.3f} and MIM x{cf['c']['high']:.3f}/x{cf['c']['low']:.3f}, so
-f moves by x{f_hh:.2f} (hh) to x{f_ll:.2f} (ll); temperature adds about -6 % at 125 C (R's TC and
-the integrator's switched fraction). From a 2.0-2.1 MHz typical: 1.5 to 2.8 MHz over PVT.
-*Added after milestone 1 (design change, not a limit change):* the post-layout sign-off found
-1.45 MHz at hh/125 C/1.62 V: the estimate above had no margin at the high-R/high-C corner when
-hot at the low supply. CL is now a pfet_01v8 in accumulation instead of a MIM plate: the gate
-oxide does not follow the kit's R/C corners, so only res_high_po's x{cf['r']['high']:.3f}/x{cf['r']['low']:.3f} is left
-(f x{1 / cf['r']['high']:.2f} (hh) to x{1 / cf['r']['low']:.2f} (ll)), and its ~-3 % at 125 C offsets a little of R's
-positive temperature coefficient.
-The brief's "2 MHz nominal" is held at typical after extraction (clock_typical, 2 MHz +/-5 %);
-the untrimmed spread is the project's own row clock_nominal, 1.5-2.8 MHz; the trim DAC of the
-next release centres each part.
-**Tunability:** ITUNE sets IB4 1:1; the ITUNE range of the datasheet, 0.6x the 200 kHz setting to
-2.2x the 2 MHz setting, must reach <= 200 kHz and >= 2 MHz at every corner (rows clock_tune_low,
-clock_tune_high): at hh/125 C the clock is ~25 % slow, and f rises sub-linearly with IB4.
+res_high_po x{cf['r']['high']:.3f}/x{cf['r']['low']:.3f} and MIM x{cf['c']['high']:.3f}/x{cf['c']['low']:.3f}. CL is a pfet_01v8 in accumulation, not
+a MIM plate: the gate oxide does not follow the kit's R/C corners, so only res_high_po's corner is
+left, f x{f_rh:.2f} (high R) to x{f_rl:.2f} (low R), i.e. {(f_rh - 1) * 100:+.0f}/{(f_rl - 1) * 100:+.0f} %. Temperature moves it as well (R's
+temperature coefficient, the integrator's switched fraction); the sign-off holds the spread at every
+condition. The brief's "{rows['clock_typical'].get('brief', '')}" is held at typical after extraction (clock_typical,
+{lim('clock_typical')}); the untrimmed spread is the project's own row clock_nominal, {lim('clock_nominal')};
+the trim DAC of the next release centres each part.
+**Tunability:** ITUNE sets IB4 1:1; the ITUNE range of the datasheet, {bn['itune_min'] / bn['itune_low']:.2g}x the {fmin_t} setting to
+{bn['itune_max'] / bn['itune_nom']:.2g}x the {fnom_t} setting, must reach the brief's ends at every corner (rows clock_tune_low,
+{lim('clock_tune_low')}, and clock_tune_high, {lim('clock_tune_high')}); f rises sub-linearly with IB4 (the i_k term).
 
-## Square-wave midpoint within 20 mV of VDD/2
-Midpoint = VDD/2 + R_eff*(I17/2 - I14): only the ratio of the 2:1 mirror and the divider's match
-move it; comparator and integrator offsets shift the triangle, not VSQ. Pelgrom with A_vt ~ 5 mV*um
-on the 2x8 um units at Vov ~ {vov} V: sigma(dI/I) ~ {sig_i * 100:.1f} % per mirror, two mirrors in
-the path: sigma(midpoint) ~ {u(sig_mid, 'mV', 2)}; 3 sigma ~ {u(3 * sig_mid, 'mV', 2)}. Systematic: the divider's header
-(~0.1 kohm in one 20 kohm leg) -1 to -3 mV. The limit stays 20 mV. Two layout rules follow:
-the precision gate line nb3 drives only M14/M15/MCP (the switching tail/load devices sit on a copied
-line), and M6B steers 2*IB3 to VSS in the other phase so M17 never leaves saturation.
+## Square-wave midpoint {brief('midpoint')}
+Midpoint = VDD/2 + R_eff*(I17/2 - I14): only the ratio of the {sym}:1 mirror and the divider's match
+move it; comparator and integrator offsets shift the triangle, not VSQ. Pelgrom with
+A_vt = {u(a['a_vt'], 'mV*um')} on the {wfg['nunit_w']:g} x {wfg['nunit_l']:g} um units at Vov = {u(a['vov'], 'V')}:
+sigma(dI/I) ~ {sig_i * 100:.1f} % per mirror, two mirrors in the path: sigma(midpoint) ~ {u(sig_mid, 'mV', 2)};
+3 sigma ~ {u(3 * sig_mid, 'mV', 2)}. Systematic: the divider's header switch adds its on-resistance to one
+leg only. The limit stays the brief's ({lim('midpoint')}). Two layout rules follow: the precision gate
+line nb3 drives only M14/M15/MCP (the switching tail/load devices sit on a copied line), and M6B steers
+2*IB3 to VSS in the other phase so M17 never leaves saturation.
 
-## VOUT >= 3.2 V at 5 uA, ripple < 50 mV (VOUT at VDD - 10 %)
-Two-phase doubler: R_out = 1/(2 f Cfly); Cfly = {s.n_fly} plates = {u(s.cfly, 'pF')}: R_out = {u(s.rout, 'kohm')},
-drop at 5 uA = {u(drop_rout, 'mV')}. Top-plate parasitic (~{u(c_top, 'pF')}) divides the plate swing by
-k = {k:.3f}: loss (1-k)*VDD. Ripple ~ I/(2 f (Cout + Cfly)) with Cout = {s.n_out} plates = {u(s.cout, 'pF')}:
+## VOUT {brief('vout')}, ripple {brief('ripple')} (VOUT at {low_t})
+Two-phase doubler: R_out = 1/(2 f Cfly); Cfly = {sz['n_fly']} plates = {u(cfly, 'pF')}: R_out = {u(rout, 'kohm')},
+drop at {iload_t} = {u(drop_rout, 'mV')}. Top-plate parasitic (c_top = {u(c_top, 'pF')}) divides the plate swing by
+k = {k:.3f}: loss (1-k)*VDD. Ripple ~ I/(2 f (Cout + Cfly)) with Cout = {sz['n_out']} plates = {u(cout, 'pF')}:
 {u(ripple, 'mV')}; VOUT's minimum sits ripple/2 below its mean.
 
-| VDD | 2*VDD | - R_out*I | - (1-k)*VDD | - ripple/2 | VOUT min (hand) | brief |
+| VDD | 2*VDD | - R_out*I | - (1-k)*VDD | - ripple/2 | VOUT min (hand) | limit |
 |---|---|---|---|---|---|---|
-| 1.62 V | {2 * t.vdd_min:.2f} V | {drop_rout:.3f} | {(1 - k) * t.vdd_min:.3f} | {ripple / 2:.3f} | {v162:.2f} V | 3.2 V |
-| 1.80 V | {2 * t.vdd:.2f} V | {drop_rout:.3f} | {(1 - k) * t.vdd:.3f} | {ripple / 2:.3f} | {v180:.2f} V | 3.2 V |
+| {t['vdd_min']:.2f} V | {2 * t['vdd_min']:.2f} V | {drop_rout:.3f} | {(1 - k) * t['vdd_min']:.3f} | {ripple / 2:.3f} | {v_low:.2f} V | {lim('vout')} |
+| {t['vdd']:.2f} V | {2 * t['vdd']:.2f} V | {drop_rout:.3f} | {(1 - k) * t['vdd']:.3f} | {ripple / 2:.3f} | {v_nom:.2f} V | {lim('vout')} |
 
-At VDD - 10 % an ideal doubler gives only 3.24 V; the 40 mV left would need R_out*I + ripple/2 +
-(1-k)*VDD < 40 mV, i.e. far more flying and output capacitance per area than MIM alone gives. The
-limit stays the brief's 3.2 V; `vout` is on specs/unmet.yaml with its best figure and attempts.
-Ripple holds at 2 MHz ({u(ripple, 'mV')} estimated, with margin for the slow corners); the limit is < 50 mV.
+At {low_t} an ideal doubler gives only {2 * t['vdd_min']:.2f} V; the {u(headroom, 'mV')} left would need
+R_out*I + ripple/2 + (1-k)*VDD below it, i.e. far more flying and output capacitance per area than MIM
+alone gives. The limit stays the brief's; `vout` is on specs/unmet.yaml with its best figure and
+attempts. Ripple at {fnom_t}: {u(ripple, 'mV')} estimated (designed for {u(c['ripple_design'], 'mV')}, margin for the slow
+corners), against {lim('ripple')}.
 
-## ... and at the 200 kHz end (200 kHz at 5 uA)
-R_out = {u(rout200, 'kohm')}: 5 uA would drop {5e-6 * rout200:.2f} V. Holding 0.1 V drop and 50 mV ripple at
-200 kHz and 5 uA needs Cfly >= {u(cfly_200, 'pF')} and Cout + Cfly >= {u(ctot_200, 'pF')}: about
-{area_200:.2f} mm2 of MIM, {area_200 / 0.03:.0f} times the area budget. The charge a doubler delivers per cycle is
-Cfly*dV whatever the clock, so the deliverable load scales with frequency. The limits stay the
-brief's (>= 3.2 V and < 50 mV at 5 uA); `vout_200k` and `ripple_200k` are on specs/unmet.yaml. The
-project's own rows `vout_200k_0u5` and `ripple_200k_0u5` hold the rail at 0.5 uA there
-(5 uA x 200 kHz / 2 MHz).
+## ... and at the {fmin_t} end ({fmin_t} at {iload_t})
+R_out = {u(rout200, 'kohm')}: {iload_t} would drop {iload * rout200:.2f} V. Holding {u(c['vdrop_rout'], 'V')} drop and
+{u(t['ripple'], 'mV')} ripple at {fmin_t} and {iload_t} needs Cfly >= {u(cfly_200, 'pF')} and Cout + Cfly >= {u(ctot_200, 'pF')}:
+about {area_200:.2f} mm2 of MIM, {area_200 / area_mm2:.0f} times the area budget. The charge a doubler delivers per
+cycle is Cfly*dV whatever the clock, so the deliverable load scales with frequency. The limits stay the
+brief's ({lim('vout_200k')} and {lim('ripple_200k')} at {iload_t}); `vout_200k` and `ripple_200k` are on
+specs/unmet.yaml. The project's own rows `vout_200k_0u5` and `ripple_200k_0u5` hold the rail at
+{u(bn['iload_200k'], 'uA')} there ({iload_t} x {fmin_t} / {fnom_t}).
 
-## Area < 0.03 mm2
-{plates} MIM plates of {c.mim_unit} um ({2 * s.n_fly} flying, {s.n_out} output; CL is a MOS capacitor under them) at a pitch of ~{c.mim_unit + 0.84:.1f} um:
-{plate_area:.4f} mm2. The circuits (~160 devices) sit under the plates (MIM is met3/capm/met4;
-the circuits route in li/met1/met2), so the block is the MIM array plus its edge: under 0.03 mm2,
-but with little to spare; the soft-start capacitor is an nfet gate capacitor for that reason.
+## Area: {brief('area')}
+{plates} MIM plates of {c['mim_unit']:g} um ({2 * sz['n_fly']} flying, {sz['n_out']} output; CL is a MOS capacitor under them) at a
+pitch of {pitch:.2f} um (plate + mim_space): {plate_area:.4f} mm2 of the {area_mm2:g} mm2. The circuits sit under the
+plates (MIM is met3/capm/met4; the circuits route in li/met1/met2), so the block is the MIM array plus
+its edge, with little to spare; the soft-start capacitor is an nfet gate capacitor for that reason.
 
 ## Oxide stress of the 1.8 V devices
-In steady state every terminal pair of the doubler sees k*VDD plus the flying cap's droop
-I/(2 f Cfly) = {u(drop_rout, 'mV')}, below VDD + 0.1 V. At a cold enable VOUT starts near 0.3 V (load on):
-the first boosted plate puts T_high - T_low = VDD + 2*k*VDD - VOUT ~ {first_edge:.1f} V across MN's gate and
-drain, clamped only by MN's drain junction (T_low >= VDD - 0.6 V): ~2.4 V for the tens of ns MN
-needs to recharge the cap. VOUT's deficit decays by Cout/(Cout + Cfly) per half cycle ({tau_hc:.1f} half
-cycles per e-fold), so the plate swing must grow by no more than ~50 mV per half cycle: a soft
-start of the drivers' supply over ~30 half cycles, with its ramp current taken from ITUNE so it
-lasts the same number of clock cycles at any setting. The supply header conducts only once its
-gate GSS is a threshold below VDD, so the ramp must spend its time there: the ramp capacitor is an
-nfet with its channel on GSS and its gate on VDD, off (small) above that point and inverted (full)
-below it (*added after milestone 1, a design change*: with the capacitor the other way round the
-swing grew over the ramp's last few cycles, and the cold start at 200 kHz put 1.98 V on MN at
-sf/-40 C/1.8 V). Rating + 10 % = 1.98 V.
-**Revision (stress, project row):** at VDD > 1.83 V the supply itself is at the rating and the
-doubler's pairs see k*VDD + droop + edge coupling: limit max(1.98 V, VDD + 0.15 V), level held
->= 1 ns (sub-ns coupling spikes are reported separately as stress_peak).
+The project's row stress holds every terminal pair to {lim('stress')} for at least
+{u(bn['stress_dwell'], 'ns')}{f" ({st_at[t['vdd']]:.2f} V at VDD = {t['vdd']:g} V, {st_at[vhi]:.2f} V at {vhi:g} V)" if st_at else ""}. In steady
+state every terminal pair of the doubler sees k*VDD plus the flying cap's droop I/(2 f Cfly) =
+{u(drop_rout, 'mV')}: {steady:.2f} V at VDD = {t['vdd']:g} V. At a cold enable VOUT starts near vout_cold = {u(a['vout_cold'], 'V')}
+(load on): the first boosted plate puts T_high - T_low = VDD + 2*k*VDD - VOUT ~ {first_edge:.1f} V across MN's
+gate and drain, clamped only by MN's drain junction (T_low >= VDD - v_junction): k*VDD + v_junction =
+{clamped:.2f} V for the time MN needs to recharge the cap. VOUT's deficit decays by Cout/(Cout + Cfly) per half
+cycle ({tau_hc:.1f} half cycles per e-fold), so the plate swing must grow slowly against it: a soft start of
+the drivers' supply (below), with its ramp current taken from ITUNE so it lasts the same number of
+clock cycles at any setting. The supply header conducts only once its gate GSS is a threshold below
+VDD, so the ramp must spend its time there: the ramp capacitor is an nfet with its channel on GSS and
+its gate on VDD, off (small) above that point and inverted (full) below it.
 
-## 90 % within 10 us of enable
-Bias start (~0.2 us at 1 uA into ~0.2 pF lines), oscillator start (~0.5 us: CL from VSS to Vmax at
-IB4/CL), then the soft start (~5 us at the 2 MHz setting) and {3 * tau_hc:.0f} half cycles for VOUT to
-close 95 % of its last deficit. Estimate 6-8 us: the limit stays 10 us (at the 2 MHz setting; the
-soft start scales with ITUNE, so at 200 kHz it is ten times longer, which the brief does not ask).
+## {brief('t90')}
+| phase | equation | time |
+|---|---|---|
+| bias start | c_bias*VDD/(2*IREF) | {u(t_bias, 'us')} |
+| oscillator start (CL from VSS to Vmax) | CL*(VDD/2 + Vpp/2)/IB4 | {u(t_osc, 'us')} |
+| soft start | (CSS + CSSK)*v_ss/I_ramp, I_ramp = ITUNE*(W/L)_MSSI/(W/L)_MTREF = {u(i_ramp, 'nA')}, CSS + CSSK = {u(c_ss, 'pF')} | {u(t_ss, 'us')} ({t_ss * 2 * f_nom:.0f} half cycles) |
+| VOUT closes 95 % of its last deficit | 3 e-folds of {tau_hc:.1f} half cycles | {u(t_settle, 'us')} |
+| **estimate** | | **{u(t_est, 'us')}** |
 
-## < 150 uA active
+The limit stays the brief's, at the {fnom_t} setting; the soft start scales with ITUNE, so at {fmin_t} it
+is {bn['itune_nom'] / bn['itune_low']:.0f} times longer, which the brief does not ask.
+
+## {brief('i_active')}
 | branch | equation | current |
 |---|---|---|
 | VDD/2 divider | VDD/(2 R_div) | {u(i_div, 'uA')} |
-| IB3 paths (MREF3, M14, M15 x2, copies) | 6 x IB3 | {u(i_ib3, 'uA')} |
-| STG1 tail, STG2 load | IB1 + IB2 | {u(s.ib1 + s.ib2, 'uA')} |
-| integrator + ITUNE mirror | 2 x IB4 | {u(2 * s.ib4_2mhz, 'uA')} |
-| bias (IREF chain) | 4 x IREF | {u(i_bias, 'uA')} |
-| clock comparator + level shift, logic | 8 uA + ~10 uA dynamic | {u(i_clk, 'uA')} |
-| doubler | 2 x I_load + switching (crossing, parasitics) ~20 uA | {u(i_dbl, 'uA')} |
+| IB3 paths (MREF3, M15 x{sym}, M14, MCP, MNBD copy) | {ib3_branches} x IB3 | {u(i_ib3, 'uA')} |
+| STG1 tail, STG2 load | IB1 + IB2 | {u(sz['ib1'] + sz['ib2'], 'uA')} |
+| integrator + ITUNE mirror | 2 x IB4 | {u(2 * sz['ib4_2mhz'], 'uA')} |
+| bias (IREF chain) | iref_copies x IREF | {u(i_bias, 'uA')} |
+| clock comparator tail + level shift, logic | ({cg['tail_units']} + {cg['load_units']}) x IREF + i_logic | {u(i_clk, 'uA')} |
+| doubler | 2 x I_load + i_dbl_sw | {u(i_dbl, 'uA')} |
 | **total** | | **{u(i_tot, 'uA')}** |
 
-The limit stays 150 uA. The oscillator takes {i_osc / i_tot * 100:.0f} % of it, most in the divider (R_div small
+The limit stays the brief's. The oscillator takes {i_osc / i_tot * 100:.0f} % of it, most in the divider (R_div small
 against R keeps the integrator switched).
 
-## < 10 nA disabled
-Off-state current per um at ff, 125 C, 1.98 V (ngspice): NMOS L=0.15 {u(lk['n15'], 'nA')}/um, L=0.5
-{u(lk['n50'], 'pA')}/um; PMOS L=0.15 {u(lk['p15'], 'nA')}/um (!), L=0.35 {u(lk['p35'], 'pA')}/um. Hence every
-device that holds VDD off when disabled has L >= 0.35 um; ~{n_off} such um: {u(i_sub, 'nA')}. The deep
-n-well to substrate junction (ps2dn model) leaks {u(lk['dnw_100um2'], 'nA')} per 100 um2 at ff/125 C:
-with ~{dnw_area:.0f} um2 of DNW, {u(i_dnw, 'nA')}; it is not extracted, so the disabled bench adds it
-from the layout's DNW geometry. Every bias line is pulled off, the IREF and ITUNE pins are
-blocked by series switches, VDD/2 is switched at its VDD end. Estimate {u(i_sub + i_dnw, 'nA')}: the
-limit stays 10 nA. (The load's own current is not the block's: the disabled bench has none.)
+## {brief('i_disabled')}
+Off-state current per um at {lk_cond} (ngspice): NMOS {', '.join(f'L={l:g} {small(i_n[l])}/um' for l in n_l)};
+PMOS {', '.join(f'L={l:g} {small(i_p[l])}/um' for l in p_l)}. Hence every device that holds VDD off when
+disabled has L >= {l_off:g} um; n_off_um = {a['n_off_um']:g} um of them: {u(i_sub, 'nA')}. The deep n-well to substrate junction
+(ps2dn model) leaks {u(lk['dnw'], 'nA')} per {dnw_probe_area:g} um2 at {lk_cond}: with dnw_area = {a['dnw_area']:g} um2,
+{u(i_dnw, 'nA')}; it is not extracted, so the disabled bench adds it from the layout's DNW geometry. Every bias
+line is pulled off, the IREF and ITUNE pins are blocked by series switches, VDD/2 is switched at its VDD
+end. Estimate {u(i_sub + i_dnw, 'nA')}: the limit stays the brief's. (The load's own current is not the
+block's: the disabled bench has none.)
 
 ## The doubler's phase relation
 Both plates low (dead time): T1 = T2 ~ VDD and both PMOS switches conduct from VOUT back into the
 caps (VOUT droops, ripple grows). Both plates high (overlap): T1 = T2 ~ 2*VDD and both NMOS conduct,
 dumping flying-cap charge into VDD (current, not ripple). The plates therefore overlap by a short
-interval (NAND latch with a ~1 ns delay), never underlap, and the switches are kept small (MN 2 um,
-MP 6 um: the caps still settle in a few ns of a 250 ns half period) so the loss in each crossing
-stays small. Measured in bench pump_start: supply current and ripple.
+interval (the NAND latch's delay inverters), never underlap, and the switches are kept small (MN
+{g['doubler']['wn']:g} um, MP {g['doubler']['wp']:g} um, against a {u(half_period, 'ns')} half period at {fnom_t}) so the loss in each
+crossing stays small. Measured in bench pump_start: supply current and ripple.
 
 ## The brief's figures that are hard to hold (rows of specs/unmet.yaml)
 | row | brief (the limit) | why it is hard |
 |---|---|---|
-| vout | >= 3.2 V at 5 uA | 2*VDD is only 3.24 V at VDD - 10 %: 40 mV for R_out = 1/(2 f Cfly), the top-plate divider, edges and switches together |
-| vout_200k, ripple_200k | >= 3.2 V and < 50 mV at 5 uA, 200 kHz | the charge per cycle is fixed by Cfly: R_out and ripple are 10x those at 2 MHz |
-| clock_typical | 2 MHz nominal | held at tt after extraction; untrimmed, the R/C corners move f by about -12/+17 % (clock_nominal, the project's spread row, 1.5-2.8 MHz); the trim DAC of the next release centres each part |
+| vout | {lim('vout')} at {iload_t} | 2*VDD is only {2 * t['vdd_min']:.2f} V at {low_t}: {u(headroom, 'mV')} for R_out = 1/(2 f Cfly), the top-plate divider, edges and switches together |
+| vout_200k, ripple_200k | {lim('vout_200k')} and {lim('ripple_200k')} at {iload_t}, {fmin_t} | the charge per cycle is fixed by Cfly: R_out and ripple are {f_nom / f_min:.0f}x those at {fnom_t} |
+| clock_typical | {rows['clock_typical'].get('brief', '')} | held at typical after extraction; untrimmed, the res_high_po corners move f by {(f_rh - 1) * 100:+.0f}/{(f_rl - 1) * 100:+.0f} % (clock_nominal, the project's spread row, {lim('clock_nominal')}); the trim DAC of the next release centres each part |
 
-Project rows (brief "-") keep their own limits: clock_nominal 1.5-2.8 MHz untrimmed; vout_200k_0u5
-and ripple_200k_0u5 at the load scaled with the clock (0.5 uA); stress max(1.98, VDD + 0.15 V),
-held >= 1 ns (the supply is at the rating above 1.83 V).
+Project rows (brief "-") keep their own limits: clock_nominal {lim('clock_nominal')} untrimmed; vout_200k_0u5
+({lim('vout_200k_0u5')}) and ripple_200k_0u5 ({lim('ripple_200k_0u5')}) at the load scaled with the clock
+({u(bn['iload_200k'], 'uA')}); stress {lim('stress')}, held >= {u(bn['stress_dwell'], 'ns')}.
 """
 
 
-def write(path: Path = OUT) -> Path:
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(render())
-    return path
+def write() -> Path:
+    """reports/hand-analysis.md and reports/data/hand.json (runs the characterisation)."""
+    return reports.save("hand", collect())
