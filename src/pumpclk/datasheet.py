@@ -276,7 +276,7 @@ def collect(results: dict, results_path: Path = flow.RESULTS, plots: bool = True
     sp = flow.load_spec()
     todo = unmet.load(spec=sp)
     nomc = _nominal(sp)
-    nom = nomc.label
+    nom = nomc.label()
     res = results.get("schematic", {})
     pres = results.get("post_layout", {})
     mid_row = next((r for r in sp["rows"] if r["name"] == "midpoint"), None)
@@ -359,7 +359,7 @@ def render(data: dict) -> str:
     sz, bn, tg = data["sizing"], data["bench"], data["sizing"]["targets"]
     op = sp["operating"]
     nomc = Cond(op["nominal"][0], float(op["nominal"][1]), float(op["nominal"][2]))
-    nom = nomc.label
+    nom = nomc.label()
     vlo, vhi = min(op["vdds"]), max(op["vdds"])
     tlo, thi = min(op["temps"]), max(op["temps"])
     rows = {r["name"]: r for r in sp["rows"]}
@@ -476,10 +476,10 @@ def render(data: dict) -> str:
     load_200k = ""
     on_list = [r for r in ("vout_200k", "ripple_200k") if any(e["row"] == r for e in todo["rows"])]
     if on_list:
-        load_200k = f" (the brief's {iload_t} there: {', '.join(on_list)} on the unmet list)"
+        load_200k = f"; the brief's {iload_t} there is not met ({', '.join(on_list)}: the unmet list)"
     t90 = best("t90")
     t90_text = (f"the worst t90 of the run is {t90.value:.3g} {rows['t90'].get('unit', '')} at {t90.where} "
-                f"(limit {spec.limit_text(rows['t90']['limit'])})") if t90 and t90.value is not None else "t90 not measured"
+                f"(limit {spec.limit_text(rows['t90']['limit'])} {rows['t90'].get('unit', '')})") if t90 and t90.value is not None else "t90 not measured"
     return f"""# pump: boosted gate rail for SKY130 (datasheet)
 
 Charge-pump gate rail (~2*VDD) for the analog switches of a duty-cycled sensor front end, clocked
@@ -505,7 +505,7 @@ Oscillator cell `wfg`: VDD VSS EN IB3 IB4 VSQ VTRI (IB3/IB4 currents into the pi
 VDD {vlo:g}-{vhi:g} V; {tlo:g} to {thi:g} C; IREF {sz['iref'] * 1e6:g} uA; ITUNE {bn['itune_min'] * 1e6:.2f}-{bn['itune_max'] * 1e6:.2f} uA
 ({bn['itune_nom'] * 1e6:.2f} uA for {f_nom_t}, {bn['itune_low'] * 1e6:.3f} uA for {f_min_t}: the sizing equation of the
 laid-out block, typical); load 0-{iload_t} at {f_nom_t}; at {f_min_t} the charge per cycle, fixed by the flying caps,
-carries {bn['iload_200k'] * 1e6:.2g} uA (the load scaled with the clock){load_200k}. From a cold enable at the
+carries {bn['iload_200k'] * 1e6:.2g} uA, the load scaled with the clock{load_200k}. From a cold enable at the
 {f_nom_t} setting {t90_text}; the soft start's ramp current comes from ITUNE, so it lasts longer at a lower setting.
 The benches change ITUNE only once VOUT has settled ({(bn['t_step'] - bn['t_en']) * 1e6:g} us after the enable): a change
 during the start-up is not characterised.

@@ -55,6 +55,7 @@ datasheet and its plots are refreshed in `reports/`. Each stage prints its wall 
 | layout, DRC, LVS, PEX | `make layout drc lvs pex [GDS=path]`, `layout/README.md` |
 | results | `build/results.json` |
 | datasheet | `reports/datasheet.md` |
+| the data each report is rendered from | `reports/data/{datasheet,hand,signoff}.json` (`make reports` re-renders the text from them; `tests/test_reports.py` holds the committed reports to it) |
 
 ## Run time
 Stage times of `.ci/run` on a clean clone pinned to 2 CPUs (`taskset -c 0,1`) with an empty HOME
