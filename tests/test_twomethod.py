@@ -94,7 +94,8 @@ def test_exact_sustained_level_against_a_brute_force_and_method_a():
 
 @pytest.mark.parametrize("fig,a,b,ok", [
     ("freq", 2.0e6, 2.0e6 * 1.0019, True), ("freq", 2.0e6, 2.0e6 * 1.0021, False), ("freq", 2e6, 4e6, False),
-    ("duty", 0.499, 0.4994, True), ("duty", 0.40, 0.60, False),
+    ("duty", 0.499, 0.4994, True), ("duty", 0.499, 0.501, False), ("duty", 0.40, 0.60, False),
+    ("stress", 1.900, 1.9049, True), ("stress", 1.900, 1.9051, False),
     ("vout", 3.300, 3.3004, True), ("vout", 3.300, 3.3006, False),
     ("ripple", 0.020, 0.0208, True), ("ripple", 0.020, 0.010, False),
     ("t90", 6.0e-6, 6.0e-6 + 49e-9, True), ("t90", 6.0e-6, 7.0e-6, False),
@@ -145,3 +146,30 @@ def test_each_planted_measurement_bug_changes_one_line_and_is_undone():
         assert measure.ripple(t, y, 0.2e-6, 2e-6, 2e6) == pytest.approx(ok / 2)
     assert measure.ripple(t, y, 0.2e-6, 2e-6, 2e6) == pytest.approx(ok)
     assert benches.T_EN > 0
+
+
+def test_mismatch_worst_is_from_the_target_in_both_methods():
+    """Made-up runs whose mean (+5.3 mV) is far from VDD/2: the worst is +12 mV (farthest from 0),
+    not -7 mV (farthest from the mean); both methods agree, and a datasheet worst taken from the
+    mean would disagree with method B."""
+    vals = [8e-3, 9e-3, 10e-3, 11e-3, 12e-3, -7e-3]
+    mc = {f"tt/27C/1.8V/mc{i}": {"mid_err": v, "m2_mid_err": v, "freq": 2e6 + i, "m2_freq": 2e6 + i}
+          for i, v in enumerate(vals)}
+    res = {"schematic": {"wfg_mc": mc}}
+    d = {(x.fig, x.cond.split(" ")[0]): x for x in twomethod.mismatch_stats(res)}
+    assert d[("mid_err", "worst")].a == pytest.approx(12e-3) and d[("mid_err", "worst")].ok
+    from pumpclk import datasheet
+    orig = datasheet._stats
+
+    def from_mean(vals, target=None):
+        out = orig(vals, target)
+        if out and target is not None:
+            v = np.array([x for x in vals if x is not None])
+            out["worst"] = float(v[np.argmax(np.abs(v - v.mean()))])
+        return out
+    datasheet._stats = from_mean
+    try:
+        bad = [x for x in twomethod.mismatch_stats(res) if not x.ok]
+    finally:
+        datasheet._stats = orig
+    assert [(x.fig, x.a) for x in bad] == [("mid_err", pytest.approx(-7e-3))]

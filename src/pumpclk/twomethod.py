@@ -214,7 +214,8 @@ TOLERANCES: dict[str, Tol] = {
     "freq_max": Tol(0, 0.002, "as freq"),
     "freq_min": Tol(0, 0.002, "as freq"),
     "f_ratio": Tol(0, 0.002, "freq over a constant"),
-    "duty": Tol(0.003, 0, "edges interpolated alike; a swapped edge gives 1 - duty (caught where |1 - 2 duty| > 0.006)"),
+    "duty": Tol(5e-4, 0, "one period (B) against the mean of several (A): <= 1.8e-4 apart at the CI points; a swapped "
+                "edge gives 1 - duty (caught wherever |1 - 2 duty| > 0.001: 0.496-0.499 at the CI points)"),
     "vpp": Tol(1e-3, 0.005, "plateau median (A) against plateau mean (B) over the same middle half"),
     "vpp_ratio": Tol(0, 0.006, "vpp over a constant"),
     "mid_err": Tol(0.5e-3, 0, "as vpp; 0.5 mV against the 20 mV limit"),
@@ -239,7 +240,9 @@ TOLERANCES: dict[str, Tol] = {
     "itune_headroom": Tol(1e-3, 0, "the same average, two integrators"),
     "i_off": Tol(0.05e-9, 0.02, "VDD plus the reference pins (A) against the VSS return of block and deep n-well (B)"),
     "vout_off": Tol(1e-3, 0, "last point (A) against the mean of the last microsecond (B) of the relaxed state"),
-    "stress": Tol(2e-3, 0, "0.05 ns grid (A) against the simulator's own points (B); 2 mV against the 1.98 V limit"),
+    "stress": Tol(5e-3, 0, "A's 0.05 ns grid misses minima between its points, so it reads the held level up to ~2 mV "
+                  "high on plate edges (1.9 mV seen at the CI points); 5 mV against the 1.98 V limit, the held "
+                  "level against the peak (a min for a max) differ by ~0.25 V"),
     "area_mm2": Tol(2e-6, 0.001, "KLayout's bounding box (A) against Magic's (B); rounding to 1e-6 mm2"),
 }
 
@@ -289,6 +292,8 @@ NAMED = {"stress": "m2_stress_named"}
 def compare_results(results: dict, labels: tuple = ("schematic", "post_layout")) -> list[Diff]:
     out = []
     for lab in labels:
+        if lab == "layout":
+            continue  # the layout facts are one record, below
         for bench, runs in sorted(results.get(lab, {}).items()):
             for cond, r in sorted(runs.items()):
                 out += compare_run(lab, bench, cond, r)
@@ -305,7 +310,7 @@ def worst_sides(results: dict, spec: dict, labels: tuple = ("schematic", "post_l
     out = []
     for lab in labels:
         res = results.get(lab)
-        if not res:
+        if not res or lab == "layout":
             continue
         shadow = {b: {c: {k: r.get(f"m2_{k}", r.get(k) if k not in TOLERANCES else None) for k in r}
                       for c, r in runs.items()} for b, runs in res.items()}
@@ -335,30 +340,32 @@ def worst_sides(results: dict, spec: dict, labels: tuple = ("schematic", "post_l
 
 
 def mismatch_stats(results: dict) -> list[Diff]:
-    """Mismatch statistics: numpy over A's per-run figures against `statistics` over B's."""
+    """Mismatch statistics as the datasheet reports them (datasheet.mismatch over A's per-run
+    figures) against Python's `statistics` over B's per-run figures: mean, sigma, and the worst
+    run from the target (VDD/2) for the midpoint, min and max for the clock."""
+    from .datasheet import mismatch
     mc = results.get("schematic", {}).get("wfg_mc", {})
+    ds = mismatch({"results": results})
     out = []
-    for fig in ("mid_err", "freq"):
-        a = np.array([r[fig] for r in mc.values() if r.get(fig) is not None])
+    for fig, key in (("mid_err", "mid"), ("freq", "freq")):
+        pa_all = ds.get(key)
         b = [r[f"m2_{fig}"] for r in mc.values() if r.get(f"m2_{fig}") is not None]
-        if len(a) < 2:
+        if not pa_all or pa_all["n"] < 2:
             continue
-        if len(b) != len(a):
-            out.append(Diff("schematic", "wfg_mc", "stats", fig, len(a), len(b), 0, False, "runs missing a figure"))
+        if len(b) != pa_all["n"]:
+            out.append(Diff("schematic", "wfg_mc", "stats", fig, pa_all["n"], len(b), 0, False,
+                            "runs missing a figure"))
             continue
         tol = TOLERANCES[fig]
-        target = 0.0 if fig == "mid_err" else None
-        pa = {"mean": float(a.mean()), "sigma": float(a.std(ddof=1))}
         pb = {"mean": statistics.fmean(b), "sigma": statistics.stdev(b)}
-        if target is not None:
-            pa["worst"] = float(a[np.argmax(np.abs(a - target))])
-            pb["worst"] = max(b, key=lambda x: abs(x - target))
+        if fig == "mid_err":
+            pb["worst"] = max(b, key=abs)  # the run farthest from VDD/2
         else:
-            pa["min"], pa["max"] = float(a.min()), float(a.max())
             pb["min"], pb["max"] = min(b), max(b)
+        pa = {k: pa_all[k] for k in pb}
         for k in pa:
             lim = tol.limit(pa[k], pb[k]) if k != "sigma" else 0.1 * max(pa[k], pb[k]) + tol.abs
-            out.append(Diff("schematic", "wfg_mc", f"{k} over {len(a)} runs", fig, pa[k], pb[k], lim,
+            out.append(Diff("schematic", "wfg_mc", f"{k} over {len(b)} runs", fig, pa[k], pb[k], lim,
                             abs(pa[k] - pb[k]) <= lim))
     return out
 
