@@ -125,11 +125,13 @@ step controls (Gear, trtol=1, 2.5 ns step limit: `src/pumpclk/sim.py`) are fixed
 from machine to machine only in run time.
 
 ## Using the block
-* Frequency: ITUNE sets IB4 1:1. ~2.91 uA gives 2 MHz, ~0.223 uA gives 200 kHz (typical, laid-out block; see the
-  datasheet's tuning table). Untrimmed, the kit's resistor corners move the clock by about -12/+17 %
-  (CL is a MOS capacitor: the MIM corner does not move it).
+* Frequency: ITUNE sets IB4 1:1; the ITUNE for 2 MHz and for 200 kHz are `itune_2mhz` and
+  `itune_200khz` of `build/sizing.json` (`make sizing` prints them), and the datasheet's tuning
+  table gives the simulated clock against ITUNE. Untrimmed, the kit's resistor corners move the
+  clock (the datasheet and the hand analysis give by how much, from the kit's corner parameters; CL
+  is a MOS capacitor, so the MIM corner does not move it).
 * One bench at any point: `.venv/bin/python -m pumpclk bench --corner ss --temp 125 --vdd 1.62
-  --itune 2.91u --load 5u`; generator overrides: `python -m pumpclk netlist --param doubler.n_out=14`.
+  --itune <itune_2mhz> --load 5u`; generator overrides: `python -m pumpclk netlist --param doubler.n_out=14`.
   Bad values get a one-line error and nothing is written.
 
 ## Notes
