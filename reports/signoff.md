@@ -1,6 +1,6 @@
 # Sign-off record (`make signoff`)
 
-No sign-off has been recorded for the circuit at commit a5a3934 yet (noted on 2026-12-17).
+No sign-off has been recorded for the circuit at commit fb28a54 yet (noted on 2026-12-17).
 
 `make signoff` runs the full condition sets (`signoff` on the schematic, `signoff_post` on the
 extraction, `specs/pump.yaml`) and writes this record with its data, `reports/data/signoff.json`,
