@@ -84,6 +84,17 @@ class Choices:
     # It also frees one MIM slot of the array for the output capacitor. Fingers W = 10 um
     # (the width PMOS_CACC was taken at); L from the capacitance.
     cl_target: float = 1.6e-12
+    # MOS capacitance under the flying caps' MIM (issue 13): pfet_01v8 in accumulation, gate on
+    # the top node T, source/drain/n-well on the driven plate P (the oxide sees VDD). As many as
+    # fill the doubler's column of silicon under the flying caps within the 0.03 mm2 outline:
+    # 24 per side of W = 16 um (4 fingers of 4 um), L = 4 um lay out as a block 84 um wide (the
+    # outline stays 254.15 x 117.75 um); 26, or wider fingers and longer gates, push the outline
+    # past 0.03 mm2 (layout trials), as does moving plates from the output to the flying caps
+    # (the oscillator and bias must sit under the VSS-bottom plates).
+    n_mosf: int = 24
+    mosc_w: float = 16.0
+    mosc_l: float = 4.0
+    mosc_nf: int = 4
     cl_w: float = 10.0
     cl_nf: int = 2
     # Parasitic capacitance on VTRI: gates of STG1's M2 and the clock comparator's MC2
@@ -169,6 +180,11 @@ class Sizing:
         self.n_out = c.mim_plates - 2 * self.n_fly
         self.cout = self.n_out * unit
         self.rout = 1 / (2 * t.f_nom * self.cfly)
+        # MOS capacitance added to each flying cap (accumulation, C_acc of devices.py)
+        self.n_mosf = c.n_mosf
+        self.cfly_mos = c.n_mosf * devices.pmos_cap(c.mosc_w, c.mosc_l)
+        self.cfly_total = self.cfly + self.cfly_mos
+        self.rout_total = 1 / (2 * t.f_nom * self.cfly_total)
         self.ripple_est = t.iload / (2 * t.f_nom * (self.cout + self.cfly))
         # MIM area (plates only, model area incl. dw)
         self.mim_area_um2 = (2 * self.n_fly + self.n_out) * (c.mim_unit ** 2)

@@ -9,6 +9,12 @@
   CF1/CF2  flying caps, n_fly plates of cap_mim_m3_1 each; bottom plate (met3, the one with
            the larger parasitic to substrate) on the driven side P1/P2.
   COUT     n_out plates, top on VOUT, bottom on VSS.
+  CM1/CM2  MOS capacitance added to each flying cap (n_mosf devices per side, none by default): a
+           pfet_01v8 in accumulation, gate on the top node T (VDD..2*VDD), source, drain and n-well
+           on the driven plate P (0..VDD): the oxide sees T - P = VDD, the n-well junction loads
+           the plate driver, not T.
+  CMO      MOS capacitance added to the output (n_moso devices): a pfet_01v8 with source, drain
+           and n-well on VOUT and its gate on VDD (inverted channel, the oxide sees VOUT - VDD).
 """
 import hdl21 as h
 
@@ -29,12 +35,23 @@ class DoublerParams:
     ln = h.Param(dtype=float, desc="MN1/MN2 length (um)", default=0.15)
     wp = h.Param(dtype=float, desc="MP1/MP2 width (um)", default=6.0)
     lp = h.Param(dtype=float, desc="MP1/MP2 length (um)", default=0.35)
+    n_mosf = h.Param(dtype=int, desc="MOS capacitors (pfet in accumulation) per flying capacitor",
+                     default=_S.choices.n_mosf)
+    n_moso = h.Param(dtype=int, desc="MOS capacitors (pfet, gate on VDD) on the output (none: ripple is "
+                     "not the binding loss, and its oxide would see VOUT when VDD collapses)", default=0)
+    mosc_w = h.Param(dtype=float, desc="Total gate width of one MOS capacitor (um)", default=_S.choices.mosc_w)
+    mosc_l = h.Param(dtype=float, desc="Gate length of one MOS capacitor (um)", default=_S.choices.mosc_l)
+    mosc_nf = h.Param(dtype=int, desc="Fingers of one MOS capacitor", default=_S.choices.mosc_nf)
     name = h.Param(dtype=str, desc="Subckt name", default="doubler")
 
 
 @h.generator
 def Doubler(p: DoublerParams) -> h.Module:
     require(p.n_fly >= 1 and p.n_out >= 1, f"n_fly/n_out must be >= 1, got {p.n_fly}/{p.n_out}")
+    require(p.n_mosf >= 0 and p.n_moso >= 0, f"n_mosf/n_moso must be >= 0, got {p.n_mosf}/{p.n_moso}")
+    require(p.mosc_nf >= 1 and p.mosc_w / p.mosc_nf >= 0.42 and p.mosc_l >= 0.15,
+            f"MOS capacitor W/nf = {p.mosc_w / max(p.mosc_nf, 1):.3g} um, L = {p.mosc_l} um: below the kit "
+            "minimum (W/nf >= 0.42 um, L >= 0.15 um)")
     b = Builder(p.name, PINS)
     b.add("MN1", nfet(p.wn, p.ln, nf=2), d="T1", g="T2", s="VDD", b="VDD")
     b.add("MN2", nfet(p.wn, p.ln, nf=2), d="T2", g="T1", s="VDD", b="VDD")
@@ -46,6 +63,11 @@ def Doubler(p: DoublerParams) -> h.Module:
         b.add(f"CF2_{i}", mim(u, u), p="T2", n="P2")
     for i in range(p.n_out):
         b.add(f"COUT_{i}", mim(u, u), p="VOUT", n="VSS")
+    for i in range(p.n_mosf):
+        b.add(f"CM1_{i}", pfet(p.mosc_w, p.mosc_l, nf=p.mosc_nf), d="P1", g="T1", s="P1", b="P1")
+        b.add(f"CM2_{i}", pfet(p.mosc_w, p.mosc_l, nf=p.mosc_nf), d="P2", g="T2", s="P2", b="P2")
+    for i in range(p.n_moso):
+        b.add(f"CMO_{i}", pfet(p.mosc_w, p.mosc_l, nf=p.mosc_nf), d="VOUT", g="VDD", s="VOUT", b="VOUT")
     return b.m
 
 
