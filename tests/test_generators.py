@@ -81,3 +81,21 @@ def test_m15_width_error_moves_m15_only(werr):
 def test_impossible_wfg_is_refused(kw, msg):
     with pytest.raises((ParamError, ValueError), match=msg):
         wfg(name="wfg_bad", **kw)
+
+
+def test_doubler_mos_capacitors_off_by_default_and_wired_as_drawn():
+    from pumpclk.blocks.doubler import doubler
+    assert not [i for i in _subs(doubler())["doubler"].insts if i.name.upper().startswith(("XCM", "CM"))]
+    s = _subs(doubler(n_mosf=2, n_moso=1))["doubler"]
+    cm = {i.name.upper().removeprefix("X"): i for i in s.insts if i.name.upper().lstrip("X").startswith("CM")}
+    assert sorted(cm) == ["CM1_0", "CM1_1", "CM2_0", "CM2_1", "CMO_0"]
+    # pfet ports d g s b: gate on the top node, the rest on the driven plate; output: gate on VDD
+    assert cm["CM1_0"].nets == ["P1", "T1", "P1", "P1"] and cm["CM2_1"].nets == ["P2", "T2", "P2", "P2"]
+    assert cm["CMO_0"].nets == ["VOUT", "VDD", "VOUT", "VOUT"]
+
+
+@pytest.mark.parametrize("kw,msg", [({"n_mosf": -1}, "n_mosf"), ({"mosc_w": 1.0, "mosc_nf": 4}, "kit")])
+def test_impossible_doubler_is_refused(kw, msg):
+    from pumpclk.blocks.doubler import doubler
+    with pytest.raises(ParamError, match=msg):
+        doubler(**kw)

@@ -195,7 +195,13 @@ def render(data: dict) -> str:
     # --- VOUT at the lowest supply ---
     low_t = f"VDD - {(1 - t['vdd_min'] / t['vdd']) * 100:.0f} %"
     c_top = a["c_top"]
-    cfly, cout, rout = sz["cfly"], sz["cout"], sz["rout"]
+    cfly_mim, cout = sz["cfly"], sz["cout"]
+    cfly_mos = sz.get("cfly_mos", 0.0)  # MOS capacitance under the flying caps' MIM
+    cfly = cfly_mim + cfly_mos
+    rout = 1 / (2 * f_nom * cfly)
+    mos_text = (f" plus {sz.get('n_mosf', 0)} pfet_01v8 in accumulation under them ({u(cfly_mos, 'pF')}; gate on the "
+                "top node, source/drain/n-well on the driven plate)" if cfly_mos else
+                " (no MOS capacitance under them: sizing.py n_mosf and specs/unmet.yaml say why)")
     k = cfly / (cfly + c_top)
     drop_rout = iload * rout
     ripple = sz["ripple_est"]
@@ -335,7 +341,7 @@ line nb3 drives only M14/M15/MCP (the switching tail/load devices sit on a copie
 2*IB3 to VSS in the other phase so M17 never leaves saturation.
 
 ## VOUT {brief('vout')}, ripple {brief('ripple')} (VOUT at {low_t})
-Two-phase doubler: R_out = 1/(2 f Cfly); Cfly = {sz['n_fly']} plates = {u(cfly, 'pF')}: R_out = {u(rout, 'kohm')},
+Two-phase doubler: R_out = 1/(2 f Cfly); Cfly = {sz['n_fly']} MIM plates ({u(cfly_mim, 'pF')}){mos_text} = {u(cfly, 'pF')}: R_out = {u(rout, 'kohm')},
 drop at {iload_t} = {u(drop_rout, 'mV')}. Top-plate parasitic (c_top = {u(c_top, 'pF')}) divides the plate swing by
 k = {k:.3f}: loss (1-k)*VDD. Ripple ~ I/(2 f (Cout + Cfly)) with Cout = {sz['n_out']} plates = {u(cout, 'pF')}:
 {u(ripple, 'mV')}; VOUT's minimum sits ripple/2 below its mean.

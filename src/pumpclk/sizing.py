@@ -84,14 +84,16 @@ class Choices:
     # It also frees one MIM slot of the array for the output capacitor. Fingers W = 10 um
     # (the width PMOS_CACC was taken at); L from the capacitance.
     cl_target: float = 1.6e-12
-    # MOS capacitance under the flying caps' MIM (issue 13): pfet_01v8 in accumulation, gate on
-    # the top node T, source/drain/n-well on the driven plate P (the oxide sees VDD). As many as
-    # fill the doubler's column of silicon under the flying caps within the 0.03 mm2 outline:
-    # 24 per side of W = 16 um (4 fingers of 4 um), L = 4 um lay out as a block 84 um wide (the
-    # outline stays 254.15 x 117.75 um); 26, or wider fingers and longer gates, push the outline
-    # past 0.03 mm2 (layout trials), as does moving plates from the output to the flying caps
-    # (the oscillator and bias must sit under the VSS-bottom plates).
-    n_mosf: int = 24
+    # MOS capacitance under the flying caps' MIM: pfet_01v8 in accumulation, gate on the top node
+    # T, source/drain/n-well on the driven plate P (the oxide sees VDD in steady state). The most
+    # that fits the doubler's column of silicon under the flying caps within the 0.03 mm2 outline
+    # is 24 per side of W = 16 um (4 fingers of 4 um), L = 4 um (~12 pF a side: a block 84 um wide,
+    # outline 254.15 x 117.75 um; 26, wider fingers or longer gates, or plates moved from the
+    # output to the flying caps, push it past 0.03 mm2). Not used (n_mosf = 0): it raised the
+    # schematic VOUT at 1.62 V by 54-56 mV (still below 3.2 V), but put 2.42 V on the MOS gate
+    # oxide at a re-enable (T still charged, P held low) and grew the deep n-well with the block
+    # (disabled current 10.6 nA at ss/125 C/1.62 V); specs/unmet.yaml (vout) has the attempts.
+    n_mosf: int = 0
     mosc_w: float = 16.0
     mosc_l: float = 4.0
     mosc_nf: int = 4

@@ -31,6 +31,9 @@ PIN_ORDER = ["VDD", "VSS", "EN", "IREF", "ITUNE", "VOUT"]
 RES_TOL = 10   # extresist: nets whose resistive delay is below this tolerance keep a lumped node
 # Nets extracted without resistance in the simulation netlist (C only). See layout/README.md for
 # the numbers: the supply meshes are most of the resistors and change nothing measurable.
+# (With MOS capacitors under the flying caps, doubler n_mosf > 0, the plate and top nodes p1, p2,
+# dbl_t1, dbl_t2 get ~29k resistors of gate-poly and diffusion mesh: 5.5k nodes left after the
+# reduction against 0.7k, every finger's terminals. Such a design would need them here too.)
 NO_R_NETS = ("VDD", "VSS")
 MIM_FIX = True   # remove the in-device metal4/metal3 capacitance of MIM plates (see mim_artifact)
 # Reduction of the simulation netlist (reduce.py). Wire nodes with a time constant below TAU_MAX
