@@ -60,9 +60,9 @@ or built, with its best measured figure and the attempts made; the reasoning is 
 
 | what | stage | brief figure | limit | best figure | where | attempts |
 |---|---|---|---|---|---|---|
-| vout | schematic, post-layout, sign-off | >= 3.2 V at 5 uA | >= 3.2 V | 3.039 V | pump_start@ss/125C/1.62V (post-layout, 2d28972) | 1 (last gave: post-layout 3.039 V at ss/125C/1.62V (CI), 2.985-3.005 V at the -40 C, 1.62 V points; 3.390 V at tt/27C/1.8V) |
-| vout_200k | schematic, post-layout, sign-off | >= 3.2 V at 5 uA | >= 3.2 V | 1.93 V | pump_200k_5u@ss/125C/1.62V (post-layout, 2d28972) | 1 (last gave: lowest VOUT in steady state: schematic 2.077 V (ss/125C/1.62V) to 3.030 V (ff/-40C/1.98V), post-layout 1.930 to 2.925 V; still falling 9-20 mV per period at the end of the window at tt and ss (vout_drift)) |
-| ripple_200k | schematic, post-layout, sign-off | < 50 mV | < 50 mV | 362.9 mV | pump_200k_5u@ss/125C/1.62V (post-layout, 2d28972) | 1 (last gave: schematic 295-345 mV, post-layout 327-363 mV (ff/-40C/1.98V to ss/125C/1.62V)) |
+| vout | schematic, post-layout, sign-off | >= 3.2 V at 5 uA | >= 3.2 V | 3.039 V | pump_start@ss/125C/1.62V (post-layout, 2d28972) | 4 (last gave: the doubler block grows to 116-218 um wide: outlines of 32063-45605 um2, past 0.03 mm2 (layout trials; the rows' routing channels dominate with longer gates)) |
+| vout_200k | schematic, post-layout, sign-off | >= 3.2 V at 5 uA | >= 3.2 V | 1.93 V | pump_200k_5u@ss/125C/1.62V (post-layout, 2d28972) | 2 (last gave: schematic 2.730 V at ss/125C/1.62V (from 2.077 V), ripple 234.9 mV (from 345.4 mV): the 200 kHz figures follow 1/(2 f Cfly), still ~0.5 V and ~5x short; the analysis's ~950 pF at 1.62 V is ~38x that) |
+| ripple_200k | schematic, post-layout, sign-off | < 50 mV | < 50 mV | 362.9 mV | pump_200k_5u@ss/125C/1.62V (post-layout, 2d28972) | 2 (last gave: schematic 234.9 mV at ss/125C/1.62V (from 345.4 mV); < 50 mV needs Cout + Cfly of several hundred pF) |
 | clock_nominal | sign-off | - | >= 1.5 and <= 2.8 MHz | 1.64 MHz | pump_start@hh/125C/1.62V (post-layout, 2d28972) | 1 (last gave: start-up bench on the reduced extraction at hh/125C/1.62V: 1.640 MHz (fe61bc1's flow); not yet confirmed by a full sign-off) |
 | ripple_200k_0u5 | sign-off | - | <= 50 mV | 42.5 mV | pump_200k@ff/-40C/1.98V (the CI set) (post-layout, 2d28972) | 1 (last gave: CI post-layout 42.5 mV at ff/-40C/1.98V (fe61bc1's flow); not yet re-run at ss/-40C/1.8V or hl/125C/1.98V after extraction) |
 | ripple | sign-off | < 50 mV | < 50 mV | 34.7 mV | pump_load@ff/-40C/1.98V (the CI set) (post-layout, 2d28972) | 0 |

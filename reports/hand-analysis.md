@@ -84,7 +84,7 @@ line nb3 drives only M14/M15/MCP (the switching tail/load devices sit on a copie
 2*IB3 to VSS in the other phase so M17 never leaves saturation.
 
 ## VOUT >= 3.2 V at 5 uA, ripple < 50 mV (VOUT at VDD - 10 %)
-Two-phase doubler: R_out = 1/(2 f Cfly); Cfly = 8 plates = 12.7 pF: R_out = 19.7 kohm,
+Two-phase doubler: R_out = 1/(2 f Cfly); Cfly = 8 MIM plates (12.7 pF) (no MOS capacitance under them: sizing.py n_mosf and specs/unmet.yaml say why) = 12.7 pF: R_out = 19.7 kohm,
 drop at 5 uA = 98.6 mV. Top-plate parasitic (c_top = 0.2 pF) divides the plate swing by
 k = 0.984: loss (1-k)*VDD. Ripple ~ I/(2 f (Cout + Cfly)) with Cout = 16 plates = 25.4 pF:
 32.9 mV; VOUT's minimum sits ripple/2 below its mean.
