@@ -147,9 +147,12 @@ class Plan:
     measure: object
 
 
-def run_plans(plans: list[Plan], label: str = "") -> list[dict]:
+def run_plans(plans: list[Plan], label: str = "", timing: dict | None = None) -> list[dict]:
     """Every run of several suites in one batch (the workers stay busy across suites), measured
-    each by its own suite; per plan {bench: {condition key: figures}}."""
+    each by its own suite; per plan {bench: {condition key: figures}}. `timing`, when given, is
+    filled with where the time went, per bench: {bench: {"runs", "sim_seconds" (wall),
+    "cpu_seconds" (the simulator's own), "measure_seconds"}} (a run that continues another counts
+    only its own part)."""
     items = [it for p in plans for it in p.items]
     how = {id(j): p.measure for p in plans for j, _, _ in p.items}
     res = iter(run_many([j for j, _, _ in items], lambda job, r: how[id(job)](job, r) if how[id(job)] else {},
@@ -158,9 +161,29 @@ def run_plans(plans: list[Plan], label: str = "") -> list[dict]:
     for p in plans:
         out: dict = {}
         for (_, bench, key) in p.items:
-            out.setdefault(bench, {})[key] = _clean(next(res))
+            r = next(res)
+            if timing is not None:
+                add_timing(timing, bench, r)
+            out.setdefault(bench, {})[key] = _clean(r)
         outs.append(out)
     return outs
+
+
+TIMING_KEYS = (("sim_seconds", "_seconds"), ("cpu_seconds", "_cpu_seconds"), ("measure_seconds", "_measure_seconds"))
+
+
+def add_timing(timing: dict, bench: str, run: dict) -> None:
+    """Add one run's time (the `_seconds`, `_cpu_seconds`, `_measure_seconds` of sim.run_one and
+    sim.run_many's measurement) to `timing[bench]`."""
+    t = timing.setdefault(bench, {"runs": 0, **{k: 0.0 for k, _ in TIMING_KEYS}})
+    t["runs"] += 1
+    for k, src in TIMING_KEYS:
+        t[k] += float(run.get(src) or 0.0)
+
+
+def rounded_timing(timing: dict) -> dict:
+    """`timing` as results.json keeps it: seconds to 0.1 s."""
+    return {b: {k: (round(v, 1) if isinstance(v, float) else v) for k, v in t.items()} for b, t in timing.items()}
 
 
 def wfg_suite(nl: Netlists, conds: list[Cond], mc: list[Cond], sweeps: bool = True) -> dict:

@@ -6,6 +6,9 @@ Condition sets (specs/pump.yaml, `conditions`):
            fixed-seed mismatch run
   signoff_post  the sign-off benches on the extracted netlist at the PVT extremes (see
            specs/pump.yaml for why not the full set)
+
+Each run's time is kept in results['meta'][label]['benches']: per bench the number of runs and the
+summed wall, simulator-CPU and measurement seconds (benches.run_plans), for the sign-off record.
 """
 from __future__ import annotations
 
@@ -102,13 +105,15 @@ def run(cset: str, nl: benches.Netlists, label: str = "schematic", results: Path
         plans.append(benches.wfg_plan(nl, pvt + extra, mcs))
     if pump:
         plans.append(benches.pump_plan(nl, pvt + extra, form=form_of(cset, spec), only=only))
-    out = {k: v for part in benches.run_plans(plans, label=nl.label) for k, v in part.items()}
+    timing: dict = {}
+    out = {k: v for part in benches.run_plans(plans, label=nl.label, timing=timing) for k, v in part.items()}
     print(f"benches on {nl.label}: {sum(len(p.items) for p in plans)} runs in {time.time() - t0:.0f} s")
     data = json.loads(results.read_text()) if results.exists() else {}
     data[label] = out
     from .reports import commit  # the circuit the figures are of: the datasheet and sign-off record name it
     data.setdefault("meta", {})[label] = {"conditions": cset, "netlist": str(nl.pump),
-                                          "seconds": round(time.time() - t0, 1), "commit": commit(ROOT)}
+                                          "seconds": round(time.time() - t0, 1), "commit": commit(ROOT),
+                                          "benches": benches.rounded_timing(timing)}
     results.parent.mkdir(parents=True, exist_ok=True)
     results.write_text(json.dumps(data, indent=1, sort_keys=True))
     return data

@@ -192,6 +192,21 @@ def state_at(raw: Path, t_from: float, skip: set) -> tuple[float, list[str]]:
     return float(t[i]), ic
 
 
+def ngspice(d: Path, deck: str) -> tuple[int, float]:
+    """Run `ngspice -b deck` in folder d, its output into d/ngspice.log: (exit status, CPU seconds
+    of the ngspice process, user + system, from its own resource usage)."""
+    with open(Path(d) / "ngspice.log", "w") as log:
+        p = subprocess.Popen(["ngspice", "-b", deck], cwd=d, stdout=log, stderr=subprocess.STDOUT)
+        try:
+            _, status, ru = os.wait4(p.pid, 0)
+        except BaseException:
+            p.kill()
+            p.wait()
+            raise
+        p.returncode = os.waitstatus_to_exitcode(status)
+    return p.returncode, ru.ru_utime + ru.ru_stime
+
+
 def run_one(job: Job) -> dict:
     d = job.dir
     if d.exists():
@@ -210,10 +225,11 @@ def run_one(job: Job) -> dict:
         deck = re.sub(r"(?im)^(\.control\s*\n)", rf"\1stop after {npts}\n", deck, count=1)
     (d / "deck.spice").write_text(deck)
     t_start = time.time()
-    with open(d / "ngspice.log", "w") as log:
-        p = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=d, stdout=log, stderr=subprocess.STDOUT)
+    rc, cpu = ngspice(d, "deck.spice")
     out = (d / "ngspice.log").read_text(errors="replace")
-    res = {"_dir": str(d), "_seconds": time.time() - t_start, "_t0": t0}
+    # wall and CPU seconds of the simulator (CPU: its own user + system time, what the run costs
+    # whatever else the machine is doing); benches.run_plans sums them per bench
+    res = {"_dir": str(d), "_seconds": time.time() - t_start, "_cpu_seconds": cpu, "_t0": t0}
     # `RESULT name value` lines (a RESULT line whose value is missing gives no figure), and the
     # second measurement's `m2_<figure> = value` (ngspice `print`)
     for m in re.finditer(r"^RESULT[ \t]+(\S+)[ \t]+(\S+)[ \t]*$", out, re.M):
@@ -233,7 +249,7 @@ def run_one(job: Job) -> dict:
     if bad:
         # ngspice goes on after a failed operating point and prints the last iterate: never a result
         raise SimError(f"{job.bench} at {job.cond.label()}: no converged solution ({bad[0]}); see {d}/ngspice.log")
-    if p.returncode != 0 or "RESULT done" not in out:
+    if rc != 0 or "RESULT done" not in out:
         tail = "\n".join(out.splitlines()[-15:])
         raise SimError(f"{job.bench} at {job.cond.label()} failed (see {d}/ngspice.log):\n{tail}")
     return res
@@ -338,9 +354,11 @@ def _run_measure(job: Job, measure):
     res = run_one(job)
     if measure is not None:
         from .measure import MeasureError
+        t_meas = time.time()
         try:
             res.update(measure(job, res))
         except MeasureError as e:  # a figure that cannot be measured is a failed figure
             print(f"  {job.bench} {job.name} at {job.cond.label()}: {e}", file=sys.stderr)
             res["error"] = str(e)
+        res["_measure_seconds"] = time.time() - t_meas
     return res
