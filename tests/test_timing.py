@@ -55,3 +55,54 @@ def test_run_plans_sums_each_benchs_runs_and_seconds(monkeypatch):
                       "pump_mc": {"runs": 1, "sim_seconds": 40.0, "cpu_seconds": 35.5, "measure_seconds": 2.5}}
     # the figures keep no timing keys
     assert outs[0]["pump_start"]["c0"] == {"vout": 3.0} and outs[1]["pump_mc"]["c/mc1"] == {"vout": 3.0}
+
+
+def test_flow_run_keeps_the_times_and_runs_the_pump_mismatch_seeds_as_pump_mc(tmp_path, monkeypatch):
+    sp = {"rows": [], "conditions": {"x": {"form": "signoff", "points": [["tt", 27, 1.8], ["ss", 125, 1.62]],
+                                           "mc_post": {"corner": "tt", "temp": 27, "vdd": 1.8, "first_seed": 3,
+                                                       "runs": 2}}}}
+    monkeypatch.setattr(flow, "load_spec", lambda path=None: sp)
+    planned = []
+
+    def pump_plan(nl, conds, form="ci", only=None, off=True):
+        planned.append((tuple(c.label() for c in conds), form, only, off))
+        return benches.Plan([((c, "start"), "pump_start", c.label()) for c in conds], None)
+
+    def run_plans(plans, label="", timing=None):
+        outs = []
+        for p in plans:
+            out = {}
+            for job, bench, key in p.items:
+                benches.add_timing(timing, bench, {"_seconds": 2.0, "_cpu_seconds": 1.25, "_measure_seconds": 0.5})
+                out.setdefault(bench, {})[key] = {"freq": 2e6, "seed": job[0].seed}
+            outs.append(out)
+        return outs
+    monkeypatch.setattr(benches, "pump_plan", pump_plan)
+    monkeypatch.setattr(benches, "run_plans", run_plans)
+    nl = benches.Netlists(tmp_path / "pump.spice", None, label="post_layout", extracted=True)
+    res = tmp_path / "results.json"
+    flow.run("x", nl, label="post_layout", results=res, wfg=False)
+    data = json.loads(res.read_text())
+    assert planned == [(("tt/27C/1.8V", "ss/125C/1.62V"), "signoff", None, True),
+                       (("tt/27C/1.8V/mc3", "tt/27C/1.8V/mc4"), "signoff", ("start",), False)]
+    assert sorted(data["post_layout"]["pump_mc"]) == ["tt/27C/1.8V/mc3", "tt/27C/1.8V/mc4"]
+    assert data["post_layout"]["pump_mc"]["tt/27C/1.8V/mc4"]["seed"] == 4
+    assert sorted(data["post_layout"]["pump_start"]) == ["ss/125C/1.62V", "tt/27C/1.8V"]
+    assert data["meta"]["post_layout"]["benches"] == {
+        "pump_start": {"runs": 2, "sim_seconds": 4.0, "cpu_seconds": 2.5, "measure_seconds": 1.0},
+        "pump_mc": {"runs": 2, "sim_seconds": 4.0, "cpu_seconds": 2.5, "measure_seconds": 1.0}}
+    # --only without the start-up bench runs no mismatch seeds
+    planned.clear()
+    flow.run("x", nl, label="post_layout", results=res, wfg=False, only=("load",))
+    assert len(planned) == 1
+
+
+def test_the_extracted_pumps_mismatch_seeds_are_seeds_of_the_schematic_run():
+    sp = flow.load_spec()
+    post = flow.pump_mc_conditions("signoff_post", sp)
+    _, _, sch = flow.conditions("signoff", sp)
+    assert post and all(c.seed is not None and c.section.endswith("_mm") for c in post)
+    assert {c.label() for c in post} <= {c.label() for c in sch}
+    assert flow.pump_mc_conditions("ci", sp) == []
+    with pytest.raises(ValueError, match="unknown condition set"):
+        flow.pump_mc_conditions("nosuch", sp)

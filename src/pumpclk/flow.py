@@ -5,7 +5,8 @@ Condition sets (specs/pump.yaml, `conditions`):
   signoff  full PVT (5 corners x 3 temperatures x 3 supplies), the R/C corners, longer
            fixed-seed mismatch run
   signoff_post  the sign-off benches on the extracted netlist at the PVT extremes (see
-           specs/pump.yaml for why not the full set)
+           specs/pump.yaml for why not the full set), and (`mc_post`) the pump's start-up bench
+           at the first seeds of the mismatch run (results bench `pump_mc`)
 
 Each run's time is kept in results['meta'][label]['benches']: per bench the number of runs and the
 summed wall, simulator-CPU and measurement seconds (benches.run_plans), for the sign-off record.
@@ -48,10 +49,23 @@ def conditions(name: str, spec: dict | None = None) -> tuple[list[Cond], list[Co
         pvt += [c for c in worst_conditions(spec, data[w["label"]], w.get("per_row", 1)) if c not in pvt]
     pvt = list(dict.fromkeys(pvt))  # a condition named twice runs once
     extra: list[Cond] = []
-    mc = cs.get("mc")
-    mcs = [] if mc is None else [Cond(mc["corner"], float(mc["temp"]), float(mc["vdd"]), seed=s)
-                                 for s in range(mc["first_seed"], mc["first_seed"] + mc["runs"])]
-    return pvt, extra, mcs
+    return pvt, extra, _mc(cs.get("mc"))
+
+
+def _mc(mc: dict | None) -> list[Cond]:
+    if mc is None:
+        return []
+    return [Cond(mc["corner"], float(mc["temp"]), float(mc["vdd"]), seed=s)
+            for s in range(int(mc["first_seed"]), int(mc["first_seed"]) + int(mc["runs"]))]
+
+
+def pump_mc_conditions(name: str, spec: dict | None = None) -> list[Cond]:
+    """The mismatch conditions at which the set runs the pump's start-up bench (`mc_post`: the
+    extracted pump at the first seeds of the schematic's mismatch run; results bench `pump_mc`)."""
+    spec = spec or load_spec()
+    if name not in spec["conditions"]:
+        raise ValueError(f"unknown condition set {name!r}; one of {', '.join(spec['conditions'])}")
+    return _mc(spec["conditions"][name].get("mc_post"))
 
 
 def worst_conditions(spec: dict, res: dict, per_row: int = 1) -> list[Cond]:
@@ -105,6 +119,12 @@ def run(cset: str, nl: benches.Netlists, label: str = "schematic", results: Path
         plans.append(benches.wfg_plan(nl, pvt + extra, mcs))
     if pump:
         plans.append(benches.pump_plan(nl, pvt + extra, form=form_of(cset, spec), only=only))
+        mcp = pump_mc_conditions(cset, spec)
+        if mcp and (only is None or "start" in only):
+            # the start-up bench at the mismatch seeds, kept apart from the PVT runs as the
+            # oscillator's are (wfg_mc beside wfg_osc): the rows that read it name `pump_mc`
+            st = benches.pump_plan(nl, mcp, form=form_of(cset, spec), only=("start",), off=False)
+            plans.append(benches.Plan([(j, "pump_mc", k) for j, _, k in st.items], st.measure))
     timing: dict = {}
     out = {k: v for part in benches.run_plans(plans, label=nl.label, timing=timing) for k, v in part.items()}
     print(f"benches on {nl.label}: {sum(len(p.items) for p in plans)} runs in {time.time() - t0:.0f} s")
