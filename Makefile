@@ -4,7 +4,7 @@
 #   make run    set-up, netlists, benches at the CI conditions (schematic and post-layout),
 #               layout with DRC/LVS/extraction, datasheet; prints the datasheet table
 #   make test   everything CI checks (unit tests, the same flow, strict spec check, planted faults)
-# Other targets: netlist sizing hand sim check crosscheck measfaults layout drc lvs pex post datasheet reports unmet release faults gates signoff signoff-report clean
+# Other targets: netlist sizing hand sim check crosscheck measfaults layout drc lvs pex post datasheet reports unmet release faults gates signoff signoff-report signoff-unmet clean
 SHELL := /bin/bash
 PY    := .venv/bin/python
 PDK_ROOT ?= /opt/pdk
@@ -16,7 +16,7 @@ PEX_DC ?= build/pex/pump_c.spice
 RESULTS := build/results.json
 T := scripts/stage
 
-.PHONY: run test venv deps fixtures unit netlist sizing hand sim post pexr check crosscheck measfaults datasheet reports unmet release faults gates signoff signoff-report clean
+.PHONY: run test venv deps fixtures unit netlist sizing hand sim post pexr check crosscheck measfaults datasheet reports unmet release faults gates signoff signoff-report signoff-unmet clean
 
 run: venv
 	@$(T) netlist   $(MAKE) --no-print-directory netlist sizing hand
@@ -115,8 +115,11 @@ release: venv
 faults: venv
 	$(PY) -m pumpclk faults
 
-# full sign-off: PVT x mismatch on schematic; the PVT extremes on the extraction (specs/pump.yaml)
-# (reports/signoff.md is written before the strict check, so that a failing sign-off is recorded)
+# full sign-off: PVT x mismatch on schematic; the PVT extremes and the pump's mismatch seeds on the
+# extraction (specs/pump.yaml). reports/signoff.md is written before the strict check, so that a
+# failing sign-off is recorded; the check judges against the unmet list as it stood before this
+# sign-off (a new failure fails make signoff), then the list is updated from what the sign-off found
+# (specs/unmet.yaml: failing rows listed for sign-off with their figures), whatever the check said
 signoff: venv
 	@mkdir -p build && rm -f build/stages.log
 	@$(T) netlist   $(MAKE) --no-print-directory netlist sizing
@@ -124,11 +127,18 @@ signoff: venv
 	@$(T) layout    $(MAKE) --no-print-directory layout drc lvs pex
 	@$(T) post      $(MAKE) --no-print-directory post SET=signoff_post
 	@$(T) report    $(MAKE) --no-print-directory signoff-report
-	@$(T) check     $(MAKE) --no-print-directory check
-	@$(T) datasheet $(MAKE) --no-print-directory datasheet
+	@rc=0; \
+	$(T) check     $(MAKE) --no-print-directory check || rc=1; \
+	$(T) unmet     $(MAKE) --no-print-directory signoff-unmet || rc=1; \
+	$(T) datasheet $(MAKE) --no-print-directory datasheet || rc=1; \
+	exit $$rc
 
 signoff-report: venv
 	$(PY) -m pumpclk signoff-report
+
+# the unmet list updated from the sign-off results (python -m pumpclk unmet --update-from)
+signoff-unmet: venv
+	$(PY) -m pumpclk unmet --update-from $(RESULTS)
 
 clean:
 	rm -rf build

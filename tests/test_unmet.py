@@ -122,3 +122,161 @@ def test_a_signoff_run_is_judged_against_the_signoff_stage(tmp_path, capsys, mon
     assert cli.main(args) == 0 and "on the unmet list: vout (sign-off" in capsys.readouterr().out
     f.write_text(json.dumps({"schematic": one, "post_layout": one}))        # the CI set: not listed there
     assert cli.main(args) == 1
+
+
+# --- the update from a sign-off (make signoff): specs/unmet.yaml from what the sign-off found ------
+
+ROWS5 = ("vout", "ripple", "t90", "midpoint", "clock_nominal", "i_active")
+SP5 = {"rows": [r for r in SPEC["rows"] if r["name"] in ROWS5], "conditions": SPEC["conditions"]}
+COMMIT = "abc1234"
+
+
+def _signoff_results(mid_post=0.025, ripple=0.030, commit=COMMIT):
+    """Made-up sign-off results: vout fails in both labels (better in the schematic), the midpoint
+    fails after extraction only (a mismatch seed), i_active is not measured after extraction, ripple,
+    t90 and clock_nominal pass."""
+    sch = {"pump_start": {"ss/125C/1.62V": {"vout": 3.11, "ripple": 0.02, "t90": 5e-6, "i_active": 90e-6,
+                                            "freq": 2.2e6, "mid_err": 0.002},
+                          "tt/27C/1.8V": {"vout": 3.45, "ripple": 0.01, "t90": 3e-6, "i_active": 80e-6,
+                                          "freq": 2.3e6, "mid_err": 0.001}},
+           "pump_load": {"tt/27C/1.8V": {"ripple_5u": 0.011}},
+           "wfg_mc": {"tt/27C/1.8V/mc1": {"mid_err": 0.008}}}
+    post = {"pump_start": {"ss/125C/1.62V": {"vout": 3.04, "ripple": ripple, "t90": 6e-6, "freq": 1.9e6,
+                                             "mid_err": 0.003},
+                           "tt/27C/1.8V": {"vout": 3.39, "ripple": 0.012, "t90": 4e-6, "freq": 2.0e6,
+                                           "mid_err": 0.002}},
+            "pump_load": {"tt/27C/1.8V": {"ripple_5u": 0.013}},
+            "pump_mc": {"tt/27C/1.8V/mc1": {"mid_err": mid_post, "freq": 2.02e6}}}
+    meta = {"schematic": {"conditions": "signoff", "commit": commit},
+            "post_layout": {"conditions": "signoff_post", "commit": commit}}
+    return {"schematic": sch, "post_layout": post, "meta": meta}
+
+
+def _listed_before():
+    """The list before the sign-off: vout for the CI stages with its attempts and a worse best; ripple
+    for the sign-off only; t90 for the schematic and the sign-off."""
+    vout = _entry("vout", ["schematic", "post-layout"], attempts=2)
+    vout["best"]["value"] = 3.039
+    vout["worst"] = "a human's note"
+    ripple = _entry("ripple", ["sign-off"], attempts=1, analysis="why the ripple was listed")
+    ripple["best"].update(value=55.0, unit="mV", where="pump_load@ff/-40C/1.98V")
+    t90 = _entry("t90", ["schematic", "sign-off"], attempts=1)
+    t90["best"].update(value=9.5, unit="us", where="pump_start@ss/-40C/1.62V")
+    return {"rows": [vout, ripple, t90], "cells": [{"cell": "stage3", "what": "x"}], "faults": [], "met": []}
+
+
+def _row(data, name):
+    return next(e for e in data["rows"] if e["row"] == name)
+
+
+def test_signoff_lists_each_failing_row_with_both_labels_worst_cases():
+    new, changes = unmet.update_from_signoff(_signoff_results(), SP5, _listed_before())
+    assert {e["row"] for e in new["rows"]} == {"vout", "t90", "midpoint", "i_active"}
+    # vout: sign-off added to its stages; best = the better worst case (schematic 3.11 V > post 3.04 V),
+    # which beats the recorded 3.039 V; what people wrote is kept
+    v = _row(new, "vout")
+    assert v["stages"] == ["schematic", "post-layout", "sign-off"]
+    assert v["best"] == {"value": 3.11, "unit": "V", "where": "pump_start@ss/125C/1.62V",
+                         "stage": "schematic sign-off", "commit": COMMIT}
+    assert v["signoff"]["post_layout"]["value"] == 3.04 and v["signoff"]["post_layout"]["status"] == "FAIL"
+    assert v["signoff"]["schematic"]["where"] == "pump_start@ss/125C/1.62V"
+    assert v["signoff"]["commit"] == COMMIT and v["signoff"]["conditions"] == "signoff / signoff_post"
+    before = _row(_listed_before(), "vout")
+    assert v["attempts"] == before["attempts"] and v["analysis"] == before["analysis"] and v["worst"] == "a human's note"
+    # the midpoint: new, for the sign-off; it fails after extraction (a mismatch seed), and its best is
+    # the schematic's worst case, which passes (8 mV)
+    m = _row(new, "midpoint")
+    assert m["stages"] == ["sign-off"] and m["attempts"] == [] and m["analysis"] == ""
+    assert m["signoff"]["post_layout"]["where"] == "pump_mc@tt/27C/1.8V/mc1"
+    assert m["signoff"]["post_layout"]["value"] == pytest.approx(25.0)
+    assert m["best"]["stage"] == "schematic sign-off" and m["best"]["value"] == pytest.approx(8.0)
+    # not measured after extraction: listed, with the schematic's figure as its best
+    i = _row(new, "i_active")
+    assert i["signoff"]["post_layout"]["status"] == "FAIL" and i["signoff"]["post_layout"]["value"] is None
+    assert "not measured" in i["signoff"]["post_layout"]["where"]
+    assert i["best"]["stage"] == "schematic sign-off"
+    # clock_nominal passes after extraction (N/A in the schematic): not listed
+    assert "clock_nominal" not in {e["row"] for e in new["rows"]}
+    assert any(c.startswith("midpoint: new on the list") for c in changes)
+
+
+def test_a_passing_signoff_only_row_leaves_and_other_stages_rows_stay():
+    new, changes = unmet.update_from_signoff(_signoff_results(), SP5, _listed_before())
+    assert "ripple" not in {e["row"] for e in new["rows"]}
+    met = {e["row"]: e for e in new["met"]}
+    assert met["ripple"]["attempts"] == _row(_listed_before(), "ripple")["attempts"]
+    assert met["ripple"]["analysis"] == "why the ripple was listed"
+    # t90 passes everywhere but is listed for the schematic too: kept as listed, its figures brought up to date
+    t = _row(new, "t90")
+    assert t["stages"] == ["schematic", "sign-off"] and t["signoff"]["post_layout"]["status"] == "PASS"
+    assert any(c.startswith("t90: passes at every sign-off point, listed for schematic too") for c in changes)
+    assert new["cells"] == _listed_before()["cells"]
+    # a later sign-off where the ripple fails again brings it back with what people wrote
+    again, changes = unmet.update_from_signoff(_signoff_results(ripple=0.06), SP5, new)
+    r = _row(again, "ripple")
+    assert r["stages"] == ["sign-off"] and r["analysis"] == "why the ripple was listed"
+    assert r["attempts"] == met["ripple"]["attempts"] and not again["met"]
+    assert r["signoff"]["post_layout"]["value"] == pytest.approx(60.0)
+    assert r["best"]["value"] == pytest.approx(20.0) and r["best"]["stage"] == "schematic sign-off"
+
+
+def test_a_better_recorded_best_is_kept():
+    before = _listed_before()
+    _row(before, "vout")["best"].update(value=3.15, where="pump_start@ff/-40C/1.98V")
+    new, _ = unmet.update_from_signoff(_signoff_results(), SP5, before)
+    assert _row(new, "vout")["best"] == _row(before, "vout")["best"]
+    assert _row(new, "vout")["signoff"]["schematic"]["value"] == 3.11
+
+
+def test_only_signoff_results_update_the_list():
+    r = _signoff_results()
+    r["meta"]["post_layout"]["conditions"] = "ci"
+    with pytest.raises(ValueError, match="not a sign-off run"):
+        unmet.update_from_signoff(r, SP5, _listed_before())
+    del r["post_layout"]
+    with pytest.raises(ValueError, match="missing"):
+        unmet.update_from_signoff(r, SP5, _listed_before())
+
+
+def test_the_file_keeps_its_comments_and_unchanged_entries_as_written(tmp_path):
+    """The committed list updated: its header comments, the entries of rows the made-up sign-off does
+    not hold, and the cells stay byte for byte; changed and new entries read back as their data."""
+    committed = unmet.UNMET.read_text()
+    f = tmp_path / "unmet.yaml"
+    f.write_text(committed)
+    new, _ = unmet.update_from_signoff(_signoff_results(), SP5, unmet.load(f, spec=SPEC))
+    unmet.write(new, f)
+    text = f.read_text()
+    assert text.startswith(committed[:committed.index("\nrows:")])
+    untouched = [e["row"] for e in yaml.safe_load(committed)["rows"] if e["row"] not in ROWS5]
+    assert untouched
+    for name in untouched:  # each such entry's text, as written
+        a = committed.index(f"  - row: {name}\n")
+        assert committed[a:committed.index("\n\n", a)] in text, name
+    assert committed[committed.index("\ncells:"):committed.index("\nfaults:")] in text
+    back = unmet.load(f, spec=SPEC)
+    assert back["rows"] == new["rows"] and back["met"] == new["met"] and back["cells"] == new["cells"]
+    assert "# met: rows that were listed" in text  # the section it added says what it is
+
+
+def test_update_command_writes_the_list_and_a_second_update_changes_nothing(tmp_path, monkeypatch, capsys):
+    f = tmp_path / "unmet.yaml"
+    f.write_text("# the list's own header\n\nrows:\n" + unmet.dump_entry(_row(_listed_before(), "ripple"))
+                 + "\n# a comment between entries\n" + unmet.dump_entry(_row(_listed_before(), "vout"))
+                 + "\ncells: []\n\nfaults: []\n")
+    res = tmp_path / "results.json"
+    res.write_text(json.dumps(_signoff_results()))
+    monkeypatch.setattr(flow, "load_spec", lambda path=None: SP5)
+    monkeypatch.setattr(flow, "LAYOUT_JSON", tmp_path / "no_layout.json")
+    assert cli.main(["unmet", "--file", str(f), "--update-from", str(res)]) == 0
+    out = capsys.readouterr().out
+    assert "unmet: midpoint: new on the list" in out and "Met at a sign-off since listed" in out
+    text = f.read_text()
+    assert text.startswith("# the list's own header\n") and "# a comment between entries\n  - row: vout" in text
+    data = unmet.load(f, spec=SP5)
+    assert [e["row"] for e in data["rows"]] == ["vout", "midpoint", "i_active"]
+    assert [e["row"] for e in data["met"]] == ["ripple"]
+    assert cli.main(["unmet", "--file", str(f), "--update-from", str(res)]) == 0
+    assert "unchanged by the sign-off results" in capsys.readouterr().out and f.read_text() == text
+    res.write_text(json.dumps(dict(_signoff_results(), meta={"schematic": {"conditions": "ci"}})))
+    assert cli.main(["unmet", "--file", str(f), "--update-from", str(res)]) == 2 and f.read_text() == text

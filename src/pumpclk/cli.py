@@ -198,13 +198,24 @@ def cmd_check(a) -> int:
 
 
 def cmd_unmet(a) -> int:
+    """Print the list; with --update-from, first update it from the results of `make signoff`."""
     from . import flow, unmet
     sp = flow.load_spec()
-    data = unmet.load(Path(a.file), spec=sp)
     shown = Path(a.file).resolve()
     shown = shown.relative_to(ROOT_DIR) if shown.is_relative_to(ROOT_DIR) else shown
+    if a.update_from:
+        if not Path(a.update_from).exists():
+            raise ValueError(f"{a.update_from}: no results to update the list from (run make signoff)")
+        changes = unmet.update_file(flow.load_results(Path(a.update_from)), sp, Path(a.file))
+        for line in changes:
+            print(f"unmet: {line}")
+        print(f"unmet: {shown} {'updated from' if changes else 'unchanged by'} the sign-off results {a.update_from}\n")
+    data = unmet.load(Path(a.file), spec=sp)
     print(f"The one list of what is not met ({shown}):\n")
     print(unmet.table(data, sp))
+    if data["met"]:
+        print("\nMet at a sign-off since listed (kept with their attempts, under met:): "
+              + ", ".join(e["row"] for e in data["met"]))
     return 0
 
 
@@ -344,6 +355,9 @@ def main(argv=None) -> int:
     p.set_defaults(func=cmd_check)
     p = sub.add_parser("unmet", help="print the one list of what is not met (specs/unmet.yaml)")
     p.add_argument("--file", default=str(ROOT_DIR / "specs" / "unmet.yaml"))
+    p.add_argument("--update-from", default=None, metavar="RESULTS",
+                   help="first update the list from the results of `make signoff` (build/results.json): rows that "
+                        "fail at sign-off listed with their figures, sign-off-only rows that pass moved to met")
     p.set_defaults(func=cmd_unmet)
     p = sub.add_parser("release", help="the datasheet with the unmet list, or the reason no release is cut")
     p.add_argument("--results", default=str(BUILD / "results.json"))
