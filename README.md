@@ -119,10 +119,21 @@ ff -40 C 1.98 V, and an 8-run fixed-seed mismatch run of the oscillator (midpoin
 the kit's resistor/capacitor corners (hh, ll, hl, lh) at 27 C 1.8 V and at every temperature and
 supply extreme, and a 50-run mismatch run; then the same sign-off benches on the R+C extraction at
 11 PVT and R/C extremes plus wherever a row had its worst case in the schematic run (`signoff_post`
-in `specs/pump.yaml`: the whole set on the extraction would take ~5 h on 8 CPUs). It writes
-`reports/signoff.md` (what ran, stage times, the table) before the strict check. Seeds, corners and
-step controls (Gear, trtol=1, 2.5 ns step limit: `src/pumpclk/sim.py`) are fixed: figures change
-from machine to machine only in run time.
+in `specs/pump.yaml`: the whole set on the extraction would take ~5 h on 8 CPUs), and the extracted
+pump's start-up bench at tt under mismatch at the first seeds of the schematic's mismatch run
+(`mc_post`; results bench `pump_mc`, which the midpoint and clock_nominal rows hold). It writes
+`reports/signoff.md` before the strict check: the commit, what ran per label, the stage times,
+where the time goes (per label and bench: runs, summed wall, simulator-CPU and measurement seconds,
+which every run of the flow keeps in `results.json`'s meta), the table, the mismatch statistics and
+the extracted pump's clock and midpoint per seed beside the schematic oscillator's. After the check
+(which judges against the list as it stood) it updates `specs/unmet.yaml` from what it found
+(`python -m pumpclk unmet --update-from build/results.json`): each row that fails or is not measured
+at a sign-off point is listed for stage sign-off with both labels' worst cases and the better one as
+its best; a row listed for the sign-off only that now passes moves to the file's `met:` section with
+its analysis and attempts. Seeds, corners and step controls (Gear, trtol=1, 2.5 ns step limit:
+`src/pumpclk/sim.py`) are fixed: figures change from machine to machine only in run time. A seed
+draws each device's mismatch in netlist order, so the same seed is a different sample of mismatch
+in the schematic and in the extraction.
 
 ## Using the block
 * Frequency: ITUNE sets IB4 1:1; the ITUNE for 2 MHz and for 200 kHz are `itune_2mhz` and
