@@ -65,17 +65,20 @@ Stage times of `.ci/run` on a clean clone pinned to 2 CPUs (`taskset -c 0,1`) wi
 | stage | s | what |
 |---|---|---|
 | unit | 70 | unit tests (incl. ngspice runs of the kit's models and a continued ring-oscillator run) |
-| netlist | 17 | Hdl21 netlists, sizing, hand analysis |
-| sim | 624 | schematic benches at the CI points, the oscillator's sweeps and 8 mismatch seeds (39 runs) |
-| layout | 24 | |
-| drc | 21 | Magic drc(full) and KLayout sky130A_mr.drc |
-| lvs | 18 | |
-| pex | 32 | R+C and C-only extraction, the reduction |
-| post | 1386 | the pump benches on the reduced R+C extraction at the CI points (18 runs, ~2630 CPU-s) |
-| datasheet | 10 | |
-| check | 3 | |
-| faults | 411 | planted faults, each re-laid-out and checked (two post-layout start-up runs) |
-| total | 2688 | 44 min 48 s, measured while a second 2-CPU run of the flow shared the machine |
+| netlist | 20 | Hdl21 netlists, sizing, hand analysis |
+| sim | 487 | schematic benches at the CI points, the oscillator's sweeps and 8 mismatch seeds (42 runs) |
+| layout | 19 | |
+| drc | 16 | Magic drc(full) and KLayout sky130A_mr.drc |
+| lvs | 12 | |
+| pex | 23 | R+C and C-only extraction, the reduction |
+| post | 873 | the pump benches on the reduced R+C extraction at the CI points (21 runs) |
+| datasheet | 6 | |
+| check | 1 | |
+| crosscheck | 2 | every figure against its second measurement (576 comparisons) |
+| measfaults | 56 | eight planted measurement bugs, the recorded runs measured again with each |
+| faults | 269 | planted faults, each re-laid-out and checked (two post-layout start-up runs), the midpoint gate at its edge |
+| gates | 17 | the DRC and LVS gates at their edges |
+| total | 1925 | 32 min 5 s (63e288b), while another 2-CPU run of the flow and 4 single simulations shared the machine; an idle run of 2bc3bf7 took 24 min 56 s |
 
 What keeps the post-layout stage affordable, each step shown to move no figure beyond its
 tolerance at the CI points (`python -m pumpclk compare NEW.json OLD.json`, tolerances and their
