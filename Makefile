@@ -120,14 +120,17 @@ faults: venv
 # failing sign-off is recorded; the check judges against the unmet list as it stood before this
 # sign-off (a new failure fails make signoff), then the list is updated from what the sign-off found
 # (specs/unmet.yaml: failing rows listed for sign-off with their figures), whatever the check said
+# A run that fails leaves its figures missing (the check fails them) but does not stop the others,
+# nor the later stages: the record shows what ran. PUMPCLK_REUSE=1 takes every run whose folder
+# holds a finished run of the same deck on an unchanged netlist (an interrupted sign-off goes on).
 signoff: venv
 	@mkdir -p build && rm -f build/stages.log
 	@$(T) netlist   $(MAKE) --no-print-directory netlist sizing
-	@$(T) sim       $(MAKE) --no-print-directory sim SET=signoff
-	@$(T) layout    $(MAKE) --no-print-directory layout drc lvs pex
-	@$(T) post      $(MAKE) --no-print-directory post SET=signoff_post
-	@$(T) report    $(MAKE) --no-print-directory signoff-report
 	@rc=0; \
+	$(T) sim       $(MAKE) --no-print-directory sim SET=signoff || rc=1; \
+	$(T) layout    $(MAKE) --no-print-directory layout drc lvs pex || exit 1; \
+	$(T) post      $(MAKE) --no-print-directory post SET=signoff_post || rc=1; \
+	$(T) report    $(MAKE) --no-print-directory signoff-report || rc=1; \
 	$(T) check     $(MAKE) --no-print-directory check || rc=1; \
 	$(T) unmet     $(MAKE) --no-print-directory signoff-unmet || rc=1; \
 	$(T) datasheet $(MAKE) --no-print-directory datasheet || rc=1; \

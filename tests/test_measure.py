@@ -81,8 +81,11 @@ def test_run_beyond_its_time_point_bound_is_an_error(tmp_path, monkeypatch):
     job = sim.Job("slow", sim.Cond("tt", 27.0, 1.8), {"tstop": 1e-3})
     with pytest.raises(sim.SimError, match="stopped after 1010 time points"):
         sim.run_one(job)
-    with pytest.raises(sim.SimError):  # run_many passes it on (and starts nothing more)
-        sim.run_many([job, sim.Job("slow", sim.Cond("ss", 27.0, 1.8), {"tstop": 1e-3})])
+    # run_many records it as a failed run (no figures), goes on with the others, and its caller
+    # reports it (sim.failed; flow.run then fails the stage after writing the results)
+    res = sim.run_many([job, sim.Job("slow", sim.Cond("ss", 27.0, 1.8), {"tstop": 1e-3})])
+    assert [r["_failed"] for r in res] == [True, True]
+    assert len(sim.failed(res)) == 2 and "stopped after 1010 time points" in sim.failed(res)[0]
     # the same deck within its bound passes
     monkeypatch.setattr(sim, "render", lambda job, t0=0.0, ic=None: (
         "* quick\nv1 a 0 sin(0 1 1g)\nr1 a b 1k\nc1 b 0 1p\n"

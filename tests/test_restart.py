@@ -89,3 +89,42 @@ def test_every_continued_pump_bench_is_its_parent_up_to_where_it_continues(form)
             assert benches.same_until(p.stim(vdd), b.stim(vdd), b.t_from), b.name
             # and they part right after: a continuation that does not continue is a plain copy
             assert not benches.same_until(p.stim(vdd), b.stim(vdd), b.t_from + 3e-9), b.name
+
+
+def test_failed_run_fails_the_runs_continuing_it_and_not_the_others(tmp_path, monkeypatch):
+    from pumpclk import sim
+    monkeypatch.setattr(sim, "BUILD", tmp_path)
+
+    def fake_run(job):
+        if job.name == "bad":
+            raise sim.SimError("bad run")
+        return {"ok": 1.0}
+    monkeypatch.setattr(sim, "run_one", fake_run)
+    bad = sim.Job("b", sim.Cond(), {"tstop": 1e-6}, name="bad")
+    kid = sim.Job("b", sim.Cond(), {"tstop": 2e-6}, name="kid", after=bad, t_from=0.5e-6)
+    other = sim.Job("b", sim.Cond("ss"), {"tstop": 1e-6}, name="other")
+    res = sim.run_many([bad, kid, other])
+    assert res[0]["_failed"] and res[1]["_failed"] and "continues failed" in res[1]["error"]
+    assert res[2] == {"ok": 1.0}
+    assert len(sim.failed(res)) == 2
+
+
+def test_reuse_only_when_asked_and_the_deck_is_the_same(tmp_path, monkeypatch):
+    from pumpclk import sim
+    d = tmp_path / "run"
+    d.mkdir()
+    (d / "deck.spice").write_text("deck A")
+    (d / "out.raw").write_text("x")
+    (d / "ngspice.log").write_text("RESULT done 1\n")
+    job = sim.Job("b", sim.Cond(), {"netlist": str(tmp_path / "none.spice")})
+    monkeypatch.delenv("PUMPCLK_REUSE", raising=False)
+    assert not sim._reusable(d, "deck A", job)
+    monkeypatch.setenv("PUMPCLK_REUSE", "1")
+    assert sim._reusable(d, "deck A", job)
+    assert not sim._reusable(d, "deck B", job)
+    net = tmp_path / "net.spice"
+    net.write_text("*")  # a netlist written after the run: not reused
+    import os
+    st = (d / "ngspice.log").stat().st_mtime
+    os.utime(net, (st + 10, st + 10))
+    assert not sim._reusable(d, "deck A", sim.Job("b", sim.Cond(), {"netlist": str(net)}))

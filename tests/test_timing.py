@@ -68,7 +68,7 @@ def test_flow_run_keeps_the_times_and_runs_the_pump_mismatch_seeds_as_pump_mc(tm
         planned.append((tuple(c.label() for c in conds), form, only, off))
         return benches.Plan([((c, "start"), "pump_start", c.label()) for c in conds], None)
 
-    def run_plans(plans, label="", timing=None):
+    def run_plans(plans, label="", timing=None, failures=None):
         outs = []
         for p in plans:
             out = {}

@@ -147,7 +147,8 @@ class Plan:
     measure: object
 
 
-def run_plans(plans: list[Plan], label: str = "", timing: dict | None = None) -> list[dict]:
+def run_plans(plans: list[Plan], label: str = "", timing: dict | None = None,
+              failures: list | None = None) -> list[dict]:
     """Every run of several suites in one batch (the workers stay busy across suites), measured
     each by its own suite; per plan {bench: {condition key: figures}}. `timing`, when given, is
     filled with where the time went, per bench: {bench: {"runs", "sim_seconds" (wall),
@@ -162,6 +163,8 @@ def run_plans(plans: list[Plan], label: str = "", timing: dict | None = None) ->
         out: dict = {}
         for (_, bench, key) in p.items:
             r = next(res)
+            if r.get("_failed") and failures is not None:
+                failures.append(f"{bench} at {key}: {r.get('error')}")
             if timing is not None:
                 add_timing(timing, bench, r)
             out.setdefault(bench, {})[key] = _clean(r)

@@ -310,6 +310,7 @@ def cmd_hand(a) -> int:
 
 
 def main(argv=None) -> int:
+    from .sim import SimError
     ap = argparse.ArgumentParser(prog="pumpclk", description=__doc__)
     sub = ap.add_subparsers(dest="cmd", required=True)
     p = sub.add_parser("netlist", help="write build/netlist/{wfg,pump}.spice")
@@ -405,7 +406,7 @@ def main(argv=None) -> int:
         if a.cmd in NEEDS_KIT:
             kit.root()
         return a.func(a)
-    except (ValueError, KeyError, TypeError) as e:
+    except (ValueError, KeyError, TypeError, SimError) as e:
         msg = str(e).splitlines()[0] if str(e) else type(e).__name__
         print(f"pumpclk {a.cmd}: error: {msg}", file=sys.stderr)
         return 2

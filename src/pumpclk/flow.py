@@ -19,7 +19,7 @@ from pathlib import Path
 
 import yaml
 
-from . import benches, netlist
+from . import benches, netlist, sim
 from .sim import BUILD, Cond
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -126,16 +126,23 @@ def run(cset: str, nl: benches.Netlists, label: str = "schematic", results: Path
             st = benches.pump_plan(nl, mcp, form=form_of(cset, spec), only=("start",), off=False)
             plans.append(benches.Plan([(j, "pump_mc", k) for j, _, k in st.items], st.measure))
     timing: dict = {}
-    out = {k: v for part in benches.run_plans(plans, label=nl.label, timing=timing) for k, v in part.items()}
+    failures: list = []
+    out = {k: v for part in benches.run_plans(plans, label=nl.label, timing=timing, failures=failures)
+           for k, v in part.items()}
     print(f"benches on {nl.label}: {sum(len(p.items) for p in plans)} runs in {time.time() - t0:.0f} s")
     data = json.loads(results.read_text()) if results.exists() else {}
     data[label] = out
     from .reports import commit  # the circuit the figures are of: the datasheet and sign-off record name it
     data.setdefault("meta", {})[label] = {"conditions": cset, "netlist": str(nl.pump),
                                           "seconds": round(time.time() - t0, 1), "commit": commit(ROOT),
-                                          "benches": benches.rounded_timing(timing)}
+                                          "benches": benches.rounded_timing(timing),
+                                          "failed_runs": failures, "reused_runs": sim.reused_count()}
     results.parent.mkdir(parents=True, exist_ok=True)
     results.write_text(json.dumps(data, indent=1, sort_keys=True))
+    if failures:
+        # the results are written (the failed runs' figures are missing), then the stage fails
+        raise sim.SimError(f"{len(failures)} of {sum(len(p.items) for p in plans)} runs failed on {nl.label}; "
+                           f"first: {failures[0]}")
     return data
 
 

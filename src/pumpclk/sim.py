@@ -207,25 +207,57 @@ def ngspice(d: Path, deck: str) -> tuple[int, float]:
     return p.returncode, ru.ru_utime + ru.ru_stime
 
 
+_REUSED = [0]
+
+
+def reused_count() -> int:
+    """Runs of this process taken from their folders instead of simulated (PUMPCLK_REUSE=1)."""
+    return _REUSED[0]
+
+
+def _reusable(d: Path, deck: str, job: Job) -> bool:
+    """PUMPCLK_REUSE=1 only (never in make test): the run's folder holds a finished run of the very
+    same deck (text identical: condition, stimuli, step controls, the .ic state it continues from),
+    on a netlist not written since, with its waveforms. Simulation is deterministic, so it is that
+    run; it lets an interrupted long batch (make signoff) go on without simulating again."""
+    if os.environ.get("PUMPCLK_REUSE") != "1":
+        return False
+    log, raw, old = d / "ngspice.log", d / "out.raw", d / "deck.spice"
+    if not (log.exists() and raw.exists() and old.exists()) or old.read_text() != deck:
+        return False
+    net = Path(str(job.params.get("netlist", "")))
+    if net.is_file() and net.stat().st_mtime >= log.stat().st_mtime:
+        return False
+    return "RESULT done" in log.read_text(errors="replace")
+
+
 def run_one(job: Job) -> dict:
     d = job.dir
-    if d.exists():
-        shutil.rmtree(d)
-    d.mkdir(parents=True)
-    write_spiceinit(d)
     t0, ic = 0.0, None
     if job.after is not None:
         t0, ic = state_at(job.after.dir / "out.raw", job.t_from, _driven(render(job)))
-        (d / "continues.json").write_text(json.dumps({"after": str(job.after.dir), "t_from": job.t_from, "t0": t0}))
     deck = render(job, t0, ic)
     tstop = float(job.params.get("tstop", 0.0)) - t0
     if tstop > 0:
         # the time-point bound (see POINTS_PER_US): set before the analysis, in the deck's .control
         npts = max_points(tstop)
         deck = re.sub(r"(?im)^(\.control\s*\n)", rf"\1stop after {npts}\n", deck, count=1)
-    (d / "deck.spice").write_text(deck)
+    reuse = _reusable(d, deck, job)
+    if not reuse:
+        if d.exists():
+            shutil.rmtree(d)
+        d.mkdir(parents=True)
+        write_spiceinit(d)
+        if job.after is not None:
+            (d / "continues.json").write_text(json.dumps({"after": str(job.after.dir), "t_from": job.t_from,
+                                                          "t0": t0}))
+        (d / "deck.spice").write_text(deck)
     t_start = time.time()
-    rc, cpu = ngspice(d, "deck.spice")
+    if reuse:
+        _REUSED[0] += 1
+        rc, cpu = 0, 0.0
+    else:
+        rc, cpu = ngspice(d, "deck.spice")
     out = (d / "ngspice.log").read_text(errors="replace")
     # wall and CPU seconds of the simulator (CPU: its own user + system time, what the run costs
     # whatever else the machine is doing); benches.run_plans sums them per bench
@@ -246,6 +278,10 @@ def run_one(job: Job) -> dict:
         raise SimError(f"{job.bench} at {job.cond.label()}: stopped after {npts} time points before "
                        f"{tstop:.4g} s (a run that lost its way); see {d}/ngspice.log")
     bad = [m for m in NONCONVERGED if m in out]
+    if bad == ["source stepping failed"] and "Transient op finished successfully" in out:
+        # gmin and source stepping failed, then ngspice's transient operating point (optran)
+        # converged: a solution (first seen at tt/27 C/1.98 V, the load bench's unloaded cold start)
+        bad = []
     if bad:
         # ngspice goes on after a failed operating point and prints the last iterate: never a result
         raise SimError(f"{job.bench} at {job.cond.label()}: no converged solution ({bad[0]}); see {d}/ngspice.log")
@@ -334,20 +370,33 @@ def run_many(jobs: list[Job], measure=None, label: str = "") -> list:
                 i = running.pop(f)
                 try:
                     out[i] = f.result()
-                except BaseException as e:
-                    # say so at once and start nothing more (the running ones still finish)
-                    print(f"  [{label or jobs[i].bench}] {jobs[i].cond.label()}: {e}; cancelling the "
-                          f"{n - done - 1} runs not finished", file=sys.stderr, flush=True)
-                    ex.shutdown(wait=False, cancel_futures=True)
-                    raise
+                    ready = sorted(ready + kids[i], key=lambda k: -chain_of(k))
+                except SimError as e:
+                    # a run that failed gives no figures (the spec check reports them missing) and
+                    # the runs continuing it cannot run; the others go on, so that a long batch is
+                    # not lost to one run; run_many's caller reports the failures (failed())
+                    print(f"  [{label or jobs[i].bench}] {jobs[i].cond.label()}: FAILED: {e}", file=sys.stderr,
+                          flush=True)
+                    out[i] = {"error": str(e).splitlines()[0], "_failed": True}
+                    stack = list(kids[i])
+                    while stack:
+                        k = stack.pop()
+                        out[k] = {"error": f"the run it continues failed ({jobs[i].bench} {jobs[i].name})",
+                                  "_failed": True}
+                        done += 1
+                        stack += kids[k]
                 done += 1
                 work_done += cost(jobs[i])
-                ready = sorted(ready + kids[i], key=lambda k: -chain_of(k))
                 el = time.time() - t0
                 left = el / max(work_done, 1e-12) * (work - work_done) if work_done else float("nan")
                 print(f"  [{label or jobs[i].bench}] {done}/{n} {jobs[i].cond.label()} {jobs[i].name} "
                       f"({el:.0f} s, ~{left:.0f} s left)", file=sys.stderr, flush=True)
     return out
+
+
+def failed(results: list) -> list[str]:
+    """The errors of the runs of a run_many batch that failed."""
+    return [r["error"] for r in results if isinstance(r, dict) and r.get("_failed")]
 
 
 def _run_measure(job: Job, measure):
