@@ -96,7 +96,10 @@ def write(top: h.Module, path: Path, writer: str = "hdl21") -> str:
         raise ValueError(f"unknown netlist writer {writer!r} (hdl21 or plain)")
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
+    full = HEADER.format(name=top.name, writer=used) + text
+    if path.exists() and path.read_text() == full:
+        return used  # unchanged: its time stamp stays (finished runs on it stay reusable, sim._reusable)
     tmp = path.with_suffix(".tmp")
-    tmp.write_text(HEADER.format(name=top.name, writer=used) + text)
+    tmp.write_text(full)
     tmp.replace(path)
     return used
