@@ -54,7 +54,19 @@ def collect(results: dict, stages: dict[str, int], commit: str, today: str, sp: 
             "results": subset(results, needed(sp)),
             "seconds": {k: m.get("seconds", 0) for k, m in meta.items() if isinstance(m, dict)},
             "timing": {k: m["benches"] for k, m in meta.items() if isinstance(m, dict) and m.get("benches")},
+            "reused": {k: m["reused_runs"] for k, m in meta.items() if isinstance(m, dict) and m.get("reused_runs")},
             "spec": spec_subset(sp, csets)}
+
+
+def reused_text(reused: dict) -> str:
+    """The runs taken from an earlier, interrupted run of the same decks (PUMPCLK_REUSE=1): measured
+    again here, but their simulation time is not in the table."""
+    if not reused:
+        return ""
+    parts = ", ".join(f"{n} of the {lab} runs" for lab, n in sorted(reused.items()))
+    return (f"\n\n{parts} were taken from an interrupted run of the same decks on the same netlists "
+            "(PUMPCLK_REUSE=1: identical deck text, netlist unchanged since): measured again here, their "
+            "simulation time is not in this table nor in the stage times.")
 
 
 def timing_table(timing: dict) -> str:
@@ -248,7 +260,7 @@ Seeds, corners and step controls are fixed: on another machine only the run time
 
 ## Where the time goes
 
-{timing_table(data.get('timing', {}))}
+{timing_table(data.get('timing', {}))}{reused_text(data.get('reused', {}))}
 
 ## Result: {verdict}
 
