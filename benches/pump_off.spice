@@ -14,7 +14,9 @@ VMITUNE itunes itune 0
 * 0 V meter on the block's VSS pin: the second measurement of the disabled current is the
 * current returned through it (the deep n-well junction returns through it too)
 VMSS vss 0 0
-XDUT vdd vss en iref itune vout @CELL@
+* the trim code: static CMOS levels on TRIM0.. (LSB first)
+@TRIMSRC@
+XDUT vdd vss en iref itune vout @TRIMPINS@ @CELL@
 * the deep n-well under MN1/MN2 (ring on VDD): its junction to the substrate is not in the
 * schematic nor in Magic's extraction, so it is added here from the layout's DNW geometry
 XDNW vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=@DNW_AREA@ perim=@DNW_PERIM@

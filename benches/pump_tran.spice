@@ -27,7 +27,9 @@ BLOAD voutl 0 I = 'v(ild) * tanh(max(v(voutl), 0)/0.05)'
 * through its VSS pin and the charge the load takes from VOUT (i(vmld) = -load)
 VMLD voutl vout 0
 VMSS vss 0 0
-XDUT vdd vss en iref itune vout @CELL@
+* the trim code: static CMOS levels on TRIM0.. (LSB first)
+@TRIMSRC@
+XDUT vdd vss en iref itune vout @TRIMPINS@ @CELL@
 
 .control
 tran @TSTEP@ @TSTOP@ 0 @TMAX@

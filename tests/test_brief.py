@@ -41,7 +41,7 @@ def _limit(row: str, kind: str) -> float:
 
 # (what the brief says, its pattern, the rows and limit side that hold it)
 FIGURES = [
-    ("2 MHz nominal clock", NUM + r"(MHz) nominal clock", [("clock_typical", "nominal")]),
+    ("2 MHz nominal clock", NUM + r"(MHz) nominal clock", [("clock_typical", "nominal"), ("clock_trimmed", "nominal")]),
     ("tunable down to 200 kHz", r"tunable down to " + NUM + r"(kHz)", [("clock_tune_low", "max")]),
     ("within 20 mV of VDD/2", r"within " + NUM + r"(mV) of VDD/2", [("midpoint", "absmax")]),
     ("at least 3.2 V", r"at least " + NUM + r"(V) at a", [("vout", "min"), ("vout_200k", "min")]),

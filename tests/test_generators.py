@@ -17,8 +17,43 @@ def test_wfg_pins_in_contract_order():
 
 
 def test_pump_pins_in_contract_order():
+    # the contract's six, then the trim code (issue: pins added later come after these, in order)
     s = _subs(pump())
-    assert s["pump"].ports == ["VDD", "VSS", "EN", "IREF", "ITUNE", "VOUT"]
+    assert s["pump"].ports == ["VDD", "VSS", "EN", "IREF", "ITUNE", "VOUT",
+                               "TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4", "TRIM5"]
+    assert _subs(pump(trim_params={"bits": 3}))["pump"].ports[6:] == ["TRIM0", "TRIM1", "TRIM2"]
+
+
+def test_trimdac_pins_and_units():
+    from pumpclk.blocks.trimdac import TrimdacParams, trimdac, units
+    s = _subs(trimdac())["trimdac"]
+    assert s.ports == ["VDD", "VSS", "EN", "ITUNE", "NT", "IB4"] + [f"TRIM{i}" for i in range(6)]
+    n0, nd = units(TrimdacParams())
+    # range 2: N0 = 63/(2 - 1) = 63 always-on units, N_D = N0 + 32: G(mid) = 1, G(63)/G(0) = 2
+    assert (n0, nd) == (63, 95)
+    pf = [i for i in s.insts if i.cell == "sky130_fd_pr__pfet_01v8"]
+    # every unit the same device (one finger, unit_w x unit_l): by output node
+    unit = [i for i in pf if i.nets[1] == "pt"]
+    assert {(i.params["w"], i.params["l"], i.params["nf"]) for i in unit} == {("1", "1", "1")}
+    by_drain = {}
+    for i in unit:
+        by_drain[i.nets[0]] = by_drain.get(i.nets[0], 0) + 1
+    assert by_drain == {"pt": 95, "IB4": 63, **{f"x{k}": 2 ** k for k in range(6)}}
+    # each bit's transmission gate: NMOS gate on TRIMk, PMOS gate on its complement
+    sw = {i.name.upper().lstrip("X"): i for i in s.insts}
+    for k in range(6):
+        assert sw[f"MSN{k}"].nets[:3] == [f"x{k}", f"TRIM{k}", "IB4"]
+        assert sw[f"MSP{k}"].nets[:3] == [f"x{k}", f"tb{k}", "IB4"]
+
+
+@pytest.mark.parametrize("kw,msg", [({"bits": 1}, "bits must be 2..8"), ({"bits": 9}, "bits must be 2..8"),
+                                    ({"range": 1.0}, "range"), ({"range": 5}, "range"),
+                                    ({"unit_w": 0.3}, "0.42"), ({"unit_l": 0.1}, "unit_l"),
+                                    ({"bits": 8, "range": 1.1}, "N0 = 2550")])
+def test_impossible_trimdac_is_refused(kw, msg):
+    from pumpclk.blocks.trimdac import trimdac
+    with pytest.raises(ParamError, match=msg):
+        trimdac(**kw)
 
 
 def test_only_the_four_allowed_devices():

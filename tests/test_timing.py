@@ -81,7 +81,7 @@ def test_flow_run_keeps_the_times_and_runs_the_pump_mismatch_seeds_as_pump_mc(tm
     monkeypatch.setattr(benches, "run_plans", run_plans)
     nl = benches.Netlists(tmp_path / "pump.spice", None, label="post_layout", extracted=True)
     res = tmp_path / "results.json"
-    flow.run("x", nl, label="post_layout", results=res, wfg=False)
+    flow.run("x", nl, label="post_layout", results=res, wfg=False, trim=False)
     data = json.loads(res.read_text())
     assert planned == [(("tt/27C/1.8V", "ss/125C/1.62V"), "signoff", None, True),
                        (("tt/27C/1.8V/mc3", "tt/27C/1.8V/mc4"), "signoff", ("start",), False)]
@@ -93,7 +93,7 @@ def test_flow_run_keeps_the_times_and_runs_the_pump_mismatch_seeds_as_pump_mc(tm
         "pump_mc": {"runs": 2, "sim_seconds": 4.0, "cpu_seconds": 2.5, "measure_seconds": 1.0}}
     # --only without the start-up bench runs no mismatch seeds
     planned.clear()
-    flow.run("x", nl, label="post_layout", results=res, wfg=False, only=("load",))
+    flow.run("x", nl, label="post_layout", results=res, wfg=False, only=("load",), trim=False)
     assert len(planned) == 1
 
 

@@ -29,7 +29,19 @@ from . import measure, sizing, spicenet, twomethod
 from .sim import BUILD, Cond, Job, run_many, waves
 
 S = sizing.default()
-PUMP_PORTS = {"VDD": "vdd", "VSS": "0", "EN": "en", "IREF": "iref", "ITUNE": "itune", "VOUT": "vout"}
+TRIM_BITS = S.trim_bits
+TRIM_MID = 2 ** (TRIM_BITS - 1)      # the untrimmed setting: G(mid) = 1, IB4 = ITUNE
+TRIM_MAX = 2 ** TRIM_BITS - 1
+PUMP_PORTS = {"VDD": "vdd", "VSS": "0", "EN": "en", "IREF": "iref", "ITUNE": "itune", "VOUT": "vout",
+              **{f"TRIM{i}": f"trim{i}" for i in range(TRIM_BITS)}}
+
+
+def trim_params(code: int, vdd: float, bits: int = TRIM_BITS) -> dict:
+    """Deck values of a trim code: the DUT's code pins and a DC source on each (0 or VDD)."""
+    if not 0 <= code < 2 ** bits:
+        raise ValueError(f"trim code {code} is outside 0..{2 ** bits - 1}")
+    src = "\n".join(f"VTRIM{i} trim{i} 0 {f'{vdd:g}' if code >> i & 1 else '0'}" for i in range(bits))
+    return {"trimpins": " ".join(f"trim{i}" for i in range(bits)), "trimsrc": src, "code": code}
 
 # Operating points of the tuning interface (datasheet): ITUNE for 2 MHz and 200 kHz from
 # the sizing equations, and the ends of the ITUNE range that must bracket them at every corner.
@@ -61,9 +73,12 @@ class Netlists:
     # the C-only one: identical at DC (capacitors open, wiring R carrying nA), whereas the sub-0.01
     # ohm segments of the R network left ngspice's fA-accurate operating point unconverged
     dc: Path | None = None
+    # the trim DAC alone (its DC bench; schematic only)
+    trimdac: Path | None = None
 
     def __post_init__(self):
         self.pump = Path(self.pump).resolve()
+        self.trimdac = Path(self.trimdac).resolve() if self.trimdac else None
         self.wfg = Path(self.wfg).resolve() if self.wfg else None
         self.dc = Path(self.dc).resolve() if self.dc else self.pump
 
@@ -238,13 +253,14 @@ class PumpBench:
     f_clk: float  # sets the largest time step
     after: str | None = None
     t_from: float = 0.0
+    code: int = TRIM_MID  # the trim code (the untrimmed mid code unless a bench trims)
 
     def stim(self, vdd: float) -> dict:
         return {"en_pwl": _steps([(0, 0.0)] + [(t, v * vdd) for t, v in self.en]),
                 "load_pwl": _steps(self.load), "itune_pwl": _steps(self.itune)}
 
     def job(self, nl: Netlists, cond: Cond, after: Job | None = None) -> Job:
-        p = {"netlist": str(nl.pump), "cell": "pump", "iref": S.iref}
+        p = {"netlist": str(nl.pump), "cell": "pump", "iref": S.iref, **trim_params(self.code, cond.vdd)}
         p.update(_tran_ctl(self.f_clk, self.tstop))
         return Job("pump_tran", cond, p, name=f"{self.name}_{nl.label}", stim=self.stim(cond.vdd),
                    after=after, t_from=self.t_from if after is not None else 0.0,
@@ -566,11 +582,18 @@ def dnw_geometry() -> dict:
     return dict(DNW_ESTIMATE, source="estimate")
 
 
-def pump_off_job(nl: Netlists, cond: Cond) -> Job:
+# the disabled current is held at both ends of the code: all ones switches every DAC bit onto IB4
+# (the units' off-state leakage then reaches VSS through the IB4 pull-down), all zeros leaves the
+# bit nodes floating; EN low must turn every branch off with any code
+OFF_CODES = (TRIM_MAX, 0)
+
+
+def pump_off_job(nl: Netlists, cond: Cond, code: int = TRIM_MAX) -> Job:
     g = dnw_geometry()
     return Job("pump_off", cond, {"netlist": str(nl.dc), "cell": "pump", "iref": S.iref,
                                   "itune": ITUNE_NOM, "dnw_area": g["dnw_area_um2"],
-                                  "dnw_perim": g["dnw_perim_um"]}, name=f"off_{nl.label}")
+                                  "dnw_perim": g["dnw_perim_um"], **trim_params(code, cond.vdd)},
+               name=f"off_{nl.label}" if code == TRIM_MAX else f"off{code}_{nl.label}")
 
 
 def pump_suite(nl: Netlists, conds: list[Cond], form: str = "ci", only: tuple | None = None,
@@ -601,8 +624,9 @@ def pump_plan(nl: Netlists, conds: list[Cond], form: str = "ci", only: tuple | N
             keys.append((f"pump_{b.name}", c.label()))
     if off:  # the disabled-current operating points, in the same batch (they keep a CPU busy at the end)
         for c in conds:
-            jobs.append(pump_off_job(nl, c))
-            keys.append(("pump_off", c.label()))
+            for code in OFF_CODES:
+                jobs.append(pump_off_job(nl, c, code))
+                keys.append(("pump_off" if code == TRIM_MAX else f"pump_off_c{code}", c.label()))
     tran = pump_measure_factory(nl, by_name)
 
     def meas(job, res):

@@ -25,15 +25,16 @@ def si(text: str) -> float:
 
 
 def _param_names(block: str) -> set:
-    from .blocks import bias, clkgen, doubler, wfg
+    from .blocks import bias, clkgen, doubler, trimdac, wfg
     cls = {"wfg": wfg.WfgParams, "bias": bias.BiasParams, "clkgen": clkgen.ClkgenParams,
-           "doubler": doubler.DoublerParams}[block]
+           "doubler": doubler.DoublerParams, "trimdac": trimdac.TrimdacParams}[block]
     return set(cls.__params__) - {"name"}
 
 
 def _params(items: list[str]) -> dict:
     """--param block.name=value -> {block_params: {name: value}} for blocks.pump.pump()."""
-    blocks = {"wfg": "wfg_params", "bias": "bias_params", "clkgen": "clkgen_params", "doubler": "doubler_params"}
+    blocks = {"wfg": "wfg_params", "bias": "bias_params", "clkgen": "clkgen_params", "doubler": "doubler_params",
+              "trimdac": "trim_params"}
     out: dict = {}
     for it in items or []:
         if "=" not in it or "." not in it.split("=")[0]:
@@ -58,12 +59,14 @@ def _params(items: list[str]) -> dict:
 
 
 def _build(params: dict):
-    """Generate wfg and pump with overrides; any refusal surfaces before a file is written."""
+    """Generate wfg, trimdac and pump with overrides; any refusal surfaces before a file is written."""
     from .blocks.pump import pump
+    from .blocks.trimdac import trimdac
     from .blocks.wfg import wfg
     from .blocks.common import ParamError
     try:
-        mods = (("wfg", wfg(**params.get("wfg_params", {}))), ("pump", pump(**params)))
+        mods = (("wfg", wfg(**params.get("wfg_params", {}))), ("trimdac", trimdac(**params.get("trim_params", {}))),
+                ("pump", pump(**params)))
         for _, m in mods:  # elaborate now: size errors raise here, not half-way through writing
             netlist.plain(m)
     except TypeError as e:

@@ -192,7 +192,16 @@ class Sizing:
         self.mim_area_um2 = (2 * self.n_fly + self.n_out) * (c.mim_unit ** 2)
         # --- bias pins ---
         self.iref = c.iref
-        self.itune_2mhz = self.ib4_2mhz  # IB4 follows ITUNE 1:1
+        # the trim DAC (blocks/trimdac.py): IB4 = ITUNE x (N0 + code)/N_D, 1 at the mid code
+        from .blocks.trimdac import TrimdacParams, units
+        tp = TrimdacParams()
+        self.trim_bits = tp.bits
+        self.trim_n0, self.trim_nd = units(tp)
+        self.trim_mid = 2 ** (tp.bits - 1)
+        self.trim_gain_min = self.trim_n0 / self.trim_nd
+        self.trim_gain_max = (self.trim_n0 + 2 ** tp.bits - 1) / self.trim_nd
+        self.trim_step_max = 1 / self.trim_n0  # relative step at code 0 (the coarsest)
+        self.itune_2mhz = self.ib4_2mhz  # IB4 = ITUNE at the mid code (the untrimmed setting)
         self.itune_200khz = self.ib4_200khz
         # resistor geometries
         self.r_w = 0.35

@@ -7,17 +7,15 @@
     MPO3  feeds the NMOS diode MND that sets line NB, the 1-unit gate line for the clock
           conditioning (comparator tail, level-shift load) and the soft-start current, whose
           drains swing rail to rail.
-  ITUNE -> MSWT/MSWTP -> MTREF diode, line NT; MTO -> PMOS mirror MTP1/MTP2 -> IB4 (= ITUNE) into
-  the wfg's IB4 pin. NT also sets the soft-start ramp current in clkgen, so the ramp runs a
-  fixed number of clock cycles whatever the ITUNE setting (the clock frequency follows IB4).
-EN low pulls nref, NB and NT to VSS and pb, pt to VDD: no branch conducts.
+  ITUNE -> IB4 and line NT are the trim DAC's (blocks/trimdac.py).
+EN low pulls nref and NB to VSS and pb to VDD: no branch conducts.
 """
 import hdl21 as h
 
 from ..devices import nfet, pfet
 from .common import Builder, require
 
-PINS = ["VDD", "VSS", "EN", "IREF", "ITUNE", "IB3", "IB4", "NB", "NT"]
+PINS = ["VDD", "VSS", "EN", "IREF", "IB3", "NB"]
 
 
 @h.paramclass
@@ -28,15 +26,11 @@ class BiasParams:
     punit_l = h.Param(dtype=float, desc="PMOS mirror unit length (um)", default=8.0)
     fast_w = h.Param(dtype=float, desc="NB line unit width (um)", default=1.0)
     fast_l = h.Param(dtype=float, desc="NB line unit length (um)", default=2.0)
-    tune_w = h.Param(dtype=float, desc="ITUNE mirror width (um), NMOS and PMOS", default=4.0)
-    tune_l = h.Param(dtype=float, desc="ITUNE mirror length (um)", default=4.0)
     # MSWR/MSWRP are small (W/L = 0.42): at enable they let the IREF pin's charge (the source sat
     # at VDD while disabled) into the diode over a few tens of ns instead of as a spike that
     # drives pb far down; the PMOS half keeps the pin's compliance at cold, low VDD
     swr_w = h.Param(dtype=float, desc="IREF series switch width (um)", default=0.42)
     swr_l = h.Param(dtype=float, desc="IREF series switch length (um)", default=1.0)
-    swt_w = h.Param(dtype=float, desc="ITUNE series switch width (um)", default=2.0)
-    swt_l = h.Param(dtype=float, desc="ITUNE series switch length (um)", default=0.5)
     ib3_ratio = h.Param(dtype=int, desc="IB3 / IREF", default=1)
     pb_cap = h.Param(dtype=float, desc="Side (W = L, um) of the PMOS gate capacitor from line pb to VDD "
                      "(0: none)", default=5.0)
@@ -66,25 +60,15 @@ def Bias(p: BiasParams) -> h.Module:
     if p.pb_cap > 0:
         b.add("CPB", pfet(p.pb_cap, p.pb_cap), d="VDD", g="pb", s="VDD", b="VDD")
     b.add("MPO2", pu(p.ib3_ratio), d="IB3", g="pb", s="VDD", b="VDD")
-    # IB3/IB4 outputs pulled to VSS while disabled: when EN falls the wfg's pin switches open
-    # while pb/pt rise, and MPO2/MTP2's channel charge would lift the floating outputs above VDD
+    # IB3 output pulled to VSS while disabled: when EN falls the wfg's pin switch opens while pb
+    # rises, and MPO2's channel charge would lift the floating output above VDD
     b.add("MPDI3", nfet(0.42, 0.5), d="IB3", g="ENB", s="VSS", b="VSS")
-    b.add("MPDI4", nfet(0.42, 0.5), d="IB4", g="ENB", s="VSS", b="VSS")
     # MPO3 is short (W/L = 0.5/2, about the same W/L as a 2/8 unit): at enable pb swings
     # down hard while IREF's pin charge settles, and a long device's channel charge would
     # kick NB ~0.2 V below VSS
     b.add("MPO3", pfet(0.5, 2), d="NB", g="pb", s="VDD", b="VDD")
     b.add("MND", nfet(p.fast_w, p.fast_l), d="NB", g="NB", s="VSS", b="VSS")
     b.add("MPDN", nfet(0.42, 0.5), d="NB", g="ENB", s="VSS", b="VSS")
-    # ITUNE -> IB4
-    b.add("MSWT", nfet(p.swt_w, p.swt_l), d="ITUNE", g="EN", s="NT", b="VSS")
-    b.add("MSWTP", pfet(p.swt_w, p.swt_l), d="ITUNE", g="ENB", s="NT", b="VDD")
-    b.add("MTREF", nfet(p.tune_w, p.tune_l), d="NT", g="NT", s="VSS", b="VSS")
-    b.add("MPDT", nfet(0.42, 0.5), d="NT", g="ENB", s="VSS", b="VSS")
-    b.add("MTO", nfet(p.tune_w, p.tune_l), d="pt", g="NT", s="VSS", b="VSS")
-    b.add("MTP1", pfet(p.tune_w, p.tune_l), d="pt", g="pt", s="VDD", b="VDD")
-    b.add("MPUT", pfet(0.42, 0.5), d="pt", g="EN", s="VDD", b="VDD")
-    b.add("MTP2", pfet(p.tune_w, p.tune_l), d="IB4", g="pt", s="VDD", b="VDD")
     return b.m
 
 

@@ -40,9 +40,11 @@ def free_x(taken: list[tuple[int, int]], want: int, lo: int, hi: int, half: int 
 
 
 # Floorplan choices (names of the pump netlist; other tops fall back to netlist order).
-BLOCK_ORDER = ["dbl", "clk", "osc", "bias"]   # left to right: the doubler and its drivers under
-                                               # the flying caps, the oscillator under CL/COUT (VSS
-                                               # plate) right next to the clock generator
+BLOCK_ORDER = ["dbl", "trim", "clk", "osc", "bias"]   # left to right: the doubler, the trim DAC
+                                               # and the drivers under the flying caps (the DAC fills
+                                               # the silicon left beside the doubler), the oscillator
+                                               # under CL/COUT (VSS plate) right next to the clock
+                                               # generator
 QUIET = {"bias", "osc"}    # blocks kept under the plates whose bottom is on the substrate net
 MIRROR = {"clk"}           # trunk lanes on the right edge: facing the oscillator's lanes, and the
                            # block ends where the quiet blocks begin (VSQ/VTRI: a few um apart)
@@ -63,7 +65,8 @@ MATCH = {
             ["m3", "m4"], ["m9", "m10"], ["mref4", "m11"], ["mpb1", "mpb2"]],
     # (MNBD/MB1/MB2, the fast tail/load mirror, is not interdigitated: MB1 and MB2 each stay one
     # nf=8 device, so that X and T1 (timing nets) span 4 drains each instead of the whole row)
-    "bias": [["mref", "mo1"], ["mpo1", "mpo2"], ["mtref", "mto"], ["mtp1", "mtp2"]],
+    "bias": [["mref", "mo1"], ["mpo1", "mpo2"]],
+    "trim": [["mtref", "mto"]],
     "clk": [["mc1", "mc2"], ["mc3", "mc4"], ["mct", "mcl"]],
 }
 # Row kinds bottom to top where not route.ROW_ORDER: the oscillator's transistors sit at the bottom,

@@ -27,7 +27,7 @@ from ..sim import write_spiceinit
 from . import reduce as rc_reduce
 from .signoff import _gds_read, _magic
 
-PIN_ORDER = ["VDD", "VSS", "EN", "IREF", "ITUNE", "VOUT"]
+from ..blocks.pump import PINS as PIN_ORDER   # VDD VSS EN IREF ITUNE VOUT TRIM0.. (the contract's order)
 RES_TOL = 10   # extresist: nets whose resistive delay is below this tolerance keep a lumped node
 # Nets extracted without resistance in the simulation netlist (C only). See layout/README.md for
 # the numbers: the supply meshes are most of the resistors and change nothing measurable.
@@ -116,7 +116,9 @@ VVDD vdd 0 1.8
 VEN en 0 1.8
 IIREF vdd iref 1u
 IITUNE vdd itune 4u
-XDUT vdd 0 en iref itune vout pump
+* the trim code at its mid code (MSB high)
+{trimsrc}
+XDUT vdd 0 en iref itune vout {trimpins} pump
 .control
 op
 echo RESULT vout $&v(vout)
@@ -129,7 +131,11 @@ echo RESULT i_vdd $&i(vvdd)
 def op_check(net: Path, work: Path) -> tuple[bool, str]:
     lib = kit.root() / "libs.tech/combined/sky130.lib.spice"
     deck = work / "pex_op.spice"
-    deck.write_text(OP_DECK.format(lib=lib, net=net.resolve()))
+    from ..blocks.pump import PINS
+    trim = [p for p in PINS if p.startswith("TRIM")]
+    src = "\n".join(f"V{p} {p.lower()} 0 {1.8 if p == trim[-1] else 0}" for p in trim)
+    deck.write_text(OP_DECK.format(lib=lib, net=net.resolve(), trimsrc=src,
+                                   trimpins=" ".join(p.lower() for p in trim)))
     spinit = kit.root() / "libs.tech/ngspice/spinit"
     if spinit.exists():
         write_spiceinit(work, spinit)

@@ -1,0 +1,304 @@
+"""The IB4 trim: the DAC's own DC bench, the production trim procedure, the trimmed benches.
+
+  trimdac_dc    the cell `trimdac` alone (benches/trimdac_dc.spice): IB4 at every code, one
+                operating point per code in one run: gain G(code) = IB4/ITUNE, the step (LSB),
+                DNL and monotonicity; the steps measured twice (IB4's source, the supply current)
+  pump_trim     the trim procedure on the pump (the simulated block, schematic or extracted) at
+                the trim point of a part: 27 C, 1.8 V, the part's process or R/C corner. A short
+                clock bench (`clk`) at the mid code, a code computed from the clock measured
+                there (f follows IB4 = ITUNE x (N0 + code)/N_D), then the neighbouring codes until
+                the clock has been seen on both sides of 2 MHz: the code nearest 2 MHz wins
+  pump_trimmed  the clock bench with the part's code at every condition of the set (over
+                temperature and supply)
+  pump_trim200  the 200 kHz ITUNE setting with the same code at the trim point
+
+Every search step is a run of its own folder; rounds run the corners' next steps in parallel.
+The search is bounded by a count of steps (MAX_STEPS), never by time.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from . import measure, twomethod
+from .benches import (F_LOW, F_NOM, ILOAD, ILOAD_200K, ITUNE_LOW, ITUNE_NOM, S, T_EN, TRIM_BITS,
+                      TRIM_MAX, TRIM_MID, Netlists, PumpBench, Plan, f_guess, run_plans, trim_params)
+from .sim import Cond, Job, run_many, waves
+
+TRIM_TEMP, TRIM_VDD = 27.0, 1.8      # the production test condition of every part
+F_TARGET = F_NOM
+F200_TARGET = F_LOW
+MAX_STEPS = 8                        # simulations per part, at most
+T_CLK = 5e-6                         # clock bench: enable at 1 us, window the last 2 us (>= 3 periods)
+W_CLK = 2e-6
+T_200 = T_CLK + 16e-6                # 200 kHz from T_CLK (ITUNE stepped down), window the last 12 us
+W_200 = 12e-6
+VIB4_DC = 0.74                       # IB4 pin level in the DAC's DC bench (the wfg's diode at tt)
+
+
+def gain(code: int) -> float:
+    """The designed G(code) = (N0 + code)/N_D."""
+    return (S.trim_n0 + code) / S.trim_nd
+
+
+def code_for(g: float) -> int:
+    """The code whose designed gain is nearest g, within 0..max."""
+    return int(min(TRIM_MAX, max(0, round(g * S.trim_nd - S.trim_n0))))
+
+
+def trim_cond(corner: str) -> Cond:
+    return Cond(corner, TRIM_TEMP, TRIM_VDD)
+
+
+# ---------------------------------------------------------------- the DAC alone
+def dac_codes_text(bits: int = TRIM_BITS, vdd: float = 1.8) -> str:
+    """Control lines: every code from 0 up, an operating point each; the bits that change are
+    altered. `ib4_c<k>`: IB4 through VIB4 (method A); `idd_c<k>`: the supply current (method B)."""
+    out, prev = [], 0
+    for code in range(2 ** bits):
+        for i in range(bits):
+            if (code ^ prev) >> i & 1 or code == 0:
+                out.append(f"alter vtrim{i} = {vdd if code >> i & 1 else 0:g}")
+        out += ["op", "let ia = vib4#branch", "let ib = -vdd#branch",
+                f"echo RESULT ib4_c{code} $&ia", f"echo RESULT idd_c{code} $&ib"]
+        prev = code
+    return "\n".join(out)
+
+
+def dac_job(nl: Netlists, cond: Cond, itune: float = ITUNE_NOM, name: str = "") -> Job:
+    p = {"netlist": str(nl.trimdac), "cell": "trimdac", "itune": itune, "vib4": VIB4_DC,
+         **trim_params(0, cond.vdd), "codes": dac_codes_text(TRIM_BITS, cond.vdd)}
+    return Job("trimdac_dc", cond, p, name=name or nl.label, weight=0.05)
+
+
+def dac_figures(i: np.ndarray, itune: float) -> dict:
+    """Gain, step and linearity of IB4 against the code (i[k]: IB4 at code k)."""
+    n = len(i) - 1
+    lsb = (i[-1] - i[0]) / n
+    steps = np.diff(i) / lsb
+    dnl = steps - 1
+    inl = (i - (i[0] + lsb * np.arange(n + 1))) / lsb
+    return {"gain_mid": float(i[TRIM_MID] / itune), "gain_min": float(i[0] / itune),
+            "gain_max": float(i[-1] / itune), "range": float(i[-1] / i[0]),
+            "lsb": float(lsb), "lsb_rel_max": float(lsb / i[0]),
+            "dnl_max": float(dnl[np.argmax(np.abs(dnl))]), "dnl_at": int(np.argmax(np.abs(dnl))),
+            "inl_max": float(inl[np.argmax(np.abs(inl))]), "step_min": float(steps.min()),
+            "step_min_at": int(np.argmin(steps))}
+
+
+def dac_measure(job: Job, res: dict) -> dict:
+    n = 2 ** TRIM_BITS
+    ia = np.array([res.get(f"ib4_c{k}", math.nan) for k in range(n)])
+    ib = np.array([res.get(f"idd_c{k}", math.nan) for k in range(n)])
+    if not (np.all(np.isfinite(ia)) and np.all(np.isfinite(ib))):
+        return {"error": "trimdac_dc: a code's operating point is missing"}
+    itune = job.params["itune"]
+    m = dac_figures(ia, itune)
+    # method B: the steps of the supply current (the diode's current is the same at every code)
+    b = dac_figures(ib - ib[0] + ia[0], itune)
+    for k in ("dnl_max", "step_min", "lsb"):
+        m[f"m2_{k}"] = b[k]
+    m["ib4_codes"] = [float(x) for x in ia]
+    return m
+
+
+def dac_plan(nl: Netlists, conds: list[Cond]) -> Plan:
+    return Plan([(dac_job(nl, c), "trimdac_dc", c.label()) for c in conds], dac_measure)
+
+
+# ---------------------------------------------------------------- the clock benches
+def clk_bench(code: int) -> PumpBench:
+    return PumpBench("clk", T_CLK, [(T_EN, 1)], [(0, ILOAD)], [(0, ITUNE_NOM)], F_NOM, code=code)
+
+
+def clk200_bench(code: int) -> PumpBench:
+    return PumpBench("clk200", T_200, [(T_EN, 1)], [(0, ILOAD), (T_CLK, ILOAD_200K)],
+                     [(0, ITUNE_NOM), (T_CLK, ITUNE_LOW)], F_LOW, after="clk", t_from=T_CLK, code=code)
+
+
+def clk_meas2(b: PumpBench, nl: Netlists, cond: Cond, window: float, t0: float) -> str:
+    """Method B of the clock bench: ngspice's meas, the clock from the triangle."""
+    c = twomethod.Ctl(t0)
+    ck = twomethod.clock(c, nl.vsq, nl.vtri, b.tstop - window, window, f_guess(b.itune[-1][1]), cond.vdd)
+    twomethod.clock_figs(c, ck, cond.vdd)
+    return c.text()
+
+
+def clk_job(nl: Netlists, cond: Cond, code: int, after: Job | None = None, f200: bool = False) -> Job:
+    b = clk200_bench(code) if f200 else clk_bench(code)
+    j = b.job(nl, cond, after=after)
+    j.name = f"{b.name}_c{code}_{nl.label}"
+    win = W_200 if f200 else W_CLK
+    j.meas = lambda t0: clk_meas2(b, nl, cond, win, t0)
+    j.params["window"] = win
+    return j
+
+
+def clk_measure(nl: Netlists):
+    def meas(job: Job, res: dict) -> dict:
+        w = waves(job)
+        t = w["time"]
+        vdd = job.cond.vdd
+        a = job.params["tstop"] - job.params["window"]
+        try:
+            sq = measure.oscillation(t, w[nl.vsq], w[nl.vtri], a, vdd / 2, min_periods=1)
+        except measure.MeasureError as e:
+            return {"error": str(e)}
+        return {"freq": sq["freq"], "duty": sq["duty"], "vpp": sq["vpp"], "mid_err": sq["mid"] - vdd / 2,
+                "code": job.params["code"]}
+    return meas
+
+
+# ---------------------------------------------------------------- the trim procedure
+@dataclass
+class Search:
+    """The trim search of one part (corner) at its trim point."""
+    corner: str
+    tried: dict = field(default_factory=dict)   # code -> clock (Hz)
+    m2: dict = field(default_factory=dict)      # code -> the clock's second measurement (Hz)
+    runs: dict = field(default_factory=dict)    # code -> the clk job (the 200 kHz run continues it)
+    failed: str = ""
+
+    def next_codes(self) -> list[int]:
+        """The codes to simulate next (empty when the search has ended): the mid code; then the
+        code the clock there predicts (f taken proportional to the designed gain); then the code
+        interpolated between the two nearest codes tried (secant) with its neighbour across 2 MHz;
+        then single steps from the best code until the clock has been seen on both sides."""
+        if self.failed:
+            return []
+        if not self.tried:
+            return [TRIM_MID]
+        if len(self.tried) >= MAX_STEPS:
+            return []
+        if len(self.tried) == 1:
+            (c0, f0), = self.tried.items()
+            c1 = code_for(gain(c0) * F_TARGET / f0)
+            return [c1] if c1 != c0 else self._step()
+        if len(self.tried) == 2:
+            (ca, fa), (cb, fb) = sorted(self.tried.items())
+            if fb != fa:
+                x = ca + (F_TARGET - fa) * (cb - ca) / (fb - fa)
+                c = int(min(TRIM_MAX, max(0, round(x))))
+                side = c + (1 if x > c else -1)
+                out = [k for k in (c, side) if 0 <= k <= TRIM_MAX and k not in self.tried]
+                if out:
+                    return out
+        return self._step()
+
+    def _step(self) -> list[int]:
+        lo = [c for c, f in self.tried.items() if f < F_TARGET]
+        hi = [c for c, f in self.tried.items() if f >= F_TARGET]
+        if lo and hi and min(hi) - max(lo) == 1:
+            return []   # the clock seen on both sides of 2 MHz at neighbouring codes
+        best = self.best()
+        nxt = best + (1 if self.tried[best] < F_TARGET else -1)
+        if not 0 <= nxt <= TRIM_MAX or nxt in self.tried:
+            return []
+        return [nxt]
+
+    def best(self) -> int:
+        return min(self.tried, key=lambda c: (abs(self.tried[c] - F_TARGET), c))
+
+    def result(self) -> dict:
+        if not self.tried:
+            return {"error": self.failed or "no clock measured"}
+        c = self.best()
+        f = self.tried[c]
+        codes = sorted(self.tried)
+        f2 = self.m2.get(c)
+        r = {"code": c, "freq": f, "freq_err": f / F_TARGET - 1, "steps": len(self.tried),
+             "m2_freq": f2, "m2_freq_err": None if f2 is None else f2 / F_TARGET - 1,
+             "codes": codes, "freqs": [self.tried[k] for k in codes],
+             "at_end": c in (0, TRIM_MAX)}
+        # the clock's step at the code found (to a tried neighbour): the DAC seen through the clock
+        for nb in (c + 1, c - 1):
+            if nb in self.tried:
+                r["f_step"] = (self.tried[max(c, nb)] / self.tried[min(c, nb)]) - 1
+                r["f_step_codes"] = [min(c, nb), max(c, nb)]
+                break
+        return r
+
+
+def search(nl: Netlists, corners: list[str], label: str = "", progress: bool = True,
+           timing: dict | None = None) -> dict:
+    """Run the trim search of each part (corner) in parallel rounds; {corner: Search}."""
+    from .benches import add_timing
+    parts = {c: Search(c) for c in corners}
+    meas = clk_measure(nl)
+    for rnd in range(MAX_STEPS):
+        todo = [(s, c) for s in parts.values() for c in s.next_codes()]
+        if not todo:
+            break
+        jobs = [clk_job(nl, trim_cond(s.corner), c) for s, c in todo]
+        res = run_many(jobs, lambda j, r: meas(j, r), label=f"trim {label} round {rnd + 1}")
+        for (s, c), j, r in zip(todo, jobs, res):
+            if timing is not None:
+                add_timing(timing, "pump_trim", r)
+            f = r.get("freq")
+            if f is None or not math.isfinite(f):
+                # no clock at this code: the search of this part ends with what it has
+                s.failed = f"code {c}: {r.get('error', 'no clock')}"
+                continue
+            s.tried[c] = f
+            s.m2[c] = r.get("m2_freq")
+            s.runs[c] = j
+        if progress:
+            print(f"trim [{label}] round {rnd + 1}: " + ", ".join(
+                f"{s.corner} code {c} {s.tried.get(c, math.nan) / 1e6:.4f} MHz" for s, c in todo))
+    return parts
+
+
+def trimmed_plan(nl: Netlists, codes: dict, pvt: list[Cond], parts: dict) -> tuple[Plan, Plan]:
+    """The clock bench with each part's code at the set's conditions (`pump_trimmed`), and the
+    200 kHz setting at the trim point continuing the search's run at the code found (`pump_trim200`)."""
+    meas = clk_measure(nl)
+    items = []
+    for c in pvt:
+        if c.corner not in codes or c.seed is not None:
+            continue
+        if (c.temp, c.vdd) == (TRIM_TEMP, TRIM_VDD) and codes[c.corner] in parts[c.corner].runs:
+            continue  # the trim point itself: the search's run at that code (added by run_trim)
+        items.append((clk_job(nl, c, codes[c.corner]), "pump_trimmed", c.label()))
+    p200 = []
+    for corner, code in codes.items():
+        s = parts[corner]
+        parent = s.runs.get(code)
+        p200.append((clk_job(nl, trim_cond(corner), code, after=parent, f200=True), "pump_trim200",
+                     trim_cond(corner).label()))
+    return Plan(items, meas), Plan(p200, meas)
+
+
+def run_trim(nl: Netlists, pvt: list[Cond], label: str, timing: dict | None = None,
+             failures: list | None = None) -> dict:
+    """The trim of every process/R-C corner of `pvt` at its trim point, then the trimmed benches;
+    results {bench: {condition: figures}} for results.json."""
+    corners = sorted({c.corner for c in pvt if c.seed is None})
+    parts = search(nl, corners, label, timing=timing)
+    out: dict = {"pump_trim": {}, "pump_trimmed": {}, "pump_trim200": {}}
+    codes = {}
+    for corner, s in parts.items():
+        r = s.result()
+        out["pump_trim"][trim_cond(corner).label()] = r
+        if "code" in r:
+            codes[corner] = r["code"]
+        elif failures is not None:
+            failures.append(f"pump_trim at {trim_cond(corner).label()}: {r.get('error')}")
+    p1, p2 = trimmed_plan(nl, codes, pvt, parts)
+    got = run_plans([p1, p2], label=f"trimmed {label}", timing=timing, failures=failures)
+    for part in got:
+        for bench, runs in part.items():
+            out[bench].update(runs)
+    # the trim point of each part in pump_trimmed too: the search's own run at the code found
+    for corner, code in codes.items():
+        c = trim_cond(corner)
+        if any(p.corner == corner for p in pvt):
+            s = parts[corner]
+            out["pump_trimmed"].setdefault(c.label(), {"freq": s.tried[code], "m2_freq": s.m2.get(code),
+                                                       "code": code})
+    for k, r in out["pump_trim200"].items():
+        for a in ("", "m2_"):
+            if r.get(a + "freq") is not None:
+                r[a + "freq_err"] = r[a + "freq"] / F200_TARGET - 1
+    return out
