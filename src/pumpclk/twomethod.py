@@ -243,6 +243,12 @@ TOLERANCES: dict[str, Tol] = {
     "stress": Tol(5e-3, 0, "A's 0.05 ns grid misses minima between its points, so it reads the held level up to ~2 mV "
                   "high on plate edges (1.9 mV seen at the CI points); 5 mV against the 1.98 V limit, the held "
                   "level against the peak (a min for a max) differ by ~0.25 V"),
+    "freq_err": Tol(0.002, 0, "the trimmed clock's error against its target: as freq (0.2 % of the clock)"),
+    "dnl_max": Tol(0.01, 0.05, "the code steps through IB4's source (A) against the steps of the supply current (B), the same "
+                   "operating points: <= 0.002 LSB apart at the CI points; a step halved or a sign swapped moves it >= 0.5 LSB "
+                   "where the DNL is that large"),
+    "step_min": Tol(0.01, 0.01, "as dnl_max (1 + the smallest DNL)"),
+    "lsb": Tol(0, 0.005, "the full-scale current over the codes, two meters"),
     "area_mm2": Tol(2e-6, 0.001, "KLayout's bounding box (A) against Magic's (B); rounding to 1e-6 mm2"),
 }
 
