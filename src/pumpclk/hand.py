@@ -123,7 +123,7 @@ def collect() -> dict:
     """Everything the hand analysis shows: sizing, device sizes, spec rows, kit corners, ngspice
     characterisation and the assumptions (runs ngspice)."""
     from . import benches, flow
-    from .blocks.bias import BiasParams
+    from .blocks.trimdac import TrimdacParams
     from .blocks.clkgen import ClkgenParams
     from .blocks.doubler import DoublerParams
     from .blocks.wfg import WfgParams
@@ -131,7 +131,7 @@ def collect() -> dict:
     sp = flow.load_spec()
     op = sp["operating"]
     tlo, thi, vlo, vhi = min(op["temps"]), max(op["temps"]), min(op["vdds"]), max(op["vdds"])
-    wp, dp, cp, bp = WfgParams(), DoublerParams(), ClkgenParams(), BiasParams()
+    wp, dp, cp, tp = WfgParams(), DoublerParams(), ClkgenParams(), TrimdacParams()
     i_pair = s.ib1 / 2
     return {
         "report": "hand",
@@ -147,7 +147,7 @@ def collect() -> dict:
                       "doubler": {"wn": dp.wn, "wp": dp.wp},
                       "clkgen": {"tail_units": cp.tail_units, "load_units": cp.load_units, "ss_cap": cp.ss_cap,
                                  "ss_keep": cp.ss_keep, "ss_sink_l": cp.ss_sink_l, "ss_sink_w": devices.MOS_WMIN},
-                      "bias": {"tune_w": bp.tune_w, "tune_l": bp.tune_l}},
+                      "trim": {"tune_w": tp.tune_w, "tune_l": tp.tune_l}},
         "spec": {"rows": {r["name"]: {k: r[k] for k in ("limit", "unit", "brief") if k in r} for r in sp["rows"]},
                  "operating": op},
         "bench": {"itune_min": benches.ITUNE_MIN, "itune_low": benches.ITUNE_LOW, "itune_nom": benches.ITUNE_NOM,
@@ -229,7 +229,7 @@ def render(data: dict) -> str:
     t_bias = a["c_bias"] * t["vdd"] / (2 * sz["iref"])
     t_osc = sz["cl"] * (t["vdd"] / 2 + c["vpp"] / 2) / sz["ib4_2mhz"]
     cg = g["clkgen"]
-    i_ramp = sz["itune_2mhz"] * (cg["ss_sink_w"] / cg["ss_sink_l"]) / (g["bias"]["tune_w"] / g["bias"]["tune_l"])
+    i_ramp = sz["itune_2mhz"] * (cg["ss_sink_w"] / cg["ss_sink_l"]) / (g["trim"]["tune_w"] / g["trim"]["tune_l"])
     c_ss = a["c_gate_n"] * (cg["ss_cap"] ** 2 + cg["ss_keep"] ** 2)
     t_ss = c_ss * a["v_ss"] / i_ramp
     t_settle = 3 * tau_hc / (2 * f_nom)
