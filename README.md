@@ -9,7 +9,13 @@ PDK, from 1.8 V devices only (nfet_01v8, pfet_01v8, cap_mim_m3_1, res_high_po):
   frequency tuned through IB4.
 * **`pump`**: bias from IREF, the oscillator, clock conditioning (two rail-to-rail plate drives
   with a soft start), and a two-phase cross-coupled voltage doubler with MIM flying capacitors
-  (NMOS switches in an isolated p-well in deep n-well). Pins `VDD VSS EN IREF ITUNE VOUT`.
+  (NMOS switches in an isolated p-well in deep n-well), and the IB4 trim DAC. Pins
+  `VDD VSS EN IREF ITUNE VOUT TRIM0 .. TRIM5` (the trim code, TRIM0 the LSB, static CMOS inputs
+  at VDD levels; the mid code 32, TRIM5 high, is the untrimmed setting).
+* **`trimdac`**: the IB4 trim DAC, a cell of its own: IB4 = ITUNE x (N0 + code)/N_D, a
+  multiplying current DAC (the 2 MHz and the 200 kHz ITUNE settings are scaled alike), every
+  ratio between identical single-finger pfet units. The production trim procedure finds each
+  part's code at 27 C, 1.8 V: `python -m pumpclk trim --corner hh`.
 
 Everything is generated in Python: Hdl21 generators (`src/pumpclk/blocks/`), ngspice benches
 (`benches/`), a netlist-driven Magic layout (`src/pumpclk/layout/`), Magic/KLayout DRC, netgen
@@ -47,8 +53,9 @@ datasheet and its plots are refreshed in `reports/`. Each stage prints its wall 
 | the brief's figures (the limits), the project's own rows | `specs/pump.yaml` (`tests/test_brief.py` holds them to `../shared/BRIEF.md`) |
 | what is not met yet, best figures, attempts | `specs/unmet.yaml` (`make unmet`), the reasoning in `reports/hand-analysis.md` |
 | design equations (Vpp = 2*IB3*R_eff, f(IB4), doubler R_out and ripple) | `src/pumpclk/sizing.py` -> `build/sizing.json` |
-| generators | `src/pumpclk/blocks/{wfg,bias,clkgen,doubler,pump}.py` |
-| netlists | `make netlist` -> `build/netlist/{wfg,pump}.spice` (Hdl21 netlister; `--writer plain` is the project's own fallback writer, tested to give the same circuit) |
+| generators | `src/pumpclk/blocks/{wfg,bias,trimdac,clkgen,doubler,pump}.py` |
+| trim: the DAC's DC bench, the trim search, the trimmed benches | `src/pumpclk/trim.py`, `benches/trimdac_dc.spice` |
+| netlists | `make netlist` -> `build/netlist/{wfg,trimdac,pump}.spice` (Hdl21 netlister; `--writer plain` is the project's own fallback writer, tested to give the same circuit) |
 | benches | `benches/*.spice` (ngspice decks), `src/pumpclk/benches.py` (stimuli, figures) |
 | spec check | `python -m pumpclk check` (table: row, brief, limit, worst, margin, where, verdict); `--rows a,b` strict |
 | every figure measured twice | `make crosscheck` (`src/pumpclk/twomethod.py`; whole table in `build/crosscheck.md`), `make measfaults` (planted measurement bugs) |
