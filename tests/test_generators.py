@@ -32,13 +32,10 @@ def test_trimdac_pins_and_units():
     # range 2: N0 = 63/(2 - 1) = 63 always-on units, N_D = N0 + 32: G(mid) = 1, G(63)/G(0) = 2
     assert (n0, nd) == (63, 95)
     pf = [i for i in s.insts if i.cell == "sky130_fd_pr__pfet_01v8"]
-    # every unit the same device (one finger, unit_w x unit_l): by output node
+    # every unit the same device (one finger, unit_w x unit_l), m of them in parallel, by output node
     unit = [i for i in pf if i.nets[1] == "pt"]
     assert {(i.params["w"], i.params["l"], i.params["nf"]) for i in unit} == {("1", "1", "1")}
-    by_drain = {}
-    for i in unit:
-        by_drain[i.nets[0]] = by_drain.get(i.nets[0], 0) + 1
-    assert by_drain == {"pt": 95, "IB4": 63, **{f"x{k}": 2 ** k for k in range(6)}}
+    assert {i.nets[0]: int(i.params["m"]) for i in unit} == {"pt": 95, "IB4": 63, **{f"x{k}": 2 ** k for k in range(6)}}
     # each bit's transmission gate: NMOS gate on TRIMk, PMOS gate on its complement
     sw = {i.name.upper().lstrip("X"): i for i in s.insts}
     for k in range(6):

@@ -106,3 +106,23 @@ def test_short_joins_below_the_bound_only_and_never_two_ports():
     assert "X1 P Q.t0 VSS VSS nfet w=1 l=1" in red and "P.t0" not in red
     assert re.search(r"^R\S* P Q 0.001$", red, re.M)       # two ports are never joined
     assert re.search(r"^R\S* Q Q.t0 0.02$", red, re.M)     # 20 milliohm is above the bound: stays
+
+
+def test_merge_parallel_devices_exact_duplicates_only():
+    from pumpclk.layout.reduce import merge_parallel
+    text = "\n".join([
+        ".subckt top a b VDD",
+        "X1 a b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1",
+        "X2 a b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1",
+        "X3 a b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1",
+        "X4 b b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1",      # other nodes
+        "X5 a b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1",      # other size
+        "X6 a b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=2",  # has its own m: left alone
+        "R1 a b 10",
+        ".ends top"])
+    out, gone = merge_parallel(text)
+    assert gone == 2
+    lines = out.splitlines()
+    assert "X1 a b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=3" in lines
+    assert not any(ln.startswith(("X2 ", "X3 ")) for ln in lines)
+    assert {ln.split()[0] for ln in lines if ln.startswith("X")} == {"X1", "X4", "X5", "X6"}

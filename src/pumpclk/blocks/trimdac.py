@@ -69,9 +69,10 @@ def gain(p: TrimdacParams, code: int) -> float:
 
 
 def _group(b: Builder, name: str, n_units: int, uw: float, ul: float, d: str, g: str):
-    """n_units identical single-finger PMOS units in parallel (name_0, name_1, ...; name alone for one)."""
-    for k in range(n_units):
-        b.add(f"{name}_{k}" if n_units > 1 else name, pfet(uw, ul), d=d, g=g, s="VDD", b="VDD")
+    """n_units identical single-finger PMOS units in parallel: one instance with m = n_units (the
+    simulator evaluates one device and scales it, exactly; the layout draws n_units devices, and
+    netgen adds their widths)."""
+    b.add(name, pfet(uw, ul, m=n_units), d=d, g=g, s="VDD", b="VDD")
 
 
 @h.generator

@@ -66,14 +66,16 @@ def from_netlist(path: Path, top: str = "pump", substrate: str = "VSS") -> tuple
         if k in ("nfet", "pfet"):
             w, l, nf = _num(fd.params, "w"), _num(fd.params, "l"), int(_num(fd.params, "nf"))
             m = int(_num(fd.params, "m")) if "m" in fd.params else 1
-            if m != 1:
-                raise ValueError(f"{path_}: m={m} is not supported by the layout generator")
             gen = dict(MOS_GEN, w=round(w / nf, 4), l=l, nf=nf)
             if k == "nfet" and nets["b"] != substrate:
                 # isolated p-well (inside deep n-well): the generator's own tap ring and p-well
                 # make the body a node of the cell, joined to the row's p-well and its tap
                 gen["guard"] = 1
-            devs.append(Dev(path_, k[0], fd.cell, gen, nets, block, local))
+            if m > 1 and nf > 1:
+                raise ValueError(f"{path_}: m={m} with nf={nf} is not supported by the layout generator")
+            # m > 1 (the trim DAC's units): m identical devices, named as fingers (.f<k>)
+            for i in range(m):
+                devs.append(Dev(path_ + (f".f{i}" if m > 1 else ""), k[0], fd.cell, gen, nets, block, local))
         elif k == "res":
             gen = dict(RES_GEN, l=_num(fd.params, "l"))
             devs.append(Dev(path_, "r", fd.cell, gen, nets, block, local))

@@ -34,7 +34,11 @@ RES_TOL = 10   # extresist: nets whose resistive delay is below this tolerance k
 # (With MOS capacitors under the flying caps, doubler n_mosf > 0, the plate and top nodes p1, p2,
 # dbl_t1, dbl_t2 get ~29k resistors of gate-poly and diffusion mesh: 5.5k nodes left after the
 # reduction against 0.7k, every finger's terminals. Such a design would need them here too.)
-NO_R_NETS = ("VDD", "VSS")
+# The trim DAC's unit nets (the PMOS diode line `pt`, the bit nodes, IB4) carry nA to uA at DC
+# through ~2300 resistor points of the unit rows (a 50 mV-per-uA wire would be 0.01 ohm at these
+# currents' scale: nothing measurable), and without resistance their 221 unit devices are
+# parallel, merged into 8 by reduce.merge_parallel.
+NO_R_NETS = ("VDD", "VSS", "trim_pt", "ib4") + tuple(f"trim_x{i}" for i in range(8))
 MIM_FIX = True   # remove the in-device metal4/metal3 capacitance of MIM plates (see mim_artifact)
 # Reduction of the simulation netlist (reduce.py). Wire nodes with a time constant below TAU_MAX
 # are eliminated (the largest found is ~0.3 ps: the bound is never what stops it); a node joining
@@ -354,12 +358,15 @@ def pex(gds: Path, top: str, out: Path, work: Path, kinds: tuple | None = None) 
                f"({time.time() - t1 - t_ext:.1f} s)")
         if kind == "rc":
             red, st = rc_reduce.reduce(text, tau_max=TAU_MAX, max_degree=MAX_DEGREE, r_short=R_SHORT)
-            out.write_text(f"* {top}: {what}, wire network reduced (pumpclk.layout.reduce: {st.line()}); "
+            red, npar = rc_reduce.merge_parallel(red)
+            out.write_text(f"* {top}: {what}, wire network reduced (pumpclk.layout.reduce: {st.line()}; "
+                           f"{npar} identical parallel devices merged into m); "
                            f"flat Magic extraction of {gds}\n" + red)
             (wd / "red").mkdir(exist_ok=True)
             ok2, res2 = op_check(out, wd / "red")
             ok &= ok2
-            msg += (f"\npex: {out} (the simulation netlist): reduced: {st.line()}; ngspice op "
+            msg += (f"\npex: {out} (the simulation netlist): reduced: {st.line()}; {npar} parallel devices "
+                    f"merged; ngspice op "
                     f"{'ok' if ok2 else 'FAILED'} {res2}")
         return msg, ok
 

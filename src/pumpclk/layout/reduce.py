@@ -19,6 +19,9 @@ Three steps, each with a stated bound:
   least degree goes first, and a node whose removal would join more than `max_degree` neighbours
   is kept (fill-in).
 * Parallel resistors and parallel capacitors between the same two nodes are merged (exact).
+* Parallel identical devices (`merge_parallel`: the same model, the same nodes, the same
+  parameters) become one device with m = their count (exact: SPICE scales one device by m). The
+  trim DAC's 221 unit pfets, on nets extracted without resistance, are 8 devices then.
 
 What stays: every node a device, a port or a label touches, and every resistor path between them
 with its DC resistance (exact but for the shorted sub-r_short resistors). `Stats` tells how many
@@ -174,6 +177,31 @@ def _short(rg: dict, cc: dict, body: list, r_short: float, protected: set):
             line = " ".join(out)
         body2.append(line)
     return rg2, cc2, body2, merged
+
+
+def merge_parallel(text: str) -> tuple[str, int]:
+    """Identical parallel devices (X lines with the same nodes, model and parameters, no m of
+    their own) merged into the first of them with m = their count; (text, devices removed)."""
+    lines = text.splitlines()
+    first: dict = {}
+    count: dict = {}
+    for i, ln in enumerate(lines):
+        tok = ln.split()
+        if not tok or tok[0][0] not in "Xx" or any(t.lower().startswith("m=") for t in tok[1:]):
+            continue
+        key = tuple(tok[1:])
+        if key in first:
+            count[key] += 1
+            lines[i] = None
+        else:
+            first[key] = i
+            count[key] = 1
+    gone = 0
+    for key, i in first.items():
+        if count[key] > 1:
+            lines[i] = f"{lines[i]} m={count[key]}"
+            gone += count[key] - 1
+    return "\n".join(ln for ln in lines if ln is not None) + "\n", gone
 
 
 def reduce(text: str, tau_max: float = 10e-12, max_degree: int = 6, keep: tuple = (),
