@@ -4,7 +4,7 @@
 #   make run    set-up, netlists, benches at the CI conditions (schematic and post-layout),
 #               layout with DRC/LVS/extraction, datasheet; prints the datasheet table
 #   make test   everything CI checks (unit tests, the same flow, strict spec check, planted faults)
-# Other targets: netlist sizing hand sim check crosscheck measfaults layout drc lvs pex post datasheet reports unmet release faults gates signoff signoff-report signoff-unmet clean
+# Other targets: netlist sizing hand sim check crosscheck measfaults layout drc lvs pex post datasheet reports unmet release faults gates signoff signoff-report signoff-trim signoff-unmet clean
 SHELL := /bin/bash
 PY    := .venv/bin/python
 PDK_ROOT ?= /opt/pdk
@@ -16,7 +16,7 @@ PEX_DC ?= build/pex/pump_c.spice
 RESULTS := build/results.json
 T := scripts/stage
 
-.PHONY: run test venv deps fixtures unit netlist sizing hand sim post pexr check crosscheck measfaults datasheet reports unmet release faults gates signoff signoff-report signoff-unmet clean
+.PHONY: run test venv deps fixtures unit netlist sizing hand sim post pexr check crosscheck measfaults datasheet reports unmet release faults gates signoff signoff-report signoff-trim signoff-unmet clean
 
 run: venv
 	@$(T) netlist   $(MAKE) --no-print-directory netlist sizing hand
@@ -138,6 +138,14 @@ signoff: venv
 
 signoff-report: venv
 	$(PY) -m pumpclk signoff-report
+
+# the sign-off of the trim rows alone (issue 15): the trim of every corner of the sign-off sets, the
+# trimmed clock at every sign-off condition, the DAC alone at every schematic point; on the schematic
+# and the extraction (the layout must exist: make layout drc lvs pex), recorded in reports/signoff-trim.md
+signoff-trim: venv
+	@$(T) trim      $(PY) -m pumpclk sim --set signoff --trim-only
+	@$(T) trimpost  $(PY) -m pumpclk sim --set signoff_post --trim-only --netlist $(PEX) --vsq xdut.vsq --vtri xdut.vtri --label post_layout
+	@$(T) record    $(PY) -m pumpclk trim-record
 
 # the unmet list updated from the sign-off results (python -m pumpclk unmet --update-from)
 signoff-unmet: venv

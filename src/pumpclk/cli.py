@@ -146,6 +146,11 @@ def cmd_sim(a) -> int:
     else:
         nl = flow.write_netlists(wfg_params={"sym_ratio": a.sym_ratio} if a.sym_ratio else None)
         nl.label = a.label
+    if a.trim_only:
+        if only:
+            raise ValueError("--trim-only and --only exclude each other")
+        flow.run(a.set, nl, label=a.label, results=Path(a.results), pump=False, wfg=False, trim=True, merge=True)
+        return 0
     flow.run(a.set, nl, label=a.label, results=Path(a.results), wfg=not a.netlist and only is None, only=only)
     return 0
 
@@ -252,6 +257,12 @@ def cmd_signoff_report(a) -> int:
     return 0
 
 
+def cmd_trim_record(a) -> int:
+    from . import trimrecord
+    print(f"trim sign-off record: {trimrecord.write(Path(a.results))}")
+    return 0
+
+
 def cmd_reports(a) -> int:
     from . import reports
     return reports.main(check_only=a.check)
@@ -347,6 +358,9 @@ def main(argv=None) -> int:
     p.add_argument("--sym-ratio", type=int, default=None)
     p.add_argument("--only", default=None,
                    help="comma-separated pump benches to run (start,200k,tune,load,toggle,200k_cold); default all")
+    p.add_argument("--trim-only", action="store_true",
+                   help="only the trim: the DAC's DC bench (schematic), the trim search of each corner and the "
+                        "trimmed benches; added to the label's earlier results")
     p.add_argument("--results", default=str(BUILD / "results.json"))
     p.set_defaults(func=cmd_sim)
     p = sub.add_parser("check", help="hold results against specs/pump.yaml; print the table")
@@ -375,6 +389,9 @@ def main(argv=None) -> int:
     p.add_argument("--none", action="store_true",
                    help="record that no sign-off of the circuit at this commit exists yet (the circuit changed)")
     p.set_defaults(func=cmd_signoff_report)
+    p = sub.add_parser("trim-record", help="write reports/signoff-trim.md (the sign-off record of the trim rows)")
+    p.add_argument("--results", default=str(BUILD / "results.json"))
+    p.set_defaults(func=cmd_trim_record)
     p = sub.add_parser("reports", help="re-render reports/*.md from their data files reports/data/*.json (no simulation)")
     p.add_argument("--check", action="store_true",
                    help="only compare: non-zero if a report differs from what its data file renders to")

@@ -111,7 +111,8 @@ def write_netlists(out: Path = BUILD / "netlist", wfg_params: dict | None = None
 
 
 def run(cset: str, nl: benches.Netlists, label: str = "schematic", results: Path = RESULTS,
-        pump: bool = True, wfg: bool = True, only: tuple | None = None, trim: bool = True) -> dict:
+        pump: bool = True, wfg: bool = True, only: tuple | None = None, trim: bool = True,
+        merge: bool = False) -> dict:
     """Run the suites at condition set `cset` on netlists `nl`; merge into results[label]."""
     spec = load_spec()
     pvt, extra, mcs = conditions(cset, spec)
@@ -127,7 +128,7 @@ def run(cset: str, nl: benches.Netlists, label: str = "schematic", results: Path
             # oscillator's are (wfg_mc beside wfg_osc): the rows that read it name `pump_mc`
             st = benches.pump_plan(nl, mcp, form=form_of(cset, spec), only=("start",), off=False)
             plans.append(benches.Plan([(j, "pump_mc", k) for j, _, k in st.items], st.measure))
-    if pump and nl.trimdac is not None:
+    if (pump or trim) and only is None and nl.trimdac is not None:
         # the trim DAC alone at every PVT point of the set (its DC bench: one run of every code)
         from . import trim as trim_mod
         plans.append(trim_mod.dac_plan(nl, pvt))
@@ -136,7 +137,7 @@ def run(cset: str, nl: benches.Netlists, label: str = "schematic", results: Path
     out = {k: v for part in benches.run_plans(plans, label=nl.label, timing=timing, failures=failures)
            for k, v in part.items()}
     print(f"benches on {nl.label}: {sum(len(p.items) for p in plans)} runs in {time.time() - t0:.0f} s")
-    if pump and trim and only is None:
+    if trim and only is None:
         # the trim procedure of each process and R/C corner of the set at its trim point, then the
         # trimmed clock at the set's conditions and the 200 kHz setting with the same code
         from . import trim as trim_mod
@@ -144,7 +145,11 @@ def run(cset: str, nl: benches.Netlists, label: str = "schematic", results: Path
         out.update(trim_mod.run_trim(nl, pvt, label=nl.label, timing=timing, failures=failures))
         print(f"trim on {nl.label}: {time.time() - t1:.0f} s")
     data = json.loads(results.read_text()) if results.exists() else {}
-    data[label] = out
+    if merge:
+        # a partial run (--trim-only) adds its benches to the label's earlier results
+        data.setdefault(label, {}).update(out)
+    else:
+        data[label] = out
     from .reports import commit  # the circuit the figures are of: the datasheet and sign-off record name it
     data.setdefault("meta", {})[label] = {"conditions": cset, "netlist": str(nl.pump),
                                           "seconds": round(time.time() - t0, 1), "commit": commit(ROOT),

@@ -6,6 +6,7 @@ reproduced without simulation.
 | reports/datasheet.md         | reports/data/datasheet.json   | `make datasheet`               |
 | reports/hand-analysis.md     | reports/data/hand.json        | `make hand`                    |
 | reports/signoff.md           | reports/data/signoff.json     | `make signoff-report`          |
+| reports/signoff-trim.md      | reports/data/signoff_trim.json| `make signoff-trim`            |
 
 A data file holds everything its report shows: the measured figures it uses (a subset of
 build/results.json and the layout facts), the ngspice characterisation numbers, the sizing values,
@@ -30,7 +31,8 @@ DATA = REPORTS / "data"
 # report name -> (markdown file, data file) under reports/
 FILES = {"datasheet": ("datasheet.md", "datasheet.json"),
          "hand": ("hand-analysis.md", "hand.json"),
-         "signoff": ("signoff.md", "signoff.json")}
+         "signoff": ("signoff.md", "signoff.json"),
+         "signoff_trim": ("signoff-trim.md", "signoff_trim.json")}
 
 
 def _renderer(name: str):
@@ -40,6 +42,8 @@ def _renderer(name: str):
         from .hand import render
     elif name == "signoff":
         from .signoff_report import render
+    elif name == "signoff_trim":
+        from .trimrecord import render
     else:
         raise ValueError(f"unknown report {name!r}; one of {', '.join(FILES)}")
     return render
