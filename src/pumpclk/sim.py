@@ -345,7 +345,11 @@ def run_many(jobs: list[Job], measure=None, label: str = "") -> list:
     for i, j in enumerate(jobs):
         if j.after is not None:
             if id(j.after) not in index:
-                raise SimError(f"{j.bench} {j.name}: the run it continues is not in this batch")
+                # a run of an earlier batch (the trim search's): it must have finished
+                if not (j.after.dir / "out.raw").exists():
+                    raise SimError(f"{j.bench} {j.name}: the run it continues is not in this batch "
+                                   f"and has not run ({j.after.dir})")
+                continue
             kids[index[id(j.after)]].append(i)
     chain: dict = {}
 
@@ -354,7 +358,8 @@ def run_many(jobs: list[Job], measure=None, label: str = "") -> list:
             chain[i] = cost(jobs[i]) + max((chain_of(k) for k in kids[i]), default=0.0)
         return chain[i]
 
-    ready = sorted((i for i, j in enumerate(jobs) if j.after is None), key=lambda i: -chain_of(i))
+    ready = sorted((i for i, j in enumerate(jobs) if j.after is None or id(j.after) not in index),
+                   key=lambda i: -chain_of(i))
     t0 = time.time()
     done = 0
     work = sum(cost(j) for j in jobs) or 1.0
