@@ -102,6 +102,42 @@ def test_m15_width_error_moves_m15_only(werr):
     assert bad["xM15"].params["nf"] == base["xM15"].params["nf"]
 
 
+def test_dac_unit_width_error_default_is_todays_netlist():
+    # the default and an explicit zero error (on any bit) write the same netlist, byte for byte,
+    # with every ratio unit unit_w wide; in the pump too
+    from pumpclk.blocks.trimdac import trimdac
+    ref = netlist.plain(trimdac())
+    for bit in (-1, 0, 5):
+        assert netlist.plain(trimdac(unit_werr=0.0, werr_bit=bit)) == ref
+    assert netlist.plain(pump(trim_params={"unit_werr": 0.0})) == netlist.plain(pump())
+    assert {i.params["w"] for n, i in _insts(trimdac()).items() if n.upper().startswith("XMPB")} == {"1"}
+
+
+@pytest.mark.parametrize("werr,bit", [(-0.12, -1), (-0.055, 5), (0.04, 0), (-0.1, 3)])
+def test_dac_unit_width_error_moves_that_bits_units_only(werr, bit):
+    from pumpclk.blocks.trimdac import trimdac
+    base, bad = _insts(trimdac()), _insts(trimdac(unit_werr=werr, werr_bit=bit))
+    k = bit % 6
+    changed = {n for n in base if base[n].params != bad[n].params or base[n].nets != bad[n].nets}
+    assert changed == ({f"xMPB{k}_{j}" for j in range(2 ** k)} if k else {"xMPB0"})
+    for n in changed:
+        assert float(bad[n].params["w"]) == pytest.approx(float(base[n].params["w"]) * (1 + werr), abs=1e-9)
+        assert bad[n].params["nf"] == base[n].params["nf"] == "1"
+
+
+@pytest.mark.parametrize("kw,msg", [
+    ({"unit_werr": -0.6}, "below the kit minimum"),
+    ({"unit_werr": 0.0001}, "whole 5 nm grid steps"),
+    ({"unit_werr": float("nan")}, "whole 5 nm grid steps"),
+    ({"unit_werr": -0.1, "werr_bit": 6}, "werr_bit 6"),
+    ({"unit_werr": -0.1, "werr_bit": -7}, "werr_bit -7"),
+])
+def test_impossible_dac_unit_error_is_refused(kw, msg):
+    from pumpclk.blocks.trimdac import trimdac
+    with pytest.raises(ParamError, match=msg):
+        trimdac(**kw)
+
+
 @pytest.mark.parametrize("kw,msg", [
     ({"sym_ratio": 3}, "sym_ratio must be 2"),
     ({"m15_werr": -0.9}, "below the kit minimum"),

@@ -99,14 +99,15 @@ def form_of(cset: str, spec: dict | None = None) -> str:
     return spec["conditions"][cset].get("form", "ci")
 
 
-def write_netlists(out: Path = BUILD / "netlist", wfg_params: dict | None = None) -> benches.Netlists:
+def write_netlists(out: Path = BUILD / "netlist", wfg_params: dict | None = None,
+                   trim_params: dict | None = None) -> benches.Netlists:
     from .blocks.pump import pump
     from .blocks.trimdac import trimdac
     from .blocks.wfg import wfg
-    wp = wfg_params or {}
+    wp, tp = wfg_params or {}, trim_params or {}
     netlist.write(wfg(**wp), out / "wfg.spice")
-    netlist.write(trimdac(), out / "trimdac.spice")
-    netlist.write(pump(wfg_params=wp), out / "pump.spice")
+    netlist.write(trimdac(**tp), out / "trimdac.spice")
+    netlist.write(pump(wfg_params=wp, trim_params=tp), out / "pump.spice")
     return benches.Netlists(out / "pump.spice", out / "wfg.spice", trimdac=out / "trimdac.spice")
 
 
