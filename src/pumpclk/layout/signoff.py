@@ -201,56 +201,63 @@ FAULT_CHECK = {"open_cf": ("lvs", "pex_ok"), "spacing": ("drc",), "missize": ("l
                "short": ("lvs",), "open_bias": ("lvs",), "no_dnw": ("lvs",)}
 
 
-def faults(netlist: Path, top: str, work: Path, only: list | None = None) -> int:
-    """Build each planted layout fault and require the checks named for it to catch it."""
+def fault_one(fault: str, netlist: Path, top: str, work: Path) -> tuple:
+    """Build one planted layout fault and run the checks named for it:
+    (fault, what was planted, [(check, caught, why)], seconds)."""
     import contextlib
     import io
-    from concurrent.futures import ThreadPoolExecutor
     from .build import build
+    t1 = time.time()
+    d = work / fault
+    gds = d / f"{top}.gds"
+    log = io.StringIO()
+    verdicts = []
+    with contextlib.redirect_stdout(log):
+        build(netlist, top, d / "layout", gds=gds, fault=fault)
+    planted = [ln.split("fault: ", 1)[1] for ln in log.getvalue().splitlines() if "fault: " in ln]
+    for check in FAULT_CHECK[fault]:
+        buf = io.StringIO()
+        with contextlib.redirect_stdout(buf):
+            if check.startswith("lvs"):
+                rc = lvs(gds, top, netlist, d / "lvs")
+            elif check == "drc":
+                rc = drc(gds, top, d / "drc")
+            else:
+                from .pex import pex
+                rc = pex(gds, top, d / "pex" / f"{top}.spice", d / "pex")
+        text = buf.getvalue()
+        if check == "lvs":
+            ok = rc != 0
+            why = text.strip().splitlines()[-1] if text.strip() else ""
+        elif check == "lvs_property":
+            # a size error: LVS fails on properties while the topology matches
+            ok = rc != 0 and "property errors" in text and "do not match uniquely" not in text
+            why = text.strip().splitlines()[-1] if text.strip() else ""
+        elif check == "drc":
+            mg = re.search(r"magic drc\(full\): (\d+) error boxes", text)
+            kl = re.search(r"feol\+beol\+offgrid: (\d+) errors", text)
+            nm, nk = (int(mg.group(1)) if mg else -1), (int(kl.group(1)) if kl else -1)
+            ok = nm > 0 and nk > 0
+            why = f"magic {nm}, klayout {nk}"
+        else:
+            ok = rc == 0
+            why = "extracted netlist simulates (pex op ok)" if ok else "pex failed"
+        verdicts.append((check, ok, why))
+    return fault, planted, verdicts, time.time() - t1
+
+
+def faults(netlist: Path, top: str, work: Path, only: list | None = None) -> int:
+    """Build each planted layout fault and require the checks named for it to catch it."""
+    from concurrent.futures import ProcessPoolExecutor
     t0 = time.time()
     names = [f for f in FAULT_CHECK if not only or f in only]
-
-    def one(fault):
-        t1 = time.time()
-        d = work / fault
-        gds = d / f"{top}.gds"
-        log = io.StringIO()
-        verdicts = []
-        with contextlib.redirect_stdout(log):
-            build(netlist, top, d / "layout", gds=gds, fault=fault)
-        planted = [ln.split("fault: ", 1)[1] for ln in log.getvalue().splitlines() if "fault: " in ln]
-        for check in FAULT_CHECK[fault]:
-            buf = io.StringIO()
-            with contextlib.redirect_stdout(buf):
-                if check.startswith("lvs"):
-                    rc = lvs(gds, top, netlist, d / "lvs")
-                elif check == "drc":
-                    rc = drc(gds, top, d / "drc")
-                else:
-                    from .pex import pex
-                    rc = pex(gds, top, d / "pex" / f"{top}.spice", d / "pex")
-            text = buf.getvalue()
-            if check == "lvs":
-                ok = rc != 0
-                why = text.strip().splitlines()[-1] if text.strip() else ""
-            elif check == "lvs_property":
-                # a size error: LVS fails on properties while the topology matches
-                ok = rc != 0 and "property errors" in text and "do not match uniquely" not in text
-                why = text.strip().splitlines()[-1] if text.strip() else ""
-            elif check == "drc":
-                mg = re.search(r"magic drc\(full\): (\d+) error boxes", text)
-                kl = re.search(r"feol\+beol\+offgrid: (\d+) errors", text)
-                nm, nk = (int(mg.group(1)) if mg else -1), (int(kl.group(1)) if kl else -1)
-                ok = nm > 0 and nk > 0
-                why = f"magic {nm}, klayout {nk}"
-            else:
-                ok = rc == 0
-                why = "extracted netlist simulates (pex op ok)" if ok else "pex failed"
-            verdicts.append((check, ok, why))
-        return fault, planted, verdicts, time.time() - t1
-
-    with ThreadPoolExecutor(max(1, min(len(names), threads() // 2 or 1))) as ex:
-        results = list(ex.map(one, names))
+    # one process per fault: each captures its own output (redirect_stdout swaps sys.stdout for
+    # the whole process, so faults checked in threads read each other's log: with two at once, a
+    # property-error fault's LVS was judged on the other's pin-mismatch text and reported NOT
+    # CAUGHT although its own report had the property error)
+    with ProcessPoolExecutor(max(1, min(len(names), threads() // 2 or 1))) as ex:
+        results = list(ex.map(fault_one, names, [netlist] * len(names), [top] * len(names),
+                              [work] * len(names)))
     allok = True
     for fault, planted, verdicts, dt in results:
         print(f"faults: {fault:9s} planted: {'; '.join(planted)}")
