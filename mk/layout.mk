@@ -43,7 +43,8 @@ layout-signoff: layout
 gates: venv
 	$(PY) -m pumpclk.layout.gates
 
-# planted layout faults (a flying-cap plate opened, two nets shorted, a met1 spacing cut):
-# fails unless LVS / DRC catch every one
+# planted layout faults (a flying-cap plate opened, two nets shorted, a met1 spacing cut, a
+# mis-sized doubler switch and trim DAC unit, a mirror gate line and the TRIM3 pin cut, a deep
+# n-well left out; layout/signoff.py FAULT_CHECK): fails unless LVS / DRC catch every one
 layout-faults: venv $(LAYOUT_NETLIST)
 	$(PY) -m pumpclk.layout.signoff faults --netlist $(LAYOUT_NETLIST)

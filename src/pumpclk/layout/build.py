@@ -140,7 +140,7 @@ def label_nets(m: Mag, ports: list, channels: list):
             m.label("metal1", (x, t.yc, x, t.yc), net_label(n))
 
 
-FAULTS = ("open_cf", "spacing", "missize", "short", "open_bias", "no_dnw")
+FAULTS = ("open_cf", "spacing", "missize", "short", "open_bias", "no_dnw", "dac_unit", "trim_open")
 # What each planted fault acts on (names of the pump netlist; each fault is applied to the layout
 # generated from the netlist, so it follows the design as it changes):
 FAULT_CF = ("dbl", "cf2")                      # open_cf: all top plates of this capacitor off their net
@@ -149,10 +149,19 @@ FAULT_SHORT = ("xdbl.t1", "xdbl.t2")           # short: these two nets joined (m
 FAULT_BIAS = ("osc", "mref3", ("m14", "m15"))  # open_bias: the reference's gate line cut on the side
                                                # of these devices
 FAULT_DNW = ("dbl", "mn1")                     # no_dnw: the deep n-well of this device's row left out
+# dac_unit: one unit of the trim DAC's MSB (32 single-finger units, W 1 um) drawn at this factor.
+# netgen merges parallel devices (sky130A_setup.tcl: w add, l critical) and compares the summed W
+# to 1 %: one unit's error is seen as 1/32 of it on MPB5, so a single unit is caught only when off
+# by more than 32 % of its width. Measured (LVS of the whole pump): 1.5x -> w 32.5 against 32
+# (1.55 %), property error; 1.35x -> 1.09 %, property error; 1.25x -> 0.78 %, LVS passes. The same
+# unit in MPF (63 units) or MPD (95) would need > 63 % / 95 % to be seen.
+FAULT_DAC_UNIT = ("trim", "mpb5_3", 1.5)
+FAULT_PIN = "TRIM3"                            # trim_open: this port's global track cut between
+                                               # its pin stub and the trunk that takes it to the DAC
 
 
-def _missize(devs: list) -> list:
-    blk, local, k = FAULT_MISSIZE
+def _missize(devs: list, target: tuple = FAULT_MISSIZE) -> list:
+    blk, local, k = target
     out, hit = [], 0
     for d in devs:
         if d.block == blk and d.local == local and d.kind in "np":
@@ -187,7 +196,7 @@ def _strap(m: Mag, chans: list, na: str, nb: str, avoid: list) -> bool:
 
 
 def plant_before(fault: str, blocks: list, gch: Channel, m: Mag):
-    """Faults planted in the routing before it is drawn (short, open_bias, no_dnw)."""
+    """Faults planted in the routing before it is drawn (short, open_bias, no_dnw, trim_open)."""
     if fault == "short":
         avoid = [x for b in blocks for x in b.trunks.values()]
         chans = [ch for b in blocks for ch in b.channels] + [gch]
@@ -224,6 +233,32 @@ def plant_before(fault: str, blocks: list, gch: Channel, m: Mag):
         for r in rows:
             r.no_dnw = True
         print(f"layout: fault: deep n-well under {blk}/{local} left out ({len(rows)} row(s))")
+    elif fault == "trim_open":
+        xc = open_port(gch, FAULT_PIN)
+        print(f"layout: fault: port {FAULT_PIN} cut from its track in the global channel at x {xc / 200:.2f} um")
+
+
+def open_port(gch: Channel, net: str) -> int:
+    """Cut port `net`'s global track between the port's stub and the next connection on it (the
+    trunk that takes the net up into its block): the port label is left on a stub and a piece of
+    track that reach no device. Returns the cut's centre x. One cut opens the port only if all the
+    track's other connections lie on one side of the stub."""
+    t = gch.tracks.get(net)
+    port = next((p for p in gch.pins if p.net == net and p.y == 0), None)
+    if t is None or port is None:
+        raise ValueError(f"fault trim_open: no port {net} on a global track")
+    others = [p.x for p in gch.pins if p.net == net and p is not port] + gch.taps.get(net, [])
+    left, right = [x for x in others if x < port.x], [x for x in others if x > port.x]
+    if not others or (left and right):
+        raise ValueError(f"fault trim_open: port {net} has connections on "
+                         f"{'both sides' if others else 'neither side'} of its stub; one cut cannot open it")
+    nxt = max(left) if left else min(right)
+    if abs(nxt - port.x) < 200:   # the cut (0.4 um) clear of both via1 pads (0.32 um wide)
+        raise ValueError(f"fault trim_open: port {net}'s stub is {abs(nxt - port.x) / 200:.2f} um from the "
+                         "next connection, too close for a cut")
+    xc = (nxt + port.x) // 2
+    t.cut = (xc - 40, xc + 40)
+    return xc
 
 
 def _local(dev: str) -> str:
@@ -250,6 +285,8 @@ def build(netlist: Path, top: str, out: Path, gds: Path | None = None, fault: st
     devs, ports = D.from_netlist(netlist, top)
     if fault == "missize":
         devs = _missize(devs)
+    elif fault == "dac_unit":
+        devs = _missize(devs, FAULT_DAC_UNIT)
     match = {}
     split = set()
     for blk, groups in MATCH.items():

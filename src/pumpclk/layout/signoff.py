@@ -197,8 +197,11 @@ def lvs(gds: Path, top: str, netlist: Path, work: Path) -> int:
 # ------------------------------------------------------------------------------- faults
 # fault -> checks that must fail on it ("drc" must fail on BOTH decks); open_cf must also still
 # extract into a netlist that simulates (pex passes), so that its post-layout spec check can run
+# (dac_unit: a size error of one of 32 parallel units, still seen as a property error of the merged
+# device; trim_open: a code pin reaching no device)
 FAULT_CHECK = {"open_cf": ("lvs", "pex_ok"), "spacing": ("drc",), "missize": ("lvs_property",),
-               "short": ("lvs",), "open_bias": ("lvs",), "no_dnw": ("lvs",)}
+               "short": ("lvs",), "open_bias": ("lvs",), "no_dnw": ("lvs",),
+               "dac_unit": ("lvs_property",), "trim_open": ("lvs",)}
 
 
 def fault_one(fault: str, netlist: Path, top: str, work: Path) -> tuple:
@@ -252,9 +255,9 @@ def faults(netlist: Path, top: str, work: Path, only: list | None = None) -> int
     t0 = time.time()
     names = [f for f in FAULT_CHECK if not only or f in only]
     # one process per fault: each captures its own output (redirect_stdout swaps sys.stdout for
-    # the whole process, so faults checked in threads read each other's log: with two at once, a
-    # property-error fault's LVS was judged on the other's pin-mismatch text and reported NOT
-    # CAUGHT although its own report had the property error)
+    # the whole process, so faults checked in threads read each other's log: with two at once,
+    # dac_unit's LVS was judged on trim_open's pin-mismatch text and reported NOT CAUGHT although
+    # its own report had the property error)
     with ProcessPoolExecutor(max(1, min(len(names), threads() // 2 or 1))) as ex:
         results = list(ex.map(fault_one, names, [netlist] * len(names), [top] * len(names),
                               [work] * len(names)))

@@ -12,7 +12,7 @@ do the rest). Targets: `mk/layout.mk`.
 | `make lvs [GDS=..]` | Magic extraction in a fresh process from the GDS + netgen (`sky130A_setup.tcl`) | `build/lvs/<gds>/pump_lvs.out` |
 | `make pex [GDS=..]` | flat Magic extraction: R+C without R on VDD/VSS, its reduction (the simulation netlist), C only; ngspice `.op` of each (`make pex-rcfull` adds R+C on every net, a reference) | `build/pex/pump.spice` (reduced), `pump_rc.spice`, `pump_c.spice` (`pump_rcfull.spice`) |
 | `make pex-time` | ngspice transient (2 us, `benches/pump_tran.spice`) of the extracted netlists, wall time | printed |
-| `make layout-faults` | opened flying-cap plate, two nets shorted, met1 spacing cut | fails unless LVS/DRC catch each |
+| `make layout-faults` | opened flying-cap plate, two nets shorted, met1 spacing cut, a doubler switch and one trim DAC unit mis-sized, the IB3 mirror gate line and the code pin TRIM3 cut, a deep n-well left out | fails unless LVS/DRC catch each |
 
 ## How it is built
 * **Devices**: `magic::gencell sky130::<device>` for every distinct size (no kit standard cell or
