@@ -1,7 +1,8 @@
 """Planted faults: each is applied to a copy under build/faults/, never to the sources, by a
 generator parameter or at layout generation, and must be caught by the check named for it.
-The unfaulted layout and `midpoint_inside` (a symmetry-stage error just within the midpoint limit)
-must pass instead: a check that fails them would catch anything.
+The unfaulted layout, `midpoint_inside` (a symmetry-stage error just within the midpoint limit)
+and `dac_unit_inside` (a trim DAC unit error just within the DNL limit) must pass instead: a check
+that fails them would catch anything.
 
 `python -m pumpclk faults` prints: fault, where planted, check, expected, actual, CAUGHT/ESCAPED
 (PASS/FAIL for the rows expected to pass), and exits non-zero if any fault escapes or if a row
@@ -20,7 +21,7 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import benches, flow, spec
+from . import benches, flow, spec, trim
 from .sim import BUILD, Cond, workers
 
 WORK = BUILD / "faults"
@@ -54,20 +55,32 @@ def _label(name: str) -> str:
     return "fault_mirror" if name == "mirror_1to1" else f"fault_{name}"
 
 
-def _wfg_faults(faults: dict, conds: list[Cond]) -> dict:
-    """Schematic wfg faults {name: wfg generator overrides}: each on a netlist copy under
-    build/faults/<name>/, the oscillator bench at `conds` (no sweeps, no mismatch), all runs in
-    one batch; {name: results} with results = {_label(name): {bench: {condition: figures}}}."""
-    plans = []
-    for name, params in faults.items():
+def _schematic_faults(wfg_faults: dict, dac_faults: dict, conds: list[Cond]) -> dict:
+    """Schematic faults: wfg ones {name: wfg generator overrides}, the oscillator bench at `conds`
+    (no sweeps, no mismatch), and trim DAC ones {name: trimdac generator overrides}, the DAC's DC
+    bench at `conds`; each on a netlist copy under build/faults/<name>/, all runs in one batch;
+    {name: results} with results = {_label(name): {bench: {condition: figures}}}."""
+    plans, names = [], []
+    for name, params in wfg_faults.items():
         nl = flow.write_netlists(WORK / name / "netlist", wfg_params=params)
         nl.label = _label(name)
         plans.append(benches.wfg_plan(nl, conds, [], sweeps=False))
+        names.append(name)
+    for name, params in dac_faults.items():
+        nl = flow.write_netlists(WORK / name / "netlist", trim_params=params)
+        nl.label = _label(name)
+        plans.append(trim.dac_plan(nl, conds))
+        names.append(name)
     out = {}
-    for name, res in zip(faults, benches.run_plans(plans, label="wfg faults")):
+    for name, res in zip(names, benches.run_plans(plans, label="schematic faults")):
         out[name] = {_label(name): res}
         (WORK / name / "results.json").write_text(json.dumps(out[name], indent=1))
     return out
+
+
+def _wfg_faults(faults: dict, conds: list[Cond]) -> dict:
+    """Schematic wfg faults only (see _schematic_faults)."""
+    return _schematic_faults(faults, {}, conds)
 
 
 def mirror_fault(conds: list[Cond], results: dict | None = None) -> tuple[bool, str]:
@@ -100,21 +113,71 @@ MIDPOINT_FAULTS = {
 }
 
 
-def midpoint_verdict(results: dict, label: str) -> tuple[str, str]:
-    """The midpoint row on a wfg fault's results: (actual, detail). actual is "PASS", "FAIL"
-    (every condition measured, the worst beyond the limit), "FAIL (not measured)" (a condition
-    without a figure: e.g. the oscillator stopped) or the row's status (MISSING)."""
+def row_verdict(results: dict, label: str, name: str, nd: int = 2) -> tuple[str, str]:
+    """Spec row `name` on a fault's results: (actual, detail). actual is "PASS", "FAIL" (every
+    condition measured, the worst beyond the limit), "FAIL (not measured)" (a condition without a
+    figure: e.g. the oscillator stopped, a DC bench without its operating points) or the row's
+    status (MISSING). Figures in the detail with `nd` decimals."""
     sp = flow.load_spec()
-    row = [r for r in sp["rows"] if r["name"] == "midpoint"]
+    row = [r for r in sp["rows"] if r["name"] == name]
     c = spec.check({"rows": row}, results, label, stage="layout")[0]
-    vals = ", ".join(f"{w.split('@', 1)[1]} {'n/m' if x is None else f'{x:+.2f}'}" for w, x, _ in c.values)
+    vals = ", ".join(f"{w.split('@', 1)[1]} {'n/m' if x is None else f'{x:+.{nd}f}'}" for w, x, _ in c.values)
     unit = c.row.get("unit", "")
-    detail = (f"midpoint {c.status} worst {'n/m' if c.value is None else f'{c.value:+.2f}'} {unit} at "
+    detail = (f"{name} {c.status} worst {'n/m' if c.value is None else f'{c.value:+.{nd}f}'} {unit} at "
               f"{c.where or '-'} (limit {spec.limit_text(c.row['limit'])} {unit}; {vals or 'no figures'})")
     measured = c.n > 0 and c.value is not None and all(x is not None for _, x, _ in c.values)
     if c.status == "FAIL" and not measured:
         return "FAIL (not measured)", detail
     return c.status, detail
+
+
+def midpoint_verdict(results: dict, label: str) -> tuple[str, str]:
+    """The midpoint row on a wfg fault's results (row_verdict)."""
+    return row_verdict(results, label, "midpoint")
+
+
+# Trim DAC faults: the units of one bit drawn narrower (trimdac unit_werr on werr_bit, the MSB:
+# its 32 units enter together at code 31 -> 32, where the error is a DNL of about
+# 32 x (the unit's current error) LSB). Calibration, the DAC's DC bench (trimdac_dc, ITUNE
+# nominal: ~31 nA per unit, VIB4 0.74 V), dnl_max in LSB (always at code 31 -> 32) at the CI points:
+#   unit_werr  tt/27C/1.8V  ss/125C/1.62V  ff/-40C/1.98V   worst
+#    0           -0.009       -0.047         -0.003         0.047 ss (design)
+#   -0.040       -0.336       -0.120         -0.304         0.336 tt
+#   -0.050       -0.414       -0.135         -0.374         0.414 tt
+#   -0.055       -0.454       -0.142         -0.409         0.454 tt   <- dac_unit_inside
+#   -0.060       -0.492       -0.149         -0.443         0.492 tt
+#   -0.065       -0.530       -0.155         -0.476         0.530 tt
+#   -0.080       -0.643       -0.172         -0.572         0.643 tt
+#   -0.100       -0.788       -0.189         -0.690         0.788 tt
+#   -0.120       -0.926       -0.200         -0.796         0.926 tt   <- dac_unit
+#   -0.160       -1.176       -0.204         -0.966         1.176 tt (step -0.18: not monotonic)
+# The current follows the width weakly in the kit's models: a 1 um unit sits at the lower edge of
+# the pfet_01v8 bin W 1.0-1.26 um; narrower units fall in bin 0.84-1.0 um, where (one unit at
+# ~31 nA, L 1 um) W 0.88 carries 0.971 x the current of W 1.0 at tt, 0.996 x at ss/125 C, 0.975 x
+# at ff/-40 C: ~0.25 x the width error at tt and ff, ~0.04 x at ss. Inside the unit's own bin the
+# current falls as W grows (W 1.04: 0.987 x at tt, 0.959 x at ff; W 1.01 at ss: 1.015 x), so a wider
+# error is not monotonic in its size (+1 %: +0.42 LSB at ss and -1.01 at ff, +4 %: +0.11 at ss):
+# the planted errors are narrower. The verdicts below hold the spec rows' own limits, not these.
+DAC_FAULTS = {
+    # name: (unit_werr, werr_bit, expected verdict of rows dac_dnl and dac_monotonic)
+    "dac_unit": (-0.12, -1, "FAIL"),
+    "dac_unit_inside": (-0.055, -1, "PASS"),
+}
+DAC_ROWS = ("dac_dnl", "dac_monotonic")
+
+
+def dac_verdict(results: dict, label: str) -> tuple[str, str]:
+    """Rows dac_dnl and dac_monotonic on a DAC fault's results: (actual, detail). "FAIL" if either
+    row fails on measured figures, "PASS" if both pass, else the first other status (a DC bench
+    without figures is no measured failure)."""
+    got = [row_verdict(results, label, r, nd=3) for r in DAC_ROWS]
+    detail = "; ".join(d for _, d in got)
+    acts = [a for a, _ in got]
+    if "FAIL" in acts:
+        return "FAIL", detail
+    if all(a == "PASS" for a in acts):
+        return "PASS", detail
+    return next(a for a in acts if a not in ("PASS", "FAIL")), detail
 
 
 def _layout():
@@ -195,6 +258,8 @@ LAYOUT_FAULTS = {
     "short": ("layout: the two flying-cap top nodes T1/T2 shorted", ("lvs",)),
     "open_bias": ("layout: the wfg's IB3 mirror gate line cut", ("lvs",)),
     "no_dnw": ("layout: the deep n-well under MN1/MN2 removed", ("lvs",)),
+    "dac_unit": ("layout: one trim DAC unit (MSB unit MPB5_3) drawn at 1.5 x its width", ("lvs",)),
+    "trim_open": ("layout: code pin TRIM3 cut from the DAC (its global track opened beside the port)", ("lvs",)),
 }
 
 
@@ -222,9 +287,12 @@ def main() -> int:
     if not nlp.exists():
         flow.write_netlists()
     pvt, _, _ = flow.conditions("ci")
-    print("faults: symmetry stage (schematic: mirror 1:1, M15 width errors) ...", file=sys.stderr)
-    wfg_res = _wfg_faults({"mirror_1to1": {"sym_ratio": 1},
-                           **{n: {"m15_werr": v} for n, (v, _) in MIDPOINT_FAULTS.items()}}, pvt)
+    print("faults: symmetry stage (schematic: mirror 1:1, M15 width errors) and trim DAC (unit width "
+          "errors) ...", file=sys.stderr)
+    wfg_res = _schematic_faults({"mirror_1to1": {"sym_ratio": 1},
+                                 **{n: {"m15_werr": v} for n, (v, _) in MIDPOINT_FAULTS.items()}},
+                                {n: {"unit_werr": v, "werr_bit": b} for n, (v, b, _) in DAC_FAULTS.items()},
+                                pvt)
     caught, detail = mirror_fault(pvt, wfg_res["mirror_1to1"])
     rows.append(("mirror_1to1", "schematic: wfg generator sym_ratio=1 (M15 = M14)", "spec (midpoint)", "FAIL",
                  "FAIL" if caught else "PASS", caught, detail))
@@ -236,6 +304,15 @@ def main() -> int:
         else:
             act, det = midpoint_verdict(wfg_res[name], _label(name))
         rows.append((name, how, "spec (midpoint)", exp, act, act == exp, det))
+    for name, (werr, bit, exp) in DAC_FAULTS.items():
+        how = (f"schematic: trimdac generator unit_werr={werr:g} werr_bit={bit} (the "
+               f"{'MSB' if bit == -1 else f'bit {bit}'}'s units {abs(werr) * 100:g} % "
+               f"{'narrower' if werr < 0 else 'wider'})")
+        if _disabled("spec"):
+            act, det = "PASS", "spec check disabled"
+        else:
+            act, det = dac_verdict(wfg_res[name], _label(name))
+        rows.append((name, how, f"spec ({', '.join(DAC_ROWS)})", exp, act, act == exp, det))
     try:
         _layout()
         have_layout = True
