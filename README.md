@@ -51,6 +51,7 @@ datasheet and its plots are refreshed in `reports/`. Each stage prints its wall 
 | netlists | `make netlist` -> `build/netlist/{wfg,pump}.spice` (Hdl21 netlister; `--writer plain` is the project's own fallback writer, tested to give the same circuit) |
 | benches | `benches/*.spice` (ngspice decks), `src/pumpclk/benches.py` (stimuli, figures) |
 | spec check | `python -m pumpclk check` (table: row, brief, limit, worst, margin, where, verdict); `--rows a,b` strict |
+| planted faults | `make faults` (`src/pumpclk/faults.py`, table in `build/faults/faults.json`), `make layout-faults` |
 | every figure measured twice | `make crosscheck` (`src/pumpclk/twomethod.py`; whole table in `build/crosscheck.md`), `make measfaults` (planted measurement bugs) |
 | DRC and LVS gates at their edges | `make gates` (`src/pumpclk/layout/gates.py`) |
 | layout, DRC, LVS, PEX | `make layout drc lvs pex [GDS=path]`, `layout/README.md` |
@@ -114,6 +115,33 @@ case, both must name the same condition. Each tolerance and its reason is in
 t90 from time zero or from the first enable, the maximum of VOUT for its minimum, a doubled
 frequency, a max for the stress window's min, a current left out), measures the recorded runs again
 with each, and requires the comparison to catch every one.
+
+## Planted faults
+`make faults` (`python -m pumpclk faults`, `src/pumpclk/faults.py`) plants each fault in a copy
+under `build/faults/<fault>/`, never in the sources, and requires the check named for it to catch
+it; the unfaulted layout and the two faults just inside a limit must pass (a check that fails them
+would catch anything). The table is also written to `build/faults/faults.json`.
+
+| fault | planted | caught by |
+|---|---|---|
+| mirror_1to1 | wfg `sym_ratio=1` (M15 = M14) | spec row midpoint (the oscillator stops) |
+| midpoint_past / midpoint_inside | wfg `m15_werr` -10.5 % / -8 % | midpoint FAILs at -22.1 mV / PASSes at -18.1 mV (limit 20) |
+| dac_unit / dac_unit_inside | trimdac `unit_werr` -12 % / -5.5 % on the MSB's 32 units (`werr_bit=-1`) | dac_dnl FAILs at -0.93 LSB / PASSes at -0.45 LSB (limit 0.5; tt, code 31 -> 32) |
+| open_cf | layout: CF2's top plates off their net | LVS and the post-layout start-up bench (ripple) |
+| spacing | layout: met1 0.1 um from a track | Magic and KLayout DRC |
+| missize | layout: doubler switch MN1 at 1.5 x W | LVS property error |
+| short / open_bias / no_dnw | layout: T1-T2 strap, IB3 mirror gate line cut, deep n-well left out | LVS |
+| dac_unit | layout: one MSB unit of the trim DAC (MPB5_3) at 1.5 x W | LVS property error (the merged 32 units: 32.5 um against 32) |
+| trim_open | layout: code pin TRIM3's track cut beside its port | LVS (TRIM3 a disconnected pin) |
+
+The DAC's unit error is calibrated in `faults.DAC_FAULTS`: in the kit's models the unit (W 1 um)
+sits on a W bin edge, and its current follows a narrower width only weakly (~0.25 x at tt, ~0.04 x
+at ss/125 C), so 12 % is needed for a clear failure. netgen compares the summed W of parallel
+devices to 1 %, so a single unit among 32 is seen only when off by more than ~32 % of its width
+(1.25 x passes LVS, 1.35 x fails; `layout/build.py` FAULT_DAC_UNIT). `make layout-faults` runs
+the layout faults alone. PUMPCLK_DISABLE_CHECK=<check> makes a check a no-op (the run must then
+fail). At 00439d7, on 2 CPUs (`taskset`) of a shared machine, `make faults` took 1026 s: the
+schematic faults 135 s, the two post-layout start-up runs ~390 s each.
 
 ## Conditions
 `make test` and `make run` use the short form (`SET=ci`): tt 27 C 1.8 V, ss 125 C 1.62 V,
