@@ -118,16 +118,16 @@ def test_dac_unit_missizes_exactly_one_unit_of_the_pump(tmp_path):
     path = tmp_path / "pump.spice"
     netlist.write(pump(), path)
     devs, ports = devices.from_netlist(path, "pump")
-    blk, local, k = build.FAULT_DAC_UNIT
+    blk, local, k, unit = build.FAULT_DAC_UNIT
     bad = build._missize(devs, build.FAULT_DAC_UNIT)
     changed = [(a, b) for a, b in zip(devs, bad) if a.gen != b.gen]
-    assert [(b.block, b.local) for _, b in changed] == [(blk, local)]
+    assert [(b.block, b.local, b.name.rsplit(".", 1)[-1]) for _, b in changed] == [(blk, local, f"f{unit}")]
     (a, b), = changed
     assert b.gen["w"] == round(a.gen["w"] * k, 3) and b.gen["nf"] == a.gen["nf"] == 1
     # netgen merges the bit's parallel units and compares the summed W to 1 %: the one unit's
     # error must show on the sum
-    group = [d for d in devs if d.block == blk and d.local.rsplit("_", 1)[0] == local.rsplit("_", 1)[0]]
-    assert abs(k - 1) / len(group) > 0.01
+    group = [d for d in devs if d.block == blk and d.local == local]
+    assert len(group) == 32 and abs(k - 1) / len(group) > 0.01
     assert build.FAULT_PIN in ports and build.FAULT_PIN in pins()
 
 

@@ -116,10 +116,11 @@ def test_dac_unit_width_error_moves_that_bits_units_only(werr, bit):
     base, bad = _insts(trimdac()), _insts(trimdac(unit_werr=werr, werr_bit=bit))
     k = bit % 6
     changed = {n for n in base if base[n].params != bad[n].params or base[n].nets != bad[n].nets}
-    assert changed == ({f"xMPB{k}_{j}" for j in range(2 ** k)} if k else {"xMPB0"})
+    assert changed == {f"xMPB{k}"}   # the bit's units: one instance with m = 2**k
     for n in changed:
         assert float(bad[n].params["w"]) == pytest.approx(float(base[n].params["w"]) * (1 + werr), abs=1e-9)
         assert bad[n].params["nf"] == base[n].params["nf"] == "1"
+        assert bad[n].params["m"] == base[n].params["m"] == str(2 ** k)
 
 
 @pytest.mark.parametrize("kw,msg", [

@@ -155,23 +155,28 @@ FAULT_DNW = ("dbl", "mn1")                     # no_dnw: the deep n-well of this
 # by more than 32 % of its width. Measured (LVS of the whole pump): 1.5x -> w 32.5 against 32
 # (1.55 %), property error; 1.35x -> 1.09 %, property error; 1.25x -> 0.78 %, LVS passes. The same
 # unit in MPF (63 units) or MPD (95) would need > 63 % / 95 % to be seen.
-FAULT_DAC_UNIT = ("trim", "mpb5_3", 1.5)
+FAULT_DAC_UNIT = ("trim", "mpb5", 1.5, 3)    # the MSB group (one netlist device with m = 32, drawn
+                                               # as 32 units): its unit .f3 alone
 FAULT_PIN = "TRIM3"                            # trim_open: this port's global track cut between
                                                # its pin stub and the trunk that takes it to the DAC
 
 
 def _missize(devs: list, target: tuple = FAULT_MISSIZE) -> list:
-    blk, local, k = target
+    """`target` (block, local name, factor[, unit]): that device's width times the factor; with a
+    unit index, only that one of the units a netlist device with m > 1 is drawn as (name .f<unit>)."""
+    blk, local, k = target[:3]
+    unit = target[3] if len(target) > 3 else None
     out, hit = [], 0
     for d in devs:
-        if d.block == blk and d.local == local and d.kind in "np":
+        if (d.block == blk and d.local == local and d.kind in "np"
+                and (unit is None or d.name.endswith(f".f{unit}"))):
             g = dict(d.gen, w=round(d.gen["w"] * k, 3))
             d = D.Dev(d.name, d.kind, d.cell, g, d.nets, d.block, d.local)
             hit += 1
         out.append(d)
     if not hit:
-        raise ValueError(f"fault missize: no device {blk}/{local}")
-    print(f"layout: fault: {blk}/{local} drawn at {k} x its width")
+        raise ValueError(f"fault missize: no device {blk}/{local}" + (f" unit {unit}" if unit is not None else ""))
+    print(f"layout: fault: {blk}/{local}" + (f" unit {unit}" if unit is not None else "") + f" drawn at {k} x its width")
     return out
 
 
