@@ -8,7 +8,7 @@ process), then an ngspice operating point of each extracted netlist with the ben
 Coupling capacitance double-counted by extresist is corrected (fix_coupling) and checked against
 the C-only extraction. See layout/README.md for the numbers behind NO_R_NETS.
 
-The top subckt keeps the contract pin order VDD VSS EN IREF ITUNE VOUT whatever order Magic
+The top subckt keeps the contract pin order VDD VSS EN IREF ITUNE VOUT TRIM0.. whatever order Magic
 writes. Deep n-well junction diodes are not extracted by Magic (see FLOW.md).
 """
 from __future__ import annotations

@@ -20,7 +20,8 @@ do the rest). Targets: `mk/layout.mk`.
   deep n-well keep the generator's own tap ring so that their body is the isolated p-well.
   Where the generator staggers gate contacts (short L, several fingers) and for the units of
   matched groups, a device is drawn as single fingers; netgen merges parallel fingers, so W, L,
-  nf are still compared.
+  nf are still compared. A netlist device with m > 1 (the trim DAC's unit groups) is drawn as m
+  identical devices; netgen adds their widths.
 * **Rows and channels** (`route.py`): devices top-aligned in rows (NMOS, PMOS in one n-well per
   row stack, horizontal res_high_po rows, the isolated-NMOS row in deep n-well with its n-well
   ring on VDD (`RING_NET`), the VOUT PMOS row in its own n-well >= 4.5 um above the deep n-well,
@@ -30,14 +31,15 @@ do the rest). Targets: `mk/layout.mk`.
   row's top edge; a met2 stub rises to its net's met1 track in the channel above the row; nets
   used in several rows (and body and global nets) get a met2 trunk in lanes on the block's left.
   Pins are at distinct x, so stubs cannot touch: routing is correct by construction.
-* **Blocks**: `dbl`, `clk` under the flying caps; `bias`, `osc` under COUT, whose bottom plate
+* **Blocks**: `dbl`, `trim` (the IB4 trim DAC, in the silicon left beside the doubler) and `clk`
+  under the flying caps; `bias`, `osc` under COUT, whose bottom plate
   is VSS (a shield). The doubler has a p+ substrate guard ring on VSS around its wells, and its
   deep n-well stays 5 um from other n-wells. Matched devices are laid in one row as a 1-D common
   centroid (`MATCH` in `build.py`: M14/M15/MREF3/MCP, M16/M17, M1/M2, M7/M8, ...).
 * **MIM array** (`mim.py`): the plates over all the circuits (met3/capm/met4 only), 4 rows,
   column by column; one met3 sheet per bottom net, top plates joined on met4 and dropped to met2
   at the bottom edge. A global channel under the blocks joins blocks, cap contacts and the port
-  stubs; ports `VDD VSS EN IREF ITUNE VOUT` are met2 labels on the bottom edge.
+  stubs; ports `VDD VSS EN IREF ITUNE VOUT TRIM0 .. TRIM5` are met2 labels on the bottom edge.
 * **Net names**: every internal net carries a met1 label (not a port) on one of its tracks, so
   LVS and PEX netlists name it after the schematic: nets of `pump` keep their name (`vsq`,
   `vtri`, `p1`, `p2`, `nb`, ...), nets inside a block are `<block>_<net>` (`dbl_t1`, `dbl_t2`,
