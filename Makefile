@@ -142,10 +142,13 @@ signoff-report: venv
 # the sign-off of the trim rows alone (issue 15): the trim of every corner of the sign-off sets, the
 # trimmed clock at every sign-off condition, the DAC alone at every schematic point; on the schematic
 # and the extraction (the layout must exist: make layout drc lvs pex), recorded in reports/signoff-trim.md
+# (results in build/results_trim.json: the CI's build/results.json stays as it was)
+TRIM_RESULTS := build/results_trim.json
 signoff-trim: venv
-	@$(T) trim      $(PY) -m pumpclk sim --set signoff --trim-only
-	@$(T) trimpost  $(PY) -m pumpclk sim --set signoff_post --trim-only --netlist $(PEX) --vsq xdut.vsq --vtri xdut.vtri --label post_layout
-	@$(T) record    $(PY) -m pumpclk trim-record
+	@rm -f $(TRIM_RESULTS)
+	@$(T) trim      $(PY) -m pumpclk sim --set signoff --trim-only --results $(TRIM_RESULTS)
+	@$(T) trimpost  $(PY) -m pumpclk sim --set signoff_post --trim-only --netlist $(PEX) --label post_layout --results $(TRIM_RESULTS)
+	@$(T) record    $(PY) -m pumpclk trim-record --results $(TRIM_RESULTS)
 
 # the unmet list updated from the sign-off results (python -m pumpclk unmet --update-from)
 signoff-unmet: venv
