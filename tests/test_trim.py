@@ -113,3 +113,19 @@ def test_dac_codes_text_alters_only_changed_bits():
     assert lines[i4:i4 + 3] == ["alter vtrim0 = 0", "alter vtrim1 = 0", "alter vtrim2 = 1.8"]
     i5 = lines.index("echo RESULT ib4_c4 $&ia") + 2
     assert lines[i5] == "alter vtrim0 = 1.8" and lines[i5 + 1] == "op"
+
+
+def test_the_200khz_setting_carries_the_dacs_gain_at_low_current(tmp_path):
+    # the sizing's dac_gain_200k against the DAC simulated again (kit models, tt 27 C 1.8 V): its gain
+    # at the mid code at the 200 kHz ITUNE over that at the 2 MHz ITUNE
+    from pumpclk import benches, netlist
+    from pumpclk.blocks.trimdac import trimdac
+    from pumpclk.sim import Cond, run_many
+    p = tmp_path / "trimdac.spice"
+    netlist.write(trimdac(), p)
+    nl = benches.Netlists(tmp_path / "pump.spice", trimdac=p, label="test_gain")
+    jobs = [trim.dac_job(nl, Cond(), itune=i, name=f"test_gain_{k}")
+            for k, i in enumerate((benches.S.itune_2mhz, benches.S.ib4_200khz))]
+    g = [r["gain_mid"] for r in run_many(jobs, trim.dac_measure, label="test")]
+    assert g[1] / g[0] == pytest.approx(benches.S.choices.dac_gain_200k, rel=0.005)
+    assert benches.S.itune_200khz == pytest.approx(benches.S.ib4_200khz / benches.S.choices.dac_gain_200k)

@@ -119,6 +119,14 @@ class Choices:
     # held against the equation without them.
     c_wire: float = 53e-15
     t_wire: float = 11.7e-9
+    # The trim DAC's gain G = IB4/ITUNE at the mid code is 4.2 % higher at the 200 kHz ITUNE than at
+    # the 2 MHz one (its mirrors in weak inversion: at ~2 nA a unit, the diodes' and the outputs'
+    # drain voltages differ more): trimdac_dc at tt 27 C 1.8 V gave 1.0568 at 0.223 uA against 1.0146
+    # at 2.91 uA (ss/125 C/1.62 V 1.0394x, ff/-40 C/1.98 V 1.0475x). The 200 kHz ITUNE is set lower by
+    # it, so that the two settings stay 10:1 in frequency whatever code a part is trimmed to; with the
+    # 1:1 setting, the 200 kHz clock at the 2 MHz trim code was +3.3..+5.4 % after extraction
+    # (tests/test_sizing.py simulates the DAC again and holds this figure).
+    dac_gain_200k: float = 1.0416
     # Bias ratios inside the wfg, from IB3
     ib1_ratio: int = 8  # STG1 tail: speed of the comparator (its output o1 and X carry wiring)
     ib2_ratio: int = 8  # STG2 load
@@ -202,7 +210,7 @@ class Sizing:
         self.trim_gain_max = (self.trim_n0 + 2 ** tp.bits - 1) / self.trim_nd
         self.trim_step_max = 1 / self.trim_n0  # relative step at code 0 (the coarsest)
         self.itune_2mhz = self.ib4_2mhz  # IB4 = ITUNE at the mid code (the untrimmed setting)
-        self.itune_200khz = self.ib4_200khz
+        self.itune_200khz = self.ib4_200khz / c.dac_gain_200k  # the DAC's gain rises at low current
         # resistor geometries
         self.r_w = 0.35
         self.r_segments = 4
