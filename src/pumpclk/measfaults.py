@@ -15,7 +15,7 @@ import time
 import types
 from dataclasses import dataclass
 
-from . import benches, flow, measure, twomethod
+from . import benches, flow, measure, trim, twomethod
 from .sim import BUILD, Cond
 
 
@@ -49,6 +49,10 @@ BUGS = [
         "measure.rolling_min: a max for the min (the held level becomes the peak)", ("start",), stress=True),
     Bug("i_active_vdd_only", benches, 'itot = -(w["i(vdd)"] + w["i(vddi)"])', 'itot = -w["i(vdd)"]',
         "pump i_active: the reference sources' current left out", ("start",)),
+    Bug("dnl_sign", trim, "    dnl = steps - 1\n", "    dnl = 1 - steps\n",
+        "trim.dac_figures: the DNL's sign swapped", ("dac",)),
+    Bug("dac_step_pairs", trim, "    steps = np.diff(i) / lsb\n", "    steps = np.diff(i[::2]) / lsb\n",
+        "trim.dac_figures: the steps taken between every other code (a factor of 2)", ("dac",)),
 ]
 
 
@@ -109,7 +113,16 @@ def remeasure(results: dict, label: str, suites: tuple, stress: bool = False) ->
             except measure.MeasureError as e:
                 r["error"] = str(e)
             out.setdefault(bench, {})[key] = benches._clean(r)
-    pump = tuple(s for s in suites if s != "wfg")
+    if "dac" in suites:
+        # the DAC's DC runs: their RESULT lines measured again (nl.trimdac: the schematic's)
+        nl_d = benches.Netlists(BUILD / "netlist/pump.spice", trimdac=BUILD / "netlist/trimdac.spice", label=label)
+        for c in conds("trimdac_dc"):
+            job = trim.dac_job(nl_d, c)
+            r = {k: v for k, v in old.get("trimdac_dc", {}).get(c.label(), {}).items() if k.startswith("m2_")}
+            r.update({k: v for k, v in trim.dac_measure(job, trim.read_results(job)).items()
+                      if not k.startswith("m2_")})
+            out.setdefault("trimdac_dc", {})[c.label()] = benches._clean(r)
+    pump = tuple(s for s in suites if s not in ("wfg", "dac"))
     if pump:
         plan = benches.pump_plan(nl, conds("pump_start"), flow.form_of(meta.get("conditions", "ci")), only=pump,
                                  off=False)

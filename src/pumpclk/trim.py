@@ -96,12 +96,28 @@ def dac_measure(job: Job, res: dict) -> dict:
         return {"error": "trimdac_dc: a code's operating point is missing"}
     itune = job.params["itune"]
     m = dac_figures(ia, itune)
-    # method B: the steps of the supply current (the diode's current is the same at every code)
-    b = dac_figures(ib - ib[0] + ia[0], itune)
-    for k in ("dnl_max", "step_min", "lsb"):
-        m[f"m2_{k}"] = b[k]
+    # method B: the steps of the supply current (the diode's current is the same at every code),
+    # computed here on its own (not by dac_figures: a bug there must not reach both methods)
+    lsb_b = (ib[-1] - ib[0]) / (n - 1)
+    sb = np.array([(ib[k + 1] - ib[k]) / lsb_b for k in range(n - 1)])
+    m["m2_lsb"] = float(lsb_b)
+    m["m2_step_min"] = float(sb.min())
+    m["m2_dnl_max"] = float(max(sb - 1, key=abs))
     m["ib4_codes"] = [float(x) for x in ia]
     return m
+
+
+def read_results(job: Job) -> dict:
+    """The RESULT lines of a finished DC run (its ngspice.log), as sim.run_one reads them."""
+    import re
+    out = {}
+    text = (job.dir / "ngspice.log").read_text(errors="replace")
+    for m in re.finditer(r"^RESULT[ \t]+(\S+)[ \t]+(\S+)[ \t]*$", text, re.M):
+        try:
+            out[m.group(1)] = float(m.group(2))
+        except ValueError:
+            out[m.group(1)] = math.nan
+    return out
 
 
 def dac_plan(nl: Netlists, conds: list[Cond]) -> Plan:

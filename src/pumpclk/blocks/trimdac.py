@@ -6,8 +6,9 @@
   line `pt`.
   Output: MPF (N0 units, always on) plus bit i: 2**i units MPB<i> into node x<i>, switched onto
   IB4 by a transmission gate MSN<i>/MSP<i> (TRIM<i> high: on; inverter MTI<i> makes its
-  complement). Every PMOS of the cell's ratio is one unit, a single finger unit_w x unit_l, drawn
-  as its own device: in the kit's models a 1 um finger carries ~3x the current per um of a 4 um
+  complement); MPX<i> holds an off bit's node at VDD. Every PMOS of the cell's ratio is one unit,
+  a single finger unit_w x unit_l (a group of them one instance with m: drawn as m devices): in
+  the kit's models a 1 um finger carries ~3x the current per um of a 4 um
   one (weak inversion), and a single finger ~1.45x the current per finger of an 8-finger device,
   so a ratio is exact only between identical devices. A division on the NMOS side (MTO as a
   stack of MTREF copies) was measured off by 11 % and moving 5 % over temperature: MTO is a copy.
@@ -118,6 +119,11 @@ def Trimdac(p: TrimdacParams) -> h.Module:
         b.inv(f"MTI{i}", a=f"TRIM{i}", y=tb, wn=0.42, wp=0.84, l=L)
         b.add(f"MSN{i}", nfet(p.sw_w, p.sw_l), d=x, g=f"TRIM{i}", s="IB4", b="VSS")
         b.add(f"MSP{i}", pfet(p.sw_w, p.sw_l), d=x, g=tb, s="IB4", b="VDD")
+        # an off bit's node held at VDD (its units then carry nothing): left floating, it was
+        # kicked above VDD through the units' gate-drain capacitance when EN fell and pt rose,
+        # and held there: 2.37 V across MSN4's gate oxide until the next enable (toggling
+        # bench, ff/-40 C/1.98 V, code 32)
+        b.add(f"MPX{i}", pfet(0.42, 0.5), d=x, g=f"TRIM{i}", s="VDD", b="VDD")
     # IB4 pulled to VSS while disabled (the wfg's pin switch opens while pt rises: the units'
     # channel charge would lift the floating output above VDD)
     b.add("MPDI4", nfet(0.42, 0.5), d="IB4", g="ENB", s="VSS", b="VSS")
