@@ -10,7 +10,7 @@ from .sim import BUILD, ROOT as ROOT_DIR
 
 
 # commands that run the kit's models or tools (checked before anything is written)
-NEEDS_KIT = {"sim", "bench", "hand", "faults", "pexr"}
+NEEDS_KIT = {"sim", "bench", "hand", "faults", "pexr", "trim"}
 
 SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "M": 1e6, "": 1.0}
 
@@ -115,6 +115,73 @@ def cmd_bench(a) -> int:
         if not k.startswith("_") and k != "done":
             print(f"  {k:14s} {v:.5g}" if isinstance(v, float) else f"  {k:14s} {v}")
     print(f"  waveforms: {job.dir / 'out.raw'}")
+    return 0
+
+
+def trim_netlist(path: str | None, label: str | None):
+    """The pump netlist the trim command simulates: --netlist, else the extraction
+    build/pex/pump.spice if there is one, else the schematic build/netlist/pump.spice (written by
+    flow.write_netlists when missing). (Netlists, which one it is in words)."""
+    from . import flow
+    from .benches import POST_VSQ, POST_VTRI, Netlists
+    pex, sch = BUILD / "pex" / "pump.spice", BUILD / "netlist" / "pump.spice"
+    if path is not None:
+        p = Path(path)
+        if not p.is_file():
+            raise ValueError(f"--netlist {path}: no such file")
+        extracted = p.resolve() != sch.resolve()
+        kind = "the given netlist" + (" (taken as an extraction)" if extracted else " (the schematic)")
+    elif pex.is_file():
+        p, extracted, kind = pex, True, "the extracted netlist (build/pex/pump.spice)"
+    else:
+        p, extracted = sch, False
+        kind = "the schematic netlist (build/netlist/pump.spice" + ("" if sch.is_file() else ", written now") + ")"
+        if not sch.is_file():
+            flow.write_netlists(sch.parent)
+    lab = label or ("cli_post_layout" if extracted else "cli_schematic")
+    if extracted:
+        nl = Netlists(p, None, label=lab, vsq=POST_VSQ, vtri=POST_VTRI, extracted=True)
+    else:
+        nl = Netlists(p, None, label=lab)
+    return nl, kind
+
+
+def cmd_trim(a) -> int:
+    """The production trim of one part (a process or R/C corner) at its trim point on the simulated
+    pump (trim.search): the code found, the clock there, its error against 2 MHz, the codes tried."""
+    from . import flow, trim
+    from .sim import Cond
+    cond = Cond(a.corner, trim.TRIM_TEMP, trim.TRIM_VDD)  # a bad corner: ValueError, nothing written
+    if a.label is not None and not a.label.replace("_", "").replace("-", "").isalnum():
+        raise ValueError(f"--label {a.label!r}: letters, digits, '_' and '-' only (it names the run folders)")
+    nl, kind = trim_netlist(a.netlist, a.label)
+    row = next((r for r in flow.load_spec()["rows"] if r["name"] == "clock_trim"), None)
+    lim = row["limit"].get("absmax") / float(row.get("scale", 1)) if row and "absmax" in row["limit"] else None
+    print(f"trim: part {a.corner} at its trim point {cond.label()} on {kind}: {nl.pump}; runs labelled {nl.label!r} "
+          f"under {BUILD / 'sim' / 'pump_tran'}")
+    print(f"trim: IB4 = ITUNE x (N0 + code)/N_D, N0 = {trim.S.trim_n0}, N_D = {trim.S.trim_nd}; "
+          f"mid code {trim.TRIM_MID} (untrimmed), codes 0..{trim.TRIM_MAX}; ITUNE {trim.ITUNE_NOM * 1e6:.4g} uA, "
+          f"target {trim.F_TARGET / 1e6:g} MHz, at most {trim.MAX_STEPS} runs")
+    r = trim.search(nl, [a.corner], label=nl.label)[a.corner].result()
+    if "code" not in r:
+        print(f"trim: {cond.label()}: no code found: {r.get('error')}")
+        return 1
+    print(f"\n| code | G = (N0 + code)/N_D | clock (MHz) | error against {trim.F_TARGET / 1e6:g} MHz |")
+    print("|---|---|---|---|")
+    for c, f in zip(r["codes"], r["freqs"]):
+        mark = " (found)" if c == r["code"] else (" (untrimmed)" if c == trim.TRIM_MID else "")
+        print(f"| {c}{mark} | {trim.gain(c):.4f} | {f / 1e6:.4f} | {(f / trim.F_TARGET - 1) * 100:+.2f} % |")
+    m2 = (f"; second measurement {r['m2_freq'] / 1e6:.4f} MHz ({r['m2_freq_err'] * 100:+.2f} %)"
+          if r.get("m2_freq") is not None else "")
+    step = (f"; the clock's step to the neighbouring code {r['f_step'] * 100:.2f} % "
+            f"(codes {r['f_step_codes'][0]}-{r['f_step_codes'][1]})" if "f_step" in r else "")
+    print(f"\ntrim: {cond.label()}: code {r['code']} (TRIM5..TRIM0 = {r['code']:0{trim.TRIM_BITS}b}), clock "
+          f"{r['freq'] / 1e6:.4f} MHz, error {r['freq_err'] * 100:+.2f} % against {trim.F_TARGET / 1e6:g} MHz "
+          f"after {r['steps']} runs{m2}{step}")
+    if lim is not None and abs(r["freq_err"]) > lim:
+        why = " (the code is at an end of the range)" if r.get("at_end") else ""
+        print(f"trim: the error is outside +/-{lim * 100:g} % (spec row clock_trim){why}")
+        return 1
     return 0
 
 
@@ -345,6 +412,15 @@ def main(argv=None) -> int:
     p.add_argument("--tstop", type=float, default=None, help="simulation length (s)")
     p.add_argument("--param", action="append", help="generator override block.name=value")
     p.set_defaults(func=cmd_bench)
+    p = sub.add_parser("trim", help="the trim procedure of one part (process or R/C corner) at its trim point "
+                       "(27 C, 1.8 V) on the simulated pump: the code found and the clock there")
+    p.add_argument("--corner", default="tt", help="the part's corner: tt ss ff sf fs (process) or hh hl lh ll (R/C)")
+    p.add_argument("--netlist", default=None,
+                   help="pump netlist (default: build/pex/pump.spice if it exists, else the schematic "
+                        "build/netlist/pump.spice, written first if missing)")
+    p.add_argument("--label", default=None,
+                   help="names the run folders (default cli_post_layout or cli_schematic)")
+    p.set_defaults(func=cmd_trim)
     p = sub.add_parser("sizing", help="write build/sizing.json")
     p.set_defaults(func=cmd_sizing)
     p = sub.add_parser("sim", help="run the benches at a condition set, results into build/results.json")
