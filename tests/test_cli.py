@@ -91,14 +91,16 @@ def test_trim_netlist_choice(monkeypatch, tmp_path):
 
     def fake_write(out, *a, **k):
         written.append(out)
-        (out).mkdir(parents=True)
+        out.mkdir(parents=True, exist_ok=True)
         (out / "pump.spice").write_text("* pump\n")
     monkeypatch.setattr(flow, "write_netlists", fake_write)
     nl, kind = cli.trim_netlist(None, None)
-    assert written == [build / "netlist"] and "schematic" in kind and "written now" in kind
+    assert written == [build / "netlist"] and kind.endswith("schematic netlist (build/netlist/pump.spice, written "
+                                                            "from the generators)")
     assert nl.pump == (build / "netlist" / "pump.spice").resolve() and nl.label == "cli_schematic"
+    # an existing schematic netlist is checked against the generators (written again if they changed)
     nl, kind = cli.trim_netlist(None, "mine")
-    assert len(written) == 1 and "written now" not in kind and nl.label == "mine"
+    assert len(written) == 2 and "checked against the generators" in kind and nl.label == "mine"
     (build / "pex").mkdir()
     (build / "pex" / "pump.spice").write_text("* extracted\n")
     nl, kind = cli.trim_netlist(None, None)

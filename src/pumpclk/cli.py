@@ -121,7 +121,7 @@ def cmd_bench(a) -> int:
 def trim_netlist(path: str | None, label: str | None):
     """The pump netlist the trim command simulates: --netlist, else the extraction
     build/pex/pump.spice if there is one, else the schematic build/netlist/pump.spice (written by
-    flow.write_netlists when missing). (Netlists, which one it is in words)."""
+    flow.write_netlists first). (Netlists, which one it is in words)."""
     from . import flow
     from .benches import POST_VSQ, POST_VTRI, Netlists
     pex, sch = BUILD / "pex" / "pump.spice", BUILD / "netlist" / "pump.spice"
@@ -134,10 +134,12 @@ def trim_netlist(path: str | None, label: str | None):
     elif pex.is_file():
         p, extracted, kind = pex, True, "the extracted netlist (build/pex/pump.spice)"
     else:
+        # written from the generators every time (flow.write_netlists keeps a file whose text is
+        # unchanged): a netlist left from older sources would be trimmed silently otherwise
         p, extracted = sch, False
-        kind = "the schematic netlist (build/netlist/pump.spice" + ("" if sch.is_file() else ", written now") + ")"
-        if not sch.is_file():
-            flow.write_netlists(sch.parent)
+        kind = ("the schematic netlist (build/netlist/pump.spice, " + ("checked against" if sch.is_file() else "written from")
+                + " the generators)")
+        flow.write_netlists(sch.parent)
     lab = label or ("cli_post_layout" if extracted else "cli_schematic")
     if extracted:
         nl = Netlists(p, None, label=lab, vsq=POST_VSQ, vtri=POST_VTRI, extracted=True)
@@ -417,7 +419,7 @@ def main(argv=None) -> int:
     p.add_argument("--corner", default="tt", help="the part's corner: tt ss ff sf fs (process) or hh hl lh ll (R/C)")
     p.add_argument("--netlist", default=None,
                    help="pump netlist (default: build/pex/pump.spice if it exists, else the schematic "
-                        "build/netlist/pump.spice, written first if missing)")
+                        "build/netlist/pump.spice, written first from the generators)")
     p.add_argument("--label", default=None,
                    help="names the run folders (default cli_post_layout or cli_schematic)")
     p.set_defaults(func=cmd_trim)
