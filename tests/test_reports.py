@@ -99,3 +99,75 @@ def test_datasheet_data_is_the_subset_it_uses():
     assert "unread_figure" not in data["results"]["schematic"]["pump_off"]["ff/125C/1.98V"]
     assert data["results"]["schematic"]["pump_off"]["ff/125C/1.98V"]["i_off"] == r["schematic"]["pump_off"]["ff/125C/1.98V"]["i_off"]
     assert data["results"]["layout"] == {"area_mm2": r["layout"]["area_mm2"]}
+
+
+# --- the Trim section: every figure from the results data ---------------------------------------
+
+def _trim_results():
+    """results_good with made-up trim benches, made by the trim module's own code: the search driven by
+    a clock model f = f_mid x G(code)**0.8 at each part, the DAC's figures from a made-up IB4 per code."""
+    import numpy as np
+    from pumpclk import trim
+    r = json.loads((CASES / "results_good.json").read_text())
+    f_mid = {"tt": 2.30e6, "ss": 2.10e6, "hh": 1.70e6}
+    out = {"pump_trim": {}, "pump_trimmed": {}, "pump_trim200": {}, "trimdac_dc": {}}
+    for corner, f0 in f_mid.items():
+        s = trim.Search(corner)
+        while True:
+            todo = s.next_codes()
+            if not todo:
+                break
+            for c in todo:
+                s.tried[c] = f0 * trim.gain(c) ** 0.8
+                s.m2[c] = s.tried[c] * 1.0002
+        res = s.result()
+        k = trim.trim_cond(corner).label()
+        out["pump_trim"][k] = res
+        out["pump_trimmed"][k] = {"freq": res["freq"], "code": res["code"]}
+        out["pump_trimmed"][f"{corner}/125C/1.62V"] = {"freq": res["freq"] * 0.91, "code": res["code"]}
+        out["pump_trim200"][k] = {"freq": 203.1e3, "freq_err": 0.0155, "code": res["code"]}
+    itune = 2.912e-6
+    ib4 = itune * (63 + np.arange(64)) / 95 * (1 + 0.001 * np.sin(np.arange(64)))
+    out["trimdac_dc"]["tt/27C/1.8V"] = trim.dac_figures(ib4, itune)
+    r["schematic"].update(out)
+    return r, out
+
+
+def test_datasheet_trim_section_from_the_data(monkeypatch, tmp_path):
+    from pumpclk import trim
+    r, out = _trim_results()
+    monkeypatch.setattr(datasheet, "REPORTS", tmp_path)
+    data = datasheet.collect(r, CASES / "results_good.json", plots=True, sim_dir=tmp_path / "nosim",
+                             date="2026-12-17", commit="abc1234")
+    data = json.loads(reports.dumps(data))
+    assert ["Clock against the trim code", "plot_trim.png"] in data["plots"] and (tmp_path / "plot_trim.png").exists()
+    text = datasheet.render(data)
+    pins = text.split("## Pins")[1].split("##")[0]
+    assert "| TRIM0..TRIM5 | input | trim code, TRIM0 the LSB: static CMOS inputs" in pins
+    assert "untrimmed = the mid code 32" in pins and "N0 = 63, N_D = 95" in pins
+    sec = text.split("## Trim\n")[1].split("\n## ")[0]
+    hh = out["pump_trim"]["hh/27C/1.8V"]
+    tried = ", ".join(f"{c}: {f / 1e6:.4f}" for c, f in zip(hh["codes"], hh["freqs"]))
+    assert f"| hh/27C/1.8V | schematic | {tried} | {hh['code']} |" in sec
+    assert f"{hh['freq_err'] * 100:+.2f} %" in sec and abs(hh["freq_err"]) < 0.01
+    assert "![Clock against the trim code](plot_trim.png)" in sec and "plot_trim.png" not in text.split("## Plots")[1]
+    # the trimmed clock: the 125 C point of each part at its code
+    ss = out["pump_trimmed"]["ss/125C/1.62V"]
+    assert f"| ss/125C/1.62V | {ss['code']} | {ss['freq'] / 1e6:.4g} | {(ss['freq'] / 2e6 - 1) * 100:+.2f} % |" in sec
+    assert "| tt/27C/1.8V | " in sec.split("### The 200 kHz")[1] and "203.1 | +1.55 %" in sec
+    d = out["trimdac_dc"]["tt/27C/1.8V"]
+    assert f"| tt/27C/1.8V | schematic | {d['gain_mid']:.4f} | {d['gain_min']:.4f} | {d['gain_max']:.4f} |" in sec
+    assert f"{d['dnl_max']:+.3f} ({d['dnl_at']})" in sec and "| yes |" in sec
+    assert f"{trim.TRIM_TEMP:g} C, {trim.TRIM_VDD:g} V" in sec
+    # the search's table does not hold an error typed in: one changed figure changes the text
+    data["results"]["schematic"]["pump_trim"]["hh/27C/1.8V"]["freq_err"] = 0.0123
+    assert "+1.23 %" in datasheet.render(data).split("## Trim\n")[1].split("\n## ")[0]
+
+
+def test_datasheet_without_trim_results_says_so():
+    r = json.loads((CASES / "results_good.json").read_text())
+    data = json.loads(reports.dumps(datasheet.collect(r, CASES / "results_good.json", plots=False, date="d", commit="c")))
+    sec = datasheet.render(data).split("## Trim\n")[1].split("\n## ")[0]
+    assert "(no trim in the results)" in sec and "(no trimmed clock in the results)" in sec
+    del data["trim"]  # a datasheet made before the trim DAC
+    assert "made before the trim DAC" in datasheet.render(data)

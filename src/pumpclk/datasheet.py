@@ -30,6 +30,14 @@ EXTRA = {
     "wfg_ib4": ("ib4", "freq"),
     "wfg_ib3": ("ib3", "vpp"),
     "wfg_mc": ("mid_err", "freq"),
+    # the trim (trim.py): the search at each part's trim point, the trimmed clock, the 200 kHz
+    # setting with the same code, and the DAC alone
+    "pump_trim": ("code", "freq", "freq_err", "m2_freq", "m2_freq_err", "codes", "freqs", "steps", "at_end",
+                  "f_step", "f_step_codes"),
+    "pump_trimmed": ("freq", "code"),
+    "pump_trim200": ("freq", "freq_err", "code"),
+    "trimdac_dc": ("gain_mid", "gain_min", "gain_max", "range", "lsb", "lsb_rel_max", "dnl_max", "dnl_at",
+                   "inl_max", "step_min", "step_min_at"),
 }
 LABELS = ("schematic", "post_layout")
 
@@ -185,6 +193,60 @@ def plot_wfg(res: dict, sim_dir: Path = BUILD / "sim", cond: Cond | None = None,
     return out
 
 
+def trim_band(sp: dict) -> float | None:
+    """The trimmed clock's band around its target as a fraction (spec row clock_trim, +/- limit)."""
+    row = next((r for r in sp["rows"] if r["name"] == "clock_trim"), None)
+    if row is None or "absmax" not in row["limit"]:
+        return None
+    return float(row["limit"]["absmax"]) / float(row.get("scale", 1))
+
+
+def plot_trim(results: dict, band: float | None) -> list[tuple[str, str]]:
+    """The clock against the code at each part's trim point (the codes the search tried), schematic
+    and post-layout, with the target band: reports/plot_trim.png."""
+    from . import trim
+    runs = [(lab, k, r) for lab in LABELS for k, r in sorted(results.get(lab, {}).get("pump_trim", {}).items())
+            if isinstance(r, dict) and r.get("codes")]
+    if not runs:
+        return []
+    plt = _plt()
+    fig, ax = plt.subplots(figsize=(6.4, 3.6))
+    f0 = trim.F_TARGET / 1e6
+    if band:
+        ax.axhspan(f0 * (1 - band), f0 * (1 + band), color="0.6", alpha=0.3,
+                   label=f"{f0:g} MHz +/- {band * 100:g} % (clock_trim)")
+    ax.axhline(f0, c="0.4", lw=0.6)
+    ax.axvline(trim.TRIM_MID, c="k", ls=":", lw=0.7, label=f"mid code {trim.TRIM_MID} (untrimmed)")
+    corners = sorted({k.split("/")[0] for _, k, _ in runs})
+    style = {"schematic": ("o", "-"), "post_layout": ("s", "--")}
+    for lab, k, r in runs:
+        col = f"C{corners.index(k.split('/')[0]) % 10}"
+        mk, ls = style.get(lab, ("^", "-."))
+        f = [x / 1e6 for x in r["freqs"]]
+        ax.plot(r["codes"], f, ls=ls, marker=mk, ms=3.5, c=col, mfc="none",
+                label=f"{k.split('/')[0]} ({lab.replace('_', '-')})")
+        if r.get("code") is not None and r.get("freq") is not None:
+            ax.plot([r["code"]], [r["freq"] / 1e6], marker=mk, ms=6, c=col)
+    ax.set_xlim(-1, trim.TRIM_MAX + 1)
+    ax.set_xlabel(f"trim code (TRIM5..TRIM0); filled: the code found")
+    ax.set_ylabel("clock (MHz)")
+    c = trim.trim_cond("tt")
+    ax.set_title(f"Trim search at each part's trim point ({c.temp:g} C, {c.vdd:g} V, the 2 MHz ITUNE)")
+    ax.legend(fontsize=6.5, ncol=2)
+    return [("Clock against the trim code", _save(fig, "plot_trim.png"))]
+
+
+def trim_design() -> dict:
+    """The trim DAC's design and the trim procedure's settings (sizing.py, trim.py, blocks/trimdac.py)."""
+    from . import trim
+    from .blocks import trimdac
+    return {"bits": S.trim_bits, "n0": S.trim_n0, "nd": S.trim_nd, "mid": S.trim_mid, "max": trim.TRIM_MAX,
+            "gain_min": S.trim_gain_min, "gain_max": S.trim_gain_max, "step_max": S.trim_step_max,
+            "temp": trim.TRIM_TEMP, "vdd": trim.TRIM_VDD, "f_target": trim.F_TARGET, "f200_target": trim.F200_TARGET,
+            "max_steps": trim.MAX_STEPS, "t_clk": trim.T_CLK, "w_clk": trim.W_CLK, "t_200": trim.T_200,
+            "w_200": trim.W_200, "vib4_dc": trim.VIB4_DC, "pins": trimdac.pins(S.trim_bits)}
+
+
 def _stats(vals, target: float | None = None) -> dict | None:
     """n, mean, sigma, min and max of a mismatch run; with a target, also `worst`: the run farthest
     from the target (for the midpoint error the target is 0, i.e. VDD/2; the spec row holds |x|)."""
@@ -284,7 +346,7 @@ def collect(results: dict, results_path: Path = flow.RESULTS, plots: bool = True
     made = []
     if plots:
         sd = Path(sim_dir) if sim_dir else Path(results_path).parent / "sim"
-        made = plot_pump(sd, nomc) + plot_wfg(res, sd, nomc, mid_limit)
+        made = plot_pump(sd, nomc) + plot_wfg(res, sd, nomc, mid_limit) + plot_trim(results, trim_band(sp))
     csets = sorted({m.get("conditions") for m in results.get("meta", {}).values() if isinstance(m, dict)} - {None})
     c = S.choices
     return {
@@ -303,6 +365,7 @@ def collect(results: dict, results_path: Path = flow.RESULTS, plots: bool = True
                   "itune_max": benches.ITUNE_MAX, "iload": benches.ILOAD, "iload_200k": benches.ILOAD_200K,
                   "t_step": benches.T_STEP, "t_en": benches.T_EN},
         "tuning": _tuning(res, pres, nom),
+        "trim": trim_design(),
         "kit": {"corners": kit_corners()},
         "plots": [list(p) for p in made],
         "release": release,
@@ -350,6 +413,147 @@ def _mc_table(data: dict) -> str:
         lines.append(f"| frequency (MHz) | {fr['n']} | {fr['mean'] / 1e6:.4f} | {fr['sigma'] / 1e6:.4f} | "
                      f"{fr['min'] / 1e6:.4f} | {fr['max'] / 1e6:.4f} | - |")
     return "\n".join(lines)
+
+
+def _pct(x, n=2):
+    return "-" if x is None else f"{x * 100:+.{n}f} %"
+
+
+def trim_section(data: dict, chk: dict, pchk: dict) -> str:
+    """The Trim section: the procedure, the trim table, the trimmed clock, the 200 kHz setting with
+    the same code and the DAC's own figures, all from the data."""
+    td = data.get("trim")
+    if not td:
+        return "(the data of this datasheet has no trim: it was made before the trim DAC)"
+    R, bn, tg = data["results"], data["bench"], data["sizing"]["targets"]
+    rows = {r["name"]: r for r in data["spec"]["rows"]}
+    labs = [lab for lab in LABELS if lab in R]
+    name = {"schematic": "schematic", "post_layout": "post-layout"}
+    ft = f"{td['f_target'] / 1e6:g} MHz"
+    n0, nd, mid, top = td["n0"], td["nd"], td["mid"], td["max"]
+
+    def lim(row):
+        r = rows.get(row)
+        return f"{spec.limit_text(r['limit'])} {r.get('unit', '')}".strip() if r else "-"
+
+    def worst(row):
+        """'value unit at where (stage)' of a row's check after extraction if there is one, else the schematic's."""
+        out = []
+        for lab, ck in (("schematic", chk), ("post-layout", pchk)):
+            c = ck.get(row)
+            if c is not None and c.value is not None:
+                out.append(f"{lab} {c.value:.4g} {rows[row].get('unit', '')} at {c.where} ({c.status if c.status != 'N/A' else 'reference'})")
+        return "; ".join(out) if out else "not measured"
+
+    proc = (f"Each part is trimmed once, at its trim point: {td['temp']:g} C, {td['vdd']:g} V, ITUNE at the {ft} "
+            f"setting ({bn['itune_nom'] * 1e6:.3f} uA), EN high, {bn['iload'] * 1e6:g} uA load. The code on "
+            f"TRIM{td['bits'] - 1}..TRIM0 scales IB4 = ITUNE x (N0 + code)/N_D, N0 = {n0}, N_D = {nd}: G = 1 at the mid "
+            f"code {mid} (the untrimmed setting), {td['gain_min']:.4f} at code 0 and {td['gain_max']:.4f} at code {top} "
+            f"(range {td['gain_max'] / td['gain_min']:.3f}); one code moves IB4 by 1/(N0 + code), "
+            f"{td['step_max'] * 100:.2f} % at code 0 to {100 / (n0 + top):.2f} % at code {top}. The search: the clock "
+            f"is measured at the mid code; next at the code whose gain would bring it to {ft} were f proportional to "
+            "IB4; then at the code interpolated between the two nearest codes measured, with its neighbour across "
+            f"{ft}; then in single steps from the best code until the clock has been seen on both sides of {ft} at "
+            f"neighbouring codes. The code nearest {ft} is kept, at most {td['max_steps']} measurements a part; "
+            f"each measures the clock over the last {td['w_clk'] * 1e6:g} us of a {td['t_clk'] * 1e6:g} us run "
+            f"(EN rising at {bn['t_en'] * 1e6:g} us). The code is then held on the TRIM pins by the system. "
+            "`python -m pumpclk trim --corner C` runs the search on one simulated part (the extraction if built); "
+            "the flow runs it for every process and R/C corner of its condition set (results bench `pump_trim`), "
+            "then the clock with each part's code at every condition of the set (`pump_trimmed`) and the "
+            f"{tg['f_min'] / 1e3:g} kHz setting with the same code at the trim point (`pump_trim200`).")
+
+    # the trim table: clock against code at each part's trim point
+    tt = [f"| part (trim point) | netlist | clock at the codes tried (code: MHz) | code found | G | clock (MHz) | "
+          f"error against {ft} | second measurement | clock step to the neighbouring code | runs |",
+          "|---|---|---|---|---|---|---|---|---|---|"]
+    for lab in labs:
+        for k, r in sorted(R[lab].get("pump_trim", {}).items()):
+            if r.get("code") is None:
+                tt.append(f"| {k} | {name[lab]} | {r.get('error', 'no code found')} | - | - | - | - | - | - | - |")
+                continue
+            tried = ", ".join(f"{c}: {f / 1e6:.4f}" for c, f in zip(r.get("codes", []), r.get("freqs", [])))
+            step = (f"{r['f_step'] * 100:.2f} % ({r['f_step_codes'][0]}-{r['f_step_codes'][1]})"
+                    if r.get("f_step") is not None else "-")
+            end = " (range end)" if r.get("at_end") else ""
+            tt.append(f"| {k} | {name[lab]} | {tried} | {r['code']}{end} | {(n0 + r['code']) / nd:.4f} | "
+                      f"{r['freq'] / 1e6:.4f} | {_pct(r.get('freq_err'))} | {_pct(r.get('m2_freq_err'))} | {step} | "
+                      f"{r.get('steps', '-')} |")
+    trim_tab = "\n".join(tt) if len(tt) > 2 else "(no trim in the results)"
+
+    # the trimmed clock over the run's conditions
+    conds = sorted({k for lab in labs for k in R[lab].get("pump_trimmed", {})})
+    tc = ["| condition | " + " | ".join(f"code ({name[lab]}) | {name[lab]} (MHz) | error" for lab in labs) + " |",
+          "|---|" + "---|---|---|" * len(labs)]
+    for k in conds:
+        cells = []
+        for lab in labs:
+            r = R[lab].get("pump_trimmed", {}).get(k, {})
+            f = r.get("freq")
+            cells += [str(r.get("code", "-")), _f(f / 1e6 if f else None),
+                      _pct(f / td["f_target"] - 1 if f else None)]
+        tc.append(f"| {k} | " + " | ".join(cells) + " |")
+    trimmed_tab = "\n".join(tc) if conds else "(no trimmed clock in the results)"
+
+    # the 200 kHz setting with the code found at 2 MHz
+    f2t = f"{td['f200_target'] / 1e3:g} kHz"
+    c2 = sorted({k for lab in labs for k in R[lab].get("pump_trim200", {})})
+    t2 = ["| part (trim point) | " + " | ".join(f"code ({name[lab]}) | {name[lab]} (kHz) | error" for lab in labs) + " |",
+          "|---|" + "---|---|---|" * len(labs)]
+    for k in c2:
+        cells = []
+        for lab in labs:
+            r = R[lab].get("pump_trim200", {}).get(k, {})
+            cells += [str(r.get("code", "-")), _f(r["freq"] / 1e3 if r.get("freq") else None), _pct(r.get("freq_err"))]
+        t2.append(f"| {k} | " + " | ".join(cells) + " |")
+    t200_tab = "\n".join(t2) if c2 else f"(no {f2t} run with the trim code in the results)"
+
+    # the DAC alone
+    dac = ["| condition | netlist | G(mid code) | G(0) | G(max code) | range G(max)/G(0) | LSB (nA) | largest relative "
+           "step | DNL, largest (LSB, at code) | INL, largest (LSB) | smallest step (LSB, at code) | monotonic |",
+           "|---|---|---|---|---|---|---|---|---|---|---|---|",
+           f"| designed | - | 1.0000 | {td['gain_min']:.4f} | {td['gain_max']:.4f} | {td['gain_max'] / td['gain_min']:.4f} | "
+           f"{bn['itune_nom'] / nd * 1e9:.3f} | {td['step_max'] * 100:.3f} % | 0 | 0 | 1 | yes |"]
+    for lab in labs:
+        for k, r in sorted(R[lab].get("trimdac_dc", {}).items()):
+            if r.get("gain_mid") is None:
+                dac.append(f"| {k} | {name[lab]} | {r.get('error', 'not measured')} |" + " - |" * 9)
+                continue
+            mono = "yes" if r["step_min"] > 0 else "NO"
+            dac.append(f"| {k} | {name[lab]} | {r['gain_mid']:.4f} | {r['gain_min']:.4f} | {r['gain_max']:.4f} | "
+                       f"{r['range']:.4f} | {r['lsb'] * 1e9:.3f} | {r['lsb_rel_max'] * 100:.3f} % | "
+                       f"{r['dnl_max']:+.3f} ({r.get('dnl_at', '-')}) | {r['inl_max']:+.3f} | "
+                       f"{r['step_min']:.3f} ({r.get('step_min_at', '-')}) | {mono} |")
+    dac_tab = "\n".join(dac)
+    plot = next((f"![{cap}]({png})" for cap, png in data["plots"] if png == "plot_trim.png"), "")
+
+    return f"""{proc}
+
+### The search at each part's trim point
+Clock against code (every code the search measured), the code found and its error; the row
+clock_trim holds the error after extraction ({lim('clock_trim')}): {worst('clock_trim')}.
+
+{trim_tab}
+
+{plot}
+
+### The trimmed clock over the run's conditions
+Each part's code (found at its trim point) at every condition of its corner in the run, ITUNE at the {ft}
+setting; row clock_trimmed ({lim('clock_trimmed')}): {worst('clock_trimmed')}.
+
+{trimmed_tab}
+
+### The {f2t} setting with the same code
+ITUNE at the {f2t} setting ({bn['itune_low'] * 1e6:.4f} uA), the code found at {ft}, at the trim point; the DAC scales
+both settings by the same G. Row clock_trim_200k ({lim('clock_trim_200k')}): {worst('clock_trim_200k')}.
+
+{t200_tab}
+
+### The trim DAC (cell `trimdac` alone)
+DC bench `trimdac_dc`: ITUNE = {bn['itune_nom'] * 1e6:.3f} uA, the IB4 pin held at {td['vib4_dc']:g} V, every code in one run;
+G = IB4/ITUNE, LSB = (IB4(max code) - IB4(0))/{top}, DNL and INL against that straight line. Rows dac_dnl
+({lim('dac_dnl')}): {worst('dac_dnl')}; dac_monotonic ({lim('dac_monotonic')}): {worst('dac_monotonic')}.
+
+{dac_tab}"""
 
 
 def render(data: dict) -> str:
@@ -471,7 +675,25 @@ def render(data: dict) -> str:
 | capacitor | CL = {sz['cl'] * 1e12:.2f} pF (pfet_01v8 in accumulation) |
 | power | wfg {_f(_sc(st.get('idd'), nomc.vdd * 1e6))} uW; whole pump {_f(_sc(pst.get('i_active'), nomc.vdd * 1e6))} uW at {iload_t} load |
 | area | {_f(area)} mm2 (whole pump, MIM over the circuits) |"""
-    figs = "\n\n".join(f"**{cap}**\n\n![{cap}]({png})" for cap, png in data["plots"])
+    figs = "\n\n".join(f"**{cap}**\n\n![{cap}]({png})" for cap, png in data["plots"] if png != "plot_trim.png")
+    td = data.get("trim")
+    if td:
+        ib4_text = (f"sets IB4 = ITUNE x (N0 + code)/N_D (N0 = {td['n0']}, N_D = {td['nd']}; 1:1 at the mid code "
+                    f"{td['mid']}), hence the clock frequency (see Tuning and Trim)")
+        trim_pins = (f"\n| TRIM0..TRIM{td['bits'] - 1} | input | trim code, TRIM0 the LSB: static CMOS inputs (gates only) at "
+                     f"VSS/VDD levels, held while the block runs; IB4 = ITUNE x (N0 + code)/N_D; untrimmed = the mid "
+                     f"code {td['mid']} (TRIM{td['bits'] - 1} high, the others low); the code of each part comes from "
+                     "the trim procedure (see Trim) |")
+        cells = (f"\nTrim DAC cell `trimdac`: {' '.join(td['pins'])} (ITUNE current in, IB4 current out to the wfg; NT "
+                 "the ITUNE mirror's gate line, which the soft start copies).")
+        follows = (f"The clock follows IB4 = ITUNE x G(code), G = (N0 + code)/N_D = 1 at the mid code {td['mid']} "
+                   "(the untrimmed setting, at which the table below is)")
+        trim_ref = "the trim DAC centres each part at its trim point (see Trim)"
+    else:
+        ib4_text = "sets IB4 1:1, hence the clock frequency (see Tuning)"
+        trim_pins = cells = ""
+        follows = "The clock follows IB4 = ITUNE"
+        trim_ref = "trim ITUNE for an exact frequency"
     runs = ", ".join(f"{k}: {v.get('conditions')}" for k, v in sorted(R.get("meta", {}).items()))
     load_200k = ""
     on_list = [r for r in ("vout_200k", "ripple_200k") if any(e["row"] == r for e in todo["rows"])]
@@ -496,10 +718,10 @@ Generated by `make datasheet` on {data['date']} from `{data['results_file']}` of
 | VSS | ground | substrate |
 | EN | input | high: run; low: every branch off, plates held low (supply current: row i_disabled) |
 | IREF | current in | {sz['iref'] * 1e6:g} uA reference into the pin (sets IB3 and all internal bias); the source needs {hr('iref')} |
-| ITUNE | current in | sets IB4 1:1, hence the clock frequency (see Tuning); the source needs {hr('itune')} |
-| VOUT | output | boosted rail, ~2*VDD minus load drop; {vout_off()} |
+| ITUNE | current in | {ib4_text}; the source needs {hr('itune')} |
+| VOUT | output | boosted rail, ~2*VDD minus load drop; {vout_off()} |{trim_pins}
 
-Oscillator cell `wfg`: VDD VSS EN IB3 IB4 VSQ VTRI (IB3/IB4 currents into the pins).
+Oscillator cell `wfg`: VDD VSS EN IB3 IB4 VSQ VTRI (IB3/IB4 currents into the pins).{cells}
 
 ## Operating conditions
 VDD {vlo:g}-{vhi:g} V; {tlo:g} to {thi:g} C; IREF {sz['iref'] * 1e6:g} uA; ITUNE {bn['itune_min'] * 1e6:.2f}-{bn['itune_max'] * 1e6:.2f} uA
@@ -527,12 +749,12 @@ or built, with its best measured figure and the attempts made; the reasoning is 
 {_mc_table(data)}
 
 ## Clock at the nominal ITUNE over the run's conditions
-Start-up bench, ITUNE = {bn['itune_nom'] * 1e6:.2f} uA (the schematic lacks the laid-out wiring the setting is sized for):
+Start-up bench, ITUNE = {bn['itune_nom'] * 1e6:.2f} uA{f", mid code {td['mid']} (untrimmed)" if td else ""} (the schematic lacks the laid-out wiring the setting is sized for):
 
 {clock_tab}
 
 ## Tuning the frequency
-The clock follows IB4 = ITUNE. Sizing equation (`src/pumpclk/sizing.py`):
+{follows}. Sizing equation (`src/pumpclk/sizing.py`):
 1/f = 2*Vpp*(CL + C_par)*(1 + IB4/i_k)/IB4 + 4*t_loop, with Vpp = 2*IB3*R_eff = {sz['vpp']:g} V,
 CL = {sz['cl'] * 1e12:.2f} pF, C_par = {sz['cl_par'] * 1e12:.2f} pF, i_k = {sz['i_k'] * 1e6:g} uA, t_loop = {sz['t_loop'] * 1e9:g} ns;
 for the laid-out block t_loop grows by t_wire = {sz['t_wire'] * 1e9:g} ns and C by c_wire = {sz['c_wire'] * 1e15:g} fF
@@ -540,10 +762,12 @@ for the laid-out block t_loop grows by t_wire = {sz['t_wire'] * 1e9:g} ns and C 
 settings below are those of the laid-out block. CL is a pfet_01v8 in accumulation, so the kit's MIM
 corner does not move f; its resistor corner moves Vpp = 2*IB3*R_eff and so f ~ 1/R by
 {f_r_lo * 100:+.0f}/{f_r_hi * 100:+.0f} % (res_high_po x{kc['high']:.3f}/x{kc['low']:.3f} in the kit's high/low corner), and
-temperature moves it too (the clock over the run's conditions is above): trim ITUNE for an exact
-frequency (the next release's IB4 DAC does it on chip).
+temperature moves it too (the clock over the run's conditions is above): {trim_ref}.
 
 {chr(10).join(tune)}
+
+## Trim
+{trim_section(data, chk, pchk)}
 
 ## Against the waveform-generator paper
 The rows of the paper's Table I (`../shared/refs/000_*`, "This work"), filled in for this block; the

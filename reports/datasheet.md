@@ -157,8 +157,7 @@ for the laid-out block t_loop grows by t_wire = 11.7 ns and C by c_wire = 53 fF
 settings below are those of the laid-out block. CL is a pfet_01v8 in accumulation, so the kit's MIM
 corner does not move f; its resistor corner moves Vpp = 2*IB3*R_eff and so f ~ 1/R by
 -12/+17 % (res_high_po x1.138/x0.852 in the kit's high/low corner), and
-temperature moves it too (the clock over the run's conditions is above): trim ITUNE for an exact
-frequency (the next release's IB4 DAC does it on chip).
+temperature moves it too (the clock over the run's conditions is above): trim ITUNE for an exact frequency.
 
 | ITUNE (uA) | f, equation, schematic (MHz) | f, equation, laid out (MHz) | f, wfg cell simulated (MHz) | f, laid-out pump simulated (MHz) |
 |---|---|---|---|---|
@@ -171,6 +170,9 @@ frequency (the next release's IB4 DAC does it on chip).
 | 0.223 (200 kHz setting) | 0.2079 | 0.2000 | - | 0.1997 |
 | 2.912 (2 MHz setting) | 2.2681 | 2.0000 | - | 1.99 |
 | 6.406 (range high end) | 4.1165 | 3.3776 | - | - |
+
+## Trim
+(the data of this datasheet has no trim: it was made before the trim DAC)
 
 ## Against the waveform-generator paper
 The rows of the paper's Table I (`../shared/refs/000_*`, "This work"), filled in for this block; the
