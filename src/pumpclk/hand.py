@@ -119,10 +119,73 @@ def corner_factors() -> dict:
     return out
 
 
+def res_tc() -> dict:
+    """res_high_po's temperature coefficients as the kit's model has them (continuous/models_resistors.spice,
+    subckt sky130_fd_pr__res_high_po): the body's tc1, tc2 and tnom, and the heads' (rhead_model; the kit
+    gives them none, taken as 0)."""
+    txt = (kit.root() / "libs.tech/combined/continuous/models_resistors.spice").read_text()
+    sub = re.search(r"^\.subckt\s+sky130_fd_pr__res_high_po\s.*?^\.ends", txt, re.S | re.M).group(0)
+
+    def model(name: str) -> str:
+        return re.search(rf"^\.model\s+{name}\s+r\s*\n((?:\+.*\n)+)", sub, re.M).group(1)
+
+    def value(m: str, key: str):
+        got = re.search(rf"\b{key}\s*=\s*\{{?\s*([-\w.+]+)\s*\}}?", m)
+        if got is None:
+            return None
+        v = got.group(1)
+        try:
+            return float(v)
+        except ValueError:  # a parameter name
+            return float(re.search(rf"^\.param\s+{re.escape(v)}\s*=\s*([-0-9.e+]+)", txt, re.M).group(1))
+    body, head = model("rbody_model"), model("rhead_model")
+    return {"tc1": value(body, "tc1"), "tc2": value(body, "tc2"), "tnom": value(body, "tnom"),
+            "head_tc1": value(head, "tc1") or 0.0, "head_tc2": value(head, "tc2") or 0.0,
+            "head_tnom": value(head, "tnom") or value(body, "tnom")}
+
+
+SIGNOFF = reports.DATA / "signoff.json"
+
+
+def signoff_clock(path: Path = SIGNOFF) -> dict | None:
+    """The untrimmed clock of the last sign-off record (reports/data/signoff.json): pump_start's clock
+    and Vpp ratio at every sign-off point of both netlists, the oscillator's clock under mismatch
+    (wfg_mc) and the extracted pump's (pump_mc), with the commit and the condition sets."""
+    import json
+    if not Path(path).exists():
+        return None
+    d = json.loads(Path(path).read_text())
+    if not d.get("recorded"):
+        return None
+    r = d["results"]
+    out = {"commit": d.get("commit"), "date": d.get("date"),
+           "conditions": {lab: m.get("conditions") for lab, m in r.get("meta", {}).items()}, "pump_start": {}}
+    for lab in ("schematic", "post_layout"):
+        out["pump_start"][lab] = {k: {f: v[f] for f in ("freq", "vpp_ratio") if v.get(f) is not None}
+                                  for k, v in r.get(lab, {}).get("pump_start", {}).items()}
+    out["wfg_mc"] = {k: v["freq"] for k, v in r.get("schematic", {}).get("wfg_mc", {}).items() if v.get("freq")}
+    out["pump_mc"] = {k: v["freq"] for k, v in r.get("post_layout", {}).get("pump_mc", {}).items() if v.get("freq")}
+    return out
+
+
+def clock_exponents(s: sizing.Sizing) -> dict:
+    """k = d ln f / d ln IB4 of the sizing equation at the 2 MHz IB4 (f ~ IB4^k near it), for the
+    schematic and the laid-out block, and over the DAC's whole range (the secant from G(0) to G(max))."""
+    ib = s.ib4_2mhz
+    out = {}
+    for name, lay in (("schematic", False), ("layout", True)):
+        f = lambda x: s.f_for(x, layout=lay)  # noqa: E731
+        out[name] = {"local": (math.log(f(ib * 1.001)) - math.log(f(ib / 1.001))) / (2 * math.log(1.001)),
+                     "range": (math.log(f(ib * s.trim_gain_max)) - math.log(f(ib * s.trim_gain_min)))
+                     / math.log(s.trim_gain_max / s.trim_gain_min),
+                     "f_nom_ib4": f(ib)}
+    return out
+
+
 def collect() -> dict:
     """Everything the hand analysis shows: sizing, device sizes, spec rows, kit corners, ngspice
     characterisation and the assumptions (runs ngspice)."""
-    from . import benches, flow
+    from . import benches, flow, trim
     from .blocks.trimdac import TrimdacParams
     from .blocks.clkgen import ClkgenParams
     from .blocks.doubler import DoublerParams
@@ -135,7 +198,11 @@ def collect() -> dict:
     i_pair = s.ib1 / 2
     return {
         "report": "hand",
-        "kit": {"name": kit.name(), "corners": corner_factors()},
+        "kit": {"name": kit.name(), "corners": corner_factors(), "res_tc": res_tc()},
+        "res_fit": {f"{w:g}": list(v) for w, v in sizing.RES_FIT.items()},
+        "trim": {"temp": trim.TRIM_TEMP, "vdd": trim.TRIM_VDD, "f_target": trim.F_TARGET, "max": trim.TRIM_MAX,
+                 "k": clock_exponents(s)},
+        "signoff": signoff_clock(),
         "ngspice": {
             "leakage": {"corner": LEAK_CORNER, "temp": thi, "vdd": vhi, "lengths": LEAK_L, "dnw_probe": DNW_PROBE,
                         "i": leakage(LEAK_CORNER, thi, vhi)},
@@ -148,13 +215,242 @@ def collect() -> dict:
                       "clkgen": {"tail_units": cp.tail_units, "load_units": cp.load_units, "ss_cap": cp.ss_cap,
                                  "ss_keep": cp.ss_keep, "ss_sink_l": cp.ss_sink_l, "ss_sink_w": devices.MOS_WMIN},
                       "trim": {"tune_w": tp.tune_w, "tune_l": tp.tune_l}},
-        "spec": {"rows": {r["name"]: {k: r[k] for k in ("limit", "unit", "brief") if k in r} for r in sp["rows"]},
+        "spec": {"rows": {r["name"]: {k: r[k] for k in ("limit", "unit", "brief", "scale") if k in r} for r in sp["rows"]},
                  "operating": op},
         "bench": {"itune_min": benches.ITUNE_MIN, "itune_low": benches.ITUNE_LOW, "itune_nom": benches.ITUNE_NOM,
                   "itune_max": benches.ITUNE_MAX, "iload_200k": benches.ILOAD_200K,
                   "stress_dwell": benches.STRESS_DWELL},
         "assumptions": {k: {"value": v, "unit": u, "reason": why} for k, (v, u, why) in ASSUMPTIONS.items()},
     }
+
+
+def _cond(k: str) -> tuple[str, float, float]:
+    c, t, v = k.split("/")[:3]
+    return c, float(t[:-1]), float(v[:-1])
+
+
+def r_eff_ratio(data: dict, temp: float, ref: float) -> float:
+    """R_eff(temp)/R_eff(ref) from the kit's res_high_po temperature coefficients: the body follows
+    1 + tc1*dT + tc2*dT^2 from tnom, the heads their own (none in the kit's model); the body and head
+    parts of R (segments of res_high_po_0p35) and of the divider's Thevenin half (res_high_po_0p69)
+    from the sizing's fit R = slope*l + heads."""
+    sz, tc, fit = data["sizing"], data["kit"]["res_tc"], data["res_fit"]
+    s35, h35 = fit["0.35"]
+    s69, h69 = fit["0.69"]
+    body = sz["r_segments"] * s35 * sz["r_seg_l"] + sz["rdiv_segments"] * s69 * sz["rdiv_seg_l"] / 2
+    head = sz["r_segments"] * h35 + sz["rdiv_segments"] * h69 / 2
+
+    def r(t):
+        db, dh = t - tc["tnom"], t - tc["head_tnom"]
+        return (body * (1 + tc["tc1"] * db + tc["tc2"] * db ** 2)
+                + head * (1 + tc["head_tc1"] * dh + tc["head_tc2"] * dh ** 2))
+    return r(temp) / r(ref)
+
+
+def trim_section(data: dict) -> str:
+    """The Trim section: the DAC's range and step from the untrimmed clock of the last sign-off
+    record, and the trimmed clock's temperature drift (res_high_po against the outside IREF)."""
+    tr, sz, rows = data.get("trim"), data["sizing"], data["spec"]["rows"]
+    so = data.get("signoff")
+    if not tr:
+        return "(this analysis's data has no trim: it was made before the trim DAC)"
+    c = sz["choices"]
+    n0, nd, mid, top, bits = sz["trim_n0"], sz["trim_nd"], sz["trim_mid"], tr["max"], sz["trim_bits"]
+    ft = tr["f_target"]
+    ft_t = f"{ft / 1e6:g} MHz"
+    trow = rows["clock_trim"]
+    band = float(trow["limit"]["absmax"]) / float(trow.get("scale", 1))
+    crow = rows["clock_trimmed"]
+    cs = float(crow.get("scale", 1))
+    lo5, hi5 = float(crow["limit"]["min"]) / cs / ft - 1, float(crow["limit"]["max"]) / cs / ft - 1
+    op = data["spec"]["operating"]
+    tlo, thi = min(op["temps"]), max(op["temps"])
+    t0, v0 = tr["temp"], tr["vdd"]
+    kk = {"schematic": tr["k"]["schematic"]["local"], "post_layout": tr["k"]["layout"]["local"]}
+    name = {"schematic": "schematic", "post_layout": "extraction"}
+
+    def g_need(f, lab):
+        return (ft / f) ** (1 / kk[lab])
+
+    def code(g):
+        return g * nd - n0
+    k_l, k_s = kk["post_layout"], kk["schematic"]
+    g0, gmax = n0 / nd, (n0 + top) / nd
+    design = (f"IB4 = ITUNE x G(code), G = (N0 + code)/N_D with N0 = round((2^bits - 1)/(range - 1)) = {n0} and "
+              f"N_D = N0 + 2^(bits-1) = {nd} ({bits} bits, range G({top})/G(0) = {gmax / g0:.3f}): G(0) = {g0:.4f}, "
+              f"G({mid}) = 1 (the untrimmed setting), G({top}) = {gmax:.4f}.")
+    kline = (f"The clock is sublinear in IB4 (the i_k and loop-delay terms of the sizing equation): near the {ft_t} "
+             f"IB4, f ~ IB4^k with k = d ln f/d ln IB4 = {k_l:.3f} for the laid-out block and {k_s:.3f} for the "
+             f"schematic (over the whole range G(0)..G({top}) the secant gives {tr['k']['layout']['range']:.3f} and "
+             f"{tr['k']['schematic']['range']:.3f}), so a clock f at G = 1 needs G = ({ft_t}/f)^(1/k), "
+             "more than the ratio itself.")
+    if not so:
+        return design + "\n\n" + kline + "\n\n(no sign-off record with the untrimmed clock: reports/data/signoff.json)"
+
+    ps = so["pump_start"]
+    # --- the spread to cover
+    lines = [f"| netlist | where | untrimmed clock (MHz) | f/{ft_t} | G needed | code needed |", "|---|---|---|---|---|---|"]
+    need = {}
+
+    def row(lab, what, f):
+        g = g_need(f, lab)
+        need.setdefault(lab, []).append(g)
+        lines.append(f"| {name[lab]} | {what} | {f / 1e6:.4f} | {f / ft:.4f} | {g:.4f} | {code(g):.1f} |")
+        return g
+    mc = list(so.get("wfg_mc", {}).values())
+    sig = None
+    if len(mc) > 1:
+        mean = sum(mc) / len(mc)
+        sig = math.sqrt(sum((x - mean) ** 2 for x in mc) / (len(mc) - 1)) / mean
+    for lab in ("schematic", "post_layout"):
+        pts = {k: v["freq"] for k, v in ps.get(lab, {}).items() if _cond(k)[1:] == (t0, v0) and v.get("freq")}
+        if len(pts) == 1:
+            (k1, f1), = pts.items()
+            row(lab, f"trim point ({k1}, the only one in the set)", f1)
+        elif pts:
+            klo, khi = min(pts, key=pts.get), max(pts, key=pts.get)
+            row(lab, f"trim point, slowest part ({klo})", pts[klo])
+            row(lab, f"trim point, fastest part ({khi})", pts[khi])
+        if lab == "schematic" and pts and sig is not None:
+            # the oscillator's mismatch (schematic seeds) on top of the corners' extremes
+            row(lab, "trim point, slowest part - 3 sigma of mismatch", min(pts.values()) * (1 - 3 * sig))
+            row(lab, "trim point, fastest part + 3 sigma of mismatch", max(pts.values()) * (1 + 3 * sig))
+    trim_need = {lab: (min(v), max(v)) for lab, v in need.items()}
+    for lab in ("schematic", "post_layout"):
+        pts = {k: v["freq"] for k, v in ps.get(lab, {}).items() if v.get("freq")}
+        if pts:
+            klo, khi = min(pts, key=pts.get), max(pts, key=pts.get)
+            row(lab, f"every sign-off point ({len(pts)}), slowest: {klo}", pts[klo])
+            row(lab, f"every sign-off point, fastest: {khi}", pts[khi])
+    spread_tab = "\n".join(lines)
+    all_g = [g for v in need.values() for g in v]
+    tp_g = [g for v in trim_need.values() for g in v]
+
+    def spare(gs):
+        lo, hi = code(min(gs)), code(max(gs))
+        return lo, hi, lo >= 1 and hi <= top - 1
+    tlo_c, thi_c, t_ok = spare(tp_g)
+    alo_c, ahi_c, a_ok = spare(all_g)
+    pmc = list(so.get("pump_mc", {}).values())
+    mc_text = (f"; the oscillator's clock under mismatch (wfg_mc, {len(mc)} seeds at the nominal point) has sigma "
+               f"{sig * 100:.2f} %" if sig is not None else "")
+    if pmc:
+        mc_text += (f", the extracted pump's {len(pmc)} seeds (pump_mc) {min(pmc) / 1e6:.4f}-{max(pmc) / 1e6:.4f} MHz")
+
+    # --- the step
+    steps = [f"| bits | N0 | N_D | IB4 step at code 0, 1/N0 | clock step at code 0, k/N0 | worst error after the trim, half a step | within +/-{band * 100:g} % |",
+             "|---|---|---|---|---|---|---|"]
+    r_design = gmax / g0
+    for b in range(max(2, bits - 2), bits + 2):
+        nb = round((2 ** b - 1) / (r_design - 1))
+        half = k_l / (2 * nb)
+        steps.append(f"| {b}{' (chosen)' if b == bits else ''} | {nb} | {nb + 2 ** (b - 1)} | {100 / nb:.2f} % | "
+                     f"{k_l * 100 / nb:.2f} % | {half * 100:.2f} % | {'yes' if half <= band else 'no'} |")
+    step_tab = "\n".join(steps)
+    n0_min = k_l / (2 * band)
+    r_max = 1 + (2 ** bits - 1) / n0_min
+    r_need = max(all_g) / min(all_g)
+
+    # --- the temperature drift
+    m_l = -(1 - 4 * (c["t_loop"] + c["t_wire"]) * ft)
+    f_sch = tr["k"]["schematic"]["f_nom_ib4"]
+    m_s = -(1 - 4 * c["t_loop"] * f_sch)
+    r_lo, r_hi = r_eff_ratio(data, tlo, t0), r_eff_ratio(data, thi, t0)
+    tc = data["kit"]["res_tc"]
+    sch = ps.get("schematic", {})
+    temp_rows, vdd_rows, all_rows = [], [], []
+    for k, v in sch.items():
+        cn, t, vv = _cond(k)
+        ref = sch.get(f"{cn}/{t0:g}C/{vv:g}V")
+        if t != t0 and ref and v.get("freq"):
+            fr = v["freq"] / ref["freq"]
+            vr = v["vpp_ratio"] / ref["vpp_ratio"] if v.get("vpp_ratio") and ref.get("vpp_ratio") else None
+            rr = r_eff_ratio(data, t, t0)
+            temp_rows.append((fr, fr / rr ** m_s, vr, rr, k))
+        trp = sch.get(f"{cn}/{t0:g}C/{v0:g}V")
+        if trp and v.get("freq"):
+            fr = v["freq"] / trp["freq"]
+            all_rows.append((fr, fr / r_eff_ratio(data, t, t0) ** m_s, k))
+            if t == t0 and vv != v0:
+                vdd_rows.append((fr, k))
+    drift = ""
+    if temp_rows:
+        lo_t, hi_t = min(temp_rows), max(temp_rows)
+        res_lo = min(temp_rows, key=lambda x: x[1])
+        res_hi = max(temp_rows, key=lambda x: x[1])
+        corners_t = sorted({_cond(x[4])[0] for x in temp_rows})
+        vpp_hot = [x[2] for x in temp_rows if _cond(x[4])[1] == thi and x[2]]
+        vpp_cold = [x[2] for x in temp_rows if _cond(x[4])[1] == tlo and x[2]]
+        must = min(lo_t[0] - 1, 0) < lo5 or max(hi_t[0] - 1, 0) > hi5
+        tracked_ok = res_lo[1] - 1 >= lo5 and res_hi[1] - 1 <= hi5
+        lo_a, hi_a = min(all_rows), max(all_rows)
+        tr_lo, tr_hi = min(all_rows, key=lambda x: x[1]), max(all_rows, key=lambda x: x[1])
+        all_ok = tr_lo[1] - 1 >= lo5 and tr_hi[1] - 1 <= hi5
+        vl, vh = (min(vdd_rows), max(vdd_rows)) if vdd_rows else (None, None)
+        verdict = (f"**IB3 must track R.** With IB3 = IREF from outside, temperature alone takes the trimmed clock to "
+                   f"{(lo_t[0] - 1) * 100:+.1f} % ({lo_t[4]}) and {(hi_t[0] - 1) * 100:+.1f} % ({hi_t[4]}), outside the "
+                   f"{lo5 * 100:+.0f}/{hi5 * 100:+.0f} % of clock_trimmed" if must else
+                   f"Temperature alone moves the trimmed clock {(lo_t[0] - 1) * 100:+.1f}/{(hi_t[0] - 1) * 100:+.1f} %, "
+                   f"within {lo5 * 100:+.0f}/{hi5 * 100:+.0f} %: IB3 need not track R for temperature alone")
+        verdict += (f". With IB3 made proportional to 1/R_eff (a reference voltage across a res_high_po of the same "
+                    f"kind, so that Vpp = 2*IB3*R_eff is a ratio of resistors), what is left of the temperature drift "
+                    f"is {(res_lo[1] - 1) * 100:+.1f} % ({res_lo[4]}) to {(res_hi[1] - 1) * 100:+.1f} % ({res_hi[4]}): "
+                    + ("within the limit." if tracked_ok else "still outside the limit."))
+        if vl:
+            verdict += (f" The supply is a second, separate drift: at {t0:g} C the clock moves "
+                        f"{(vl[0] - 1) * 100:+.1f} % ({vl[1]}) to {(vh[0] - 1) * 100:+.1f} % ({vh[1]}) from its trim point "
+                        "(the comparator delays). Over every sign-off point of each corner against its own trim point "
+                        f"the untracked clock spans {(lo_a[0] - 1) * 100:+.1f} % ({lo_a[2]}) to {(hi_a[0] - 1) * 100:+.1f} % "
+                        f"({hi_a[2]}); with IB3 tracking R_eff {(tr_lo[1] - 1) * 100:+.1f} % ({tr_lo[2]}) to "
+                        f"{(tr_hi[1] - 1) * 100:+.1f} % ({tr_hi[2]})"
+                        + (": within the limit." if all_ok else
+                           ": tracking R is needed but not enough; the rest, at the low supply, is the comparator loop's "
+                           "delay, which the trim at 1.8 V does not see."))
+        drift = f"""f = IB4/(2*C_eff*Vpp) with Vpp = 2*IB3*R_eff, and IB3 = IREF, a current from outside the block: the
+code, found at {t0:g} C, fixes IB4/ITUNE, and nothing holds IB3*R_eff, so the trimmed clock keeps res_high_po's
+temperature drift (C_eff, a MOS capacitor in accumulation, and the outside ITUNE and IREF do not follow it).
+The kit's res_high_po model gives the body tc1 = {tc['tc1']:.4g}/K, tc2 = {tc['tc2']:.4g}/K2 from tnom = {tc['tnom']:g} C and the
+heads tc1 = {tc['head_tc1']:g}; with the heads' share of R_eff from the sizing's fit, R_eff is x{r_lo:.4f} at {tlo:g} C and
+x{r_hi:.4f} at {thi:g} C against {t0:g} C. The period's ramp share scales with Vpp, the loop delay's does not: d ln f/d ln Vpp
+= -(1 - 4*t_loop*f) = {m_l:.3f} for the laid-out block ({m_s:.3f} for the schematic at its {f_sch / 1e6:.3f} MHz), so R alone moves
+the trimmed clock by {(r_lo ** m_l - 1) * 100:+.1f} % at {tlo:g} C and {(r_hi ** m_l - 1) * 100:+.1f} % at {thi:g} C (laid out;
+{(r_lo ** m_s - 1) * 100:+.1f}/{(r_hi ** m_s - 1) * 100:+.1f} % schematic).
+
+Measured in the sign-off record (schematic, {len(temp_rows)} points of the corners {', '.join(corners_t)} against the same
+corner and supply at {t0:g} C, G = 1; the ratio a trimmed part keeps, since the code multiplies IB4 alike at every
+temperature): the clock moves {(lo_t[0] - 1) * 100:+.1f} % ({lo_t[4]}) to {(hi_t[0] - 1) * 100:+.1f} % ({hi_t[4]}); Vpp moves
+{(min(vpp_cold) - 1) * 100:+.1f}..{(max(vpp_cold) - 1) * 100:+.1f} % at {tlo:g} C and {(min(vpp_hot) - 1) * 100:+.1f}..{(max(vpp_hot) - 1) * 100:+.1f} % at {thi:g} C
+(vpp_ratio), against R_eff's {(r_lo - 1) * 100:+.1f} and {(r_hi - 1) * 100:+.1f} %.
+
+{verdict}"""
+
+    return f"""{design}
+
+**The spread to cover.** The untrimmed clock at the nominal ITUNE, from the sign-off record
+(`reports/data/signoff.json`, commit {so['commit']}, {so['date']}: {', '.join(f'{name[k]} set {v}' for k, v in sorted(so['conditions'].items()))}).
+It was measured on the design before the trim DAC, whose IB4 = ITUNE, i.e. G = 1 (today's mid code {mid}){mc_text}.
+The trim points are at {t0:g} C, {v0:g} V; the extraction has only tt there in the sign-off, and its clock runs
+below the schematic's by construction (the nominal ITUNE is sized for the laid-out wiring).
+
+{kline}
+
+{spread_tab}
+
+The trim points, with 3 sigma of mismatch, need codes {tlo_c:.1f} to {thi_c:.1f}
+({'inside 1..' + str(top - 1) + ': one step to spare at each end' if t_ok else 'not inside 1..' + str(top - 1) + ': no step to spare at an end'}).
+The whole untrimmed spread of both netlists at every sign-off point needs G = {min(all_g):.4f} to {max(all_g):.4f}
+(a ratio of {r_need:.3f}), codes {alo_c:.1f} to {ahi_c:.1f}
+({'inside 1..' + str(top - 1) + ': one step to spare at each end' if a_ok else 'not inside 1..' + str(top - 1) + ': no step to spare at an end'}).
+{'The range ' + format(r_design, '.3f') + ' covers that whole spread, not only the trim points: a part can be trimmed at any condition of the operating range, and the schematic benches, whose clock runs fast by construction, trim with the same DAC.' if a_ok else 'The range ' + format(r_design, '.3f') + ' covers the trim points, not the whole spread.'}
+
+**The step.** One code moves IB4 by 1/(N0 + code): {100 / n0:.2f} % at code 0 to {100 / (n0 + top):.2f} % at code {top},
+the clock by k times that. The code nearest {ft_t} leaves at most half a step, which must stay inside clock_trim's
++/-{band * 100:g} %: N0 >= k/(2*{band:g}) = {n0_min:.1f}, so {bits} bits reach a range of at most {r_max:.2f}; the
+chosen range {r_design:.3f} gives N0 = {n0}:
+
+{step_tab}
+
+**Temperature drift of the trimmed clock.** {drift}"""
 
 
 SCALE = {"uA": 1e6, "nA": 1e9, "pA": 1e12, "mV": 1e3, "V": 1, "kohm": 1e-3, "pF": 1e12, "us": 1e6, "ns": 1e9,
@@ -325,10 +621,13 @@ left, f x{f_rh:.2f} (high R) to x{f_rl:.2f} (low R), i.e. {(f_rh - 1) * 100:+.0f
 temperature coefficient, the integrator's switched fraction); the sign-off holds the spread at every
 condition. The brief's "{rows['clock_typical'].get('brief', '')}" is held at typical after extraction (clock_typical,
 {lim('clock_typical')}); the untrimmed spread is the project's own row clock_nominal, {lim('clock_nominal')};
-the trim DAC of the next release centres each part.
-**Tunability:** ITUNE sets IB4 1:1; the ITUNE range of the datasheet, {bn['itune_min'] / bn['itune_low']:.2g}x the {fmin_t} setting to
+the trim DAC centres each part at its trim point (Trim, below).
+**Tunability:** ITUNE sets IB4 1:1 at the trim DAC's mid code; the ITUNE range of the datasheet, {bn['itune_min'] / bn['itune_low']:.2g}x the {fmin_t} setting to
 {bn['itune_max'] / bn['itune_nom']:.2g}x the {fnom_t} setting, must reach the brief's ends at every corner (rows clock_tune_low,
 {lim('clock_tune_low')}, and clock_tune_high, {lim('clock_tune_high')}); f rises sub-linearly with IB4 (the i_k term).
+
+## Trim
+{trim_section(data)}
 
 ## Square-wave midpoint {brief('midpoint')}
 Midpoint = VDD/2 + R_eff*(I17/2 - I14): only the ratio of the {sym}:1 mirror and the divider's match
@@ -436,7 +735,7 @@ crossing stays small. Measured in bench pump_start: supply current and ripple.
 |---|---|---|
 | vout | {lim('vout')} at {iload_t} | 2*VDD is only {2 * t['vdd_min']:.2f} V at {low_t}: {u(headroom, 'mV')} for R_out = 1/(2 f Cfly), the top-plate divider, edges and switches together |
 | vout_200k, ripple_200k | {lim('vout_200k')} and {lim('ripple_200k')} at {iload_t}, {fmin_t} | the charge per cycle is fixed by Cfly: R_out and ripple are {f_nom / f_min:.0f}x those at {fnom_t} |
-| clock_typical | {rows['clock_typical'].get('brief', '')} | held at typical after extraction; untrimmed, the res_high_po corners move f by {(f_rh - 1) * 100:+.0f}/{(f_rl - 1) * 100:+.0f} % (clock_nominal, the project's spread row, {lim('clock_nominal')}); the trim DAC of the next release centres each part |
+| clock_typical | {rows['clock_typical'].get('brief', '')} | held at typical after extraction; untrimmed, the res_high_po corners move f by {(f_rh - 1) * 100:+.0f}/{(f_rl - 1) * 100:+.0f} % (clock_nominal, the project's spread row, {lim('clock_nominal')}); the trim DAC centres each part (Trim) |
 
 Project rows (brief "-") keep their own limits: clock_nominal {lim('clock_nominal')} untrimmed; vout_200k_0u5
 ({lim('vout_200k_0u5')}) and ripple_200k_0u5 ({lim('ripple_200k_0u5')}) at the load scaled with the clock

@@ -68,10 +68,70 @@ left, f x0.88 (high R) to x1.17 (low R), i.e. -12/+17 %. Temperature moves it as
 temperature coefficient, the integrator's switched fraction); the sign-off holds the spread at every
 condition. The brief's "2 MHz nominal" is held at typical after extraction (clock_typical,
 >= 1.9 and <= 2.1 MHz); the untrimmed spread is the project's own row clock_nominal, >= 1.5 and <= 2.8 MHz;
-the trim DAC of the next release centres each part.
-**Tunability:** ITUNE sets IB4 1:1; the ITUNE range of the datasheet, 0.6x the 200 kHz setting to
+the trim DAC centres each part at its trim point (Trim, below).
+**Tunability:** ITUNE sets IB4 1:1 at the trim DAC's mid code; the ITUNE range of the datasheet, 0.6x the 200 kHz setting to
 2.2x the 2 MHz setting, must reach the brief's ends at every corner (rows clock_tune_low,
 <= 200 kHz, and clock_tune_high, >= 2.0 MHz); f rises sub-linearly with IB4 (the i_k term).
+
+## Trim
+IB4 = ITUNE x G(code), G = (N0 + code)/N_D with N0 = round((2^bits - 1)/(range - 1)) = 63 and N_D = N0 + 2^(bits-1) = 95 (6 bits, range G(63)/G(0) = 2.000): G(0) = 0.6632, G(32) = 1 (the untrimmed setting), G(63) = 1.3263.
+
+**The spread to cover.** The untrimmed clock at the nominal ITUNE, from the sign-off record
+(`reports/data/signoff.json`, commit 32dae36, 2026-12-17: extraction set signoff_post, schematic set signoff).
+It was measured on the design before the trim DAC, whose IB4 = ITUNE, i.e. G = 1 (today's mid code 32); the oscillator's clock under mismatch (wfg_mc, 50 seeds at the nominal point) has sigma 2.11 %, the extracted pump's 4 seeds (pump_mc) 1.9251-2.0285 MHz.
+The trim points are at 27 C, 1.8 V; the extraction has only tt there in the sign-off, and its clock runs
+below the schematic's by construction (the nominal ITUNE is sized for the laid-out wiring).
+
+The clock is sublinear in IB4 (the i_k and loop-delay terms of the sizing equation): near the 2 MHz IB4, f ~ IB4^k with k = d ln f/d ln IB4 = 0.748 for the laid-out block and 0.823 for the schematic (over the whole range G(0)..G(63) the secant gives 0.758 and 0.830), so a clock f at G = 1 needs G = (2 MHz/f)^(1/k), more than the ratio itself.
+
+| netlist | where | untrimmed clock (MHz) | f/2 MHz | G needed | code needed |
+|---|---|---|---|---|---|
+| schematic | trim point, slowest part (hh/27C/1.8V) | 2.1087 | 1.0544 | 0.9377 | 26.1 |
+| schematic | trim point, fastest part (ll/27C/1.8V) | 2.5107 | 1.2553 | 0.7586 | 9.1 |
+| schematic | trim point, slowest part - 3 sigma of mismatch | 1.9752 | 0.9876 | 1.0153 | 33.5 |
+| schematic | trim point, fastest part + 3 sigma of mismatch | 2.6697 | 1.3349 | 0.7041 | 3.9 |
+| extraction | trim point (tt/27C/1.8V, the only one in the set) | 1.9901 | 0.9950 | 1.0067 | 32.6 |
+| schematic | every sign-off point (65), slowest: hh/125C/1.62V | 1.9023 | 0.9511 | 1.0627 | 38.0 |
+| schematic | every sign-off point, fastest: ll/-40C/1.98V | 2.6869 | 1.3435 | 0.6986 | 3.4 |
+| extraction | every sign-off point (17), slowest: hh/125C/1.62V | 1.6404 | 0.8202 | 1.3035 | 60.8 |
+| extraction | every sign-off point, fastest: ll/-40C/1.98V | 2.3254 | 1.1627 | 0.8174 | 14.7 |
+
+The trim points, with 3 sigma of mismatch, need codes 3.9 to 33.5
+(inside 1..62: one step to spare at each end).
+The whole untrimmed spread of both netlists at every sign-off point needs G = 0.6986 to 1.3035
+(a ratio of 1.866), codes 3.4 to 60.8
+(inside 1..62: one step to spare at each end).
+The range 2.000 covers that whole spread, not only the trim points: a part can be trimmed at any condition of the operating range, and the schematic benches, whose clock runs fast by construction, trim with the same DAC.
+
+**The step.** One code moves IB4 by 1/(N0 + code): 1.59 % at code 0 to 0.79 % at code 63,
+the clock by k times that. The code nearest 2 MHz leaves at most half a step, which must stay inside clock_trim's
++/-1 %: N0 >= k/(2*0.01) = 37.4, so 6 bits reach a range of at most 2.69; the
+chosen range 2.000 gives N0 = 63:
+
+| bits | N0 | N_D | IB4 step at code 0, 1/N0 | clock step at code 0, k/N0 | worst error after the trim, half a step | within +/-1 % |
+|---|---|---|---|---|---|---|
+| 4 | 15 | 23 | 6.67 % | 4.98 % | 2.49 % | no |
+| 5 | 31 | 47 | 3.23 % | 2.41 % | 1.21 % | no |
+| 6 (chosen) | 63 | 95 | 1.59 % | 1.19 % | 0.59 % | yes |
+| 7 | 127 | 191 | 0.79 % | 0.59 % | 0.29 % | yes |
+
+**Temperature drift of the trimmed clock.** f = IB4/(2*C_eff*Vpp) with Vpp = 2*IB3*R_eff, and IB3 = IREF, a current from outside the block: the
+code, found at 27 C, fixes IB4/ITUNE, and nothing holds IB3*R_eff, so the trimmed clock keeps res_high_po's
+temperature drift (C_eff, a MOS capacitor in accumulation, and the outside ITUNE and IREF do not follow it).
+The kit's res_high_po model gives the body tc1 = 0.000514/K, tc2 = 1.22e-06/K2 from tnom = 30 C and the
+heads tc1 = 0; with the heads' share of R_eff from the sizing's fit, R_eff is x0.9723 at -40 C and
+x1.0597 at 125 C against 27 C. The period's ramp share scales with Vpp, the loop delay's does not: d ln f/d ln Vpp
+= -(1 - 4*t_loop*f) = -0.842 for the laid-out block (-0.927 for the schematic at its 2.268 MHz), so R alone moves
+the trimmed clock by +2.4 % at -40 C and -4.8 % at 125 C (laid out;
++2.6/-5.2 % schematic).
+
+Measured in the sign-off record (schematic, 30 points of the corners ff, fs, sf, ss, tt against the same
+corner and supply at 27 C, G = 1; the ratio a trimmed part keeps, since the code multiplies IB4 alike at every
+temperature): the clock moves -9.8 % (ss/125C/1.98V) to +5.6 % (sf/-40C/1.98V); Vpp moves
+-6.2..-3.2 % at -40 C and +6.5..+8.9 % at 125 C
+(vpp_ratio), against R_eff's -2.8 and +6.0 %.
+
+**IB3 must track R.** With IB3 = IREF from outside, temperature alone takes the trimmed clock to -9.8 % (ss/125C/1.98V) and +5.6 % (sf/-40C/1.98V), outside the -5/+5 % of clock_trimmed. With IB3 made proportional to 1/R_eff (a reference voltage across a res_high_po of the same kind, so that Vpp = 2*IB3*R_eff is a ratio of resistors), what is left of the temperature drift is -5.7 % (fs/-40C/1.62V) to +2.9 % (sf/-40C/1.98V): still outside the limit. The supply is a second, separate drift: at 27 C the clock moves -7.2 % (fs/27C/1.62V) to +1.1 % (fs/27C/1.98V) from its trim point (the comparator delays). Over every sign-off point of each corner against its own trim point the untracked clock spans -12.0 % (fs/125C/1.62V) to +7.0 % (ll/-40C/1.98V); with IB3 tracking R_eff -12.5 % (fs/-40C/1.62V) to +4.3 % (ll/-40C/1.98V): tracking R is needed but not enough; the rest, at the low supply, is the comparator loop's delay, which the trim at 1.8 V does not see.
 
 ## Square-wave midpoint within 20 mV of VDD/2
 Midpoint = VDD/2 + R_eff*(I17/2 - I14): only the ratio of the 2:1 mirror and the divider's match
@@ -179,7 +239,7 @@ crossing stays small. Measured in bench pump_start: supply current and ripple.
 |---|---|---|
 | vout | >= 3.2 V at 5 uA | 2*VDD is only 3.24 V at VDD - 10 %: 40 mV for R_out = 1/(2 f Cfly), the top-plate divider, edges and switches together |
 | vout_200k, ripple_200k | >= 3.2 V and < 50 mV at 5 uA, 200 kHz | the charge per cycle is fixed by Cfly: R_out and ripple are 10x those at 2 MHz |
-| clock_typical | 2 MHz nominal | held at typical after extraction; untrimmed, the res_high_po corners move f by -12/+17 % (clock_nominal, the project's spread row, >= 1.5 and <= 2.8 MHz); the trim DAC of the next release centres each part |
+| clock_typical | 2 MHz nominal | held at typical after extraction; untrimmed, the res_high_po corners move f by -12/+17 % (clock_nominal, the project's spread row, >= 1.5 and <= 2.8 MHz); the trim DAC centres each part (Trim) |
 
 Project rows (brief "-") keep their own limits: clock_nominal >= 1.5 and <= 2.8 MHz untrimmed; vout_200k_0u5
 (>= min(3.2, 2*vdd - 0.25) V) and ripple_200k_0u5 (<= 50 mV) at the load scaled with the clock
