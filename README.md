@@ -174,11 +174,18 @@ draws each device's mismatch in netlist order, so the same seed is a different s
 in the schematic and in the extraction.
 
 ## Using the block
-* Frequency: ITUNE sets IB4 1:1; the ITUNE for 2 MHz and for 200 kHz are `itune_2mhz` and
+* Frequency: ITUNE sets IB4 1:1 at the trim DAC's mid code 32 (TRIM5 high, TRIM4..TRIM0 low, the
+  untrimmed setting); the ITUNE for 2 MHz and for 200 kHz are `itune_2mhz` and
   `itune_200khz` of `build/sizing.json` (`make sizing` prints them), and the datasheet's tuning
   table gives the simulated clock against ITUNE. Untrimmed, the kit's resistor corners move the
   clock (the datasheet and the hand analysis give by how much, from the kit's corner parameters; CL
   is a MOS capacitor, so the MIM corner does not move it).
+* Trim: TRIM0..TRIM5 (TRIM0 the LSB, static CMOS inputs) scale IB4 = ITUNE x (N0 + code)/N_D; each
+  part is trimmed once at 27 C, 1.8 V. `python -m pumpclk trim --corner hh` runs the trim procedure
+  on one simulated part (the extraction build/pex/pump.spice if built, else the schematic; `--netlist`,
+  `--label`) and prints the code found, the clock there, its error against 2 MHz and every code
+  tried. The datasheet's Trim section has the trim table of the last run, the trimmed clock over its
+  conditions and the DAC's figures; the hand analysis's Trim section, the range, step and drift.
 * One bench at any point: `.venv/bin/python -m pumpclk bench --corner ss --temp 125 --vdd 1.62
   --itune <itune_2mhz> --load 5u`; generator overrides: `python -m pumpclk netlist --param doubler.n_out=14`.
   Bad values get a one-line error and nothing is written.
