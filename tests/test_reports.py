@@ -153,7 +153,7 @@ def test_datasheet_trim_section_from_the_data(monkeypatch, tmp_path):
     assert "![Clock against the trim code](plot_trim.png)" in sec and "plot_trim.png" not in text.split("## Plots")[1]
     # the trimmed clock: the 125 C point of each part at its code
     ss = out["pump_trimmed"]["ss/125C/1.62V"]
-    assert f"| ss/125C/1.62V | {ss['code']} | {ss['freq'] / 1e6:.4g} | {(ss['freq'] / 2e6 - 1) * 100:+.2f} % |" in sec
+    assert f"| ss/125C/1.62V | {ss['code']} | {ss['freq'] / 1e6:.4f} | {(ss['freq'] / 2e6 - 1) * 100:+.2f} % |" in sec
     assert "| tt/27C/1.8V | " in sec.split("### The 200 kHz")[1] and "203.1 | +1.55 %" in sec
     d = out["trimdac_dc"]["tt/27C/1.8V"]
     assert f"| tt/27C/1.8V | schematic | {d['gain_mid']:.4f} | {d['gain_min']:.4f} | {d['gain_max']:.4f} |" in sec

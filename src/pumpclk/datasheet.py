@@ -489,7 +489,7 @@ def trim_section(data: dict, chk: dict, pchk: dict) -> str:
         for lab in labs:
             r = R[lab].get("pump_trimmed", {}).get(k, {})
             f = r.get("freq")
-            cells += [str(r.get("code", "-")), _f(f / 1e6 if f else None),
+            cells += [str(r.get("code", "-")), f"{f / 1e6:.4f}" if f else "-",
                       _pct(f / td["f_target"] - 1 if f else None)]
         tc.append(f"| {k} | " + " | ".join(cells) + " |")
     trimmed_tab = "\n".join(tc) if conds else "(no trimmed clock in the results)"
