@@ -538,7 +538,9 @@ clock_trim holds the error after extraction ({lim('clock_trim')}): {worst('clock
 
 ### The trimmed clock over the run's conditions
 Each part's code (found at its trim point) at every condition of its corner in the run, ITUNE at the {ft}
-setting; row clock_trimmed ({lim('clock_trimmed')}): {worst('clock_trimmed')}.
+setting; row clock_trimmed ({lim('clock_trimmed')}): {worst('clock_trimmed')}. The code fixes
+IB4/ITUNE only: the clock keeps the drift of Vpp = 2*IB3*R_eff with temperature (IB3 is IREF, from outside)
+and of the comparator's delay with the supply (`reports/hand-analysis.md`, Trim).
 
 {trimmed_tab}
 

@@ -133,7 +133,9 @@ clock_trim holds the error after extraction (-1 <= x <= 1 %): schematic -0.3025 
 
 ### The trimmed clock over the run's conditions
 Each part's code (found at its trim point) at every condition of its corner in the run, ITUNE at the 2 MHz
-setting; row clock_trimmed (>= 1.9 and <= 2.1 MHz): schematic 1.787 MHz at pump_trimmed@ss/125C/1.62V (FAIL).
+setting; row clock_trimmed (>= 1.9 and <= 2.1 MHz): schematic 1.787 MHz at pump_trimmed@ss/125C/1.62V (FAIL). The code fixes
+IB4/ITUNE only: the clock keeps the drift of Vpp = 2*IB3*R_eff with temperature (IB3 is IREF, from outside)
+and of the comparator's delay with the supply (`reports/hand-analysis.md`, Trim).
 
 | condition | code (schematic) | schematic (MHz) | error |
 |---|---|---|---|
