@@ -64,6 +64,13 @@ def test_trim_section_from_the_signoff_data():
     assert "| 6 (chosen) | 63 | 95 | 1.59 % |" in sec
 
 
+def test_a_signoff_of_the_trimmed_design_is_not_called_the_old_one():
+    d = _data()
+    d["signoff"]["trim_dac"] = True
+    sec = _section(d)
+    assert "IB4 = ITUNE, i.e. G = 1" not in sec and "measured at the trim DAC's mid code 32, G = 1 by design" in sec
+
+
 def test_trim_verdict_follows_the_data():
     """A clock that barely drifts: IB3 need not track R for temperature alone."""
     sec = _section(_data(drift_hot=0.99, drift_cold=1.01))

@@ -159,7 +159,10 @@ def signoff_clock(path: Path = SIGNOFF) -> dict | None:
         return None
     r = d["results"]
     out = {"commit": d.get("commit"), "date": d.get("date"),
-           "conditions": {lab: m.get("conditions") for lab, m in r.get("meta", {}).items()}, "pump_start": {}}
+           "conditions": {lab: m.get("conditions") for lab, m in r.get("meta", {}).items()}, "pump_start": {},
+           # whether the recorded circuit had the trim DAC (its benches in the record): if not, its IB4 was ITUNE
+           "trim_dac": any(b in r.get(lab, {}) for lab in ("schematic", "post_layout")
+                           for b in ("trimdac_dc", "pump_trim"))}
     for lab in ("schematic", "post_layout"):
         out["pump_start"][lab] = {k: {f: v[f] for f in ("freq", "vpp_ratio") if v.get(f) is not None}
                                   for k, v in r.get(lab, {}).get("pump_start", {}).items()}
@@ -315,6 +318,9 @@ def trim_section(data: dict) -> str:
             # the oscillator's mismatch (schematic seeds) on top of the corners' extremes
             row(lab, "trim point, slowest part - 3 sigma of mismatch", min(pts.values()) * (1 - 3 * sig))
             row(lab, "trim point, fastest part + 3 sigma of mismatch", max(pts.values()) * (1 + 3 * sig))
+    tp_text = " and ".join(
+        f"{', '.join(sorted(_cond(k)[0] for k, v in ps.get(lab, {}).items() if _cond(k)[1:] == (t0, v0))) or 'no corner'} ({name[lab]})"
+        for lab in ("schematic", "post_layout"))
     trim_need = {lab: (min(v), max(v)) for lab, v in need.items()}
     for lab in ("schematic", "post_layout"):
         pts = {k: v["freq"] for k, v in ps.get(lab, {}).items() if v.get("freq")}
@@ -404,8 +410,9 @@ def trim_section(data: dict) -> str:
                         f"({hi_a[2]}); with IB3 tracking R_eff {(tr_lo[1] - 1) * 100:+.1f} % ({tr_lo[2]}) to "
                         f"{(tr_hi[1] - 1) * 100:+.1f} % ({tr_hi[2]})"
                         + (": within the limit." if all_ok else
-                           ": tracking R is needed but not enough; the rest, at the low supply, is the comparator loop's "
-                           "delay, which the trim at 1.8 V does not see."))
+                           f": tracking R is needed but not enough; the rest (worst at {tr_lo[2] if 1 - tr_lo[1] > tr_hi[1] - 1 else tr_hi[2]}) "
+                           f"is the clock's dependence on the supply and on temperature beyond R (the comparator loop's "
+                           f"delay), which a trim at {t0:g} C, {v0:g} V does not see."))
         drift = f"""f = IB4/(2*C_eff*Vpp) with Vpp = 2*IB3*R_eff, and IB3 = IREF, a current from outside the block: the
 code, found at {t0:g} C, fixes IB4/ITUNE, and nothing holds IB3*R_eff, so the trimmed clock keeps res_high_po's
 temperature drift (C_eff, a MOS capacitor in accumulation, and the outside ITUNE and IREF do not follow it).
@@ -428,8 +435,8 @@ temperature): the clock moves {(lo_t[0] - 1) * 100:+.1f} % ({lo_t[4]}) to {(hi_t
 
 **The spread to cover.** The untrimmed clock at the nominal ITUNE, from the sign-off record
 (`reports/data/signoff.json`, commit {so['commit']}, {so['date']}: {', '.join(f'{name[k]} set {v}' for k, v in sorted(so['conditions'].items()))}).
-It was measured on the design before the trim DAC, whose IB4 = ITUNE, i.e. G = 1 (today's mid code {mid}){mc_text}.
-The trim points are at {t0:g} C, {v0:g} V; the extraction has only tt there in the sign-off, and its clock runs
+{f"It was measured at the trim DAC's mid code {mid}, G = 1 by design" if so.get('trim_dac') else f"It was measured on the design before the trim DAC, whose IB4 = ITUNE, i.e. G = 1 (today's mid code {mid})"}{mc_text}.
+The trim points are at {t0:g} C, {v0:g} V; the record has them for {tp_text}; the extraction's clock runs
 below the schematic's by construction (the nominal ITUNE is sized for the laid-out wiring).
 
 {kline}

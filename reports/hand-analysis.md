@@ -79,7 +79,7 @@ IB4 = ITUNE x G(code), G = (N0 + code)/N_D with N0 = round((2^bits - 1)/(range -
 **The spread to cover.** The untrimmed clock at the nominal ITUNE, from the sign-off record
 (`reports/data/signoff.json`, commit 32dae36, 2026-12-17: extraction set signoff_post, schematic set signoff).
 It was measured on the design before the trim DAC, whose IB4 = ITUNE, i.e. G = 1 (today's mid code 32); the oscillator's clock under mismatch (wfg_mc, 50 seeds at the nominal point) has sigma 2.11 %, the extracted pump's 4 seeds (pump_mc) 1.9251-2.0285 MHz.
-The trim points are at 27 C, 1.8 V; the extraction has only tt there in the sign-off, and its clock runs
+The trim points are at 27 C, 1.8 V; the record has them for ff, fs, hh, hl, lh, ll, sf, ss, tt (schematic) and tt (extraction); the extraction's clock runs
 below the schematic's by construction (the nominal ITUNE is sized for the laid-out wiring).
 
 The clock is sublinear in IB4 (the i_k and loop-delay terms of the sizing equation): near the 2 MHz IB4, f ~ IB4^k with k = d ln f/d ln IB4 = 0.748 for the laid-out block and 0.823 for the schematic (over the whole range G(0)..G(63) the secant gives 0.758 and 0.830), so a clock f at G = 1 needs G = (2 MHz/f)^(1/k), more than the ratio itself.
@@ -131,7 +131,7 @@ temperature): the clock moves -9.8 % (ss/125C/1.98V) to +5.6 % (sf/-40C/1.98V); 
 -6.2..-3.2 % at -40 C and +6.5..+8.9 % at 125 C
 (vpp_ratio), against R_eff's -2.8 and +6.0 %.
 
-**IB3 must track R.** With IB3 = IREF from outside, temperature alone takes the trimmed clock to -9.8 % (ss/125C/1.98V) and +5.6 % (sf/-40C/1.98V), outside the -5/+5 % of clock_trimmed. With IB3 made proportional to 1/R_eff (a reference voltage across a res_high_po of the same kind, so that Vpp = 2*IB3*R_eff is a ratio of resistors), what is left of the temperature drift is -5.7 % (fs/-40C/1.62V) to +2.9 % (sf/-40C/1.98V): still outside the limit. The supply is a second, separate drift: at 27 C the clock moves -7.2 % (fs/27C/1.62V) to +1.1 % (fs/27C/1.98V) from its trim point (the comparator delays). Over every sign-off point of each corner against its own trim point the untracked clock spans -12.0 % (fs/125C/1.62V) to +7.0 % (ll/-40C/1.98V); with IB3 tracking R_eff -12.5 % (fs/-40C/1.62V) to +4.3 % (ll/-40C/1.98V): tracking R is needed but not enough; the rest, at the low supply, is the comparator loop's delay, which the trim at 1.8 V does not see.
+**IB3 must track R.** With IB3 = IREF from outside, temperature alone takes the trimmed clock to -9.8 % (ss/125C/1.98V) and +5.6 % (sf/-40C/1.98V), outside the -5/+5 % of clock_trimmed. With IB3 made proportional to 1/R_eff (a reference voltage across a res_high_po of the same kind, so that Vpp = 2*IB3*R_eff is a ratio of resistors), what is left of the temperature drift is -5.7 % (fs/-40C/1.62V) to +2.9 % (sf/-40C/1.98V): still outside the limit. The supply is a second, separate drift: at 27 C the clock moves -7.2 % (fs/27C/1.62V) to +1.1 % (fs/27C/1.98V) from its trim point (the comparator delays). Over every sign-off point of each corner against its own trim point the untracked clock spans -12.0 % (fs/125C/1.62V) to +7.0 % (ll/-40C/1.98V); with IB3 tracking R_eff -12.5 % (fs/-40C/1.62V) to +4.3 % (ll/-40C/1.98V): tracking R is needed but not enough; the rest (worst at fs/-40C/1.62V) is the clock's dependence on the supply and on temperature beyond R (the comparator loop's delay), which a trim at 27 C, 1.8 V does not see.
 
 ## Square-wave midpoint within 20 mV of VDD/2
 Midpoint = VDD/2 + R_eff*(I17/2 - I14): only the ratio of the 2:1 mirror and the divider's match
