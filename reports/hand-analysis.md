@@ -199,7 +199,7 @@ its gate on VDD, off (small) above that point and inverted (full) below it.
 | **estimate** | | **7.71 us** |
 
 The limit stays the brief's, at the 2 MHz setting; the soft start scales with ITUNE, so at 200 kHz it
-is 13 times longer, which the brief does not ask.
+is 14 times longer, which the brief does not ask.
 
 ## < 150 uA active
 | branch | equation | current |
