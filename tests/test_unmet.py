@@ -26,8 +26,9 @@ def _write(tmp_path, data) -> str:
 def test_the_committed_list_holds_what_is_not_met_and_not_built():
     data = unmet.load(spec=SPEC)
     rows = {e["row"] for e in data["rows"]}
-    assert {"vout", "vout_200k", "ripple_200k"} <= rows
-    assert {e["cell"] for e in data["cells"]} >= {"stage3", "trim_dac"}
+    assert {"vout", "vout_200k", "ripple_200k", "clock_trimmed"} <= rows
+    # the trim DAC is built (issue 15): its unmet row stays, the cell leaves; the third stage is not
+    assert {e["cell"] for e in data["cells"]} == {"stage3"}
     assert not unmet.empty(data)
     for e in data["rows"]:
         assert e["best"]["value"] is not None and e["best"]["where"] and e["best"]["commit"]
@@ -104,7 +105,7 @@ def test_unmet_and_release_commands(capsys):
     assert cli.main(["unmet"]) == 0
     out = capsys.readouterr().out
     assert "| what | stage | brief figure | limit | best figure | where | attempts |" in out
-    assert "| vout |" in out and "cell trim_dac" in out and "cell stage3" in out
+    assert "| vout |" in out and "| clock_trimmed |" in out and "cell stage3" in out
     assert cli.main(["release"]) == 1   # no release is cut today
     assert "release: refused:" in capsys.readouterr().out
 

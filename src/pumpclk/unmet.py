@@ -4,7 +4,7 @@ Entries:
   rows   a spec row not met at one or more stages (schematic, post-layout: the CI set after
          extraction, sign-off: the full set), with its best measured figure (value, condition,
          stage, commit), where its analysis is argued, and the attempts made (what, what it gave)
-  cells  a cell of the brief not built yet (the next release's third pump stage and IB4 trim DAC)
+  cells  a cell of the brief not built yet (the next release's third pump stage; the IB4 trim DAC is built)
          with the rows its issue names
   faults a planted fault of the brief not planted yet
 
