@@ -64,7 +64,8 @@ datasheet and its plots are refreshed in `reports/`. Each stage prints its wall 
 | layout, DRC, LVS, PEX | `make layout drc lvs pex [GDS=path]`, `layout/README.md` |
 | results | `build/results.json` |
 | datasheet | `reports/datasheet.md` |
-| the data each report is rendered from | `reports/data/{datasheet,hand,signoff}.json` (`make reports` re-renders the text from them; `tests/test_reports.py` holds the committed reports to it) |
+| the sign-off of the trim rows | `make signoff-trim` -> `reports/signoff-trim.md` (`src/pumpclk/trimrecord.py`) |
+| the data each report is rendered from | `reports/data/{datasheet,hand,signoff,signoff_trim}.json` (`make reports` re-renders the text from them; `tests/test_reports.py` holds the committed reports to it) |
 
 ## Run time
 Stage times of `.ci/run` on a clean clone pinned to 2 CPUs (`taskset -c 0,1`) with an empty HOME
@@ -113,15 +114,17 @@ post-layout): method A is the Python measurement of the raw file (`src/pumpclk/b
 `measure.py`); method B is ngspice's own `meas` in the bench deck, run by the simulator on its
 in-memory vectors (the clock from the triangle's crossings instead of the square wave's, the supply
 current as the charge returned through the block's VSS pin plus the load's instead of the charge
-drawn from the supplies, the disabled current likewise), an exact window minimum on the
+drawn from the supplies, the disabled current likewise; the trim DAC's steps, DNL and LSB from the
+supply current's steps instead of IB4's source, computed by code of its own), an exact window minimum on the
 simulator's own time points for the oxide stress, Magic's bounding box for the area (A:
 KLayout's), and the mismatch statistics over B's per-run figures. Where a figure is a row's worst
 case, both must name the same condition. Each tolerance and its reason is in
 `twomethod.TOLERANCES`, each far below a factor of 2, a swapped edge or a min reported for a max.
 `make measfaults` plants such bugs in method A (a halved ripple, rising and falling edges swapped,
 t90 from time zero or from the first enable, the maximum of VOUT for its minimum, a doubled
-frequency, a max for the stress window's min, a current left out), measures the recorded runs again
-with each, and requires the comparison to catch every one.
+frequency, a max for the stress window's min, a current left out, the DAC's DNL with its sign
+swapped, its steps taken between every other code), measures the recorded runs again with each, and
+requires the comparison to catch every one.
 
 ## Planted faults
 `make faults` (`python -m pumpclk faults`, `src/pumpclk/faults.py`) plants each fault in a copy
