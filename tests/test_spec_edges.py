@@ -114,6 +114,13 @@ def test_stages():
     assert post.get("stage") == "post"
     res = {"schematic": {"pump_start": {"tt/27C/1.8V": {"freq": 9e6}}}}
     assert spec.check({"rows": [post]}, res, "schematic", stage="layout")[0].status == "N/A"
+    sch = ROWS["dac_dnl"]           # the cell's own bench, on its schematic only
+    assert sch.get("stage") == "schematic"
+    res = {"post_layout": {"trimdac_dc": {"tt/27C/1.8V": {"dnl_max": 0.9}}},
+           "schematic": {"trimdac_dc": {"tt/27C/1.8V": {"dnl_max": 0.9}}}}
+    assert spec.check({"rows": [sch]}, res, "post_layout", stage="layout")[0].status == "N/A"
+    assert spec.check({"rows": [sch]}, {"post_layout": {}}, "post_layout", stage="layout")[0].status == "N/A"
+    assert spec.check({"rows": [sch]}, res, "schematic", stage="layout")[0].status == "FAIL"
     area = ROWS["area"]             # needs the layout
     assert area.get("stage") == "layout"
     assert spec.check({"rows": [area]}, {"schematic": {}}, "schematic", stage="schematic")[0].status == "N/A"

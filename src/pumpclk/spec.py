@@ -157,6 +157,8 @@ def check(spec: dict, results: dict, label: str = "schematic", stage: str = "sch
         c = check_row(row, res)
         if row.get("stage") == "post" and not label.startswith("post"):
             c.status = "N/A"  # held after extraction only; the schematic value is shown for reference
+        if row.get("stage") == "schematic" and label.startswith("post"):
+            c.status = "N/A"  # a cell's own bench on its schematic (the row says why that is enough)
         out.append(c)
     return out
 
