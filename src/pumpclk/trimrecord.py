@@ -10,6 +10,7 @@ from __future__ import annotations
 
 import datetime
 import math
+from pathlib import Path
 
 from . import flow, reports, spec as spec_mod
 from .trim import F200_TARGET, F_TARGET
@@ -19,10 +20,11 @@ BENCHES = ("pump_trim", "pump_trimmed", "pump_trim200", "trimdac_dc")
 LABELS = ("schematic", "post_layout")
 
 
-def collect(results: dict, commit: str, today: str, sp: dict | None = None) -> dict:
+def collect(results: dict, commit: str, today: str, sp: dict | None = None,
+            source: str = "build/results_trim.json") -> dict:
     sp = sp or flow.load_spec()
     rows = [r for r in sp["rows"] if r["name"] in ROWS]
-    out = {"commit": commit, "date": today, "rows": rows, "labels": {}}
+    out = {"commit": commit, "date": today, "rows": rows, "labels": {}, "source": source}
     for lab in LABELS:
         res = results.get(lab, {})
         if not any(b in res for b in BENCHES):
@@ -50,7 +52,7 @@ def render(data: dict) -> str:
     """The record's text from its data (reports/data/signoff_trim.json), nothing else."""
     rows = {r["name"]: r for r in data["rows"]}
     out = [f"# Sign-off record of the trim rows (`make signoff-trim`)", "",
-           f"Written by `python -m pumpclk trim-record` on {data['date']} from `build/results.json`; commit "
+           f"Written by `python -m pumpclk trim-record` on {data['date']} from `{data.get('source', 'build/results.json')}`; commit "
            f"{data['commit']}. The data it was rendered from is `reports/data/signoff_trim.json`.", "",
            "Each part is trimmed at 27 C, 1.8 V at its own process or R/C corner (the trim procedure of "
            "`src/pumpclk/trim.py`, `python -m pumpclk trim --corner <c>`: the clock at the mid code, the code "
@@ -103,5 +105,9 @@ def render(data: dict) -> str:
 
 def write(results_path=flow.RESULTS, reports_dir=reports.REPORTS) -> str:
     results = flow.load_results(results_path)
-    data = collect(results, reports.commit(), datetime.date.today().isoformat())
+    try:
+        src = str(Path(results_path).resolve().relative_to(reports.ROOT))
+    except ValueError:
+        src = str(results_path)
+    data = collect(results, reports.commit(), datetime.date.today().isoformat(), source=src)
     return str(reports.save("signoff_trim", data, reports_dir))
