@@ -48,7 +48,9 @@ class TrimdacParams:
     tune_l = h.Param(dtype=float, desc="ITUNE NMOS mirror length (um)", default=4.0)
     swt_w = h.Param(dtype=float, desc="ITUNE series switch width (um)", default=2.0)
     swt_l = h.Param(dtype=float, desc="ITUNE series switch length (um)", default=0.5)
-    sw_w = h.Param(dtype=float, desc="Bit switch width (um), NMOS and PMOS", default=0.42)
+    # 2 um: at 0.42 um the MSB's gate (0.8 uA at the 2 MHz ITUNE) dropped enough at ss/-40 C/1.62 V
+    # to take its units out of saturation: DNL -0.35 LSB at code 31 (-0.011 LSB at 2 um)
+    sw_w = h.Param(dtype=float, desc="Bit switch width (um), NMOS and PMOS", default=2.0)
     sw_l = h.Param(dtype=float, desc="Bit switch length (um): long, for little leakage when off", default=0.5)
     l_logic = h.Param(dtype=float, desc="Code inverters' length (um)", default=0.35)
     unit_werr = h.Param(dtype=float, desc="Fractional width error of the units of bit werr_bit (0 by design; "
