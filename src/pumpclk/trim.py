@@ -138,7 +138,7 @@ def clk_meas2(b: PumpBench, nl: Netlists, cond: Cond, window: float, t0: float) 
     """Method B of the clock bench: ngspice's meas, the clock from the triangle."""
     c = twomethod.Ctl(t0)
     ck = twomethod.clock(c, nl.vsq, nl.vtri, b.tstop - window, window, f_guess(b.itune[-1][1]), cond.vdd)
-    twomethod.clock_figs(c, ck, cond.vdd)
+    twomethod.clock_figs(c, ck, cond.vdd, figs=("freq",))
     return c.text()
 
 
@@ -162,8 +162,10 @@ def clk_measure(nl: Netlists):
             sq = measure.oscillation(t, w[nl.vsq], w[nl.vtri], a, vdd / 2, min_periods=1)
         except measure.MeasureError as e:
             return {"error": str(e)}
-        return {"freq": sq["freq"], "duty": sq["duty"], "vpp": sq["vpp"], "mid_err": sq["mid"] - vdd / 2,
-                "code": job.params["code"]}
+        # the clock only: these benches are short (the 200 kHz one starts 4 us after the ITUNE step,
+        # where the square wave's duty still differs from period to period by ~0.2 %); duty,
+        # midpoint and Vpp are the other benches' figures
+        return {"freq": sq["freq"], "code": job.params["code"]}
     return meas
 
 
