@@ -52,8 +52,9 @@ venv: .venv/.done
 	.venv/bin/pip install -q -e .
 	touch $@
 
+# the unit tests in one worker process per CPU (pytest-xdist; a file's tests stay in one worker)
 unit: venv
-	$(PY) -m pytest -q tests
+	$(PY) -m pytest -q -n $(shell nproc) --dist loadfile tests
 
 netlist: venv
 	$(PY) -m pumpclk netlist

@@ -26,13 +26,16 @@ def drawn(module, keep) -> list[str]:
     return out
 
 
-def run(d: Path, body: str, control: str, corner: str = "tt", temp: float = 27.0) -> dict[str, float]:
+def run(d: Path, body: str, control: str, corner: str = "tt", temp: float = 27.0,
+        models: str | None = None) -> dict[str, float]:
     """Run `body` (elements) and `control` (a .control block that echoes `KIT name value` lines) on
-    the kit's models at `corner`/`temp` in folder d; one simulator thread (sim.write_spiceinit)."""
+    the kit's models at `corner`/`temp` in folder d; one simulator thread (sim.write_spiceinit).
+    `models`: the model line (default: the kit's combined library itself, `.lib file corner`)."""
     d = Path(d)
     d.mkdir(parents=True, exist_ok=True)
     sim.write_spiceinit(d)
-    (d / "kit.spice").write_text(f"* kit devices\n.lib {sim.lib()} {corner}\n.temp {temp}\n{body}\n"
+    lib = models or f".lib {sim.lib()} {corner}"
+    (d / "kit.spice").write_text(f"* kit devices\n{lib}\n.temp {temp}\n{body}\n"
                                  f".control\n{control}\n.endc\n.end\n")
     p = subprocess.run(["ngspice", "-b", "kit.spice"], cwd=d, capture_output=True, text=True)
     got = {k: float(v) for k, v in re.findall(r"^KIT (\S+) (\S+)", p.stdout, re.M)}

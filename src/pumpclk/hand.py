@@ -15,8 +15,8 @@ import subprocess
 import tempfile
 from pathlib import Path
 
-from . import devices, kit, reports, sizing
-from .sim import lib, write_spiceinit
+from . import devices, kit, models, reports, sim, sizing
+from .sim import write_spiceinit
 
 ROOT = Path(__file__).resolve().parents[2]
 OUT = ROOT / "reports" / "hand-analysis.md"
@@ -53,6 +53,11 @@ LEAK_L = {"n": (devices.MOS_LMIN, 0.5), "p": (devices.MOS_LMIN, 0.35)}  # um: th
 DNW_PROBE = (100.0, 40.0)  # um2, um: area and perimeter of the probed deep n-well diode
 
 
+def _models(corner: str, texts: list) -> str:
+    """The model line of a deck of these devices (pumpclk.models: the kit's section, only what they need)."""
+    return models.header(corner, models.devices_of(*texts), sim.BUILD / "models")
+
+
 def _ngspice(deck: str) -> dict:
     with tempfile.TemporaryDirectory() as d:
         write_spiceinit(Path(d))
@@ -78,7 +83,7 @@ def leakage(corner: str, temp: float, vdd: float) -> dict:
         lines += [f"v{n} {n} 0 0", f"x{n} {n} vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l={l:g}"]
         names.append(n)
     area, perim = DNW_PROBE
-    deck = "\n".join([f"* leakage per um, {corner} {temp:g} C {vdd:g} V", f".lib {lib()} {corner}", f".temp {temp:g}",
+    deck = "\n".join([f"* leakage per um, {corner} {temp:g} C {vdd:g} V", _models(corner, lines + ["sky130_fd_pr__model__parasitic__diode_ps2dn"]), f".temp {temp:g}",
                       f"vdd vdd 0 {vdd:g}", *lines, f"vd dn 0 {vdd:g}",
                       f"xd 0 dn sky130_fd_pr__model__parasitic__diode_ps2dn area={area:g} perim={perim:g}",
                       ".option abstol=1e-15 reltol=1e-5", ".control", "op",
@@ -90,7 +95,7 @@ def leakage(corner: str, temp: float, vdd: float) -> dict:
 def pair_vgs(corner: str, temp: float, w: float, l: float, nf: int, i: float) -> float:
     """Vgs of a diode-connected nfet_01v8 (the comparator pair) carrying i."""
     deck = f"""* comparator pair Vgs, {corner} {temp:g} C
-.lib {lib()} {corner}
+{_models(corner, ["sky130_fd_pr__nfet_01v8"])}
 .temp {temp:g}
 ib 0 g {i:g}
 xm g g 0 0 sky130_fd_pr__nfet_01v8 w={w:g} l={l:g} nf={nf}

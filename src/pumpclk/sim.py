@@ -19,7 +19,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit, rawfile
+from . import kit, models, rawfile
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCHES = ROOT / "benches"
@@ -29,7 +29,24 @@ PDK_ROOT = kit.pdk_root()
 
 def lib() -> Path:
     """The combined model library of the kit (checked: kit.root())."""
-    return kit.root() / "libs.tech/combined/sky130.lib.spice"
+    return models.full_lib()
+
+
+_DEVICES: dict = {}
+
+
+def model_line(section: str, netlist: str | Path | None, deck: str = "") -> str:
+    """The deck's model line: the section of the kit's library with only what the netlist's devices
+    need (pumpclk.models: the same figures, ~7-12 s less loading per run)."""
+    devs: set = set()
+    if netlist and Path(netlist).is_file():
+        p = Path(netlist)
+        key = (str(p), p.stat().st_mtime_ns)
+        if key not in _DEVICES:
+            _DEVICES[key] = models.devices_of(p.read_text(errors="replace"))
+        devs = set(_DEVICES[key])
+    devs |= models.devices_of(deck)
+    return models.header(section, devs, BUILD / "models")
 
 
 def spinit() -> Path:
@@ -137,7 +154,7 @@ def render(job: Job, t0: float = 0.0, ic: list | None = None) -> str:
     and `ic`, the .ic lines of the state it starts from."""
     tpl = (BENCHES / f"{job.bench}.spice").read_text()
     c = job.cond
-    head = [f".lib {lib()} {c.section}", f".temp {c.temp:g}", f".option {SIM_OPTIONS}"]
+    head = [model_line(c.section, job.params.get("netlist"), tpl), f".temp {c.temp:g}", f".option {SIM_OPTIONS}"]
     if c.seed is not None:
         head.insert(0, f".option seed={c.seed}")
     head += ic or []
