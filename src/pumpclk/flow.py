@@ -14,6 +14,7 @@ summed wall, simulator-CPU and measurement seconds (benches.run_plans), for the 
 from __future__ import annotations
 
 import json
+import threading
 import time
 from pathlib import Path
 
@@ -135,16 +136,34 @@ def run(cset: str, nl: benches.Netlists, label: str = "schematic", results: Path
         plans.append(trim_mod.dac_plan(nl, pvt))
     timing: dict = {}
     failures: list = []
-    out = {k: v for part in benches.run_plans(plans, label=nl.label, timing=timing, failures=failures)
-           for k, v in part.items()}
-    print(f"benches on {nl.label}: {sum(len(p.items) for p in plans)} runs in {time.time() - t0:.0f} s")
+    trim_box: dict = {}
+    th = None
     if trim and only is None:
         # the trim procedure of each process and R/C corner of the set at its trim point, then the
-        # trimmed clock at the set's conditions and the 200 kHz setting with the same code
+        # trimmed clock at the set's conditions and the 200 kHz setting with the same code: in a
+        # thread beside the main batch (the search is a chain of short rounds; its runs take the
+        # next free simulator slot first, sim.SLOTS), so that every CPU stays busy to the end
         from . import trim as trim_mod
-        t1 = time.time()
-        out.update(trim_mod.run_trim(nl, pvt, label=nl.label, timing=timing, failures=failures))
-        print(f"trim on {nl.label}: {time.time() - t1:.0f} s")
+
+        def _trim():
+            t1 = time.time()
+            try:
+                trim_box["out"] = trim_mod.run_trim(nl, pvt, label=nl.label, timing=timing, failures=failures)
+            except BaseException as e:  # noqa: BLE001 - raised again in the main thread
+                trim_box["error"] = e
+            print(f"trim on {nl.label}: {time.time() - t1:.0f} s", flush=True)
+        th = threading.Thread(target=_trim, name="trim")
+        th.start()
+    try:
+        out = {k: v for part in benches.run_plans(plans, label=nl.label, timing=timing, failures=failures)
+               for k, v in part.items()}
+        print(f"benches on {nl.label}: {sum(len(p.items) for p in plans)} runs in {time.time() - t0:.0f} s")
+    finally:
+        if th is not None:
+            th.join()
+    if "error" in trim_box:
+        raise trim_box["error"]
+    out.update(trim_box.get("out", {}))
     data = json.loads(results.read_text()) if results.exists() else {}
     if merge:
         # a partial run (--trim-only) adds its benches to the label's earlier results

@@ -6,12 +6,16 @@ the condition, never on the machine.
 """
 from __future__ import annotations
 
+import contextlib
+import heapq
+import itertools
 import json
 import os
 import re
 import shutil
 import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from dataclasses import dataclass, field
@@ -118,6 +122,9 @@ class Job:
     after: "Job | None" = None
     t_from: float = 0.0
     weight: float = 1.0  # work per simulated second, relative to the pump (scheduling only)
+    # a waiting run of higher priority takes the next free simulator slot (SLOTS); the trim
+    # search's rounds, a chain of short runs beside the main batch, go first
+    priority: int = 0
     # the second measurement (twomethod.py): a function of the run's start time t0 giving the
     # control-language lines that go into the deck's @MEAS@ (ngspice's own meas after the analysis)
     meas: object = None
@@ -269,16 +276,18 @@ def run_one(job: Job) -> dict:
             (d / "continues.json").write_text(json.dumps({"after": str(job.after.dir), "t_from": job.t_from,
                                                           "t0": t0}))
         (d / "deck.spice").write_text(deck)
-    t_start = time.time()
     if reuse:
         _REUSED[0] += 1
-        rc, cpu = 0, 0.0
+        rc, cpu, wall = 0, 0.0, 0.0
     else:
-        rc, cpu = ngspice(d, "deck.spice")
+        with SLOTS.slot(job.priority):
+            t_start = time.time()  # the run's own wall time, not its wait for a slot
+            rc, cpu = ngspice(d, "deck.spice")
+            wall = time.time() - t_start
     out = (d / "ngspice.log").read_text(errors="replace")
     # wall and CPU seconds of the simulator (CPU: its own user + system time, what the run costs
     # whatever else the machine is doing); benches.run_plans sums them per bench
-    res = {"_dir": str(d), "_seconds": time.time() - t_start, "_cpu_seconds": cpu, "_t0": t0}
+    res = {"_dir": str(d), "_seconds": wall, "_cpu_seconds": cpu, "_t0": t0}
     # `RESULT name value` lines (a RESULT line whose value is missing gives no figure), and the
     # second measurement's `m2_<figure> = value` (ngspice `print`)
     for m in re.finditer(r"^RESULT[ \t]+(\S+)[ \t]+(\S+)[ \t]*$", out, re.M):
@@ -347,6 +356,39 @@ def cost(job: Job) -> float:
     """Work of a run, for the order only: its simulated time (every bench has the same 2.5 ns step
     limit) times its netlist's weight."""
     return job.weight * max(float(job.params.get("tstop", 0.0)) - (job.t_from if job.after is not None else 0.0), 0.0)
+
+
+class Slots:
+    """At most workers() ngspice processes at once in this process, whichever batches they belong
+    to: the trim search runs in a thread of its own beside the main batch (flow.run), and the two
+    share the CPUs. A freed slot goes to the waiting run of the highest priority, then the one that
+    has waited longest."""
+
+    def __init__(self):
+        self._cv = threading.Condition()
+        self._busy = 0
+        self._queue: list = []
+        self._seq = itertools.count()
+
+    @contextlib.contextmanager
+    def slot(self, priority: int = 0):
+        with self._cv:
+            me = (-priority, next(self._seq))
+            heapq.heappush(self._queue, me)
+            while self._busy >= workers() or self._queue[0] != me:
+                self._cv.wait()
+            heapq.heappop(self._queue)
+            self._busy += 1
+            self._cv.notify_all()  # the next in the queue may take another free slot
+        try:
+            yield
+        finally:
+            with self._cv:
+                self._busy -= 1
+                self._cv.notify_all()
+
+
+SLOTS = Slots()
 
 
 def run_many(jobs: list[Job], measure=None, label: str = "") -> list:

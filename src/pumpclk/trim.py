@@ -146,6 +146,7 @@ def clk_job(nl: Netlists, cond: Cond, code: int, after: Job | None = None, f200:
     b = clk200_bench(code) if f200 else clk_bench(code)
     j = b.job(nl, cond, after=after)
     j.name = f"{b.name}_c{code}_{nl.label}"
+    j.priority = 1  # the trim's runs are a chain of short rounds beside the main batch (sim.Slots)
     win = W_200 if f200 else W_CLK
     j.meas = lambda t0: clk_meas2(b, nl, cond, win, t0)
     j.params["window"] = win
