@@ -419,6 +419,25 @@ def _pct(x, n=2):
     return "-" if x is None else f"{x * 100:+.{n}f} %"
 
 
+def _code_clock_table(R: dict, labs: list, name: dict, bench: str, first: str, unit: str, fmt,
+                      target: float) -> str:
+    """A table of a trim bench's runs (condition rows; per label the code, the clock, its error
+    from the target); "" when no label has the bench."""
+    keys = sorted({k for lab in labs for k in R[lab].get(bench, {})})
+    if not keys:
+        return ""
+    rows = [f"| {first} | " + " | ".join(f"code ({name[lab]}) | {name[lab]} ({unit}) | error" for lab in labs) + " |",
+            "|---|" + "---|---|---|" * len(labs)]
+    for k in keys:
+        cells = []
+        for lab in labs:
+            r = R[lab].get(bench, {}).get(k, {})
+            f = r.get("freq")
+            cells += [str(r.get("code", "-")), fmt(f) if f else "-", _pct(f / target - 1 if f else None)]
+        rows.append(f"| {k} | " + " | ".join(cells) + " |")
+    return "\n".join(rows)
+
+
 def trim_section(data: dict, chk: dict, pchk: dict) -> str:
     """The Trim section: the procedure, the trim table, the trimmed clock, the 200 kHz setting with
     the same code and the DAC's own figures, all from the data."""
@@ -480,32 +499,14 @@ def trim_section(data: dict, chk: dict, pchk: dict) -> str:
                       f"{r.get('steps', '-')} |")
     trim_tab = "\n".join(tt) if len(tt) > 2 else "(no trim in the results)"
 
-    # the trimmed clock over the run's conditions
-    conds = sorted({k for lab in labs for k in R[lab].get("pump_trimmed", {})})
-    tc = ["| condition | " + " | ".join(f"code ({name[lab]}) | {name[lab]} (MHz) | error" for lab in labs) + " |",
-          "|---|" + "---|---|---|" * len(labs)]
-    for k in conds:
-        cells = []
-        for lab in labs:
-            r = R[lab].get("pump_trimmed", {}).get(k, {})
-            f = r.get("freq")
-            cells += [str(r.get("code", "-")), f"{f / 1e6:.4f}" if f else "-",
-                      _pct(f / td["f_target"] - 1 if f else None)]
-        tc.append(f"| {k} | " + " | ".join(cells) + " |")
-    trimmed_tab = "\n".join(tc) if conds else "(no trimmed clock in the results)"
-
-    # the 200 kHz setting with the code found at 2 MHz
+    # the trimmed clock over the run's conditions; the 200 kHz setting with the code found at 2 MHz
     f2t = f"{td['f200_target'] / 1e3:g} kHz"
-    c2 = sorted({k for lab in labs for k in R[lab].get("pump_trim200", {})})
-    t2 = ["| part (trim point) | " + " | ".join(f"code ({name[lab]}) | {name[lab]} (kHz) | error" for lab in labs) + " |",
-          "|---|" + "---|---|---|" * len(labs)]
-    for k in c2:
-        cells = []
-        for lab in labs:
-            r = R[lab].get("pump_trim200", {}).get(k, {})
-            cells += [str(r.get("code", "-")), _f(r["freq"] / 1e3 if r.get("freq") else None), _pct(r.get("freq_err"))]
-        t2.append(f"| {k} | " + " | ".join(cells) + " |")
-    t200_tab = "\n".join(t2) if c2 else f"(no {f2t} run with the trim code in the results)"
+    trimmed_tab = _code_clock_table(R, labs, name, "pump_trimmed", "condition", "MHz",
+                                    lambda f: f"{f / 1e6:.4f}", td["f_target"]) \
+        or "(no trimmed clock in the results)"
+    t200_tab = _code_clock_table(R, labs, name, "pump_trim200", "part (trim point)", "kHz",
+                                 lambda f: _f(f / 1e3), td["f200_target"]) \
+        or f"(no {f2t} run with the trim code in the results)"
 
     # the DAC alone
     dac = ["| condition | netlist | G(mid code) | G(0) | G(max code) | range G(max)/G(0) | LSB (nA) | largest relative "

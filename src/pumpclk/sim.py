@@ -288,18 +288,7 @@ def run_one(job: Job) -> dict:
     # wall and CPU seconds of the simulator (CPU: its own user + system time, what the run costs
     # whatever else the machine is doing); benches.run_plans sums them per bench
     res = {"_dir": str(d), "_seconds": wall, "_cpu_seconds": cpu, "_t0": t0}
-    # `RESULT name value` lines (a RESULT line whose value is missing gives no figure), and the
-    # second measurement's `m2_<figure> = value` (ngspice `print`)
-    for m in re.finditer(r"^RESULT[ \t]+(\S+)[ \t]+(\S+)[ \t]*$", out, re.M):
-        try:
-            res[m.group(1)] = float(m.group(2))
-        except ValueError:
-            res[m.group(1)] = float("nan")
-    for m in re.finditer(r"^(m2_[a-z0-9_]+) = (\S+)[ \t]*$", out, re.M):
-        try:
-            res[m.group(1)] = float(m.group(2))
-        except ValueError:
-            pass
+    res.update(log_figures(out))
     if "condition met: stop" in out:
         raise SimError(f"{job.bench} at {job.cond.label()}: stopped after {npts} time points before "
                        f"{tstop:.4g} s (a run that lost its way); see {d}/ngspice.log")
@@ -314,6 +303,24 @@ def run_one(job: Job) -> dict:
     if rc != 0 or "RESULT done" not in out:
         tail = "\n".join(out.splitlines()[-15:])
         raise SimError(f"{job.bench} at {job.cond.label()} failed (see {d}/ngspice.log):\n{tail}")
+    return res
+
+
+def log_figures(text: str) -> dict:
+    """The figures a run's ngspice log gives: `RESULT name value` lines (a RESULT line whose value is
+    missing gives no figure; one that is not a number gives nan), and the second measurement's
+    `m2_<figure> = value` (ngspice `print`)."""
+    res: dict = {}
+    for m in re.finditer(r"^RESULT[ \t]+(\S+)[ \t]+(\S+)[ \t]*$", text, re.M):
+        try:
+            res[m.group(1)] = float(m.group(2))
+        except ValueError:
+            res[m.group(1)] = float("nan")
+    for m in re.finditer(r"^(m2_[a-z0-9_]+) = (\S+)[ \t]*$", text, re.M):
+        try:
+            res[m.group(1)] = float(m.group(2))
+        except ValueError:
+            pass
     return res
 
 

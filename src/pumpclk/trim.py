@@ -25,7 +25,7 @@ import numpy as np
 from . import measure, twomethod
 from .benches import (F_LOW, F_NOM, ILOAD, ILOAD_200K, ITUNE_LOW, ITUNE_NOM, S, T_EN, TRIM_BITS,
                       TRIM_MAX, TRIM_MID, Netlists, PumpBench, Plan, f_guess, run_plans, trim_params)
-from .sim import Cond, Job, run_many, waves
+from .sim import Cond, Job, log_figures, run_many, waves
 
 TRIM_TEMP, TRIM_VDD = 27.0, 1.8      # the production test condition of every part
 F_TARGET = F_NOM
@@ -108,16 +108,8 @@ def dac_measure(job: Job, res: dict) -> dict:
 
 
 def read_results(job: Job) -> dict:
-    """The RESULT lines of a finished DC run (its ngspice.log), as sim.run_one reads them."""
-    import re
-    out = {}
-    text = (job.dir / "ngspice.log").read_text(errors="replace")
-    for m in re.finditer(r"^RESULT[ \t]+(\S+)[ \t]+(\S+)[ \t]*$", text, re.M):
-        try:
-            out[m.group(1)] = float(m.group(2))
-        except ValueError:
-            out[m.group(1)] = math.nan
-    return out
+    """The figures of a finished run (its ngspice.log), as sim.run_one reads them."""
+    return log_figures((job.dir / "ngspice.log").read_text(errors="replace"))
 
 
 def dac_plan(nl: Netlists, conds: list[Cond]) -> Plan:
@@ -311,11 +303,9 @@ def run_trim(nl: Netlists, pvt: list[Cond], label: str, timing: dict | None = No
             out[bench].update(runs)
     # the trim point of each part in pump_trimmed too: the search's own run at the code found
     for corner, code in codes.items():
-        c = trim_cond(corner)
-        if any(p.corner == corner for p in pvt):
-            s = parts[corner]
-            out["pump_trimmed"].setdefault(c.label(), {"freq": s.tried[code], "m2_freq": s.m2.get(code),
-                                                       "code": code})
+        s = parts[corner]
+        out["pump_trimmed"].setdefault(trim_cond(corner).label(), {"freq": s.tried[code], "m2_freq": s.m2.get(code),
+                                                                   "code": code})
     for k, r in out["pump_trim200"].items():
         for a in ("", "m2_"):
             if r.get(a + "freq") is not None:

@@ -23,15 +23,12 @@ and their simulated DNL are in faults.DAC_FAULTS.
 EN low pulls NT to VSS and pt to VDD (no branch conducts, whatever the code) and IB4 to VSS; the
 code pins are static CMOS inputs (gates only), at VSS or VDD they draw no current.
 """
-import math
-
 import hdl21 as h
 
-from ..devices import MOS_WMIN, nfet, pfet
-from .common import Builder, ParamError, require
+from ..devices import nfet, pfet
+from .common import Builder, ParamError, require, require_width_error
 
 BASE_PINS = ["VDD", "VSS", "EN", "ITUNE", "NT", "IB4"]
-GRID = 0.005  # um, the kit's manufacturing grid: a drawn width error is a whole number of steps
 
 
 def pins(bits: int) -> list[str]:
@@ -70,13 +67,8 @@ def units(p: TrimdacParams) -> tuple[int, int]:
     require(n0 <= 2000, f"trimdac: range {p.range} with {p.bits} bits needs N0 = {n0} units (> 2000): "
             "use fewer bits or a wider range")
     require(-p.bits <= p.werr_bit < p.bits, f"trimdac: werr_bit {p.werr_bit} is not a bit of 0..{p.bits - 1}")
-    dw = p.unit_w * p.unit_werr  # the faulty units' width minus the unit width (um)
-    require(math.isfinite(dw) and abs(dw / GRID - round(dw / GRID)) < 1e-6,
-            f"trimdac: unit_werr must change the unit width by whole {GRID * 1e3:.0f} nm grid steps "
-            f"(unit_w*unit_werr), got unit_werr={p.unit_werr} ({dw:.6g} um)")
-    require(p.unit_w + dw >= MOS_WMIN - 1e-9,
-            f"trimdac: unit_werr={p.unit_werr} leaves the units of bit {p.werr_bit % p.bits} "
-            f"{p.unit_w + dw:.6g} um wide, below the kit minimum {MOS_WMIN} um")
+    require_width_error(p.unit_w, p.unit_werr, "unit_werr", "unit_w*unit_werr",
+                        f"the units of bit {p.werr_bit % p.bits}", prefix="trimdac: ")
     return n0, n0 + 2 ** (p.bits - 1)
 
 
@@ -134,7 +126,6 @@ def Trimdac(p: TrimdacParams) -> h.Module:
 
 def trimdac(**overrides) -> h.Module:
     p = TrimdacParams(**overrides)
-    units(p)
-    m = Trimdac(p)
+    m = Trimdac(p)  # units(p) first thing: a parameter set that cannot be built is refused with its reason
     m.name = p.name
     return m

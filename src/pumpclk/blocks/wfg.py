@@ -22,16 +22,13 @@ Pins: VDD VSS EN IB3 IB4 VSQ VTRI. IB3 and IB4 are currents into the pins; EN lo
 every branch (series switches MSW3/MSW4 also block the pin currents).
 """
 
-import math
-
 import hdl21 as h
 
 from .. import sizing
-from ..devices import MOS_WMIN, nfet, pfet, res
-from .common import Builder, ParamError, require
+from ..devices import nfet, pfet, res
+from .common import Builder, ParamError, require, require_width_error
 
 PINS = ["VDD", "VSS", "EN", "IB3", "IB4", "VSQ", "VTRI"]
-GRID = 0.005  # um, the kit's manufacturing grid: a drawn width error is a whole number of steps
 _S = sizing.default()
 
 
@@ -71,13 +68,7 @@ class WfgParams:
 
 def check(p: WfgParams) -> None:
     require(p.sym_ratio in (1, 2), f"sym_ratio must be 2 (design) or 1 (planted fault), got {p.sym_ratio}")
-    dw = p.nunit_w * p.m15_werr  # M15's finger width minus its design width (um)
-    require(math.isfinite(dw) and abs(dw / GRID - round(dw / GRID)) < 1e-6,
-            f"m15_werr must change M15's finger width by whole {GRID * 1e3:.0f} nm grid steps "
-            f"(nunit_w*m15_werr), got m15_werr={p.m15_werr} ({dw:.6g} um)")
-    require(p.nunit_w + dw >= MOS_WMIN - 1e-9,
-            f"m15_werr={p.m15_werr} leaves M15's finger width {p.nunit_w + dw:.6g} um below the kit "
-            f"minimum {MOS_WMIN} um")
+    require_width_error(p.nunit_w, p.m15_werr, "m15_werr", "nunit_w*m15_werr", "M15's finger width")
     require(p.r_segments >= 1 and p.rdiv_segments >= 1, "resistor segment counts must be >= 1")
     require(1 <= p.ib1_ratio <= 16 and 1 <= p.ib2_ratio <= 16,
             f"ib1_ratio/ib2_ratio must be 1..16, got {p.ib1_ratio}/{p.ib2_ratio}")
