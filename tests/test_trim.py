@@ -129,3 +129,20 @@ def test_the_200khz_setting_carries_the_dacs_gain_at_low_current(tmp_path):
     g = [r["gain_mid"] for r in run_many(jobs, trim.dac_measure, label="test")]
     assert g[1] / g[0] == pytest.approx(benches.S.choices.dac_gain_200k, rel=0.005)
     assert benches.S.itune_200khz == pytest.approx(benches.S.ib4_200khz / benches.S.choices.dac_gain_200k)
+
+
+@pytest.mark.parametrize("scale", [0.85, 1.0, 1.17])
+@pytest.mark.parametrize("layout", [False, True])
+def test_a_clock_of_the_equations_shape_is_trimmed_in_two_rounds(scale, layout):
+    """The prediction from the mid code (the sizing equation through the clock measured there) and
+    its neighbour bracket 2 MHz: three runs in two rounds, the nearest code found."""
+    from pumpclk.benches import ITUNE_NOM, S
+    f_of = lambda c: scale * S.f_for(ITUNE_NOM * trim.gain(c), layout=layout)  # noqa: E731
+    s = trim.Search("tt", layout=layout)
+    rounds = 0
+    while todo := s.next_codes():
+        for c in todo:
+            s.tried[c] = f_of(c)
+        rounds += 1
+    best = min(range(TRIM_MAX + 1), key=lambda c: abs(f_of(c) - trim.F_TARGET))
+    assert s.result()["code"] == best and rounds == 2 and len(s.tried) <= 3

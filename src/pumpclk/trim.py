@@ -171,12 +171,22 @@ class Search:
     m2: dict = field(default_factory=dict)      # code -> the clock's second measurement (Hz)
     runs: dict = field(default_factory=dict)    # code -> the clk job (the 200 kHz run continues it)
     failed: str = ""
+    layout: bool = False                        # the block is an extraction (the equation's layout terms)
+
+    def predict(self, c0: int, f0: float) -> float:
+        """The code (continuous) at which the clock would be 2 MHz, from the clock f0 measured at
+        code c0: the sizing equation's f(IB4) (sublinear: the loop delay and the mirror's i_k)
+        scaled to pass through f0, with IB4 = ITUNE x G(code)."""
+        eq = lambda c: S.f_for(ITUNE_NOM * gain(c), layout=self.layout)  # noqa: E731
+        g = S.ib4_for(F_TARGET * eq(c0) / f0, layout=self.layout) / ITUNE_NOM
+        return g * S.trim_nd - S.trim_n0
 
     def next_codes(self) -> list[int]:
         """The codes to simulate next (empty when the search has ended): the mid code; then the
-        code the clock there predicts (f taken proportional to the designed gain); then the code
-        interpolated between the two nearest codes tried (secant) with its neighbour across 2 MHz;
-        then single steps from the best code until the clock has been seen on both sides."""
+        code the clock there predicts (predict()) with its neighbour across the prediction, which
+        end the search when the clock lies on both sides of 2 MHz at them; else single steps from
+        the best code until the clock has been seen on both sides (with two codes tried and no
+        pair, the code interpolated between them (secant) with its neighbour first)."""
         if self.failed:
             return []
         if not self.tried:
@@ -185,8 +195,14 @@ class Search:
             return []
         if len(self.tried) == 1:
             (c0, f0), = self.tried.items()
-            c1 = code_for(gain(c0) * F_TARGET / f0)
-            return [c1] if c1 != c0 else self._step()
+            try:
+                x = min(TRIM_MAX + 0.49, max(-0.49, self.predict(c0, f0)))
+            except ValueError:  # beyond what the equation can give: the range end towards it
+                x = TRIM_MAX if f0 < F_TARGET else 0
+            c = int(round(x))
+            side = c + (1 if x > c else -1)
+            out = [k for k in (c, side) if 0 <= k <= TRIM_MAX and k not in self.tried]
+            return out or self._step()
         if len(self.tried) == 2:
             (ca, fa), (cb, fb) = sorted(self.tried.items())
             if fb != fa:
@@ -236,7 +252,7 @@ def search(nl: Netlists, corners: list[str], label: str = "", progress: bool = T
            timing: dict | None = None) -> dict:
     """Run the trim search of each part (corner) in parallel rounds; {corner: Search}."""
     from .benches import add_timing
-    parts = {c: Search(c) for c in corners}
+    parts = {c: Search(c, layout=nl.extracted) for c in corners}
     meas = clk_measure(nl)
     for rnd in range(MAX_STEPS):
         todo = [(s, c) for s in parts.values() for c in s.next_codes()]
