@@ -99,3 +99,32 @@ def test_rolling_min_is_the_sliding_window_min(n):
     y = rng.normal(size=500)
     want = np.lib.stride_tricks.sliding_window_view(y, n).min(axis=1)
     assert np.array_equal(measure.rolling_min(y, n), want)
+
+
+def _traces(seed, count=300):
+    rng = np.random.default_rng(seed)
+    for k in range(count):
+        n = int(rng.integers(3, 300))
+        t = np.cumsum(rng.uniform(0.01e-9, 3e-9, n))
+        t -= t[0]
+        if k % 3 == 0:
+            y = np.abs(rng.normal(1, 0.5, n))
+        elif k % 3 == 1:  # plateaus: ties between windows
+            y = np.round(np.abs(np.sin(t * rng.uniform(1e8, 5e9))) * 4) / 4
+        else:
+            y = np.abs(np.sin(t * rng.uniform(1e8, 5e9)) + rng.normal(0, 0.05, n))
+        yield t, y, float(rng.choice([0.3e-9, 1e-9, 2e-9]))
+
+
+def test_sustained_max_above_a_floor_is_the_whole_searchs_result():
+    """stress() asks only for a level above the worst so far: the answer is the same level and time
+    as the search of the whole trace whenever that exceeds the floor, and never above the floor
+    otherwise (a trace that cannot win)."""
+    for t, y, dwell in _traces(1):
+        full = measure.sustained_max(t, y, dwell)
+        for fl in (0.0, full[0] * 0.9, full[0] - 1e-12, full[0], full[0] * 1.01):
+            got = measure.sustained_max(t, y, dwell, floor=fl)
+            if full[0] > fl:
+                assert got == full
+            else:
+                assert got[0] <= fl

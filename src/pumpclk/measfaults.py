@@ -15,7 +15,9 @@ import time
 import types
 from dataclasses import dataclass
 
-from . import benches, flow, measure, trim, twomethod
+from pathlib import Path
+
+from . import benches, flow, measure, sim, trim, twomethod
 from .sim import BUILD, Cond
 
 
@@ -85,6 +87,29 @@ def planted(bug: Bug | None):
             setattr(bug.module, k, v)
 
 
+@contextlib.contextmanager
+def runs_read_once():
+    """Every recorded run's waveforms read from disk once for all the bugs (sim.read_run cached for
+    the duration). The arrays are read-only: a measurement that wrote into one would fail here
+    rather than hand the next bug changed data."""
+    orig = sim.read_run
+    cache: dict = {}
+
+    def read(d, name="out.raw"):
+        key = (str(Path(d).resolve()), name)
+        if key not in cache:
+            w = orig(d, name)
+            for a in w.values():
+                a.setflags(write=False)
+            cache[key] = w
+        return dict(cache[key])
+    sim.read_run = read
+    try:
+        yield
+    finally:
+        sim.read_run = orig
+
+
 def _netlists(label: str) -> benches.Netlists:
     if label == "schematic":
         return benches.Netlists(BUILD / "netlist/pump.spice", BUILD / "netlist/wfg.spice")
@@ -150,25 +175,26 @@ def main(label: str = "schematic", path=None) -> int:
     sp = flow.load_spec()
     rows = []
     every = tuple(sorted({s for b in BUGS for s in b.suites}))
-    for bug in [None] + BUGS:
-        suites = every if bug is None else bug.suites
-        try:
-            with planted(bug):
-                res = remeasure(results, label, suites, stress=(bug is None or bug.stress))
-        except Exception as e:  # noqa: BLE001 - a bug that cannot be planted is not caught
-            rows.append((bug.name if bug else "none", "-", bug.what if bug else "-",
-                         f"could not plant or measure: {str(e).splitlines()[0]}", False))
-            continue
-        diffs = twomethod.check({label: res}, sp, labels=(label,))
-        bad = [d for d in diffs if not d.ok]
-        first = (f"{bad[0].fig} {bad[0].bench} {bad[0].cond}: A {twomethod._fmt(bad[0].a)} B {twomethod._fmt(bad[0].b)}"
-                 f"{' ' + bad[0].note if bad[0].note else ''} (+{len(bad) - 1} more)") if bad else \
-            f"all {len(diffs)} comparisons agree"
-        if bug is None:
-            rows.append(("none", "-", "method A unchanged, measured again", first, not bad))
-        else:
-            rows.append((bug.name, bug.module.__name__.split(".")[-1] + ".py", bug.what, first, bool(bad)))
-        print(f"measfaults: {rows[-1][0]} done ({time.time() - t0:.0f} s)", file=sys.stderr)
+    with runs_read_once():
+        for bug in [None] + BUGS:
+            suites = every if bug is None else bug.suites
+            try:
+                with planted(bug):
+                    res = remeasure(results, label, suites, stress=(bug is None or bug.stress))
+            except Exception as e:  # noqa: BLE001 - a bug that cannot be planted is not caught
+                rows.append((bug.name if bug else "none", "-", bug.what if bug else "-",
+                             f"could not plant or measure: {str(e).splitlines()[0]}", False))
+                continue
+            diffs = twomethod.check({label: res}, sp, labels=(label,))
+            bad = [d for d in diffs if not d.ok]
+            first = (f"{bad[0].fig} {bad[0].bench} {bad[0].cond}: A {twomethod._fmt(bad[0].a)} B {twomethod._fmt(bad[0].b)}"
+                     f"{' ' + bad[0].note if bad[0].note else ''} (+{len(bad) - 1} more)") if bad else \
+                f"all {len(diffs)} comparisons agree"
+            if bug is None:
+                rows.append(("none", "-", "method A unchanged, measured again", first, not bad))
+            else:
+                rows.append((bug.name, bug.module.__name__.split(".")[-1] + ".py", bug.what, first, bool(bad)))
+            print(f"measfaults: {rows[-1][0]} done ({time.time() - t0:.0f} s)", file=sys.stderr)
     print("| bug | planted in | change | first disagreement | verdict |\n|---|---|---|---|---|")
     for name, where, what, first, ok in rows:
         verdict = ("PASS" if ok else "FAIL") if name == "none" else ("CAUGHT" if ok else "ESCAPED")

@@ -1,6 +1,8 @@
 """Figures from waveforms: crossings, oscillation metrics, settling."""
 from __future__ import annotations
 
+import math
+
 import numpy as np
 
 
@@ -60,20 +62,61 @@ def oscillation(t: np.ndarray, sq: np.ndarray, tri: np.ndarray | None, t_from: f
 STRESS_PAIRS = (("d", "s"), ("g", "s"), ("g", "d"), ("g", "b"))
 
 
-def sustained_max(t: np.ndarray, y: np.ndarray, dwell: float, grid: float = 0.05e-9) -> tuple[float, float]:
+def sustained_max(t: np.ndarray, y: np.ndarray, dwell: float, grid: float = 0.05e-9,
+                  floor: float | None = None) -> tuple[float, float]:
     """Largest level that y stays at or above for at least `dwell` seconds (the max over time
-    of the min of y in a dwell-long window), and the time that window starts."""
+    of the min of y in a dwell-long window, on a `grid`-spaced resampling of y), and the time that
+    window starts.
+
+    With `floor`, only a result above it is wanted (stress(): a trace that cannot beat the worst
+    so far): the windows are searched only where the resampled y is at or above the floor, which
+    gives the same level and time whenever that level is above the floor (a window whose minimum
+    exceeds the floor lies in such a stretch), and -inf otherwise. Resampled values above the
+    floor lie between time points of which one is above it, so y is resampled only around those."""
     if dwell <= 0:
         i = int(y.argmax())
         return float(y[i]), float(t[i])
     tg = np.arange(t[0], t[-1], grid)
-    yg = np.interp(tg, t, y)
     n = max(1, int(round(dwell / grid)))
-    if len(yg) <= n:
+    if len(tg) <= n:
+        yg = np.interp(tg, t, y)
         return float(yg.min()), float(tg[0])
-    win = rolling_min(yg, n + 1)
-    i = int(win.argmax())
-    return float(win[i]), float(tg[i])
+    if floor is None:
+        win = rolling_min(np.interp(tg, t, y), n + 1)
+        i = int(win.argmax())
+        return float(win[i]), float(tg[i])
+    best, at = -math.inf, float(t[0])
+    for a, b in _stretches(np.flatnonzero(y >= floor), len(t)):
+        g0 = int(np.searchsorted(tg, t[a], "left"))
+        g1 = int(np.searchsorted(tg, t[b], "right"))
+        if g1 - g0 < n + 1:
+            continue
+        yg = np.interp(tg[g0:g1], t, y)
+        for r0, r1 in _stretches(np.flatnonzero(yg >= floor), g1 - g0, widen=0):
+            if r1 - r0 + 1 < n + 1:
+                continue
+            win = rolling_min(yg[r0:r1 + 1], n + 1)
+            i = int(win.argmax())
+            if win[i] > best:
+                best, at = float(win[i]), float(tg[g0 + r0 + i])
+    return best, at
+
+
+def _stretches(idx: np.ndarray, size: int, widen: int = 1) -> list[tuple[int, int]]:
+    """Runs of consecutive indices in idx as inclusive (first, last), each widened by `widen` on
+    both sides within 0..size-1; overlapping runs merged."""
+    if len(idx) == 0:
+        return []
+    br = np.flatnonzero(np.diff(idx) > 1)
+    firsts = np.maximum(idx[np.r_[0, br + 1]] - widen, 0)
+    lasts = np.minimum(idx[np.r_[br, len(idx) - 1]] + widen, size - 1)
+    out: list[tuple[int, int]] = []
+    for a, b in zip(firsts.tolist(), lasts.tolist()):
+        if out and a <= out[-1][1]:
+            out[-1] = (out[-1][0], max(out[-1][1], b))
+        else:
+            out.append((a, b))
+    return out
 
 
 def rolling_min(y: np.ndarray, n: int) -> np.ndarray:
@@ -120,7 +163,8 @@ def stress(devs, w: dict, t_from: float = 0.0, dwell: float = 0.0, limit: float 
         if peak <= worst["vmax"]:
             break  # sustained <= peak: no later trace can beat the current worst
         if dwell > 0:
-            val, tv = sustained_max(tk, d, dwell)
+            # only a level above the worst so far matters (the first trace is searched whole)
+            val, tv = sustained_max(tk, d, dwell, floor=worst["vmax"])
         else:
             val, tv = peak, tp
         if val > worst["vmax"]:

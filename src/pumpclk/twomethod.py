@@ -122,40 +122,79 @@ def _sparse_min(y: np.ndarray) -> list[np.ndarray]:
     return st
 
 
-def sustained_exact(t: np.ndarray, y: np.ndarray, dwell: float) -> tuple[float, float]:
+def sustained_exact(t: np.ndarray, y: np.ndarray, dwell: float, floor: float | None = None) -> tuple[float, float]:
     """Largest level y holds for `dwell` seconds, on the simulator's own time points: for every
     window [t_i, t_i + dwell] starting at a time point, and every window ending at one, the minimum
     of y over the time points inside (range minimum by sparse table) and y interpolated at the
-    window's other end. Returns (level, window start)."""
+    window's other end. Returns (level, window start).
+
+    With `floor` (stress_exact: a trace that cannot beat the worst so far), windows are examined
+    only inside the stretches where y is at or above the floor, widened by one time point (a
+    window whose minimum exceeds the floor lies in one); the level and time are the same whenever
+    the level exceeds the floor, else the result is -inf."""
     n = len(t)
     if n < 2 or t[-1] - t[0] < dwell:
         return float(y.min()), float(t[0])
-    st = _sparse_min(y)
+    if floor is None:
+        spans = [(0, n - 1)]
+    else:
+        # stretches closer than 64 time points are taken as one (fewer, longer passes; the windows
+        # between them hold a point below the floor and cannot win)
+        spans = []
+        for lo, hi in measure._stretches(np.flatnonzero(y >= floor), n):
+            if spans and lo - spans[-1][1] < 64:
+                spans[-1] = (spans[-1][0], hi)
+            else:
+                spans.append((lo, hi))
+    v1s, s1s, v2s, s2s = [], [], [], []
+    for lo, hi in spans:
+        ts, ys = t[lo:hi + 1], y[lo:hi + 1]
+        st = _sparse_min(ys)
 
-    def rmq(i: np.ndarray, j: np.ndarray) -> np.ndarray:
-        """min(y[i..j]) inclusive; j >= i."""
-        ln = j - i + 1
-        k = np.floor(np.log2(ln)).astype(int)
-        out = np.empty(len(i))
-        for kk in np.unique(k):
-            m = k == kk
-            out[m] = np.minimum(st[kk][i[m]], st[kk][j[m] - (1 << kk) + 1])
-        return out
+        def rmq(i: np.ndarray, j: np.ndarray) -> np.ndarray:
+            """min(ys[i..j]) inclusive; j >= i."""
+            ln = j - i + 1
+            k = np.floor(np.log2(ln)).astype(int)
+            out = np.empty(len(i))
+            for kk in np.unique(k):
+                m = k == kk
+                out[m] = np.minimum(st[kk][i[m]], st[kk][j[m] - (1 << kk) + 1])
+            return out
 
-    # windows starting at a time point
-    starts = np.nonzero(t + dwell <= t[-1])[0]
-    ends_t = t[starts] + dwell
-    j = np.searchsorted(t, ends_t, side="right") - 1  # last time point inside
-    v1 = np.minimum(rmq(starts, j), np.interp(ends_t, t, y))
-    # windows ending at a time point
-    ends = np.nonzero(t - dwell >= t[0])[0]
-    st_t = t[ends] - dwell
-    i = np.searchsorted(t, st_t, side="left")  # first time point inside
-    v2 = np.minimum(rmq(i, ends), np.interp(st_t, t, y))
-    a, b = int(v1.argmax()), int(v2.argmax())
-    if v1[a] >= v2[b]:
-        return float(v1[a]), float(t[starts[a]])
-    return float(v2[b]), float(st_t[b])
+        # windows starting at a time point (inside the whole run); one that leaves the stretch
+        # holds its end point, below the floor: -inf
+        starts = np.nonzero(ts + dwell <= t[-1])[0]
+        ends_t = ts[starts] + dwell
+        inside = ends_t <= ts[-1]
+        v1 = np.full(len(starts), -math.inf)
+        if inside.any():
+            si = starts[inside]
+            j = np.searchsorted(ts, ends_t[inside], side="right") - 1  # last time point inside
+            v1[inside] = np.minimum(rmq(si, j), np.interp(ends_t[inside], ts, ys))
+        v1s.append(v1)
+        s1s.append(ts[starts])
+        # windows ending at a time point
+        ends = np.nonzero(ts - dwell >= t[0])[0]
+        st_t = ts[ends] - dwell
+        inside = st_t >= ts[0]
+        v2 = np.full(len(ends), -math.inf)
+        if inside.any():
+            ei = ends[inside]
+            i = np.searchsorted(ts, st_t[inside], side="left")  # first time point inside
+            v2[inside] = np.minimum(rmq(i, ei), np.interp(st_t[inside], ts, ys))
+        v2s.append(v2)
+        s2s.append(st_t)
+    if not spans:
+        return -math.inf, float(t[0])
+    v1, v2 = np.concatenate(v1s), np.concatenate(v2s)
+    s1, s2 = np.concatenate(s1s), np.concatenate(s2s)
+    if len(v1) == 0 and len(v2) == 0:
+        return -math.inf, float(t[0])
+    a = int(v1.argmax()) if len(v1) else None
+    b = int(v2.argmax()) if len(v2) else None
+    if b is None or (a is not None and v1[a] >= v2[b]):
+        return float(v1[a]), float(s1[a])
+    return float(v2[b]), float(s2[b])
 
 
 def stress_exact(devs, w: dict, dwell: float) -> dict:
@@ -175,7 +214,7 @@ def stress_exact(devs, w: dict, dwell: float) -> dict:
     for peak, path, pair, d in traces:
         if peak <= best["vmax"]:
             break
-        val, tv = sustained_exact(t, d, dwell)
+        val, tv = sustained_exact(t, d, dwell, floor=best["vmax"])
         if val > best["vmax"]:
             best = {"vmax": val, "device": path, "pair": pair, "t": tv}
     return best
