@@ -91,6 +91,28 @@ def test_every_continued_pump_bench_is_its_parent_up_to_where_it_continues(form)
             assert not benches.same_until(p.stim(vdd), b.stim(vdd), b.t_from + 3e-9), b.name
 
 
+def test_only_runs_at_the_200khz_setting_take_the_longer_step_limit():
+    """TMAX_SLOW only where the run's own part goes at the 200 kHz setting or below: the 200 kHz
+    benches continuing the start-up, their cold start, the trim's 200 kHz run; never a run with a
+    2 MHz (or the tuning range's top) part."""
+    from pumpclk import benches, trim
+    from pumpclk.sim import Cond
+    nl = benches.Netlists("build/netlist/pump.spice")
+    bl = {b.name: b for b in benches.pump_benches("signoff")}
+    parent = bl["start"].job(nl, Cond())
+    want = {"start": False, "load": False, "toggle": False, "tune": False, "200k": True, "200k_5u": True,
+            "200k_cold": True}
+    for name, expect in want.items():
+        b = bl[name]
+        j = b.job(nl, Cond(), after=parent if b.after else None)
+        assert (j.params["tmax"] == benches.TMAX_SLOW) == expect, name
+        assert (j.weight < 1) == expect, name
+    assert trim.clk_job(nl, Cond(), 40, after=parent, f200=True).params["tmax"] == benches.TMAX_SLOW
+    assert trim.clk_job(nl, Cond(), 40).params["tmax"] == benches.TMAX
+    # a 200 kHz bench run from time zero (not continued) has its 2 MHz start-up: the short limit
+    assert bl["200k"].job(nl, Cond()).params["tmax"] == benches.TMAX
+
+
 def test_failed_run_fails_the_runs_continuing_it_and_not_the_others(tmp_path, monkeypatch):
     from pumpclk import sim
     monkeypatch.setattr(sim, "BUILD", tmp_path)

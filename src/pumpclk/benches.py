@@ -84,6 +84,15 @@ class Netlists:
 
 
 TMAX = 2.5e-9
+# The step limit of a pump run that goes at the 200 kHz setting only (a 200 kHz bench continuing the
+# 2 MHz start-up from the ITUNE step on): 1/1000 of its 5 us period, twice the 2 MHz runs' 1/200.
+# Between the clock edges (which the truncation-error control resolves either way) VOUT and the
+# triangle move 10x slower than at 2 MHz. Against 2.5 ns, after extraction at tt and ss/125 C/
+# 1.62 V (ngspice's meas, pump_200k and pump_200k_5u): VOUT within 0.4 mV, ripple within 0.04 mV at
+# 0.5 uA and 0.4 mV at 5 uA (of 353-378 mV), the clock within 0.02 %, the supply current within
+# 0.07 %; 1.4-2.5x less run time. At 10 ns the 5 uA ripple moved 0.85 mV (ss/125 C/1.62 V).
+TMAX_SLOW = 5e-9
+SLOW_WEIGHT = 0.25  # such a run's work per simulated second against a 2 MHz one (scheduling only)
 
 
 def _tran_ctl(f: float, tstop: float) -> dict:
@@ -259,11 +268,23 @@ class PumpBench:
         return {"en_pwl": _steps([(0, 0.0)] + [(t, v * vdd) for t, v in self.en]),
                 "load_pwl": _steps(self.load), "itune_pwl": _steps(self.itune)}
 
+    def slow(self, t_from: float = 0.0) -> bool:
+        """Does the run from t_from on go at the 200 kHz setting or below only (its ITUNE steps at
+        or after t_from, and the one in effect there unless a step is at t_from itself)?"""
+        own = [v for t, v in self.itune if t >= t_from]
+        if not any(t == t_from for t, _ in self.itune):
+            own += [v for t, v in self.itune if t < t_from][-1:]
+        return max(own) <= ITUNE_LOW * (1 + 1e-9)
+
     def job(self, nl: Netlists, cond: Cond, after: Job | None = None) -> Job:
         p = {"netlist": str(nl.pump), "cell": "pump", "iref": S.iref, **trim_params(self.code, cond.vdd)}
         p.update(_tran_ctl(self.f_clk, self.tstop))
+        t_from = self.t_from if after is not None else 0.0
+        slow = self.slow(t_from)
+        if slow:
+            p["tmax"] = TMAX_SLOW
         return Job("pump_tran", cond, p, name=f"{self.name}_{nl.label}", stim=self.stim(cond.vdd),
-                   after=after, t_from=self.t_from if after is not None else 0.0,
+                   after=after, t_from=t_from, weight=SLOW_WEIGHT if slow else 1.0,
                    meas=lambda t0: pump_meas2(self, nl, cond, t0))
 
 
