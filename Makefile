@@ -7,6 +7,11 @@
 # Other targets: netlist sizing hand sim check crosscheck measfaults layout drc lvs pex post datasheet reports unmet release faults gates signoff signoff-report signoff-trim signoff-unmet clean
 SHELL := /bin/bash
 PY    := .venv/bin/python
+# Python's string hashing fixed: the layout generator and the extraction's network reduction walk
+# sets of net names, whose order follows the hash seed; with a random seed two builds of the same
+# netlist drew the same shapes in another order, Magic named the extracted nodes differently and
+# the reduced R network came out different (post-layout VOUT and ripple 1-2 mV apart at ss/125 C)
+export PYTHONHASHSEED := 0
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 SET ?= ci

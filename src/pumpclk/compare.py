@@ -55,7 +55,9 @@ TOL = {
     **{k: (0.02, True, "2 % of a leakage current") for k in ("i_off", "i_vdd", "i_iref", "i_itune")},
 }
 FLOOR = {"i_off": 1e-12, "i_vdd": 1e-12, "i_iref": 1e-12, "i_itune": 1e-12}
-SKIP = {"done", "error"}
+# the trim search's record of its own path (which codes it tried, their clocks, how many runs): the
+# procedure, not the block; its result (code, freq, freq_err) is compared
+SKIP = {"done", "error", "codes", "freqs", "steps", "f_step", "f_step_codes", "at_end"}
 
 
 def load(spec: str) -> tuple[dict, str]:
@@ -83,7 +85,15 @@ def compare(new: dict, old: dict, benches: tuple | None = None) -> list[dict]:
                 if fig in SKIP or fig.startswith("_") or isinstance(a.get(fig, b.get(fig)), str):
                     continue
                 x, y = a.get(fig), b.get(fig)
-                tol = TOL.get(fig)
+                if isinstance(x, list) or isinstance(y, list):
+                    # per-code figures (the DAC's IB4 at every code): the largest difference
+                    if isinstance(x, list) and isinstance(y, list) and len(x) == len(y):
+                        k = max(range(len(x)), key=lambda i: abs(x[i] - y[i]))
+                        x, y = x[k], y[k]
+                    else:
+                        x, y = (None, y) if not isinstance(x, list) else (x, None)
+                # the second measurement (m2_<figure>, twomethod.py) moves within its figure's tolerance
+                tol = TOL.get(fig.removeprefix("m2_"))
                 row = {"bench": bench, "cond": cond, "figure": fig, "new": x, "old": y}
                 if x is None or y is None or (isinstance(x, float) and math.isnan(x)):
                     row.update(diff=None, tol=tol and tol[0], ok=x is None and y is None, why="missing")
