@@ -113,7 +113,7 @@ def reorder_pins(text: str, top: str, order: list[str]) -> str:
 
 
 OP_DECK = """* operating point of the extracted pump
-.lib {lib} tt
+{models}
 .include {net}
 .option klu
 VVDD vdd 0 1.8
@@ -133,12 +133,15 @@ echo RESULT i_vdd $&i(vvdd)
 
 
 def op_check(net: Path, work: Path) -> tuple[bool, str]:
-    lib = kit.root() / "libs.tech/combined/sky130.lib.spice"
+    from .. import models
+    # the kit's tt section with only what the netlist's devices need (pumpclk.models)
+    from ..sim import BUILD
+    lib = models.header("tt", models.devices_of(net.read_text()), BUILD / "models")
     deck = work / "pex_op.spice"
     from ..blocks.pump import PINS
     trim = [p for p in PINS if p.startswith("TRIM")]
     src = "\n".join(f"V{p} {p.lower()} 0 {1.8 if p == trim[-1] else 0}" for p in trim)
-    deck.write_text(OP_DECK.format(lib=lib, net=net.resolve(), trimsrc=src,
+    deck.write_text(OP_DECK.format(models=lib, net=net.resolve(), trimsrc=src,
                                    trimpins=" ".join(p.lower() for p in trim)))
     spinit = kit.root() / "libs.tech/ngspice/spinit"
     if spinit.exists():
@@ -348,6 +351,12 @@ def pex(gds: Path, top: str, out: Path, work: Path, kinds: tuple | None = None) 
                     per_plate.update(mim_artifact(need, work / "mimcal"))
             text, removed = fix_mim(text, per_plate)
             removed_all[kind] = removed
+        if no_r is None:
+            # C only: a device's fingers share their nets, so most are identical parallel devices;
+            # one with m per group (exact: ngspice scales one evaluation) runs the DC bench and the
+            # planted-fault start-up bench faster
+            text, npar_c = rc_reduce.merge_parallel(text)
+            what = f"{what}, {npar_c} identical parallel devices merged into m"
         path.write_text(f"* {top}: {what}; flat Magic extraction of {gds}\n" + text)
         nr = len(re.findall(r"^R\S*\s", text, re.M))
         nc = len(re.findall(r"^C\S*\s", text, re.M))
