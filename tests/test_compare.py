@@ -49,3 +49,20 @@ def test_command_exit_status(tmp_path, capsys):
     assert "MOVED" in capsys.readouterr().out
     with pytest.raises(ValueError, match="no results labelled 'nope'"):
         compare.main(f"{a}:nope", str(b))
+
+
+def test_second_measurement_lists_and_the_search_path():
+    """m2_<figure> is held to its figure's tolerance; a per-code list by its largest difference; the
+    trim search's own path (codes tried, their clocks, the run count) is not a figure; the code
+    found must not move at all."""
+    assert compare.compare(_res(m2_vout=3.2 + 0.99e-3), _res(m2_vout=3.2))[0]["ok"]
+    assert not compare.compare(_res(m2_vout=3.2 + 1.01e-3), _res(m2_vout=3.2))[0]["ok"]
+    codes = [1e-6 * (63 + k) / 95 for k in range(64)]
+    moved = list(codes)
+    moved[40] *= 1.0011
+    assert all(r["ok"] for r in compare.compare(_res(ib4_codes=codes), _res(ib4_codes=list(codes))))
+    assert not compare.compare(_res(ib4_codes=moved), _res(ib4_codes=codes))[0]["ok"]
+    assert compare.compare(_res(codes=[32, 16, 15], freqs=[1, 2, 3], steps=3),
+                           _res(codes=[32, 18, 16, 15], freqs=[1, 2, 3, 4], steps=4)) == []
+    assert not compare.compare(_res(code=34), _res(code=33))[0]["ok"]
+    assert compare.compare(_res(code=34), _res(code=34))[0]["ok"]

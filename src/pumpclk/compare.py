@@ -51,13 +51,26 @@ TOL = {
     "f_paper": (0.005, True, "the paper's f from the measured Vpp"),
     # the bench's own settings and what the sizing equations give for them: they must not change
     **{k: (1e-9, True, "a setting of the bench") for k in ("ib3", "ib4", "f_eq", "vpp_eq")},
+    "stress_named": (5e-3, False, "the stress at the device method A named, as stress"),
+    # the trim (trim.py): the code found, its clock's error, the DAC alone
+    "code": (0, False, "the trim code found: a step of the DAC is 1.6 % of the clock"),
+    "freq_err": (0.002, False, "1/25 of clock_typical's +/-5 % window, as freq"),
+    **{k: (0.001, True, "0.1 % of a gain: 1/16 of the DAC's ~1.6 % step") for k in
+       ("gain_mid", "gain_min", "gain_max", "range")},
+    "lsb": (0.005, True, "0.5 % of the DAC step"),
+    "lsb_rel_max": (0.001, False, "0.1 % of a gain"),
+    **{k: (0.02, False, "1/25 of the 0.5 LSB DNL limit") for k in ("dnl_max", "inl_max", "step_min")},
+    **{k: (0.001, True, "0.1 % of a code's current") for k in
+       ("ib4_codes", *(f"{a}_c{i}" for a in ("ib4", "idd") for i in range(256)))},
     # disabled currents (pA-nA): 2 % relative, or 1 pA where the current is near zero
     **{k: (0.02, True, "2 % of a leakage current") for k in ("i_off", "i_vdd", "i_iref", "i_itune")},
 }
 FLOOR = {"i_off": 1e-12, "i_vdd": 1e-12, "i_iref": 1e-12, "i_itune": 1e-12}
 # the trim search's record of its own path (which codes it tried, their clocks, how many runs): the
 # procedure, not the block; its result (code, freq, freq_err) is compared
-SKIP = {"done", "error", "codes", "freqs", "steps", "f_step", "f_step_codes", "at_end"}
+SKIP = {"done", "error", "codes", "freqs", "steps", "f_step", "f_step_codes", "at_end",
+        # where the DAC's largest DNL and smallest step lie (a code number; their sizes are compared)
+        "dnl_at", "step_min_at"}
 
 
 def load(spec: str) -> tuple[dict, str]:
