@@ -89,18 +89,39 @@ Stage times of `.ci/run` on a clean clone pinned to 2 CPUs (`taskset -c 0,1`) wi
 | gates | 17 | the DRC and LVS gates at their edges |
 | total | 1925 | 32 min 5 s (63e288b), while another 2-CPU run of the flow and 4 single simulations shared the machine; an idle run of 2bc3bf7 took 24 min 56 s |
 
-What keeps the post-layout stage affordable, each step shown to move no figure beyond its
-tolerance at the CI points (`python -m pumpclk compare NEW.json OLD.json`, tolerances and their
-reasons in `src/pumpclk/compare.py`):
+What keeps the benches affordable, each step shown to move no figure beyond its tolerance at
+the CI points (`python -m pumpclk compare NEW.json OLD.json`, tolerances and their reasons in
+`src/pumpclk/compare.py`):
+* the kit's model library as each deck needs it (`src/pumpclk/models.py`): the section of
+  `combined/sky130.lib.spice` with its includes resolved and only the subcircuits the netlist's
+  devices need (every line the kit's); ngspice read the whole section for 7-12 s per run, now
+  0.1-0.7 s, with the same figures to the last digit (`tests/test_models.py`; `PUMPCLK_FULL_LIB=1`
+  loads the kit's `.lib` itself);
 * the KLU sparse solver in the transient decks (`.option klu`);
 * the extracted wire network reduced (`src/pumpclk/layout/reduce.py`): the R+C netlist as Magic
   writes it has ~3300 nodes, most of them points inside wires with sub-ps time constants; they are
   eliminated exactly at DC, ~700 nodes remain (`make pexr` runs every pump bench at tt on the
-  reduced, the unreduced and the C-only netlist and compares them);
+  reduced, the unreduced and the C-only netlist and compares them); identical parallel devices
+  are one device with m (also in the C-only netlist of the DC bench);
 * no bench simulates the start-up again: the 200 kHz, tuning and enable-toggling benches continue
   the start-up bench's run from its state (every node voltage) at 14 us, 14 us and 9 us
   (`after`/`t_from` in `src/pumpclk/benches.py`), with their waveforms joined to it;
-* each stage's runs in one batch, the longest chain of work first, so that both CPUs stay busy.
+* a run at the 200 kHz setting only takes a 5 ns step limit (1/1000 of its period), the 2 MHz
+  runs 2.5 ns (`benches.TMAX_SLOW`);
+* the trim search predicts the code from the clock at the mid code through the sizing equation and
+  runs it with its neighbour: 3-4 runs per part in 2-3 rounds, run in a thread beside the main
+  batch, whose runs take the next free simulator slot first (`sim.Slots`);
+* each stage's runs in one batch, the longest chain of work first, so that both CPUs stay busy;
+* the oxide-stress measurement searches a trace only where it can beat the worst so far (both
+  methods; exact), and `make measfaults` reads each recorded run once for all its bugs;
+* the unit tests in one worker process per CPU (pytest-xdist).
+
+The layout generator and the network reduction walk sets of net names: every Python step of the
+Makefile runs with `PYTHONHASHSEED=0`, so that two builds of one netlist draw the same layout. Two
+extractions of the same layout still differ in Magic's node names and in the sixth digit of some
+capacitances. The same benches on two layouts of one netlist built with different hash seeds
+differed by up to 1.7 mV in the 5 uA ripple at 200 kHz and 1.2 mV in its VOUT (ss/125 C/1.62 V,
+figures 7x over and 1.3 V under their limits); every other figure within its tolerance.
 
 ngspice runs one process per CPU with one thread each (`set num_threads=1` in each deck's
 `.spiceinit`): the default 2 OpenMP threads per process made parallel runs on 2 CPUs over 20x
