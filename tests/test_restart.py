@@ -91,6 +91,27 @@ def test_every_continued_pump_bench_is_its_parent_up_to_where_it_continues(form)
             assert not benches.same_until(p.stim(vdd), b.stim(vdd), b.t_from + 3e-9), b.name
 
 
+def test_a_continued_runs_stop_time_is_the_one_its_windows_end_at(monkeypatch):
+    """The deck's tran stop time and the second measurement's window end are the same string: a
+    window that ended past the run's last point lost that point in ngspice's meas."""
+    import re
+    from pumpclk import benches, sim
+    from pumpclk.sim import Cond
+    monkeypatch.setattr(sim, "BENCHES", sim.ROOT / "benches")  # the module's ring fixture points elsewhere
+    nl = benches.Netlists("build/netlist/pump.spice")
+    bl = {b.name: b for b in benches.pump_benches("ci")}
+    parent = bl["start"].job(nl, Cond("ss", 125, 1.62))
+    for name in ("200k", "200k_5u", "tune", "toggle"):
+        j = bl[name].job(nl, Cond("ss", 125, 1.62), after=parent)
+        t0 = 13.9986372542537e-6 if name != "toggle" else 8.99871234567e-6  # a state a little before t_from
+        deck = sim.render(j, t0, [])
+        stop = re.search(r"^tran \S+ (\S+)", deck, re.M).group(1)
+        ends = {e for e in re.findall(r"TO=(\S+)", deck) if not e.startswith("$")}  # numbers, not vectors
+        if name != "tune":  # the tuning bench's windows end at vectors (the clock's crossings)
+            assert stop in ends, (name, stop, sorted(ends)[-3:])
+        assert all(float(e) <= float(stop) for e in ends), name
+
+
 def test_only_runs_at_the_200khz_setting_take_the_longer_step_limit():
     """TMAX_SLOW only where the run's own part goes at the 200 kHz setting or below: the 200 kHz
     benches continuing the start-up, their cold start, the trim's 200 kHz run; never a run with a

@@ -170,7 +170,10 @@ def render(job: Job, t0: float = 0.0, ic: list | None = None) -> str:
     values.update({k.upper(): pwl(v, t0) for k, v in job.stim.items()})
     values["MEAS"] = job.meas(t0) if job.meas is not None else "* (no second measurement)"
     if t0:
-        values["TSTOP"] = f"{job.params['tstop'] - t0:.9g}"
+        # to the digits the second measurement writes its windows with (twomethod.Ctl.t): with
+        # fewer, a window ending at the stop time ended a few fs past the run's last point, and
+        # ngspice's meas left that point out (a 200 kHz VOUT minimum read 0.67 mV high at 5 ns steps)
+        values["TSTOP"] = f"{job.params['tstop'] - t0:.12g}"
 
     def sub(m):
         key = m.group(1)
