@@ -69,25 +69,26 @@ datasheet and its plots are refreshed in `reports/`. Each stage prints its wall 
 
 ## Run time
 Stage times of `.ci/run` on a clean clone pinned to 2 CPUs (`taskset -c 0,1`) with an empty HOME
-(`scripts/stage` prints each; `build/stages.log` keeps them):
+(`scripts/stage` prints each; `build/stages.log` keeps them), at 445c739 with the machine to itself,
+and at 473adb2 before the steps below (while other runs used 2-6 of the machine's other 6 CPUs):
 
-| stage | s | what |
-|---|---|---|
-| unit | 70 | unit tests (incl. ngspice runs of the kit's models and a continued ring-oscillator run) |
-| netlist | 20 | Hdl21 netlists, sizing, hand analysis |
-| sim | 487 | schematic benches at the CI points, the oscillator's sweeps and 8 mismatch seeds (42 runs) |
-| layout | 19 | |
-| drc | 16 | Magic drc(full) and KLayout sky130A_mr.drc |
-| lvs | 12 | |
-| pex | 23 | R+C and C-only extraction, the reduction |
-| post | 873 | the pump benches on the reduced R+C extraction at the CI points (21 runs) |
-| datasheet | 6 | |
-| check | 1 | |
-| crosscheck | 2 | every figure against its second measurement (576 comparisons) |
-| measfaults | 56 | eight planted measurement bugs, the recorded runs measured again with each |
-| faults | 269 | planted faults, each re-laid-out and checked (two post-layout start-up runs), the midpoint gate at its edge |
-| gates | 17 | the DRC and LVS gates at their edges |
-| total | 1925 | 32 min 5 s (63e288b), while another 2-CPU run of the flow and 4 single simulations shared the machine; an idle run of 2bc3bf7 took 24 min 56 s |
+| stage | s (445c739) | s (473adb2) | what |
+|---|---|---|---|
+| unit | 53 | 118 | unit tests, one worker per CPU (incl. ngspice runs of the kit's models and a continued ring-oscillator run) |
+| netlist | 4 | 21 | Hdl21 netlists, sizing, hand analysis |
+| sim | 430 | 1062 | schematic benches at the CI points, the oscillator's sweeps, 8 mismatch seeds, the DAC, the trim of tt, ss and ff (48 + 15 runs) |
+| layout | 28 | 47 | |
+| drc | 14 | 23 | Magic drc(full) and KLayout sky130A_mr.drc |
+| lvs | 25 | 30 | |
+| pex | 17 | 34 | R+C and C-only extraction, the reduction |
+| post | 1509 | 2441 | the pump benches and the trim on the reduced R+C extraction at the CI points (24 + 15 runs; 2935 simulator CPU-s in 1492 s at d20db71: both CPUs busy to the end) |
+| datasheet | 9 | 9 | |
+| check | 2 | 2 | |
+| crosscheck | 1 | 2 | every figure against its second measurement (639 comparisons) |
+| measfaults | 29 | 67 | ten planted measurement bugs, the recorded runs measured again with each |
+| faults | 396 | 585 | planted faults: schematic ones, each layout fault re-laid-out and checked (two post-layout start-up runs) |
+| gates | 15 | 18 | the DRC and LVS gates at their edges |
+| total | 2532 | 4459 | the stages' sum; `.ci/run` took 43 min 0 s with the venv's set-up (the stages of 473adb2: 74 min 19 s) |
 
 What keeps the benches affordable, each step shown to move no figure beyond its tolerance at
 the CI points (`python -m pumpclk compare NEW.json OLD.json`, tolerances and their reasons in
