@@ -33,7 +33,11 @@ F200_TARGET = F_LOW
 MAX_STEPS = 8                        # simulations per part, at most
 T_CLK = 5e-6                         # clock bench: enable at 1 us, window the last 2 us (>= 3 periods)
 W_CLK = 2e-6
-T_200 = T_CLK + 16e-6                # 200 kHz from T_CLK (ITUNE stepped down), window the last 12 us
+# 200 kHz from T_CLK (ITUNE stepped down), window the last 12 us, from 14 us after the step (as the
+# 200 kHz bench's window starts 17 us after its step): with 4 us, at ss after extraction the square
+# wave's period still moved 1.1 % from one period to the next and the two methods' clocks were
+# 0.19-0.20 % apart (tolerance 0.2 %)
+T_200 = T_CLK + 26e-6
 W_200 = 12e-6
 VIB4_DC = 0.74                       # IB4 pin level in the DAC's DC bench (the wfg's diode at tt)
 
