@@ -116,14 +116,18 @@ def _traces(seed, count=300):
         yield t, y, float(rng.choice([0.3e-9, 1e-9, 2e-9]))
 
 
-def test_sustained_max_above_a_floor_is_the_whole_searchs_result():
-    """stress() asks only for a level above the worst so far: the answer is the same level and time
-    as the search of the whole trace whenever that exceeds the floor, and never above the floor
-    otherwise (a trace that cannot win)."""
-    for t, y, dwell in _traces(1):
-        full = measure.sustained_max(t, y, dwell)
+@pytest.mark.parametrize("method,seed", [("A", 1), ("B", 2)])
+def test_sustained_level_above_a_floor_is_the_whole_searchs_result(method, seed):
+    """stress() (method A, measure.sustained_max) and stress_exact() (method B,
+    twomethod.sustained_exact) ask only for a level above the worst so far: the answer is the same
+    level and time as the search of the whole trace whenever that exceeds the floor, and never above
+    the floor otherwise (a trace that cannot win)."""
+    from pumpclk import twomethod
+    fn = measure.sustained_max if method == "A" else twomethod.sustained_exact
+    for t, y, dwell in _traces(seed):
+        full = fn(t, y, dwell)
         for fl in (0.0, full[0] * 0.9, full[0] - 1e-12, full[0], full[0] * 1.01):
-            got = measure.sustained_max(t, y, dwell, floor=fl)
+            got = fn(t, y, dwell, floor=fl)
             if full[0] > fl:
                 assert got == full
             else:

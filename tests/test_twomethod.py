@@ -174,14 +174,3 @@ def test_mismatch_worst_is_from_the_target_in_both_methods():
         datasheet._stats = orig
     assert [(x.fig, x.a) for x in bad] == [("mid_err", pytest.approx(-7e-3))]
 
-
-def test_sustained_exact_above_a_floor_is_the_whole_searchs_result():
-    from test_measure import _traces
-    for t, y, dwell in _traces(2):
-        full = twomethod.sustained_exact(t, y, dwell)
-        for fl in (0.0, full[0] * 0.9, full[0] - 1e-12, full[0], full[0] * 1.01):
-            got = twomethod.sustained_exact(t, y, dwell, floor=fl)
-            if full[0] > fl:
-                assert got == full
-            else:
-                assert got[0] <= fl
