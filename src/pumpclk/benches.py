@@ -20,6 +20,7 @@ Pump (cell pump, benches/pump_tran.spice):
 from __future__ import annotations
 
 import math
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -138,7 +139,35 @@ def wfg_meas2(p: dict, cond: Cond, t0: float) -> str:
     c.out("idd", f"({qs} + {qb})/({c.t(p['tstop'])} - {a2})")
     ts = c.meas("tst", f"WHEN v(vsq)={cond.vdd / 2:.9g} RISE=2 TD={c.t(p['ten'])}")
     c.out("t_start", f"{ts} - {c.t(p['ten'])}")
+    # the rising edges in the window, one meas each (RISE=k after its start): those found are
+    # printed as m2_rise<k>, and wfg_measure counts them (m2_edges); a stopped oscillator prints none
+    c.out("edges_from", c.t(a))   # printed always: the edge meas ran (a run that finds none prints only this)
+    for k in range(1, EDGES_MAX + 1):
+        c.out(f"rise{k}", c.meas(f"e{k}", f"WHEN v(vsq)={cond.vdd / 2:.9g} RISE={k} TD={c.t(a)}"))
     return c.text()
+
+
+# rising VSQ edges counted in the oscillator's window (6 periods of f_guess, 10 of the sizing
+# equation's clock), at most this many (a clock 1.6 x the equation's fills it)
+EDGES_MAX = 16
+
+
+def edge_counts(t, vsq, vdd: float, a: float, b: float, res: dict) -> dict:
+    """The rising crossings of VDD/2 by VSQ in [a, b]: counted on the raw points (edges, method A)
+    and as the number of ngspice meas RISE=k that found one (m2_edges, method B, from the run's
+    m2_rise<k> figures, which are taken out of `res` with m2_edges_from), both up to EDGES_MAX.
+    Measured again from a results record (no m2_edges_from: the log was read before), the
+    recorded m2_edges stands."""
+    up = measure.crossings(t, vsq, vdd / 2, True)
+    n = int(np.count_nonzero((up >= a) & (up <= b)))
+    out = {"edges": min(n, EDGES_MAX)}
+    if res.pop("m2_edges_from", None) is not None:
+        found = [k for k in range(1, EDGES_MAX + 1) if res.pop(f"m2_rise{k}", None) is not None]
+        m2 = 0
+        while m2 + 1 in found:
+            m2 += 1
+        out["m2_edges"] = m2
+    return out
 
 
 def wfg_measure(job: Job, res: dict) -> dict:
@@ -148,7 +177,14 @@ def wfg_measure(job: Job, res: dict) -> dict:
     f_exp = f_guess(p["ib4"])
     tstop = p["tstop"]
     vdd = job.cond.vdd
-    m = measure.oscillation(t, w["vsq"], w["vtri"], tstop - 6 / f_exp, vdd / 2, min_periods=4)
+    edges = edge_counts(t, w["vsq"], vdd, tstop - 6 / f_exp, tstop, res)
+    try:
+        m = measure.oscillation(t, w["vsq"], w["vtri"], tstop - 6 / f_exp, vdd / 2, min_periods=4)
+    except measure.MeasureError as e:
+        # a stopped oscillator: its edge count is measured, the clock's figures are not
+        print(f"  {job.bench} {job.name} at {job.cond.label()}: {e}", file=sys.stderr)
+        return {**edges, "error": str(e)}
+    m.update(edges)
     k = t > tstop - 6 / f_exp
     m["mid_err"] = m["mid"] - vdd / 2
     m["idd"] = measure.tavg(t, -w["i(vdd)"], tstop - 6 / f_exp, tstop)
@@ -378,9 +414,9 @@ def pump_meas2(b: PumpBench, nl: Netlists, cond: Cond, t0: float) -> str:
         ck = twomethod.clock(c, vsq, vtri, a, window, f_low(b.itune[-1][1]), vdd)
         twomethod.clock_figs(c, ck, vdd)
         a2 = twomethod.whole_periods(c, ck["per"], a, tstop)
-        c.out("vout", c.meas("vmin", f"MIN v(vout) FROM={T(a)} TO={T(tstop)}"))
+        c.out("vout", c.meas("vmin", f"MIN v(vout) FROM={T(a)} TO={c.t_end(tstop, tstop)}"))
         lp = c.let("lp", f"{T(tstop)} - {ck['per']}")
-        c.out("ripple", c.meas("pp", f"PP v(vout) FROM=$&{lp} TO={T(tstop)}"))
+        c.out("ripple", c.meas("pp", f"PP v(vout) FROM=$&{lp} TO={c.t_end(tstop, tstop)}"))
         mean = c.meas("vmean", f"AVG v(vout) FROM=$&{a2} TO={T(tstop)}")
         qs = c.meas("qss", f"INTEG i(vmss) FROM=$&{a2} TO={T(tstop)}")
         ql = c.meas("qld", f"INTEG i(vmld) FROM=$&{a2} TO={T(tstop)}")
@@ -398,7 +434,7 @@ def pump_meas2(b: PumpBench, nl: Netlists, cond: Cond, t0: float) -> str:
     if b.name == "start":
         mean = steady(3e-6)
         c.out("t90", f"{t90_from(mean, T_EN)} - {T(T_EN)}")
-        c.out("overshoot", c.meas("vmax", f"MAX v(vout) FROM={T(T_EN)} TO={T(tstop)}") + f" - {mean}")
+        c.out("overshoot", c.meas("vmax", f"MAX v(vout) FROM={T(T_EN)} TO={c.t_end(tstop, tstop)}") + f" - {mean}")
         c.out("vout_disabled", c.meas("voff", f"AVG v(vout) FROM={T(T_EN - 0.2e-6)} TO={T(T_EN)}"))
     elif b.name in ("200k", "200k_5u", "200k_cold"):
         steady(14e-6)
@@ -417,16 +453,16 @@ def pump_meas2(b: PumpBench, nl: Netlists, cond: Cond, t0: float) -> str:
         n = int(2e-6 * F_NOM * 0.9)
         e5 = t1 + 4e-6 - n / F_NOM  # the settled 5 uA window [e5, t1 + 4 us]
         pre = c.meas("pre", f"AVG v(vout) FROM={T(t1 - 1e-6)} TO={T(t1)}")
-        c.out("droop", f"{pre} - " + c.meas("dmin", f"MIN v(vout) FROM={T(t1)} TO={T(t1 + 4e-6)}"))
-        c.out("vout_5u", c.meas("v5", f"MIN v(vout) FROM={T(e5)} TO={T(t1 + 4e-6)}"))
+        c.out("droop", f"{pre} - " + c.meas("dmin", f"MIN v(vout) FROM={T(t1)} TO={c.t_end(t1 + 4e-6, tstop)}"))
+        c.out("vout_5u", c.meas("v5", f"MIN v(vout) FROM={T(e5)} TO={c.t_end(t1 + 4e-6, tstop)}"))
         ck = twomethod.clock(c, vsq, vtri, t1 + 2e-6, 2e-6, f_low(ITUNE_NOM), vdd)
         lp = c.let("lp", f"{T(t1 + 4e-6)} - {ck['per']}")
-        rip = c.meas("pp5", f"PP v(vout) FROM=$&{lp} TO={T(t1 + 4e-6)}")
+        rip = c.meas("pp5", f"PP v(vout) FROM=$&{lp} TO={c.t_end(t1 + 4e-6, tstop)}")
         c.out("ripple_5u", rip)
         # recovery: the last crossing of the settled window's envelope widened by RECOVER_BAND
         # after the step (0 if VOUT never leaves it)
-        mn5 = c.meas("mn5", f"MIN v(vout) FROM={T(e5)} TO={T(t1 + 4e-6)}")
-        mx5 = c.meas("mx5", f"MAX v(vout) FROM={T(e5)} TO={T(t1 + 4e-6)}")
+        mn5 = c.meas("mn5", f"MIN v(vout) FROM={T(e5)} TO={c.t_end(t1 + 4e-6, tstop)}")
+        mx5 = c.meas("mx5", f"MAX v(vout) FROM={T(e5)} TO={c.t_end(t1 + 4e-6, tstop)}")
         lo = c.let("lo", f"{mn5} - {RECOVER_BAND}")
         hi = c.let("hi", f"{mx5} + {RECOVER_BAND}")
         xl = c.let("xl", T(t1))
@@ -434,9 +470,9 @@ def pump_meas2(b: PumpBench, nl: Netlists, cond: Cond, t0: float) -> str:
         c.lines.append(f"meas tran {xl} WHEN v(vout)=$&{lo} CROSS=LAST FROM={T(t1)} TO={T(t1 + 4e-6)}")
         c.lines.append(f"meas tran {xh} WHEN v(vout)=$&{hi} CROSS=LAST FROM={T(t1)} TO={T(t1 + 4e-6)}")
         c.out("t_recover", f"({xl} gt {xh} ? {xl} : {xh}) - {T(t1)}")
-        c.out("overshoot_unload", c.meas("mxu", f"MAX v(vout) FROM={T(t1 + 4e-6)} TO={T(t1 + 7e-6)}") + f" - {mx5}")
+        c.out("overshoot_unload", c.meas("mxu", f"MAX v(vout) FROM={T(t1 + 4e-6)} TO={c.t_end(t1 + 7e-6, tstop)}") + f" - {mx5}")
         c.out("droop_1u", c.meas("pre1", f"AVG v(vout) FROM={T(t1 + 6e-6)} TO={T(t1 + 7e-6)}") + " - "
-              + c.meas("min1", f"MIN v(vout) FROM={T(t1 + 7e-6)} TO={T(t1 + 10e-6)}"))
+              + c.meas("min1", f"MIN v(vout) FROM={T(t1 + 7e-6)} TO={c.t_end(t1 + 10e-6, tstop)}"))
     return c.text()
 
 

@@ -77,8 +77,6 @@ def _build(params: dict):
 def cmd_netlist(a) -> int:
     out = Path(a.out)
     params = _params(a.param)
-    if a.sym_ratio is not None:
-        params.setdefault("wfg_params", {})["sym_ratio"] = a.sym_ratio
     for name, mod in _build(params):
         used = netlist.write(mod, out / f"{name}.spice", writer=a.writer)
         print(f"netlist: {out / f'{name}.spice'} ({used} writer)")
@@ -213,7 +211,7 @@ def cmd_sim(a) -> int:
         nl = Netlists(Path(a.netlist), None, label=a.label, vsq=a.vsq, vtri=a.vtri, extracted=True,
                       dc=Path(a.dc_netlist) if a.dc_netlist else None)
     else:
-        nl = flow.write_netlists(wfg_params={"sym_ratio": a.sym_ratio} if a.sym_ratio else None)
+        nl = flow.write_netlists()
         nl.label = a.label
     if a.trim_only:
         if only:
@@ -339,7 +337,11 @@ def cmd_reports(a) -> int:
 
 def cmd_faults(a) -> int:
     from . import faults
-    return faults.main()
+    argv = []
+    for k in ("check", "skip_check", "only"):
+        if getattr(a, k):
+            argv += [f"--{k.replace('_', '-')}", getattr(a, k)]
+    return faults.main(argv)
 
 
 def cmd_pexr(a) -> int:
@@ -382,8 +384,8 @@ def cmd_crosscheck(a) -> int:
 
 
 def cmd_measfaults(a) -> int:
-    from . import measfaults
-    return measfaults.main(a.label)
+    from . import faults
+    return faults.main(["--check", "crosscheck"])
 
 
 def cmd_hand(a) -> int:
@@ -399,7 +401,6 @@ def main(argv=None) -> int:
     p = sub.add_parser("netlist", help="write build/netlist/{wfg,pump}.spice")
     p.add_argument("--out", default=str(BUILD / "netlist"))
     p.add_argument("--writer", choices=("hdl21", "plain"), default="hdl21")
-    p.add_argument("--sym-ratio", type=int, default=None, help="M15:M14 (2; 1 is the planted fault)")
     p.add_argument("--param", action="append", help="generator override block.name=value, e.g. doubler.n_out=14")
     p.set_defaults(func=cmd_netlist)
     p = sub.add_parser("bench", help="run one pump bench at a chosen corner, temperature, supply and operating point")
@@ -433,7 +434,6 @@ def main(argv=None) -> int:
                    help="netlist of the disabled-current (DC) bench, e.g. the C-only extraction (default: --netlist)")
     p.add_argument("--vsq", default="xdut.vsq", help="ngspice name of VSQ inside the pump netlist")
     p.add_argument("--vtri", default="xdut.vtri", help="ngspice name of VTRI inside the pump netlist")
-    p.add_argument("--sym-ratio", type=int, default=None)
     p.add_argument("--only", default=None,
                    help="comma-separated pump benches to run (start,200k,tune,load,toggle,200k_cold); default all")
     p.add_argument("--trim-only", action="store_true",
@@ -474,7 +474,10 @@ def main(argv=None) -> int:
     p.add_argument("--check", action="store_true",
                    help="only compare: non-zero if a report differs from what its data file renders to")
     p.set_defaults(func=cmd_reports)
-    p = sub.add_parser("faults", help="plant each fault on a copy and require its check to catch it")
+    p = sub.add_parser("faults", help="each patch of tests/faults/ on a copy of the project; its check must catch it")
+    p.add_argument("--check", default=None, help="only cases with checks of these kinds (comma-separated)")
+    p.add_argument("--skip-check", default=None, help="leave out the checks of these kinds")
+    p.add_argument("--only", default=None, help="only these faults (comma-separated; none: the unfaulted copy)")
     p.set_defaults(func=cmd_faults)
     p = sub.add_parser("pexr", help="every pump bench at tt on the reduced, the unreduced R+C and the C-only extraction")
     p.add_argument("--reduced", default=str(BUILD / "pex" / "pump.spice"))
@@ -494,8 +497,8 @@ def main(argv=None) -> int:
                    help="comma-separated results labels (layout: the area)")
     p.add_argument("--table", default=str(BUILD / "crosscheck.md"), help="where the whole table is written")
     p.set_defaults(func=cmd_crosscheck)
-    p = sub.add_parser("measfaults", help="plant measurement bugs in method A; the crosscheck must catch each")
-    p.add_argument("--label", default="schematic")
+    p = sub.add_parser("measfaults", help="the measurement-bug patches of tests/faults/ on copies; the crosscheck "
+                       "must catch each (faults --check crosscheck)")
     p.set_defaults(func=cmd_measfaults)
     p = sub.add_parser("hand", help="write reports/hand-analysis.md")
     p.set_defaults(func=cmd_hand)

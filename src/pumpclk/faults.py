@@ -1,355 +1,575 @@
-"""Planted faults: each is applied to a copy under build/faults/, never to the sources, by a
-generator parameter or at layout generation, and must be caught by the check named for it.
-The unfaulted layout, `midpoint_inside` (a symmetry-stage error just within the midpoint limit)
-and `dac_unit_inside` (a trim DAC unit error just within the DNL limit) must pass instead: a check
-that fails them would catch anything.
+"""The fault runner: every planted fault and measurement bug is a patch file under tests/faults/,
+applied to a copy of the project, never to the sources; the check named in the patch then runs
+in that copy, on the copy's own code.
 
-`python -m pumpclk faults` prints: fault, where planted, check, expected, actual, CAUGHT/ESCAPED
-(PASS/FAIL for the rows expected to pass), and exits non-zero if any fault escapes or if a row
-expected to pass fails.
-PUMPCLK_DISABLE_CHECK=<check> replaces that check by a no-op (to show that the run then fails).
+    python -m pumpclk faults [--check KIND,...] [--skip-check KIND,...] [--only NAME,...]
+
+For each case the runner copies the project's tracked tree into build/faults/<name>/ (the files
+`git ls-files` lists, or the copy's own list `.faults-tree` when run inside a copy), applies the
+patch there (`git apply`, exact context), runs `python -m pumpclk.faults child` in the copy with
+the copy's sources first on the Python path, and reads the verdicts the child writes. The first
+case, `none`, is the copy without a patch: every check must pass on it, or "caught" means nothing.
+
+A patch's header (the lines before its diff) says what it is:
+    # DELIBERATE TEST BUG ...              (the first line, always)
+    # fault: <name>                        (the file's stem)
+    # changes: <what the patch changes>
+    # check: <kind> [args] <FAIL|PASS>     (one line per check; FAIL: the check must fail)
+    # figure: <the figure that shows it>
+Check kinds (each runs in the copy):
+    spec wfg|dac <rows>   the oscillator's bench (wfg_osc) or the DAC's DC bench (trimdac_dc) at the
+                          CI points on the copy's schematic; the rows held with the spec's limits
+    lvs                   the copy's layout, Magic extraction + netgen + port order and unit arrays
+    drc_magic, drc_klayout  the copy's layout, each deck on its own
+    post_spec <rows>      the copy's layout extracted (C only), the start-up bench at tt, the rows held
+    crosscheck <suites>   method A of the copy measures the recorded runs of the project (build/sim)
+                          again; the two-method comparison must find a difference (suites: wfg, dac,
+                          start, load, toggle, tune; "stress" adds the oxide-stress search)
+    runner <faults>       the copy's own fault runner on those faults (make faults in the copy):
+                          it must fail, with each of them ESCAPED
+Verdicts: a check expected to FAIL is CAUGHT when it fails on its figure and ESCAPED when it passes;
+one expected to PASS is PASS or FAIL. A patch that does not apply, a check that crashes, gives no
+verdict or leaves its figure unmeasured is an ERROR, never CAUGHT. The runner exits non-zero unless
+every row is CAUGHT or PASS.
 """
 from __future__ import annotations
 
+import argparse
 import contextlib
 import io
 import json
 import os
+import re
+import shutil
+import subprocess
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor
-from dataclasses import dataclass
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import benches, flow, spec, trim
-from .sim import BUILD, Cond, workers
+from .sim import BUILD, ROOT, workers
 
 WORK = BUILD / "faults"
+PATCHES = ROOT / "tests" / "faults"
+MARK = "DELIBERATE TEST BUG"
+TREE_LIST = ".faults-tree"     # a copy's own list of its files (a copy has no .git)
+VERDICTS = "verdicts.json"     # what the child writes in its copy
+KINDS = ("spec", "lvs", "drc_magic", "drc_klayout", "post_spec", "crosscheck", "runner")
+EXPECT = ("FAIL", "PASS")
+
+
+class PatchError(ValueError):
+    """A patch file whose header or body the runner cannot use."""
 
 
 @dataclass
-class Fault:
+class Check:
+    kind: str
+    args: tuple
+    expect: str
+
+    def text(self) -> str:
+        return " ".join((self.kind,) + self.args)
+
+
+@dataclass
+class Case:
     name: str
-    planted: str   # where and how
-    check: str     # spec | lvs | drc_magic | drc_klayout | post_spec
-    rows: tuple = ()  # spec rows that must fail (spec checks)
+    patch: Path | None
+    changes: str
+    figure: str
+    checks: list = field(default_factory=list)
 
 
-def _disabled(check: str) -> bool:
-    return check in os.environ.get("PUMPCLK_DISABLE_CHECK", "").split(",")
+def parse_check(text: str) -> Check:
+    tok = text.split()
+    if len(tok) < 2 or tok[-1] not in EXPECT:
+        raise PatchError(f"check {text!r}: '<kind> [args] FAIL|PASS'")
+    kind, args, exp = tok[0], tuple(tok[1:-1]), tok[-1]
+    if kind not in KINDS:
+        raise PatchError(f"check {text!r}: unknown kind {kind!r}; one of {', '.join(KINDS)}")
+    if kind == "spec" and (len(args) != 2 or args[0] not in ("wfg", "dac")):
+        raise PatchError(f"check {text!r}: spec wfg|dac <rows>")
+    if kind in ("post_spec", "crosscheck", "runner") and len(args) != 1:
+        raise PatchError(f"check {text!r}: {kind} takes one comma-separated argument")
+    if kind in ("lvs", "drc_magic", "drc_klayout") and args:
+        raise PatchError(f"check {text!r}: {kind} takes no argument")
+    return Check(kind, args, exp)
 
 
-# ------------------------------------------------------------------ checks
-def spec_verdict(results: dict, label: str, rows: tuple) -> tuple[bool, str]:
-    """True if the spec check fails on any of `rows` (the fault is seen)."""
-    sp = flow.load_spec()
-    checks = spec.check({"rows": [r for r in sp["rows"] if r["name"] in rows]}, results, label, stage="layout")
-    bad = [c for c in checks if c.status != "PASS"]
-    detail = "; ".join(f"{c.row['name']} {c.status} worst {c.value if c.value is None else round(c.value, 4)} "
-                       f"{c.row.get('unit', '')} at {c.where}" for c in checks)
-    return bool(bad), detail
-
-
-def _label(name: str) -> str:
-    """Results label (and simulation folder) of a schematic wfg fault."""
-    return "fault_mirror" if name == "mirror_1to1" else f"fault_{name}"
-
-
-def _schematic_faults(wfg_faults: dict, dac_faults: dict, conds: list[Cond]) -> dict:
-    """Schematic faults: wfg ones {name: wfg generator overrides}, the oscillator bench at `conds`
-    (no sweeps, no mismatch), and trim DAC ones {name: trimdac generator overrides}, the DAC's DC
-    bench at `conds`; each on a netlist copy under build/faults/<name>/, all runs in one batch;
-    {name: results} with results = {_label(name): {bench: {condition: figures}}}."""
-    plans, names = [], []
-    for name, params in wfg_faults.items():
-        nl = flow.write_netlists(WORK / name / "netlist", wfg_params=params)
-        nl.label = _label(name)
-        plans.append(benches.wfg_plan(nl, conds, [], sweeps=False))
-        names.append(name)
-    for name, params in dac_faults.items():
-        nl = flow.write_netlists(WORK / name / "netlist", trim_params=params)
-        nl.label = _label(name)
-        plans.append(trim.dac_plan(nl, conds))
-        names.append(name)
-    out = {}
-    for name, res in zip(names, benches.run_plans(plans, label="schematic faults")):
-        out[name] = {_label(name): res}
-        (WORK / name / "results.json").write_text(json.dumps(out[name], indent=1))
-    return out
-
-
-def _wfg_faults(faults: dict, conds: list[Cond]) -> dict:
-    """Schematic wfg faults only (see _schematic_faults)."""
-    return _schematic_faults(faults, {}, conds)
-
-
-def mirror_fault(conds: list[Cond], results: dict | None = None) -> tuple[bool, str]:
-    """The 2:1 mirror of the symmetry stage set to 1:1 (wfg generator parameter sym_ratio=1)."""
-    results = results or _wfg_faults({"mirror_1to1": {"sym_ratio": 1}}, conds)["mirror_1to1"]
-    if _disabled("spec"):
-        return False, "spec check disabled"
-    return spec_verdict(results, "fault_mirror", ("midpoint",))
-
-
-# Milder symmetry-stage faults that keep the oscillator running, so that the midpoint row is
-# judged on measured values (the 1:1 mirror stops the oscillator and is caught only as a missing
-# figure): M15 drawn narrower than 2 x M14 (wfg m15_werr). Calibration, schematic wfg bench
-# (wfg_osc, IB3 1 uA, ITUNE nominal), midpoint - VDD/2 in mV at the CI points:
-#   m15_werr   tt/27C/1.8V  ss/125C/1.62V  ff/-40C/1.98V   worst
-#    0           -3.70        -3.00          -5.23          5.23 ff (design)
-#   -0.080      -17.04       -17.09         -18.09         18.09 ff   <- midpoint_inside
-#   -0.085      -17.87       -17.97         -18.90         18.90 ff
-#   -0.100      -20.37       -20.62         -21.31         21.31 ff
-#   -0.1025     -20.79       -21.06         -21.71         21.71 ff
-#   -0.105      -21.21       -21.51         -22.11         22.11 ff   <- midpoint_past
-#   -0.110      -22.04       -22.39         -22.92         22.92 ff
-#   +0.100      +12.96       +14.44         +10.86         14.44 ss
-# (~1.6 mV per % of M15 width, ~m15_werr * IB3 * R_eff; Vpp 0.26-0.27 V at -0.105, 0.30 V at 0).
-# The verdicts below hold the spec row's own limit, not these figures.
-MIDPOINT_FAULTS = {
-    # name: (m15_werr, expected verdict of row midpoint)
-    "midpoint_past": (-0.105, "FAIL"),
-    "midpoint_inside": (-0.080, "PASS"),
-}
-
-
-def row_verdict(results: dict, label: str, name: str, nd: int = 2) -> tuple[str, str]:
-    """Spec row `name` on a fault's results: (actual, detail). actual is "PASS", "FAIL" (every
-    condition measured, the worst beyond the limit), "FAIL (not measured)" (a condition without a
-    figure: e.g. the oscillator stopped, a DC bench without its operating points) or the row's
-    status (MISSING). Figures in the detail with `nd` decimals."""
-    sp = flow.load_spec()
-    row = [r for r in sp["rows"] if r["name"] == name]
-    c = spec.check({"rows": row}, results, label, stage="layout")[0]
-    vals = ", ".join(f"{w.split('@', 1)[1]} {'n/m' if x is None else f'{x:+.{nd}f}'}" for w, x, _ in c.values)
-    unit = c.row.get("unit", "")
-    detail = (f"{name} {c.status} worst {'n/m' if c.value is None else f'{c.value:+.{nd}f}'} {unit} at "
-              f"{c.where or '-'} (limit {spec.limit_text(c.row['limit'])} {unit}; {vals or 'no figures'})")
-    measured = c.n > 0 and c.value is not None and all(x is not None for _, x, _ in c.values)
-    if c.status == "FAIL" and not measured:
-        return "FAIL (not measured)", detail
-    return c.status, detail
-
-
-def midpoint_verdict(results: dict, label: str) -> tuple[str, str]:
-    """The midpoint row on a wfg fault's results (row_verdict)."""
-    return row_verdict(results, label, "midpoint")
-
-
-# Trim DAC faults: the units of one bit drawn narrower (trimdac unit_werr on werr_bit, the MSB:
-# its 32 units enter together at code 31 -> 32, where the error is a DNL of about
-# 32 x (the unit's current error) LSB). Calibration, the DAC's DC bench (trimdac_dc, ITUNE
-# nominal: ~31 nA per unit, VIB4 0.74 V), dnl_max in LSB (always at code 31 -> 32) at the CI points:
-#   unit_werr  tt/27C/1.8V  ss/125C/1.62V  ff/-40C/1.98V   worst
-#    0           -0.009       -0.047         -0.003         0.047 ss (design)
-#   -0.040       -0.336       -0.120         -0.304         0.336 tt
-#   -0.050       -0.414       -0.135         -0.374         0.414 tt
-#   -0.055       -0.454       -0.142         -0.409         0.454 tt   <- dac_unit_inside
-#   -0.060       -0.492       -0.149         -0.443         0.492 tt
-#   -0.065       -0.530       -0.155         -0.476         0.530 tt
-#   -0.080       -0.643       -0.172         -0.572         0.643 tt
-#   -0.100       -0.788       -0.189         -0.690         0.788 tt
-#   -0.120       -0.926       -0.200         -0.796         0.926 tt   <- dac_unit
-#   -0.160       -1.176       -0.204         -0.966         1.176 tt (step -0.18: not monotonic)
-# The current follows the width weakly in the kit's models: a 1 um unit sits at the lower edge of
-# the pfet_01v8 bin W 1.0-1.26 um; narrower units fall in bin 0.84-1.0 um, where (one unit at
-# ~31 nA, L 1 um) W 0.88 carries 0.971 x the current of W 1.0 at tt, 0.996 x at ss/125 C, 0.975 x
-# at ff/-40 C: ~0.25 x the width error at tt and ff, ~0.04 x at ss. Inside the unit's own bin the
-# current falls as W grows (W 1.04: 0.987 x at tt, 0.959 x at ff; W 1.01 at ss: 1.015 x), so a wider
-# error is not monotonic in its size (+1 %: +0.42 LSB at ss and -1.01 at ff, +4 %: +0.11 at ss):
-# the planted errors are narrower. The verdicts below hold the spec rows' own limits, not these.
-DAC_FAULTS = {
-    # name: (unit_werr, werr_bit, expected verdict of rows dac_dnl and dac_monotonic)
-    "dac_unit": (-0.12, -1, "FAIL"),
-    "dac_unit_inside": (-0.055, -1, "PASS"),
-}
-DAC_ROWS = ("dac_dnl", "dac_monotonic")
-
-
-def dac_verdict(results: dict, label: str) -> tuple[str, str]:
-    """Rows dac_dnl and dac_monotonic on a DAC fault's results: (actual, detail). "FAIL" if either
-    row fails on measured figures, "PASS" if both pass, else the first other status (a DC bench
-    without figures is no measured failure)."""
-    got = [row_verdict(results, label, r, nd=3) for r in DAC_ROWS]
-    detail = "; ".join(d for _, d in got)
-    acts = [a for a, _ in got]
-    if "FAIL" in acts:
-        return "FAIL", detail
-    if all(a == "PASS" for a in acts):
-        return "PASS", detail
-    return next(a for a in acts if a not in ("PASS", "FAIL")), detail
-
-
-def _layout():
-    from .layout import signoff
-    from .layout.build import build
-    return build, signoff
-
-
-def layout_fault(fault: str, checks: tuple, netlist: Path) -> dict:
-    """Build the layout with `fault` planted; run each check; {check: (failed, detail)}."""
-    build, so = _layout()
-    d = WORK / (fault or "none")
-    gds = d / "pump.gds"
-    out = {}
-    log = io.StringIO()
-    with contextlib.redirect_stdout(log):
-        build(netlist, "pump", d / "layout", gds=gds, fault=fault)
-    for check in checks:
-        if _disabled(check.split("_")[0]) or _disabled(check):
-            out[check] = (False, "check disabled")
-            continue
-        buf = io.StringIO()
-        with contextlib.redirect_stdout(buf):
-            if check == "lvs":
-                rc = so.lvs(gds, "pump", netlist, d / "lvs")
-            elif check.startswith("drc"):
-                rc = so.drc(gds, "pump", d / "drc")
-            elif check == "post_spec":
-                rc = _post_spec(gds, d)
+def parse_patch(path: Path) -> Case:
+    """A patch file's header and a first look at its diff (at least one file and one hunk)."""
+    text = Path(path).read_text()
+    lines = text.splitlines()
+    head = []
+    for ln in lines:
+        if ln.startswith(("diff --git ", "--- ")):
+            break
+        head.append(ln)
+    if not head or MARK not in head[0]:
+        raise PatchError(f"{path.name}: the first line must say it is a {MARK}")
+    meta: dict = {"check": []}
+    for ln in head:
+        m = re.match(r"#\s*(fault|changes|check|figure):\s*(.*\S)\s*$", ln)
+        if m:
+            if m.group(1) == "check":
+                meta["check"].append(parse_check(m.group(2)))
+            elif m.group(1) in meta:
+                raise PatchError(f"{path.name}: '{m.group(1)}:' given twice")
             else:
-                raise ValueError(check)
-        text = buf.getvalue()
-        if check == "drc_magic":
-            failed = "magic drc(full): 0 error" not in text
-        elif check == "drc_klayout":
-            failed = "feol+beol+offgrid: 0 errors" not in text
-        else:
-            failed = rc != 0
-        last = [ln for ln in text.splitlines() if ln.strip()][-1:] or [""]
-        out[check] = (failed, last[0].strip())
+                meta[m.group(1)] = m.group(2)
+    for k in ("fault", "changes", "figure"):
+        if k not in meta:
+            raise PatchError(f"{path.name}: no '# {k}:' line in the header")
+    if meta["fault"] != Path(path).stem:
+        raise PatchError(f"{path.name}: 'fault: {meta['fault']}' is not the file's name")
+    if not meta["check"]:
+        raise PatchError(f"{path.name}: no '# check:' line")
+    body = lines[len(head):]
+    if not any(ln.startswith("+++ ") for ln in body) or not any(ln.startswith("@@") for ln in body):
+        raise PatchError(f"{path.name}: no diff after the header")
+    return Case(meta["fault"], Path(path), meta["changes"], meta["figure"], meta["check"])
+
+
+def unfaulted() -> Case:
+    """The copy without a patch: every check of the list must pass on it."""
+    return Case("none", None, "nothing (the tracked tree as it is)", "every check's figure within its limit", [
+        Check("spec", ("wfg", "osc_runs,midpoint"), "PASS"),
+        Check("spec", ("dac", "dac_dnl,dac_monotonic"), "PASS"),
+        Check("lvs", (), "PASS"), Check("drc_magic", (), "PASS"), Check("drc_klayout", (), "PASS"),
+        Check("post_spec", ("vout,ripple,i_active",), "PASS"),
+        Check("crosscheck", ("wfg,dac,load,start,toggle,tune,stress",), "PASS")])
+
+
+def cases(patch_dir: Path = PATCHES) -> list[Case]:
+    """`none` and every patch of tests/faults/ (a header that cannot be read: PatchError)."""
+    out = [unfaulted()]
+    for p in sorted(Path(patch_dir).glob("*.patch")):
+        out.append(parse_patch(p))
     return out
 
 
-def _post_spec(gds: Path, d: Path) -> int:
-    """Extract the faulty layout, run the start-up bench at tt on it, hold vout/ripple."""
+# ------------------------------------------------------------------ the copy
+def tree_files(root: Path = ROOT) -> list[str]:
+    """The project's tracked files (and new ones not ignored), relative to root."""
+    if (root / ".git").exists():
+        p = subprocess.run(["git", "ls-files", "-z", "--cached", "--others", "--exclude-standard"], cwd=root,
+                           capture_output=True, text=True, check=True)
+        files = [f for f in p.stdout.split("\0") if f]
+    elif (root / TREE_LIST).exists():
+        files = (root / TREE_LIST).read_text().splitlines()
+    else:
+        raise RuntimeError(f"{root}: neither a git work tree nor a copy with {TREE_LIST}")
+    return sorted(f for f in files if (root / f).is_file())
+
+
+def make_copy(dst: Path, root: Path = ROOT) -> None:
+    files = tree_files(root)
+    if dst.exists():
+        shutil.rmtree(dst)
+    for f in files:
+        (dst / f).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy2(root / f, dst / f)
+    (dst / TREE_LIST).write_text("\n".join(files) + "\n")
+
+
+def apply_patch(patch: Path, dst: Path) -> tuple[bool, str]:
+    """`git apply` in the copy (exact context, no fuzz); git must not take the copy for a part of
+    an enclosing repository (GIT_CEILING_DIRECTORIES)."""
+    env = dict(os.environ, GIT_CEILING_DIRECTORIES=str(dst.resolve().parent))
+    for args in (["--check"], []):
+        p = subprocess.run(["git", "apply", *args, str(patch.resolve())], cwd=dst, env=env,
+                           capture_output=True, text=True)
+        if p.returncode != 0:
+            why = (p.stderr.strip().splitlines() or ["no message"])[0]
+            return False, f"patch does not apply: {why}"
+    return True, "applied"
+
+
+def _link_runs(dst: Path, runs_from: Path) -> None:
+    """The recorded runs of the project, read by a crosscheck child: its build/ holds links to them."""
+    b = dst / "build"
+    b.mkdir(parents=True, exist_ok=True)
+    for name in ("sim", "netlist", "pex", "results.json"):
+        src = runs_from / name
+        if src.exists() and not (b / name).exists():
+            (b / name).symlink_to(src.resolve())
+
+
+def run_case(case: Case, work: Path = WORK, runs_from: Path = BUILD) -> list[dict]:
+    """Copy, patch, run the child; one row per check."""
+    t0 = time.time()
+    dst = work / case.name
+
+    def rows(actual: str, figure: str, detail: str) -> list[dict]:
+        return [dict(fault=case.name, changes=case.changes, check=c.text(), expected=c.expect, actual=actual,
+                     figure=figure, detail=detail) for c in case.checks]
+    try:
+        make_copy(dst)
+    except (OSError, RuntimeError, subprocess.CalledProcessError) as e:
+        return rows("ERROR", "", f"could not copy the tree: {e}")
+    if case.patch is not None:
+        ok, msg = apply_patch(case.patch, dst)
+        if not ok:
+            return rows("ERROR", "", msg)
+    if any(c.kind == "crosscheck" for c in case.checks):
+        _link_runs(dst, runs_from)
+    spec_file = dst / "build" / "fault_case.json"
+    spec_file.parent.mkdir(parents=True, exist_ok=True)
+    spec_file.write_text(json.dumps({"name": case.name, "checks": [[c.kind, list(c.args), c.expect]
+                                                                    for c in case.checks]}))
+    env = dict(os.environ, PYTHONPATH=str((dst / "src").resolve()), PYTHONHASHSEED="0", PUMPCLK_JOBS="1")
+    log = dst / "build" / "child.log"
+    with open(log, "w") as fh:
+        p = subprocess.run([sys.executable, "-m", "pumpclk.faults", "child", str(spec_file)], cwd=dst, env=env,
+                           stdout=fh, stderr=subprocess.STDOUT)
+    vfile = dst / "build" / VERDICTS
+    got = {}
+    if vfile.exists():
+        try:
+            got = {tuple(v["check"]): v for v in json.loads(vfile.read_text())}
+        except (ValueError, KeyError, TypeError):
+            got = {}
+    out = []
+    tail = ([ln for ln in log.read_text().splitlines() if ln.strip()] or ["(no output)"])[-1]
+    for c in case.checks:
+        key = (c.kind,) + c.args
+        v = got.get(key)
+        r = dict(fault=case.name, changes=case.changes, check=c.text(), expected=c.expect, seconds=0.0)
+        if p.returncode != 0:
+            r.update(actual="ERROR", figure="", detail=f"child exited {p.returncode}: {tail[:200]}")
+        elif v is None:
+            r.update(actual="ERROR", figure="", detail="the check gave no verdict")
+        elif v.get("actual") not in EXPECT:
+            r.update(actual="ERROR", figure=v.get("figure", ""), detail=v.get("detail", "no verdict"))
+        elif not v.get("figure"):
+            r.update(actual="ERROR", figure="", detail="the check left its figure missing: " + v.get("detail", ""))
+        else:
+            r.update(actual=v["actual"], figure=v["figure"], detail=v.get("detail", ""))
+        r["seconds"] = round(time.time() - t0, 1)
+        out.append(r)
+    return out
+
+
+def verdict(expected: str, actual: str) -> str:
+    """A check expected to fail is CAUGHT or ESCAPED; one expected to pass PASSes or FAILs; an
+    ERROR stays an ERROR."""
+    if actual not in EXPECT:
+        return "ERROR"
+    if expected == "FAIL":
+        return "CAUGHT" if actual == "FAIL" else "ESCAPED"
+    return "PASS" if actual == "PASS" else "FAIL"
+
+
+# order of the work: the longest first, so that the CPUs stay busy to the end
+COST = {"post_spec": 200, "lvs": 60, "drc_magic": 20, "drc_klayout": 20, "runner": 40, "spec": 15, "crosscheck": 15}
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="pumpclk faults", description=__doc__,
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--check", default=None, help="only cases with a check of these kinds (comma-separated)")
+    ap.add_argument("--skip-check", default=None, help="leave out cases whose checks are all of these kinds")
+    ap.add_argument("--only", default=None, help="only these faults (comma-separated names; none is the unfaulted)")
+    a = ap.parse_args(argv)
+    t0 = time.time()
+    try:
+        every = cases()
+    except PatchError as e:
+        print(f"faults: ERROR: {e}")
+        return 1
+    sel = every
+    want = set(a.check.split(",")) if a.check else None
+    skip = set(a.skip_check.split(",")) if a.skip_check else set()
+    for k in (want or set()) | skip:
+        if k not in KINDS:
+            print(f"faults: unknown check kind {k!r}; one of {', '.join(KINDS)}")
+            return 2
+    if a.only:
+        names = a.only.split(",")
+        unknown = [n for n in names if n not in {c.name for c in every}]
+        if unknown:
+            print(f"faults: no fault {unknown[0]!r} in {PATCHES}")
+            return 2
+        sel = [c for c in sel if c.name in names]
+    # the checks of a case that the selection keeps (`none` keeps those of the kinds selected)
+    kept = []
+    for c in sel:
+        cks = [k for k in c.checks if (want is None or k.kind in want) and k.kind not in skip]
+        if cks:
+            kept.append(Case(c.name, c.patch, c.changes, c.figure, cks))
+    if not kept:
+        print("faults: ERROR: the selection holds no case")
+        return 1
+    if any(k.kind == "crosscheck" for c in kept for k in c.checks) and not (BUILD / "results.json").exists():
+        print(f"faults: ERROR: the measurement bugs re-measure the recorded runs, and {BUILD / 'results.json'} "
+              "is missing: run the benches first (make sim)")
+        return 1
+    WORK.mkdir(parents=True, exist_ok=True)
+    order = sorted(kept, key=lambda c: -sum(COST[k.kind] for k in c.checks))
+    print(f"faults: {len(kept)} cases, {sum(len(c.checks) for c in kept)} checks, each on a copy under {WORK} "
+          f"({workers()} at a time)", file=sys.stderr)
+    rows: dict = {}
+    with ThreadPoolExecutor(max(1, min(workers(), len(order)))) as ex:
+        futs = {ex.submit(run_case, c): c for c in order}
+        for f, c in futs.items():
+            rows[c.name] = f.result()
+            print(f"faults: {c.name} done ({time.time() - t0:.0f} s)", file=sys.stderr)
+    table = [r for c in kept for r in rows[c.name]]
+    for r in table:
+        r["verdict"] = verdict(r["expected"], r["actual"])
+    print("\n| fault | changes | check | expected | actual | verdict | figure | detail |\n|---|---|---|---|---|---|---|---|")
+    for r in table:
+        print(f"| {r['fault']} | {r['changes']} | {r['check']} | {r['expected']} | {r['actual']} | {r['verdict']} | "
+              f"{r['figure']} | {r['detail']} |")
+    (WORK / "faults.json").write_text(json.dumps(table, indent=1) + "\n")
+    bad = [f"{r['fault']}/{r['check']} {r['verdict']}" for r in table if r["verdict"] not in ("CAUGHT", "PASS")]
+    print(f"\nfaults: {len(table) - len(bad)}/{len(table)} as expected (caught, or passed where expected to pass) "
+          f"({time.time() - t0:.0f} s)")
+    if bad:
+        print(f"faults: NOT AS EXPECTED: {', '.join(bad)}")
+        return 1
+    return 0
+
+
+# ================================================================== the child (runs in the copy)
+def _result(kind, args, actual, figure, detail) -> dict:
+    return {"check": [kind, *args], "actual": actual, "figure": figure, "detail": detail}
+
+
+def _fmt(x, nd: int) -> str:
+    return "n/m" if x is None else f"{x:+.{nd}f}"
+
+
+def rows_verdict(results: dict, label: str, rows: list[str], conds: list, bench: str, nd: int = 3) -> tuple:
+    """Rows held on measured figures: (actual, figure, detail). FAIL when a row has a measured value
+    past its limit; PASS when every row is measured at every condition of `conds` on `bench` and within
+    its limit; otherwise ERROR (a figure missing and none failing)."""
+    from . import flow, spec
+    sp = flow.load_spec()
+    by = {r["name"]: r for r in sp["rows"]}
+    unknown = [r for r in rows if r not in by]
+    if unknown:
+        return "ERROR", "", f"no spec row {unknown[0]!r}"
+    res = results.get(label, {})
+    fails, missing, figs = [], [], []
+    for name in rows:
+        row = by[name]
+        c = spec.check_row(row, res)
+        lim = row["limit"]
+        got = {w.split("@", 1)[1]: x for w, x, _ in c.values if w.startswith(bench + "@")}
+        for cond in conds:
+            lab = cond.label()
+            if got.get(lab) is None:
+                err = res.get(bench, {}).get(lab, {}).get("error", "no run" if lab not in res.get(bench, {}) else "no value")
+                missing.append(f"{name} at {lab} ({err})")
+                continue
+            m, strict = spec.margins(lim, got[lab], spec._vdd_of(lab))
+            if not spec.passes(m, strict):
+                fails.append(f"{name} {got[lab]:+.{nd}g} at {lab}")
+        vals = [got.get(cd.label()) for cd in conds]
+        if any(v is not None for v in vals):
+            figs.append(f"{name} " + ", ".join(f"{cd.label()} {_fmt(v, nd)}" for cd, v in zip(conds, vals))
+                        + f" {row.get('unit', '')} (limit {spec.limit_text(lim)})")
+    figure = "; ".join(figs)
+    if fails:
+        return "FAIL", figure, "past the limit: " + "; ".join(fails) + ("; not measured: " + "; ".join(missing)
+                                                                        if missing else "")
+    if missing:
+        return "ERROR", figure, "not measured: " + "; ".join(missing)
+    return "PASS", figure, "every row within its limit at every condition"
+
+
+def _child_spec(args: tuple) -> dict:
+    from . import benches, flow, trim
+    suite, rows = args[0], args[1].split(",")
+    pvt, _, _ = flow.conditions("ci")
+    nl = flow.write_netlists()
+    nl.label = "fault"
+    if suite == "wfg":
+        plan, bench = benches.wfg_plan(nl, pvt, [], sweeps=False), "wfg_osc"
+    else:
+        plan, bench = trim.dac_plan(nl, pvt), "trimdac_dc"
+    res = benches.run_plans([plan], label=f"fault {suite}")[0]
+    (BUILD / "fault_results.json").write_text(json.dumps({"fault": res}, indent=1, default=str))
+    return rows_verdict({"fault": res}, "fault", rows, pvt, bench)
+
+
+class _Layout:
+    """The copy's layout, built once per child from the copy's own schematic netlist."""
+    def __init__(self):
+        self.gds = None
+
+    def get(self) -> Path:
+        if self.gds is None:
+            from . import flow
+            from .layout.build import build
+            nl = flow.write_netlists()
+            self.netlist = nl.pump
+            gds = BUILD / "gds" / "pump.gds"
+            with contextlib.redirect_stdout(io.StringIO()):
+                build(nl.pump, "pump", BUILD / "layout", gds=gds)
+            self.gds = gds
+        return self.gds
+
+
+def _captured(fn, *a) -> tuple[int, str]:
+    buf = io.StringIO()
+    with contextlib.redirect_stdout(buf):
+        rc = fn(*a)
+    text = buf.getvalue()
+    print(text)
+    return rc, text
+
+
+def _child_lvs(lay: _Layout) -> tuple:
+    from .layout import signoff
+    gds = lay.get()
+    rc, text = _captured(signoff.lvs, gds, "pump", lay.netlist, BUILD / "lvs")
+    final = re.search(r"^lvs:\s+Final result: (.*)$", text, re.M)
+    order = re.search(r"^lvs:\s+port order: (.*)$", text, re.M)
+    units = re.search(r"^lvs:\s+unit arrays: (.*)$", text, re.M)
+    verdict_ = re.search(r"^lvs: (PASS|FAIL.*)$", text, re.M)
+    if not (final and order and units and verdict_):
+        return "ERROR", "", "LVS gave no netgen result, port-order or unit-array line: " + text.strip()[-200:]
+    figure = f"netgen: {final.group(1).strip()}; port order: {order.group(1)}; unit arrays: {units.group(1)}"
+    if rc == 0 and verdict_.group(1) == "PASS":
+        return "PASS", figure, "lvs: PASS"
+    if rc != 0 and verdict_.group(1).startswith("FAIL"):
+        return "FAIL", figure, "lvs: " + verdict_.group(1)
+    return "ERROR", figure, f"LVS exit {rc} against its verdict line {verdict_.group(1)!r}"
+
+
+def _child_drc(lay: _Layout, memo: dict) -> dict:
+    """Both decks once: {deck: (actual, figure, detail)}."""
+    if "drc" not in memo:
+        from .layout import signoff
+        gds = lay.get()
+        rc, text = _captured(signoff.drc, gds, "pump", BUILD / "drc")
+        out = {}
+        mg = re.search(r"magic drc\(full\): (-?\d+) error boxes", text)
+        kl = re.search(r"klayout sky130A_mr\.drc feol\+beol\+offgrid: (-?\d+) errors", text)
+        rules_m = [ln.split("\t", 1)[1].strip() for ln in text.splitlines()
+                   if re.match(r"drc:\s+\d+\t", ln) and not ln.startswith("drc:   \t")]
+        for deck, m, rules in (("drc_magic", mg, [r for r in rules_m]), ("drc_klayout", kl, [])):
+            if m is None or int(m.group(1)) < 0:
+                out[deck] = ("ERROR", "", f"{deck}: no error count in the DRC output")
+                continue
+            n = int(m.group(1))
+            out[deck] = ("FAIL" if n > 0 else "PASS", f"{n} errors", "; ".join(rules[:3]) if n else "0 errors")
+        # the KLayout categories (printed after its count)
+        kcat = re.findall(r"^drc:\s+(\d+)\t(\S+)$", text.split("klayout sky130A_mr.drc", 1)[-1], re.M)
+        if "drc_klayout" in out and out["drc_klayout"][0] == "FAIL":
+            out["drc_klayout"] = (out["drc_klayout"][0], out["drc_klayout"][1],
+                                  "; ".join(f"{n} {c}" for n, c in kcat[:3]))
+        if "drc_magic" in out and out["drc_magic"][0] == "FAIL":
+            mrules = re.findall(r"^drc:\s+(\d+)\t(.+)$", text.split("klayout sky130A_mr.drc", 1)[0], re.M)
+            out["drc_magic"] = (out["drc_magic"][0], out["drc_magic"][1],
+                                "; ".join(f"{n} {w}" for n, w in mrules[:3]))
+        memo["drc"] = out
+    return memo["drc"]
+
+
+def _child_post_spec(lay: _Layout, rows: list[str]) -> tuple:
+    """The layout extracted (C only), the start-up bench at tt on it, the rows held."""
+    from . import benches
     from .layout.pex import pex
-    pnet = d / "pex" / "pump.spice"
-    rc = pex(gds, "pump", pnet, d / "pex", kinds=("c",))
-    # The C-only extraction: an open flying capacitor halves the pump's charge per cycle, a gross
-    # failure that needs no wiring R to be seen (and C-only runs ~3x faster). pex's own
-    # operating-point check fails on this fault (the opened top plate is a node with capacitors
-    # only: singular matrix); that is not the spec check. The netlists are written before that
-    # check; a copy with a 1 Tohm shunt from every node (.option rshunt: ~2 pA per node) gives
-    # the floating plate a DC path so that the start-up bench can run and be judged.
+    from .sim import Cond
+    gds = lay.get()
+    pnet = BUILD / "pex" / "pump.spice"
+    with contextlib.redirect_stdout(io.StringIO()):
+        rc = pex(gds, "pump", pnet, BUILD / "pex", kinds=("c",))
+    # The C-only extraction. pex's own operating-point check fails when a node has capacitors
+    # only (an opened plate: a singular matrix); that is not the spec check, so its exit status is
+    # not the verdict. The netlist is written before that check; a copy with a 1 Tohm shunt from
+    # every node (.option rshunt: ~2 pA per node) gives such a node a DC path, so that the start-up
+    # bench runs and is judged on its figures.
     cnet = pnet.with_name("pump_c.spice")
     if not cnet.exists():
-        print(f"post_spec: extraction wrote no netlist (pex rc {rc})")
-        return 1
+        return "ERROR", "", f"the extraction wrote no netlist (pex exit {rc})"
     shunted = pnet.with_name("pump_c_rshunt.spice")
     shunted.write_text("* the C-only extraction with a DC path from every node (planted-fault bench only)\n"
                        ".option rshunt=1e12\n" + cnet.read_text())
-    label = f"fault_post_{d.name}"  # own simulation folders per layout (they run side by side)
-    nl = benches.Netlists(shunted, label=label, vsq=benches.POST_VSQ, vtri=benches.POST_VTRI,
-                          extracted=True)
+    nl = benches.Netlists(shunted, label="fault_post", vsq=benches.POST_VSQ, vtri=benches.POST_VTRI, extracted=True)
     res = benches.pump_suite(nl, [Cond()], form="ci", only=("start",), off=False)
-    results = {label: res}
-    (d / "results.json").write_text(json.dumps(results, indent=1))
-    failed, detail = spec_verdict(results, label, ("vout", "ripple", "i_active"))
-    print(f"post_spec: {detail}")
-    return 1 if failed else 0
+    (BUILD / "fault_results.json").write_text(json.dumps({"fault_post": res}, indent=1, default=str))
+    return rows_verdict({"fault_post": res}, "fault_post", rows, [Cond()], "pump_start")
 
 
-LAYOUT_FAULTS = {
-    # name: (how it is planted, checks that must fail, rows for the post-layout spec check)
-    "open_cf": ("layout: flying capacitor CF2 left unconnected at its top plate", ("lvs", "post_spec")),
-    "spacing": ("layout: two met1 shapes moved closer than the met1 spacing rule", ("drc_magic", "drc_klayout")),
-    "missize": ("layout: doubler switch MN1 drawn at a different width", ("lvs",)),
-    "short": ("layout: the two flying-cap top nodes T1/T2 shorted", ("lvs",)),
-    "open_bias": ("layout: the wfg's IB3 mirror gate line cut", ("lvs",)),
-    "no_dnw": ("layout: the deep n-well under MN1/MN2 removed", ("lvs",)),
-    "dac_unit": ("layout: one trim DAC unit (MSB unit MPB5_3) drawn at 1.5 x its width", ("lvs",)),
-    "trim_open": ("layout: code pin TRIM3 cut from the DAC (its global track opened beside the port)", ("lvs",)),
-}
+def _child_crosscheck(args: tuple) -> tuple:
+    from . import flow, measfaults, twomethod
+    suites = tuple(s for s in args[0].split(",") if s != "stress")
+    stress = "stress" in args[0].split(",")
+    results = flow.load_results(BUILD / "results.json")
+    if "schematic" not in results:
+        return "ERROR", "", "the recorded results have no schematic label"
+    res = measfaults.remeasure(results, "schematic", suites, stress=stress)
+    diffs = twomethod.check({"schematic": res}, flow.load_spec(), labels=("schematic",))
+    bad = [d for d in diffs if not d.ok]
+    if not diffs:
+        return "ERROR", "", "no figure compared"
+    if bad:
+        d = bad[0]
+        return "FAIL", (f"{d.fig} {d.bench} {d.cond}: A {twomethod._fmt(d.a)} B {twomethod._fmt(d.b)}"
+                        f"{' ' + d.note if d.note else ''}"), f"{len(bad)} of {len(diffs)} comparisons disagree"
+    return "PASS", f"all {len(diffs)} comparisons agree", "method A measured again agrees with method B"
 
 
-def _layout_fault_safe(fault: str | None, checks: tuple, netlist: Path) -> dict:
-    try:
-        return layout_fault(fault, checks, netlist)
-    except Exception as e:  # noqa: BLE001 - a fault that cannot be planted is not caught
-        if fault is None:  # the unfaulted layout that cannot be built fails every check
-            return {c: (True, f"could not build/check: {str(e).splitlines()[0]}") for c in checks}
-        return {c: (False, f"could not plant/check: {str(e).splitlines()[0]}") for c in checks}
+def _child_runner(args: tuple) -> tuple:
+    """This copy's own fault runner on the named faults: it must fail, with each ESCAPED."""
+    names = args[0].split(",")
+    p = subprocess.run([sys.executable, "-m", "pumpclk", "faults", "--only", ",".join(names)], cwd=ROOT,
+                       capture_output=True, text=True)
+    print(p.stdout[-3000:] + p.stderr[-2000:])
+    table = WORK / "faults.json"
+    if not table.exists():
+        return "ERROR", "", f"the copy's runner wrote no table (exit {p.returncode})"
+    rows = json.loads(table.read_text())
+    got = {r["fault"]: r["verdict"] for r in rows}
+    figure = f"the copy's runner exited {p.returncode}; " + ", ".join(f"{r['fault']}/{r['check']} {r['verdict']}"
+                                                                      for r in rows)
+    if any(got.get(n) is None for n in names) or any(v == "ERROR" for v in got.values()):
+        return "ERROR", figure, "a fault of the copy's runner gave no verdict or an ERROR"
+    if p.returncode != 0 and all(got[n] == "ESCAPED" for n in names):
+        return "FAIL", figure, "the runner failed: the no-op check let the faults escape"
+    if p.returncode == 0:
+        return "PASS", figure, "the runner passed"
+    return "ERROR", figure, "the runner failed for another reason"
 
 
-def verdict(expected: str, ok: bool) -> str:
-    """A row expected to fail is CAUGHT or ESCAPED; one expected to pass (the unfaulted design, a
-    fault within the limit) PASSes or FAILs."""
-    if expected == "FAIL":
-        return "CAUGHT" if ok else "ESCAPED"
-    return "PASS" if ok else "FAIL"
-
-
-def main() -> int:
-    t0 = time.time()
-    rows = []
-    nlp = BUILD / "netlist" / "pump.spice"
-    if not nlp.exists():
-        flow.write_netlists()
-    pvt, _, _ = flow.conditions("ci")
-    print("faults: symmetry stage (schematic: mirror 1:1, M15 width errors) and trim DAC (unit width "
-          "errors) ...", file=sys.stderr)
-    wfg_res = _schematic_faults({"mirror_1to1": {"sym_ratio": 1},
-                                 **{n: {"m15_werr": v} for n, (v, _) in MIDPOINT_FAULTS.items()}},
-                                {n: {"unit_werr": v, "werr_bit": b} for n, (v, b, _) in DAC_FAULTS.items()},
-                                pvt)
-    caught, detail = mirror_fault(pvt, wfg_res["mirror_1to1"])
-    rows.append(("mirror_1to1", "schematic: wfg generator sym_ratio=1 (M15 = M14)", "spec (midpoint)", "FAIL",
-                 "FAIL" if caught else "PASS", caught, detail))
-    for name, (werr, exp) in MIDPOINT_FAULTS.items():
-        how = (f"schematic: wfg generator m15_werr={werr:g} (M15 {abs(werr) * 100:g} % "
-               f"{'narrower' if werr < 0 else 'wider'} than 2 x M14)")
-        if _disabled("spec"):
-            act, det = "PASS", "spec check disabled"  # a no-op check sees nothing
-        else:
-            act, det = midpoint_verdict(wfg_res[name], _label(name))
-        rows.append((name, how, "spec (midpoint)", exp, act, act == exp, det))
-    for name, (werr, bit, exp) in DAC_FAULTS.items():
-        how = (f"schematic: trimdac generator unit_werr={werr:g} werr_bit={bit} (the "
-               f"{'MSB' if bit == -1 else f'bit {bit}'}'s units {abs(werr) * 100:g} % "
-               f"{'narrower' if werr < 0 else 'wider'})")
-        if _disabled("spec"):
-            act, det = "PASS", "spec check disabled"
-        else:
-            act, det = dac_verdict(wfg_res[name], _label(name))
-        rows.append((name, how, f"spec ({', '.join(DAC_ROWS)})", exp, act, act == exp, det))
-    try:
-        _layout()
-        have_layout = True
-    except ImportError as e:
-        have_layout = False
-        print(f"faults: no layout flow ({e})", file=sys.stderr)
-    if have_layout:
-        # the unfaulted design must pass the same checks (else "caught" means nothing). Each
-        # layout (unfaulted, then one per fault) is built and checked in a process of its own,
-        # one per CPU: the checks' output is captured per process.
-        base_checks = ("lvs", "drc_magic", "drc_klayout", "post_spec")
-        todo = [(None, "unfaulted layout", base_checks)] + [(f, how, c) for f, (how, c) in LAYOUT_FAULTS.items()]
-        with ProcessPoolExecutor(max(1, min(workers(), len(todo)))) as ex:
-            futs = [ex.submit(_layout_fault_safe, f, c, nlp) for f, _, c in todo]
-            for (fault, how, checks), fut in zip(todo, futs):
-                res = fut.result()
-                print(f"faults: {fault or 'unfaulted layout'} done ({time.time() - t0:.0f} s)", file=sys.stderr)
-                for check, (failed, det) in res.items():
-                    if fault is None:
-                        rows.append(("none", how, check, "PASS", "FAIL" if failed else "PASS", not failed, det))
-                    else:
-                        rows.append((fault, how, check, "FAIL", "FAIL" if failed else "PASS", failed, det))
-    print("\n| fault | planted | check | expected | actual | verdict | detail |\n|---|---|---|---|---|---|---|")
-    for name, how, check, exp, act, ok, det in rows:
-        print(f"| {name} | {how} | {check} | {exp} | {act} | {verdict(exp, ok)} | {det} |")
-    escaped = [r[0] + "/" + r[2] for r in rows if not r[5] and r[3] == "FAIL"]
-    failed = [r[0] + "/" + r[2] for r in rows if not r[5] and r[3] != "FAIL"]
-    (WORK / "faults.json").write_text(json.dumps([dict(zip(("fault", "planted", "check", "expected", "actual",
-                                                             "caught", "detail"), r)) for r in rows], indent=1))
-    print(f"\nfaults: {sum(r[5] for r in rows)}/{len(rows)} as expected (caught, or passed where expected to "
-          f"pass) ({time.time() - t0:.0f} s)")
-    if escaped:
-        print(f"faults: ESCAPED: {', '.join(escaped)}")
-    if failed:
-        print(f"faults: FAILED where expected to pass: {', '.join(failed)}")
-    if escaped or failed:
-        return 1
-    if not have_layout:
-        return 1
+def child(spec_file: Path) -> int:
+    """Run a case's checks in this copy (the current directory): build/verdicts.json."""
+    case = json.loads(Path(spec_file).read_text())
+    lay, memo, out = _Layout(), {}, []
+    for kind, args, _ in case["checks"]:
+        args = tuple(args)
+        try:
+            if kind == "spec":
+                r = _child_spec(args)
+            elif kind == "lvs":
+                r = _child_lvs(lay)
+            elif kind in ("drc_magic", "drc_klayout"):
+                r = _child_drc(lay, memo)[kind]
+            elif kind == "post_spec":
+                r = _child_post_spec(lay, args[0].split(","))
+            elif kind == "crosscheck":
+                r = _child_crosscheck(args)
+            elif kind == "runner":
+                r = _child_runner(args)
+            else:
+                r = ("ERROR", "", f"unknown check kind {kind!r}")
+        except Exception as e:  # noqa: BLE001 - a check that crashes is an ERROR, with its reason
+            import traceback
+            traceback.print_exc()
+            r = ("ERROR", "", f"{type(e).__name__}: {str(e).splitlines()[0] if str(e) else ''}")
+        out.append(_result(kind, args, *r))
+        print(f"child: {kind} {' '.join(args)}: {r[0]} ({r[1]})", flush=True)
+    (BUILD / VERDICTS).write_text(json.dumps(out, indent=1) + "\n")
     return 0
+
+
+if __name__ == "__main__":
+    if len(sys.argv) == 3 and sys.argv[1] == "child":
+        sys.exit(child(Path(sys.argv[2])))
+    sys.exit(main(sys.argv[1:]))

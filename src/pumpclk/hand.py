@@ -16,6 +16,7 @@ import tempfile
 from pathlib import Path
 
 from . import devices, kit, models, reports, sim, sizing
+from .blocks import wfg as wfg_mod
 from .sim import write_spiceinit
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -218,7 +219,7 @@ def collect() -> dict:
                          "vgs": pair_vgs(VGS_CORNER, tlo, wp.pair_w, wp.pair_l, 2, i_pair)},
         },
         "sizing": {k: v for k, v in s.as_dict().items()},
-        "generator": {"wfg": {"nunit_w": wp.nunit_w, "nunit_l": wp.nunit_l, "sym_ratio": wp.sym_ratio},
+        "generator": {"wfg": {"nunit_w": wp.nunit_w, "nunit_l": wp.nunit_l, "sym_ratio": wfg_mod.SYM_RATIO},
                       "doubler": {"wn": dp.wn, "wp": dp.wp},
                       "clkgen": {"tail_units": cp.tail_units, "load_units": cp.load_units, "ss_cap": cp.ss_cap,
                                  "ss_keep": cp.ss_keep, "ss_sink_l": cp.ss_sink_l, "ss_sink_w": devices.MOS_WMIN},
@@ -552,7 +553,7 @@ def render(data: dict) -> str:
     i_sub = a["n_off_um"] * max(i_p[max(p_l)], i_n[max(n_l)])
     # --- current budget ---
     sym = g["wfg"]["sym_ratio"]
-    ib3_branches = 1 + sym + 1 + 1 + 1  # MREF3, M15 (sym_ratio units), M14, MCP, MNBD copy
+    ib3_branches = 1 + sym + 1 + 1 + 1  # MREF3, M15 (SYM_RATIO units), M14, MCP, MNBD copy
     i_div = t["vdd"] / (2 * sz["rdiv"])
     i_ib3 = c["ib3"] * ib3_branches
     i_osc = i_div + i_ib3 + sz["ib1"] + sz["ib2"] + 2 * sz["ib4_2mhz"]

@@ -35,6 +35,14 @@ from . import measure
 # ------------------------------------------------------------------ method B: ngspice meas lines
 
 
+# ngspice 45's MIN, MAX and PP leave a run's last time point out when their window ends at the stop
+# time exactly, and take it in when TO lies beyond it (no point lies there): a window that ends at
+# the stop is written this far past it (tests/test_twomethod.py runs both on a small deck). At the
+# 5 ns step of the 200 kHz runs VOUT falls up to ~1 mV in that last step (post-layout 5 uA VOUT at
+# ss/125C/1.62V: A 1.88996 V, B 1.89068 V without it, against 0.5 mV)
+PAST_STOP = 1e-9
+
+
 class Ctl:
     """Control-language lines for one run. Times are given on the run's absolute time and written
     on the deck's (a continued run starts at t0). A figure is printed as `m2_<fig> = value`
@@ -50,6 +58,10 @@ class Ctl:
         if t_abs < self.t0 - 1e-15:
             raise ValueError(f"window at {t_abs:g} s lies before this run's start {self.t0:g} s")
         return f"{t_abs - self.t0:.12g}"
+
+    def t_end(self, t_abs: float, stop: float) -> str:
+        """The end (TO) of a MIN, MAX or PP window: at the run's stop time, PAST_STOP beyond it."""
+        return self.t(t_abs + PAST_STOP if abs(t_abs - stop) < 1e-15 else t_abs)
 
     def name(self, stem: str) -> str:
         self.n += 1
@@ -273,6 +285,9 @@ TOLERANCES: dict[str, Tol] = {
     "droop_1u": Tol(0.5e-3, 0, "as droop"),
     "t_recover": Tol(0.1e-6, 0.1, "last excursion beyond the band: the band's centre from a median (A) and a mean (B)"),
     "t_start": Tol(10e-9, 0.01, "the same crossing, two interpolations"),
+    "edges": Tol(1, 0, "rising VSQ crossings counted on the raw points (A) and found one by one by ngspice's meas "
+                 "RISE=k (B) in the same window: one edge at the window's start may fall to either side; 9-11 in the "
+                 "window at the CI points, none on a stopped oscillator"),
     "i_active": Tol(0.2e-6, 0.005, "charge drawn from the supplies (A) against charge returned through VSS plus the load's (B), whole periods"),
     "idd": Tol(0.2e-6, 0.01, "supply current (A, a window of ~6 periods) against the VSS return minus the bias sources (B, whole periods)"),
     "iref_headroom": Tol(1e-3, 0, "the same average, two integrators"),

@@ -1,13 +1,7 @@
 """Small helpers shared by the generators."""
 from __future__ import annotations
 
-import math
-
 import hdl21 as h
-
-from ..devices import MOS_WMIN
-
-GRID = 0.005  # um, the kit's manufacturing grid: a drawn width error is a whole number of steps
 
 
 class ParamError(ValueError):
@@ -17,18 +11,6 @@ class ParamError(ValueError):
 def require(cond: bool, msg: str) -> None:
     if not cond:
         raise ParamError(msg)
-
-
-def require_width_error(w: float, werr: float, param: str, expr: str, what: str, prefix: str = "") -> None:
-    """A planted fractional width error `werr` of a device of width w (um), named `param`: it must
-    move the width by whole grid steps (w*werr, spelt `expr`) and leave `what` at or above the
-    kit's minimum width."""
-    dw = w * werr
-    require(math.isfinite(dw) and abs(dw / GRID - round(dw / GRID)) < 1e-6,
-            f"{prefix}{param} must change {what} by whole {GRID * 1e3:.0f} nm grid steps ({expr}), "
-            f"got {param}={werr} ({dw:.6g} um)")
-    require(w + dw >= MOS_WMIN - 1e-9,
-            f"{prefix}{param}={werr} leaves {what} {w + dw:.6g} um wide, below the kit minimum {MOS_WMIN} um")
 
 
 class Builder:

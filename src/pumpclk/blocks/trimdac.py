@@ -17,16 +17,13 @@
       N0 = round((2**bits - 1) / (range - 1)),  range = G(max code) / G(0)
 
   The relative step is 1/(N0 + code): coarsest at code 0 (the fast parts), 1/N0.
-unit_werr (0 by design) draws the units of bit werr_bit with a fractional width error: a planted
-DNL fault (the step into that bit's code is off by ~unit_werr x 2**werr_bit LSB); the planted values
-and their simulated DNL are in faults.DAC_FAULTS.
 EN low pulls NT to VSS and pt to VDD (no branch conducts, whatever the code) and IB4 to VSS; the
 code pins are static CMOS inputs (gates only), at VSS or VDD they draw no current.
 """
 import hdl21 as h
 
 from ..devices import nfet, pfet
-from .common import Builder, ParamError, require, require_width_error
+from .common import Builder, ParamError, require
 
 BASE_PINS = ["VDD", "VSS", "EN", "ITUNE", "NT", "IB4"]
 
@@ -50,9 +47,6 @@ class TrimdacParams:
     sw_w = h.Param(dtype=float, desc="Bit switch width (um), NMOS and PMOS", default=2.0)
     sw_l = h.Param(dtype=float, desc="Bit switch length (um): long, for little leakage when off", default=0.5)
     l_logic = h.Param(dtype=float, desc="Code inverters' length (um)", default=0.35)
-    unit_werr = h.Param(dtype=float, desc="Fractional width error of the units of bit werr_bit (0 by design; "
-                        "a planted DNL fault, see faults.DAC_FAULTS)", default=0.0)
-    werr_bit = h.Param(dtype=int, desc="Bit whose units carry unit_werr (-1: the MSB)", default=-1)
     name = h.Param(dtype=str, desc="Subckt name", default="trimdac")
 
 
@@ -66,9 +60,6 @@ def units(p: TrimdacParams) -> tuple[int, int]:
     require(n0 >= 1, f"trimdac: range {p.range} with {p.bits} bits leaves no fixed part (N0 = {n0})")
     require(n0 <= 2000, f"trimdac: range {p.range} with {p.bits} bits needs N0 = {n0} units (> 2000): "
             "use fewer bits or a wider range")
-    require(-p.bits <= p.werr_bit < p.bits, f"trimdac: werr_bit {p.werr_bit} is not a bit of 0..{p.bits - 1}")
-    require_width_error(p.unit_w, p.unit_werr, "unit_werr", "unit_w*unit_werr",
-                        f"the units of bit {p.werr_bit % p.bits}", prefix="trimdac: ")
     return n0, n0 + 2 ** (p.bits - 1)
 
 
@@ -104,12 +95,9 @@ def Trimdac(p: TrimdacParams) -> h.Module:
     b.add("MPUT", pfet(0.42, 0.5), d="pt", g="EN", s="VDD", b="VDD")
     _group(b, "MPF", n0, p.unit_w, p.unit_l, d="IB4", g="pt")
     # the bits: 2**i unit fingers each, a transmission gate onto IB4
-    bad = p.werr_bit % p.bits
     for i in range(p.bits):
         x, tb = f"x{i}", f"tb{i}"
-        # at unit_werr = 0 the width is unit_w exactly (x * 1.0 == x): today's netlist
-        uw = p.unit_w * (1 + p.unit_werr) if i == bad else p.unit_w
-        _group(b, f"MPB{i}", 2 ** i, uw, p.unit_l, d=x, g="pt")
+        _group(b, f"MPB{i}", 2 ** i, p.unit_w, p.unit_l, d=x, g="pt")
         b.inv(f"MTI{i}", a=f"TRIM{i}", y=tb, wn=0.42, wp=0.84, l=L)
         b.add(f"MSN{i}", nfet(p.sw_w, p.sw_l), d=x, g=f"TRIM{i}", s="IB4", b="VSS")
         b.add(f"MSP{i}", pfet(p.sw_w, p.sw_l), d=x, g=tb, s="IB4", b="VDD")

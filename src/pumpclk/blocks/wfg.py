@@ -1,18 +1,15 @@
 """The waveform generator (wfg): OTA Schmitt trigger + gm-C integrator relaxation oscillator
-with the symmetry stage of the waveform-generator paper (refs/000_*, section II, Fig. 1).
+with the symmetry stage of the waveform-generator paper (the tunable OTA Schmitt-trigger and
+gm-C integrator WFG; section II.A, "Architecture of the proposed WFG", Fig. 1).
 
 Device names follow the paper where it names them:
   STG1  M1/M2 NMOS differential pair (VIN+ = VSQ, VIN- = VTRI), M3/M4 PMOS mirror load,
         tail MB1 = IB1. Output o1 is high while VSQ > VTRI.
   STG2  M5 PMOS common source (gate o1), load MB2 = IB2; output X.
-  STG3  the symmetry stage: M14 sinks IB3 from VSQ all the time; M15 (= sym_ratio x M14)
-        pulls 2*IB3 through the PMOS mirror M16/M17, and M6 (gate X) switches that 2*IB3
+  STG3  the symmetry stage: M14 sinks IB3 from VSQ all the time; M15 (= SYM_RATIO x M14, two
+        units) pulls 2*IB3 through the PMOS mirror M16/M17, and M6 (gate X) switches that 2*IB3
         into VSQ (M6B steers it to VSS in the other phase). Net current into R is +IB3 (M6 on) or -IB3 (M6 off), so
         VSQ = VDD/2 +/- IB3*R_eff: symmetric about VDD/2 only if the mirror is 2:1.
-        m15_werr (0 by design) draws M15 with a fractional width error against sym_ratio x M14:
-        the high level moves by ~m15_werr*2*IB3*R_eff and the midpoint by half that (a milder,
-        continuous form of the 1:1 fault that keeps the oscillator running; the planted values
-        and their simulated midpoints are in faults.MIDPOINT_FAULTS).
   Integrator  M7 (gate VSQ) / M8 (gate VMID) NMOS pair, M9/M10 PMOS mirror, tail M11 = IB4,
         into CL (a pfet_01v8 in accumulation): VTRI ramps at +/- IB4/CL between the Schmitt thresholds Vmax/Vmin.
   VDD/2 is made by the res_high_po divider RD1/RD2, switched off by MDIV when EN is low
@@ -26,9 +23,10 @@ import hdl21 as h
 
 from .. import sizing
 from ..devices import nfet, pfet, res
-from .common import Builder, ParamError, require, require_width_error
+from .common import Builder, ParamError, require
 
 PINS = ["VDD", "VSS", "EN", "IB3", "IB4", "VSQ", "VTRI"]
+SYM_RATIO = 2   # M15:M14, the symmetry stage's mirror: 2 x IB3 switched into VSQ against IB3 out of it
 _S = sizing.default()
 
 
@@ -44,10 +42,6 @@ class WfgParams:
     cl_w = h.Param(dtype=float, desc="Total width of CL, a pfet_01v8 in accumulation (um)", default=_S.cl_w)
     cl_l = h.Param(dtype=float, desc="Length of CL (um)", default=_S.cl_l)
     cl_nf = h.Param(dtype=int, desc="Fingers of CL", default=_S.cl_nf)
-    sym_ratio = h.Param(dtype=int, desc="M15:M14 ratio of the symmetry mirror (2 by design; 1 is the "
-                        "planted fault)", default=2)
-    m15_werr = h.Param(dtype=float, desc="Fractional width error of M15 against sym_ratio x M14 (0 by design; "
-                       "a planted midpoint fault, see faults.MIDPOINT_FAULTS)", default=0.0)
     ib1_ratio = h.Param(dtype=int, desc="IB1/IB3 (STG1 tail)", default=_S.choices.ib1_ratio)
     ib2_ratio = h.Param(dtype=int, desc="IB2/IB3 (STG2 load)", default=_S.choices.ib2_ratio)
     nunit_w = h.Param(dtype=float, desc="NMOS mirror unit width (um), one unit carries IB3", default=2.0)
@@ -67,8 +61,6 @@ class WfgParams:
 
 
 def check(p: WfgParams) -> None:
-    require(p.sym_ratio in (1, 2), f"sym_ratio must be 2 (design) or 1 (planted fault), got {p.sym_ratio}")
-    require_width_error(p.nunit_w, p.m15_werr, "m15_werr", "nunit_w*m15_werr", "M15's finger width")
     require(p.r_segments >= 1 and p.rdiv_segments >= 1, "resistor segment counts must be >= 1")
     require(1 <= p.ib1_ratio <= 16 and 1 <= p.ib2_ratio <= 16,
             f"ib1_ratio/ib2_ratio must be 1..16, got {p.ib1_ratio}/{p.ib2_ratio}")
@@ -100,9 +92,7 @@ def Wfg(p: WfgParams) -> h.Module:
 
     # STG3, the symmetry stage
     b.add("M14", nu(1), d="VSQ", g="nb3", s="VSS", b="VSS")
-    # at m15_werr = 0 the width is nu(sym_ratio)'s exactly (x * 1.0 == x): today's netlist
-    b.add("M15", nfet(p.sym_ratio * p.nunit_w * (1 + p.m15_werr), p.nunit_l, nf=p.sym_ratio),
-          d="p16", g="nb3", s="VSS", b="VSS")
+    b.add("M15", nu(SYM_RATIO), d="p16", g="nb3", s="VSS", b="VSS")
     b.add("M16", pu(2), d="p16", g="p16", s="VDD", b="VDD")
     b.add("M17", pu(2), d="s17", g="p16", s="VDD", b="VDD")
     b.add("MPU16", pfet(0.42, 0.5), d="p16", g="EN", s="VDD", b="VDD")
@@ -184,7 +174,7 @@ def Wfg(p: WfgParams) -> h.Module:
 
 
 def wfg(**overrides) -> h.Module:
-    """The wfg module with the sizing defaults, optionally overridden (e.g. sym_ratio=1)."""
+    """The wfg module with the sizing defaults, optionally overridden (e.g. cl_w=60)."""
     try:
         params = WfgParams(**overrides)
     except (TypeError, ValueError) as e:  # pydantic validation

@@ -17,7 +17,7 @@ from pathlib import Path
 from . import devices as D
 from .magic import Mag, run_magic, um
 from .mim import MimArray
-from .route import Block, Channel, Pin, SW, via1
+from .route import Block, Channel, Pin, SW
 
 ROOT = Path(__file__).resolve().parents[3]
 AREA_BUDGET_UM2 = 30000
@@ -140,158 +140,10 @@ def label_nets(m: Mag, ports: list, channels: list):
             m.label("metal1", (x, t.yc, x, t.yc), net_label(n))
 
 
-FAULTS = ("open_cf", "spacing", "missize", "short", "open_bias", "no_dnw", "dac_unit", "trim_open")
-# What each planted fault acts on (names of the pump netlist; each fault is applied to the layout
-# generated from the netlist, so it follows the design as it changes):
-FAULT_CF = ("dbl", "cf2")                      # open_cf: all top plates of this capacitor off their net
-FAULT_MISSIZE = ("dbl", "mn1", 1.5)            # missize: this device's width times this factor
-FAULT_SHORT = ("xdbl.t1", "xdbl.t2")           # short: these two nets joined (met2 strap)
-FAULT_BIAS = ("osc", "mref3", ("m14", "m15"))  # open_bias: the reference's gate line cut on the side
-                                               # of these devices
-FAULT_DNW = ("dbl", "mn1")                     # no_dnw: the deep n-well of this device's row left out
-# dac_unit: one unit of the trim DAC's MSB (32 single-finger units, W 1 um) drawn at this factor.
-# netgen merges parallel devices (sky130A_setup.tcl: w add, l critical) and compares the summed W
-# to 1 %: one unit's error is seen as 1/32 of it on MPB5, so a single unit is caught only when off
-# by more than 32 % of its width. Measured (LVS of the whole pump): 1.5x -> w 32.5 against 32
-# (1.55 %), property error; 1.35x -> 1.09 %, property error; 1.25x -> 0.78 %, LVS passes. The same
-# unit in MPF (63 units) or MPD (95) would need > 63 % / 95 % to be seen.
-FAULT_DAC_UNIT = ("trim", "mpb5", 1.5, 3)    # the MSB group (one netlist device with m = 32, drawn
-                                               # as 32 units): its unit .f3 alone
-FAULT_PIN = "TRIM3"                            # trim_open: this port's global track cut between
-                                               # its pin stub and the trunk that takes it to the DAC
-
-
-def _missize(devs: list, target: tuple = FAULT_MISSIZE) -> list:
-    """`target` (block, local name, factor[, unit]): that device's width times the factor; with a
-    unit index, only that one of the units a netlist device with m > 1 is drawn as (name .f<unit>)."""
-    blk, local, k = target[:3]
-    unit = target[3] if len(target) > 3 else None
-    out, hit = [], 0
-    for d in devs:
-        if (d.block == blk and d.local == local and d.kind in "np"
-                and (unit is None or d.name.endswith(f".f{unit}"))):
-            g = dict(d.gen, w=round(d.gen["w"] * k, 3))
-            d = D.Dev(d.name, d.kind, d.cell, g, d.nets, d.block, d.local)
-            hit += 1
-        out.append(d)
-    if not hit:
-        raise ValueError(f"fault missize: no device {blk}/{local}" + (f" unit {unit}" if unit is not None else ""))
-    print(f"layout: fault: {blk}/{local}" + (f" unit {unit}" if unit is not None else "") + f" drawn at {k} x its width")
-    return out
-
-
-def _strap(m: Mag, chans: list, na: str, nb: str, avoid: list) -> bool:
-    """met2 strap with a via1 on each end between the tracks of nets na and nb in the first channel
-    holding both over a common x range, at an x clear of every other met2 there."""
-    for ch in chans:
-        ta, tb = ch.tracks.get(na), ch.tracks.get(nb)
-        if not ta or not tb:
-            continue
-        lo, hi = max(ta.xl, tb.xl) + 60, min(ta.xr, tb.xr) - 60
-        used = [p.x for p in ch.pins] + [x for xs in ch.taps.values() for x in xs] + avoid
-        for x in range(lo, hi, 10):
-            if all(abs(x - u) >= 120 for u in used):
-                via1(m, x, ta.yc)
-                via1(m, x, tb.yc)
-                y0, y1 = sorted((ta.yc, tb.yc))
-                m.rect("metal2", x - SW // 2, y0, x + SW // 2, y1)
-                print(f"layout: fault: {na} shorted to {nb} in {ch.name} at x {x / 200:.2f} um")
-                return True
-    return False
-
-
-def plant_before(fault: str, blocks: list, gch: Channel, m: Mag):
-    """Faults planted in the routing before it is drawn (short, open_bias, no_dnw, trim_open)."""
-    if fault == "short":
-        avoid = [x for b in blocks for x in b.trunks.values()]
-        chans = [ch for b in blocks for ch in b.channels] + [gch]
-        if not _strap(m, chans, *FAULT_SHORT, avoid):
-            raise ValueError(f"fault short: no channel with both {FAULT_SHORT}")
-    elif fault == "open_bias":
-        blk, ref, others = FAULT_BIAS
-        b = next(b for b in blocks if b.name == blk)
-        for r, ch in zip(b.rows, b.channels):
-            gref = next((p for p in r.pins if p.dev.endswith(":g") and _local(p.dev) == ref), None)
-            if gref is None:
-                continue
-            side = [p for p in r.pins if p.net == gref.net and p.dev.endswith(":g") and _local(p.dev) in others]
-            if not side:
-                continue
-            # cut on the side of the first of `others` (M14): between the reference's gate pin and
-            # the next pin of the line on that side
-            first = [p for p in side if _local(p.dev) == others[0]] or side
-            sgn = 1 if first[0].x > gref.x else -1
-            nxt = min((p for p in r.pins if p.net == gref.net and sgn * (p.x - gref.x) > 0),
-                      key=lambda p: abs(p.x - gref.x))
-            tgt = nxt
-            xc = (nxt.x + gref.x) // 2
-            ch.tracks[gref.net].cut = (xc - 40, xc + 40)
-            print(f"layout: fault: {gref.net} cut between {ref} and {_local(tgt.dev)} at x {xc / 200:.2f} um")
-            return
-        raise ValueError(f"fault open_bias: no gate line of {blk}/{ref} with {others}")
-    elif fault == "no_dnw":
-        blk, local = FAULT_DNW
-        rows = [r for b in blocks if b.name == blk for r in b.rows
-                if r.kind == "niso" and any(d.local == local for d in r.devs)]
-        if not rows:
-            raise ValueError(f"fault no_dnw: no deep n-well row holding {blk}/{local}")
-        for r in rows:
-            r.no_dnw = True
-        print(f"layout: fault: deep n-well under {blk}/{local} left out ({len(rows)} row(s))")
-    elif fault == "trim_open":
-        xc = open_port(gch, FAULT_PIN)
-        print(f"layout: fault: port {FAULT_PIN} cut from its track in the global channel at x {xc / 200:.2f} um")
-
-
-def open_port(gch: Channel, net: str) -> int:
-    """Cut port `net`'s global track between the port's stub and the next connection on it (the
-    trunk that takes the net up into its block): the port label is left on a stub and a piece of
-    track that reach no device. Returns the cut's centre x. One cut opens the port only if all the
-    track's other connections lie on one side of the stub."""
-    t = gch.tracks.get(net)
-    port = next((p for p in gch.pins if p.net == net and p.y == 0), None)
-    if t is None or port is None:
-        raise ValueError(f"fault trim_open: no port {net} on a global track")
-    others = [p.x for p in gch.pins if p.net == net and p is not port] + gch.taps.get(net, [])
-    left, right = [x for x in others if x < port.x], [x for x in others if x > port.x]
-    if not others or (left and right):
-        raise ValueError(f"fault trim_open: port {net} has connections on "
-                         f"{'both sides' if others else 'neither side'} of its stub; one cut cannot open it")
-    nxt = max(left) if left else min(right)
-    if abs(nxt - port.x) < 200:   # the cut (0.4 um) clear of both via1 pads (0.32 um wide)
-        raise ValueError(f"fault trim_open: port {net}'s stub is {abs(nxt - port.x) / 200:.2f} um from the "
-                         "next connection, too close for a cut")
-    xc = (nxt + port.x) // 2
-    t.cut = (xc - 40, xc + 40)
-    return xc
-
-
-def _local(dev: str) -> str:
-    """'xosc.mref3.f0:g' -> 'mref3'."""
-    name = dev.split(":")[0]
-    parts = [q for q in name.split(".") if not (q.startswith("f") and q[1:].isdigit())]
-    q = parts[-1]
-    return q[1:] if q.startswith("x") else q
-
-
-def plant_after(m: Mag, fault: str, gch: Channel):
-    """Faults drawn over the finished routing (spacing)."""
-    if fault == "spacing":
-        t = next(iter(gch.tracks.values()))
-        m.rect("metal1", t.xr + 32 + 20, t.yc - 60, t.xr + 32 + 220, t.yc + 60)
-        print(f"layout: fault: met1 0.1 um from the end of the {t.net} track (met1 spacing 0.14 um)")
-
-
-def build(netlist: Path, top: str, out: Path, gds: Path | None = None, fault: str | None = None) -> dict:
+def build(netlist: Path, top: str, out: Path, gds: Path | None = None) -> dict:
     t0 = time.time()
     out.mkdir(parents=True, exist_ok=True)
-    if fault and fault not in FAULTS:
-        raise ValueError(f"unknown fault {fault}; known: {', '.join(FAULTS)}")
     devs, ports = D.from_netlist(netlist, top)
-    if fault == "missize":
-        devs = _missize(devs)
-    elif fault == "dac_unit":
-        devs = _missize(devs, FAULT_DAC_UNIT)
     match = {}
     split = set()
     for blk, groups in MATCH.items():
@@ -371,19 +223,7 @@ def build(netlist: Path, top: str, out: Path, gds: Path | None = None, fault: st
     m = Mag(top)
     cap_drop: dict = {}
     if arr:
-        opened = None
-        if fault == "open_cf":
-            blk, local = FAULT_CF
-            cf = [d for d in caps if d.block == blk and d.local.split("_")[0] == local]
-            if not cf:
-                raise ValueError(f"fault open_cf: no capacitor {blk}/{local}")
-            opened = cf[0].nets["c0"]
-            if any(d.nets["c0"] == opened for d in caps if d not in cf):
-                raise ValueError(f"fault open_cf: other plates share the top net {opened}")
-            print(f"layout: fault: all {len(cf)} top plates of {blk}/{local} off {opened} (drop to met2 left out)")
         for kind, n, xa, xb in arr.draw(m, 0, 0):
-            if kind == "top" and n == opened:
-                continue
             want = min(gch.taps.get(n, [xa]), key=lambda t: abs(t - (xa + xb) // 2))
             xw = free_x(taken, min(max(want, xa), xb), xa, xb + (200 if kind == "top" else 0),
                         half=260 if kind == "top" else 110)
@@ -409,16 +249,12 @@ def build(netlist: Path, top: str, out: Path, gds: Path | None = None, fault: st
             b.build(bx0, by0, bw, global_nets)
             if b.trunks != trunks:
                 raise RuntimeError(f"block {b.name}: trunks moved when lowered")
-    if fault:
-        plant_before(fault, blocks, gch, m)
     for b in blocks:
         for n in b.trunks:
             if n in global_nets and n in gch.tracks:
                 b.trunk_y[n].append(gch.tracks[n].yc)
         b.draw(m)
     gch.draw(m)
-    if fault:
-        plant_after(m, fault, gch)
     for i, p in enumerate(ports):
         pin = next(q for q in gch.pins if q.net == p and q.y == 0)
         m.label("metal2", (pin.x - SW // 2, 0, pin.x + SW // 2, 52), p, i + 1)
@@ -455,10 +291,9 @@ def main(argv=None):
     ap.add_argument("--out", default="build/layout", type=Path)
     ap.add_argument("--gds", default=None, type=Path)
     ap.add_argument("--png", default=None, type=Path, help="small PNG view of the layout (KLayout)")
-    ap.add_argument("--fault", choices=FAULTS, default=None, help="plant a layout fault (for the checks)")
     a = ap.parse_args(argv)
     t0 = time.time()
-    info = build(a.netlist, a.top, a.out, gds=a.gds, fault=a.fault)
+    info = build(a.netlist, a.top, a.out, gds=a.gds)
     gds = a.gds or a.out / f"{a.top}.gds"
     if a.png:
         a.png.parent.mkdir(parents=True, exist_ok=True)

@@ -75,7 +75,6 @@ class Track:
     xr: int
     yc: int = 0
     w: int = TW
-    cut: tuple | None = None   # (xa, xb): a gap in the track (a planted fault only)
 
 
 class Channel:
@@ -155,10 +154,6 @@ class Channel:
 
     def draw(self, m: Mag):
         for t in self.tracks.values():
-            if t.cut:
-                m.rect("metal1", t.xl - 32, t.yc - t.w // 2, t.cut[0], t.yc + t.w // 2)
-                m.rect("metal1", t.cut[1], t.yc - t.w // 2, t.xr + 32, t.yc + t.w // 2)
-                continue
             m.rect("metal1", t.xl - 32, t.yc - t.w // 2, t.xr + 32, t.yc + t.w // 2)
         for p in self.pins:
             t = self.tracks.get(p.net)
@@ -237,7 +232,6 @@ class Row:
     placed: list = field(default_factory=list)
     pins: list = field(default_factory=list)
     dnw: tuple | None = None   # niso: (x0, y0, x1, y1) of the deep n-well
-    no_dnw: bool = False       # niso: leave the deep n-well out (a planted fault only)
     ring: str = ""             # niso: net of the n-well ring
 
     def width_of(self, devs) -> int:
@@ -323,8 +317,7 @@ class Row:
     def _draw_dnw(self, m: Mag, trunk_x: dict[str, int]):
         """Deep n-well under the row, its n-well ring (on net self.ring) and the ring's tap."""
         x0, y0, x1, y1 = self.dnw_box()
-        if not self.no_dnw:
-            m.rect("dnwell", x0, y0, x1, y1)
+        m.rect("dnwell", x0, y0, x1, y1)
         o = (x0 - 80, y0 - 80, x1 + 80, y1 + 80)
         i = (x0 + 206, y0 + 206, x1 - 206, y1 - 206)
         m.rect("nwell", o[0], o[1], o[2], i[1])

@@ -5,7 +5,6 @@ so a planted fault in a GDS is seen exactly as the tools see it.
     python -m pumpclk.layout.signoff drc --gds build/gds/pump.gds [--top pump]
     python -m pumpclk.layout.signoff lvs --gds build/gds/pump.gds [--netlist build/netlist/pump.spice]
     python -m pumpclk.layout.signoff pex --gds build/gds/pump.gds [--out build/pex/pump.spice]
-    python -m pumpclk.layout.signoff faults     (planted layout faults must fail LVS / DRC)
 Exit status 0 only when the check passes.
 """
 from __future__ import annotations
@@ -20,6 +19,7 @@ import time
 from pathlib import Path
 
 from .. import kit
+from . import lvschecks
 from .magic import rcfile
 
 ROOT = Path(__file__).resolve().parents[3]
@@ -189,92 +189,31 @@ def lvs(gds: Path, top: str, netlist: Path, work: Path) -> int:
     for line in rep.splitlines():
         if "Number of devices" in line or "Number of nets" in line or line.startswith("Final result"):
             print(f"lvs:   {line.strip()}")
+    # what netgen leaves open (layout/lvschecks.py): the port order, every unit of an array
+    try:
+        order = lvschecks.port_order(lvschecks.subckt_ports(netlist, top), lvschecks.subckt_ports(lay, top))
+        tol = lvschecks.kit_mos_tolerance(setup)
+        units, summary = lvschecks.unit_arrays(lvschecks.mos_devices(netlist, top),
+                                               lvschecks.mos_devices(lay, top), tol)
+    except lvschecks.LvsCheckError as e:
+        order, units, summary = [], [], ""
+        ok, _ = False, why.append(f"port order and unit arrays not checked: {e}")
+    else:
+        print(f"lvs:   port order: {'the schematic order' if not order else '; '.join(order)}")
+        print(f"lvs:   unit arrays: {summary}" + ("" if not units else ": " + "; ".join(units)))
+        if order:
+            ok, _ = False, why.append("port order differs from the schematic's (" + "; ".join(order) + ")")
+        if units:
+            ok, _ = False, why.append("array units off their schematic W/L")
     print(f"lvs: extraction {t_ext:.1f} s, netgen {time.time() - t0 - t_ext:.1f} s; report {report}")
     print(f"lvs: {'PASS' if ok else 'FAIL: ' + ', '.join(why)}")
     return 0 if ok else 1
 
 
-# ------------------------------------------------------------------------------- faults
-# fault -> checks that must fail on it ("drc" must fail on BOTH decks); open_cf must also still
-# extract into a netlist that simulates (pex passes), so that its post-layout spec check can run
-# (dac_unit: a size error of one of 32 parallel units, still seen as a property error of the merged
-# device; trim_open: a code pin reaching no device)
-FAULT_CHECK = {"open_cf": ("lvs", "pex_ok"), "spacing": ("drc",), "missize": ("lvs_property",),
-               "short": ("lvs",), "open_bias": ("lvs",), "no_dnw": ("lvs",),
-               "dac_unit": ("lvs_property",), "trim_open": ("lvs",)}
-
-
-def fault_one(fault: str, netlist: Path, top: str, work: Path) -> tuple:
-    """Build one planted layout fault and run the checks named for it:
-    (fault, what was planted, [(check, caught, why)], seconds)."""
-    import contextlib
-    import io
-    from .build import build
-    t1 = time.time()
-    d = work / fault
-    gds = d / f"{top}.gds"
-    log = io.StringIO()
-    verdicts = []
-    with contextlib.redirect_stdout(log):
-        build(netlist, top, d / "layout", gds=gds, fault=fault)
-    planted = [ln.split("fault: ", 1)[1] for ln in log.getvalue().splitlines() if "fault: " in ln]
-    for check in FAULT_CHECK[fault]:
-        buf = io.StringIO()
-        with contextlib.redirect_stdout(buf):
-            if check.startswith("lvs"):
-                rc = lvs(gds, top, netlist, d / "lvs")
-            elif check == "drc":
-                rc = drc(gds, top, d / "drc")
-            else:
-                from .pex import pex
-                rc = pex(gds, top, d / "pex" / f"{top}.spice", d / "pex")
-        text = buf.getvalue()
-        if check == "lvs":
-            ok = rc != 0
-            why = text.strip().splitlines()[-1] if text.strip() else ""
-        elif check == "lvs_property":
-            # a size error: LVS fails on properties while the topology matches
-            ok = rc != 0 and "property errors" in text and "do not match uniquely" not in text
-            why = text.strip().splitlines()[-1] if text.strip() else ""
-        elif check == "drc":
-            mg = re.search(r"magic drc\(full\): (\d+) error boxes", text)
-            kl = re.search(r"feol\+beol\+offgrid: (\d+) errors", text)
-            nm, nk = (int(mg.group(1)) if mg else -1), (int(kl.group(1)) if kl else -1)
-            ok = nm > 0 and nk > 0
-            why = f"magic {nm}, klayout {nk}"
-        else:
-            ok = rc == 0
-            why = "extracted netlist simulates (pex op ok)" if ok else "pex failed"
-        verdicts.append((check, ok, why))
-    return fault, planted, verdicts, time.time() - t1
-
-
-def faults(netlist: Path, top: str, work: Path, only: list | None = None) -> int:
-    """Build each planted layout fault and require the checks named for it to catch it."""
-    from concurrent.futures import ProcessPoolExecutor
-    t0 = time.time()
-    names = [f for f in FAULT_CHECK if not only or f in only]
-    # one process per fault: each captures its own output (redirect_stdout swaps sys.stdout for
-    # the whole process, so faults checked in threads read each other's log: with two at once,
-    # dac_unit's LVS was judged on trim_open's pin-mismatch text and reported NOT CAUGHT although
-    # its own report had the property error)
-    with ProcessPoolExecutor(max(1, min(len(names), threads() // 2 or 1))) as ex:
-        results = list(ex.map(fault_one, names, [netlist] * len(names), [top] * len(names),
-                              [work] * len(names)))
-    allok = True
-    for fault, planted, verdicts, dt in results:
-        print(f"faults: {fault:9s} planted: {'; '.join(planted)}")
-        for check, ok, why in verdicts:
-            allok &= ok
-            print(f"faults: {fault:9s} -> {check:12s} {'caught' if ok else 'NOT CAUGHT'} ({why}) [{dt:.0f} s]")
-    print(f"faults: {'PASS' if allok else 'FAIL'} ({time.time() - t0:.1f} s wall)")
-    return 0 if allok else 1
-
-
 # ---------------------------------------------------------------------------------- PEX
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("what", choices=["drc", "lvs", "pex", "faults"])
+    ap.add_argument("what", choices=["drc", "lvs", "pex"])
     ap.add_argument("--gds", type=Path, default=ROOT / "build/gds/pump.gds")
     ap.add_argument("--top", default="pump")
     ap.add_argument("--netlist", type=Path, default=ROOT / "build/netlist/pump.spice")
@@ -289,8 +228,6 @@ def main(argv=None) -> int:
     except kit.KitError as e:
         print(f"{a.what}: error: {e}", file=sys.stderr)
         return 2
-    if a.what == "faults":
-        return faults(a.netlist, a.top, a.work or ROOT / "build/faults")
     if not a.gds.exists():
         print(f"{a.what}: no GDS at {a.gds}", file=sys.stderr)
         return 2
