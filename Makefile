@@ -95,10 +95,11 @@ datasheet: venv
 crosscheck: venv
 	$(PY) -m pumpclk crosscheck
 
-# planted measurement bugs (a halved ripple, swapped edges, t90 from the wrong edge, ...): the
-# recorded runs measured again with each, which the crosscheck must catch (src/pumpclk/measfaults.py)
+# planted measurement bugs (a halved ripple, swapped edges, t90 from the wrong edge, ...): each a
+# patch of tests/faults/ applied to a copy of the project, whose method A measures the recorded runs
+# again; the crosscheck must catch each (src/pumpclk/faults.py, check kind crosscheck)
 measfaults: venv
-	$(PY) -m pumpclk measfaults
+	$(PY) -m pumpclk faults --check crosscheck
 
 # every report re-rendered from its data file (reports/data/*.json), no simulation; the unit tests
 # hold the committed reports to what this writes (tests/test_reports.py)
@@ -117,9 +118,11 @@ unmet: venv
 release: venv
 	$(PY) -m pumpclk release
 
-# planted faults: each must be caught by the check named for it
+# planted faults: each a patch of tests/faults/ applied to a copy of the project under build/faults/,
+# the check the patch names run in that copy; each must be caught, each case just inside a limit and
+# the unpatched copy must pass (src/pumpclk/faults.py; the measurement bugs are make measfaults)
 faults: venv
-	$(PY) -m pumpclk faults
+	$(PY) -m pumpclk faults --skip-check crosscheck
 
 # full sign-off: PVT x mismatch on schematic; the PVT extremes and the pump's mismatch seeds on the
 # extraction (specs/pump.yaml). reports/signoff.md is written before the strict check, so that a

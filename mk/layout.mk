@@ -1,7 +1,8 @@
 # Layout, DRC, LVS and parasitic extraction of the top cell `pump` (included by the Makefile).
 #   make layout            build/gds/pump.gds, build/layout/*.mag, build/layout/pump_layout.json, reports/pump_layout.png
 #   make drc [GDS=path]    Magic drc(full) + KLayout sky130A_mr.drc (feol, beol, offgrid); 0 errors or fail
-#   make lvs [GDS=path]    Magic extraction (fresh process) + netgen vs build/netlist/pump.spice
+#   make lvs [GDS=path]    Magic extraction (fresh process) + netgen vs build/netlist/pump.spice, the port
+#                          order and every unit of an array (layout/lvschecks.py)
 #   make pex [GDS=path]    flat extraction: build/pex/pump_rc.spice (R+C, no R on VDD/VSS), pump.spice (its
 #                          wire network reduced: the simulation netlist), pump_c.spice (C only),
 #                          ngspice .op of each; make pex-rcfull adds pump_rcfull.spice (R on every net)
@@ -9,7 +10,7 @@
 GDS ?= build/gds/pump.gds
 LAYOUT_NETLIST ?= build/netlist/pump.spice
 
-.PHONY: layout drc lvs pex pex-rcfull pex-time gates layout-signoff layout-faults
+.PHONY: layout drc lvs pex pex-rcfull pex-time gates layout-signoff
 
 $(LAYOUT_NETLIST):
 	$(MAKE) netlist
@@ -38,13 +39,8 @@ pex-time: venv
 layout-signoff: layout
 	$(MAKE) --no-print-directory drc lvs pex
 
-# the DRC and LVS gates at their edges: a met1 width and spacing one grid step under the rule and
-# at it, a MOS W one grid step off and matching (layout/gates.py); fails unless each is judged right
+# the DRC and LVS gates at their edges on small cells: a met1 width and spacing one grid step under
+# the rule and at it, a MOS W one grid step off and matching (layout/gates.py); fails unless each is
+# judged right (the same gates on the real block: the lvs_* and spacing patches of make faults)
 gates: venv
 	$(PY) -m pumpclk.layout.gates
-
-# planted layout faults (a flying-cap plate opened, two nets shorted, a met1 spacing cut, a
-# mis-sized doubler switch and trim DAC unit, a mirror gate line and the TRIM3 pin cut, a deep
-# n-well left out; layout/signoff.py FAULT_CHECK): fails unless LVS / DRC catch every one
-layout-faults: venv $(LAYOUT_NETLIST)
-	$(PY) -m pumpclk.layout.signoff faults --netlist $(LAYOUT_NETLIST)

@@ -61,87 +61,33 @@ def test_only_the_four_allowed_devices():
                      "sky130_fd_pr__res_high_po_0p35", "sky130_fd_pr__res_high_po_0p69"}
 
 
-def test_symmetry_mirror_is_two_to_one_and_the_fault_is_one_to_one():
-    def w_of(mod, dev):
-        inst = [i for i in _subs(mod)[mod.name].insts if i.name == dev][0]
-        return float(inst.params["w"])
-
-    m15_w = lambda m: w_of(m, "xM15")  # noqa: E731
-    m14_w = lambda m: w_of(m, "xM14")  # noqa: E731
-
-    good, bad = wfg(), wfg(sym_ratio=1, name="wfg_fault")
-    assert m15_w(good) == 2 * m14_w(good)
-    assert m15_w(bad) == m14_w(bad)
-
-
 def _insts(mod):
     return {i.name: i for i in _subs(mod)[mod.name].insts}
 
 
-def test_m15_width_error_default_is_todays_netlist():
-    # the default and an explicit zero error write the same netlist, with M15 = sym_ratio x M14
-    assert netlist.plain(wfg(m15_werr=0.0)) == netlist.plain(wfg())
-    # M15 is written exactly as the mirror unit's two-finger device (nu(2) before m15_werr)
-    from pumpclk.blocks.common import Builder
+def test_symmetry_mirror_is_two_to_one():
+    # M15 is two mirror units (SYM_RATIO) of M14's unit: the same finger, twice the fingers
+    from pumpclk.blocks import wfg as wfg_mod
+    ins = _insts(wfg())
+    m14, m15 = ins["xM14"].params, ins["xM15"].params
+    assert wfg_mod.SYM_RATIO == 2
+    assert float(m15["w"]) == 2 * float(m14["w"]) and int(m15["nf"]) == 2 * int(m14["nf"])
+    assert m15["l"] == m14["l"]
+
+
+def test_no_generator_parameter_plants_a_fault():
+    # the product holds no switch that builds a faulty block: planted faults are patches
+    # (tests/faults/) applied to a copy by the fault runner
+    from pumpclk.blocks.trimdac import TrimdacParams
     from pumpclk.blocks.wfg import WfgParams
-    from pumpclk.devices import nfet
-    p = WfgParams()
-    ref = Builder("ref", ["d", "g", "s", "b"])
-    ref.add("M15", nfet(2 * p.nunit_w, p.nunit_l, nf=2), d="d", g="g", s="s", b="b")
-    assert _insts(wfg())["xM15"].params == _insts(ref.m)["xM15"].params
-
-
-@pytest.mark.parametrize("werr", [-0.105, -0.08, 0.05])
-def test_m15_width_error_moves_m15_only(werr):
-    base, bad = _insts(wfg()), _insts(wfg(m15_werr=werr, name="wfg"))
-    assert {n for n in base if base[n].params != bad[n].params or base[n].nets != bad[n].nets} == {"xM15"}
-    assert float(bad["xM15"].params["w"]) == pytest.approx(float(base["xM15"].params["w"]) * (1 + werr), abs=1e-9)
-    assert bad["xM15"].params["nf"] == base["xM15"].params["nf"]
-
-
-def test_dac_unit_width_error_default_is_todays_netlist():
-    # the default and an explicit zero error (on any bit) write the same netlist, byte for byte,
-    # with every ratio unit unit_w wide; in the pump too
+    for cls, gone in ((WfgParams, ("sym_ratio", "m15_werr")), (TrimdacParams, ("unit_werr", "werr_bit"))):
+        assert not set(gone) & set(cls.__params__)
     from pumpclk.blocks.trimdac import trimdac
-    ref = netlist.plain(trimdac())
-    for bit in (-1, 0, 5):
-        assert netlist.plain(trimdac(unit_werr=0.0, werr_bit=bit)) == ref
-    assert netlist.plain(pump(trim_params={"unit_werr": 0.0})) == netlist.plain(pump())
     assert {i.params["w"] for n, i in _insts(trimdac()).items() if n.upper().startswith("XMPB")} == {"1"}
 
 
-@pytest.mark.parametrize("werr,bit", [(-0.12, -1), (-0.055, 5), (0.04, 0), (-0.1, 3)])
-def test_dac_unit_width_error_moves_that_bits_units_only(werr, bit):
-    from pumpclk.blocks.trimdac import trimdac
-    base, bad = _insts(trimdac()), _insts(trimdac(unit_werr=werr, werr_bit=bit))
-    k = bit % 6
-    changed = {n for n in base if base[n].params != bad[n].params or base[n].nets != bad[n].nets}
-    assert changed == {f"xMPB{k}"}   # the bit's units: one instance with m = 2**k
-    for n in changed:
-        assert float(bad[n].params["w"]) == pytest.approx(float(base[n].params["w"]) * (1 + werr), abs=1e-9)
-        assert bad[n].params["nf"] == base[n].params["nf"] == "1"
-        assert bad[n].params["m"] == base[n].params["m"] == str(2 ** k)
-
-
 @pytest.mark.parametrize("kw,msg", [
-    ({"unit_werr": -0.6}, "below the kit minimum"),
-    ({"unit_werr": 0.0001}, "whole 5 nm grid steps"),
-    ({"unit_werr": float("nan")}, "whole 5 nm grid steps"),
-    ({"unit_werr": -0.1, "werr_bit": 6}, "werr_bit 6"),
-    ({"unit_werr": -0.1, "werr_bit": -7}, "werr_bit -7"),
-])
-def test_impossible_dac_unit_error_is_refused(kw, msg):
-    from pumpclk.blocks.trimdac import trimdac
-    with pytest.raises(ParamError, match=msg):
-        trimdac(**kw)
-
-
-@pytest.mark.parametrize("kw,msg", [
-    ({"sym_ratio": 3}, "sym_ratio must be 2"),
-    ({"m15_werr": -0.9}, "below the kit minimum"),
-    ({"m15_werr": 0.0001}, "whole 5 nm grid steps"),
-    ({"m15_werr": float("nan")}, "whole 5 nm grid steps"),
-    ({"m15_werr": float("inf")}, "whole 5 nm grid steps"),
+    ({"sym_ratio": 1}, "bad parameter"),
     ({"pair_l": 6.0}, "comparator pairs"),
     ({"ib1_ratio": 40}, "ib1_ratio"),
     ({"cl_l": 120.0}, "outside the kit range"),

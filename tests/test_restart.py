@@ -93,9 +93,11 @@ def test_every_continued_pump_bench_is_its_parent_up_to_where_it_continues(form)
 
 def test_a_continued_runs_stop_time_is_the_one_its_windows_end_at(monkeypatch):
     """The deck's tran stop time and the second measurement's window end are the same string: a
-    window that ended past the run's last point lost that point in ngspice's meas."""
+    window that ended past the run's last point lost that point in ngspice's meas. A MIN, MAX or PP
+    window that ends at the stop ends PAST_STOP beyond it instead (ngspice leaves the last point out
+    of those at TO = stop exactly; tests/test_twomethod.py), and no window ends later."""
     import re
-    from pumpclk import benches, sim
+    from pumpclk import benches, sim, twomethod
     from pumpclk.sim import Cond
     monkeypatch.setattr(sim, "BENCHES", sim.ROOT / "benches")  # the module's ring fixture points elsewhere
     nl = benches.Netlists("build/netlist/pump.spice")
@@ -106,10 +108,15 @@ def test_a_continued_runs_stop_time_is_the_one_its_windows_end_at(monkeypatch):
         t0 = 13.9986372542537e-6 if name != "toggle" else 8.99871234567e-6  # a state a little before t_from
         deck = sim.render(j, t0, [])
         stop = re.search(r"^tran \S+ (\S+)", deck, re.M).group(1)
-        ends = {e for e in re.findall(r"TO=(\S+)", deck) if not e.startswith("$")}  # numbers, not vectors
+        ends = {e for e in re.findall(r"(?:AVG|INTEG) .*TO=(\S+)", deck) if not e.startswith("$")}  # numbers
         if name != "tune":  # the tuning bench's windows end at vectors (the clock's crossings)
             assert stop in ends, (name, stop, sorted(ends)[-3:])
         assert all(float(e) <= float(stop) for e in ends), name
+        past = f"{float(stop) + twomethod.PAST_STOP:.12g}"
+        ext = {e for e in re.findall(r"(?:MIN|MAX|PP) .*TO=(\S+)", deck) if not e.startswith("$")}
+        assert all(float(e) < float(stop) or e == past for e in ext), (name, sorted(ext)[-3:])
+        if name in ("200k", "200k_5u"):
+            assert past in ext, name
 
 
 def test_only_runs_at_the_200khz_setting_take_the_longer_step_limit():

@@ -130,22 +130,63 @@ def test_worst_case_same_condition_and_side():
     assert [d.bench for d in bad] == ["vout"] and "B's worst at" in bad[0].note
 
 
-def test_each_planted_measurement_bug_changes_one_line_and_is_undone():
-    from pumpclk import benches, measfaults
-    for bug in measfaults.BUGS:
-        before = dict(vars(bug.module))
-        with measfaults.planted(bug):
-            changed = [k for k, v in vars(bug.module).items() if callable(v) and before.get(k) is not v]
-            assert changed, bug.name
-        assert all(vars(bug.module)[k] is before[k] for k in changed), bug.name
-    # the planted ripple is half the true one on a known waveform (10 mV saw-tooth, 2 MHz)
-    t = np.linspace(0, 2e-6, 4001)
-    y = 3.3 + 0.01 * ((t * 2e6) % 1)
-    ok = measure.ripple(t, y, 0.2e-6, 2e-6, 2e6)
-    with measfaults.planted(next(b for b in measfaults.BUGS if b.name == "ripple_half")):
-        assert measure.ripple(t, y, 0.2e-6, 2e-6, 2e6) == pytest.approx(ok / 2)
-    assert measure.ripple(t, y, 0.2e-6, 2e-6, 2e6) == pytest.approx(ok)
-    assert benches.T_EN > 0
+def _stop_deck(stop: float, to: str) -> str:
+    """An RC discharge whose lowest point is the run's last; MIN, MAX and PP over a window ending at `to`."""
+    return f"""* the run's last point
+v1 a 0 PWL(0 1 {stop:.12g} 0)
+r1 a b 1k
+c1 b 0 1p
+.control
+set numdgt=12
+tran 1e-9 {stop:.12g} 0 5e-09
+meas tran q1 MIN v(b) FROM=0.5e-6 TO={to}
+meas tran q2 PP v(b) FROM=0.9e-6 TO={to}
+let m2_min = q1
+let m2_pp = q2
+let m2_last = v(b)[length(time)-1]
+let m2_first = v(b)[0]
+print m2_min
+print m2_pp
+print m2_last
+print m2_first
+.endc
+.end
+"""
+
+
+def test_a_window_ending_at_the_stop_takes_the_runs_last_point(tmp_path):
+    stop = 1.00015723972e-06
+    c = twomethod.Ctl(0.0)
+    at = _run(tmp_path, _stop_deck(stop, c.t(stop)))
+    past = _run(tmp_path, _stop_deck(stop, c.t_end(stop, stop)))
+    # ngspice 45 leaves the last point out at TO = stop (the reason for PAST_STOP) ...
+    assert at["min"] > at["last"] + 1e-6
+    # ... and takes it in at the end Ctl.t_end writes
+    assert past["min"] == pytest.approx(past["last"], abs=1e-9)  # meas keeps ~7 digits
+    assert past["pp"] == pytest.approx(at["pp"] + (at["min"] - past["min"]), abs=1e-6)
+    # an interior end is written as it is
+    assert c.t_end(0.7e-6, stop) == c.t(0.7e-6)
+
+
+def test_edge_counts_both_methods_and_a_recorded_count_stands():
+    from pumpclk import benches
+    f = 2e6
+    t = np.linspace(0, 10 / f, 20001)
+    vsq = VDD / 2 + 0.15 * np.sign(np.sin(2 * np.pi * f * t + 0.1))
+    a, b = 2.05 / f, 10 / f
+    ups = [k / f - 0.1 / (2 * np.pi * f) for k in range(11)]
+    n = sum(1 for u in ups if a <= u <= b)
+    res = {"m2_edges_from": a, **{f"m2_rise{k}": 0.0 for k in range(1, n + 1)}}
+    got = benches.edge_counts(t, vsq, VDD, a, b, res)
+    assert got == {"edges": n, "m2_edges": n} and n == 8
+    assert not any(k.startswith("m2_rise") or k == "m2_edges_from" for k in res)
+    # a gap in B's edges counts up to the gap; a stopped oscillator has none in both
+    res = {"m2_edges_from": a, "m2_rise1": 0.0, "m2_rise2": 0.0, "m2_rise4": 0.0}
+    assert benches.edge_counts(t, vsq, VDD, a, b, res)["m2_edges"] == 2
+    flat = np.full_like(t, VDD / 2 + 0.15)
+    assert benches.edge_counts(t, flat, VDD, a, b, {"m2_edges_from": a}) == {"edges": 0, "m2_edges": 0}
+    # measured again from a record (no m2_edges_from): B's recorded count is not touched
+    assert benches.edge_counts(t, vsq, VDD, a, b, {"m2_edges": 7}) == {"edges": n}
 
 
 def test_mismatch_worst_is_from_the_target_in_both_methods():

@@ -219,7 +219,7 @@ def collect() -> dict:
                          "vgs": pair_vgs(VGS_CORNER, tlo, wp.pair_w, wp.pair_l, 2, i_pair)},
         },
         "sizing": {k: v for k, v in s.as_dict().items()},
-        "generator": {"wfg": {"nunit_w": wp.nunit_w, "nunit_l": wp.nunit_l, "sym_ratio": wfg_mod.SYM_RATIO},
+        "generator": {"wfg": {"nunit_w": wp.nunit_w, "nunit_l": wp.nunit_l, "mirror_units": wfg_mod.SYM_RATIO},
                       "doubler": {"wn": dp.wn, "wp": dp.wp},
                       "clkgen": {"tail_units": cp.tail_units, "load_units": cp.load_units, "ss_cap": cp.ss_cap,
                                  "ss_keep": cp.ss_keep, "ss_sink_l": cp.ss_sink_l, "ss_sink_w": devices.MOS_WMIN},
@@ -552,7 +552,7 @@ def render(data: dict) -> str:
     l_off = min(max(p_l), max(n_l))  # the shortest length in use that the runs show holds the budget
     i_sub = a["n_off_um"] * max(i_p[max(p_l)], i_n[max(n_l)])
     # --- current budget ---
-    sym = g["wfg"]["sym_ratio"]
+    sym = g["wfg"]["mirror_units"]
     ib3_branches = 1 + sym + 1 + 1 + 1  # MREF3, M15 (SYM_RATIO units), M14, MCP, MNBD copy
     i_div = t["vdd"] / (2 * sz["rdiv"])
     i_ib3 = c["ib3"] * ib3_branches

@@ -13,7 +13,7 @@ EN low pulls nref and NB to VSS and pb to VDD: no branch conducts.
 import hdl21 as h
 
 from ..devices import nfet, pfet
-from .common import Builder, require
+from .common import Builder, known_params, require
 
 PINS = ["VDD", "VSS", "EN", "IREF", "IB3", "NB"]
 
@@ -73,6 +73,7 @@ def Bias(p: BiasParams) -> h.Module:
 
 
 def bias(**overrides) -> h.Module:
+    known_params(BiasParams, "bias", overrides)
     p = BiasParams(**overrides)
     m = Bias(p)
     m.name = p.name

@@ -17,7 +17,7 @@ All logic at L = 0.35 um: PMOS at L = 0.15 leaks ~200 nA/um at ff/125 C.
 import hdl21 as h
 
 from ..devices import nfet, pfet
-from .common import Builder, require
+from .common import Builder, known_params, require
 
 PINS = ["VDD", "VSS", "EN", "NB", "NT", "VSQ", "VTRI", "P1", "P2"]
 
@@ -127,6 +127,7 @@ def Clkgen(p: ClkgenParams) -> h.Module:
 
 
 def clkgen(**overrides) -> h.Module:
+    known_params(ClkgenParams, "clkgen", overrides)
     p = ClkgenParams(**overrides)
     m = Clkgen(p)
     m.name = p.name

@@ -8,6 +8,14 @@ class ParamError(ValueError):
     """A generator parameter set that cannot be built; the message says why."""
 
 
+def known_params(cls, block: str, overrides: dict) -> None:
+    """Refuse a parameter the block does not have: Hdl21's parameter classes drop an unknown
+    keyword silently, so that a misspelt override would build the default block."""
+    unknown = sorted(set(overrides) - set(cls.__params__))
+    if unknown:
+        raise ParamError(f"{block}: bad parameter: no parameter {unknown[0]!r}")
+
+
 def require(cond: bool, msg: str) -> None:
     if not cond:
         raise ParamError(msg)

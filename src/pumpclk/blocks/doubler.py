@@ -20,7 +20,7 @@ import hdl21 as h
 
 from ..devices import mim, nfet, pfet
 from .. import sizing
-from .common import Builder, require
+from .common import Builder, known_params, require
 
 PINS = ["VDD", "VSS", "P1", "P2", "VOUT"]
 _S = sizing.default()
@@ -72,6 +72,7 @@ def Doubler(p: DoublerParams) -> h.Module:
 
 
 def doubler(**overrides) -> h.Module:
+    known_params(DoublerParams, "doubler", overrides)
     p = DoublerParams(**overrides)
     m = Doubler(p)
     m.name = p.name

@@ -23,7 +23,7 @@ code pins are static CMOS inputs (gates only), at VSS or VDD they draw no curren
 import hdl21 as h
 
 from ..devices import nfet, pfet
-from .common import Builder, ParamError, require
+from .common import Builder, ParamError, known_params, require
 
 BASE_PINS = ["VDD", "VSS", "EN", "ITUNE", "NT", "IB4"]
 
@@ -113,6 +113,7 @@ def Trimdac(p: TrimdacParams) -> h.Module:
 
 
 def trimdac(**overrides) -> h.Module:
+    known_params(TrimdacParams, "trimdac", overrides)
     p = TrimdacParams(**overrides)
     m = Trimdac(p)  # units(p) first thing: a parameter set that cannot be built is refused with its reason
     m.name = p.name

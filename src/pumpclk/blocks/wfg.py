@@ -23,7 +23,7 @@ import hdl21 as h
 
 from .. import sizing
 from ..devices import nfet, pfet, res
-from .common import Builder, ParamError, require
+from .common import Builder, ParamError, known_params, require
 
 PINS = ["VDD", "VSS", "EN", "IB3", "IB4", "VSQ", "VTRI"]
 SYM_RATIO = 2   # M15:M14, the symmetry stage's mirror: 2 x IB3 switched into VSQ against IB3 out of it
@@ -175,6 +175,7 @@ def Wfg(p: WfgParams) -> h.Module:
 
 def wfg(**overrides) -> h.Module:
     """The wfg module with the sizing defaults, optionally overridden (e.g. cl_w=60)."""
+    known_params(WfgParams, "wfg", overrides)
     try:
         params = WfgParams(**overrides)
     except (TypeError, ValueError) as e:  # pydantic validation
