@@ -773,7 +773,7 @@ temperature moves it too (the clock over the run's conditions is above): {trim_r
 {trim_section(data, chk, pchk)}
 
 ## Against the waveform-generator paper
-The rows of the paper's Table I (`../shared/refs/000_*`, "This work"), filled in for this block; the
+The rows of the waveform-generator paper's Table I ("Performance comparison", section IV, "This work"), filled in for this block; the
 paper's own figures are in the paper.
 
 {paper}

@@ -19,8 +19,9 @@ is independent of it:
 Method B's figures are stored beside A's as `m2_<figure>` in build/results.json.
 
 `python -m pumpclk crosscheck` compares the two at every run of a results file (TOLERANCES says
-how closely and why); `python -m pumpclk measfaults` plants measurement bugs in method A, measures
-the recorded runs again, and requires the comparison to catch each one.
+how closely and why); `python -m pumpclk measfaults` applies each measurement-bug patch of
+tests/faults/ to a copy of the project, whose method A measures the recorded runs again, and
+requires the comparison to catch each one (faults.py).
 """
 from __future__ import annotations
 

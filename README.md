@@ -4,7 +4,8 @@ A boosted gate rail for the analog switches of a duty-cycled sensor front end, o
 PDK, from 1.8 V devices only (nfet_01v8, pfet_01v8, cap_mim_m3_1, res_high_po):
 
 * **`wfg`**: the OTA Schmitt-trigger + gm-C integrator relaxation oscillator of the
-  waveform-generator paper (`../shared/refs/000_*`), with its symmetry stage (2:1 mirror) that
+  waveform-generator paper (the tunable OTA Schmitt-trigger and gm-C integrator WFG, section II.A,
+  "Architecture of the proposed WFG"), with its symmetry stage (2:1 mirror) that
   centres the square wave on VDD/2; sized from Vpp = 2*IB3*R and the slope IB4/CL, in code;
   frequency tuned through IB4.
 * **`pump`**: bias from IREF, the oscillator, clock conditioning (two rail-to-rail plate drives
@@ -58,8 +59,8 @@ datasheet and its plots are refreshed in `reports/`. Each stage prints its wall 
 | netlists | `make netlist` -> `build/netlist/{wfg,trimdac,pump}.spice` (Hdl21 netlister; `--writer plain` is the project's own fallback writer, tested to give the same circuit) |
 | benches | `benches/*.spice` (ngspice decks), `src/pumpclk/benches.py` (stimuli, figures) |
 | spec check | `python -m pumpclk check` (table: row, brief, limit, worst, margin, where, verdict); `--rows a,b` strict |
-| planted faults | `make faults` (`src/pumpclk/faults.py`, table in `build/faults/faults.json`), `make layout-faults` |
-| every figure measured twice | `make crosscheck` (`src/pumpclk/twomethod.py`; whole table in `build/crosscheck.md`), `make measfaults` (planted measurement bugs) |
+| planted faults | `tests/faults/*.patch`; `make faults` (`src/pumpclk/faults.py`, table in `build/faults/faults.json`) |
+| every figure measured twice | `make crosscheck` (`src/pumpclk/twomethod.py`; whole table in `build/crosscheck.md`), `make measfaults` (the measurement-bug patches) |
 | DRC and LVS gates at their edges | `make gates` (`src/pumpclk/layout/gates.py`) |
 | layout, DRC, LVS, PEX | `make layout drc lvs pex [GDS=path]`, `layout/README.md` |
 | results | `build/results.json` |
@@ -114,7 +115,7 @@ the CI points (`python -m pumpclk compare NEW.json OLD.json`, tolerances and the
   batch, whose runs take the next free simulator slot first (`sim.Slots`);
 * each stage's runs in one batch, the longest chain of work first, so that both CPUs stay busy;
 * the oxide-stress measurement searches a trace only where it can beat the worst so far (both
-  methods; exact), and `make measfaults` reads each recorded run once for all its bugs;
+  methods; exact);
 * the unit tests in one worker process per CPU (pytest-xdist).
 
 The layout generator and the network reduction walk sets of net names: every Python step of the
@@ -145,35 +146,50 @@ case, both must name the same condition. Each tolerance and its reason is in
 `make measfaults` plants such bugs in method A (a halved ripple, rising and falling edges swapped,
 t90 from time zero or from the first enable, the maximum of VOUT for its minimum, a doubled
 frequency, a max for the stress window's min, a current left out, the DAC's DNL with its sign
-swapped, its steps taken between every other code), measures the recorded runs again with each, and
-requires the comparison to catch every one.
+swapped, its steps taken between every other code), each a patch of `tests/faults/` applied to a
+copy of the project whose method A measures the project's recorded runs again, and requires the
+comparison to catch every one (the unpatched copy must agree).
 
 ## Planted faults
-`make faults` (`python -m pumpclk faults`, `src/pumpclk/faults.py`) plants each fault in a copy
-under `build/faults/<fault>/`, never in the sources, and requires the check named for it to catch
-it; the unfaulted layout and the two faults just inside a limit must pass (a check that fails them
-would catch anything). The table is also written to `build/faults/faults.json`.
+Every planted fault and measurement bug is a patch file under `tests/faults/`, a unified diff of
+the project's own sources whose first lines say that it is a deliberate test bug, what it changes,
+which checks must catch it (or pass it) and at which figure. The product holds no switch that
+builds a faulty block. `make faults` (`python -m pumpclk faults`, `src/pumpclk/faults.py`) copies
+the tracked tree into `build/faults/<fault>/`, applies the patch there (`git apply`, exact
+context), runs the named checks in the copy on the copy's own code (`python -m pumpclk.faults
+child`), and records CAUGHT or ESCAPED (PASS or FAIL for a case just inside a limit). A patch that
+does not apply, a check that crashes, gives no verdict or leaves its figure unmeasured is an ERROR,
+never CAUGHT. The unpatched copy (`none`) must pass every check; `runner_noop_spec` turns the spec
+check into a no-op in a copy, whose own fault runner must then fail. The table is also written to
+`build/faults/faults.json`; `--only`, `--check` and `--skip-check` select cases (`make faults`
+leaves the measurement bugs to `make measfaults`).
 
-| fault | planted | caught by |
+| fault | changes | checks (expected) |
 |---|---|---|
-| mirror_1to1 | wfg `sym_ratio=1` (M15 = M14) | spec row midpoint (the oscillator stops) |
-| midpoint_past / midpoint_inside | wfg `m15_werr` -10.5 % / -8 % | midpoint FAILs at -22.1 mV / PASSes at -18.1 mV (limit 20) |
-| dac_unit / dac_unit_inside | trimdac `unit_werr` -12 % / -5.5 % on the MSB's 32 units (`werr_bit=-1`) | dac_dnl FAILs at -0.93 LSB / PASSes at -0.45 LSB (limit 0.5; tt, code 31 -> 32) |
-| open_cf | layout: CF2's top plates off their net | LVS and the post-layout start-up bench (ripple) |
-| spacing | layout: met1 0.1 um from a track | Magic and KLayout DRC |
-| missize | layout: doubler switch MN1 at 1.5 x W | LVS property error |
-| short / open_bias / no_dnw | layout: T1-T2 strap, IB3 mirror gate line cut, deep n-well left out | LVS |
-| dac_unit | layout: one MSB unit of the trim DAC (MPB5_3) at 1.5 x W | LVS property error (the merged 32 units: 32.5 um against 32) |
-| trim_open | layout: code pin TRIM3's track cut beside its port | LVS (TRIM3 a disconnected pin) |
+| mirror_1to1 | M15 one unit (the 2:1 mirror set to 1:1) | spec osc_runs (the oscillator stops: 0 edges), midpoint (FAIL) |
+| midpoint_past / midpoint_inside | M15 10.5 % / 8 % narrow | spec midpoint FAIL (-22.1 mV) / PASS (-18.1 mV) against 20 |
+| dac_msb_narrow / dac_msb_inside | the DAC's MSB units 12 % / 5.5 % narrow | spec dac_dnl, dac_monotonic FAIL (-0.92 LSB) / PASS (-0.45 LSB) against 0.5 |
+| open_cf | layout: CF2's top plates off their net | LVS FAIL; post-layout start-up bench (ripple) FAIL |
+| spacing | layout: met1 0.1 um beyond a track's end | Magic and KLayout DRC FAIL |
+| missize | layout: doubler switch MN1 at 1.5 x W | LVS FAIL |
+| short / open_bias / no_dnw / trim_open | layout: T1-T2 strap; IB3 mirror gate line cut; deep n-well left out; TRIM3's track cut | LVS FAIL |
+| dac_unit | layout: one MSB unit (MPB5, 1 of 32) at 1.5 x W | LVS FAIL |
+| lvs_w_past / lvs_w_inside | layout: MN1 W 2 -> 2.025 (+1.25 %) / 2.015 (+0.75 %) | LVS FAIL / PASS, DRC PASS |
+| lvs_l_past / lvs_l_inside | layout: M11 L 4 -> 4.045 (+1.125 %) / 4.035 (+0.875 %) | LVS FAIL / PASS, DRC PASS |
+| lvs_ports_iref_itune / lvs_ports_trim0_trim1 | layout: two ports' numbers swapped | LVS FAIL (port order), DRC PASS |
+| lvs_mpd_unit / lvs_mpf_unit | layout: one unit of MPD (1 of 95) / MPF (1 of 63) at 1.5 x W | LVS FAIL (unit arrays), DRC PASS |
+| ripple_half ... dac_step_pairs (10) | method A's measurement bugs | crosscheck FAIL (`make measfaults`) |
+| runner_noop_spec | spec.passes made a no-op | the copy's runner on midpoint_past FAILs (ESCAPED) |
 
-The DAC's unit error is calibrated in `faults.DAC_FAULTS`: in the kit's models the unit (W 1 um)
-sits on a W bin edge, and its current follows a narrower width only weakly (~0.25 x at tt, ~0.04 x
-at ss/125 C), so 12 % is needed for a clear failure. netgen compares the summed W of parallel
-devices to 1 %, so a single unit among 32 is seen only when off by more than ~32 % of its width
-(1.25 x passes LVS, 1.35 x fails; `layout/build.py` FAULT_DAC_UNIT). `make layout-faults` runs
-the layout faults alone. PUMPCLK_DISABLE_CHECK=<check> makes a check a no-op (the run must then
-fail). At 00439d7, on 2 CPUs (`taskset`) of a shared machine, `make faults` took 1026 s: the
-schematic faults 135 s, the two post-layout start-up runs ~390 s each.
+LVS (`layout/signoff.py`, `layout/lvschecks.py`) holds what netgen leaves open: netgen matches the
+top cell's pins by name, so the extracted `.subckt pump` line's port order is held against the
+schematic's, and a difference names the ports; netgen adds the widths of parallel devices and
+compares the sum to the kit's 1 %, so every unit of an array (a schematic device with m > 1: the
+trim DAC's MPD, MPF, MPB1-5) is held to the unit's W and L within that tolerance (the count of such
+units, and every parallel group that holds them), which a single unit 1.5 x wide among 95 fails.
+The calibration of the schematic cases (the midpoint per % of M15's width, the DNL per % of the
+MSB units' width, whose current follows a narrower width only weakly in the kit's W bins) is in
+their patches' headers.
 
 ## Conditions
 `make test` and `make run` use the short form (`SET=ci`): tt 27 C 1.8 V, ss 125 C 1.62 V,

@@ -171,7 +171,7 @@ G = IB4/ITUNE, LSB = (IB4(max code) - IB4(0))/63, DNL and INL against that strai
 | tt/27C/1.8V | schematic | 1.0147 | 0.6729 | 1.3458 | 1.9999 | 31.101 | 1.587 % | -0.002 (31) | +0.001 | 0.998 (31) | yes |
 
 ## Against the waveform-generator paper
-The rows of the paper's Table I (`../shared/refs/000_*`, "This work"), filled in for this block; the
+The rows of the waveform-generator paper's Table I ("Performance comparison", section IV, "This work"), filled in for this block; the
 paper's own figures are in the paper.
 
 | (rows of the paper's Table I) | this block (tt 27 C 1.8 V) |
