@@ -34,6 +34,15 @@ def test_the_fixed_list():
     assert {p.stem for p in PATCHES} == FIXED
 
 
+def test_the_product_holds_no_fault_switch():
+    # the names of the switches the planted faults used before they were patches
+    import re
+    pat = re.compile(r"sym_ratio|werr|FAULT_|plant_|DISABLE_CHECK")
+    hits = [f"{p.relative_to(ROOT)}:{i}" for p in sorted((ROOT / "src").rglob("*.py"))
+            for i, ln in enumerate(p.read_text().splitlines(), 1) if pat.search(ln)]
+    assert hits == []
+
+
 @pytest.mark.parametrize("patch", PATCHES, ids=lambda p: p.stem)
 def test_each_patch_says_what_it_is_and_names_its_checks(patch):
     case = faults.parse_patch(patch)

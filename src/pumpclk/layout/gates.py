@@ -69,18 +69,19 @@ def nfet_cell(work: Path) -> tuple[Path, Path]:
     m = Mag("gate_nfet")
     m.use(fp.cell, "m0", (1, 0, 0, 0, 1, 0), fp.bbox)
     drop = um(0.6)
+    order = {"D": 1, "G": 2, "S": 3, "B": 4}  # the port order of the schematic's subckt line
     for strip, name in zip(sorted(fp.strips), ("S", "D")):  # left strip source, right strip drain
         x0, y0, x1, y1 = strip
         m.rect("metal1", x0, y0 - drop, x1, y0)
-        m.label("metal1", (x0, y0 - drop, x1, y0 - drop + um(0.2)), name, port=len(m.labels) + 1)
+        m.label("metal1", (x0, y0 - drop, x1, y0 - drop + um(0.2)), name, port=order[name])
     x0, y0, x1, y1 = fp.pads[0]
     m.rect("metal1", x0, y1, x1, y1 + um(0.4))
-    m.label("metal1", (x0, y1 + um(0.2), x1, y1 + um(0.4)), "G", port=3)
+    m.label("metal1", (x0, y1 + um(0.2), x1, y1 + um(0.4)), "G", port=order["G"])
     ring = [r for r in fp.rects.get("locali", []) if r[2] <= fp.diff[0] - um(0.2)]
     if not ring:
         raise RuntimeError("gates: the generator drew no tap ring beside the device")
     x0, y0, x1, y1 = min(ring, key=lambda r: r[0])
-    m.label("locali", (x0, y0, x1, y1), "B", port=4)
+    m.label("locali", (x0, y0, x1, y1), "B", port=order["B"])
     return _gds(m, work), work / f"{fp.cell}.mag"
 
 
