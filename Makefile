@@ -7,10 +7,10 @@
 # Other targets: netlist sizing hand sim check crosscheck measfaults layout drc lvs pex post datasheet reports unmet release faults gates signoff signoff-report signoff-trim signoff-unmet clean
 SHELL := /bin/bash
 PY    := .venv/bin/python
-# Python's string hashing fixed: the layout generator and the extraction's network reduction walk
-# sets of net names, whose order follows the hash seed; with a random seed two builds of the same
-# netlist drew the same shapes in another order, Magic named the extracted nodes differently and
-# the reduced R network came out different (post-layout VOUT and ripple 1-2 mV apart at ss/125 C)
+# Python's string hashing fixed for every step, as a second guard: the layout generator walks sets
+# of net names and now draws in sorted order (tests/test_hashseed.py: two seeds, the same .mag), and
+# the network reduction writes the same netlist under any seed; before, two seeds drew the same shapes
+# in another order, Magic named the extracted nodes differently (post-layout VOUT and ripple 1-2 mV apart)
 export PYTHONHASHSEED := 0
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -90,8 +90,10 @@ check: venv
 datasheet: venv
 	$(PY) -m pumpclk datasheet
 
-# every reported figure against its second, independent measurement (src/pumpclk/twomethod.py),
-# schematic and post-layout runs and the area; the whole table in build/crosscheck.md
+# every figure of the spec rows (and the others with a second method) against its second,
+# independent measurement (src/pumpclk/twomethod.py), schematic and post-layout runs and the area;
+# a figure a row needs at a run of the set that neither method measured fails; the whole table in
+# build/crosscheck.md
 crosscheck: venv
 	$(PY) -m pumpclk crosscheck
 

@@ -39,8 +39,10 @@ pex-time: venv
 layout-signoff: layout
 	$(MAKE) --no-print-directory drc lvs pex
 
-# the DRC and LVS gates at their edges on small cells: a met1 width and spacing one grid step under
-# the rule and at it, a MOS W one grid step off and matching (layout/gates.py); fails unless each is
-# judged right (the same gates on the real block: the lvs_* and spacing patches of make faults)
+# the DRC and LVS gates at their edges on small cells (layout/gates.py): a width and a spacing of each
+# layer the layout uses (li1, met1-met4, poly, diff, nwell, capm) and a via1 enclosure, one grid
+# step past the rule and at it, each deck judged on its own (and one error only Magic's deck holds);
+# a MOS W one grid step off and matching; fails unless each is judged right (the same gates on the
+# real block: the lvs_* and spacing patches of make faults)
 gates: venv
 	$(PY) -m pumpclk.layout.gates

@@ -16,7 +16,7 @@ def test_committed_report_is_rendered_from_its_committed_data(name):
     assert js.exists(), f"{js} missing: run the target that writes {md.name} (make datasheet / hand / signoff-report)"
     want = reports.rendered(name)
     assert md.read_text() == want, (f"{md.name} differs from what reports/data/{js.name} renders to: "
-                                    "re-render with `make reports`, never edit it by hand")
+                                    "re-render with `make reports`; a report is written only from its data")
 
 
 def test_rendering_reads_no_kit_and_no_simulation(monkeypatch):
@@ -26,7 +26,7 @@ def test_rendering_reads_no_kit_and_no_simulation(monkeypatch):
 
 
 def test_check_catches_a_one_digit_edit(tmp_path):
-    """The planted fault: one digit of a committed report changed by hand."""
+    """The planted fault: one digit of a committed report changed outside the renderer."""
     rep = tmp_path / "reports"
     shutil.copytree(reports.REPORTS, rep, ignore=shutil.ignore_patterns("*.png"))
     assert reports.check(rep) == []

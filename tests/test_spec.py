@@ -67,8 +67,8 @@ def test_project_spec_has_every_brief_row():
         assert fig in briefs, fig
     for r in sp["rows"]:
         if r.get("brief", "-") != "-" and "revised" not in r:
-            # unrevised brief rows keep a limit that is the brief's figure (checked by eye in review);
-            # here: every row has a limit and a source
+            # unrevised brief rows keep a limit that is the brief's figure (tests/test_brief.py holds
+            # each to ../shared/BRIEF.md); here: every row has a limit and a source
             assert r["limit"] and r["from"]
 
 

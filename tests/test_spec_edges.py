@@ -139,3 +139,88 @@ def test_a_nan_or_missing_figure_fails():
     row = ROWS["vout"]
     assert spec.check_row(row, {"pump_start": {"tt/27C/1.8V": {"vout": math.nan}}}).status == "FAIL"
     assert spec.check_row(row, {"pump_start": {"tt/27C/1.8V": {"error": "x"}}}).status == "FAIL"
+
+
+# ------------------------------------------------------------------ one condition among several
+LOW, HIGH = 1.62, 1.98
+
+
+def _multi(name, side):
+    """Conditions for a row over several points: (label, vdd) three of them, the supply extremes both
+    in (an expression is judged at each condition's own supply); a row held at one condition
+    (`where`) has one."""
+    row = ROWS[name]
+    if row.get("where") or row["from"][0].startswith("layout."):
+        return [(_label(row), None)]
+    return [("tt/27C/1.8V", 1.8), (f"ss/125C/{LOW:g}V", LOW), (f"ff/-40C/{HIGH:g}V", HIGH)]
+
+
+def _inside_past(row, side, vdd):
+    lim = spec._limit(row["limit"][side], vdd if vdd is not None else 1.8)
+    eps = 1e-6 * max(abs(lim), 1.0)
+    if side in ("min", "above"):
+        return lim + 10 * eps, lim - eps
+    if side in ("max", "below"):
+        return lim - 10 * eps, lim + eps
+    return lim - 10 * eps, lim + eps  # absmax, either sign (the caller sets it)
+
+
+def _single():
+    for name, row in ROWS.items():
+        for side in row["limit"]:
+            signs = (1, -1) if side == "absmax" else (1,)
+            for sgn in signs:
+                yield pytest.param(name, side, sgn, id=f"{name}-{side}{'-neg' if sgn < 0 else ''}")
+
+
+@pytest.mark.parametrize("name,side,sgn", list(_single()))
+def test_one_condition_just_past_among_passing_ones_fails(name, side, sgn):
+    """At every position: the other conditions just inside the same side (at their own supply),
+    one just past; the row FAILs at the one past and names it; all inside, it PASSes. Each row at
+    the stage it belongs to."""
+    row = ROWS[name]
+    conds = _multi(name, side)
+    res_label, stage = _stage(row)
+    bench, fig = row["from"][0].split(".")
+    sc = float(row.get("scale", 1.0))
+
+    def results(vals):
+        if bench == "layout":
+            return {res_label: {}, "layout": {fig: vals[0] / sc}}
+        return {res_label: {bench: {lab: {fig: v / sc} for (lab, _), v in zip(conds, vals)}}}
+    inside = [sgn * _inside_past(row, side, vdd)[0] for _, vdd in conds]
+    c = spec.check({"rows": [row]}, results(inside), res_label, stage=stage)[0]
+    assert c.status == "PASS", (name, side, inside, c.where)
+    for k, (lab, vdd) in enumerate(conds):
+        vals = list(inside)
+        vals[k] = sgn * _inside_past(row, side, vdd)[1]
+        c = spec.check({"rows": [row]}, results(vals), res_label, stage=stage)[0]
+        assert c.status == "FAIL" and (bench == "layout" or c.where.endswith(lab)), (name, side, k, vals, c.where)
+
+
+def test_an_expected_run_that_is_not_there_is_not_measured():
+    """A condition of the set that did not run: the row fails with that condition not measured (the
+    others measured and passing); a row whose bench did not run at all is MISSING."""
+    row = ROWS["vout"]
+    expect = {"pump_start": ["tt/27C/1.8V", "ss/125C/1.62V", "ff/-40C/1.98V"]}
+    res = {"pump_start": {"tt/27C/1.8V": {"vout": 3.5}, "ff/-40C/1.98V": {"vout": 3.6}}}
+    assert spec.check_row(row, res).status == "PASS"
+    c = spec.check_row(row, res, expect)
+    assert c.status == "FAIL" and c.unmeasured == ["pump_start@ss/125C/1.62V"]
+    res["pump_start"]["ss/125C/1.62V"] = {"vout": 3.4}
+    assert spec.check_row(row, res, expect).status == "PASS"
+    assert spec.check_row(row, {}, expect).status == "FAIL"
+    assert spec.check_row(row, {}).status == "MISSING" and spec.check_row(row, {}).unmeasured == ["every condition"]
+
+
+def test_the_expected_runs_of_the_ci_set():
+    pvt = ["tt/27C/1.8V", "ss/125C/1.62V", "ff/-40C/1.98V"]
+    sch = flow.expected_keys("ci", post=False)
+    post = flow.expected_keys("ci", post=True)
+    for b in ("pump_start", "pump_200k", "pump_200k_5u", "pump_load", "pump_toggle", "pump_tune", "pump_off",
+              "pump_off_c0"):
+        assert sch[b] == pvt and post[b] == pvt, b
+    assert sch["wfg_osc"] == pvt and sch["trimdac_dc"] == pvt and len(sch["wfg_mc"]) == 8
+    assert "wfg_osc" not in post and "trimdac_dc" not in post
+    assert sorted(sch["pump_trim"]) == ["ff/27C/1.8V", "ss/27C/1.8V", "tt/27C/1.8V"]
+    assert set(sch["pump_trimmed"]) == set(pvt) | set(sch["pump_trim"])

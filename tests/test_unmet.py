@@ -76,10 +76,20 @@ def test_release_needs_analysis_and_three_attempts_for_every_row():
     assert "not built" in unmet.release_blockers(cell)[0]
 
 
+def _full(vout: float, csets=("ci", "ci"), at: str = "ss/125C/1.62V") -> dict:
+    """Results of the start-up bench at every run the condition sets expect: VOUT `vout` at `at`,
+    3.5 V elsewhere, with the sets named in the meta."""
+    out: dict = {"meta": {}}
+    for lab, cs in zip(("schematic", "post_layout"), csets):
+        keys = flow.expected_keys(cs, post=lab.startswith("post"), spec=SPEC, results=out)["pump_start"]
+        out[lab] = {"pump_start": {k: {"vout": vout if k == at else 3.5} for k in keys}}
+        out["meta"][lab] = {"conditions": cs}
+    return out
+
+
 def _results(tmp_path, vout: float) -> str:
     f = tmp_path / f"results_{vout}.json"
-    one = {"pump_start": {"ss/125C/1.62V": {"vout": vout}}}
-    f.write_text(json.dumps({"post_layout": one, "schematic": one}))
+    f.write_text(json.dumps(_full(vout)))
     return str(f)
 
 
@@ -115,13 +125,11 @@ def test_a_signoff_run_is_judged_against_the_signoff_stage(tmp_path, capsys, mon
     (tmp_path / "u.yaml").write_text(yaml.safe_dump({"rows": [_entry("vout", ["sign-off"])]}))
     monkeypatch.setattr(flow, "load_spec", lambda path=None: {"rows": [r for r in SPEC["rows"] if r["name"] == "vout"],
                                                             "conditions": SPEC["conditions"]})
-    one = {"pump_start": {"ss/125C/1.62V": {"vout": 3.04}}}
     f = tmp_path / "r.json"
-    meta = {"schematic": {"conditions": "signoff"}, "post_layout": {"conditions": "signoff_post"}}
-    f.write_text(json.dumps({"schematic": one, "post_layout": one, "meta": meta}))
+    f.write_text(json.dumps(_full(3.04, ("signoff", "signoff_post"))))
     args = ["check", "--results", str(f), "--post", "post_layout", "--stage", "layout"]
     assert cli.main(args) == 0 and "on the unmet list: vout (sign-off" in capsys.readouterr().out
-    f.write_text(json.dumps({"schematic": one, "post_layout": one}))        # the CI set: not listed there
+    f.write_text(json.dumps(_full(3.04)))        # the CI set: not listed there
     assert cli.main(args) == 1
 
 
@@ -158,7 +166,7 @@ def _listed_before():
     for the sign-off only; t90 for the schematic and the sign-off."""
     vout = _entry("vout", ["schematic", "post-layout"], attempts=2)
     vout["best"]["value"] = 3.039
-    vout["worst"] = "a human's note"
+    vout["worst"] = "a note written into the file"
     ripple = _entry("ripple", ["sign-off"], attempts=1, analysis="why the ripple was listed")
     ripple["best"].update(value=55.0, unit="mV", where="pump_load@ff/-40C/1.98V")
     t90 = _entry("t90", ["schematic", "sign-off"], attempts=1)
@@ -174,7 +182,7 @@ def test_signoff_lists_each_failing_row_with_both_labels_worst_cases():
     new, changes = unmet.update_from_signoff(_signoff_results(), SP5, _listed_before())
     assert {e["row"] for e in new["rows"]} == {"vout", "t90", "midpoint", "i_active"}
     # vout: sign-off added to its stages; best = the better worst case (schematic 3.11 V > post 3.04 V),
-    # which beats the recorded 3.039 V; what people wrote is kept
+    # which beats the recorded 3.039 V; the file's other fields are kept as they were
     v = _row(new, "vout")
     assert v["stages"] == ["schematic", "post-layout", "sign-off"]
     assert v["best"] == {"value": 3.11, "unit": "V", "where": "pump_start@ss/125C/1.62V",
@@ -183,7 +191,7 @@ def test_signoff_lists_each_failing_row_with_both_labels_worst_cases():
     assert v["signoff"]["schematic"]["where"] == "pump_start@ss/125C/1.62V"
     assert v["signoff"]["commit"] == COMMIT and v["signoff"]["conditions"] == "signoff / signoff_post"
     before = _row(_listed_before(), "vout")
-    assert v["attempts"] == before["attempts"] and v["analysis"] == before["analysis"] and v["worst"] == "a human's note"
+    assert v["attempts"] == before["attempts"] and v["analysis"] == before["analysis"] and v["worst"] == "a note written into the file"
     # the midpoint: new, for the sign-off; it fails after extraction (a mismatch seed), and its best is
     # the schematic's worst case, which passes (8 mV)
     m = _row(new, "midpoint")
@@ -212,7 +220,7 @@ def test_a_passing_signoff_only_row_leaves_and_other_stages_rows_stay():
     assert t["stages"] == ["schematic", "sign-off"] and t["signoff"]["post_layout"]["status"] == "PASS"
     assert any(c.startswith("t90: passes at every sign-off point, listed for schematic too") for c in changes)
     assert new["cells"] == _listed_before()["cells"]
-    # a later sign-off where the ripple fails again brings it back with what people wrote
+    # a later sign-off where the ripple fails again brings it back with the fields the file held
     again, changes = unmet.update_from_signoff(_signoff_results(ripple=0.06), SP5, new)
     r = _row(again, "ripple")
     assert r["stages"] == ["sign-off"] and r["analysis"] == "why the ripple was listed"
@@ -269,15 +277,30 @@ def test_update_command_writes_the_list_and_a_second_update_changes_nothing(tmp_
     res.write_text(json.dumps(_signoff_results()))
     monkeypatch.setattr(flow, "load_spec", lambda path=None: SP5)
     monkeypatch.setattr(flow, "LAYOUT_JSON", tmp_path / "no_layout.json")
-    assert cli.main(["unmet", "--file", str(f), "--update-from", str(res)]) == 0
+    # the rows new on the list have no analysis yet: the list is written, and the command fails
+    assert cli.main(["unmet", "--file", str(f), "--update-from", str(res)]) == 1
     out = capsys.readouterr().out
     assert "unmet: midpoint: new on the list" in out and "Met at a sign-off since listed" in out
+    assert "2 listed row(s) without an analysis: midpoint, i_active" in out
     text = f.read_text()
     assert text.startswith("# the list's own header\n") and "# a comment between entries\n  - row: vout" in text
     data = unmet.load(f, spec=SP5)
     assert [e["row"] for e in data["rows"]] == ["vout", "midpoint", "i_active"]
     assert [e["row"] for e in data["met"]] == ["ripple"]
-    assert cli.main(["unmet", "--file", str(f), "--update-from", str(res)]) == 0
+    assert cli.main(["unmet", "--file", str(f), "--update-from", str(res)]) == 1
     assert "unchanged by the sign-off results" in capsys.readouterr().out and f.read_text() == text
     res.write_text(json.dumps(dict(_signoff_results(), meta={"schematic": {"conditions": "ci"}})))
     assert cli.main(["unmet", "--file", str(f), "--update-from", str(res)]) == 2 and f.read_text() == text
+
+
+def test_make_unmet_prints_each_rows_analysis_and_fails_on_a_row_without_one(tmp_path, capsys):
+    assert cli.main(["unmet"]) == 0
+    out = capsys.readouterr().out
+    data = unmet.load(spec=SPEC)
+    for e in data["rows"]:
+        assert f"- {e['row']}: best " in out and str(e["analysis"]).strip()[:40] in out, e["row"]
+    f = tmp_path / "u.yaml"
+    bare = dict(_entry("vout", ["schematic"]), analysis="")
+    f.write_text(yaml.safe_dump({"rows": [bare]}))
+    assert cli.main(["unmet", "--file", str(f)]) == 1
+    assert "without an analysis: vout" in capsys.readouterr().out

@@ -253,23 +253,24 @@ def wfg_suite(nl: Netlists, conds: list[Cond], mc: list[Cond], sweeps: bool = Tr
     return run_plans([wfg_plan(nl, conds, mc, sweeps)], label="wfg")[0]
 
 
-def wfg_plan(nl: Netlists, conds: list[Cond], mc: list[Cond], sweeps: bool = True) -> Plan:
-    jobs, keys = [], []
-    for c in conds:
-        jobs.append(wfg_job(nl, c, S.choices.ib3, ITUNE_NOM))
-        keys.append(("wfg_osc", c.label()))
+def wfg_points(conds: list[Cond], mc: list[Cond], sweeps: bool = True) -> list[tuple]:
+    """The oscillator's runs: (bench, condition key, condition, IB3, IB4, run name, periods)."""
+    pts = [("wfg_osc", c.label(), c, S.choices.ib3, ITUNE_NOM, "", 10) for c in conds]
     if sweeps:
         c0 = Cond()
         for ib3 in np.linspace(0.6, 1.4, 5) * S.choices.ib3:
-            jobs.append(wfg_job(nl, c0, float(ib3), ITUNE_NOM, name=f"ib3_{ib3 * 1e9:.0f}n"))
-            keys.append(("wfg_ib3", f"{c0.label()}/ib3={ib3 * 1e6:.2f}u"))
+            pts.append(("wfg_ib3", f"{c0.label()}/ib3={ib3 * 1e6:.2f}u", c0, float(ib3), ITUNE_NOM,
+                        f"ib3_{ib3 * 1e9:.0f}n", 10))
         for ib4 in np.geomspace(ITUNE_LOW, ITUNE_NOM, 5):
-            jobs.append(wfg_job(nl, c0, S.choices.ib3, float(ib4), name=f"ib4_{ib4 * 1e9:.0f}n", periods=6))
-            keys.append(("wfg_ib4", f"{c0.label()}/ib4={ib4 * 1e6:.3f}u"))
-    for c in mc:
-        jobs.append(wfg_job(nl, c, S.choices.ib3, ITUNE_NOM, periods=6))
-        keys.append(("wfg_mc", c.label()))
-    return Plan([(j, b, k) for j, (b, k) in zip(jobs, keys)], wfg_measure)
+            pts.append(("wfg_ib4", f"{c0.label()}/ib4={ib4 * 1e6:.3f}u", c0, S.choices.ib3, float(ib4),
+                        f"ib4_{ib4 * 1e9:.0f}n", 6))
+    pts += [("wfg_mc", c.label(), c, S.choices.ib3, ITUNE_NOM, "", 6) for c in mc]
+    return pts
+
+
+def wfg_plan(nl: Netlists, conds: list[Cond], mc: list[Cond], sweeps: bool = True) -> Plan:
+    return Plan([(wfg_job(nl, c, ib3, ib4, name=name, periods=per), b, k)
+                 for b, k, c, ib3, ib4, name, per in wfg_points(conds, mc, sweeps)], wfg_measure)
 
 
 # ---------------------------------------------------------------- pump

@@ -228,13 +228,25 @@ def cmd_check(a) -> int:
     from . import flow, spec, unmet
     results = flow.load_results(Path(a.results))
     sp = flow.load_spec()
-    if a.label not in results and (not a.post or a.post not in results):
-        raise ValueError(f"{a.results} has no results labelled {a.label!r}: run the benches first (make sim)")
-    checks = spec.check(sp, results, a.label, stage=a.stage)
-    post = spec.check(sp, results, a.post, stage="layout") if a.post and a.post in results else None
+    if a.rows:
+        unknown = [n.strip() for n in a.rows.split(",") if n.strip() and n.strip() not in {r["name"] for r in sp["rows"]}]
+        if unknown:
+            raise ValueError(f"--rows: no row {unknown[0]!r} in specs/pump.yaml; rows: "
+                             f"{', '.join(sorted(r['name'] for r in sp['rows']))}")
+    meta = results.get("meta", {})
+    expect = {}
+    for lab in [a.label] + ([a.post] if a.post else []):
+        # every label asked for must be there, with the condition set it ran: what it must hold
+        if lab not in results:
+            raise ValueError(f"{a.results} has no results labelled {lab!r}: run the benches first (make sim)")
+        cset = meta.get(lab, {}).get("conditions")
+        if not cset:
+            raise ValueError(f"{a.results}: label {lab!r} records no condition set (meta.{lab}.conditions)")
+        expect[lab] = flow.expected_keys(cset, post=lab.startswith("post"), spec=sp, results=results)
+    checks = spec.check(sp, results, a.label, stage=a.stage, expect=expect[a.label])
+    post = spec.check(sp, results, a.post, stage="layout", expect=expect[a.post]) if a.post else None
     print(spec.table(checks, post))
     # which stage of the unmet list a run is: the CI set (schematic, post-layout) or the sign-off
-    meta = results.get("meta", {})
 
     def stage_of(label: str, ci_name: str) -> str:
         return "sign-off" if str(meta.get(label, {}).get("conditions", "")).startswith("signoff") else ci_name
@@ -288,9 +300,15 @@ def cmd_unmet(a) -> int:
     data = unmet.load(Path(a.file), spec=sp)
     print(f"The one list of what is not met ({shown}):\n")
     print(unmet.table(data, sp))
+    lines, missing = unmet.analyses(data, sp)
+    if lines:
+        print("\nEach listed row's analysis, with its best figure:\n" + "\n".join(lines))
     if data["met"]:
         print("\nMet at a sign-off since listed (kept with their attempts, under met:): "
               + ", ".join(e["row"] for e in data["met"]))
+    if missing:
+        print(f"\nunmet: {len(missing)} listed row(s) without an analysis: {', '.join(missing)}")
+        return 1
     return 0
 
 
@@ -362,9 +380,21 @@ def cmd_crosscheck(a) -> int:
     missing = [lab for lab in labels if lab not in results]
     if missing:
         raise ValueError(f"{a.results} has no results labelled {missing[0]!r}: run the benches first")
-    diffs = twomethod.check(results, flow.load_spec(), labels)
+    sp = flow.load_spec()
+    meta = results.get("meta", {})
+    expect = {}
+    for lab in labels:
+        if lab == "layout":
+            continue
+        cset = meta.get(lab, {}).get("conditions")
+        if not cset:
+            raise ValueError(f"{a.results}: label {lab!r} records no condition set (meta.{lab}.conditions)")
+        expect[lab] = flow.expected_keys(cset, post=lab.startswith("post"), spec=sp, results=results)
+    diffs = twomethod.check(results, sp, labels, expect=expect)
     if "layout" in labels and not any(d.label == "layout" for d in diffs):
         raise ValueError("no layout facts with the second area measurement: run make layout first")
+    if not diffs:
+        raise ValueError("no figure was compared")
     out = Path(a.table)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("# Every figure measured twice (python -m pumpclk crosscheck)\n\n" + twomethod.table(diffs) + "\n")

@@ -247,6 +247,15 @@ def trim_design() -> dict:
             "w_200": trim.W_200, "vib4_dc": trim.VIB4_DC, "pins": trimdac.pins(S.trim_bits)}
 
 
+def smallest_headroom(results: dict, pin: str) -> tuple[float, str] | None:
+    """Smallest VDD - V(pin) seen in the start-up benches of both labels, and where: the compliance
+    a reference source needs (None when no run measured it)."""
+    vals = [(r.get(f"{pin}_headroom"), f"{k} ({lab.replace('_', '-')})") for lab in LABELS
+            for k, r in results.get(lab, {}).get("pump_start", {}).items()]
+    vals = [(v, k) for v, k in vals if v is not None]
+    return min(vals) if vals else None
+
+
 def _stats(vals, target: float | None = None) -> dict | None:
     """n, mean, sigma, min and max of a mismatch run; with a target, also `worst`: the run farthest
     from the target (for the midpoint error the target is 0, i.e. VDD/2; the spec row holds |x|)."""
@@ -595,13 +604,10 @@ def render(data: dict) -> str:
         return c if c is not None and c.value is not None else chk.get(name)
 
     def hr(pin):
-        """Smallest VDD - V(pin) seen in the start-up benches: the compliance a source needs."""
-        vals = [(r.get(f"{pin}_headroom"), f"{k} ({lab.replace('_', '-')})") for lab in LABELS
-                for k, r in R.get(lab, {}).get("pump_start", {}).items()]
-        vals = [(v, k) for v, k in vals if v is not None]
-        if not vals:
+        got = smallest_headroom(R, pin)
+        if got is None:
             return "headroom to VDD (not measured)"
-        v, k = min(vals)
+        v, k = got
         return f"to work down to VDD - {v:.2f} V (smallest headroom of the start-up benches, at {k})"
 
     def vout_off():
@@ -784,8 +790,18 @@ paper's own figures are in the paper.
 
 
 def write(results_path: Path = flow.RESULTS, release: str | None = None, sim_dir: Path | None = None) -> Path:
-    """reports/datasheet.md and reports/data/datasheet.json (and the plots) from a results file."""
+    """reports/datasheet.md and reports/data/datasheet.json (and the plots) from a results file. A
+    results file without the schematic and post-layout runs or the layout facts writes nothing: the
+    committed datasheet is not replaced by one of missing figures."""
+    if not Path(results_path).is_file():
+        raise ValueError(f"no results file {results_path}: run the benches first (make sim post)")
     results = load(Path(results_path))
+    empty = [lab for lab in ("schematic", "post_layout") if not results.get(lab)]
+    if empty:
+        raise ValueError(f"{results_path} has no {' and no '.join(repr(e) for e in empty)} results: the datasheet "
+                         "needs both (make sim post)")
+    if not results.get("layout", {}).get("area_mm2"):
+        raise ValueError("no layout facts (build/layout/pump_layout.json): run make layout first")
     REPORTS.mkdir(exist_ok=True)
     return reports.save("datasheet", collect(results, Path(results_path), release=release, sim_dir=sim_dir))
 

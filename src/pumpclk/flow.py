@@ -32,8 +32,11 @@ def load_spec(path: Path = SPEC) -> dict:
     return yaml.safe_load(Path(path).read_text())
 
 
-def conditions(name: str, spec: dict | None = None) -> tuple[list[Cond], list[Cond], list[Cond]]:
-    """(pump/wfg PVT conditions, wfg-only extra conditions, mismatch conditions)."""
+def conditions(name: str, spec: dict | None = None, results: dict | None = None
+               ) -> tuple[list[Cond], list[Cond], list[Cond]]:
+    """(pump/wfg PVT conditions, wfg-only extra conditions, mismatch conditions). A set that takes
+    the worst cases of another label's results (`worst_of`) reads them from `results` (default the
+    results file build/results.json)."""
     spec = spec or load_spec()
     if name not in spec["conditions"]:
         raise ValueError(f"unknown condition set {name!r}; one of {', '.join(spec['conditions'])}")
@@ -43,7 +46,7 @@ def conditions(name: str, spec: dict | None = None) -> tuple[list[Cond], list[Co
     pvt += [Cond(c, float(t), float(v)) for c, t, v in cs.get("points", [])]
     if "worst_of" in cs:
         w = cs["worst_of"]
-        data = load_results()
+        data = results if results is not None else load_results()
         if w["label"] not in data:
             raise ValueError(f"condition set {name!r} takes the worst cases of the {w['label']!r} results: "
                              f"run that set first ({RESULTS} has none)")
@@ -90,6 +93,38 @@ def worst_conditions(spec: dict, res: dict, per_row: int = 1) -> list[Cond]:
             taken += 1
             if c not in out:
                 out.append(c)
+    return out
+
+
+def expected_keys(cset: str, post: bool, spec: dict | None = None, results: dict | None = None
+                  ) -> dict[str, list[str]]:
+    """The runs a label of condition set `cset` must hold, {bench: [condition key]}: what `run` plans
+    for it (the pump's benches and its disabled-current operating points at every PVT point, the
+    pump's mismatch seeds, the trim of each corner at its trim point and the trimmed clock at every
+    PVT point; on the schematic also the oscillator's bench, sweeps and mismatch seeds and the DAC's
+    DC bench). The spec check reports a row's figure at an expected run that is not there as not
+    measured, so that a condition of the set that did not run cannot pass."""
+    from . import trim
+    spec = spec or load_spec()
+    pvt, extra, mcs = conditions(cset, spec, results)
+    conds = pvt + extra
+    labels = [c.label() for c in conds]
+    out: dict[str, list[str]] = {}
+    for b in benches.pump_benches(form_of(cset, spec)):
+        out[f"pump_{b.name}"] = list(labels)
+    for code in benches.OFF_CODES:
+        out["pump_off" if code == benches.TRIM_MAX else f"pump_off_c{code}"] = list(labels)
+    mcp = pump_mc_conditions(cset, spec)
+    if mcp:
+        out["pump_mc"] = [c.label() for c in mcp]
+    points = [trim.trim_cond(k).label() for k in sorted({c.corner for c in pvt if c.seed is None})]
+    out["pump_trim"] = list(points)
+    out["pump_trim200"] = list(points)
+    out["pump_trimmed"] = list(dict.fromkeys([c.label() for c in pvt if c.seed is None] + points))
+    if not post:
+        for bench, key, *_ in benches.wfg_points(conds, mcs):
+            out.setdefault(bench, []).append(key)
+        out["trimdac_dc"] = [c.label() for c in pvt]
     return out
 
 

@@ -141,6 +141,11 @@ def post_mismatch(results: dict) -> dict | None:
     return {"rows": rows, "sch_freq_shift": sf, "sch_mid_shift": sm, "post_freq_shift": pf, "post_mid_shift": pm}
 
 
+def farthest_post_mid(rows: list[dict]) -> dict | None:
+    """The seed whose post-layout midpoint lies farthest from VDD/2 (either sign); None if none."""
+    return max((r for r in rows if r.get("post_mid") is not None), key=lambda r: abs(r["post_mid"]), default=None)
+
+
 def _post_mc_text(results: dict, mid_row: dict | None) -> str:
     pm = post_mismatch(results)
     if pm is None:
@@ -167,7 +172,7 @@ def _post_mc_text(results: dict, mid_row: dict | None) -> str:
                       f"midpoint sigma {sm['sigma'] * 1e3:.2f} mV; extracted pump over {pf['n']} seeds clock sigma "
                       f"{pf['sigma'] * 100:.2f} %, midpoint sigma {pmid['sigma'] * 1e3:.2f} mV (a rough estimate from "
                       f"{pf['n']} seeds)."]
-    worst = max((r for r in pm["rows"] if r["post_mid"] is not None), key=lambda r: abs(r["post_mid"]), default=None)
+    worst = farthest_post_mid(pm["rows"])
     if worst is not None and mid_row:
         lines += ["", f"After extraction the midpoint row holds these runs too (its post-layout column above): the "
                       f"farthest from VDD/2 is {worst['post_mid'] * 1e3:.2f} mV at seed {worst['seed']} (limit "

@@ -28,6 +28,14 @@ class Check:
     def ok(self) -> bool:
         return self.status == "PASS"
 
+    @property
+    def unmeasured(self) -> list[str]:
+        """Where a figure of the row is not measured (a bench that ran and could not measure it, or
+        an expected run that is not there); every condition when the row has no figure at all."""
+        if self.status == "MISSING":
+            return ["every condition"]
+        return [w for w, x, _ in self.values if x is None]
+
 
 def _vdd_of(label: str) -> float | None:
     m = re.search(r"/([0-9.]+)V", label)
@@ -109,7 +117,10 @@ def _matches(where: dict | None, label: str) -> bool:
     return True
 
 
-def check_row(row: dict, res: dict) -> Check:
+def check_row(row: dict, res: dict, expect: dict | None = None) -> Check:
+    """The row held over every figure it names at every condition its benches ran at; with `expect`
+    ({bench: [condition key]}, flow.expected_keys), a run that should be there and is not counts as
+    a figure not measured (the row fails, or is MISSING when nothing was measured)."""
     ck = Check(row)
     lim = row["limit"]
     scale = float(row.get("scale", 1.0))
@@ -121,6 +132,8 @@ def check_row(row: dict, res: dict) -> Check:
             items = [("layout", {fig: val})] if val is not None else []
         else:
             items = list(res.get(bench, {}).items())
+            have = res.get(bench, {})
+            items += [(k, {"error": "did not run"}) for k in (expect or {}).get(bench, []) if k not in have]
         for label, figs in items:
             if not _matches(row.get("where"), label):
                 continue
@@ -144,7 +157,8 @@ def check_row(row: dict, res: dict) -> Check:
     return ck
 
 
-def check(spec: dict, results: dict, label: str = "schematic", stage: str = "schematic") -> list[Check]:
+def check(spec: dict, results: dict, label: str = "schematic", stage: str = "schematic",
+          expect: dict | None = None) -> list[Check]:
     res = dict(results.get(label, {}))
     if "layout" in results:
         res["layout"] = results["layout"]
@@ -154,7 +168,7 @@ def check(spec: dict, results: dict, label: str = "schematic", stage: str = "sch
             c = Check(row, status="N/A")
             out.append(c)
             continue
-        c = check_row(row, res)
+        c = check_row(row, res, expect)
         if row.get("stage") == "post" and not label.startswith("post"):
             c.status = "N/A"  # held after extraction only; the schematic value is shown for reference
         if row.get("stage") == "schematic" and label.startswith("post"):

@@ -1,5 +1,7 @@
-"""The second measurement of every reported figure, by independent means, and the check that
-holds the two against each other.
+"""The second measurement, by independent means, of every figure a spec row holds (and of the other
+figures in TOLERANCES that the benches report), and the check that holds the two against each
+other: a comparison a row needs at a run its condition set must hold that is not there (the run
+missing, or the figure measured by neither method) is a disagreement, never skipped.
 
 Method A is the Python measurement of the raw file (`benches.*_measure`, `measure.py`). Method B
 is independent of it:
@@ -324,7 +326,7 @@ class Diff:
 def compare_run(label: str, bench: str, cond: str, r: dict) -> list[Diff]:
     out = []
     for fig, tol in TOLERANCES.items():
-        if fig not in r:
+        if fig not in r and f"m2_{fig}" not in r:
             continue
         a = r.get(fig)
         b = r.get(f"m2_{fig}")
@@ -431,9 +433,43 @@ def mismatch_stats(results: dict) -> list[Diff]:
     return out
 
 
-def check(results: dict, spec: dict, labels: tuple = ("schematic", "post_layout")) -> list[Diff]:
+def required(spec: dict, expect: dict) -> list[tuple]:
+    """The comparisons a results file must hold: (label, bench, condition, figure) for every figure
+    of a spec row that has a second method (TOLERANCES), at every run the label must hold
+    (`expect`: {label: {bench: [condition]}}, flow.expected_keys). A row held on the schematic only
+    (stage schematic) is not required after extraction; the layout rows are the area's record."""
+    from . import spec as spec_mod
+    out = []
+    for lab, keys in expect.items():
+        for row in spec["rows"]:
+            if row.get("stage") == "layout" or (row.get("stage") == "schematic" and lab.startswith("post")):
+                continue
+            for src in row["from"]:
+                bench, fig = src.split(".")
+                if fig not in TOLERANCES:
+                    continue
+                for k in keys.get(bench, []):
+                    if spec_mod._matches(row.get("where"), k):
+                        out.append((lab, bench, k, fig))
+    return list(dict.fromkeys(out))
+
+
+def check(results: dict, spec: dict, labels: tuple = ("schematic", "post_layout"),
+          expect: dict | None = None) -> list[Diff]:
+    """Every comparison of the labels' runs, each row's worst case by both methods and the mismatch
+    statistics; with `expect` ({label: {bench: [condition]}}), a required comparison (required())
+    that is not there is a disagreement: a figure of a row measured by neither method, or a run
+    that is not there, is not skipped."""
     out = compare_results(results, labels) + worst_sides(results, spec, labels)
-    return out + (mismatch_stats(results) if "schematic" in labels else [])
+    out += mismatch_stats(results) if "schematic" in labels else []
+    if expect is not None:
+        have = {(d.label, d.bench, d.cond, d.fig) for d in out}
+        for lab, bench, cond, fig in required(spec, {k: v for k, v in expect.items() if k in labels}):
+            if (lab, bench, cond, fig) not in have:
+                r = results.get(lab, {}).get(bench, {}).get(cond)
+                why = "the run is not there" if r is None else "measured by neither method"
+                out.append(Diff(lab, bench, cond, fig, None, None, None, False, f"not compared: {why}"))
+    return out
 
 
 def _fmt(x) -> str:

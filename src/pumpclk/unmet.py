@@ -124,11 +124,32 @@ def verdict(checks: dict, data: dict) -> tuple[list[str], list[str], list[str]]:
             unit = c.row.get("unit", "")
             worst = "" if c.value is None else f", worst {c.value:.4g} {unit}"
             at = f" at {c.where}" if c.where else ""
-            if c.status != "PASS":
+            if c.status != "PASS" and c.unmeasured:
+                # a listed row still needs its figure: one not measured fails whatever the list says
+                miss = c.unmeasured
+                bad.append(f"{name} ({stage}: {c.status}, not measured at {', '.join(miss[:3])}"
+                           f"{f' and {len(miss) - 3} more' if len(miss) > 3 else ''}"
+                           f"{'; on the unmet list, which does not excuse a missing figure' if listed(data, name, stage) else ''})")
+            elif c.status != "PASS":
                 (known if listed(data, name, stage) else bad).append(f"{name} ({stage}: {c.status}{worst}{at})")
             elif listed(data, name, stage):
                 met.append(f"{name} ({stage}{worst}{at})")
     return bad, known, met
+
+
+def analyses(data: dict, spec: dict) -> tuple[list[str], list[str]]:
+    """Each listed row's best figure with its analysis, one line each, and the rows that have none."""
+    rows = {r["name"]: r for r in spec["rows"]}
+    out, missing = [], []
+    for e in data["rows"]:
+        b = e["best"]
+        unit = b.get("unit", rows.get(e["row"], {}).get("unit", ""))
+        text = str(e.get("analysis", "")).strip()
+        if not text:
+            missing.append(e["row"])
+        out.append(f"- {e['row']}: best {_fmt(b['value'])} {unit} at {b['where']} ({b['stage']}, {b['commit']}). "
+                   f"Analysis: {text or '(none written: every listed row needs one)'}")
+    return out, missing
 
 
 def release_blockers(data: dict) -> list[str]:
@@ -213,8 +234,8 @@ def signoff_figures(results: dict, sp: dict) -> dict:
 
 
 def update_from_signoff(results: dict, sp: dict, data: dict) -> tuple[dict, list[str]]:
-    """The list after a sign-off: (new data, what changed, one line each). Merges, never drops what
-    people wrote (analysis, attempts, worst, any other key):
+    """The list after a sign-off: (new data, what changed, one line each). Merges, never drops a field
+    the file holds (analysis, attempts, worst, any other key):
 
     * a row that fails or is not measured at any sign-off point (schematic label at the `signoff`
       set, post_layout at `signoff_post`) is listed for stage `sign-off`: a new entry, or `sign-off`
@@ -267,7 +288,7 @@ def update_from_signoff(results: dict, sp: dict, data: dict) -> tuple[dict, list
             if "sign-off" in e["stages"]:
                 others = [s for s in e["stages"] if s != "sign-off"]
                 changes.append(f"{name}: passes at every sign-off point, listed for {', '.join(others)} too: "
-                               "left listed (take it off by hand once the CI set passes)")
+                               "left listed (to be taken off the file once the CI set passes)")
             e["signoff"] = block(name)
             kept.append(e)
             continue

@@ -289,12 +289,21 @@ def compare_caps(a: str, b: str, ground: str = "VSS", floor: float = 1e-15) -> t
     more than `floor`)."""
     ga, ca = net_caps(a, ground)
     gb, cb = net_caps(b, ground)
+    for name, g, c in (("the first", ga, ca), ("the second", gb, cb)):
+        if not (g or c):
+            raise ValueError(f"{name} netlist holds no capacitor: nothing to compare")
     worst, at = 0.0, ""
-    for n in set(ga) | set(ca):
+    for n in sorted(set(ga) | set(ca) | set(gb) | set(cb)):
         ta = ga.get(n, 0) + ca.get(n, 0)
         tb = gb.get(n, 0) + cb.get(n, 0)
-        if ta > floor and abs(tb - ta) / ta > worst:
-            worst, at = abs(tb - ta) / ta, f"{n} {ta * 1e15:.2f} fF vs {tb * 1e15:.2f} fF"
+        if ta > floor:
+            d = abs(tb - ta) / ta
+        elif tb > floor:
+            d = 1.0  # a net the first netlist does not carry
+        else:
+            continue
+        if d > worst:
+            worst, at = d, f"{n} {ta * 1e15:.2f} fF vs {tb * 1e15:.2f} fF"
     return worst, at
 
 
@@ -399,7 +408,12 @@ def pex(gds: Path, top: str, out: Path, work: Path, kinds: tuple | None = None) 
     for kind, path, no_r in checked:
         if no_r is None or kind not in kinds or "c" not in kinds:
             continue
-        worst, at = compare_caps(ref, path.read_text())
+        try:
+            worst, at = compare_caps(ref, path.read_text() if path.exists() else "")
+        except ValueError as e:
+            ok = False
+            print(f"pex: {path.name}: per-net capacitance vs C-only cannot be compared: {e}")
+            continue
         good = worst < 0.01
         ok &= good
         print(f"pex: {path.name}: per-net capacitance vs C-only: worst {100 * worst:.2f} % ({at}) "

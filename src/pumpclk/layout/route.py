@@ -165,11 +165,11 @@ class Channel:
             if y1 > y0:
                 m.rect("metal2", p.x - SW // 2, y0, p.x + SW // 2, y1)
             via1(m, p.x, t.yc)
-        for n, xs in self.taps.items():
+        for n, xs in sorted(self.taps.items()):   # net order, not the order the taps were found in
             t = self.tracks.get(n)
             if t is None:
                 continue
-            for x in xs:
+            for x in sorted(xs):
                 via1(m, x, t.yc)
 
 

@@ -35,7 +35,19 @@ def _magic(tcl: str, cwd: Path, name: str) -> str:
     (cwd / f"{name}.log").write_text(out)
     if p.returncode != 0:
         raise RuntimeError(f"magic {name} failed (rc {p.returncode}); see {cwd / (name + '.log')}")
+    bad = [ln.strip() for ln in out.splitlines() if ln.startswith(GDS_ERROR) or "Error while reading cell" in ln]
+    if bad:
+        # a GDS that does not read (empty, truncated, garbled, without the top cell): Magic goes on
+        # with an empty or partial cell, whose DRC finds nothing
+        raise GdsError(f"magic {name}: the GDS does not read: {bad[0].removeprefix(GDS_ERROR).strip()}")
     return out
+
+
+class GdsError(RuntimeError):
+    """A GDS that Magic cannot read whole."""
+
+
+GDS_ERROR = "PUMPCLK_GDS_ERROR:"
 
 
 def _gds_read(gds: Path, top: str) -> str:
@@ -44,6 +56,9 @@ def _gds_read(gds: Path, top: str) -> str:
         "drc off",
         "gds readonly true",
         f"gds read {gds.resolve()}",
+        # the top cell must be among the cells read: `load` of a missing one makes a new, empty cell
+        f"if {{[lsearch -exact [cellname list allcells] {top}] < 0}} "
+        f"{{puts \"{GDS_ERROR} no cell {top} in {gds.name}\"; quit -noprompt}}",
         f"load {top}",
         "select top cell",
     ])
@@ -105,10 +120,15 @@ def klayout_drc_cmd(gds: Path, top: str, report: Path) -> list[str]:
 def klayout_count(lyrdb: Path) -> tuple[int, dict]:
     """Items per category of a KLayout report database."""
     import xml.etree.ElementTree as ET
-    root = ET.parse(lyrdb).getroot()
+    try:
+        root = ET.parse(lyrdb).getroot()
+    except (ET.ParseError, OSError) as e:
+        raise ValueError(f"{lyrdb.name}: {e}") from None
+    if root.tag != "report-database" or root.find("categories") is None or root.find("items") is None:
+        raise ValueError(f"{lyrdb.name}: not a KLayout report with its categories and items sections")
     per: dict[str, int] = {}
     items = root.find("items")
-    for it in (items if items is not None else []):
+    for it in items:
         cat = (it.findtext("category") or "?").strip("'")
         per[cat] = per.get(cat, 0) + 1
     return sum(per.values()), per
@@ -123,30 +143,43 @@ def drc(gds: Path, top: str, work: Path) -> int:
         f.unlink(missing_ok=True)
     kl = subprocess.Popen(klayout_drc_cmd(gds, top, kl_report), cwd=work, stdout=open(work / "klayout_drc.log", "w"),
                           stderr=subprocess.STDOUT)
-    _magic(magic_drc_tcl(gds, top, mg_report), work, "magic_drc")
+    ok = True
+    try:
+        _magic(magic_drc_tcl(gds, top, mg_report), work, "magic_drc")
+    except GdsError as e:
+        print(f"drc: magic could not check: {e}")
+        ok = False
     t_mg = time.time() - t0
     kl.wait()
     t_kl = time.time() - t0
-    ok = True
     txt = mg_report.read_text() if mg_report.exists() else ""
-    m = re.search(r"TOTAL (\d+)", txt)
-    n_mg = int(m.group(1)) if m else -1
-    print(f"drc: magic drc(full): {n_mg} error boxes ({t_mg:.1f} s)")
-    for line in txt.splitlines():
-        if not line.startswith("TOTAL"):
-            print(f"drc:   {line}")
-    if n_mg != 0:
+    m = re.search(r"^TOTAL (\d+)$", txt, re.M)
+    if ok and m:
+        n_mg = int(m.group(1))
+        print(f"drc: magic drc(full): {n_mg} error boxes ({t_mg:.1f} s)")
+        for line in txt.splitlines():
+            if not line.startswith("TOTAL"):
+                print(f"drc:   {line}")
+        if n_mg != 0:
+            ok = False
+    elif ok:
+        print(f"drc: magic wrote no error count (report {mg_report})")
         ok = False
     if kl.returncode != 0 or not kl_report.exists():
         print(f"drc: klayout failed (rc {kl.returncode}); see {work / 'klayout_drc.log'}")
         ok = False
     else:
-        n_kl, per = klayout_count(kl_report)
-        print(f"drc: klayout sky130A_mr.drc feol+beol+offgrid: {n_kl} errors ({t_kl:.1f} s)")
-        for k, v in sorted(per.items()):
-            print(f"drc:   {v}\t{k}")
-        if n_kl != 0:
+        try:
+            n_kl, per = klayout_count(kl_report)
+        except ValueError as e:
+            print(f"drc: klayout's report cannot be read: {e}")
             ok = False
+        else:
+            print(f"drc: klayout sky130A_mr.drc feol+beol+offgrid: {n_kl} errors ({t_kl:.1f} s)")
+            for k, v in sorted(per.items()):
+                print(f"drc:   {v}\t{k}")
+            if n_kl != 0:
+                ok = False
     print(f"drc: {'PASS' if ok else 'FAIL'} ({time.time() - t0:.1f} s wall)")
     return 0 if ok else 1
 
@@ -235,7 +268,11 @@ def main(argv=None) -> int:
     if a.what == "drc":
         return drc(a.gds, a.top, work)
     if a.what == "lvs":
-        return lvs(a.gds, a.top, a.netlist, work)
+        try:
+            return lvs(a.gds, a.top, a.netlist, work)
+        except GdsError as e:
+            print(f"lvs: FAIL: {e}")
+            return 1
     from .pex import pex, variants
     kinds = tuple(k.strip() for k in a.kinds.split(","))
     bad = [k for k in kinds if k not in variants(a.out)]

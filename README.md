@@ -61,7 +61,7 @@ datasheet and its plots are refreshed in `reports/`. Each stage prints its wall 
 | spec check | `python -m pumpclk check` (table: row, brief, limit, worst, margin, where, verdict); `--rows a,b` strict |
 | planted faults | `tests/faults/*.patch`; `make faults` (`src/pumpclk/faults.py`, table in `build/faults/faults.json`) |
 | every figure measured twice | `make crosscheck` (`src/pumpclk/twomethod.py`; whole table in `build/crosscheck.md`), `make measfaults` (the measurement-bug patches) |
-| DRC and LVS gates at their edges | `make gates` (`src/pumpclk/layout/gates.py`) |
+| DRC and LVS gates at their edges | `make gates` (`src/pumpclk/layout/gates.py`, its cells drawn by `layout/drc_cells.py`): a width and a spacing of li1, met1-met4, poly, diff, nwell and capm and a via1 enclosure one grid step past each rule and at it, both decks each; the real block's LVS edges are patches of `make faults` |
 | layout, DRC, LVS, PEX | `make layout drc lvs pex [GDS=path]`, `layout/README.md` |
 | results | `build/results.json` |
 | datasheet | `reports/datasheet.md` |
@@ -118,10 +118,12 @@ the CI points (`python -m pumpclk compare NEW.json OLD.json`, tolerances and the
   methods; exact);
 * the unit tests in one worker process per CPU (pytest-xdist).
 
-The layout generator and the network reduction walk sets of net names: every Python step of the
-Makefile runs with `PYTHONHASHSEED=0`, so that two builds of one netlist draw the same layout. Two
-extractions of the same layout still differ in Magic's node names and in the sixth digit of some
-capacitances. The same benches on two layouts of one netlist built with different hash seeds
+The layout generator and the network reduction walk sets of net names; the generator draws in
+sorted order, so that two builds of one netlist write the same .mag under any string-hash seed
+(`tests/test_hashseed.py` builds it under two), and the reduction writes the same netlist under any
+seed; every Python step of the Makefile still runs with `PYTHONHASHSEED=0`. Two extractions of the
+same layout still differ in Magic's node names and in the sixth digit of some capacitances. Before
+the sorted order, the same benches on two layouts of one netlist built with different hash seeds
 differed by up to 1.7 mV in the 5 uA ripple at 200 kHz and 1.2 mV in its VOUT (ss/125 C/1.62 V,
 figures 7x over and 1.3 V under their limits); every other figure within its tolerance.
 
@@ -131,9 +133,11 @@ slower. A run is bounded by a count of time points (`stop after`, `sim.max_point
 seconds.
 
 ## Every figure measured twice
-Each figure that the spec check or the datasheet reports is measured by two independent methods
-and `make test` holds them against each other at every run of the CI points (schematic and
-post-layout): method A is the Python measurement of the raw file (`src/pumpclk/benches.py`,
+Each figure that the spec check holds (and the others the benches report with a second method,
+`twomethod.TOLERANCES`) is measured by two independent methods and `make test` holds them against
+each other at every run of the CI points (schematic and post-layout); a figure a row needs at a
+run its condition set must hold, measured by neither method or at a run that is not there, fails
+the crosscheck, as does a comparison of nothing: method A is the Python measurement of the raw file (`src/pumpclk/benches.py`,
 `measure.py`); method B is ngspice's own `meas` in the bench deck, run by the simulator on its
 in-memory vectors (the clock from the triangle's crossings instead of the square wave's, the supply
 current as the charge returned through the block's VSS pin plus the load's instead of the charge
