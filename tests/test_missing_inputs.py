@@ -106,10 +106,20 @@ def test_a_listed_row_still_needs_its_figure(tmp_path, full, capsys):
     assert "vout (post-layout: FAIL, not measured" in capsys.readouterr().out
 
 
-def test_garbled_results_fail(tmp_path, capsys):
+@pytest.mark.parametrize("argv", [CHECK, XC_ARGS := ["crosscheck", "--results"], ["datasheet", "--results"]])
+def test_garbled_results_fail_with_one_line(tmp_path, capsys, argv):
     f = tmp_path / "r.json"
     f.write_text("{ this is not json")
-    assert cli.main(CHECK + [str(f)]) != 0
+    assert cli.main(argv + [str(f)]) == 2
+    assert "error:" in _one_line(capsys)
+
+
+def test_a_garbled_figure_fails_the_spec_check_and_the_crosscheck(tmp_path, full, capsys):
+    full["post_layout"]["pump_start"]["tt/27C/1.8V"]["vout"] = "3.4 V"   # not a number
+    assert cli.main(CHECK + [_write(tmp_path, full)]) != 0
+    capsys.readouterr()
+    assert cli.main(["crosscheck", "--labels", "schematic,post_layout", "--table", str(tmp_path / "t.md"),
+                     "--results", _write(tmp_path, full, "r2.json")]) != 0
 
 
 # ------------------------------------------------------------------ the crosscheck
@@ -201,6 +211,26 @@ def test_each_drc_deck_fails_on_a_gds_that_does_not_read(gds_cases, tmp_path, ca
 def test_magic_alone_fails_a_gds_without_the_top_cell(gds_cases, tmp_path, capsys):
     rc, out = _drc(gds_cases["good"], "nosuchcell", tmp_path / "x", capsys)
     assert rc == 1 and "no cell nosuchcell" in out
+
+
+def test_lvs_fails_on_a_schematic_netlist_it_cannot_read(tmp_path, capsys):
+    # the LVS gate's one-transistor cell passes against its schematic, then the schematic garbled
+    # and missing fail
+    from pumpclk.layout import gates
+    gds, _ = gates.nfet_cell(tmp_path / "layout")
+    net = gates._schematic(tmp_path / "n.spice", gates.W_DRAWN)
+    args = ["lvs", "--gds", str(gds), "--top", "gate_nfet", "--netlist", str(net)]
+    assert signoff.main(args + ["--work", str(tmp_path / "ok")]) == 0, capsys.readouterr().out
+    capsys.readouterr()
+    for text in ("\x00\x01 not spice", ".subckt gate_nfet D G S B\nX0 D G S B sky130_fd_pr__nfet_01v8 w=abc l=0.15\n.ends\n",
+                 None):
+        if text is None:
+            net.unlink()
+        else:
+            net.write_text(text)
+        rc = signoff.main(args + ["--work", str(tmp_path / "bad")])
+        out = capsys.readouterr().out
+        assert rc == 1 and "lvs: FAIL" in out, out
 
 
 def test_lvs_fails_on_a_gds_that_does_not_read(gds_cases, tmp_path, capsys):
