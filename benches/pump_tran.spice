@@ -32,6 +32,8 @@ VMSS vss 0 0
 XDUT vdd vss en iref itune vout @TRIMPINS@ @CELL@
 
 .control
+* node voltages and the doubler switches' drain currents (pumpclk.doubler_meas)
+@SAVES@
 tran @TSTEP@ @TSTOP@ 0 @TMAX@
 write @RAW@ all vdd#branch vddi#branch
 * the second measurement (pumpclk.twomethod): ngspice's own meas on this run

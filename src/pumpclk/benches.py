@@ -26,7 +26,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, sizing, spicenet, twomethod
+from . import doubler_meas, measure, sizing, spicenet, twomethod
 from .sim import BUILD, Cond, Job, run_many, waves
 
 S = sizing.default()
@@ -314,7 +314,8 @@ class PumpBench:
         return max(own) <= ITUNE_LOW * (1 + 1e-9)
 
     def job(self, nl: Netlists, cond: Cond, after: Job | None = None) -> Job:
-        p = {"netlist": str(nl.pump), "cell": "pump", "iref": S.iref, **trim_params(self.code, cond.vdd)}
+        p = {"netlist": str(nl.pump), "cell": "pump", "iref": S.iref, **trim_params(self.code, cond.vdd),
+             "saves": doubler_meas.saves(switches(nl))}
         p.update(_tran_ctl(self.f_clk, self.tstop))
         t_from = self.t_from if after is not None else 0.0
         slow = self.slow(t_from)
@@ -415,6 +416,7 @@ def pump_meas2(b: PumpBench, nl: Netlists, cond: Cond, t0: float) -> str:
         ck = twomethod.clock(c, vsq, vtri, a, window, f_low(b.itune[-1][1]), vdd)
         twomethod.clock_figs(c, ck, vdd)
         a2 = twomethod.whole_periods(c, ck["per"], a, tstop)
+        twomethod.backward_charges(c, switches(nl), a2, tstop, ck["per"])
         c.out("vout", c.meas("vmin", f"MIN v(vout) FROM={T(a)} TO={c.t_end(tstop, tstop)}"))
         lp = c.let("lp", f"{T(tstop)} - {ck['per']}")
         c.out("ripple", c.meas("pp", f"PP v(vout) FROM=$&{lp} TO={c.t_end(tstop, tstop)}"))
@@ -504,6 +506,7 @@ def pump_measure_factory(nl: Netlists, benches_by_name: dict, stress: bool = Tru
     """The measurement (method A, plus method B of the stress) of the pump runs; stress=False
     leaves the stress figures out (measfaults.py measures runs again for other figures)."""
     devs = _devs(nl)
+    sws = switches(nl)
 
     def meas(job: Job, res: dict) -> dict:
         w = waves(job)
@@ -525,12 +528,26 @@ def pump_measure_factory(nl: Netlists, benches_by_name: dict, stress: bool = Tru
                                      min_periods=1)
             return sq
 
+        def switch_charges(a2: float, n: int) -> dict:
+            """Per clock period, the charge each doubler switch passes forward and backward, and the
+            largest backward charge of the NMOS (q_back) and of the PMOS switches (q_back_mp)."""
+            out = {}
+            for sw, fs in sws.items():
+                if not all(f.vector in w for f in fs):
+                    raise measure.MeasureError(f"the run saved no drain current of doubler switch {sw}")
+                qf, qb = doubler_meas.charges(t, doubler_meas.switch_current(w, fs), a2, tstop, n)
+                out[f"q_fwd_{sw.lower()}"], out[f"q_back_{sw.lower()}"] = qf, qb
+            out["q_back"] = max(out["q_back_mn1"], out["q_back_mn2"])
+            out["q_back_mp"] = max(out["q_back_mp1"], out["q_back_mp2"])
+            return out
+
         def steady(window):
             a = tstop - window
             sq = clock(a, tstop, None)
             n = max(1, int((tstop - a) * sq["freq"]))
             a2 = tstop - n / sq["freq"]  # whole clock periods
             vs = measure.window_vals(t, vout, a2, tstop)
+            m.update(switch_charges(a2, n))
             return sq, {"freq": sq["freq"], "mid_err": sq["mid"] - vdd / 2, "duty": sq["duty"],
                         "vout": float(vs.min()), "vout_mean": measure.tavg(t, vout, a2, tstop),
                         "ripple": measure.ripple(t, vout, a2, tstop, sq["freq"]),
@@ -619,6 +636,18 @@ def pump_measure_factory(nl: Netlists, benches_by_name: dict, stress: bool = Tru
 def _devs(nl: Netlists):
     subs = spicenet.parse_file(nl.pump)
     return spicenet.flatten(subs, "pump", "xdut", PUMP_PORTS)
+
+
+_SWITCHES: dict = {}
+
+
+def switches(nl: Netlists) -> dict:
+    """The doubler's switches in the pump netlist (doubler_meas.find), read once per netlist file."""
+    p = Path(nl.pump)
+    key = (str(p.resolve()), p.stat().st_mtime_ns if p.exists() else None)
+    if key not in _SWITCHES:
+        _SWITCHES[key] = doubler_meas.find(_devs(nl))
+    return _SWITCHES[key]
 
 
 LAYOUT_JSON = BUILD / "layout" / "pump_layout.json"

@@ -169,6 +169,7 @@ def render(job: Job, t0: float = 0.0, ic: list | None = None) -> str:
     values.update({k.upper(): (f"{v:.6g}" if isinstance(v, float) else str(v)) for k, v in job.params.items()})
     values.update({k.upper(): pwl(v, t0) for k, v in job.stim.items()})
     values["MEAS"] = job.meas(t0) if job.meas is not None else "* (no second measurement)"
+    values.setdefault("SAVES", "* (every node voltage)")
     if t0:
         # to the digits the second measurement writes its windows with (twomethod.Ctl.t): with
         # fewer, a window ending at the stop time ended a few fs past the run's last point, and

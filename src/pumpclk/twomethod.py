@@ -121,6 +121,21 @@ def clock_figs(c: Ctl, ck: dict, vdd: float, suffix: str = "", figs=("freq", "du
         c.out(f + suffix, ex[f])
 
 
+def backward_charges(c: Ctl, switches: dict, a2: str, b: float, per: str) -> None:
+    """The charge each doubler switch passes backward per clock period (m2_q_back: the larger of the
+    NMOS switches', m2_q_back_mp: of the PMOS switches'): ngspice integrates the negative part of
+    the switch's forward current (its fingers' drain currents, each with the sign of its voltage:
+    doubler_meas) over the whole periods [a2, b] and divides by their number."""
+    q = {}
+    for sw, fs in switches.items():
+        fwd = c.let(f"f{sw.lower()}", " + ".join(f.forward() for f in fs))
+        bk = c.let(f"b{sw.lower()}", f"({fwd} lt 0)*(-{fwd})")
+        tot = c.meas(f"qb{sw.lower()}", f"INTEG {bk} FROM=$&{a2} TO={c.t(b)}")
+        q[sw] = c.let(f"q{sw.lower()}", f"{tot}/floor(({c.t(b)} - {a2})/{per} + 0.5)")
+    c.out("q_back", f"({q['MN1']} gt {q['MN2']} ? {q['MN1']} : {q['MN2']})")
+    c.out("q_back_mp", f"({q['MP1']} gt {q['MP2']} ? {q['MP1']} : {q['MP2']})")
+
+
 def whole_periods(c: Ctl, per: str, a: float, b: float) -> str:
     """The start of the whole clock periods that end at b within [a, b] (a vector name)."""
     return c.let("a2", f"{c.t(b)} - floor(({c.t(b)} - {c.t(a)})/{per})*{per}")
@@ -291,6 +306,9 @@ TOLERANCES: dict[str, Tol] = {
     "edges": Tol(1, 0, "rising VSQ crossings counted on the raw points (A) and found one by one by ngspice's meas "
                  "RISE=k (B) in the same window: one edge at the window's start may fall to either side; 9-11 in the "
                  "window at the CI points, none on a stopped oscillator"),
+    "q_back": Tol(2e-15, 0.02, "the negative part of the same currents, two integrators (A splits each step at its "
+                   "zero crossing); over the same whole periods"),
+    "q_back_mp": Tol(2e-15, 0.02, "as q_back"),
     "i_active": Tol(0.2e-6, 0.005, "charge drawn from the supplies (A) against charge returned through VSS plus the load's (B), whole periods"),
     "idd": Tol(0.2e-6, 0.01, "supply current (A, a window of ~6 periods) against the VSS return minus the bias sources (B, whole periods)"),
     "iref_headroom": Tol(1e-3, 0, "the same average, two integrators"),
