@@ -12,6 +12,14 @@ rail-to-rail two-phase drive P1/P2 of the flying capacitors' bottom plates.
               VOUT into the flying capacitors; both high only wastes a little flying-cap charge).
   Drivers     NAND with EN (EN low holds both plates low), then three inverters tapered by
               `taper` to the final inverter (wn_drv/wp_drv).
+  Q1/Q2       the doubler's switch phases (a four-phase clock with P1/P2): Q<k> = NOR(g<k>b,
+              n<k>), the plate driver's second stage (low: it pulls plate <k> down two stages
+              later) and the latch output. Q<k> rises with the plate driver's last two stages,
+              and falls one gate after n<k> rises, while the plate driver's output takes four
+              stages to move: the doubler's NMOS switch is off before its plate rises, and on again once
+              the plate falls (a top node left below VDD for long loads the PMOS switch's oxide:
+              with the phase two delay stages later, 2.15 V gate-drain after extraction at
+              ff/-40 C/1.98 V during the start-up).
 All logic at L = 0.35 um: PMOS at L = 0.15 leaks ~200 nA/um at ff/125 C.
 """
 import hdl21 as h
@@ -19,7 +27,7 @@ import hdl21 as h
 from ..devices import nfet, pfet
 from .common import Builder, known_params, require
 
-PINS = ["VDD", "VSS", "EN", "NB", "NT", "VSQ", "VTRI", "P1", "P2"]
+PINS = ["VDD", "VSS", "EN", "NB", "NT", "VSQ", "VTRI", "P1", "P2", "Q1", "Q2"]
 
 
 @h.paramclass
@@ -43,6 +51,8 @@ class ClkgenParams:
     l_delay = h.Param(dtype=float, desc="Length of the latch's delay inverters (um): sets the plate overlap",
                       default=0.5)
     l_logic = h.Param(dtype=float, desc="Channel length of all logic (um)", default=0.35)
+    wq_drv = h.Param(dtype=float, desc="Switch-phase driver NMOS width (um; PMOS 2.5x): it drives the "
+                     "doubler's bootstrap capacitor (~0.14 pF)", default=1.0)
     name = h.Param(dtype=str, desc="Subckt name", default="clkgen")
 
 
@@ -101,6 +111,17 @@ def Clkgen(p: ClkgenParams) -> h.Module:
         b.inv(f"D{k}B", f"g{k}b", f"g{k}c", wn=round(wn2, 2), wp=round(wp2, 2), l=L)
         nf = max(1, round(wp3 / 5))
         b.inv(f"D{k}C", f"g{k}c", f"P{k}", wn=wn3, wp=wp3, l=L, nf=nf, vdd="VDRV")
+    # the switch phases Q1/Q2 (doubler.py: they boost the NMOS switches' gates): Q<k> =
+    # NOR(g<k>b, n<k>), one gate driving the doubler's bootstrap capacitor. g<k>b is the plate
+    # driver's second stage (low: the driver pulls plate <k> down two stages later); the keeper
+    # (gate g<k>b: on while the top PMOS is off) holds the PMOS stack node at VSS
+    for k in (1, 2):
+        x = f"q{k}_x"
+        b.add(f"QA{k}_pa", pfet(2.5 * p.wq_drv, L), d=x, g=f"g{k}b", s="VDD", b="VDD")
+        b.add(f"QA{k}_pb", pfet(2.5 * p.wq_drv, L), d=f"Q{k}", g=f"n{k}", s=x, b="VDD")
+        b.add(f"QA{k}_na", nfet(0.42, L), d=f"Q{k}", g=f"g{k}b", s="VSS", b="VSS")
+        b.add(f"QA{k}_nb", nfet(p.wq_drv, L), d=f"Q{k}", g=f"n{k}", s="VSS", b="VSS")
+        b.add(f"QA{k}_nk", nfet(0.42, L), d=x, g=f"g{k}b", s="VSS", b="VSS")
     # soft start: the final drivers' supply VDRV comes through header MSS, whose gate GSS
     # ramps from VDD to VSS after enable (sink MSSI, a fraction of ITUNE, into CSS, so the ramp
     # lasts a fixed number of clock cycles at any ITUNE setting); while the header is

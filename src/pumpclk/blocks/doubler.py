@@ -1,9 +1,10 @@
-"""Two-phase cross-coupled voltage doubler.
+"""Cross-coupled voltage doubler with a four-phase clock.
 
-  MN1/MN2  cross-coupled NMOS from VDD to the flying-cap top nodes T1/T2. Their gates reach
-           2*VDD, so their body is an isolated p-well in deep n-well tied to VDD (their
-           source): gate-to-body then stays <= VDD, and no junction is forward biased in
-           operation. With the body at VSS the gate-body oxide would see 2*VDD.
+  MN1/MN2  NMOS from VDD to the flying-cap top nodes T1/T2, their gates G1/G2 boosted above VDD
+           by their own switch phases Q1/Q2 (from the clock generator) through CB1/CB2,
+           recharged to VDD by MNA1/MNA2. Their body is an isolated
+           p-well in deep n-well tied to VDD (their source): gate-to-body then stays below VDD,
+           and no junction is forward biased in operation.
   MP1/MP2  cross-coupled PMOS from T1/T2 to VOUT, n-well on VOUT, the highest node in
            operation, so their junctions stay reverse biased.
   CF1/CF2  flying caps, n_fly plates of cap_mim_m3_1 each; bottom plate (met3, the one with
@@ -22,7 +23,7 @@ from ..devices import mim, nfet, pfet
 from .. import sizing
 from .common import Builder, known_params, require
 
-PINS = ["VDD", "VSS", "P1", "P2", "VOUT"]
+PINS = ["VDD", "VSS", "P1", "P2", "Q1", "Q2", "VOUT"]
 _S = sizing.default()
 
 
@@ -31,7 +32,9 @@ class DoublerParams:
     n_fly = h.Param(dtype=int, desc="MIM plates per flying capacitor", default=_S.n_fly)
     n_out = h.Param(dtype=int, desc="MIM plates of the output capacitor", default=_S.n_out)
     mim_unit = h.Param(dtype=float, desc="Side of one MIM plate (um)", default=_S.choices.mim_unit)
-    wn = h.Param(dtype=float, desc="MN1/MN2 width (um)", default=2.0)
+    wn = h.Param(dtype=float, desc="MN1/MN2 width (um)", default=4.0)
+    nf_n = h.Param(dtype=int, desc="MN1/MN2 fingers (one: the deep n-well row holds four fingers with MNA1/MNA2, "
+                   "as narrow as the block's other rows)", default=1)
     ln = h.Param(dtype=float, desc="MN1/MN2 length (um)", default=0.15)
     wp = h.Param(dtype=float, desc="MP1/MP2 width (um)", default=6.0)
     lp = h.Param(dtype=float, desc="MP1/MP2 length (um)", default=0.35)
@@ -42,6 +45,11 @@ class DoublerParams:
     mosc_w = h.Param(dtype=float, desc="Total gate width of one MOS capacitor (um)", default=_S.choices.mosc_w)
     mosc_l = h.Param(dtype=float, desc="Gate length of one MOS capacitor (um)", default=_S.choices.mosc_l)
     mosc_nf = h.Param(dtype=int, desc="Fingers of one MOS capacitor", default=_S.choices.mosc_nf)
+    cb_w = h.Param(dtype=float, desc="Side (W = L, um) of each switch gate's bootstrap capacitor CB, a "
+                   "pfet_01v8 in accumulation (gate on G, source, drain and n-well on Q)", default=4.0)
+    cg_w = h.Param(dtype=float, desc="Side (W = L, um) of each switch gate's capacitor CG to VDD (a pfet_01v8, "
+                   "well on VDD): with CB a divider that boosts the gate by about half of VDD", default=4.0)
+    wa = h.Param(dtype=float, desc="Width of the gate-recharge pair MNA1/MNA2 (um)", default=0.42)
     name = h.Param(dtype=str, desc="Subckt name", default="doubler")
 
 
@@ -53,8 +61,23 @@ def Doubler(p: DoublerParams) -> h.Module:
             f"MOS capacitor W/nf = {p.mosc_w / max(p.mosc_nf, 1):.3g} um, L = {p.mosc_l} um: below the kit "
             "minimum (W/nf >= 0.42 um, L >= 0.15 um)")
     b = Builder(p.name, PINS)
-    b.add("MN1", nfet(p.wn, p.ln, nf=2), d="T1", g="T2", s="VDD", b="VDD")
-    b.add("MN2", nfet(p.wn, p.ln, nf=2), d="T2", g="T1", s="VDD", b="VDD")
+    # The charge-transfer switches MN1/MN2 (VDD to T), their gates G1/G2 driven by their own switch
+    # phases Q1/Q2 from the clock generator (a four-phase clock with the plates P1/P2): each switch
+    # is off before its plate rises and conducts only after it has fallen, so it never passes
+    # charge back from a top node above VDD. With the gates on the opposite top node, as before,
+    # both switches conducted backwards while both plates were high: 0.55 pC a period each in the
+    # schematic, 2.5 pC after extraction, whose plate edges are 3-7x slower (ss/125 C/1.62 V).
+    # G<k> boosted from VDD by ~VDD * CB/(CB + CG) while Q<k> is high; the small cross-coupled pair
+    # MNA1/MNA2 recharges each gate to VDD while the other is boosted (Q1 and Q2 are never high
+    # together). Half a VDD of boost, not a whole one: at start-up a top node dips up to ~0.8 V
+    # below VDD, and a gate at 2*VDD then held 2.24 V across MN's gate and drain (tt/27 C/1.8 V).
+    b.add("MN1", nfet(p.wn, p.ln, nf=p.nf_n), d="T1", g="G1", s="VDD", b="VDD")
+    b.add("MN2", nfet(p.wn, p.ln, nf=p.nf_n), d="T2", g="G2", s="VDD", b="VDD")
+    b.add("MNA1", nfet(p.wa, p.ln), d="G1", g="G2", s="VDD", b="VDD")
+    b.add("MNA2", nfet(p.wa, p.ln), d="G2", g="G1", s="VDD", b="VDD")
+    for k in (1, 2):
+        b.add(f"CB{k}", pfet(p.cb_w, p.cb_w), d=f"Q{k}", g=f"G{k}", s=f"Q{k}", b=f"Q{k}")
+        b.add(f"CG{k}", pfet(p.cg_w, p.cg_w), d="VDD", g=f"G{k}", s="VDD", b="VDD")
     b.add("MP1", pfet(p.wp, p.lp, nf=2), d="T1", g="T2", s="VOUT", b="VOUT")
     b.add("MP2", pfet(p.wp, p.lp, nf=2), d="T2", g="T1", s="VOUT", b="VOUT")
     u = p.mim_unit

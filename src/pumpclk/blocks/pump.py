@@ -4,8 +4,9 @@
   trim    the IB4 trim DAC: ITUNE -> IB4 = ITUNE x G(code), and line NT (ITUNE's diode) for
           the soft-start ramp.
   wfg     the oscillator; frequency follows IB4.
-  clkgen  VSQ/VTRI -> two-phase rail-to-rail plate drive P1/P2, gated by EN.
-  doubler cross-coupled doubler, VOUT ~ 2*VDD.
+  clkgen  VSQ/VTRI -> two-phase rail-to-rail plate drive P1/P2, gated by EN, and the
+          doubler's switch phases Q1/Q2 (a four-phase clock).
+  doubler cross-coupled doubler with a four-phase clock, VOUT ~ 2*VDD.
 """
 import hdl21 as h
 
@@ -43,8 +44,9 @@ def pump(wfg_params: dict | None = None, bias_params: dict | None = None,
         "osc": (wfg(**(wfg_params or {})), dict(VDD="VDD", VSS="VSS", EN="EN", IB3="ib3", IB4="ib4",
                                                  VSQ="vsq", VTRI="vtri")),
         "clk": (clkgen(**(clkgen_params or {})), dict(VDD="VDD", VSS="VSS", EN="EN", NB="nb", NT="nt", VSQ="vsq",
-                                                      VTRI="vtri", P1="p1", P2="p2")),
-        "dbl": (doubler(**(doubler_params or {})), dict(VDD="VDD", VSS="VSS", P1="p1", P2="p2", VOUT="VOUT")),
+                                                      VTRI="vtri", P1="p1", P2="p2", Q1="q1", Q2="q2")),
+        "dbl": (doubler(**(doubler_params or {})), dict(VDD="VDD", VSS="VSS", P1="p1", P2="p2", Q1="q1", Q2="q2",
+                                                                       VOUT="VOUT")),
     }
     for iname, (mod, conns) in sub.items():
         b.m.add(mod(**{k: b.net(v) for k, v in conns.items()}), name=iname)

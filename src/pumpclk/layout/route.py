@@ -566,7 +566,10 @@ class Block:
                 yb = max(ch.top + 28 - 80, prev.yd + 150)
                 if r.kind in ("p", "pv") and prev.kind not in ("p", "pv"):
                     yb = max(yb, prev.yd + 130)
-                if r.kind == "niso" or prev.kind == "niso" or (r.kind == "pv") != (prev.kind == "pv"):
+                if r.kind == "niso" or prev.kind == "niso" or (r.kind == "pv") != (prev.kind == "pv") \
+                        or (r.kind == "pv" and prev.kind == "pv" and r.body != prev.body):
+                    # n-wells on different nets (a pv row beside a p row, or two pv rows of other
+                    # bodies): as far apart as a p/pv pair (nwell.2a: 1.27 um between the wells)
                     yb = max(yb, prev.yd + (900 if prev.kind != "niso" else 150))
                 if prev.kind in ("p", "pv") and r.kind not in ("p", "pv"):
                     # a tap/resistor row above an n-well: p+ tap 0.34 um (68) from the well
