@@ -4,7 +4,7 @@
 #   make run    set-up, netlists, benches at the CI conditions (schematic and post-layout),
 #               layout with DRC/LVS/extraction, datasheet; prints the datasheet table
 #   make test   everything CI checks (unit tests, the same flow, strict spec check, planted faults)
-# Other targets: netlist sizing hand sim check crosscheck measfaults layout drc lvs pex post datasheet reports unmet release faults gates signoff signoff-report signoff-trim signoff-unmet clean
+# Other targets: netlist sizing hand sim check crosscheck measfaults layout drc lvs pex post loss datasheet reports unmet release faults gates signoff signoff-report signoff-trim signoff-unmet clean
 SHELL := /bin/bash
 PY    := .venv/bin/python
 # Python's string hashing fixed for every step, as a second guard: the layout generator walks sets
@@ -21,7 +21,7 @@ PEX_DC ?= build/pex/pump_c.spice
 RESULTS := build/results.json
 T := scripts/stage
 
-.PHONY: run test venv deps fixtures unit netlist sizing hand sim post pexr check crosscheck measfaults datasheet reports unmet release faults gates signoff signoff-report signoff-trim signoff-unmet clean
+.PHONY: run test venv deps fixtures unit netlist sizing hand sim post pexr loss check crosscheck measfaults datasheet reports unmet release faults gates signoff signoff-report signoff-trim signoff-unmet clean
 
 run: venv
 	@$(T) netlist   $(MAKE) --no-print-directory netlist sizing hand
@@ -31,6 +31,7 @@ run: venv
 	@$(T) lvs       $(MAKE) --no-print-directory lvs
 	@$(T) pex       $(MAKE) --no-print-directory pex
 	@$(T) post      $(MAKE) --no-print-directory post
+	@$(T) loss      $(MAKE) --no-print-directory loss
 	@$(T) datasheet $(MAKE) --no-print-directory datasheet
 
 # every stage runs even after one fails (each is checked on its own); the one list of what is not
@@ -89,6 +90,11 @@ check: venv
 
 datasheet: venv
 	$(PY) -m pumpclk datasheet
+
+# the doubler's loss budget, schematic against extraction, from the start-up runs of the CI set
+# (src/pumpclk/loss.py): into the hand analysis's data and text (reports/hand-analysis.md)
+loss: venv
+	$(PY) -m pumpclk loss
 
 # every figure of the spec rows (and the others with a second method) against its second,
 # independent measurement (src/pumpclk/twomethod.py), schematic and post-layout runs and the area;

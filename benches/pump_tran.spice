@@ -8,9 +8,10 @@
 .option klu
 .include @NETLIST@
 
-VDD  vdd  0 @VDD@
+* the supply: constant, or ramping down to 0 V in the supply-ramp bench (EN then follows it)
+VDD  vdd  0 PWL(@VDD_PWL@)
 * bench supply of the reference current sources (a chip would draw these from VDD too)
-VDDI vddi 0 @VDD@
+VDDI vddi 0 PWL(@VDD_PWL@)
 VEN  en   0 PWL(@EN_PWL@)
 * test-bench current sources: ideal, with a 30 mV compliance knee below VDD
 BIREF  vddi iref  I = '@IREF@ * tanh(max(v(vddi)-v(iref), 0)/0.03)'

@@ -300,10 +300,21 @@ class PumpBench:
     after: str | None = None
     t_from: float = 0.0
     code: int = TRIM_MID  # the trim code (the untrimmed mid code unless a bench trims)
+    ramp: tuple = ()      # (t0, t1): the supply falls linearly from VDD to 0 V between them
 
     def stim(self, vdd: float) -> dict:
-        return {"en_pwl": _steps([(0, 0.0)] + [(t, v * vdd) for t, v in self.en]),
-                "load_pwl": _steps(self.load), "itune_pwl": _steps(self.itune)}
+        en = _steps([(0, 0.0)] + [(t, v * vdd) for t, v in self.en])
+        sup = [(0.0, vdd)]
+        if self.ramp:
+            t0, t1 = self.ramp
+            sup = [(0.0, vdd), (t0, vdd), (t1, 0.0)]
+            # EN is a CMOS input tied high: it follows the supply down (EN's level times the
+            # supply's fraction, at every point of either)
+            ts = sorted({t for t, _ in en} | {t0, t1})
+            te, ve = zip(*en)
+            ts_, vs_ = zip(*sup)
+            en = [(t, float(np.interp(t, te, ve)) * float(np.interp(t, ts_, vs_)) / vdd) for t in ts]
+        return {"en_pwl": en, "load_pwl": _steps(self.load), "itune_pwl": _steps(self.itune), "vdd_pwl": sup}
 
     def slow(self, t_from: float = 0.0) -> bool:
         """Does the run from t_from on go at the 200 kHz setting or below only (its ITUNE steps at
@@ -349,6 +360,7 @@ T_STEP = 14e-6
 T_TUNE = T_STEP + 2.5e-6
 T_START = 17e-6
 T_LOAD = 10e-6  # the load bench's 0 -> 5 uA step
+T_RAMP = 15e-6  # the supply-ramp bench: VDD from its value to 0 V from here, in 10 us
 RECOVER_BAND = 5e-3  # recovered: VOUT within its settled ripple envelope +/- 5 mV
 
 
@@ -384,6 +396,10 @@ def pump_benches(form: str) -> list[PumpBench]:
         PumpBench("load", T_LOAD + 11e-6, [(T_EN, 1)], [(0, 0.0), (T_LOAD, ILOAD), (T_LOAD + 4e-6, 0.0),
                                                         (T_LOAD + 7e-6, 1e-6), (T_LOAD + 10e-6, 0.0)], nom, F_NOM),
     ]
+    # the supply ramping down to 0 V in 10 us from the settled start-up, EN tied to it, the load on
+    # (VOUT, charged to ~2 VDD, comes down through the switches and the load)
+    b.append(PumpBench("ramp", T_RAMP + 14e-6, [(T_EN, 1)], [(0, ILOAD)], nom, F_NOM, after="start",
+                       t_from=T_RAMP, ramp=(T_RAMP, T_RAMP + 10e-6)))
     if form == "ci":
         # enable toggling, short form: off before VOUT decays, a 0.6 us pulse, a last enable
         b.append(PumpBench("toggle", 21e-6, [(T_EN, 1), (9e-6, 0), (10e-6, 1), (10.6e-6, 0), (11e-6, 1)],
@@ -417,6 +433,7 @@ def pump_meas2(b: PumpBench, nl: Netlists, cond: Cond, t0: float) -> str:
         twomethod.clock_figs(c, ck, vdd)
         a2 = twomethod.whole_periods(c, ck["per"], a, tstop)
         twomethod.backward_charges(c, switches(nl), a2, tstop, ck["per"])
+        twomethod.dead_times(c, switches(nl), plates(nl), vdd, a2, tstop)
         c.out("vout", c.meas("vmin", f"MIN v(vout) FROM={T(a)} TO={c.t_end(tstop, tstop)}"))
         lp = c.let("lp", f"{T(tstop)} - {ck['per']}")
         c.out("ripple", c.meas("pp", f"PP v(vout) FROM=$&{lp} TO={c.t_end(tstop, tstop)}"))
@@ -507,6 +524,7 @@ def pump_measure_factory(nl: Netlists, benches_by_name: dict, stress: bool = Tru
     leaves the stress figures out (measfaults.py measures runs again for other figures)."""
     devs = _devs(nl)
     sws = switches(nl)
+    pls = plates(nl)
 
     def meas(job: Job, res: dict) -> dict:
         w = waves(job)
@@ -539,6 +557,10 @@ def pump_measure_factory(nl: Netlists, benches_by_name: dict, stress: bool = Tru
                 out[f"q_fwd_{sw.lower()}"], out[f"q_back_{sw.lower()}"] = qf, qb
             out["q_back"] = max(out["q_back_mn1"], out["q_back_mn2"])
             out["q_back_mp"] = max(out["q_back_mp1"], out["q_back_mp2"])
+            try:
+                out.update(doubler_meas.dead_times(t, w, sws, pls, vdd, a2, tstop))
+            except ValueError as e:
+                raise measure.MeasureError(f"dead time: {e}") from None
             return out
 
         def steady(window):
@@ -646,8 +668,16 @@ def switches(nl: Netlists) -> dict:
     p = Path(nl.pump)
     key = (str(p.resolve()), p.stat().st_mtime_ns if p.exists() else None)
     if key not in _SWITCHES:
-        _SWITCHES[key] = doubler_meas.find(_devs(nl))
-    return _SWITCHES[key]
+        devs = _devs(nl)
+        _SWITCHES[key] = (doubler_meas.find(devs), doubler_meas.plates(devs))
+    return _SWITCHES[key][0]
+
+
+def plates(nl: Netlists) -> dict:
+    """The flying capacitors' plate and top nodes (doubler_meas.plates), read once per netlist file."""
+    switches(nl)
+    p = Path(nl.pump)
+    return _SWITCHES[(str(p.resolve()), p.stat().st_mtime_ns if p.exists() else None)][1]
 
 
 LAYOUT_JSON = BUILD / "layout" / "pump_layout.json"

@@ -413,6 +413,15 @@ def cmd_crosscheck(a) -> int:
     return 0
 
 
+def cmd_loss(a) -> int:
+    from . import loss
+    argv = []
+    for k in ("results", "sch_label", "post_label", "sch_netlist", "post_netlist", "key", "circuit"):
+        if getattr(a, k) is not None:
+            argv += [f"--{k.replace('_', '-')}", getattr(a, k)]
+    return loss.main(argv)
+
+
 def cmd_measfaults(a) -> int:
     from . import faults
     return faults.main(["--check", "crosscheck"])
@@ -530,6 +539,10 @@ def main(argv=None) -> int:
     p = sub.add_parser("measfaults", help="the measurement-bug patches of tests/faults/ on copies; the crosscheck "
                        "must catch each (faults --check crosscheck)")
     p.set_defaults(func=cmd_measfaults)
+    p = sub.add_parser("loss", help="the doubler's loss budget (schematic against extraction) into the hand analysis")
+    for k in ("results", "sch-label", "post-label", "sch-netlist", "post-netlist", "key", "circuit"):
+        p.add_argument(f"--{k}", default=None)
+    p.set_defaults(func=cmd_loss)
     p = sub.add_parser("hand", help="write reports/hand-analysis.md")
     p.set_defaults(func=cmd_hand)
     a = ap.parse_args(argv)

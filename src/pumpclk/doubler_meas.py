@@ -46,6 +46,7 @@ class Finger:
     frm: str           # the node (ngspice name) of the terminal on the net the switch takes from
     to: str            # the node of the terminal on the net it gives to
     nets: dict = field(default_factory=dict)
+    gate: str = ""     # the node of its gate
 
     @property
     def vector(self) -> str:
@@ -74,7 +75,8 @@ def find(devs) -> dict[str, list[Finger]]:
             nd, ns = canon(d.nets["d"]), canon(d.nets["s"])
             if {nd, ns} == {frm, to}:
                 a, b = (d.nets["d"], d.nets["s"]) if nd == frm else (d.nets["s"], d.nets["d"])
-                got.append(Finger(d.path, kind, a.lower(), b.lower(), {t: canon(n) for t, n in d.nets.items()}))
+                got.append(Finger(d.path, kind, a.lower(), b.lower(), {t: canon(n) for t, n in d.nets.items()},
+                                  d.nets["g"].lower()))
         if not got:
             raise ValueError(f"doubler switch {name}: no {kind} between {frm} and {to} in the netlist")
         out[name] = got
@@ -111,3 +113,53 @@ def charges(t: np.ndarray, i: np.ndarray, a: float, b: float, periods: int) -> t
     pos = np.trapezoid(np.maximum(is_, 0.0), ts)
     neg = -np.trapezoid(np.minimum(is_, 0.0), ts)
     return float(pos / periods), float(neg / periods)
+
+
+def plates(devs) -> dict:
+    """{side: (P node, T node)}: the terminals of the first plate of each flying capacitor, as the
+    simulator names them (a capacitor between a dbl_t<k> net and a p<k> net)."""
+    out = {}
+    for d in devs:
+        if spicenet.kind(d.cell) != "cap":
+            continue
+        top, bot = canon(d.nets["c0"]), canon(d.nets["c1"])
+        for k in (1, 2):
+            if top == f"dbl_t{k}" and bot == f"p{k}" and k not in out:
+                out[k] = (d.nets["c1"].lower(), d.nets["c0"].lower())
+    if set(out) != {1, 2}:
+        raise ValueError("no flying capacitor between dbl_t<k> and p<k> for both sides")
+    return out
+
+
+def _cross(t, y, level, rising):
+    s = y - level
+    idx = np.nonzero((s[:-1] < 0) != (s[1:] < 0))[0]
+    idx = idx[(s[idx + 1] > s[idx]) == rising]
+    return t[idx] - s[idx] * (t[idx + 1] - t[idx]) / (s[idx + 1] - s[idx])
+
+
+def dead_times(t, w: dict, sws: dict, pl: dict, vdd: float, a: float, b: float) -> dict:
+    """The four-phase clock's dead times over [a, b], for each side's first plate edges there:
+    dead_off, how long before its plate starts to rise (crosses 10 % of VDD) the switch's gate has
+    fallen through the middle of its swing (from VDD to its largest value in the window);
+    dead_on, how long after the plate has fallen through 10 % the gate rises through that middle.
+    dead_time is the smaller of the two over both sides (s): > 0 when each NMOS switch is off
+    before its plate moves and on only after it has fallen."""
+    offs, ons = [], []
+    for k in (1, 2):
+        p, g = w[pl[k][0]], w[sws[f"MN{k}"][0].gate]
+        kk = (t >= a) & (t <= b)
+        mid = (vdd + float(g[kk].max())) / 2
+        pr = [x for x in _cross(t, p, 0.1 * vdd, True) if a < x < b]
+        pf = [x for x in _cross(t, p, 0.1 * vdd, False) if a < x < b]
+        gf = _cross(t, g, mid, False)
+        gr = _cross(t, g, mid, True)
+        if not pr or not pf:
+            raise ValueError(f"side {k}: no plate edge in the window")
+        before = [x for x in gf if a <= x < pr[0]]
+        after = [x for x in gr if x > pf[0]]
+        if not before or not after:
+            raise ValueError(f"side {k}: the switch's gate has no edge through {mid:.3f} V around its plate's")
+        offs.append(pr[0] - before[-1])
+        ons.append(after[0] - pf[0])
+    return {"dead_off": float(min(offs)), "dead_on": float(min(ons)), "dead_time": float(min(offs + ons))}

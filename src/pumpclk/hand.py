@@ -17,6 +17,7 @@ from pathlib import Path
 
 from . import devices, kit, models, reports, sim, sizing
 from .blocks import wfg as wfg_mod
+from .loss import render_section as loss_section
 from .sim import write_spiceinit
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -736,12 +737,19 @@ end. Estimate {u(i_sub + i_dnw, 'nA')}: the limit stays the brief's. (The load's
 block's: the disabled bench has none.)
 
 ## The doubler's phase relation
-Both plates low (dead time): T1 = T2 ~ VDD and both PMOS switches conduct from VOUT back into the
-caps (VOUT droops, ripple grows). Both plates high (overlap): T1 = T2 ~ 2*VDD and both NMOS conduct,
-dumping flying-cap charge into VDD (current, not ripple). The plates therefore overlap by a short
-interval (the NAND latch's delay inverters), never underlap, and the switches are kept small (MN
-{g['doubler']['wn']:g} um, MP {g['doubler']['wp']:g} um, against a {u(half_period, 'ns')} half period at {fnom_t}) so the loss in each
-crossing stays small. Measured in bench pump_start: supply current and ripple.
+Both plates low (underlap): T1 = T2 ~ VDD and both PMOS switches (gate on the opposite top node)
+conduct from VOUT back into the caps (VOUT droops, ripple grows); so the plates overlap (both
+high) for a short interval (the NAND latch's delay inverters) and never underlap. With both plates
+high, T1 = T2 ~ 2*VDD: an NMOS switch whose gate were on the opposite top node (as before the
+four-phase clock) conducts backwards then, from its top node above VDD into VDD, just as its
+plate has risen: the charge is lost before the delivery (the Loss budget below: 55-106 mV after
+extraction, whose plate edges are 3-7x slower). So each NMOS switch has its own phase Q (a
+four-phase clock with the plates): it is off one gate after its plate is commanded high, four
+stages before the plate moves, and on again with the plate driver's last two stages as the plate
+falls; its gate is boosted by ~VDD/2 (CB/CG), enough to pass VDD to a top node at the load's
+current (MN {g['doubler']['wn']:g} um, MP {g['doubler']['wp']:g} um, against a {u(half_period, 'ns')} half period at {fnom_t}).
+Measured in bench pump_start: the backward charge per period of each switch (q_back) and the dead
+times (dead_time, the spec row).
 
 ## The brief's figures that are hard to hold (rows of specs/unmet.yaml)
 | row | brief (the limit) | why it is hard |
@@ -753,9 +761,17 @@ crossing stays small. Measured in bench pump_start: supply current and ripple.
 Project rows (brief "-") keep their own limits: clock_nominal {lim('clock_nominal')} untrimmed; vout_200k_0u5
 ({lim('vout_200k_0u5')}) and ripple_200k_0u5 ({lim('ripple_200k_0u5')}) at the load scaled with the clock
 ({u(bn['iload_200k'], 'uA')}); stress {lim('stress')}, held >= {u(bn['stress_dwell'], 'ns')}.
-"""
+""" + ("\n" + loss_section(data["loss"]) if data.get("loss") else "")
 
 
 def write() -> Path:
-    """reports/hand-analysis.md and reports/data/hand.json (runs the characterisation)."""
-    return reports.save("hand", collect())
+    """reports/hand-analysis.md and reports/data/hand.json (runs the characterisation). The loss
+    budget (`python -m pumpclk loss`, from the bench runs) is kept as it was."""
+    data = collect()
+    _, js = reports.paths("hand")
+    if js.exists():
+        import json
+        old = json.loads(js.read_text())
+        if "loss" in old:
+            data["loss"] = old["loss"]
+    return reports.save("hand", data)

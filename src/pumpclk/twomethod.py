@@ -136,6 +136,30 @@ def backward_charges(c: Ctl, switches: dict, a2: str, b: float, per: str) -> Non
     c.out("q_back_mp", f"({q['MP1']} gt {q['MP2']} ? {q['MP1']} : {q['MP2']})")
 
 
+def dead_times(c: Ctl, switches: dict, plates: dict, vdd: float, a2: str, b: float) -> None:
+    """Method B of the four-phase clock's dead times (doubler_meas.dead_times): for each side,
+    ngspice's crossings of its plate through 10 % of VDD (the first rise and fall after a2) and of
+    its switch's gate through the middle of its swing (the last fall before that rise, the first
+    rise after that fall)."""
+    offs, ons = [], []
+    p10 = f"{0.1 * vdd:.9g}"
+    for k in (1, 2):
+        g, p = switches[f"MN{k}"][0].gate, plates[k][0]
+        gmax = c.meas(f"gmax{k}", f"MAX v({g}) FROM=$&{a2} TO={c.t_end(b, b)}")
+        mid = c.let(f"gmid{k}", f"({vdd:.9g} + {gmax})/2")
+        pr = c.meas(f"pr{k}", f"WHEN v({p})={p10} RISE=1 TD=$&{a2}")
+        gf = c.meas(f"gf{k}", f"WHEN v({g})=$&{mid} FALL=LAST FROM=$&{a2} TO=$&{pr}")
+        pf = c.meas(f"pf{k}", f"WHEN v({p})={p10} FALL=1 TD=$&{a2}")
+        gr = c.meas(f"gr{k}", f"WHEN v({g})=$&{mid} RISE=1 TD=$&{pf}")
+        offs.append(c.let(f"off{k}", f"{pr} - {gf}"))
+        ons.append(c.let(f"on{k}", f"{gr} - {pf}"))
+    lo_off = c.let("off", f"({offs[0]} lt {offs[1]} ? {offs[0]} : {offs[1]})")
+    lo_on = c.let("on", f"({ons[0]} lt {ons[1]} ? {ons[0]} : {ons[1]})")
+    c.out("dead_off", lo_off)
+    c.out("dead_on", lo_on)
+    c.out("dead_time", f"({lo_off} lt {lo_on} ? {lo_off} : {lo_on})")
+
+
 def whole_periods(c: Ctl, per: str, a: float, b: float) -> str:
     """The start of the whole clock periods that end at b within [a, b] (a vector name)."""
     return c.let("a2", f"{c.t(b)} - floor(({c.t(b)} - {c.t(a)})/{per})*{per}")
@@ -309,6 +333,10 @@ TOLERANCES: dict[str, Tol] = {
     "q_back": Tol(2e-15, 0.02, "the negative part of the same currents, two integrators (A splits each step at its "
                    "zero crossing); over the same whole periods"),
     "q_back_mp": Tol(2e-15, 0.02, "as q_back"),
+    "dead_time": Tol(0.1e-9, 0, "the same crossings, two interpolations; the gate's swing from its maximum in the "
+                     "window (both); a dead time measured from the wrong edge is off by a half period"),
+    "dead_off": Tol(0.1e-9, 0, "as dead_time"),
+    "dead_on": Tol(0.1e-9, 0, "as dead_time"),
     "i_active": Tol(0.2e-6, 0.005, "charge drawn from the supplies (A) against charge returned through VSS plus the load's (B), whole periods"),
     "idd": Tol(0.2e-6, 0.01, "supply current (A, a window of ~6 periods) against the VSS return minus the bias sources (B, whole periods)"),
     "iref_headroom": Tol(1e-3, 0, "the same average, two integrators"),

@@ -227,12 +227,19 @@ end. Estimate 8.27 nA: the limit stays the brief's. (The load's own current is n
 block's: the disabled bench has none.)
 
 ## The doubler's phase relation
-Both plates low (dead time): T1 = T2 ~ VDD and both PMOS switches conduct from VOUT back into the
-caps (VOUT droops, ripple grows). Both plates high (overlap): T1 = T2 ~ 2*VDD and both NMOS conduct,
-dumping flying-cap charge into VDD (current, not ripple). The plates therefore overlap by a short
-interval (the NAND latch's delay inverters), never underlap, and the switches are kept small (MN
-2 um, MP 6 um, against a 250 ns half period at 2 MHz) so the loss in each
-crossing stays small. Measured in bench pump_start: supply current and ripple.
+Both plates low (underlap): T1 = T2 ~ VDD and both PMOS switches (gate on the opposite top node)
+conduct from VOUT back into the caps (VOUT droops, ripple grows); so the plates overlap (both
+high) for a short interval (the NAND latch's delay inverters) and never underlap. With both plates
+high, T1 = T2 ~ 2*VDD: an NMOS switch whose gate were on the opposite top node (as before the
+four-phase clock) conducts backwards then, from its top node above VDD into VDD, just as its
+plate has risen: the charge is lost before the delivery (the Loss budget below: 55-106 mV after
+extraction, whose plate edges are 3-7x slower). So each NMOS switch has its own phase Q (a
+four-phase clock with the plates): it is off one gate after its plate is commanded high, four
+stages before the plate moves, and on again with the plate driver's last two stages as the plate
+falls; its gate is boosted by ~VDD/2 (CB/CG), enough to pass VDD to a top node at the load's
+current (MN 2 um, MP 6 um, against a 250 ns half period at 2 MHz).
+Measured in bench pump_start: the backward charge per period of each switch (q_back) and the dead
+times (dead_time, the spec row).
 
 ## The brief's figures that are hard to hold (rows of specs/unmet.yaml)
 | row | brief (the limit) | why it is hard |
@@ -244,3 +251,36 @@ crossing stays small. Measured in bench pump_start: supply current and ripple.
 Project rows (brief "-") keep their own limits: clock_nominal >= 1.5 and <= 2.8 MHz untrimmed; vout_200k_0u5
 (>= min(3.2, 2*vdd - 0.25) V) and ripple_200k_0u5 (<= 50 mV) at the load scaled with the clock
 (0.5 uA); stress <= max(1.98, vdd + 0.15) V, held >= 1 ns.
+
+## Loss budget (schematic against extraction)
+Where VOUT goes from 2*VDD, measured on the start-up bench's steady window (5 uA, the nominal clock, the mid trim code) of the schematic and of the extraction (`python -m pumpclk loss`; src/pumpclk/loss.py says how each term is read). The terms of one run add up to 2*VDD - VOUT (min) by construction, so each difference column adds up to the schematic-to-extraction difference of VOUT exactly; what the table adds is where that difference sits. Two estimates stand beside it: the NMOS switches' backward charge at their plate's rise over Cfly (reversion) and I/(4 f Cfly) for the slower clock after extraction, both parts of `coupling`, whose rest is the top-plate divider.
+
+### before: gates on the opposite top nodes (two-phase)
+Runs of eb67bc2's doubler (gates on the opposite top nodes), measured at 5c0ecba (its netlists and extraction, the CI points); Cfly 12.68 pF, load 5 uA.
+
+| term (mV) | ff/-40C/1.98V sch | ext | ext - sch | ss/125C/1.62V sch | ext | ext - sch | tt/27C/1.8V sch | ext | ext - sch |
+|---|---|---|---|---|---|---|---|---|---|
+| recharge: VDD - top node before its plate rises | 0.0 | 0.0 | +0.0 | 0.0 | -0.1 | -0.1 | 0.0 | -0.0 | -0.0 |
+| plate swing short of VDD | 0.7 | 1.0 | +0.3 | 1.3 | 1.7 | +0.4 | 0.9 | 1.3 | +0.3 |
+| coupling: divider, reversion at the rise, delivery droop | 90.4 | 217.7 | +127.3 | 98.5 | 175.2 | +76.7 | 91.3 | 193.7 | +102.5 |
+| PMOS switch: top node's mean - VOUT's mean | 3.5 | 5.9 | +2.3 | 7.3 | 10.6 | +3.3 | 5.2 | 8.4 | +3.1 |
+| VOUT's mean - its minimum | 12.4 | 19.5 | +7.0 | 14.4 | 19.2 | +4.8 | 12.5 | 17.5 | +5.0 |
+| sum: 2*VDD - VOUT (min) | 107.0 | 244.1 | +137.1 | 121.5 | 206.6 | +85.1 | 109.9 | 220.9 | +111.0 |
+| backward charge of an NMOS switch at its plate's rise; its loss over Cfly | 0.276 pC | 1.627 pC | +106.5 | 0.235 pC | 0.942 pC | +55.7 | 0.253 pC | 1.289 pC | +81.7 |
+| clock; I/(4 f Cfly) | 2.471 MHz | 2.062 MHz | +7.9 | 2.069 MHz | 1.732 MHz | +9.3 | 2.348 MHz | 1.970 MHz | +8.1 |
+| plate rise, 10-90 % | 0.45 ns | 3.36 ns |  | 1.16 ns | 7.21 ns |  | 0.72 ns | 4.88 ns |  |
+
+### now: the four-phase clock
+Runs of d0921bd's four-phase doubler (the CI points); Cfly 12.68 pF, load 5 uA.
+
+| term (mV) | ff/-40C/1.98V sch | ext | ext - sch | ss/125C/1.62V sch | ext | ext - sch | tt/27C/1.8V sch | ext | ext - sch |
+|---|---|---|---|---|---|---|---|---|---|
+| recharge: VDD - top node before its plate rises | 0.0 | 0.0 | +0.0 | 0.0 | 0.0 | +0.0 | 0.0 | -0.0 | -0.0 |
+| plate swing short of VDD | 0.7 | 1.0 | +0.3 | 1.3 | 1.7 | +0.4 | 0.9 | 1.3 | +0.4 |
+| coupling: divider, reversion at the rise, delivery droop | 69.5 | 89.6 | +20.2 | 80.7 | 102.1 | +21.4 | 72.3 | 92.2 | +19.8 |
+| PMOS switch: top node's mean - VOUT's mean | 3.5 | 5.9 | +2.4 | 7.2 | 10.8 | +3.6 | 4.9 | 8.0 | +3.1 |
+| VOUT's mean - its minimum | 12.1 | 18.0 | +5.9 | 14.2 | 19.2 | +5.0 | 12.3 | 17.4 | +5.1 |
+| sum: 2*VDD - VOUT (min) | 85.8 | 114.6 | +28.9 | 103.3 | 133.7 | +30.4 | 90.5 | 118.8 | +28.3 |
+| backward charge of an NMOS switch at its plate's rise; its loss over Cfly | 0.000 pC | 0.002 pC | +0.1 | 0.000 pC | 0.001 pC | +0.1 | 0.000 pC | 0.001 pC | +0.1 |
+| clock; I/(4 f Cfly) | 2.471 MHz | 2.118 MHz | +6.6 | 2.069 MHz | 1.746 MHz | +8.8 | 2.349 MHz | 2.004 MHz | +7.2 |
+| plate rise, 10-90 % | 0.09 ns | 1.11 ns |  | 0.17 ns | 1.80 ns |  | 0.12 ns | 1.44 ns |  |
