@@ -9,8 +9,12 @@ PDK, from 1.8 V devices only (nfet_01v8, pfet_01v8, cap_mim_m3_1, res_high_po):
   centres the square wave on VDD/2; sized from Vpp = 2*IB3*R and the slope IB4/CL, in code;
   frequency tuned through IB4.
 * **`pump`**: bias from IREF, the oscillator, clock conditioning (two rail-to-rail plate drives
-  with a soft start), and a two-phase cross-coupled voltage doubler with MIM flying capacitors
-  (NMOS switches in an isolated p-well in deep n-well), and the IB4 trim DAC. Pins
+  with a soft start, and the switch phases of a four-phase clock), and a cross-coupled voltage
+  doubler with MIM flying capacitors whose NMOS switches (in an isolated p-well in deep n-well)
+  have their own boosted phases, off before their plate rises and on after it has fallen, so that
+  no charge flows back from a top node above VDD (the loss budget in `reports/hand-analysis.md`:
+  that reversion cost 56-106 mV after extraction with the gates on the opposite top nodes), and
+  the IB4 trim DAC. Pins
   `VDD VSS EN IREF ITUNE VOUT TRIM0 .. TRIM5` (the trim code, TRIM0 the LSB, static CMOS inputs
   at VDD levels; the mid code 32, TRIM5 high, is the untrimmed setting).
 * **`trimdac`**: the IB4 trim DAC, a cell of its own: IB4 = ITUNE x (N0 + code)/N_D, a
@@ -54,6 +58,7 @@ datasheet and its plots are refreshed in `reports/`. Each stage prints its wall 
 | the brief's figures (the limits), the project's own rows | `specs/pump.yaml` (`tests/test_brief.py` holds them to `../shared/BRIEF.md`) |
 | what is not met yet, best figures, attempts | `specs/unmet.yaml` (`make unmet`), the reasoning in `reports/hand-analysis.md` |
 | design equations (Vpp = 2*IB3*R_eff, f(IB4), doubler R_out and ripple) | `src/pumpclk/sizing.py` -> `build/sizing.json` |
+| the doubler's switches (forward and backward charge per period, dead times) and its loss budget | `src/pumpclk/doubler_meas.py` (every pump bench), `src/pumpclk/loss.py` (`make loss`, in `make run`: the hand analysis's 'Loss budget') |
 | generators | `src/pumpclk/blocks/{wfg,bias,trimdac,clkgen,doubler,pump}.py` |
 | trim: the DAC's DC bench, the trim search, the trimmed benches | `src/pumpclk/trim.py`, `benches/trimdac_dc.spice` |
 | netlists | `make netlist` -> `build/netlist/{wfg,trimdac,pump}.spice` (Hdl21 netlister; `--writer plain` is the project's own fallback writer, tested to give the same circuit) |
@@ -178,7 +183,7 @@ leaves the measurement bugs to `make measfaults`).
 | missize | layout: doubler switch MN1 at 1.5 x W | LVS FAIL |
 | short / open_bias / no_dnw / trim_open | layout: T1-T2 strap; IB3 mirror gate line cut; deep n-well left out; TRIM3's track cut | LVS FAIL |
 | dac_unit | layout: one MSB unit (MPB5, 1 of 32) at 1.5 x W | LVS FAIL |
-| lvs_w_past / lvs_w_inside | layout: MN1 W 2 -> 2.025 (+1.25 %) / 2.015 (+0.75 %) | LVS FAIL / PASS, DRC PASS |
+| lvs_w_past / lvs_w_inside | layout: MN1 W 4 -> 4.05 (+1.25 %) / 4.03 (+0.75 %) | LVS FAIL / PASS, DRC PASS |
 | lvs_l_past / lvs_l_inside | layout: M11 L 4 -> 4.045 (+1.125 %) / 4.035 (+0.875 %) | LVS FAIL / PASS, DRC PASS |
 | lvs_ports_iref_itune / lvs_ports_trim0_trim1 | layout: two ports' numbers swapped | LVS FAIL (port order), DRC PASS |
 | lvs_mpd_unit / lvs_mpf_unit | layout: one unit of MPD (1 of 95) / MPF (1 of 63) at 1.5 x W | LVS FAIL (unit arrays), DRC PASS |
