@@ -110,9 +110,9 @@ the CI points (`python -m pumpclk compare NEW.json OLD.json`, tolerances and the
   eliminated exactly at DC, ~700 nodes remain (`make pexr` runs every pump bench at tt on the
   reduced, the unreduced and the C-only netlist and compares them); identical parallel devices
   are one device with m (also in the C-only netlist of the DC bench);
-* no bench simulates the start-up again: the 200 kHz, tuning and enable-toggling benches continue
-  the start-up bench's run from its state (every node voltage) at 14 us, 14 us and 9 us
-  (`after`/`t_from` in `src/pumpclk/benches.py`), with their waveforms joined to it;
+* no bench simulates the start-up again: the 200 kHz, tuning, enable-toggling and supply-ramp
+  benches continue the start-up bench's run from its state (every node voltage) at 14 us, 14 us,
+  9 us and 15 us (`after`/`t_from` in `src/pumpclk/benches.py`), with their waveforms joined to it;
 * a run at the 200 kHz setting only takes a 5 ns step limit (1/1000 of its period), the 2 MHz
   runs 2.5 ns (`benches.TMAX_SLOW`);
 * the trim search predicts the code from the clock at the mid code through the sizing equation and
