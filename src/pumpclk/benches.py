@@ -432,8 +432,9 @@ def pump_meas2(b: PumpBench, nl: Netlists, cond: Cond, t0: float) -> str:
         ck = twomethod.clock(c, vsq, vtri, a, window, f_low(b.itune[-1][1]), vdd)
         twomethod.clock_figs(c, ck, vdd)
         a2 = twomethod.whole_periods(c, ck["per"], a, tstop)
-        twomethod.backward_charges(c, switches(nl), a2, tstop, ck["per"])
-        twomethod.dead_times(c, switches(nl), plates(nl), vdd, a2, tstop)
+        if b.name == "start" and len(switches(nl)) == 4 and len(plates(nl)) == 2:
+            twomethod.backward_charges(c, switches(nl), a2, tstop, ck["per"])
+            twomethod.dead_times(c, switches(nl), plates(nl), vdd, a2, tstop)
         c.out("vout", c.meas("vmin", f"MIN v(vout) FROM={T(a)} TO={c.t_end(tstop, tstop)}"))
         lp = c.let("lp", f"{T(tstop)} - {ck['per']}")
         c.out("ripple", c.meas("pp", f"PP v(vout) FROM=$&{lp} TO={c.t_end(tstop, tstop)}"))
@@ -550,17 +551,20 @@ def pump_measure_factory(nl: Netlists, benches_by_name: dict, stress: bool = Tru
             """Per clock period, the charge each doubler switch passes forward and backward, and the
             largest backward charge of the NMOS (q_back) and of the PMOS switches (q_back_mp)."""
             out = {}
+            missing = [n for n, *_ in doubler_meas.SWITCHES if n not in sws] + [f"plate {k}" for k in (1, 2) if k not in pls]
+            if missing:
+                return {"switch_error": f"the netlist has no doubler {', '.join(missing)}"}
             for sw, fs in sws.items():
                 if not all(f.vector in w for f in fs):
-                    raise measure.MeasureError(f"the run saved no drain current of doubler switch {sw}")
+                    return {"switch_error": f"the run saved no drain current of doubler switch {sw}"}
                 qf, qb = doubler_meas.charges(t, doubler_meas.switch_current(w, fs), a2, tstop, n)
                 out[f"q_fwd_{sw.lower()}"], out[f"q_back_{sw.lower()}"] = qf, qb
             out["q_back"] = max(out["q_back_mn1"], out["q_back_mn2"])
             out["q_back_mp"] = max(out["q_back_mp1"], out["q_back_mp2"])
             try:
                 out.update(doubler_meas.dead_times(t, w, sws, pls, vdd, a2, tstop))
-            except ValueError as e:
-                raise measure.MeasureError(f"dead time: {e}") from None
+            except ValueError as e:  # the dead times alone are missing then (the row reads them)
+                out["dead_time_error"] = str(e)
             return out
 
         def steady(window):
@@ -569,7 +573,8 @@ def pump_measure_factory(nl: Netlists, benches_by_name: dict, stress: bool = Tru
             n = max(1, int((tstop - a) * sq["freq"]))
             a2 = tstop - n / sq["freq"]  # whole clock periods
             vs = measure.window_vals(t, vout, a2, tstop)
-            m.update(switch_charges(a2, n))
+            if b.name == "start":  # the doubler's switches: the start-up bench's steady window (rows q_back, dead_time)
+                m.update(switch_charges(a2, n))
             return sq, {"freq": sq["freq"], "mid_err": sq["mid"] - vdd / 2, "duty": sq["duty"],
                         "vout": float(vs.min()), "vout_mean": measure.tavg(t, vout, a2, tstop),
                         "ripple": measure.ripple(t, vout, a2, tstop, sq["freq"]),

@@ -65,7 +65,8 @@ class Finger:
 
 def find(devs) -> dict[str, list[Finger]]:
     """{switch: [its fingers]} among flat devices (spicenet.flatten of the pump in its bench, with
-    the ports on the bench's nets: vdd, vout, ...). Raises if a switch is not found."""
+    the ports on the bench's nets: vdd, vout, ...). A switch that is not there (a faulty block) is
+    left out: the figures that need it are then missing."""
     out: dict[str, list[Finger]] = {}
     for name, kind, frm, to in SWITCHES:
         got = []
@@ -77,9 +78,8 @@ def find(devs) -> dict[str, list[Finger]]:
                 a, b = (d.nets["d"], d.nets["s"]) if nd == frm else (d.nets["s"], d.nets["d"])
                 got.append(Finger(d.path, kind, a.lower(), b.lower(), {t: canon(n) for t, n in d.nets.items()},
                                   d.nets["g"].lower()))
-        if not got:
-            raise ValueError(f"doubler switch {name}: no {kind} between {frm} and {to} in the netlist")
-        out[name] = got
+        if got:
+            out[name] = got
     return out
 
 
@@ -126,9 +126,7 @@ def plates(devs) -> dict:
         for k in (1, 2):
             if top == f"dbl_t{k}" and bot == f"p{k}" and k not in out:
                 out[k] = (d.nets["c1"].lower(), d.nets["c0"].lower())
-    if set(out) != {1, 2}:
-        raise ValueError("no flying capacitor between dbl_t<k> and p<k> for both sides")
-    return out
+    return out  # a side without its capacitor (a faulty block) is left out
 
 
 def _cross(t, y, level, rising):

@@ -31,7 +31,11 @@ TRIM_TEMP, TRIM_VDD = 27.0, 1.8      # the production test condition of every pa
 F_TARGET = F_NOM
 F200_TARGET = F_LOW
 MAX_STEPS = 8                        # simulations per part, at most
-T_CLK = 5e-6                         # clock bench: enable at 1 us, window the last 2 us (>= 3 periods)
+# clock bench: enable at 1 us, window the last 2 us (>= 3 periods). The clock settles over its first
+# ~3 us: at ss/125 C/1.62 V after extraction the periods from the enable were 595, 578, 573, 572 ns,
+# and a window from 3 us gave 0.5 % between the two methods (the first period of the triangle
+# against the mean of the square wave's); from 4.5 us they are within 0.14 % of one another
+T_CLK = 6.5e-6
 W_CLK = 2e-6
 # 200 kHz from T_CLK (ITUNE stepped down), window the last 12 us, from 14 us after the step (as the
 # 200 kHz bench's window starts 17 us after its step): with 4 us, at ss after extraction the square
