@@ -237,7 +237,7 @@ extraction, whose plate edges are 3-7x slower). So each NMOS switch has its own 
 four-phase clock with the plates): it is off one gate after its plate is commanded high, four
 stages before the plate moves, and on again with the plate driver's last two stages as the plate
 falls; its gate is boosted by ~VDD/2 (CB/CG), enough to pass VDD to a top node at the load's
-current (MN 2 um, MP 6 um, against a 250 ns half period at 2 MHz).
+current (MN 4 um, MP 6 um, against a 250 ns half period at 2 MHz).
 Measured in bench pump_start: the backward charge per period of each switch (q_back) and the dead
 times (dead_time, the spec row).
 
@@ -271,7 +271,7 @@ Runs of eb67bc2's doubler (gates on the opposite top nodes), measured at 5c0ecba
 | plate rise, 10-90 % | 0.45 ns | 3.36 ns |  | 1.16 ns | 7.21 ns |  | 0.72 ns | 4.88 ns |  |
 
 ### now: the four-phase clock
-Runs of d0921bd's four-phase doubler (the CI points); Cfly 12.68 pF, load 5 uA.
+Runs of fa24f0d (this commit's circuit, runs of the CI set); Cfly 12.68 pF, load 5 uA.
 
 | term (mV) | ff/-40C/1.98V sch | ext | ext - sch | ss/125C/1.62V sch | ext | ext - sch | tt/27C/1.8V sch | ext | ext - sch |
 |---|---|---|---|---|---|---|---|---|---|
@@ -280,7 +280,7 @@ Runs of d0921bd's four-phase doubler (the CI points); Cfly 12.68 pF, load 5 uA.
 | coupling: divider, reversion at the rise, delivery droop | 69.5 | 89.6 | +20.2 | 80.7 | 102.1 | +21.4 | 72.3 | 92.2 | +19.8 |
 | PMOS switch: top node's mean - VOUT's mean | 3.5 | 5.9 | +2.4 | 7.2 | 10.8 | +3.6 | 4.9 | 8.0 | +3.1 |
 | VOUT's mean - its minimum | 12.1 | 18.0 | +5.9 | 14.2 | 19.2 | +5.0 | 12.3 | 17.4 | +5.1 |
-| sum: 2*VDD - VOUT (min) | 85.8 | 114.6 | +28.9 | 103.3 | 133.7 | +30.4 | 90.5 | 118.8 | +28.3 |
+| sum: 2*VDD - VOUT (min) | 85.8 | 114.6 | +28.8 | 103.3 | 133.7 | +30.4 | 90.5 | 118.8 | +28.3 |
 | backward charge of an NMOS switch at its plate's rise; its loss over Cfly | 0.000 pC | 0.002 pC | +0.1 | 0.000 pC | 0.001 pC | +0.1 | 0.000 pC | 0.001 pC | +0.1 |
 | clock; I/(4 f Cfly) | 2.471 MHz | 2.118 MHz | +6.6 | 2.069 MHz | 1.746 MHz | +8.8 | 2.349 MHz | 2.004 MHz | +7.2 |
 | plate rise, 10-90 % | 0.09 ns | 1.11 ns |  | 0.17 ns | 1.80 ns |  | 0.12 ns | 1.44 ns |  |
