@@ -21,7 +21,7 @@ PEX_DC ?= build/pex/pump_c.spice
 RESULTS := build/results.json
 T := scripts/stage
 
-.PHONY: run test venv deps fixtures unit netlist sizing hand sim post pexr loss check crosscheck measfaults datasheet reports unmet release faults gates signoff signoff-report signoff-trim signoff-unmet clean
+.PHONY: run test venv deps fixtures unit netlist sizing hand sim post pexr loss captile check crosscheck measfaults datasheet reports unmet release faults gates signoff signoff-report signoff-trim signoff-unmet clean
 
 run: venv
 	@$(T) netlist   $(MAKE) --no-print-directory netlist sizing hand
@@ -32,6 +32,7 @@ run: venv
 	@$(T) pex       $(MAKE) --no-print-directory pex
 	@$(T) post      $(MAKE) --no-print-directory post
 	@$(T) loss      $(MAKE) --no-print-directory loss
+	@$(T) captile   $(MAKE) --no-print-directory captile
 	@$(T) datasheet $(MAKE) --no-print-directory datasheet
 
 # every stage runs even after one fails (each is checked on its own); the one list of what is not
@@ -95,6 +96,20 @@ datasheet: venv
 # (src/pumpclk/loss.py): into the hand analysis's data and text (reports/hand-analysis.md)
 loss: venv
 	$(PY) -m pumpclk loss
+
+# the capacitor tile `captile` signed off as a cell (specs/captile.yaml; src/pumpclk/captile_flow.py):
+# its layout and a 2x2 array, DRC (both decks) and LVS of each, the tile's extraction; its bench on the
+# schematic and the extraction over corners, temperatures and the kit's R/C corners; the pump with tiles
+# as its flying capacitors (schematic) through every pump bench; the rows checked strictly, the two
+# methods compared; reports/captile.md and the hand analysis's section on tiles. Fails if any step does
+captile: venv
+	@rc=0; \
+	$(PY) -m pumpclk captile signoff || rc=1; \
+	$(PY) -m pumpclk captile sim --post || rc=1; \
+	$(PY) -m pumpclk captile check || rc=1; \
+	$(PY) -m pumpclk captile crosscheck || rc=1; \
+	$(PY) -m pumpclk captile report || rc=1; \
+	exit $$rc
 
 # every figure of the spec rows (and the others with a second method) against its second,
 # independent measurement (src/pumpclk/twomethod.py), schematic and post-layout runs and the area;

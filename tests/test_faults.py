@@ -26,6 +26,8 @@ FIXED = {
     "i_active_vdd_only", "dnl_sign", "dac_step_pairs",
     # the runner itself can fail
     "runner_noop_spec",
+    # the capacitor tile signed off alone: LVS W just past / inside, T shorted to P, the T island one step close
+    "captile_lvs_w_past", "captile_lvs_w_inside", "captile_island_short", "captile_island_close",
 }
 PATCHES = sorted(faults.PATCHES.glob("*.patch"))
 

@@ -10,7 +10,7 @@ from .sim import BUILD, ROOT as ROOT_DIR
 
 
 # commands that run the kit's models or tools (checked before anything is written)
-NEEDS_KIT = {"sim", "bench", "hand", "faults", "pexr", "trim"}
+NEEDS_KIT = {"sim", "bench", "hand", "faults", "pexr", "trim", "captile"}
 
 SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "M": 1e6, "": 1.0}
 
@@ -433,6 +433,11 @@ def cmd_hand(a) -> int:
     return 0
 
 
+def cmd_captile(a) -> int:
+    from . import captile_flow
+    return captile_flow.main(a.rest)
+
+
 def main(argv=None) -> int:
     from .sim import SimError
     ap = argparse.ArgumentParser(prog="pumpclk", description=__doc__)
@@ -545,6 +550,10 @@ def main(argv=None) -> int:
     p.set_defaults(func=cmd_loss)
     p = sub.add_parser("hand", help="write reports/hand-analysis.md")
     p.set_defaults(func=cmd_hand)
+    p = sub.add_parser("captile", help="the capacitor tile cell and the pump with tiles (captile_flow.py): "
+                       "netlist | sim [--post] | check | crosscheck | report")
+    p.add_argument("rest", nargs=argparse.REMAINDER)
+    p.set_defaults(func=cmd_captile)
     a = ap.parse_args(argv)
     try:
         if a.cmd in NEEDS_KIT:

@@ -27,6 +27,9 @@ Check kinds (each runs in the copy):
                           start, load, toggle, tune; "stress" adds the oxide-stress search)
     runner <faults>       the copy's own fault runner on those faults (make faults in the copy):
                           it must fail, with each of them ESCAPED
+    cell_lvs <cell>, cell_drc_magic <cell>, cell_drc_klayout <cell>
+                          a cell signed off on its own (captile, captile_2x2): the copy's layout of
+                          it, LVS against the copy's schematic of it, each DRC deck on its own
 Verdicts: a check expected to FAIL is CAUGHT when it fails on its figure and ESCAPED when it passes;
 one expected to PASS is PASS or FAIL. A patch that does not apply, a check that crashes, gives no
 verdict or leaves its figure unmeasured is an ERROR, never CAUGHT. The runner exits non-zero unless
@@ -55,7 +58,9 @@ PATCHES = ROOT / "tests" / "faults"
 MARK = "DELIBERATE TEST BUG"
 TREE_LIST = ".faults-tree"     # a copy's own list of its files (a copy has no .git)
 VERDICTS = "verdicts.json"     # what the child writes in its copy
-KINDS = ("spec", "lvs", "drc_magic", "drc_klayout", "post_spec", "crosscheck", "runner")
+KINDS = ("spec", "lvs", "drc_magic", "drc_klayout", "post_spec", "crosscheck", "runner",
+         "cell_lvs", "cell_drc_magic", "cell_drc_klayout")
+CELLS = ("captile", "captile_2x2")
 EXPECT = ("FAIL", "PASS")
 
 
@@ -95,6 +100,8 @@ def parse_check(text: str) -> Check:
         raise PatchError(f"check {text!r}: {kind} takes one comma-separated argument")
     if kind in ("lvs", "drc_magic", "drc_klayout") and args:
         raise PatchError(f"check {text!r}: {kind} takes no argument")
+    if kind.startswith("cell_") and (len(args) != 1 or args[0] not in CELLS):
+        raise PatchError(f"check {text!r}: {kind} takes one cell, one of {', '.join(CELLS)}")
     return Check(kind, args, exp)
 
 
@@ -139,7 +146,8 @@ def unfaulted() -> Case:
         Check("spec", ("dac", "dac_dnl,dac_monotonic"), "PASS"),
         Check("lvs", (), "PASS"), Check("drc_magic", (), "PASS"), Check("drc_klayout", (), "PASS"),
         Check("post_spec", ("vout,ripple,i_active",), "PASS"),
-        Check("crosscheck", ("wfg,dac,load,start,toggle,tune,stress",), "PASS")])
+        Check("crosscheck", ("wfg,dac,load,start,toggle,tune,stress",), "PASS")]
+        + [Check(k, (c,), "PASS") for c in CELLS for k in ("cell_lvs", "cell_drc_magic", "cell_drc_klayout")])
 
 
 def cases(patch_dir: Path = PATCHES) -> list[Case]:
@@ -263,7 +271,8 @@ def verdict(expected: str, actual: str) -> str:
 
 
 # order of the work: the longest first, so that the CPUs stay busy to the end
-COST = {"post_spec": 200, "lvs": 60, "drc_magic": 20, "drc_klayout": 20, "runner": 40, "spec": 15, "crosscheck": 15}
+COST = {"post_spec": 200, "lvs": 60, "drc_magic": 20, "drc_klayout": 20, "runner": 40, "spec": 15, "crosscheck": 15,
+        "cell_lvs": 5, "cell_drc_magic": 5, "cell_drc_klayout": 5}
 
 
 def main(argv=None) -> int:
@@ -424,9 +433,13 @@ def _captured(fn, *a) -> tuple[int, str]:
 
 
 def _child_lvs(lay: _Layout) -> tuple:
-    from .layout import signoff
     gds = lay.get()
-    rc, text = _captured(signoff.lvs, gds, "pump", lay.netlist, BUILD / "lvs")
+    return _lvs_verdict(gds, "pump", lay.netlist, BUILD / "lvs")
+
+
+def _lvs_verdict(gds: Path, top: str, net: Path, work: Path) -> tuple:
+    from .layout import signoff
+    rc, text = _captured(signoff.lvs, gds, top, net, work)
     final = re.search(r"^lvs:\s+Final result: (.*)$", text, re.M)
     order = re.search(r"^lvs:\s+port order: (.*)$", text, re.M)
     units = re.search(r"^lvs:\s+unit arrays: (.*)$", text, re.M)
@@ -444,31 +457,66 @@ def _child_lvs(lay: _Layout) -> tuple:
 def _child_drc(lay: _Layout, memo: dict) -> dict:
     """Both decks once: {deck: (actual, figure, detail)}."""
     if "drc" not in memo:
-        from .layout import signoff
-        gds = lay.get()
-        rc, text = _captured(signoff.drc, gds, "pump", BUILD / "drc")
-        out = {}
-        mg = re.search(r"magic drc\(full\): (-?\d+) error boxes", text)
-        kl = re.search(r"klayout sky130A_mr\.drc feol\+beol\+offgrid: (-?\d+) errors", text)
-        rules_m = [ln.split("\t", 1)[1].strip() for ln in text.splitlines()
-                   if re.match(r"drc:\s+\d+\t", ln) and not ln.startswith("drc:   \t")]
-        for deck, m, rules in (("drc_magic", mg, [r for r in rules_m]), ("drc_klayout", kl, [])):
-            if m is None or int(m.group(1)) < 0:
-                out[deck] = ("ERROR", "", f"{deck}: no error count in the DRC output")
-                continue
-            n = int(m.group(1))
-            out[deck] = ("FAIL" if n > 0 else "PASS", f"{n} errors", "; ".join(rules[:3]) if n else "0 errors")
-        # the KLayout categories (printed after its count)
-        kcat = re.findall(r"^drc:\s+(\d+)\t(\S+)$", text.split("klayout sky130A_mr.drc", 1)[-1], re.M)
-        if "drc_klayout" in out and out["drc_klayout"][0] == "FAIL":
-            out["drc_klayout"] = (out["drc_klayout"][0], out["drc_klayout"][1],
-                                  "; ".join(f"{n} {c}" for n, c in kcat[:3]))
-        if "drc_magic" in out and out["drc_magic"][0] == "FAIL":
-            mrules = re.findall(r"^drc:\s+(\d+)\t(.+)$", text.split("klayout sky130A_mr.drc", 1)[0], re.M)
-            out["drc_magic"] = (out["drc_magic"][0], out["drc_magic"][1],
-                                "; ".join(f"{n} {w}" for n, w in mrules[:3]))
-        memo["drc"] = out
+        memo["drc"] = _drc_verdicts(lay.get(), "pump", BUILD / "drc")
     return memo["drc"]
+
+
+def _drc_verdicts(gds: Path, top: str, work: Path) -> dict:
+    """Both decks on one GDS: {deck: (actual, figure, detail)}."""
+    from .layout import signoff
+    rc, text = _captured(signoff.drc, gds, top, work)
+    out = {}
+    mg = re.search(r"magic drc\(full\): (-?\d+) error boxes", text)
+    kl = re.search(r"klayout sky130A_mr\.drc feol\+beol\+offgrid: (-?\d+) errors", text)
+    rules_m = [ln.split("\t", 1)[1].strip() for ln in text.splitlines()
+               if re.match(r"drc:\s+\d+\t", ln) and not ln.startswith("drc:   \t")]
+    for deck, m, rules in (("drc_magic", mg, [r for r in rules_m]), ("drc_klayout", kl, [])):
+        if m is None or int(m.group(1)) < 0:
+            out[deck] = ("ERROR", "", f"{deck}: no error count in the DRC output")
+            continue
+        n = int(m.group(1))
+        out[deck] = ("FAIL" if n > 0 else "PASS", f"{n} errors", "; ".join(rules[:3]) if n else "0 errors")
+    # the KLayout categories (printed after its count)
+    kcat = re.findall(r"^drc:\s+(\d+)\t(\S+)$", text.split("klayout sky130A_mr.drc", 1)[-1], re.M)
+    if "drc_klayout" in out and out["drc_klayout"][0] == "FAIL":
+        out["drc_klayout"] = (out["drc_klayout"][0], out["drc_klayout"][1],
+                              "; ".join(f"{n} {c}" for n, c in kcat[:3]))
+    if "drc_magic" in out and out["drc_magic"][0] == "FAIL":
+        mrules = re.findall(r"^drc:\s+(\d+)\t(.+)$", text.split("klayout sky130A_mr.drc", 1)[0], re.M)
+        out["drc_magic"] = (out["drc_magic"][0], out["drc_magic"][1],
+                            "; ".join(f"{n} {w}" for n, w in mrules[:3]))
+    return out
+
+
+
+
+def _cell(name: str, memo: dict) -> tuple[Path, Path]:
+    """(GDS, schematic netlist) of a cell drawn in the copy, once per child."""
+    key = ("cell", name)
+    if key not in memo:
+        if name in ("captile", "captile_2x2"):
+            from . import captile_flow
+            from .layout import captile as lay
+            paths = captile_flow.write_netlists()
+            with contextlib.redirect_stdout(io.StringIO()):
+                rc = lay.main(["--out", str(BUILD / "cells" / "captile"), "--netlist-dir", ""])
+            if rc != 0:
+                raise RuntimeError(f"the layout of {name} was not drawn (exit {rc})")
+            for c in ("captile", "captile_2x2"):
+                memo[("cell", c)] = (BUILD / "gds" / f"{c}.gds", paths[c])
+        else:
+            raise ValueError(f"no cell {name!r}")
+    return memo[key]
+
+
+def _child_cell(kind: str, name: str, memo: dict) -> tuple:
+    gds, net = _cell(name, memo)
+    if kind == "cell_lvs":
+        return _lvs_verdict(gds, name, net, BUILD / "lvs" / name)
+    key = ("celldrc", name)
+    if key not in memo:
+        memo[key] = _drc_verdicts(gds, name, BUILD / "drc" / name)
+    return memo[key][kind.removeprefix("cell_")]
 
 
 def _child_post_spec(lay: _Layout, rows: list[str]) -> tuple:
@@ -557,6 +605,8 @@ def child(spec_file: Path) -> int:
                 r = _child_crosscheck(args)
             elif kind == "runner":
                 r = _child_runner(args)
+            elif kind.startswith("cell_"):
+                r = _child_cell(kind, args[0], memo)
             else:
                 r = ("ERROR", "", f"unknown check kind {kind!r}")
         except Exception as e:  # noqa: BLE001 - a check that crashes is an ERROR, with its reason

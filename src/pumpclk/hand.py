@@ -17,6 +17,7 @@ from pathlib import Path
 
 from . import devices, kit, models, reports, sim, sizing
 from .blocks import wfg as wfg_mod
+from .captile_report import render_hand_section as tiles_section
 from .loss import render_section as loss_section
 from .sim import write_spiceinit
 
@@ -761,7 +762,8 @@ times (dead_time, the spec row).
 Project rows (brief "-") keep their own limits: clock_nominal {lim('clock_nominal')} untrimmed; vout_200k_0u5
 ({lim('vout_200k_0u5')}) and ripple_200k_0u5 ({lim('ripple_200k_0u5')}) at the load scaled with the clock
 ({u(bn['iload_200k'], 'uA')}); stress {lim('stress')}, held >= {u(bn['stress_dwell'], 'ns')}.
-""" + ("\n" + loss_section(data["loss"]) if data.get("loss") else "")
+""" + ("\n" + loss_section(data["loss"]) if data.get("loss") else "") + (
+    "\n" + tiles_section(data["tiles"]) if data.get("tiles") else "")
 
 
 def write() -> Path:
@@ -772,6 +774,7 @@ def write() -> Path:
     if js.exists():
         import json
         old = json.loads(js.read_text())
-        if "loss" in old:
-            data["loss"] = old["loss"]
+        for k in ("loss", "tiles"):   # written by `pumpclk loss` and `pumpclk captile report`
+            if k in old:
+                data[k] = old[k]
     return reports.save("hand", data)

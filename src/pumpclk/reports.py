@@ -32,7 +32,8 @@ DATA = REPORTS / "data"
 FILES = {"datasheet": ("datasheet.md", "datasheet.json"),
          "hand": ("hand-analysis.md", "hand.json"),
          "signoff": ("signoff.md", "signoff.json"),
-         "signoff_trim": ("signoff-trim.md", "signoff_trim.json")}
+         "signoff_trim": ("signoff-trim.md", "signoff_trim.json"),
+         "captile": ("captile.md", "captile.json")}
 
 
 def _renderer(name: str):
@@ -44,6 +45,8 @@ def _renderer(name: str):
         from .signoff_report import render
     elif name == "signoff_trim":
         from .trimrecord import render
+    elif name == "captile":
+        from .captile_report import render
     else:
         raise ValueError(f"unknown report {name!r}; one of {', '.join(FILES)}")
     return render

@@ -53,6 +53,9 @@ class ClkgenParams:
     l_logic = h.Param(dtype=float, desc="Channel length of all logic (um)", default=0.35)
     wq_drv = h.Param(dtype=float, desc="Switch-phase driver NMOS width (um; PMOS 2.5x): it drives the "
                      "doubler's bootstrap capacitor (~0.14 pF)", default=1.0)
+    q_hold = h.Param(dtype=bool, desc="While EN is low, both switch phases Q1 and Q2 high (Q<k> = NOT(g<k>b OR "
+                     "(n<k> AND EN))): with the doubler's g_hold, both NMOS switches then hold their top nodes "
+                     "at VDD (for flying caps with MOS capacitance, whose oxide sees T - P)", default=False)
     name = h.Param(dtype=str, desc="Subckt name", default="clkgen")
 
 
@@ -120,8 +123,19 @@ def Clkgen(p: ClkgenParams) -> h.Module:
         b.add(f"QA{k}_pa", pfet(2.5 * p.wq_drv, L), d=x, g=f"g{k}b", s="VDD", b="VDD")
         b.add(f"QA{k}_pb", pfet(2.5 * p.wq_drv, L), d=f"Q{k}", g=f"n{k}", s=x, b="VDD")
         b.add(f"QA{k}_na", nfet(0.42, L), d=f"Q{k}", g=f"g{k}b", s="VSS", b="VSS")
-        b.add(f"QA{k}_nb", nfet(p.wq_drv, L), d=f"Q{k}", g=f"n{k}", s="VSS", b="VSS")
-        b.add(f"QA{k}_nk", nfet(0.42, L), d=x, g=f"g{k}b", s="VSS", b="VSS")
+        if not p.q_hold:
+            b.add(f"QA{k}_nb", nfet(p.wq_drv, L), d=f"Q{k}", g=f"n{k}", s="VSS", b="VSS")
+            b.add(f"QA{k}_nk", nfet(0.42, L), d=x, g=f"g{k}b", s="VSS", b="VSS")
+        else:
+            b.add(f"QA{k}_nk", nfet(0.42, L), d=x, g=f"g{k}b", s="VSS", b="VSS")
+            # AOI21: the n<k> pull-down only while EN is high; EN low pulls Q<k> up through QA<k>_pe.
+            # EN at the top of the stack: while EN is low it cuts Q<k> from the stack node, which the
+            # keeper QA<k>_ny (gate H_enb, EN inverted by the hold block) holds at VSS (left
+            # floating, EN's falling edge kicked it below VSS)
+            b.add(f"QA{k}_pe", pfet(2.5 * p.wq_drv, L), d=f"Q{k}", g="EN", s=x, b="VDD")
+            b.add(f"QA{k}_ne", nfet(p.wq_drv, L), d=f"Q{k}", g="EN", s=f"q{k}_y", b="VSS")
+            b.add(f"QA{k}_nb", nfet(p.wq_drv, L), d=f"q{k}_y", g=f"n{k}", s="VSS", b="VSS")
+            b.add(f"QA{k}_ny", nfet(0.42, L), d=f"q{k}_y", g="H_enb", s="VSS", b="VSS")
     # soft start: the final drivers' supply VDRV comes through header MSS, whose gate GSS
     # ramps from VDD to VSS after enable (sink MSSI, a fraction of ITUNE, into CSS, so the ramp
     # lasts a fixed number of clock cycles at any ITUNE setting); while the header is

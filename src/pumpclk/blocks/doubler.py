@@ -8,7 +8,9 @@
   MP1/MP2  cross-coupled PMOS from T1/T2 to VOUT, n-well on VOUT, the highest node in
            operation, so their junctions stay reverse biased.
   CF1/CF2  flying caps, n_fly plates of cap_mim_m3_1 each; bottom plate (met3, the one with
-           the larger parasitic to substrate) on the driven side P1/P2.
+           the larger parasitic to substrate) on the driven side P1/P2. With fly = "tile", n_fly
+           capacitor tiles each instead (blocks/captile.py: a MIM plate with a pfet in
+           accumulation under it, gate on the top node T, source, drain and n-well on the plate P).
   COUT     n_out plates, top on VOUT, bottom on VSS.
   CM1/CM2  MOS capacitance added to each flying cap (n_mosf devices per side, none by default): a
            pfet_01v8 in accumulation, gate on the top node T (VDD..2*VDD), source, drain and n-well
@@ -21,6 +23,7 @@ import hdl21 as h
 
 from ..devices import mim, nfet, pfet
 from .. import sizing
+from .captile import captile
 from .common import Builder, known_params, require
 
 PINS = ["VDD", "VSS", "P1", "P2", "Q1", "Q2", "VOUT"]
@@ -30,6 +33,8 @@ _S = sizing.default()
 @h.paramclass
 class DoublerParams:
     n_fly = h.Param(dtype=int, desc="MIM plates per flying capacitor", default=_S.n_fly)
+    fly = h.Param(dtype=str, desc="Flying capacitors of MIM plates ('mim') or of capacitor tiles ('tile', "
+                  "blocks/captile.py, with its default parameters)", default="mim")
     n_out = h.Param(dtype=int, desc="MIM plates of the output capacitor", default=_S.n_out)
     mim_unit = h.Param(dtype=float, desc="Side of one MIM plate (um)", default=_S.choices.mim_unit)
     wn = h.Param(dtype=float, desc="MN1/MN2 width (um)", default=4.0)
@@ -50,12 +55,16 @@ class DoublerParams:
     cg_w = h.Param(dtype=float, desc="Side (W = L, um) of each switch gate's capacitor CG to VDD (a pfet_01v8, "
                    "well on VDD): with CB a divider that boosts the gate by about half of VDD", default=4.0)
     wa = h.Param(dtype=float, desc="Width of the gate-recharge pair MNA1/MNA2 (um)", default=0.42)
+    g_hold = h.Param(dtype=bool, desc="Each gate-recharge device MNA<k> returns to VDD through a pfet MPQ<k> "
+                     "that its own phase Q<k> turns off: with both phases high (the clock generator's q_hold, "
+                     "EN low) both gates stay boosted and both NMOS switches hold their top nodes at VDD", default=False)
     name = h.Param(dtype=str, desc="Subckt name", default="doubler")
 
 
 @h.generator
 def Doubler(p: DoublerParams) -> h.Module:
     require(p.n_fly >= 1 and p.n_out >= 1, f"n_fly/n_out must be >= 1, got {p.n_fly}/{p.n_out}")
+    require(p.fly in ("mim", "tile"), f"fly = {p.fly!r}: 'mim' or 'tile'")
     require(p.n_mosf >= 0 and p.n_moso >= 0, f"n_mosf/n_moso must be >= 0, got {p.n_mosf}/{p.n_moso}")
     require(p.mosc_nf >= 1 and p.mosc_w / p.mosc_nf >= 0.42 and p.mosc_l >= 0.15,
             f"MOS capacitor W/nf = {p.mosc_w / max(p.mosc_nf, 1):.3g} um, L = {p.mosc_l} um: below the kit "
@@ -73,17 +82,33 @@ def Doubler(p: DoublerParams) -> h.Module:
     # below VDD, and a gate at 2*VDD then held 2.24 V across MN's gate and drain (tt/27 C/1.8 V).
     b.add("MN1", nfet(p.wn, p.ln, nf=p.nf_n), d="T1", g="G1", s="VDD", b="VDD")
     b.add("MN2", nfet(p.wn, p.ln, nf=p.nf_n), d="T2", g="G2", s="VDD", b="VDD")
-    b.add("MNA1", nfet(p.wa, p.ln), d="G1", g="G2", s="VDD", b="VDD")
-    b.add("MNA2", nfet(p.wa, p.ln), d="G2", g="G1", s="VDD", b="VDD")
+    if p.g_hold:
+        # While disabled (both phases high) the top nodes must not float: with the plates low, the
+        # top node whose switch is off was charged from VOUT through its PMOS switch to about
+        # VDD + |Vtp| (2.33 V at ff/-40 C/1.98 V), across a MOS capacitor's oxide between T and P.
+        # MPQ<k> (n-well on G<k>, never below its source or drain) opens MNA<k>'s path while Q<k>
+        # is high; in operation MNA<k> conducts only while Q<k> is low, so nothing else changes.
+        b.add("MNA1", nfet(p.wa, p.ln), d="G1", g="G2", s="A1", b="VDD")
+        b.add("MNA2", nfet(p.wa, p.ln), d="G2", g="G1", s="A2", b="VDD")
+        for k in (1, 2):
+            b.add(f"MPQ{k}", pfet(p.wa, p.ln), d=f"A{k}", g=f"Q{k}", s="VDD", b=f"G{k}")
+    else:
+        b.add("MNA1", nfet(p.wa, p.ln), d="G1", g="G2", s="VDD", b="VDD")
+        b.add("MNA2", nfet(p.wa, p.ln), d="G2", g="G1", s="VDD", b="VDD")
     for k in (1, 2):
         b.add(f"CB{k}", pfet(p.cb_w, p.cb_w), d=f"Q{k}", g=f"G{k}", s=f"Q{k}", b=f"Q{k}")
         b.add(f"CG{k}", pfet(p.cg_w, p.cg_w), d="VDD", g=f"G{k}", s="VDD", b="VDD")
     b.add("MP1", pfet(p.wp, p.lp, nf=2), d="T1", g="T2", s="VOUT", b="VOUT")
     b.add("MP2", pfet(p.wp, p.lp, nf=2), d="T2", g="T1", s="VOUT", b="VOUT")
     u = p.mim_unit
+    tile = captile() if p.fly == "tile" else None
     for i in range(p.n_fly):
-        b.add(f"CF1_{i}", mim(u, u), p="T1", n="P1")
-        b.add(f"CF2_{i}", mim(u, u), p="T2", n="P2")
+        if tile is not None:
+            b.m.add(tile(T=b.net("T1"), P=b.net("P1")), name=f"CF1_{i}")
+            b.m.add(tile(T=b.net("T2"), P=b.net("P2")), name=f"CF2_{i}")
+        else:
+            b.add(f"CF1_{i}", mim(u, u), p="T1", n="P1")
+            b.add(f"CF2_{i}", mim(u, u), p="T2", n="P2")
     for i in range(p.n_out):
         b.add(f"COUT_{i}", mim(u, u), p="VOUT", n="VSS")
     for i in range(p.n_mosf):

@@ -17,6 +17,13 @@ PDK, from 1.8 V devices only (nfet_01v8, pfet_01v8, cap_mim_m3_1, res_high_po):
   the IB4 trim DAC. Pins
   `VDD VSS EN IREF ITUNE VOUT TRIM0 .. TRIM5` (the trim code, TRIM0 the LSB, static CMOS inputs
   at VDD levels; the mid code 32, TRIM5 high, is the untrimmed setting).
+* **`captile`**: a capacitor tile, a cell of its own (`reports/captile.md`): one 28 um MIM plate
+  with a pfet_01v8 under it (gate on the top node T, source, drain and n-well on the plate P),
+  7.41 pF per tile (schematic, tt) against 1.58 pF of MIM alone, ~8 fF/um2 of its pitch; laid out
+  to abut in arrays, DRC 0 on both decks and LVS-clean alone and as a 2x2 array, extracted. The
+  pump with 8 tiles per flying capacitor (`pump_tiles`, schematic only) holds 3.21 V at 5 uA from
+  1.62 V; it is not the laid-out block (tiles need silicon of their own: see the hand analysis's
+  'Capacitor tiles').
 * **`trimdac`**: the IB4 trim DAC, a cell of its own: IB4 = ITUNE x (N0 + code)/N_D, a
   multiplying current DAC (the 2 MHz and the 200 kHz ITUNE settings are scaled alike), every
   ratio between identical single-finger pfet units. The production trim procedure finds each
@@ -71,7 +78,8 @@ datasheet and its plots are refreshed in `reports/`. Each stage prints its wall 
 | results | `build/results.json` |
 | datasheet | `reports/datasheet.md` |
 | the sign-off of the trim rows | `make signoff-trim` -> `reports/signoff-trim.md` (`src/pumpclk/trimrecord.py`) |
-| the data each report is rendered from | `reports/data/{datasheet,hand,signoff,signoff_trim}.json` (`make reports` re-renders the text from them; `tests/test_reports.py` holds the committed reports to it) |
+| the capacitor tile: generator, layout, rows, flow, datasheet | `src/pumpclk/blocks/captile.py`, `src/pumpclk/layout/captile.py` (and `layout/cellpex.py`), `specs/captile.yaml`, `src/pumpclk/captile_flow.py` (`make captile`, in `make run`), `reports/captile.md` |
+| the data each report is rendered from | `reports/data/{datasheet,hand,signoff,signoff_trim,captile}.json` (`make reports` re-renders the text from them; `tests/test_reports.py` holds the committed reports to it) |
 
 ## Run time
 Stage times of `.ci/run` on a clean clone pinned to 2 CPUs (`taskset -c 0,1`) with an empty HOME
