@@ -21,7 +21,7 @@ PEX_DC ?= build/pex/pump_c.spice
 RESULTS := build/results.json
 T := scripts/stage
 
-.PHONY: run test venv deps fixtures unit netlist sizing hand sim post pexr loss captile check crosscheck measfaults datasheet reports unmet release faults gates signoff signoff-report signoff-trim signoff-unmet clean
+.PHONY: run test venv deps fixtures unit netlist sizing hand sim post pexr loss captile cells cells-signoff cace check crosscheck measfaults datasheet reports unmet release faults gates signoff signoff-report signoff-trim signoff-unmet clean
 
 run: venv
 	@$(T) netlist   $(MAKE) --no-print-directory netlist sizing hand
@@ -33,6 +33,7 @@ run: venv
 	@$(T) post      $(MAKE) --no-print-directory post
 	@$(T) loss      $(MAKE) --no-print-directory loss
 	@$(T) captile   $(MAKE) --no-print-directory captile
+	@$(T) cells     $(MAKE) --no-print-directory cells
 	@$(T) datasheet $(MAKE) --no-print-directory datasheet
 
 # every stage runs even after one fails (each is checked on its own); the one list of what is not
@@ -110,6 +111,36 @@ captile: venv
 	$(PY) -m pumpclk captile crosscheck || rc=1; \
 	$(PY) -m pumpclk captile report || rc=1; \
 	exit $$rc
+
+# the oscillator wfg and the trim DAC signed off as blocks of their own (src/pumpclk/cells.py;
+# specs/wfg.yaml, specs/trimdac.yaml): each laid out alone, DRC (both decks), LVS (pins, port order),
+# extraction; their benches on the schematic at the CI points (plus the oscillator's temperature and
+# supply points and 8 mismatch seeds) and on the extraction at the CI points; the rows checked strictly,
+# the two methods compared; reports/wfg.md and reports/trimdac.md (with the last sign-off's part)
+cells: venv
+	@rc=0; \
+	$(PY) -m pumpclk cells signoff || rc=1; \
+	$(PY) -m pumpclk cells sim --post || rc=1; \
+	$(PY) -m pumpclk cells check || rc=1; \
+	$(PY) -m pumpclk cells crosscheck || rc=1; \
+	$(PY) -m pumpclk cells report || rc=1; \
+	exit $$rc
+
+# the cells' sign-off (not in make test; ~20 CPU-minutes): the schematic at every sign-off corner,
+# temperature and supply of specs/pump.yaml, both settings of the oscillator, 50 mismatch seeds; the
+# rows held there; the datasheets' sign-off part (run make cells first: the layout and its extraction)
+cells-signoff: venv
+	@rc=0; \
+	$(PY) -m pumpclk cells sim --set signoff || rc=1; \
+	$(PY) -m pumpclk cells check --set signoff || rc=1; \
+	$(PY) -m pumpclk cells crosscheck --set signoff || rc=1; \
+	$(PY) -m pumpclk cells report || rc=1; \
+	exit $$rc
+
+# the CACE-style datasheets cace/wfg.yaml and cace/trimdac.yaml from specs/ (committed; tests/test_cells.py
+# reads them back and holds them to what this writes)
+cace: venv
+	$(PY) -m pumpclk cells cace
 
 # every figure of the spec rows (and the others with a second method) against its second,
 # independent measurement (src/pumpclk/twomethod.py), schematic and post-layout runs and the area;

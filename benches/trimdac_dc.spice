@@ -13,7 +13,10 @@ VEN  en   0 @VDD@
 BITUNE vddi itune I = '@ITUNE@ * tanh(max(v(vddi)-v(itune), 0)/0.03)'
 VIB4 ib4 0 @VIB4@
 @TRIMSRC@
-XDUT vdd 0 en itune nt ib4 @TRIMPINS@ @CELL@
+* 0 V meter on the DAC's VSS pin: its supply current by Kirchhoff (VSS return + IB4 out - ITUNE in),
+* the second method of the supply current
+VMSS vss 0 0
+XDUT vdd vss en itune nt ib4 @TRIMPINS@ @CELL@
 
 * nA steps of uA currents: converge them to 1 fA
 .option abstol=1e-15 reltol=1e-6

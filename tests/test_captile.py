@@ -231,7 +231,7 @@ def test_cell_conditions_hold_the_kit_rc_pairs_and_extremes():
                 assert (corner, float(t), float(v)) in pts
     assert ("tt", 27.0, 1.8) in pts
     ci = {tuple(p) for p in pump["conditions"]["ci"]["points"]}
-    got = {(c.corner, int(c.temp), c.vdd) for c in cf.pump_conditions(SPEC)}
+    got = {(c.corner, int(c.temp), c.vdd) for c in cf.pump_conditions(SPEC) + cf.start_conditions(SPEC)}
     assert ci <= got
     for p in (("ss", -40, 1.62), ("tt", 27, 1.62)):
         assert p in got

@@ -28,6 +28,8 @@ FIXED = {
     "runner_noop_spec",
     # the capacitor tile signed off alone: LVS W just past / inside, T shorted to P, the T island one step close
     "captile_lvs_w_past", "captile_lvs_w_inside", "captile_island_short", "captile_island_close",
+    # the oscillator and the DAC laid out alone: two ports swapped, one unit of an array mis-sized
+    "cells_wfg_ports_ib3_ib4", "cells_trimdac_mpd_unit",
 }
 PATCHES = sorted(faults.PATCHES.glob("*.patch"))
 

@@ -109,9 +109,9 @@ def test_dac_codes_text_alters_only_changed_bits():
     lines = t.splitlines()
     # code 0 sets every bit; 3 -> 4 changes all three bits; 4 -> 5 only bit 0
     assert lines[:3] == ["alter vtrim0 = 0", "alter vtrim1 = 0", "alter vtrim2 = 0"]
-    i4 = lines.index("echo RESULT ib4_c3 $&ia") + 2
+    i4 = lines.index("echo RESULT itn_c3 $&it") + 1
     assert lines[i4:i4 + 3] == ["alter vtrim0 = 0", "alter vtrim1 = 0", "alter vtrim2 = 1.8"]
-    i5 = lines.index("echo RESULT ib4_c4 $&ia") + 2
+    i5 = lines.index("echo RESULT itn_c4 $&it") + 1
     assert lines[i5] == "alter vtrim0 = 1.8" and lines[i5 + 1] == "op"
 
 

@@ -91,8 +91,15 @@ def cell_conditions(spec: dict | None = None) -> list[Cond]:
 
 
 def pump_conditions(spec: dict | None = None) -> list[Cond]:
+    """The conditions of every pump bench with tiles."""
     spec = spec or load_spec()
     return _conds(spec["conditions"]["pump"]["points"])
+
+
+def start_conditions(spec: dict | None = None) -> list[Cond]:
+    """The further conditions of the start-up bench alone (VOUT at the other 1.62 V points)."""
+    spec = spec or load_spec()
+    return _conds(spec["conditions"]["pump"].get("start_points", []))
 
 
 # ------------------------------------------------------------------------------------ the cell's bench
@@ -214,6 +221,7 @@ def expected(spec: dict | None = None) -> dict:
     cell = [c.label() for c in cell_conditions(spec)]
     pump = [c.label() for c in pump_conditions(spec)]
     pb = {f"pump_{b.name}": list(pump) for b in benches.pump_benches("ci")}
+    pb["pump_start"] += [c.label() for c in start_conditions(spec)]
     pb["pump_off"] = list(pump)
     return {"schematic": {"captile_ac": cell}, "post_layout": {"captile_ac": cell}, "tiles": pb}
 
@@ -232,8 +240,10 @@ def run(post: bool = False, pump: bool = True, results: Path = RESULTS) -> dict:
     if pump:
         nl = benches.Netlists(paths["pump_tiles"], label="tiles")
         p = benches.pump_plan(nl, pump_conditions(spec), form="ci", off=False)
+        st = benches.pump_plan(nl, start_conditions(spec), form="ci", only=("start",), off=False)
         offs = [(benches.pump_off_job(nl, c), "pump_off", c.label()) for c in pump_conditions(spec)]
-        plans.append(benches.Plan(p.items + offs, lambda job, res, _m=p.measure: {} if job.bench == "pump_off" else _m(job, res)))
+        plans.append(benches.Plan(p.items + st.items + offs,
+                                  lambda job, res, _m=p.measure: {} if job.bench == "pump_off" else _m(job, res)))
         labels.append("tiles")
     failures: list = []
     outs = benches.run_plans(plans, label="captile", failures=failures)

@@ -267,8 +267,10 @@ def render(s: dict) -> str:
     o += ["", "Largest voltage held >= 1 ns across a terminal pair, per bench (V; where):", "",
           "| condition | start-up | toggling | supply ramp | load | 200 kHz | 200 kHz 5 uA | tuning |", "|---|---|---|---|---|---|---|---|"]
     for cond, d in s["pump"].items():
-        cells = [f"{f(d['stress'])} ({d['stress_at']})"] + [f"{f(d[f'stress_{b}'])} ({d[f'stress_at_{b}']})"
-                                                            for b in ("toggle", "ramp", "load", "200k", "200k_5u", "tune")]
+        def one(v, at):
+            return "-" if v is None else f"{f(v)} ({at})"
+        cells = [one(d["stress"], d["stress_at"])] + [one(d[f"stress_{b}"], d[f"stress_at_{b}"])
+                                                      for b in ("toggle", "ramp", "load", "200k", "200k_5u", "tune")]
         o.append(f"| {cond} | " + " | ".join(cells) + " |")
     n_ok = sum(1 for r in s["crosscheck"] if r["ok"])
     pd = s.get("pump_crosscheck", [0, 0])

@@ -10,7 +10,7 @@ from .sim import BUILD, ROOT as ROOT_DIR
 
 
 # commands that run the kit's models or tools (checked before anything is written)
-NEEDS_KIT = {"sim", "bench", "hand", "faults", "pexr", "trim", "captile"}
+NEEDS_KIT = {"sim", "bench", "hand", "faults", "pexr", "trim", "captile", "cells"}
 
 SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "M": 1e6, "": 1.0}
 
@@ -433,6 +433,11 @@ def cmd_hand(a) -> int:
     return 0
 
 
+def cmd_cells(a) -> int:
+    from . import cells
+    return cells.main(a.rest)
+
+
 def cmd_captile(a) -> int:
     from . import captile_flow
     return captile_flow.main(a.rest)
@@ -554,6 +559,10 @@ def main(argv=None) -> int:
                        "netlist | sim [--post] | check | crosscheck | report")
     p.add_argument("rest", nargs=argparse.REMAINDER)
     p.set_defaults(func=cmd_captile)
+    p = sub.add_parser("cells", help="the oscillator wfg and the trim DAC signed off alone (cells.py): "
+                       "signoff | sim [--set S] [--post] | check | crosscheck | report | cace")
+    p.add_argument("rest", nargs=argparse.REMAINDER)
+    p.set_defaults(func=cmd_cells)
     a = ap.parse_args(argv)
     try:
         if a.cmd in NEEDS_KIT:

@@ -28,8 +28,8 @@ Check kinds (each runs in the copy):
     runner <faults>       the copy's own fault runner on those faults (make faults in the copy):
                           it must fail, with each of them ESCAPED
     cell_lvs <cell>, cell_drc_magic <cell>, cell_drc_klayout <cell>
-                          a cell signed off on its own (captile, captile_2x2): the copy's layout of
-                          it, LVS against the copy's schematic of it, each DRC deck on its own
+                          a cell signed off on its own (captile, captile_2x2, wfg, trimdac): the copy's
+                          layout of it, LVS against the copy's schematic of it, each DRC deck on its own
 Verdicts: a check expected to FAIL is CAUGHT when it fails on its figure and ESCAPED when it passes;
 one expected to PASS is PASS or FAIL. A patch that does not apply, a check that crashes, gives no
 verdict or leaves its figure unmeasured is an ERROR, never CAUGHT. The runner exits non-zero unless
@@ -60,7 +60,7 @@ TREE_LIST = ".faults-tree"     # a copy's own list of its files (a copy has no .
 VERDICTS = "verdicts.json"     # what the child writes in its copy
 KINDS = ("spec", "lvs", "drc_magic", "drc_klayout", "post_spec", "crosscheck", "runner",
          "cell_lvs", "cell_drc_magic", "cell_drc_klayout")
-CELLS = ("captile", "captile_2x2")
+CELLS = ("captile", "captile_2x2", "wfg", "trimdac")
 EXPECT = ("FAIL", "PASS")
 
 
@@ -504,6 +504,17 @@ def _cell(name: str, memo: dict) -> tuple[Path, Path]:
                 raise RuntimeError(f"the layout of {name} was not drawn (exit {rc})")
             for c in ("captile", "captile_2x2"):
                 memo[("cell", c)] = (BUILD / "gds" / f"{c}.gds", paths[c])
+        elif name in ("wfg", "trimdac"):
+            from . import cells, flow
+            from .layout import build
+            flow.write_netlists()
+            cell = cells.CELLS[name]
+            with contextlib.redirect_stdout(io.StringIO()):
+                rc = build.main(["--netlist", str(cell.netlist), "--top", name, "--out", str(BUILD / "cells" / name),
+                                 "--gds", str(cell.gds), "--as-block", cell.block, "--max-height", f"{cell.max_height:g}"])
+            if rc != 0:
+                raise RuntimeError(f"the layout of {name} was not drawn (exit {rc})")
+            memo[key] = (cell.gds, cell.netlist)
         else:
             raise ValueError(f"no cell {name!r}")
     return memo[key]

@@ -33,7 +33,9 @@ FILES = {"datasheet": ("datasheet.md", "datasheet.json"),
          "hand": ("hand-analysis.md", "hand.json"),
          "signoff": ("signoff.md", "signoff.json"),
          "signoff_trim": ("signoff-trim.md", "signoff_trim.json"),
-         "captile": ("captile.md", "captile.json")}
+         "captile": ("captile.md", "captile.json"),
+         "wfg": ("wfg.md", "wfg.json"),
+         "trimdac": ("trimdac.md", "trimdac.json")}
 
 
 def _renderer(name: str):
@@ -47,6 +49,10 @@ def _renderer(name: str):
         from .trimrecord import render
     elif name == "captile":
         from .captile_report import render
+    elif name == "wfg":
+        from .cells_report import render_wfg as render
+    elif name == "trimdac":
+        from .cells_report import render_trimdac as render
     else:
         raise ValueError(f"unknown report {name!r}; one of {', '.join(FILES)}")
     return render

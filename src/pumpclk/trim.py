@@ -63,14 +63,17 @@ def trim_cond(corner: str) -> Cond:
 # ---------------------------------------------------------------- the DAC alone
 def dac_codes_text(bits: int = TRIM_BITS, vdd: float = 1.8) -> str:
     """Control lines: every code from 0 up, an operating point each; the bits that change are
-    altered. `ib4_c<k>`: IB4 through VIB4 (method A); `idd_c<k>`: the supply current (method B)."""
+    altered. `ib4_c<k>`: IB4 through VIB4 (method A); `idd_c<k>`: the supply current (method B of the
+    steps; method A of the supply current); `iss_c<k>`, `itn_c<k>`: the VSS return and the ITUNE pin's
+    current (method B of the supply current: VSS + IB4 - ITUNE)."""
     out, prev = [], 0
     for code in range(2 ** bits):
         for i in range(bits):
             if (code ^ prev) >> i & 1 or code == 0:
                 out.append(f"alter vtrim{i} = {vdd if code >> i & 1 else 0:g}")
-        out += ["op", "let ia = vib4#branch", "let ib = -vdd#branch",
-                f"echo RESULT ib4_c{code} $&ia", f"echo RESULT idd_c{code} $&ib"]
+        out += ["op", "let ia = vib4#branch", "let ib = -vdd#branch", "let is = vmss#branch", "let it = -vddi#branch",
+                f"echo RESULT ib4_c{code} $&ia", f"echo RESULT idd_c{code} $&ib", f"echo RESULT iss_c{code} $&is",
+                f"echo RESULT itn_c{code} $&it"]
         prev = code
     return "\n".join(out)
 
@@ -112,6 +115,13 @@ def dac_measure(job: Job, res: dict) -> dict:
     m["m2_step_min"] = float(sb.min())
     m["m2_dnl_max"] = float(max(sb - 1, key=abs))
     m["ib4_codes"] = [float(x) for x in ia]
+    # the DAC's supply current at the mid and the top code (A: from VDD; B: VSS return + IB4 - ITUNE)
+    m["idd_mid"], m["idd_max"] = float(ib[TRIM_MID]), float(ib[-1])
+    iss = [res.get(f"iss_c{k}") for k in (TRIM_MID, n - 1)]
+    itn = [res.get(f"itn_c{k}") for k in (TRIM_MID, n - 1)]
+    if None not in iss + itn:
+        m["m2_idd_mid"] = float(iss[0] + ia[TRIM_MID] - itn[0])
+        m["m2_idd_max"] = float(iss[1] + ia[-1] - itn[1])
     return m
 
 

@@ -352,6 +352,8 @@ TOLERANCES: dict[str, Tol] = {
                    "where the DNL is that large"),
     "step_min": Tol(0.01, 0.01, "as dnl_max (1 + the smallest DNL)"),
     "lsb": Tol(0, 0.005, "the full-scale current over the codes, two meters"),
+    "idd_mid": Tol(1e-9, 0.002, "the DAC's supply current from VDD (A) against its VSS return plus IB4 minus ITUNE (B)"),
+    "idd_max": Tol(1e-9, 0.002, "as idd_mid"),
     "area_mm2": Tol(2e-6, 0.001, "KLayout's bounding box (A) against Magic's (B); rounding to 1e-6 mm2"),
 }
 

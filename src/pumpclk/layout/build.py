@@ -1,9 +1,17 @@
 """Layout of a netlist subckt (normally `pump`) from build/netlist/pump.spice.
 
     python -m pumpclk.layout.build [--netlist build/netlist/pump.spice] [--top pump] [--out build/layout]
+                                   [--gds <gds>] [--as-block osc] [--max-height 80]
 
 Writes <out>/<top>.mag (plus the generated device cells) and <out>/<top>.gds. Everything
 is derived from the netlist: a changed size or an added device changes the layout.
+
+A block of the pump laid out as a top cell of its own (the oscillator `wfg`, the trim DAC
+`trimdac`) takes the pump's floorplan choices for that block with --as-block <block name in the
+pump> (osc, trim, ...): every device of the top is in that block (MATCH, ROW_ORDERS), and the
+timing and wide nets are renamed from the pump's names to the cell's (xosc.o1 -> o1, a pump net
+of a port's name, vsq -> VSQ). --max-height bounds the cell's height (um; default: the MIM
+array's height, else the global channel plus 400 um) and the narrowest width that fits is taken.
 """
 from __future__ import annotations
 
@@ -75,16 +83,32 @@ ROW_ORDERS = {"osc": ["n", "niso", "pv", "p", "r"]}
 PLACE_ITERS = 10000        # annealing moves per block (place.py); 0: netlist order
 
 
-def net_weights(nets) -> dict:
+def net_weights(nets, timing: dict | None = None) -> dict:
     """Placement weight of each net: timing nets high, supplies nothing, the rest 1."""
     w = {n: 1.0 for n in nets}
-    w.update({n: 3 * v for n, v in TIMING.items()})
+    w.update({n: 3 * v for n, v in (TIMING if timing is None else timing).items()})
     for n in ("VDD", "VSS"):
         w[n] = 0.0
     return w
 
 
 DNW_GAP = 1000             # after a block with deep n-well: DNW to other n-wells >= 4.5 um
+
+
+def as_block_names(names: dict, alias: str, ports: list[str]) -> dict:
+    """A dict keyed by the pump's net names (TIMING, WIDE_NETS), for a top cell laid out as the
+    pump's block `alias`: the block's internal nets lose their instance prefix (xosc.o1 -> o1),
+    a pump net whose name is a port's (case aside) becomes that port (vsq -> VSQ), nets of other
+    blocks and other pump nets are left out. The order (importance) is kept."""
+    upper = {p.lower(): p for p in ports}
+    pre = f"x{alias}."
+    out = {}
+    for n, v in names.items():
+        if n.startswith(pre):
+            out.setdefault(n[len(pre):], v)
+        elif "." not in n and n.lower() in upper:
+            out.setdefault(upper[n.lower()], v)
+    return out
 
 
 def _reinit(b: Block):
@@ -140,10 +164,20 @@ def label_nets(m: Mag, ports: list, channels: list):
             m.label("metal1", (x, t.yc, x, t.yc), net_label(n))
 
 
-def build(netlist: Path, top: str, out: Path, gds: Path | None = None) -> dict:
+def build(netlist: Path, top: str, out: Path, gds: Path | None = None, alias: str | None = None,
+          max_height: float | None = None) -> dict:
+    """alias: lay the top out as the pump's block of that name (every device in block `alias`,
+    the pump's timing and wide nets renamed, as_block_names); max_height: the cell's height
+    bound (um)."""
     t0 = time.time()
     out.mkdir(parents=True, exist_ok=True)
     devs, ports = D.from_netlist(netlist, top)
+    timing, wide_nets = TIMING, WIDE_NETS
+    if alias:
+        for d in devs:
+            d.block = alias
+        timing = as_block_names(TIMING, alias, ports)
+        wide_nets = as_block_names(WIDE_NETS, alias, ports)
     match = {}
     split = set()
     for blk, groups in MATCH.items():
@@ -157,7 +191,7 @@ def build(netlist: Path, top: str, out: Path, gds: Path | None = None) -> dict:
                 # centre, the device driving the most critical timing net next: a single unit of it
                 # then sits at the end nearest the lanes, pairs of it nearest the centre.
                 # Without pairs: most critical drain first (nearest the lanes).
-                rank = {n: i for i, n in enumerate(TIMING)}   # most important first
+                rank = {n: i for i, n in enumerate(timing)}   # most important first
                 drain = {d.local: d.nets.get("d") for d in units}
                 diode = {d.local for d in units if d.nets.get("d") == d.nets.get("g")}
                 count = {n: sum(1 for d in units if d.local == n) for n in grp}
@@ -181,14 +215,16 @@ def build(netlist: Path, top: str, out: Path, gds: Path | None = None) -> dict:
         for t, n in d.nets.items():
             seen.setdefault(n, set()).add("cap" if d.kind == "c" else d.block)
     global_nets = {n for n, bs in seen.items() if len(bs) > 1} | set(ports)
-    wide = {n: k for n, k in WIDE_NETS.items()}
-    weights = net_weights(seen)
+    wide = {n: k for n, k in wide_nets.items()}
+    weights = net_weights(seen, timing)
 
     arr = MimArray(caps) if caps else None
     aw, ah = arr.size() if arr else (0, 0)
     nglob = sum(wide.get(n, 1) for n in global_nets)
     by0 = GLOBAL_Y0 + nglob * 84 + 200
     ymax = ah - 100 if arr else by0 + um(400)
+    if max_height is not None:
+        ymax = min(ymax, um(max_height))
     blocks = []
     x = 0
     quiet_x = arr.quiet_x() if arr else 0
@@ -196,7 +232,7 @@ def build(netlist: Path, top: str, out: Path, gds: Path | None = None) -> dict:
         if name in QUIET:
             x = max(x, quiet_x)
         b = Block(name, blocks_devs[name], ring_net=RING_NET, wide=wide, match=match.get(name),
-                  right=name in MIRROR, first=list(TIMING), row_order=ROW_ORDERS.get(name))
+                  right=name in MIRROR, first=list(timing), row_order=ROW_ORDERS.get(name))
         w = _fit(b, x, by0, ymax, global_nets, um(20), um(400))
         if PLACE_ITERS:
             # device order for short wiring of the weighted nets at this width, then the
@@ -237,7 +273,7 @@ def build(netlist: Path, top: str, out: Path, gds: Path | None = None) -> dict:
         x = free_x(taken, xs[0] + 300, 0, xmax)
         taken.append((x - 100, x + 100))
         gch.pins.append(Pin(p, x, 0, via=False))
-    gch.first, gch.crit_top = list(TIMING), True
+    gch.first, gch.crit_top = list(timing), True
     gch.assign()
     low = gch.top + 300
     if low < by0 - 100:
@@ -267,7 +303,7 @@ def build(netlist: Path, top: str, out: Path, gds: Path | None = None) -> dict:
                    f"gds write {gds.resolve()}\nquit -noprompt\n")
     run_magic(tcl, out, out / "write_gds.log")
     ymax_used = max([b.y1 for b in blocks] + [ah])
-    info = dict(top=top, width_um=xmax / 200, height_um=ymax_used / 200,
+    info = dict(top=top, as_block=alias, width_um=xmax / 200, height_um=ymax_used / 200,
                 area_um2=round(xmax * ymax_used / 40000, 1), ndev=len(devs),
                 blocks={b.name: ((b.x0 / 200, b.x1 / 200), (b.y0 / 200, b.y1 / 200)) for b in blocks},
                 t_build=round(time.time() - t0, 2))
@@ -291,9 +327,14 @@ def main(argv=None):
     ap.add_argument("--out", default="build/layout", type=Path)
     ap.add_argument("--gds", default=None, type=Path)
     ap.add_argument("--png", default=None, type=Path, help="small PNG view of the layout (KLayout)")
+    ap.add_argument("--as-block", default=None, metavar="BLOCK",
+                    help="lay the top out as the pump's block BLOCK (osc for wfg, trim for trimdac): "
+                         "the pump's matching, row order and timing nets of that block")
+    ap.add_argument("--max-height", default=None, type=float, metavar="UM",
+                    help="bound on the cell's height (um); the narrowest width that fits is taken")
     a = ap.parse_args(argv)
     t0 = time.time()
-    info = build(a.netlist, a.top, a.out, gds=a.gds)
+    info = build(a.netlist, a.top, a.out, gds=a.gds, alias=a.as_block, max_height=a.max_height)
     gds = a.gds or a.out / f"{a.top}.gds"
     if a.png:
         a.png.parent.mkdir(parents=True, exist_ok=True)
@@ -310,6 +351,8 @@ def main(argv=None):
                 area_um2=round(w * h, 1), dnw_ring_net=RING_NET, **{k: v for k, v in facts.items()
                                                                       if k != "bbox_um"},
                 ndev=info["ndev"], blocks=info["blocks"], t_build=info["t_build"])
+    if a.as_block or a.max_height is not None:
+        spec.update(as_block=a.as_block, max_height_um=a.max_height)
     # the second measurement of the area (twomethod.py): Magic's bounding box of the same GDS
     from .signoff import magic_bbox
     mw, mh = magic_bbox(gds, a.top, a.out / "magic_bbox")

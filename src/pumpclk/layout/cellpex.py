@@ -3,13 +3,22 @@ the GDS is flattened in Magic, then each extraction runs in a fresh process on t
 
     python -m pumpclk.layout.cellpex --gds build/gds/captile.gds --top captile --out build/pex/captile.spice
                                      [--netlist build/netlist/captile.spice] [--substrate 0] [--no-ac]
+                                     [--no-r VDD,VSS] [--reduce] [--as-block osc]
 
   <out>               C only (`ext2spice cthresh 0`; identical parallel devices merged into m)
-  <out stem>_rc.spice R+C (ext2sim + extresist on every net; extresist's double-counted coupling
-                      capacitance undone, pex.fix_coupling), checked per net against the C-only one
+  <out stem>_rc.spice R+C (ext2sim + extresist on every net but --no-r's; extresist's double-counted
+                      coupling capacitance undone, pex.fix_coupling), checked per net against the
+                      C-only one. With --reduce: its wire network reduced as pex.py reduces the
+                      pump's (reduce.py: TICER elimination of the sub-ps wire nodes, exact at DC;
+                      identical parallel devices merged into m); the R+C netlist as extracted is
+                      then <work>/rc/<top>_rc_extracted.spice.
 Both have the top subckt `<top>` with the schematic's pins in the schematic's order (from
 --netlist, else blocks/captile.PINS for captile*, else Magic's port order), and Magic's substrate
-node (VSUBS) renamed to the global ground `0` inside: every bench grounds the substrate. Magic's
+node (VSUBS) renamed to --substrate: the global ground `0` by default (captile: every bench grounds
+the substrate), or a pin of the cell whose taps tie the substrate (VSS of a block of the pump laid
+out alone, wfg and trimdac: `--substrate VSS`). A block of the pump (--as-block osc / trim) is
+extracted as pex.py extracts the pump: no resistance on pex.NO_R_NETS (its supplies; the trim
+DAC's unit nets), renamed to the cell's nets (trim_pt -> pt, ib4 -> IB4), and --reduce. Magic's
 metal4/metal3 capacitance inside each MIM plate (already in the device model) is removed as in
 pex.py (pex.mim_artifact, pex.fix_mim). Device lines are the kit's subcircuits, for use with
 `.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice <corner>`.
@@ -32,8 +41,8 @@ from pathlib import Path
 from .. import kit
 from ..sim import write_spiceinit
 from . import reduce as rc_reduce
-from .pex import (_net, _val, c_only_tcl, clean, compare_caps, fix_coupling, fix_mim, flatten_tcl,
-                  mim_artifact, mim_sizes, net_caps, rc_tcl, rename_top)
+from .pex import (MAX_DEGREE, R_SHORT, TAU_MAX, _net, _val, c_only_tcl, clean, compare_caps, fix_coupling,
+                  fix_mim, flatten_tcl, mim_artifact, mim_sizes, net_caps, rc_tcl, rename_top)
 from .signoff import GdsError, _magic
 
 ROOT = Path(__file__).resolve().parents[3]
@@ -92,10 +101,34 @@ def pin_order(top: str, netlist: Path | None, text: str) -> list[str]:
     return _ports(text, top)
 
 
+def block_no_r(block: str, netlist: Path, top: str) -> tuple[str, ...]:
+    """pex.NO_R_NETS (the pump's nets extracted without resistance, layout label names) for the
+    pump's block `block` laid out alone as `top`: the block's nets lose their label prefix
+    (trim_pt -> pt), a pump net named as a port of the cell (case aside) becomes that port
+    (ib4 -> IB4, VDD); nets of other blocks and names the cell does not have are left out."""
+    from .pex import NO_R_NETS
+    text = Path(netlist).read_text()
+    ports = {p.lower(): p for p in _ports(text, top)}
+    words = set(re.findall(r"[^\s=']+", text))
+    out: list[str] = []
+    for n in NO_R_NETS:
+        if n.startswith(f"{block}_") and n[len(block) + 1:] in words:
+            m = n[len(block) + 1:]
+        elif n.lower() in ports:
+            m = ports[n.lower()]
+        else:
+            continue
+        if m not in out:
+            out.append(m)
+    return tuple(out)
+
+
 def pex_cell(gds: Path, top: str, out: Path, work: Path, substrate: str = "0",
-             netlist: Path | None = None) -> dict:
-    """Flat C-only (`out`) and R+C (`<out stem>_rc.spice`) extraction of `top` in `gds`. Returns
-    {'c': path, 'rc': path, 'removed_mim': {(a, b): F}, 'worst': (fraction, where), 'ok': bool}."""
+             netlist: Path | None = None, no_r: tuple = (), reduce: bool = False) -> dict:
+    """Flat C-only (`out`) and R+C (`<out stem>_rc.spice`) extraction of `top` in `gds`; `no_r`:
+    nets the R+C one leaves without resistance; `reduce`: its wire network reduced (reduce.py, as
+    pex.py). Returns {'c': path, 'rc': path, 'removed_mim': {(a, b): F}, 'worst': (fraction, where),
+    'ok': bool, 'counts': {kind: (R, C)}, 'reduced': stats line or None}."""
     t0 = time.time()
     work = Path(work)
     out = Path(out)
@@ -110,18 +143,25 @@ def pex_cell(gds: Path, top: str, out: Path, work: Path, substrate: str = "0",
         raise RuntimeError(f"cellpex: flattening failed, see {fdir / 'flatten.log'}")
     paths = {"c": out, "rc": out.with_name(out.stem + "_rc.spice")}
     per_plate: dict = {}
-    res: dict = {"c": paths["c"], "rc": paths["rc"], "removed_mim": {}, "counts": {}}
+    res: dict = {"c": paths["c"], "rc": paths["rc"], "removed_mim": {}, "counts": {}, "reduced": None}
+
+    def head(what: str) -> str:
+        return (f"* {top}: {what}; substrate node {substrate}; flat Magic extraction of {gds}\n"
+                f"* use with .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice <corner>\n")
+
     for kind in ("c", "rc"):
         wd = work / kind
         wd.mkdir(exist_ok=True)
         shutil.copy(fdir / f"{flat}.mag", wd / f"{flat}.mag")
         raw = wd / f"{top}_raw.spice"
         raw.unlink(missing_ok=True)
-        # R+C: extresist on every net (a cell has no supply mesh to leave out)
-        _magic(c_only_tcl(flat, raw) if kind == "c" else rc_tcl(flat, raw, ()), wd, f"pex_{kind}")
+        # R+C: extresist on every net (the capacitor tile has no supply mesh to leave out), or on
+        # every net but `no_r` (a block's supplies, as pex.py)
+        _magic(c_only_tcl(flat, raw) if kind == "c" else rc_tcl(flat, raw, tuple(no_r)), wd, f"pex_{kind}")
         text = rename_top(clean(raw.read_text(), substrate), flat, top)
         text = set_pins(text, top, pin_order(top, netlist, text), substrate)
-        what = "C only" if kind == "c" else "R+C (extresist on every net)"
+        what = "C only" if kind == "c" else ("R+C (extresist on every net)" if not no_r else
+                                             f"R+C (extresist on every net but {'/'.join(no_r)})")
         if kind == "rc":
             text, nfix = fix_coupling(text, substrate)
             what += f", coupling double count undone on {nfix} nets"
@@ -135,11 +175,25 @@ def pex_cell(gds: Path, top: str, out: Path, work: Path, substrate: str = "0",
         if kind == "c":
             text, npar = rc_reduce.merge_parallel(text)
             what += f", {npar} identical parallel devices merged into m"
-        paths[kind].write_text(f"* {top}: {what}; substrate node {substrate}; flat Magic extraction of {gds}\n"
-                               f"* use with .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice <corner>\n"
-                               + text)
+        if kind == "rc" and reduce:
+            # as pex.py's simulation netlist: the sub-ps wire nodes eliminated, parallel devices merged
+            full = wd / f"{top}_rc_extracted.spice"
+            full.write_text(head(what + ", as extracted") + text)
+            res["counts"]["rc_extracted"] = (len(re.findall(r"^R\S*\s", text, re.M)),
+                                             len(re.findall(r"^C\S*\s", text, re.M)))
+            res["rc_extracted"] = full
+            text, st = rc_reduce.reduce(text, tau_max=TAU_MAX, max_degree=MAX_DEGREE, r_short=R_SHORT)
+            text, npar = rc_reduce.merge_parallel(text)
+            res["reduced"] = f"{st.line()}; {npar} identical parallel devices merged into m"
+            what += f", wire network reduced (pumpclk.layout.reduce: {res['reduced']})"
+        paths[kind].write_text(head(what) + text)
         res["counts"][kind] = (len(re.findall(r"^R\S*\s", text, re.M)), len(re.findall(r"^C\S*\s", text, re.M)))
     worst, at = compare_caps(paths["c"].read_text(), paths["rc"].read_text(), ground=substrate)
+    if res.get("rc_extracted"):
+        # the R+C netlist as extracted too (the reduction keeps every net's capacitance)
+        w2, at2 = compare_caps(paths["c"].read_text(), res["rc_extracted"].read_text(), ground=substrate)
+        if w2 > worst:
+            worst, at = w2, f"{at2}, as extracted"
     res["worst"] = (worst, at)
     res["ok"] = worst < 0.01
     res["per_plate"] = per_plate
@@ -235,6 +289,14 @@ def main(argv=None) -> int:
                     help="schematic netlist: its pin order, and its AC figure "
                          "(default build/netlist/<top>.spice if it exists)")
     ap.add_argument("--no-ac", action="store_true", help="skip the ngspice AC check")
+    ap.add_argument("--no-r", default=None, metavar="NETS",
+                    help="comma-separated nets the R+C extraction leaves without resistance (default: none; "
+                         "with --as-block: the pump's, pex.NO_R_NETS, renamed to the cell's nets)")
+    ap.add_argument("--reduce", action="store_true",
+                    help="reduce the R+C netlist's wire network (reduce.py, as pex.py does for the pump)")
+    ap.add_argument("--as-block", default=None, metavar="BLOCK",
+                    help="the cell is the pump's block BLOCK (osc, trim) laid out alone: extract it as pex.py "
+                         "extracts the pump (no R on pex.NO_R_NETS renamed to the cell's nets, --reduce)")
     a = ap.parse_args(argv)
     try:
         kit.root()
@@ -248,14 +310,28 @@ def main(argv=None) -> int:
     work = a.work or ROOT / "build/pex" / f"{a.top}_work"
     sch = a.netlist or (ROOT / f"build/netlist/{a.top}.spice")
     sch = sch if sch.exists() else None
+    no_r: tuple = ()
+    if a.as_block:
+        if sch is None:
+            print("cellpex: --as-block needs the schematic netlist (--netlist)", file=sys.stderr)
+            return 2
+        no_r = block_no_r(a.as_block, sch, a.top)
+    if a.no_r is not None:
+        no_r = tuple(n for n in a.no_r.split(",") if n)
     try:
-        r = pex_cell(a.gds, a.top, out, work, a.substrate, sch)
+        r = pex_cell(a.gds, a.top, out, work, a.substrate, sch, no_r=no_r, reduce=a.reduce or bool(a.as_block))
     except (GdsError, ValueError, RuntimeError) as e:
         print(f"cellpex: FAIL: {e}")
         return 1
+    if "rc_extracted" in r["counts"]:
+        nr, nc = r["counts"]["rc_extracted"]
+        print(f"cellpex: {r['rc_extracted']} (R+C as extracted{', no R on ' + '/'.join(no_r) if no_r else ''}): "
+              f"{nr} resistors, {nc} capacitors")
     for kind in ("c", "rc"):
         nr, nc = r["counts"][kind]
         print(f"cellpex: {r[kind]}: {nr} resistors, {nc} capacitors")
+    if r["reduced"]:
+        print(f"cellpex: {r['rc'].name} reduced: {r['reduced']}")
     for kind, rm in r["removed_mim"].items():
         print(f"cellpex: {kind}: MIM in-plate metal4/metal3 capacitance removed: "
               + ", ".join(f"{x}-{y} {_ff(c)}" for (x, y), c in sorted(rm.items())))

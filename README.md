@@ -24,6 +24,13 @@ PDK, from 1.8 V devices only (nfet_01v8, pfet_01v8, cap_mim_m3_1, res_high_po):
   pump with 8 tiles per flying capacitor (`pump_tiles`, schematic only) holds 3.21 V at 5 uA from
   1.62 V; it is not the laid-out block (tiles need silicon of their own: see the hand analysis's
   'Capacitor tiles').
+* **`wfg` and `trimdac` as blocks of their own** (`reports/wfg.md`, `reports/trimdac.md`, CACE-style
+  `cace/wfg.yaml`, `cace/trimdac.yaml`): each laid out alone by the project's generator, DRC 0 on
+  both decks, LVS with pins and port order, extracted, and benched after extraction at the CI points;
+  the oscillator's clock at both settings over every sign-off corner, temperature and supply, its
+  spread untrimmed and trimmed, temperature coefficient at 27 C, supply sensitivity, current per MHz
+  and 50-seed mismatch statistics; the DAC's DNL/INL, monotonicity, range, step and current
+  (`make cells` in `make run`; `make cells-signoff` for the sign-off part).
 * **`trimdac`**: the IB4 trim DAC, a cell of its own: IB4 = ITUNE x (N0 + code)/N_D, a
   multiplying current DAC (the 2 MHz and the 200 kHz ITUNE settings are scaled alike), every
   ratio between identical single-finger pfet units. The production trim procedure finds each
@@ -79,7 +86,8 @@ datasheet and its plots are refreshed in `reports/`. Each stage prints its wall 
 | datasheet | `reports/datasheet.md` |
 | the sign-off of the trim rows | `make signoff-trim` -> `reports/signoff-trim.md` (`src/pumpclk/trimrecord.py`) |
 | the capacitor tile: generator, layout, rows, flow, datasheet | `src/pumpclk/blocks/captile.py`, `src/pumpclk/layout/captile.py` (and `layout/cellpex.py`), `specs/captile.yaml`, `src/pumpclk/captile_flow.py` (`make captile`, in `make run`), `reports/captile.md` |
-| the data each report is rendered from | `reports/data/{datasheet,hand,signoff,signoff_trim,captile}.json` (`make reports` re-renders the text from them; `tests/test_reports.py` holds the committed reports to it) |
+| the oscillator and the DAC alone: flow, rows, datasheets, CACE export | `src/pumpclk/cells.py` (`make cells`, `make cells-signoff`), `specs/{wfg,trimdac}.yaml`, `src/pumpclk/cells_report.py` -> `reports/{wfg,trimdac}.md`, `src/pumpclk/cace.py` (`make cace`) -> `cace/{wfg,trimdac}.yaml` |
+| the data each report is rendered from | `reports/data/{datasheet,hand,signoff,signoff_trim,captile,wfg,trimdac}.json` (`make reports` re-renders the text from them; `tests/test_reports.py` holds the committed reports to it) |
 
 ## Run time
 Stage times of `.ci/run` on a clean clone pinned to 2 CPUs (`taskset -c 0,1`) with an empty HOME
@@ -179,7 +187,9 @@ the tracked tree into `build/faults/<fault>/`, applies the patch there (`git app
 context), runs the named checks in the copy on the copy's own code (`python -m pumpclk.faults
 child`), and records CAUGHT or ESCAPED (PASS or FAIL for a case just inside a limit). A patch that
 does not apply, a check that crashes, gives no verdict or leaves its figure unmeasured is an ERROR,
-never CAUGHT. The unpatched copy (`none`) must pass every check; `runner_noop_spec` turns the spec
+never CAUGHT. The unpatched copy (`none`) must pass every check (the cells signed off alone,
+captile, its 2x2 array, wfg and trimdac, with the check kinds `cell_lvs`, `cell_drc_magic` and
+`cell_drc_klayout` included); `runner_noop_spec` turns the spec
 check into a no-op in a copy, whose own fault runner must then fail. The table is also written to
 `build/faults/faults.json`; `--only`, `--check` and `--skip-check` select cases (`make faults`
 leaves the measurement bugs to `make measfaults`).
@@ -200,6 +210,9 @@ leaves the measurement bugs to `make measfaults`).
 | lvs_mpd_unit / lvs_mpf_unit | layout: one unit of MPD (1 of 95) / MPF (1 of 63) at 1.5 x W | LVS FAIL (unit arrays), DRC PASS |
 | ripple_half ... dac_step_pairs (10) | method A's measurement bugs | crosscheck FAIL (`make measfaults`) |
 | runner_noop_spec | spec.passes made a no-op | the copy's runner on midpoint_past FAILs (ESCAPED) |
+| captile_lvs_w_past / captile_lvs_w_inside | the tile's pfet W 26 -> 25.7 (-1.15 %) / 25.78 (-0.85 %) a finger | the tile's LVS FAIL / PASS, DRC PASS |
+| captile_island_short / captile_island_close | the P fill over the T island; the island one grid step nearer its plate | LVS of the tile and the 2x2 array FAIL; KLayout DRC of the tile FAIL (capm.2b_a), LVS PASS |
+| cells_wfg_ports_ib3_ib4 / cells_trimdac_mpd_unit | wfg alone: IB3 and IB4's port numbers swapped; trimdac alone: one MPD unit at 1.5 x W | the cell's LVS FAIL (port order; unit arrays), DRC PASS |
 
 LVS (`layout/signoff.py`, `layout/lvschecks.py`) holds what netgen leaves open: netgen matches the
 top cell's pins by name, so the extracted `.subckt pump` line's port order is held against the
