@@ -31,12 +31,15 @@ TRIM_TEMP, TRIM_VDD = 27.0, 1.8      # the production test condition of every pa
 F_TARGET = F_NOM
 F200_TARGET = F_LOW
 MAX_STEPS = 8                        # simulations per part, at most
-# clock bench: enable at 1 us, window the last 2 us (>= 3 periods). The clock settles over its first
-# ~3 us: at ss/125 C/1.62 V after extraction the periods from the enable were 595, 578, 573, 572 ns,
-# and a window from 3 us gave 0.5 % between the two methods (the first period of the triangle
-# against the mean of the square wave's); from 4.5 us they are within 0.14 % of one another
-T_CLK = 6.5e-6
-W_CLK = 2e-6
+# clock bench: enable at 1 us, window the last 4 us (~8 periods; method B's triangle over the first 3 of
+# them). The clock settles over its first ~3 us: at ss/125 C/1.62 V after extraction the periods from
+# the enable were 595, 578, 573, 572 ns, and a window from 3 us gave 0.5 % between the two methods.
+# After that it still wanders from period to period with the doubler's start-up: at tt/27 C/1.8 V
+# after extraction, code 31, 1.9905 to 1.9992 MHz over the five periods from 4.1 us (CI run of
+# 5ff2e31), and with a 2 us window (B: its first period; A: the mean of four) the two methods read
+# 0.16 % (fa24f0d) and 0.26 % (5ff2e31) apart, against a 0.2 % tolerance. Both over more periods
+T_CLK = 8.5e-6
+W_CLK = 4e-6
 # 200 kHz from T_CLK (ITUNE stepped down), window the last 12 us, from 14 us after the step (as the
 # 200 kHz bench's window starts 17 us after its step): with 4 us, at ss after extraction the square
 # wave's period still moved 1.1 % from one period to the next and the two methods' clocks were
