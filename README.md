@@ -91,29 +91,32 @@ datasheet and its plots are refreshed in `reports/`. Each stage prints its wall 
 
 ## Run time
 Stage times of `.ci/run` on a clean clone pinned to 2 CPUs (`taskset -c 0,1`) with an empty HOME
-(`scripts/stage` prints each; `build/stages.log` keeps them): at fa24f0d (the four-phase clock;
-while other simulations of mine used 4 of the machine's other 6 CPUs, sharing its memory and L3), at
-445c739 with the machine to itself, and at 473adb2 before the steps below (while other runs used 2-6
-of the other 6 CPUs):
+(`scripts/stage` prints each; `build/stages.log` keeps them): at 34e8262 with the machine to itself
+(the capacitor tile and the cells signed off alone included); at fa24f0d (the four-phase clock; while
+other simulations of mine used 4 of the machine's other 6 CPUs, sharing its memory and L3); at
+445c739 with the machine to itself; at 473adb2 before the steps below (while other runs used 2-6 of
+the other 6 CPUs):
 
-| stage | s (fa24f0d) | s (445c739) | s (473adb2) | what |
-|---|---|---|---|---|
-| unit | 87 | 53 | 118 | unit tests, one worker per CPU (incl. ngspice runs of the kit's models and a continued ring-oscillator run) |
-| netlist | 4 | 4 | 21 | Hdl21 netlists, sizing, hand analysis |
-| sim | 428 | 430 | 1062 | schematic benches at the CI points, the oscillator's sweeps, 8 mismatch seeds, the DAC, the trim of tt, ss and ff |
-| layout | 20 | 28 | 47 | |
-| drc | 13 | 14 | 23 | Magic drc(full) and KLayout sky130A_mr.drc |
-| lvs | 18 | 25 | 30 | |
-| pex | 12 | 17 | 34 | R+C and C-only extraction, the reduction |
-| post | 904 | 1509 | 2441 | the pump benches (with the supply-ramp bench from fa24f0d) and the trim on the reduced R+C extraction at the CI points |
-| loss | 5 | - | - | the doubler's loss budget (from fa24f0d) |
-| datasheet | 4 | 9 | 9 | |
-| check | 2 | 2 | 2 | |
-| crosscheck | 1 | 1 | 2 | every figure against its second measurement |
-| measfaults | 24 | 29 | 67 | ten planted measurement bugs, the recorded runs measured again with each |
-| faults | 466 | 396 | 585 | planted faults: schematic ones, each layout fault re-laid-out and checked (two post-layout start-up runs) |
-| gates | 102 | 15 | 18 | the DRC and LVS gates at their edges (from 0b25f8a a width and a spacing of each layer, both decks) |
-| total | 2090 | 2532 | 4459 | the stages' sum (`run` counted once); `.ci/run` took 35 min 39 s with the venv's set-up at fa24f0d, 43 min 0 s at 445c739 (the stages of 473adb2: 74 min 19 s) |
+| stage | s (34e8262) | s (fa24f0d) | s (445c739) | s (473adb2) | what |
+|---|---|---|---|---|---|
+| unit | 91 | 87 | 53 | 118 | unit tests, one worker per CPU (incl. ngspice runs of the kit's models and a continued ring-oscillator run) |
+| netlist | 6 | 4 | 4 | 21 | Hdl21 netlists, sizing, hand analysis |
+| sim | 389 | 428 | 430 | 1062 | schematic benches at the CI points, the oscillator's sweeps, 8 mismatch seeds, the DAC, the trim of tt, ss and ff |
+| layout | 19 | 20 | 28 | 47 | |
+| drc | 12 | 13 | 14 | 23 | Magic drc(full) and KLayout sky130A_mr.drc |
+| lvs | 21 | 18 | 25 | 30 | |
+| pex | 13 | 12 | 17 | 34 | R+C and C-only extraction, the reduction |
+| post | 848 | 904 | 1509 | 2441 | the pump benches (with the supply-ramp bench from fa24f0d) and the trim on the reduced R+C extraction at the CI points |
+| loss | 5 | 5 | - | - | the doubler's loss budget |
+| captile | 357 | - | - | - | the capacitor tile: layout, DRC, LVS, extraction, its bench (30 runs), the pump with tiles (every pump bench at the CI points, the start-up at two more) |
+| cells | 150 | - | - | - | wfg and trimdac alone: layout, DRC, LVS, extraction, benches on schematic and extraction |
+| datasheet | 4 | 4 | 9 | 9 | |
+| check | 1 | 2 | 2 | 2 | |
+| crosscheck | 2 | 1 | 1 | 2 | every figure against its second measurement |
+| measfaults | 25 | 24 | 29 | 67 | ten planted measurement bugs, the recorded runs measured again with each |
+| faults | 499 | 466 | 396 | 585 | planted faults: schematic ones, each layout fault re-laid-out and checked (two post-layout start-up runs), the cells alone |
+| gates | 96 | 102 | 15 | 18 | the DRC and LVS gates at their edges (from 0b25f8a a width and a spacing of each layer, both decks) |
+| total | 2538 | 2090 | 2532 | 4459 | the stages' sum (`run` counted once); `.ci/run` took 43 min 8 s with the venv's set-up at 34e8262, 35 min 39 s at fa24f0d, 43 min 0 s at 445c739 (the stages of 473adb2: 74 min 19 s) |
 
 What keeps the benches affordable, each step shown to move no figure beyond its tolerance at
 the CI points (`python -m pumpclk compare NEW.json OLD.json`, tolerances and their reasons in

@@ -271,16 +271,52 @@ Runs of eb67bc2's doubler (gates on the opposite top nodes), measured at 5c0ecba
 | plate rise, 10-90 % | 0.45 ns | 3.36 ns |  | 1.16 ns | 7.21 ns |  | 0.72 ns | 4.88 ns |  |
 
 ### now: the four-phase clock
-Runs of fa24f0d (this commit's circuit, runs of the CI set); Cfly 12.68 pF, load 5 uA.
+Runs of 34e8262 (this commit's circuit, runs of the CI set); Cfly 12.68 pF, load 5 uA.
 
 | term (mV) | ff/-40C/1.98V sch | ext | ext - sch | ss/125C/1.62V sch | ext | ext - sch | tt/27C/1.8V sch | ext | ext - sch |
 |---|---|---|---|---|---|---|---|---|---|
 | recharge: VDD - top node before its plate rises | 0.0 | 0.0 | +0.0 | 0.0 | 0.0 | +0.0 | 0.0 | -0.0 | -0.0 |
 | plate swing short of VDD | 0.7 | 1.0 | +0.3 | 1.3 | 1.7 | +0.4 | 0.9 | 1.3 | +0.4 |
-| coupling: divider, reversion at the rise, delivery droop | 69.5 | 89.6 | +20.2 | 80.7 | 102.1 | +21.4 | 72.3 | 92.2 | +19.8 |
+| coupling: divider, reversion at the rise, delivery droop | 69.5 | 89.6 | +20.2 | 80.7 | 102.1 | +21.4 | 72.3 | 92.1 | +19.8 |
 | PMOS switch: top node's mean - VOUT's mean | 3.5 | 5.9 | +2.4 | 7.2 | 10.8 | +3.6 | 4.9 | 8.0 | +3.1 |
-| VOUT's mean - its minimum | 12.1 | 18.0 | +5.9 | 14.2 | 19.2 | +5.0 | 12.3 | 17.4 | +5.1 |
+| VOUT's mean - its minimum | 12.1 | 18.0 | +5.9 | 14.2 | 19.2 | +4.9 | 12.3 | 17.4 | +5.1 |
 | sum: 2*VDD - VOUT (min) | 85.8 | 114.6 | +28.8 | 103.3 | 133.7 | +30.4 | 90.5 | 118.8 | +28.3 |
 | backward charge of an NMOS switch at its plate's rise; its loss over Cfly | 0.000 pC | 0.002 pC | +0.1 | 0.000 pC | 0.001 pC | +0.1 | 0.000 pC | 0.001 pC | +0.1 |
 | clock; I/(4 f Cfly) | 2.471 MHz | 2.118 MHz | +6.6 | 2.069 MHz | 1.746 MHz | +8.8 | 2.349 MHz | 2.004 MHz | +7.2 |
 | plate rise, 10-90 % | 0.09 ns | 1.11 ns |  | 0.17 ns | 1.80 ns |  | 0.12 ns | 1.44 ns |  |
+
+## Capacitor tiles: the flying capacitance 3.2 V needs
+From the pump's start-up bench at ss/125C/1.62V (5 uA, the nominal clock): L0 = 2 VDD - VOUT - I/(2 f Cfly) with its Cfly of 12.68 pF (MIM), the loss budget's terms that do not scale with 1/Cfly; then Cfly = I / (2 f (2 VDD - 3.2 V - L0)) per flying capacitor at each supply (the same clock), in tiles of 7.480 pF (the extracted tile, tt 27 C, T - P = 1.8 V), each 921.6 um2 of silicon at the array's pitch (src/pumpclk/captile_report.py).
+
+### post layout: VOUT 3.1063 V at 1.746 MHz; droop I/(2 f Cfly) 113.0 mV, L0 20.8 mV
+
+| VDD (V) | Cfly per side (pF) | tiles per side | tile area, both sides (mm2) |
+|---|---|---|---|
+| 1.62 | 74.5 | 10 | 0.0184 |
+| 1.64 | 24.2 | 4 | 0.0074 |
+| 1.66 | 14.4 | 2 | 0.0037 |
+| 1.7 | 8.0 | 2 | 0.0037 |
+| 1.8 | 3.8 | 1 | 0.0018 |
+| 1.98 | 1.9 | 1 | 0.0018 |
+
+### schematic: VOUT 3.1367 V at 2.069 MHz; droop I/(2 f Cfly) 95.3 mV, L0 8.0 mV
+
+| VDD (V) | Cfly per side (pF) | tiles per side | tile area, both sides (mm2) |
+|---|---|---|---|
+| 1.62 | 37.8 | 6 | 0.0111 |
+| 1.64 | 16.8 | 3 | 0.0055 |
+| 1.66 | 10.8 | 2 | 0.0037 |
+| 1.7 | 6.3 | 1 | 0.0018 |
+| 1.8 | 3.1 | 1 | 0.0018 |
+| 1.98 | 1.6 | 1 | 0.0018 |
+
+The other circuits take 0.0241 mm2 of silicon (the pump's layout: the sum of its blocks' boxes and the global channel below them; the MIM plates sit over them today). Tiles need silicon of their own (the MOS is under the plate), so a block with tiles takes the sum of the two, against the brief's 0.03 mm2 (the output capacitor, MIM only, can stay over the circuits). A sum within 0.03 mm2 is needed, not enough: the floorplan packs rectangles:
+
+| VDD (V) | post layout: circuits + tiles (mm2) | schematic: circuits + tiles (mm2) |
+|---|---|---|
+| 1.62 | 0.0426 | 0.0352 |
+| 1.64 | 0.0315 | 0.0297 (<= 0.03) |
+| 1.66 | 0.0278 (<= 0.03) | 0.0278 (<= 0.03) |
+| 1.7 | 0.0278 (<= 0.03) | 0.0260 (<= 0.03) |
+| 1.8 | 0.0260 (<= 0.03) | 0.0260 (<= 0.03) |
+| 1.98 | 0.0260 (<= 0.03) | 0.0260 (<= 0.03) |
