@@ -41,6 +41,15 @@ def test_stress_dwell_filters_spikes_but_not_plateaus():
     devs = [spicenet.FlatDev("x.m1", "sky130_fd_pr__nfet_01v8", {"d": "a", "g": "b", "s": "b", "b": "b"}, {})]
     assert abs(measure.stress(devs, w, dwell=0)["vmax"] - 2.5) < 1e-9
     assert abs(measure.stress(devs, w, dwell=1e-9)["vmax"] - 2.1) < 1e-6
+    # from 20 ns on: the spike is before, the plateau is held
+    late = measure.stress(devs, w, t_from=20e-9, dwell=0)
+    assert abs(late["vmax"] - 2.1) < 1e-9 and late["t"] >= 20e-9
+    # the worst of two devices, in both orders (the device named is the one that sets it)
+    w["c"] = 0.5 * d
+    other = spicenet.FlatDev("x.m2", "sky130_fd_pr__pfet_01v8", {"d": "c", "g": "b", "s": "b", "b": "b"}, {})
+    for ds in ([devs[0], other], [other, devs[0]]):
+        r = measure.stress(ds, w, dwell=1e-9)
+        assert r["device"] == "x.m1" and abs(r["vmax"] - 2.1) < 1e-6
 
 
 def test_rawfile_reads_an_ngspice_run(tmp_path):
@@ -132,3 +141,18 @@ def test_sustained_level_above_a_floor_is_the_whole_searchs_result(method, seed)
                 assert got == full
             else:
                 assert got[0] <= fl
+
+
+def test_rawfile_refuses_a_cut_short_or_empty_file(tmp_path):
+    (tmp_path / "rc.spice").write_text(
+        "* rc\nv1 a 0 pulse(0 1 0 1n 1n 1u 2u)\nr1 a b 1k\nc1 b 0 1n\n"
+        ".control\ntran 10n 3u\nwrite out.raw v(b) i(v1)\n.endc\n.end\n")
+    subprocess.run(["ngspice", "-b", "rc.spice"], cwd=tmp_path, check=True, capture_output=True)
+    whole = (tmp_path / "out.raw").read_bytes()
+    (tmp_path / "cut.raw").write_bytes(whole[:-100])           # its points cut short
+    (tmp_path / "head.raw").write_bytes(whole[:whole.index(b"Variables:") + 5])  # inside the header
+    (tmp_path / "empty.raw").write_bytes(b"")
+    for name in ("cut.raw", "head.raw", "empty.raw"):
+        with pytest.raises(ValueError):
+            rawfile.read(tmp_path / name)
+    assert len(rawfile.read(tmp_path / "out.raw")["time"]) > 10

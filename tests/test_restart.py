@@ -178,3 +178,30 @@ def test_reuse_only_when_asked_and_the_deck_is_the_same(tmp_path, monkeypatch):
     st = (d / "ngspice.log").stat().st_mtime
     os.utime(net, (st + 10, st + 10))
     assert not sim._reusable(d, "deck A", sim.Job("b", sim.Cond(), {"netlist": str(net)}))
+
+
+def test_a_crash_other_than_the_simulators_is_a_failed_run_with_its_cause(tmp_path, monkeypatch, capsys):
+    """A run whose measurement raises something else than SimError (a raw file cut short, memory
+    exhausted, a measurement bug) fails that run and those continuing it, named with the error's
+    type; the batch goes on and its caller fails the stage (flow.run: failures)."""
+    from pumpclk import sim
+    monkeypatch.setattr(sim, "BUILD", tmp_path)
+    monkeypatch.setattr(sim, "run_one", lambda job: {"ok": 1.0})
+
+    def meas(job, res):
+        if job.name == "bad":
+            raise MemoryError("Unable to allocate 300. MiB")
+        if job.name == "worse":
+            raise ValueError("raw file ends before its 10 points")
+        return {"v": 2.0}
+    bad = sim.Job("b", sim.Cond(), {"tstop": 1e-6}, name="bad")
+    kid = sim.Job("b", sim.Cond(), {"tstop": 2e-6}, name="kid", after=bad, t_from=0.5e-6)
+    worse = sim.Job("b", sim.Cond("ff"), {"tstop": 1e-6}, name="worse")
+    other = sim.Job("b", sim.Cond("ss"), {"tstop": 1e-6}, name="other")
+    res = sim.run_many([bad, kid, worse, other], meas)
+    assert res[0]["_failed"] and res[0]["error"].startswith("MemoryError: Unable to allocate")
+    assert res[1]["_failed"] and "continues failed" in res[1]["error"]
+    assert res[2]["_failed"] and res[2]["error"].startswith("ValueError: raw file ends")
+    assert res[3]["v"] == 2.0 and not res[3].get("_failed")
+    assert len(sim.failed(res)) == 3
+    assert "Traceback" in capsys.readouterr().err

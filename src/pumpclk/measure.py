@@ -139,9 +139,16 @@ def stress(devs, w: dict, t_from: float = 0.0, dwell: float = 0.0, limit: float 
     stays below it are not examined further (they cannot set a larger sustained value)."""
     t = w["time"]
     k = t >= t_from
-    tk = t[k]
-    zero = np.zeros(int(k.sum()))
+    whole = bool(k.all())
+    tk = t if whole else t[k]
+    zero = np.zeros(len(t))
     worst = {"vmax": 0.0, "device": "", "pair": "", "t": 0.0}
+
+    def trace(v, a, b):
+        # |v_a - v_b| from t_from on, made again when needed: keeping every trace of every device
+        # (a post-layout run: ~1000 traces of 30000 points) took ~1 GB per measured run
+        return np.abs(v[a] - v[b]) if whole else np.abs(v[a][k] - v[b][k])
+
     cands = []
     for dv in devs:
         if dv.cell.lower().split("__")[-1][:4] not in ("nfet", "pfet"):
@@ -151,17 +158,18 @@ def stress(devs, w: dict, t_from: float = 0.0, dwell: float = 0.0, limit: float 
             if net == "0":
                 v[term] = zero
             elif net in w:
-                v[term] = w[net][k]
+                v[term] = w[net]
             else:
                 raise MeasureError(f"stress: node {net} of {dv.path} not in the waveforms")
         for a, b in STRESS_PAIRS:
-            d = np.abs(v[a] - v[b])
+            d = trace(v, a, b)
             i = int(d.argmax())
-            cands.append((float(d[i]), dv.path, f"{a}{b}", d, float(tk[i])))
+            cands.append((float(d[i]), dv.path, f"{a}{b}", (v, a, b), float(tk[i])))
     cands.sort(key=lambda c: -c[0])
-    for peak, path, pair, d, tp in cands:
+    for peak, path, pair, src, tp in cands:
         if peak <= worst["vmax"]:
             break  # sustained <= peak: no later trace can beat the current worst
+        d = trace(*src)
         if dwell > 0:
             # only a level above the worst so far matters (the first trace is searched whole)
             val, tv = sustained_max(tk, d, dwell, floor=worst["vmax"])

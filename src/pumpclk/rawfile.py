@@ -1,27 +1,44 @@
 """Reader for ngspice binary (and ascii) raw files: {vector name: numpy array}."""
 from __future__ import annotations
 
+import mmap
 from pathlib import Path
 
 import numpy as np
 
 
 def read(path: Path) -> dict[str, np.ndarray]:
-    """Read the last plot of a raw file. Names are lower-case, `v(x)` shortened to `x`."""
-    data = Path(path).read_bytes()
+    """Read the last plot of a raw file. Names are lower-case, `v(x)` shortened to `x`.
+    The file is mapped, not read into memory: only the vectors' own copies are (a post-layout run's
+    raw file holds ~1700 vectors, 100-300 MB; the benches measure up to one run per CPU at once)."""
+    with open(path, "rb") as f:
+        if f.seek(0, 2) == 0:
+            raise ValueError(f"{path}: empty raw file")
+        with mmap.mmap(f.fileno(), 0, access=mmap.ACCESS_READ) as data:
+            return _read(data, path)
+
+
+def _eol(data, pos: int, path) -> int:
+    end = data.find(b"\n", pos)
+    if end < 0:
+        raise ValueError(f"{path}: raw file ends inside its header")
+    return end
+
+
+def _read(data, path) -> dict[str, np.ndarray]:
     plots = []
     pos = 0
     while pos < len(data):
         header = {}
         names = []
         while True:
-            end = data.index(b"\n", pos)
+            end = _eol(data, pos, path)
             line = data[pos:end].decode("latin-1")
             pos = end + 1
             if line.startswith("Variables:"):
                 nvars = int(header["no. variables"])
                 for _ in range(nvars):
-                    end = data.index(b"\n", pos)
+                    end = _eol(data, pos, path)
                     parts = data[pos:end].decode("latin-1").split()
                     pos = end + 1
                     names.append(parts[1])
@@ -38,7 +55,9 @@ def read(path: Path) -> dict[str, np.ndarray]:
         if binary:
             width = 16 if is_complex else 8
             nbytes = npts * nvars * width
-            arr = np.frombuffer(data[pos:pos + nbytes], dtype=np.float64)
+            if pos + nbytes > len(data):
+                raise ValueError(f"{path}: raw file ends before its {npts} points of {nvars} vectors")
+            arr = np.frombuffer(data, dtype=np.float64, count=nbytes // 8, offset=pos)
             pos += nbytes
             if is_complex:
                 arr = arr.view(np.complex128)
@@ -61,6 +80,7 @@ def read(path: Path) -> dict[str, np.ndarray]:
             if key.startswith("v(") and key.endswith(")"):
                 key = key[2:-1]
             out[key] = np.array(arr[:, j].real if not is_complex else arr[:, j])
+        del arr  # the map is closed on return: no view of it may remain
         plots.append(out)
         while pos < len(data) and data[pos:pos + 1] in (b"\n", b"\r"):
             pos += 1

@@ -17,6 +17,7 @@ import subprocess
 import sys
 import threading
 import time
+import traceback
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -345,8 +346,13 @@ def read_run(d: Path, name: str = "out.raw") -> dict:
     p = read_run(Path(c["after"]), name)
     t0 = float(c["t0"])
     i = int(np.searchsorted(p["time"], t0 * (1 + 1e-12), side="right"))
-    out = {k: np.concatenate([p[k][:i], w[k][1:]]) for k in w if k in p and k != "time"}
-    out["time"] = np.concatenate([p["time"][:i], w["time"][1:] + t0])
+    # joined vector by vector, each part freed as soon as it is joined (a post-layout run and the
+    # one it continues hold 1700 vectors each)
+    out = {"time": np.concatenate([p.pop("time")[:i], w.pop("time")[1:] + t0])}
+    for k in list(w):
+        a, b = p.pop(k, None), w.pop(k)
+        if a is not None:
+            out[k] = np.concatenate([a[:i], b[1:]])
     return out
 
 
@@ -446,13 +452,18 @@ def run_many(jobs: list[Job], measure=None, label: str = "") -> list:
                 try:
                     out[i] = f.result()
                     ready = sorted(ready + kids[i], key=lambda k: -chain_of(k))
-                except SimError as e:
+                except Exception as e:  # noqa: BLE001 - recorded as the run's failure, never dropped
                     # a run that failed gives no figures (the spec check reports them missing) and
                     # the runs continuing it cannot run; the others go on, so that a long batch is
-                    # not lost to one run; run_many's caller reports the failures (failed())
-                    print(f"  [{label or jobs[i].bench}] {jobs[i].cond.label()}: FAILED: {e}", file=sys.stderr,
-                          flush=True)
-                    out[i] = {"error": str(e).splitlines()[0], "_failed": True}
+                    # not lost to one run; run_many's caller reports the failures (failed()). An
+                    # error other than the simulator's own (a raw file that does not read, a
+                    # measurement that crashed) is a failed run too, named with its traceback
+                    why = str(e) if isinstance(e, SimError) else f"{type(e).__name__}: {e}"
+                    if not isinstance(e, SimError):
+                        print("".join(traceback.format_exception(e)), file=sys.stderr, flush=True)
+                    print(f"  [{label or jobs[i].bench}] {jobs[i].cond.label()} {jobs[i].name}: FAILED: {why}",
+                          file=sys.stderr, flush=True)
+                    out[i] = {"error": (why.splitlines() or [type(e).__name__])[0], "_failed": True}
                     stack = list(kids[i])
                     while stack:
                         k = stack.pop()

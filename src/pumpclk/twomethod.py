@@ -261,13 +261,14 @@ def stress_exact(devs, w: dict, dwell: float) -> dict:
             continue
         v = {term: (zero if net == "0" else w[net]) for term, net in dv.nets.items()}
         for a, b in measure.STRESS_PAIRS:
-            d = np.abs(v[a] - v[b])
-            traces.append((float(d.max()), dv.path, a + b, d))
+            # the trace itself is made again below only where it is searched (memory: see measure.stress)
+            traces.append((float(np.abs(v[a] - v[b]).max()), dv.path, a + b, (v, a, b)))
     traces.sort(key=lambda x: -x[0])
     best = {"vmax": 0.0, "device": "", "pair": "", "t": 0.0}
-    for peak, path, pair, d in traces:
+    for peak, path, pair, (v, a, b) in traces:
         if peak <= best["vmax"]:
             break
+        d = np.abs(v[a] - v[b])
         val, tv = sustained_exact(t, d, dwell, floor=best["vmax"])
         if val > best["vmax"]:
             best = {"vmax": val, "device": path, "pair": pair, "t": tv}
