@@ -60,9 +60,10 @@ venv: .venv/.done
 	.venv/bin/pip install -q -e .
 	touch $@
 
-# the unit tests in one worker process per CPU (pytest-xdist; a file's tests stay in one worker)
+# the unit tests in one worker process per simulator slot (pumpclk.sim.workers: the CPUs, within a
+# container's quota and the memory; pytest-xdist, a file's tests stay in one worker)
 unit: venv
-	$(PY) -m pytest -q -n $(shell nproc) --dist loadfile tests
+	$(PY) -m pytest -q -n $$($(PY) -c 'from pumpclk.sim import workers; print(workers())') --dist loadfile tests
 
 netlist: venv
 	$(PY) -m pumpclk netlist

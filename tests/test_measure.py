@@ -156,3 +156,16 @@ def test_rawfile_refuses_a_cut_short_or_empty_file(tmp_path):
         with pytest.raises(ValueError):
             rawfile.read(tmp_path / name)
     assert len(rawfile.read(tmp_path / "out.raw")["time"]) > 10
+
+
+def test_rawfile_row_at_is_the_vectors_at_that_point(tmp_path):
+    (tmp_path / "rc.spice").write_text(
+        "* rc\nv1 a 0 pulse(0 1 0 1n 1n 1u 2u)\nr1 a b 1k\nc1 b 0 1n\n"
+        ".control\ntran 10n 3u\nwrite out.raw v(a) v(b) i(v1)\n.endc\n.end\n")
+    subprocess.run(["ngspice", "-b", "rc.spice"], cwd=tmp_path, check=True, capture_output=True)
+    w = rawfile.read(tmp_path / "out.raw")
+    for t in (0.0, 1.234e-6, 2.9e-6, 5e-6):
+        i = int(np.searchsorted(w["time"], t, side="right")) - 1
+        t0, row = rawfile.row_at(tmp_path / "out.raw", t)
+        assert t0 == w["time"][i] and row == {k: float(v[i]) for k, v in w.items()}
+    assert rawfile.row_at(tmp_path / "out.raw", -1e-9) == (None, {})

@@ -10,12 +10,34 @@ import numpy as np
 def read(path: Path) -> dict[str, np.ndarray]:
     """Read the last plot of a raw file. Names are lower-case, `v(x)` shortened to `x`.
     The file is mapped, not read into memory: only the vectors' own copies are (a post-layout run's
-    raw file holds ~1700 vectors, 100-300 MB; the benches measure up to one run per CPU at once)."""
+    raw file holds ~1700 vectors, 100-300 MB; the benches measure several runs at once)."""
+    return _mapped(path, _columns)
+
+
+def row_at(path: Path, t: float) -> tuple[float | None, dict[str, float]]:
+    """(time, {vector: value}) at the last time point of the last plot at or before t (the state a
+    continued run starts from), read from the mapped file without copying the vectors; (None, {})
+    when the run has no point that early."""
+    def pick(keys, arr, is_complex):
+        tv = np.array(arr[:, keys.index("time")].real)
+        i = int(np.searchsorted(tv, t, side="right")) - 1
+        if i < 0:
+            return None, {}
+        row = np.array(arr[i, :].real)
+        return float(tv[i]), {k: float(v) for k, v in zip(keys, row)}
+    return _mapped(path, pick)
+
+
+def _mapped(path: Path, pick):
     with open(path, "rb") as f:
         if f.seek(0, 2) == 0:
             raise ValueError(f"{path}: empty raw file")
         with mmap.mmap(f.fileno(), 0, access=mmap.ACCESS_READ) as data:
-            return _read(data, path)
+            return _read(data, path, pick)
+
+
+def _columns(keys, arr, is_complex) -> dict[str, np.ndarray]:
+    return {k: np.array(arr[:, j].real if not is_complex else arr[:, j]) for j, k in enumerate(keys)}
 
 
 def _eol(data, pos: int, path) -> int:
@@ -25,7 +47,9 @@ def _eol(data, pos: int, path) -> int:
     return end
 
 
-def _read(data, path) -> dict[str, np.ndarray]:
+def _read(data, path, pick):
+    """`pick(keys, values, is_complex)` of the last plot, values a (points, vectors) array that may
+    be a view of `data`."""
     plots = []
     pos = 0
     while pos < len(data):
@@ -74,16 +98,19 @@ def _read(data, path) -> dict[str, np.ndarray]:
                 vals.append(row)
             arr = np.array(vals)
             pos = len(data)
-        out = {}
-        for j, n in enumerate(names):
+        keys = []
+        for n in names:
             key = n.lower()
             if key.startswith("v(") and key.endswith(")"):
                 key = key[2:-1]
-            out[key] = np.array(arr[:, j].real if not is_complex else arr[:, j])
-        del arr  # the map is closed on return: no view of it may remain
-        plots.append(out)
+            keys.append(key)
+        plots.append((keys, arr, is_complex))
+        del arr
         while pos < len(data) and data[pos:pos + 1] in (b"\n", b"\r"):
             pos += 1
     if not plots:
         raise ValueError(f"{path}: no plot in raw file")
-    return plots[-1]
+    keys, arr, is_complex = plots.pop()
+    del plots
+    # copies only: the map is closed on return, and no view of it may remain
+    return pick(keys, arr, is_complex)

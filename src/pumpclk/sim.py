@@ -211,14 +211,13 @@ def state_at(raw: Path, t_from: float, skip: set) -> tuple[float, list[str]]:
     """(t0, .ic lines): every node voltage of a finished run at its last time point at or before
     t_from. A circuit of capacitors and MOS devices (quasi-static) has no other state: a run
     started from these voltages continues the first one (checked in tests/test_restart.py)."""
-    w = rawfile.read(raw)
-    t = w["time"]
-    i = int(np.searchsorted(t, t_from * (1 + 1e-12), side="right")) - 1
-    if i < 0:
+    # the one time point is read from the mapped file (the whole run is not copied)
+    t0, row = rawfile.row_at(raw, t_from * (1 + 1e-12))
+    if t0 is None:
         raise SimError(f"{raw}: no time point before {t_from:g} s to continue from")
-    ic = [f".ic v({k})={v[i]:.12g}" for k, v in w.items()
+    ic = [f".ic v({k})={v:.12g}" for k, v in row.items()
           if k != "time" and "#" not in k and not k.startswith("i(") and k not in skip]
-    return float(t[i]), ic
+    return t0, ic
 
 
 def ngspice(d: Path, deck: str) -> tuple[int, float]:
@@ -356,16 +355,69 @@ def read_run(d: Path, name: str = "out.raw") -> dict:
     return out
 
 
+CGROUP = Path("/sys/fs/cgroup")
+
+
 def cpus() -> int:
-    """CPUs this process may run on (a CI container or taskset may allow fewer than os.cpu_count())."""
+    """CPUs this process may run on: a CI container or taskset may allow fewer than
+    os.cpu_count(), by the CPUs it may run on or by its cgroup's CPU quota (cpu.max)."""
     try:
-        return len(os.sched_getaffinity(0))
+        n = len(os.sched_getaffinity(0))
     except AttributeError:
-        return os.cpu_count() or 2
+        n = os.cpu_count() or 2
+    q = quota_cpus(CGROUP / "cpu.max")
+    return max(1, min(n, q)) if q else n
+
+
+def quota_cpus(path: Path) -> int | None:
+    """The CPUs a cgroup v2 `cpu.max` ("quota period", or "max period") allows, rounded up; None
+    without a quota or without the file."""
+    try:
+        quota, period = path.read_text().split()[:2]
+        return None if quota == "max" else max(1, -(-int(quota) // int(period)))
+    except (OSError, ValueError):
+        return None
+
+
+# Memory a simulator slot may take: an extracted pump run's ngspice holds every vector of the run
+# (~0.5 GB at its end) and its measurement ~0.3 GB more. (The CI of 95d4043 on the machine that
+# lands changes stopped in the post stage with a traceback through run_many, the trim's batch ending
+# in the same second; its cause was not in the output kept. Memory or disk running out would do it.)
+MB_PER_WORKER = 1500
+
+
+def available_mb(meminfo: Path = Path("/proc/meminfo"), cgroup: Path = CGROUP) -> int | None:
+    """Memory this process may still use, in MB: MemAvailable, and below its cgroup's memory.max
+    less memory.current when it has one; None when neither can be read."""
+    out = None
+    try:
+        m = re.search(r"^MemAvailable:\s+(\d+) kB", meminfo.read_text(), re.M)
+        out = int(m.group(1)) // 1024 if m else None
+    except OSError:
+        pass
+    try:
+        lim = (cgroup / "memory.max").read_text().strip()
+        if lim != "max":
+            left = (int(lim) - int((cgroup / "memory.current").read_text())) // 2**20
+            out = left if out is None else min(out, left)
+    except (OSError, ValueError):
+        pass
+    return out
+
+
+_WORKERS: list = []
 
 
 def workers() -> int:
-    return max(1, int(os.environ.get("PUMPCLK_JOBS", cpus())))
+    """Simulator processes at once: PUMPCLK_JOBS when set, else one per CPU (cpus()) as far as the
+    memory available when first asked allows MB_PER_WORKER each. Which runs are made and their
+    figures do not depend on it, only the order they finish in."""
+    if os.environ.get("PUMPCLK_JOBS"):
+        return max(1, int(os.environ["PUMPCLK_JOBS"]))
+    if not _WORKERS:
+        mem = available_mb()
+        _WORKERS.append(max(1, min(cpus(), mem // MB_PER_WORKER if mem is not None else cpus())))
+    return _WORKERS[0]
 
 
 
@@ -485,15 +537,22 @@ def failed(results: list) -> list[str]:
     return [r["error"] for r in results if isinstance(r, dict) and r.get("_failed")]
 
 
+# Measurements at once in this process, whatever the number of simulator slots: each holds a run's
+# waveforms (a post-layout run: ~0.3 GB while measured), so that this process's memory stays bounded
+# on a machine of many CPUs; a measurement takes seconds against the minutes of its run
+MEASURING = threading.BoundedSemaphore(4)
+
+
 def _run_measure(job: Job, measure):
     res = run_one(job)
     if measure is not None:
         from .measure import MeasureError
-        t_meas = time.time()
-        try:
-            res.update(measure(job, res))
-        except MeasureError as e:  # a figure that cannot be measured is a failed figure
-            print(f"  {job.bench} {job.name} at {job.cond.label()}: {e}", file=sys.stderr)
-            res["error"] = str(e)
-        res["_measure_seconds"] = time.time() - t_meas
+        with MEASURING:
+            t_meas = time.time()
+            try:
+                res.update(measure(job, res))
+            except MeasureError as e:  # a figure that cannot be measured is a failed figure
+                print(f"  {job.bench} {job.name} at {job.cond.label()}: {e}", file=sys.stderr)
+                res["error"] = str(e)
+            res["_measure_seconds"] = time.time() - t_meas
     return res
