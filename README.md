@@ -118,6 +118,13 @@ the other 6 CPUs):
 | gates | 96 | 102 | 15 | 18 | the DRC and LVS gates at their edges (from 0b25f8a a width and a spacing of each layer, both decks) |
 | total | 2538 | 2090 | 2532 | 4459 | the stages' sum (`run` counted once); `.ci/run` took 43 min 8 s with the venv's set-up at 34e8262, 35 min 39 s at fa24f0d, 43 min 0 s at 445c739 (the stages of 473adb2: 74 min 19 s) |
 
+On more CPUs the same `.ci/run` uses one simulator slot per CPU (`sim.workers`: the CPUs this
+process may run on, within a container's CPU quota, and at most one slot per 1.5 GB of the memory
+available, so that the extracted runs' simulators and measurements fit). On this machine's 8 CPUs,
+at 5a510db with the machine to itself: 31 min 14 s; unit 46, sim 225, post 726, captile 208,
+cells 110, faults 312, gates 53 s; at most 6.6 GB of memory in use (7.8 GB at 95d4043, before the
+measurements read the raw files mapped and stopped keeping every stress trace).
+
 What keeps the benches affordable, each step shown to move no figure beyond its tolerance at
 the CI points (`python -m pumpclk compare NEW.json OLD.json`, tolerances and their reasons in
 `src/pumpclk/compare.py`):
@@ -143,7 +150,7 @@ the CI points (`python -m pumpclk compare NEW.json OLD.json`, tolerances and the
 * each stage's runs in one batch, the longest chain of work first, so that both CPUs stay busy;
 * the oxide-stress measurement searches a trace only where it can beat the worst so far (both
   methods; exact);
-* the unit tests in one worker process per CPU (pytest-xdist).
+* the unit tests in one worker process per simulator slot (pytest-xdist).
 
 The layout generator and the network reduction walk sets of net names; the generator draws in
 sorted order, so that two builds of one netlist write the same .mag under any string-hash seed
