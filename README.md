@@ -125,6 +125,14 @@ at 5a510db with the machine to itself: 31 min 14 s; unit 46, sim 225, post 726, 
 cells 110, faults 312, gates 53 s; at most 6.6 GB of memory in use (7.8 GB at 95d4043, before the
 measurements read the raw files mapped and stopped keeping every stress trace).
 
+The same 2-CPU `.ci/run` of 1d2c507 (5a510db's code) on this machine a day after 34e8262's took
+71 min 0 s, over the 60 minutes: unit 96, sim 502, post 1824, captile 546, cells 192, faults 817,
+gates 116 s. Its runs were slower, not more: the post stage's simulators took 3611 CPU-seconds,
+where 34e8262's post stage had ended in 848 s on the same two CPUs (at most 1696 CPU-seconds). One
+trim clock run (tt, code 32, extracted) took 85 s alone on an idle CPU that day. On the machine
+that lands changes, the three trim runs that start the post stage ended 38-42 s in, all three at
+once.
+
 What keeps the benches affordable, each step shown to move no figure beyond its tolerance at
 the CI points (`python -m pumpclk compare NEW.json OLD.json`, tolerances and their reasons in
 `src/pumpclk/compare.py`):
