@@ -120,10 +120,12 @@ the other 6 CPUs):
 
 On more CPUs the same `.ci/run` uses one simulator slot per CPU (`sim.workers`: the CPUs this
 process may run on, within a container's CPU quota, and at most one slot per 1.5 GB of the memory
-available, so that the extracted runs' simulators and measurements fit). On this machine's 8 CPUs,
-at 5a510db with the machine to itself: 31 min 14 s; unit 46, sim 225, post 726, captile 208,
-cells 110, faults 312, gates 53 s; at most 6.6 GB of memory in use (7.8 GB at 95d4043, before the
-measurements read the raw files mapped and stopped keeping every stress trace).
+available, so that the extracted runs' simulators and measurements fit). On this machine's 8 CPUs
+with the machine to itself: at 9dcdeda (5a510db's code) 30 min 30 s; unit 49, sim 210, post 714,
+captile 240, cells 125, faults 257, gates 46 s; at most 6.3 GB of memory in use (`free`, sampled
+every 2 s). At 5a510db: 31 min 14 s. At 95d4043: 28.8 min of stages and at most 7.8 GB in use
+(sampled every 3 s), before the measurements read the raw files mapped and stopped keeping every
+stress trace.
 
 The same 2-CPU `.ci/run` of 1d2c507 (5a510db's code) on this machine a day after 34e8262's took
 71 min 0 s, over the 60 minutes: unit 96, sim 502, post 1824, captile 546, cells 192, faults 817,
