@@ -1,4 +1,4 @@
-"""The doubler's loss budget (loss.py) on a small made-up case whose terms are known by hand: square
+"""The doubler's loss budget (loss.py) on a small made-up case whose terms follow in closed form: square
 plates, top nodes that follow them through a divider k and droop linearly while they deliver."""
 import numpy as np
 import pytest
@@ -30,7 +30,7 @@ def test_terms_of_a_known_case():
     got = loss.terms(t, w, {1: ("p1", "t1"), 2: ("p2", "t2")}, vdd, 2e6, t[-1])
     assert got["recharge"] == pytest.approx(0.0, abs=1e-6)
     assert got["plate"] == pytest.approx(0.0, abs=1e-6)
-    # by hand: the top node's mean while delivering is VDD + k*VDD - droop/2 (a linear droop,
+    # in closed form: the top node's mean while delivering is VDD + k*VDD - droop/2 (a linear droop,
     # averaged over the phase less 10 ns at each end: symmetric)
     assert got["coupling"] == pytest.approx(vdd * (1 - k) + droop / 2, abs=2e-4)
     assert got["switch"] == pytest.approx(vdd + k * vdd - droop / 2 - vout, abs=2e-4)

@@ -52,11 +52,17 @@ def test_stress_dwell_filters_spikes_but_not_plateaus():
         assert r["device"] == "x.m1" and abs(r["vmax"] - 2.1) < 1e-6
 
 
-def test_rawfile_reads_an_ngspice_run(tmp_path):
+def _rc_run(tmp_path, vectors: str = "v(b) i(v1)"):
+    """An RC step response run by ngspice, its raw file tmp_path/out.raw with `vectors`."""
     (tmp_path / "rc.spice").write_text(
         "* rc\nv1 a 0 pulse(0 1 0 1n 1n 1u 2u)\nr1 a b 1k\nc1 b 0 1n\n"
-        ".control\ntran 10n 3u\nwrite out.raw v(b) i(v1)\n.endc\n.end\n")
+        f".control\ntran 10n 3u\nwrite out.raw {vectors}\n.endc\n.end\n")
     subprocess.run(["ngspice", "-b", "rc.spice"], cwd=tmp_path, check=True, capture_output=True)
+    return tmp_path / "out.raw"
+
+
+def test_rawfile_reads_an_ngspice_run(tmp_path):
+    _rc_run(tmp_path)
     w = rawfile.read(tmp_path / "out.raw")
     t, vb = w["time"], w["b"]
     i = np.searchsorted(t, 1e-6)
@@ -144,10 +150,7 @@ def test_sustained_level_above_a_floor_is_the_whole_searchs_result(method, seed)
 
 
 def test_rawfile_refuses_a_cut_short_or_empty_file(tmp_path):
-    (tmp_path / "rc.spice").write_text(
-        "* rc\nv1 a 0 pulse(0 1 0 1n 1n 1u 2u)\nr1 a b 1k\nc1 b 0 1n\n"
-        ".control\ntran 10n 3u\nwrite out.raw v(b) i(v1)\n.endc\n.end\n")
-    subprocess.run(["ngspice", "-b", "rc.spice"], cwd=tmp_path, check=True, capture_output=True)
+    _rc_run(tmp_path)
     whole = (tmp_path / "out.raw").read_bytes()
     (tmp_path / "cut.raw").write_bytes(whole[:-100])           # its points cut short
     (tmp_path / "head.raw").write_bytes(whole[:whole.index(b"Variables:") + 5])  # inside the header
@@ -159,10 +162,7 @@ def test_rawfile_refuses_a_cut_short_or_empty_file(tmp_path):
 
 
 def test_rawfile_row_at_is_the_vectors_at_that_point(tmp_path):
-    (tmp_path / "rc.spice").write_text(
-        "* rc\nv1 a 0 pulse(0 1 0 1n 1n 1u 2u)\nr1 a b 1k\nc1 b 0 1n\n"
-        ".control\ntran 10n 3u\nwrite out.raw v(a) v(b) i(v1)\n.endc\n.end\n")
-    subprocess.run(["ngspice", "-b", "rc.spice"], cwd=tmp_path, check=True, capture_output=True)
+    _rc_run(tmp_path, "v(a) v(b) i(v1)")
     w = rawfile.read(tmp_path / "out.raw")
     for t in (0.0, 1.234e-6, 2.9e-6, 5e-6):
         i = int(np.searchsorted(w["time"], t, side="right")) - 1

@@ -415,8 +415,8 @@ def workers() -> int:
     if os.environ.get("PUMPCLK_JOBS"):
         return max(1, int(os.environ["PUMPCLK_JOBS"]))
     if not _WORKERS:
-        mem = available_mb()
-        _WORKERS.append(max(1, min(cpus(), mem // MB_PER_WORKER if mem is not None else cpus())))
+        n, mem = cpus(), available_mb()
+        _WORKERS.append(max(1, n if mem is None else min(n, mem // MB_PER_WORKER)))
     return _WORKERS[0]
 
 
@@ -510,8 +510,9 @@ def run_many(jobs: list[Job], measure=None, label: str = "") -> list:
                     # not lost to one run; run_many's caller reports the failures (failed()). An
                     # error other than the simulator's own (a raw file that does not read, a
                     # measurement that crashed) is a failed run too, named with its traceback
-                    why = str(e) if isinstance(e, SimError) else f"{type(e).__name__}: {e}"
+                    why = str(e)
                     if not isinstance(e, SimError):
+                        why = f"{type(e).__name__}: {e}"
                         print("".join(traceback.format_exception(e)), file=sys.stderr, flush=True)
                     print(f"  [{label or jobs[i].bench}] {jobs[i].cond.label()} {jobs[i].name}: FAILED: {why}",
                           file=sys.stderr, flush=True)
